@@ -1,0 +1,1 @@
+"""chelm: cell characteriser."""

@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# kit.py  Kit files: netlists, Liberty headers, index grids, LEF
+# ----------------------------------------------------------------------------
+import os
+import re
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+KITS = {"sky130_fd_sc_hd": "sky130A"}
+
+CORNERS = {
+    "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25.0},
+    "ss_100C_1v60": {"process": "ss", "vdd": 1.60, "temp": 100.0},
+    "ff_n40C_1v95": {"process": "ff", "vdd": 1.95, "temp": -40.0},
+}
+
+
+# ----------------------------------------------------------------------------
+# Kit paths
+# ----------------------------------------------------------------------------
+@dataclass
+class Kit:
+    name: str = "sky130_fd_sc_hd"
+    root: Path = field(default=None)
+
+    def __post_init__(self):
+        if self.name not in KITS:
+            raise KitError(f"unknown kit '{self.name}': chelm knows {', '.join(KITS)}")
+        if self.root is None:
+            pdk_root = os.environ.get("PDK_ROOT")
+            if not pdk_root:
+                raise KitError("PDK_ROOT is not set")
+            self.root = Path(pdk_root) / KITS[self.name]
+        self.root = Path(self.root)
+        if not self.root.is_dir():
+            raise KitError(f"kit folder {self.root} is missing")
+
+    @property
+    def library(self) -> Path:
+        return self.root / "libs.ref" / self.name
+
+    @property
+    def spice(self) -> Path:
+        return self.library / "spice" / f"{self.name}.spice"
+
+    @property
+    def lef(self) -> Path:
+        return self.library / "lef" / f"{self.name}.lef"
+
+    @property
+    def models(self) -> Path:
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    def liberty(self, corner: str) -> Path:
+        path = self.library / "lib" / f"{self.name}__{corner}.lib"
+        if not path.is_file():
+            raise KitError(f"kit has no Liberty for corner {corner} ({path})")
+        return path
+
+    def cell_name(self, cell: str) -> str:
+        return cell if cell.startswith(self.name + "__") else f"{self.name}__{cell}"
+
+
+def corner_of(name: str) -> dict:
+    if name not in CORNERS:
+        raise KitError(f"unknown corner '{name}'")
+    return dict(CORNERS[name], name=name)
+
+
+# ----------------------------------------------------------------------------
+# Netlist copy
+# ----------------------------------------------------------------------------
+def subckt_text(text: str, cell: str) -> str:
+    lines = text.splitlines()
+    start = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            start = i
+            break
+    if start is None:
+        raise KitError(f"cell {cell} is not in the netlist")
+    for j in range(start, len(lines)):
+        if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends":
+            return "\n".join(lines[start:j + 1]) + "\n"
+    raise KitError(f"cell {cell} has no .ends")
+
+
+def netlist_copy(cell: str, build: Path, kit: Kit) -> Path:
+    """Copy the cell's .subckt from the kit once; an existing copy is kept."""
+    cell = kit.cell_name(cell)
+    path = Path(build) / "netlists" / f"{cell}.spice"
+    if path.is_file():
+        return path
+    if not kit.spice.is_file():
+        raise KitError(f"kit netlist {kit.spice} is missing")
+    text = subckt_text(kit.spice.read_text(), cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+    return path
+
+
+# ----------------------------------------------------------------------------
+# Model files reached from a corner's section
+# ----------------------------------------------------------------------------
+def model_files(models: Path, section: str) -> list[Path]:
+    """Every file that `.lib models section` reaches through nested includes."""
+    seen: list[Path] = []
+
+    def visit(path: Path, section: str | None):
+        if not path.is_file():
+            raise KitError(f"model file {path} is missing")
+        if section is None and path in seen:
+            return
+        if path not in seen:
+            seen.append(path)
+        inside = section is None
+        found = False
+        for line in path.read_text(errors="replace").splitlines():
+            words = line.split()
+            if not words:
+                continue
+            key = words[0].lower()
+            if section is not None:
+                if key == ".lib" and len(words) == 2 and words[1] == section:
+                    inside = found = True
+                    continue
+                if key == ".endl" and inside:
+                    inside = False
+                    continue
+            if not inside:
+                continue
+            if key in (".include", ".inc") and len(words) >= 2:
+                visit(path.parent / words[1].strip("'\""), None)
+            elif key == ".lib" and len(words) >= 3:
+                visit(path.parent / words[1].strip("'\""), words[2])
+        if section is not None and not found:
+            raise KitError(f"{path} has no section {section}")
+
+    visit(Path(models), section)
+    return seen
+
+
+# ----------------------------------------------------------------------------
+# Liberty header and index grids
+# ----------------------------------------------------------------------------
+HEADER_KEYS = [
+    "time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
+    "pulling_resistance_unit", "default_max_transition", "nom_process",
+    "nom_temperature", "nom_voltage", "input_threshold_pct_fall",
+    "input_threshold_pct_rise", "output_threshold_pct_fall",
+    "output_threshold_pct_rise", "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise",
+    "driver_model", "default_operating_conditions",
+]
+
+
+def _cell_block(text: str, cell: str) -> str:
+    match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
+    if not match:
+        raise KitError(f"cell {cell} is not in the kit Liberty")
+    depth = 0
+    for i in range(match.end() - 1, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[match.start():i + 1]
+    raise KitError(f"cell {cell} is not closed in the kit Liberty")
+
+
+def _numbers(text: str) -> list[float]:
+    return [float(v) for v in text.replace('"', " ").replace(",", " ").split()]
+
+
+class KitLiberty:
+    """Header attributes and index grids of one kit Liberty file (no values)."""
+
+    def __init__(self, path: Path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise KitError(f"kit Liberty {path} is missing")
+        self.text = self.path.read_text()
+        head = self.text[: self.text.find("cell (")]
+        self.header: dict[str, str] = {}
+        for key in HEADER_KEYS:
+            match = re.search(r"\b" + key + r'\s*:\s*"?([^";]+)"?\s*;', head)
+            if not match:
+                raise KitError(f"{path} header has no {key}")
+            self.header[key] = match.group(1).strip()
+        cap = re.search(r'capacitive_load_unit\s*\(\s*([0-9.]+)\s*,\s*"?(\w+)"?\s*\)', head)
+        if not cap:
+            raise KitError(f"{path} header has no capacitive_load_unit")
+        self.header["capacitive_load_unit"] = f"{float(cap.group(1)):g},{cap.group(2)}"
+        self.voltage_map = dict(
+            (name, float(value))
+            for name, value in re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-0-9.eE]+)\s*\)', head))
+        self.constraint_templates = {
+            name: _numbers(index)
+            for name, index in re.findall(
+                r'lu_table_template\s*\(\s*"?(\w+)"?\s*\)\s*\{[^}]*?index_1\s*\(\s*"([^"]+)"', head)
+        }
+
+    def number(self, key: str) -> float:
+        return float(self.header[key])
+
+    def grids(self, cell: str, related_pin: str, pin: str) -> tuple[list[float], list[float]]:
+        """index_1 (input slew, ns) and index_2 (load, pF) of the cell's delay tables for an arc."""
+        block = _cell_block(self.text, cell)
+        pin_match = re.search(r'\bpin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{', block)
+        if not pin_match:
+            raise KitError(f"{cell} has no pin {pin} in the kit Liberty")
+        rest = block[pin_match.end():]
+        for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", rest):
+            body = _balanced(rest, timing.end() - 1)
+            related = re.search(r'related_pin\s*:\s*"?(\w+)"?', body)
+            if not related or related.group(1) != related_pin:
+                continue
+            table = re.search(r'cell_(rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{', body)
+            if not table:
+                continue
+            table_body = _balanced(body, table.end() - 1)
+            index_1 = re.search(r'index_1\s*\(\s*"([^"]+)"', table_body)
+            index_2 = re.search(r'index_2\s*\(\s*"([^"]+)"', table_body)
+            if not index_1 or not index_2:
+                raise KitError(f"{cell} {related_pin} to {pin} table has no index_1 or index_2")
+            return _numbers(index_1.group(1)), _numbers(index_2.group(1))
+        raise KitError(f"{cell} has no delay table from {related_pin} to {pin} in the kit Liberty")
+
+
+def _balanced(text: str, open_at: int) -> str:
+    depth = 0
+    for i in range(open_at, len(text)):
+        if text[i] == "{":
+            depth += 1
+        elif text[i] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[open_at:i + 1]
+    raise KitError("unbalanced braces in the kit Liberty")
+
+
+# ----------------------------------------------------------------------------
+# LEF area
+# ----------------------------------------------------------------------------
+def lef_area(lef: Path, cell: str) -> float:
+    text = Path(lef).read_text()
+    match = re.search(r"\bMACRO\s+" + re.escape(cell) + r"\b(.*?)\bEND\s+" + re.escape(cell) + r"\b",
+                      text, re.S)
+    if not match:
+        raise KitError(f"cell {cell} is not in {lef}")
+    size = re.search(r"\bSIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)", match.group(1))
+    if not size:
+        raise KitError(f"cell {cell} has no SIZE in {lef}")
+    return round(float(size.group(1)) * float(size.group(2)), 6)

@@ -1,0 +1,397 @@
+# ----------------------------------------------------------------------------
+# liberty.py  Liberty library, cell groups and merge
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from chelm.kit import corner_of
+
+POWER_NETS = ["VPWR", "KAPWR", "VGND", "VNB", "VPB"]
+
+THRESHOLDS = {
+    "input_threshold_pct_rise":      50.0,
+    "input_threshold_pct_fall":      50.0,
+    "output_threshold_pct_rise":     50.0,
+    "output_threshold_pct_fall":     50.0,
+    "slew_lower_threshold_pct_rise": 20.0,
+    "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0,
+    "slew_upper_threshold_pct_fall": 80.0,
+}
+
+UNITS = ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+         "pulling_resistance_unit"]
+
+TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+
+SENSES = ["positive_unate", "negative_unate", "non_unate"]
+
+PG_TYPES = ["primary_power", "primary_ground", "backup_power", "backup_ground",
+            "internal_power", "internal_ground", "nwell", "pwell", "deepnwell", "deeppwell"]
+
+PIN_NUMBERS = ["capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
+               "max_transition"]
+PIN_STRINGS = ["function", "related_power_pin", "related_ground_pin"]
+PIN_KEYS = ["direction", "clock"] + PIN_STRINGS + PIN_NUMBERS + ["timing"]
+
+GMIN_COMMENT = re.compile(r"/\*\s*leakage runs: gmin (\S+)\s*\*/")
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Values
+# ----------------------------------------------------------------------------
+def number(value, what: str = "value") -> str:
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{what} is not finite: {value}")
+    text = f"{value:.7g}"
+    return "0" if text == "-0" else text
+
+
+def quoted(value, what: str = "string") -> EscapedString:
+    text = str(value)
+    if not text or '"' in text or "\\" in text or "\n" in text:
+        raise LibertyError(f"{what} cannot be written as a Liberty string: {text!r}")
+    return EscapedString(text)
+
+
+def row(values, what: str) -> EscapedString:
+    return EscapedString(", ".join(number(v, what) for v in values))
+
+
+def _text(value) -> str:
+    return str(value.value) if isinstance(value, EscapedString) else str(value)
+
+
+def template_name(rows: int, columns: int) -> str:
+    return f"del_1_{rows}_{columns}"
+
+
+class CommentedGroup(Group):
+    """Group whose formatted text carries comments after its opening line."""
+
+    def __init__(self, *args, comments=(), **kwargs):
+        super().__init__(*args, **kwargs)
+        self.comments = list(comments)
+
+    def _format(self, indent: str = " " * 2) -> list[str]:
+        lines = super()._format(indent=indent)
+        return lines[:1] + [f"{indent}/* {text} */" for text in self.comments] + lines[1:]
+
+
+# ----------------------------------------------------------------------------
+# Library header
+# ----------------------------------------------------------------------------
+def _header_number(header: dict, key: str) -> float:
+    if key not in header:
+        raise LibertyError(f"kit header has no {key}")
+    try:
+        return float(header[key])
+    except ValueError:
+        raise LibertyError(f"kit header {key} is not a number: {header[key]!r}") from None
+
+
+def template_group(rows: int, columns: int) -> Group:
+    if rows < 2 or columns < 2:
+        raise LibertyError(f"table shape {rows} by {columns} is under 2 by 2")
+    return Group("lu_table_template", [quoted(template_name(rows, columns))], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [row(range(1, rows + 1), "index")]),
+        Attribute("index_2", [row(range(1, columns + 1), "index")]),
+    ])
+
+
+def table_shapes(records) -> list[tuple[int, int]]:
+    """Table shapes used by cell records, for library_group's templates."""
+    shapes = set()
+    for record in records:
+        for pin in record.get("pins", {}).values():
+            for arc in pin.get("timing", []):
+                shapes.add((len(arc["index_1"]), len(arc["index_2"])))
+    return sorted(shapes)
+
+
+def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: float,
+                  templates) -> Group:
+    """Library header for one corner; header and voltage_map as KitLiberty gives them."""
+    corner = corner_of(corner) if isinstance(corner, str) else corner
+    if not (isinstance(gmin, (int, float)) and math.isfinite(gmin) and gmin > 0):
+        raise LibertyError(f"leakage gmin must be a positive number, not {gmin!r}")
+
+    # kit header against corner and measurement thresholds
+    for key in UNITS + ["capacitive_load_unit", "default_operating_conditions"]:
+        if key not in header:
+            raise LibertyError(f"kit header has no {key}")
+    for key, expected in THRESHOLDS.items():
+        if _header_number(header, key) != expected:
+            raise LibertyError(f"kit header {key} is {header[key]}, measurements use {expected:g}")
+    checks = [("nom_voltage", corner["vdd"]), ("nom_temperature", corner["temp"])]
+    for key, expected in checks:
+        if abs(_header_number(header, key) - expected) > 1e-9:
+            raise LibertyError(f"kit header {key} {header[key]} disagrees with corner "
+                               f"{corner['name']} ({expected:g})")
+    if header["default_operating_conditions"] != corner["name"]:
+        raise LibertyError(f"kit header is for {header['default_operating_conditions']}, "
+                           f"not corner {corner['name']}")
+    load_unit = header["capacitive_load_unit"].split(",")
+    if len(load_unit) != 2:
+        raise LibertyError("kit capacitive_load_unit is garbled: "
+                           f"{header['capacitive_load_unit']!r}")
+    missing = [net for net in POWER_NETS if net not in voltage_map]
+    if missing:
+        raise LibertyError(f"voltage_map has no {', '.join(missing)}")
+
+    # attributes
+    attributes = [
+        Attribute("technology", ["cmos"]),
+        Attribute("delay_model", "table_lookup"),
+    ]
+    attributes += [Attribute(key, quoted(header[key], key)) for key in UNITS]
+    attributes.append(Attribute("capacitive_load_unit",
+                                [number(load_unit[0], "capacitive_load_unit"),
+                                 load_unit[1].strip()]))
+    attributes += [Attribute(key, number(value)) for key, value in THRESHOLDS.items()]
+    attributes += [
+        Attribute("slew_derate_from_library",
+                  number(_header_number(header, "slew_derate_from_library"))),
+        Attribute("default_max_transition",
+                  number(_header_number(header, "default_max_transition"))),
+        Attribute("nom_process",     number(_header_number(header, "nom_process"))),
+        Attribute("nom_voltage",     number(corner["vdd"])),
+        Attribute("nom_temperature", number(corner["temp"])),
+        Attribute("default_operating_conditions", quoted(corner["name"])),
+    ]
+    attributes += [Attribute("voltage_map", [net, number(voltage_map[net], f"voltage of {net}")])
+                   for net in POWER_NETS]
+
+    # groups
+    conditions = Group("operating_conditions", [quoted(corner["name"])], attributes=[
+        Attribute("process",     number(_header_number(header, "nom_process"))),
+        Attribute("voltage",     number(corner["vdd"])),
+        Attribute("temperature", number(corner["temp"])),
+        Attribute("tree_type",   quoted("balanced_tree")),
+    ])
+    shapes = set()
+    for shape in templates:
+        if not (isinstance(shape, (tuple, list)) and len(shape) == 2
+                and all(isinstance(size, int) for size in shape)):
+            raise LibertyError(f"template shape must be a pair of point counts, not {shape!r}")
+        shapes.add(tuple(shape))
+    groups = [conditions] + [template_group(rows, columns) for rows, columns in sorted(shapes)]
+
+    return CommentedGroup("library", [quoted(name, "library name")], attributes=attributes,
+                          groups=groups, comments=[f"leakage runs: gmin {gmin:.7g}"])
+
+
+# ----------------------------------------------------------------------------
+# Cell group
+# ----------------------------------------------------------------------------
+def _pg_pins(pg_pins: dict) -> list[Group]:
+    wells = {kind: name for name, kind in pg_pins.items() if kind in ("nwell", "pwell")}
+    bias = {"primary_power": wells.get("nwell"), "primary_ground": wells.get("pwell")}
+    groups = []
+    for name, kind in pg_pins.items():
+        if kind not in PG_TYPES:
+            raise LibertyError(f"pg_pin {name} pg_type {kind!r} is not one of {PG_TYPES}")
+        attributes = [Attribute("pg_type", kind), Attribute("voltage_name", quoted(name))]
+        if bias.get(kind):
+            attributes.append(Attribute("related_bias_pin", quoted(bias[kind])))
+        groups.append(Group("pg_pin", [quoted(name, "pg_pin name")], attributes=attributes))
+    return groups
+
+
+def _table(kind: str, arc: dict, where: str) -> Group:
+    index_1, index_2 = list(arc["index_1"]), list(arc["index_2"])
+    values = arc[kind]
+    if len(values) != len(index_1) or any(len(line) != len(index_2) for line in values):
+        raise LibertyError(f"{where} {kind} is not {len(index_1)} by {len(index_2)}")
+    for name, index in (("index_1", index_1), ("index_2", index_2)):
+        if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+            raise LibertyError(f"{where} {name} must rise through at least two points: {index}")
+    return Group(kind, [quoted(template_name(len(index_1), len(index_2)))], attributes=[
+        Attribute("index_1", [row(index_1, f"{where} index_1")]),
+        Attribute("index_2", [row(index_2, f"{where} index_2")]),
+        Attribute("values", [row(line, f"{where} {kind}") for line in values]),
+    ])
+
+
+def _timing(arc: dict, pin: str, pins: dict) -> Group:
+    where = f"arc {arc.get('related_pin')} to {pin}"
+    for key in ["related_pin", "timing_sense", "timing_type", "index_1", "index_2"] + TABLES:
+        if key not in arc:
+            raise LibertyError(f"{where} has no {key}")
+    if arc["related_pin"] not in pins:
+        raise LibertyError(f"{where}: related pin is not a pin of the cell")
+    if arc["timing_sense"] not in SENSES:
+        raise LibertyError(f"{where}: timing_sense {arc['timing_sense']!r} is not one of {SENSES}")
+    when, sdf_cond = arc.get("when", ""), arc.get("sdf_cond", "")
+    if sdf_cond and not when:
+        raise LibertyError(f"{where} has sdf_cond {sdf_cond!r} without a when")
+
+    attributes = [
+        Attribute("related_pin", quoted(arc["related_pin"])),
+        Attribute("timing_sense", arc["timing_sense"]),
+        Attribute("timing_type", arc["timing_type"]),
+    ]
+    if when:
+        attributes.append(Attribute("when", quoted(when, f"{where} when")))
+    if sdf_cond:
+        attributes.append(Attribute("sdf_cond", quoted(sdf_cond, f"{where} sdf_cond")))
+    return Group("timing", [], attributes=attributes,
+                 groups=[_table(kind, arc, where) for kind in TABLES])
+
+
+def _pin(name: str, pin: dict, pins: dict, pg_pins: dict) -> Group:
+    unknown = set(pin) - set(PIN_KEYS)
+    if unknown:
+        raise LibertyError(f"pin {name} has unknown keys {sorted(unknown)}")
+    if pin.get("direction") not in ("input", "output", "inout", "internal"):
+        raise LibertyError(f"pin {name} direction {pin.get('direction')!r} is not valid")
+    for key in ("related_power_pin", "related_ground_pin"):
+        if key not in pin:
+            raise LibertyError(f"pin {name} has no {key}")
+        if pin[key] not in pg_pins:
+            raise LibertyError(f"pin {name} {key} {pin[key]} is not a pg_pin of the cell")
+
+    attributes = [Attribute("direction", pin["direction"])]
+    if "clock" in pin:
+        attributes.append(Attribute("clock", quoted("true" if pin["clock"] else "false")))
+    for key in PIN_STRINGS:
+        if key in pin:
+            attributes.append(Attribute(key, quoted(pin[key], f"pin {name} {key}")))
+    for key in PIN_NUMBERS:
+        if key in pin:
+            if float(pin[key]) < 0:
+                raise LibertyError(f"pin {name} {key} is negative: {pin[key]}")
+            attributes.append(Attribute(key, number(pin[key], f"pin {name} {key}")))
+    timing = [_timing(arc, name, pins) for arc in pin.get("timing", [])]
+    return Group("pin", [quoted(name, "pin name")], attributes=attributes, groups=timing)
+
+
+def cell_group(record: dict) -> Group:
+    for key in ("cell", "area", "pg_pins", "pins"):
+        if key not in record:
+            raise LibertyError(f"cell record has no {key}")
+    cell = record["cell"]
+    if float(record["area"]) <= 0:
+        raise LibertyError(f"cell {cell} area must be positive, not {record['area']}")
+
+    groups = _pg_pins(record["pg_pins"])
+    for name, pin in record["pins"].items():
+        try:
+            groups.append(_pin(name, pin, record["pins"], record["pg_pins"]))
+        except LibertyError as error:
+            raise LibertyError(f"cell {cell}: {error}") from None
+    return Group("cell", [quoted(cell, "cell name")],
+                 attributes=[Attribute("area", number(record["area"], f"cell {cell} area"))],
+                 groups=groups)
+
+
+# ----------------------------------------------------------------------------
+# Files
+# ----------------------------------------------------------------------------
+def _library_copy(library: Group, cells: list[Group]) -> CommentedGroup:
+    return CommentedGroup("library", list(library.args), attributes=list(library.attributes),
+                          groups=[g for g in library.groups if g.group_name != "cell"] + cells,
+                          comments=getattr(library, "comments", []))
+
+
+def write_cell(path, library: Group, cell: Group) -> Path:
+    """One Liberty file holding the library header and a single cell."""
+    path = Path(path)
+    templates = {_text(g.args[0]) for g in library.get_groups("lu_table_template")}
+    nets = {str(value[0]) for value in library.get_attributes("voltage_map")}
+    cell_name = _text(cell.args[0])
+
+    for pg_pin in cell.get_groups("pg_pin"):
+        if _text(pg_pin["voltage_name"]) not in nets:
+            raise LibertyError(f"cell {cell_name} pg_pin {_text(pg_pin.args[0])} "
+                               "has no voltage_map entry")
+    for pin in cell.get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            for table in timing.groups:
+                if _text(table.args[0]) not in templates:
+                    raise LibertyError(f"cell {cell_name} uses template {_text(table.args[0])} "
+                                       "that the library header lacks")
+
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(str(_library_copy(library, [cell])) + "\n")
+    os.replace(temporary, path)
+    return path
+
+
+def _read(path: Path) -> tuple[Group, str]:
+    if not path.is_file():
+        raise LibertyError(f"Liberty file {path} is missing")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise LibertyError(f"Liberty file {path} cannot be read: {error}") from None
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"Liberty file {path} does not parse: {error}") from None
+    if library.group_name != "library":
+        raise LibertyError(f"Liberty file {path} holds a {library.group_name} group, not a library")
+    comment = GMIN_COMMENT.search(text)
+    if not comment:
+        raise LibertyError(f"Liberty file {path} has no leakage gmin comment")
+    return library, comment.group(0)
+
+
+def _header(library: Group) -> list[str]:
+    lines = [f"library {library.args}"] + sorted(str(a) for a in library.attributes)
+    lines += sorted(str(g) for g in library.groups
+                    if g.group_name not in ("cell", "lu_table_template"))
+    return lines
+
+
+def merge(paths) -> str:
+    """Cells of several single-cell Liberty files under the first file's header."""
+    paths = [Path(p) for p in paths]
+    if not paths:
+        raise LibertyError("merge needs at least one Liberty file")
+    libraries = [_read(path) for path in paths]
+
+    first, first_comment = libraries[0]
+    header = _header(first)
+    templates: dict[str, Group] = {}
+    cells: dict[str, Group] = {}
+    for path, (library, comment) in zip(paths, libraries):
+        if comment != first_comment:
+            raise LibertyError(f"{path} header disagrees with {paths[0]}: {comment} "
+                               f"against {first_comment}")
+        other = _header(library)
+        if other != header:
+            difference = next((a for a, b in zip(other, header) if a != b), "number of entries")
+            raise LibertyError(f"{path} header disagrees with {paths[0]} at: {difference}")
+
+        for template in library.get_groups("lu_table_template"):
+            name = _text(template.args[0])
+            if str(templates.setdefault(name, template)) != str(template):
+                raise LibertyError(f"{path} template {name} differs from an earlier one")
+        for cell in library.get_groups("cell"):
+            name = _text(cell.args[0])
+            if name in cells:
+                raise LibertyError(f"cell {name} appears twice, again in {path}")
+            cells[name] = cell
+
+    base = [g for g in first.groups if g.group_name not in ("cell", "lu_table_template")]
+    merged = CommentedGroup("library", list(first.args), attributes=list(first.attributes),
+                            groups=base + list(templates.values()) + list(cells.values()),
+                            comments=[first_comment[2:-2].strip()])
+    return str(merged) + "\n"

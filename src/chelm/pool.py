@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------------
+# pool.py  ngspice job pool and deck cache
+# ----------------------------------------------------------------------------
+import hashlib
+import json
+import os
+import queue
+import re
+import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import model_files
+
+
+class SimulationError(Exception):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    netlists: list = field(default_factory=list)
+    outputs: list = field(default_factory=list)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEAS_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\S+)", re.I | re.M)
+RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(" + NUMBER + r")(?:\s|$)", re.M)
+
+
+def measure_names(text: str) -> list[str]:
+    return [name.lower() for name in MEAS_LINE.findall(text)]
+
+
+def parse_results(log: str, expected: list[str]) -> dict[str, float]:
+    """Values of every expected .meas or echo name; any missing one is an error."""
+    found = {}
+    for name, value in RESULT_LINE.findall(log):
+        found[name.lower()] = float(value)
+    missing = [name for name in expected if name not in found]
+    if missing:
+        raise SimulationError(f"no value for {', '.join(missing[:6])}"
+                              + (f" and {len(missing) - 6} more" if len(missing) > 6 else ""))
+    return {name: found[name] for name in expected}
+
+
+# ----------------------------------------------------------------------------
+# Cache key
+# ----------------------------------------------------------------------------
+_model_digest: dict[tuple, str] = {}
+
+
+def models_digest(models: Path, section: str) -> str:
+    key = (str(models), section)
+    if key not in _model_digest:
+        digest = hashlib.sha256()
+        for path in model_files(models, section):
+            digest.update(str(path.name).encode())
+            digest.update(path.read_bytes())
+        _model_digest[key] = digest.hexdigest()
+    return _model_digest[key]
+
+
+def cache_key(deck: Deck, models: Path, section: str) -> str:
+    digest = hashlib.sha256()
+    digest.update(deck.text.encode())
+    for netlist in deck.netlists:
+        digest.update(Path(netlist).read_bytes())
+    digest.update(models_digest(models, section).encode())
+    return digest.hexdigest()
+
+
+def write_atomic(path: Path, text: str):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+# ----------------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------------
+def job_count() -> int:
+    value = os.environ.get("CHELM_JOBS")
+    if value is None:
+        return os.cpu_count() or 1
+    if not value.isdigit() or int(value) < 1:
+        raise ValueError(f"CHELM_JOBS must be a whole number of 1 or more, not '{value}'")
+    return int(value)
+
+
+class Pool:
+    def __init__(self, build: Path, models: Path, section: str, jobs: int | None = None):
+        self.build = Path(build)
+        self.models = Path(models)
+        self.section = section
+        self.jobs = jobs or job_count()
+        self.cache = self.build / "cache"
+        self.runs = self.build / "runs"
+        self.ran = 0
+        self.hits = 0
+
+    def _folders(self) -> queue.Queue:
+        folders = queue.Queue()
+        for index in range(self.jobs):
+            folder = self.runs / f"worker{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+            folders.put(folder)
+        return folders
+
+    def _run_one(self, deck: Deck, folders: queue.Queue) -> dict:
+        key = cache_key(deck, self.models, self.section)
+        entry = self.cache / key[:2] / f"{key}.json"
+        if entry.is_file():
+            self.hits += 1
+            return json.loads(entry.read_text())
+
+        folder = folders.get()
+        try:
+            for output in deck.outputs:
+                (folder / output).unlink(missing_ok=True)
+            (folder / "deck.sp").write_text(deck.text)
+            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                     capture_output=True, text=True)
+            log = process.stdout + process.stderr
+            (folder / "deck.log").write_text(log)
+            if process.returncode != 0:
+                raise SimulationError(f"deck {deck.name}: ngspice exit {process.returncode}\n"
+                                      + _tail(log))
+            if re.search(r"^\s*(Error|ERROR)\b|measure.*failed|fatal", log, re.M):
+                raise SimulationError(f"deck {deck.name}: ngspice reported an error\n"
+                                      + _tail(log))
+            try:
+                values = parse_results(log, measure_names(deck.text))
+            except SimulationError as error:
+                raise SimulationError(f"deck {deck.name}: {error}") from None
+            files = {}
+            for output in deck.outputs:
+                path = folder / output
+                if not path.is_file():
+                    raise SimulationError(f"deck {deck.name}: ngspice wrote no {output}")
+                files[output] = path.read_text()
+        finally:
+            folders.put(folder)
+
+        result = {"deck": deck.name, "values": values, "files": files}
+        write_atomic(entry, json.dumps(result))
+        self.ran += 1
+        return result
+
+    def run(self, decks: list[Deck]) -> dict[str, dict]:
+        names = [deck.name for deck in decks]
+        if len(set(names)) != len(names):
+            raise ValueError("deck names must be unique")
+        folders = self._folders()
+        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
+            futures = {deck.name: executor.submit(self._run_one, deck, folders) for deck in decks}
+            return {name: future.result() for name, future in futures.items()}
+
+
+def _tail(log: str, lines: int = 15) -> str:
+    return "\n".join(log.splitlines()[-lines:])

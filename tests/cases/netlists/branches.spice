@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* branches.spice  Inverter with a second pull-down branch through B
+* ----------------------------------------------------------------------------
+.subckt branches A B VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+X2 Y A n1 VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 n1 B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+.ends

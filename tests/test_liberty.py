@@ -1,0 +1,369 @@
+# ----------------------------------------------------------------------------
+# test_liberty.py  Liberty writer, OpenSTA and Yosys reads, merge
+# ----------------------------------------------------------------------------
+import copy
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from chelm.kit import Kit, KitLiberty
+from chelm.liberty import (LibertyError, cell_group, library_group, merge, table_shapes,
+                           write_cell)
+
+CASES = Path(__file__).parent / "cases" / "liberty"
+CORNER = "tt_025C_1v80"
+
+HEADER = {
+    "time_unit":                     "1ns",
+    "voltage_unit":                  "1V",
+    "leakage_power_unit":            "1nW",
+    "current_unit":                  "1mA",
+    "pulling_resistance_unit":       "1kohm",
+    "capacitive_load_unit":          "1,pf",
+    "default_max_transition":        "1.5000000000",
+    "nom_process":                   "1.0000000000",
+    "nom_temperature":               "25.000000000",
+    "nom_voltage":                   "1.8000000000",
+    "input_threshold_pct_fall":      "50.000000000",
+    "input_threshold_pct_rise":      "50.000000000",
+    "output_threshold_pct_fall":     "50.000000000",
+    "output_threshold_pct_rise":     "50.000000000",
+    "slew_derate_from_library":      "1.0000000000",
+    "slew_lower_threshold_pct_fall": "20.000000000",
+    "slew_lower_threshold_pct_rise": "20.000000000",
+    "slew_upper_threshold_pct_fall": "80.00000000",
+    "slew_upper_threshold_pct_rise": "80.00000000",
+    "driver_model":                  "ramp",
+    "default_operating_conditions":  "tt_025C_1v80",
+}
+
+VOLTAGES = {"VPWR": 1.8, "KAPWR": 1.8, "VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VSS": 0.0}
+
+PG_PINS = {"VPWR": "primary_power", "KAPWR": "backup_power", "VGND": "primary_ground",
+           "VPB": "nwell", "VNB": "pwell"}
+
+# Made-up inverter on KAPWR with an enable side input, 3 by 3 tables
+INVERTER = {
+    "cell": "chelm_test__inv_1",
+    "area": 3.7536,
+    "pg_pins": PG_PINS,
+    "pins": {
+        "A": {"direction": "input", "capacitance": 0.00231, "rise_capacitance": 0.00242,
+              "fall_capacitance": 0.00219, "related_power_pin": "KAPWR",
+              "related_ground_pin": "VGND"},
+        "SLEEP": {"direction": "input", "capacitance": 0.00171, "related_power_pin": "VPWR",
+                  "related_ground_pin": "VGND"},
+        "Y": {"direction": "output", "function": "(!A)", "max_capacitance": 0.2,
+              "related_power_pin": "KAPWR", "related_ground_pin": "VGND",
+              "timing": [{
+                  "related_pin": "A", "timing_sense": "negative_unate",
+                  "timing_type": "combinational", "when": "!SLEEP", "sdf_cond": "SLEEP == 1'b0",
+                  "index_1": [0.01, 0.1, 1.5],
+                  "index_2": [0.0005, 0.01, 0.2],
+                  "cell_rise":       [[0.0121, 0.0337, 0.4012],
+                                      [0.0215, 0.0503, 0.4478],
+                                      [0.0632, 0.1124, 0.6019]],
+                  "cell_fall":       [[0.0113, 0.0311, 0.4105],
+                                      [0.0209, 0.0517, 0.4511],
+                                      [0.0617, 0.1106, 0.6123]],
+                  "rise_transition": [[0.0124, 0.0508, 0.8021],
+                                      [0.0302, 0.0713, 0.8534],
+                                      [0.2016, 0.3007, 1.0042]],
+                  "fall_transition": [[0.0102, 0.0411, 0.6033],
+                                      [0.0298, 0.0622, 0.6517],
+                                      [0.1987, 0.2514, 0.9038]],
+              }]},
+    },
+}
+
+
+def _buffer():
+    # second made-up cell with a 2 by 4 grid, so merge sees two templates
+    record = copy.deepcopy(INVERTER)
+    record["cell"] = "chelm_test__buf_2"
+    record["area"] = 5.0048
+    output = record["pins"].pop("Y")
+    arc = output["timing"][0]
+    arc.update(timing_sense="positive_unate", when="", sdf_cond="",
+               index_1=[0.01, 1.5], index_2=[0.0005, 0.004, 0.03, 0.2])
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        arc[kind] = [[0.05, 0.07, 0.18, 0.91], [0.16, 0.19, 0.31, 1.12]]
+    output["function"] = "A"
+    record["pins"]["X"] = output
+    return record
+
+
+def _library(records, gmin=1e-15, header=HEADER, voltages=VOLTAGES):
+    return library_group("chelm_tt_025C_1v80", header, voltages, CORNER, gmin,
+                         table_shapes(records))
+
+
+def _write(tmp_path, record, **options):
+    path = tmp_path / f"{record['cell']}.lib"
+    return write_cell(path, _library([record], **options), cell_group(record))
+
+
+def _opensta(tmp_path, path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\n"
+                      "foreach cell [get_lib_cells */*] {\n"
+                      "  report_lib_cell [get_full_name $cell]\n"
+                      "}\n")
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    return output
+
+
+def _yosys(path):
+    yosys = shutil.which("yosys")
+    assert yosys, "Yosys is not on PATH"
+    run = subprocess.run([yosys, "-p", f"read_liberty -lib {path}"], capture_output=True,
+                         text=True, timeout=120, stdin=subprocess.DEVNULL)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output
+    assert "Warning" not in output and "ERROR" not in output, output
+    return output
+
+
+# ----------------------------------------------------------------------------
+# Written file
+# ----------------------------------------------------------------------------
+def test_values_round_trip(tmp_path):
+    path = _write(tmp_path, INVERTER)
+    text = path.read_text()
+    assert "/* leakage runs: gmin 1e-15 */" in text
+    assert not list(tmp_path.glob("*.tmp"))
+
+    library = parse_liberty(text)
+    assert library.args[0] == "chelm_tt_025C_1v80"
+    assert library["time_unit"] == "1ns"
+    assert library["capacitive_load_unit"] == [1, "pf"]
+    assert library["nom_voltage"] == 1.8
+    assert library["default_operating_conditions"] == CORNER
+    assert library.get_group("operating_conditions", CORNER)["temperature"] == 25
+    assert sorted(str(net) for net, _ in library.get_attributes("voltage_map")) == sorted(PG_PINS)
+    template = library.get_group("lu_table_template", "del_1_3_3")
+    assert template["variable_1"] == "input_net_transition"
+    assert template["variable_2"] == "total_output_net_capacitance"
+
+    cell = library.get_group("cell", "chelm_test__inv_1")
+    assert cell["area"] == 3.7536
+    assert cell.get_group("pg_pin", "VPWR")["related_bias_pin"] == "VPB"
+    assert cell.get_group("pg_pin", "VGND")["related_bias_pin"] == "VNB"
+    assert "related_bias_pin" not in cell.get_group("pg_pin", "KAPWR")
+    assert cell.get_group("pg_pin", "KAPWR")["pg_type"] == "backup_power"
+
+    pin_a = cell.get_group("pin", "A")
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        assert pin_a[key] == INVERTER["pins"]["A"][key]
+    assert pin_a["related_power_pin"] == "KAPWR"
+
+    pin_y = cell.get_group("pin", "Y")
+    assert pin_y["function"] == "(!A)"
+    timing = pin_y.get_group("timing")
+    arc = INVERTER["pins"]["Y"]["timing"][0]
+    assert timing["related_pin"] == "A"
+    assert timing["timing_sense"] == "negative_unate"
+    assert timing["when"] == "!SLEEP"
+    assert timing["sdf_cond"] == "SLEEP == 1'b0"
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        table = timing.get_group(kind)
+        assert table.args[0] == "del_1_3_3"
+        assert np.array_equal(table.get_array("index_1")[0], arc["index_1"])
+        assert np.array_equal(table.get_array("index_2")[0], arc["index_2"])
+        assert np.array_equal(table.get_array("values"), arc[kind])
+
+
+def test_numbers_keep_seven_digits(tmp_path):
+    record = copy.deepcopy(INVERTER)
+    record["pins"]["Y"]["timing"][0]["cell_rise"][0][0] = 0.0123456789
+    record["area"] = 1234.56789
+    text = _write(tmp_path, record).read_text()
+    assert '"0.01234568, 0.0337, 0.4012"' in text
+    assert "area : 1234.568;" in text
+
+
+def test_opensta_reads_without_warning(tmp_path):
+    output = _opensta(tmp_path, _write(tmp_path, INVERTER))
+    assert "Cell chelm_test__inv_1" in output
+    assert "A -> Y" in output and "when !SLEEP" in output
+
+
+def test_yosys_reads_without_warning(tmp_path):
+    output = _yosys(_write(tmp_path, INVERTER))
+    assert "Imported 1 cell types" in output
+
+
+def test_kit_header_reads_in_opensta(tmp_path):
+    kit = KitLiberty(Kit().liberty(CORNER))
+    library = library_group("chelm_tt_025C_1v80", kit.header, kit.voltage_map, CORNER, 1e-15,
+                            table_shapes([INVERTER]))
+    path = write_cell(tmp_path / "inv.lib", library, cell_group(INVERTER))
+    assert "Cell chelm_test__inv_1" in _opensta(tmp_path, path)
+
+
+def test_empty_when_writes_no_when(tmp_path):
+    text = _write(tmp_path, _buffer()).read_text()
+    timing = parse_liberty(text).get_group("cell", "chelm_test__buf_2").get_group("pin", "X") \
+        .get_group("timing")
+    assert "when" not in timing and "sdf_cond" not in timing
+    assert "when" not in text and "sdf_cond" not in text
+
+
+# ----------------------------------------------------------------------------
+# Records and headers that must fail
+# ----------------------------------------------------------------------------
+def _arc(record):
+    return record["pins"]["Y"]["timing"][0]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: _arc(r).update(related_pin="B"), "related pin is not a pin"),
+    (lambda r: _arc(r).update(timing_sense="negative"), "timing_sense"),
+    (lambda r: _arc(r).update(when="", sdf_cond="SLEEP == 1'b0"), "without a when"),
+    (lambda r: _arc(r)["cell_fall"].pop(), "cell_fall is not 3 by 3"),
+    (lambda r: _arc(r)["rise_transition"][1].append(0.9), "rise_transition is not 3 by 3"),
+    (lambda r: _arc(r)["cell_rise"][2].__setitem__(1, float("nan")), "not finite"),
+    (lambda r: _arc(r).update(index_2=[0.0005, 0.2, 0.01]), "must rise"),
+    (lambda r: _arc(r).pop("fall_transition"), "has no fall_transition"),
+    (lambda r: r["pins"]["A"].update(related_power_pin="VDD"), "not a pg_pin"),
+    (lambda r: r["pins"]["A"].update(capacitance=-0.001), "negative"),
+    (lambda r: r["pins"]["A"].update(max_fanout=4), "unknown keys"),
+    (lambda r: r["pins"]["Y"].update(function='A"B'), "cannot be written"),
+    (lambda r: r.update(area=0.0), "area must be positive"),
+    (lambda r: r["pg_pins"].update(VPWR="primry"), "pg_type"),
+    (lambda r: r.pop("pg_pins"), "has no pg_pins"),
+])
+def test_bad_record_fails(change, message):
+    record = copy.deepcopy(INVERTER)
+    change(record)
+    with pytest.raises(LibertyError, match=message):
+        cell_group(record)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("nom_voltage", "1.6000000000", "disagrees with corner"),
+    ("nom_temperature", "100.00000000", "disagrees with corner"),
+    ("default_operating_conditions", "ss_100C_1v60", "not corner"),
+    ("slew_upper_threshold_pct_rise", "70.000000000", "measurements use 80"),
+    ("input_threshold_pct_fall", "garbled", "not a number"),
+    ("capacitive_load_unit", "1pf", "garbled"),
+    ("time_unit", None, "has no time_unit"),
+])
+def test_bad_header_fails(key, value, message):
+    header = dict(HEADER)
+    if value is None:
+        del header[key]
+    else:
+        header[key] = value
+    with pytest.raises(LibertyError, match=message):
+        _library([INVERTER], header=header)
+
+
+def test_voltage_map_without_kapwr_fails():
+    voltages = {net: volts for net, volts in VOLTAGES.items() if net != "KAPWR"}
+    with pytest.raises(LibertyError, match="voltage_map has no KAPWR"):
+        _library([INVERTER], voltages=voltages)
+
+
+@pytest.mark.parametrize("gmin", [0.0, -1e-12, float("nan")])
+def test_bad_gmin_fails(gmin):
+    with pytest.raises(LibertyError, match="gmin"):
+        _library([INVERTER], gmin=gmin)
+
+
+@pytest.mark.parametrize("templates", [["del_1_3_3"], [(3, 3, 3)], [(3.0, 3.0)]])
+def test_bad_template_shape_fails(templates):
+    with pytest.raises(LibertyError, match="pair of point counts"):
+        library_group("chelm_tt_025C_1v80", HEADER, VOLTAGES, CORNER, 1e-15, templates)
+
+
+def test_pg_pin_without_voltage_fails(tmp_path):
+    record = copy.deepcopy(INVERTER)
+    record["pg_pins"]["VPWRIN"] = "primary_power"
+    with pytest.raises(LibertyError, match="VPWRIN has no voltage_map entry"):
+        write_cell(tmp_path / "inv.lib", _library([record]), cell_group(record))
+
+
+def test_cell_without_its_template_fails(tmp_path):
+    with pytest.raises(LibertyError, match="template del_1_3_3"):
+        write_cell(tmp_path / "inv.lib", _library([_buffer()]), cell_group(INVERTER))
+    assert not list(tmp_path.iterdir())
+
+
+# ----------------------------------------------------------------------------
+# Merge
+# ----------------------------------------------------------------------------
+def test_merge_holds_both_cells(tmp_path):
+    paths = [_write(tmp_path, INVERTER), _write(tmp_path, _buffer())]
+    text = merge(paths)
+    assert text.count("leakage runs: gmin 1e-15") == 1
+
+    library = parse_liberty(text)
+    assert [str(g.args[0]) for g in library.get_groups("cell")] == \
+        ['"chelm_test__inv_1"', '"chelm_test__buf_2"']
+    assert {str(g.args[0].value) for g in library.get_groups("lu_table_template")} == \
+        {"del_1_3_3", "del_1_2_4"}
+    buffer = library.get_group("cell", "chelm_test__buf_2").get_group("pin", "X")
+    assert np.array_equal(buffer.get_group("timing").get_group("cell_rise").get_array("values"),
+                          _buffer()["pins"]["X"]["timing"][0]["cell_rise"])
+
+    merged = tmp_path / "merged" / "chelm.lib"
+    merged.parent.mkdir()
+    merged.write_text(text)
+    output = _opensta(tmp_path, merged)
+    assert "Cell chelm_test__inv_1" in output and "Cell chelm_test__buf_2" in output
+    assert "Imported 2 cell types" in _yosys(merged)
+
+
+def test_merge_missing_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="missing"):
+        merge([_write(tmp_path, INVERTER), tmp_path / "nokit.lib"])
+
+
+def test_merge_garbled_file_fails(tmp_path):
+    with pytest.raises(LibertyError, match="does not parse"):
+        merge([_write(tmp_path, INVERTER), CASES / "garbled.lib"])
+
+
+def test_merge_nothing_fails():
+    with pytest.raises(LibertyError, match="at least one"):
+        merge([])
+
+
+def test_merge_duplicate_cell_fails(tmp_path):
+    path = _write(tmp_path, INVERTER)
+    with pytest.raises(LibertyError, match="appears twice"):
+        merge([path, path])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_merge_disagreeing_gmin_fails(tmp_path, order):
+    first = _write(tmp_path, INVERTER, gmin=1e-15)
+    second = _write(tmp_path, _buffer(), gmin=1e-12)
+    paths = [first, second] if order == 0 else [second, first]
+    with pytest.raises(LibertyError, match="header disagrees"):
+        merge(paths)
+
+
+def test_merge_disagreeing_header_fails(tmp_path):
+    header = dict(HEADER, default_max_transition="1.2000000000")
+    paths = [_write(tmp_path, INVERTER), _write(tmp_path, _buffer(), header=header)]
+    with pytest.raises(LibertyError, match="header disagrees.*default_max_transition"):
+        merge(paths)
+
+
+def test_merge_unreadable_file_fails(tmp_path):
+    path = tmp_path / "binary.lib"
+    path.write_bytes(b"\xff\xfe\x00library")
+    with pytest.raises(LibertyError, match="cannot be read|does not parse"):
+        merge([path])
