@@ -7,7 +7,15 @@ import numpy as np
 from sklearn.linear_model import LinearRegression
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+FORMS = ["lecture", "slope", "hinge", "staged"]
 LN2 = math.log(2.0)
+
+SLOPE_POWERS = [0.0, 1.0, 0.5, 1.5, 2.0, 0.25, 0.75, 2.5]
+KNOTS = 4
+SHARPNESS = 2.0
+STAGE_DEGREE = 3
+SELF_LOAD_STEPS = 24
+SELF_LOAD_SPAN = (0.1, 20.0)
 
 
 # ----------------------------------------------------------------------------
@@ -43,8 +51,7 @@ def worst(scores) -> tuple[int, float]:
 def summary(predicted, measured) -> dict:
     predicted = np.asarray(predicted, float)
     measured = np.asarray(measured, float)
-    ratios = score(predicted, measured)
-    index, value = worst(ratios)
+    index, value = worst(score(predicted, measured))
     error = predicted - measured
     percent = np.abs(error) / np.maximum(np.abs(measured), 1e-12) * 100.0
     return {
@@ -52,8 +59,6 @@ def summary(predicted, measured) -> dict:
         "worst_index": index,
         "worst_percent": float(percent[index]),
         "worst_ps": float(abs(error[index]) * 1000.0),
-        "max_percent": float(percent.max()),
-        "max_ps": float(np.abs(error).max() * 1000.0),
         "points": int(measured.size),
     }
 
@@ -61,78 +66,110 @@ def summary(predicted, measured) -> dict:
 # ----------------------------------------------------------------------------
 # Model forms
 # ----------------------------------------------------------------------------
-def basis_lecture(slew, tau):
-    """MOS and Delay Models, slides 59, 61 and 63: ln2 R C plus eta t."""
-    return np.column_stack([LN2 * tau, slew])
+def softplus(z):
+    return np.logaddexp(0.0, z)
 
 
-# Powers p of x = t/tau in the terms tau * x**p, with the first two the
-# lecture's ln2 R C and eta t
-POWERS = {
-    "slope8": [0.0, 1.0, 0.5, 1.5, 2.0, 0.25, 0.75, 2.5],
-    "slope12": [0.0, 1.0, 0.5, 1.5, 2.0, 0.25, 0.75, 2.5, 1.25, 1.75, 3.0, 0.125],
-}
+class TableModel:
+    """One table of one arc: terms in input slew t (ns) and load C (pF).
 
+    tau = R (C + C_self) is the output stage's Elmore constant (R in kohm, so
+    tau is in ns). The forms are the study's candidates.
+    """
 
-def basis_slope(slew, tau, powers):
-    x = slew / tau
-    return np.column_stack([tau * x ** p for p in powers])
-
-
-class ArcModel:
-    """One table's model: a linear combination of terms in (t, tau)."""
-
-    def __init__(self, form: str, resistance: float, self_load: float, coefficients=None,
-                 stage_tau: float = 0.0):
+    def __init__(self, form: str, resistance: float, self_load: float, stage_tau: float = 0.0,
+                 knots=None, stage=None, coefficients=None, delay: bool = True):
+        if form not in FORMS:
+            raise ValueError(f"unknown model form {form}")
         self.form = form
-        self.resistance = resistance
-        self.self_load = self_load
-        self.stage_tau = stage_tau
+        self.resistance = float(resistance)
+        self.self_load = float(self_load)
+        self.stage_tau = float(stage_tau)
+        self.knots = None if knots is None else [float(k) for k in knots]
+        self.stage = stage
+        self.delay = delay
         self.coefficients = None if coefficients is None else np.asarray(coefficients, float)
 
     def tau(self, load):
         return self.resistance * (np.asarray(load, float) + self.self_load)
 
+    def effective_slew(self, slew):
+        """The last stage's input slew: the cell's for one stage, else the modelled inner one."""
+        if self.form != "staged" or self.stage is None:
+            return slew
+        return stage_design(slew) @ np.asarray(self.stage["slew"], float)
+
+    def offset(self, slew):
+        if self.form != "staged" or self.stage is None or not self.delay:
+            return np.zeros_like(slew)
+        return stage_design(slew) @ np.asarray(self.stage["delay"], float)
+
+    def log_ratio(self, slew, load):
+        return np.log(self.effective_slew(slew) / self.tau(load))
+
     def design(self, slew, load):
-        slew = np.asarray(slew, float)
+        slew = np.atleast_1d(np.asarray(slew, float))
+        load = np.atleast_1d(np.asarray(load, float))
         tau = self.tau(load)
         if self.form == "lecture":
-            return basis_lecture(slew, tau)
-        if self.form in POWERS:
-            columns = basis_slope(slew, tau, POWERS[self.form])
-        elif self.form.startswith("staged"):
-            columns = basis_slope(slew, tau, POWERS["slope" + self.form[6:]])
-        else:
-            raise ValueError(f"unknown model form {self.form}")
-        if self.form.startswith("staged"):
-            if self.stage_tau <= 0:
-                raise ValueError("a staged form needs the first stage's tau")
-            stage = np.full_like(slew, self.stage_tau)
-            columns = np.column_stack([columns, basis_slope(slew, stage, [0.0, 1.0, 0.5, 2.0])])
-        return columns
+            return np.column_stack([LN2 * (tau + self.stage_tau), slew])
+        if self.form == "slope":
+            x = slew / tau
+            return np.column_stack([tau * x ** p for p in SLOPE_POWERS])
+        if self.knots is None:
+            raise ValueError(f"form {self.form} has no knots")
+        effective = self.effective_slew(slew)
+        u = np.log(effective / tau)
+        logt = np.log(slew / 0.1)
+        columns = [tau, effective, np.full_like(slew, 0.1)]
+        columns += [tau * softplus(SHARPNESS * (u - k)) / SHARPNESS for k in self.knots]
+        columns += [0.1 * logt, 0.1 * logt ** 2, tau * logt]
+        return np.column_stack(columns)
 
     def fit(self, slew, load, measured):
         measured = np.asarray(measured, float)
+        target = measured - self.offset(np.asarray(slew, float))
+        design = self.design(slew, load)
         weights = 1.0 / bound(measured) ** 2
+        # columns scaled to equal weight; tau times ln x and ln t are close to collinear
+        scale = np.sqrt(np.average(design ** 2, axis=0, weights=weights))
+        scale[scale == 0] = 1.0
         regression = LinearRegression(fit_intercept=False)
-        regression.fit(self.design(slew, load), measured, sample_weight=weights)
-        self.coefficients = regression.coef_
+        regression.fit(design / scale, target, sample_weight=weights)
+        self.coefficients = regression.coef_ / scale
         return self
 
     def predict(self, slew, load):
         if self.coefficients is None:
             raise ValueError("model is not fitted")
-        return self.design(slew, load) @ self.coefficients
+        slew = np.atleast_1d(np.asarray(slew, float))
+        return self.design(slew, load) @ self.coefficients + self.offset(slew)
 
     def to_dict(self) -> dict:
-        return {"form": self.form, "resistance_kohm_ns_per_pf": self.resistance,
+        return {"form": self.form, "resistance_kohm": self.resistance,
                 "self_load_pf": self.self_load, "stage_tau_ns": self.stage_tau,
+                "knots": self.knots, "stage": self.stage, "delay": self.delay,
                 "coefficients": [float(c) for c in self.coefficients]}
 
     @classmethod
-    def from_dict(cls, data: dict) -> "ArcModel":
-        return cls(data["form"], data["resistance_kohm_ns_per_pf"], data["self_load_pf"],
-                   data["coefficients"], data.get("stage_tau_ns", 0.0))
+    def from_dict(cls, data: dict) -> "TableModel":
+        return cls(data["form"], data["resistance_kohm"], data["self_load_pf"],
+                   data.get("stage_tau_ns", 0.0), data.get("knots"), data.get("stage"),
+                   data["coefficients"], data.get("delay", True))
+
+
+def stage_design(slew):
+    """Terms of an inner stage's delay or slew, a function of the input slew alone."""
+    slew = np.atleast_1d(np.asarray(slew, float))
+    logt = np.log(slew / 0.1)
+    return np.column_stack([0.1 * logt ** k for k in range(STAGE_DEGREE + 1)] + [slew])
+
+
+def fit_stage(slew, measured) -> list[float]:
+    measured = np.asarray(measured, float)
+    regression = LinearRegression(fit_intercept=False)
+    regression.fit(stage_design(slew), measured, sample_weight=1.0 / bound(measured) ** 2)
+    return [float(c) for c in regression.coef_]
 
 
 # ----------------------------------------------------------------------------
@@ -141,39 +178,73 @@ class ArcModel:
 def split(rows: list[dict]):
     train = [r for r in rows if r["role"] == "train"]
     held = [r for r in rows if r["role"] == "held_out"]
-    if len(train) < 8 or len(held) < 2:
+    if len(train) < 12 or len(held) < 2:
         raise ValueError(f"{len(train)} training and {len(held)} held-out rows are too few")
     return train, held
 
 
-def columns(rows: list[dict], name: str) -> np.ndarray:
+def column(rows: list[dict], name: str) -> np.ndarray:
     try:
-        return np.array([float(r[name]) for r in rows])
+        values = np.array([float(r[name]) for r in rows])
     except KeyError:
         raise ValueError(f"samples have no column {name}") from None
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"samples column {name} holds a value that is not finite")
+    return values
 
 
-def fit_arc(rows: list[dict], form: str, parameters: dict) -> dict:
-    """Fit each table on training rows and judge it on held-out rows."""
+def fit_table(form: str, rows: list[dict], table: str, physics: dict) -> TableModel:
+    """Fit one table on the given rows. C_self is searched over a fixed count of values
+    and kept where the weighted sum of squares, the fit's own objective, is least."""
+    slew, load, measured = column(rows, "slew"), column(rows, "load"), column(rows, table)
+    delay = table.startswith("cell_")
+    stage = None
+    if form == "staged" and physics.get("inner"):
+        inner = physics["inner"]
+        stage = {"delay": fit_stage(slew, column(rows, inner["delay"])),
+                 "slew": fit_stage(slew, column(rows, inner["slew"]))}
+    if form in ("lecture", "slope"):
+        return TableModel(form, physics["resistance"], physics["self_load"],
+                          physics.get("stage_tau", 0.0), delay=delay).fit(slew, load, measured)
+
+    best = None
+    low, high = SELF_LOAD_SPAN
+    for self_load in np.geomspace(physics["self_load"] * low, physics["self_load"] * high,
+                                  SELF_LOAD_STEPS):
+        model = TableModel(form, physics["resistance"], self_load, stage=stage, delay=delay)
+        u = model.log_ratio(slew, load)
+        model.knots = list(np.linspace(u.min(), u.max(), KNOTS + 2)[1:-1])
+        model.fit(slew, load, measured)
+        ratio = float(np.sum(score(model.predict(slew, load), measured) ** 2))
+        if best is None or ratio < best[0]:
+            best = (ratio, model)
+    return best[1]
+
+
+def fit_arc(rows: list[dict], form: str, physics: dict, extra: dict | None = None) -> dict:
+    """Fit each table on training rows and judge it on held-out rows (and on extra sets)."""
     train, held = split(rows)
     result = {"form": form, "tables": {}, "held_out_worst_ratio": 0.0}
     for table in TABLES:
         edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
-        model = ArcModel(form, parameters[edge]["resistance"], parameters[edge]["self_load"],
-                         stage_tau=parameters[edge].get("stage_tau", 0.0))
-        model.fit(columns(train, "slew"), columns(train, "load"), columns(train, table))
-        fitted = summary(model.predict(columns(train, "slew"), columns(train, "load")),
-                         columns(train, table))
-        judged = summary(model.predict(columns(held, "slew"), columns(held, "load")),
-                         columns(held, table))
-        judged["worst_at"] = {k: held[judged["worst_index"]][k] for k in ("slew", "load")}
-        result["tables"][table] = {"model": model.to_dict(), "training": fitted,
-                                   "held_out": judged}
-        result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"], judged["worst_ratio"])
+        model = fit_table(form, train, table, physics[edge])
+        entry = {"model": model.to_dict()}
+        for name, subset in [("training", train), ("held_out", held)] + list((extra or {}).items()):
+            judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
+                             column(subset, table))
+            judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
+            entry[name] = judged
+        result["tables"][table] = entry
+        result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
+                                             entry["held_out"]["worst_ratio"])
     result["written"] = result["held_out_worst_ratio"] <= 1.0
     return result
 
 
 def predictor(table_result: dict):
-    model = ArcModel.from_dict(table_result["model"])
-    return lambda slew, load: model.predict(np.atleast_1d(slew), np.atleast_1d(load))
+    model = TableModel.from_dict(table_result["model"])
+
+    def evaluate(slew, load):
+        slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
+        return model.predict(slew.ravel(), load.ravel()).reshape(slew.shape)
+    return evaluate

@@ -74,6 +74,15 @@ def cache_key(deck: Deck, models: Path, section: str) -> str:
     return digest.hexdigest()
 
 
+def include_path(netlist: Path) -> str:
+    """The netlist copy as a run folder (build/runs/workerN) sees it, so that a copy of
+    the build tree hits the same cache entries."""
+    netlist = Path(netlist)
+    if netlist.parent.name != "netlists":
+        raise SimulationError(f"netlist {netlist} is not a copy under build/netlists")
+    return f"../../netlists/{netlist.name}"
+
+
 def write_atomic(path: Path, text: str):
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}.tmp")

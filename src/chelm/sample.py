@@ -2,6 +2,7 @@
 # sample.py  Sample points and slew-banded arc decks
 # ----------------------------------------------------------------------------
 import csv
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +12,7 @@ import numpy as np
 from scipy.stats import qmc
 
 from .kit import Kit, KitLiberty, corner_of
-from .pool import Deck, Pool, SimulationError
+from .pool import Deck, Pool, SimulationError, include_path, write_atomic
 
 DECKS = Path(__file__).parent / "decks"
 SEED = 20261219
@@ -20,8 +21,10 @@ HELD_OUT = 10
 EDGE_TRAINING = 8
 BANDS = 3
 # Output edges at the smallest loads last about 6 ps, whatever the input ramp, and
-# a 10 ps step moved their 20% to 80% time by 13%
-MAX_STEP = 1e-12
+# a 10 ps step moved their 20% to 80% time by 13%. A step of exactly 1 ps lined up
+# with PWL corners on the 0.1 ps grid and stopped ngspice with 'timestep too
+# small', so the step is kept off that grid.
+MAX_STEP = 0.9876543e-12
 SETTLE_OHMS = 10e3
 SETTLE_FARADS = 5e-15
 POWER_PORTS = {"VPWR": "vdd", "KAPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
@@ -118,8 +121,10 @@ def ports_of(netlist: Path, cell: str) -> list[str]:
     raise SimulationError(f"{netlist} has no subckt {cell}")
 
 
-def _ns(value: float) -> str:
-    return f"{value:.6g}n"
+def _on_grid(seconds: float) -> str:
+    """PWL corners on a 0.1 ps grid: corners of two copies a few attoseconds apart
+    stop ngspice with 'timestep too small'."""
+    return f"{round(seconds / 1e-13)}e-13"
 
 
 def arc_decks(arc: dict, points: list[Point], slews: list[float], cell: str, netlist: Path,
@@ -167,7 +172,7 @@ def arc_decks(arc: dict, points: list[Point], slews: list[float], cell: str, net
                     mapping.append(f"open{index}_{port}")
             copies.append(copy_text.substitute(
                 index=index, slew_ns=f"{point.slew:.6g}", load_pf=f"{point.load:.6g}",
-                t1=f"{t1:.6g}", t2=f"{t1 + ramp:.6g}", t3=f"{t3:.6g}", t4=f"{t3 + ramp:.6g}",
+                t1=_on_grid(t1), t2=_on_grid(t1 + ramp), t3=_on_grid(t3), t4=_on_grid(t3 + ramp),
                 vdd=vdd, ports=" ".join(mapping), cell=cell))
             nodes = [("out", f"out{index}", positive)]
             for k, net in enumerate(internal):
@@ -180,13 +185,14 @@ def arc_decks(arc: dict, points: list[Point], slews: list[float], cell: str, net
                     edge_in_rise="rise" if follows else "fall",
                     edge_in_fall="fall" if follows else "rise", **levels))
 
-        stop = max(stops)
+        # a stop time off the step grid ended some runs with 'timestep too small'
+        stop = math.ceil(max(stops) / 1e-11) * 1e-11
         max_step = MAX_STEP
         title = f"{cell} {arc['related_pin']} to {arc['pin']} band {number}"
         text = template("arc.sp").substitute(
             kind=kind, title=title, models=kit.models, section=corner["process"],
-            temp=corner["temp"], netlist=Path(netlist).resolve(), vdd=vdd,
-            copies="\n".join(copies), step=f"{max_step:.4g}", stop=f"{stop:.6g}",
+            temp=corner["temp"], netlist=include_path(netlist), vdd=vdd,
+            copies="\n".join(copies), step=f"{max_step:.4g}", stop=_on_grid(stop),
             max_step=f"{max_step:.4g}", measures="".join(measures))
         name = f"{kind}-{cell}-{arc['related_pin']}-{arc['pin']}-band{number}"
         decks.append((Deck(name, text, netlists=[netlist]), members))
@@ -252,6 +258,17 @@ def read_rows(path: Path) -> list[dict]:
 
 def arc_name(arc: dict) -> str:
     return f"{arc['related_pin']}-{arc['pin']}"
+
+
+def sample_devices(corner_name: str, build: Path, kit: Kit, pool: Pool | None = None) -> Path:
+    """The iv and cap sweeps of every device flavour, kept as ngspice gave them."""
+    from .devices import sweep_decks
+    corner = corner_of(corner_name)
+    pool = pool or Pool(build, kit.models, corner["process"])
+    results = pool.run(sweep_decks(corner_name, kit))
+    path = Path(build) / corner_name / "samples" / "devices.json"
+    write_atomic(path, json.dumps(results))
+    return path
 
 
 def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,

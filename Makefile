@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# Makefile  Characterisation flow of the chelm library
+# ----------------------------------------------------------------------------
+PYTHON  ?= .venv/bin/python
+# the sources of this tree, not the editable install, so that a patched copy runs as patched
+CHELM   ?= PYTHONPATH=src $(PYTHON) -m chelm.cli
+CORNER  ?= tt_025C_1v80
+CELLS   ?= cells/lpflow6.txt
+BUILD   ?= build
+LIB      = $(BUILD)/lib/$(CORNER)
+BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
+
+.PHONY: all venv discover sample fit lib check study test clean
+
+all: lib check
+
+# Environment
+venv: .venv/bin/chelm
+.venv/bin/chelm: pyproject.toml
+	python3.11 -m venv .venv
+	.venv/bin/pip install --quiet --upgrade pip
+	.venv/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+# Flow
+discover: venv
+	$(CHELM) --build $(BUILD) discover $(BUILT)
+
+sample: discover
+	$(CHELM) --build $(BUILD) sample --cells $(CELLS) --corner $(CORNER)
+
+fit: sample
+	$(CHELM) --build $(BUILD) fit --cells $(CELLS) --corner $(CORNER)
+
+lib: fit
+	$(CHELM) --build $(BUILD) lib --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) merge $(LIB)/chelm.lib $(addprefix $(LIB)/,$(addsuffix .lib,$(BUILT)))
+
+# Own checks on the written library
+check: venv
+	$(CHELM) --build $(BUILD) check written --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) check capacitance --cells $(CELLS) --corner $(CORNER)
+
+# Model study on the grid decks (not part of CI)
+study: discover
+	$(CHELM) --build $(BUILD) sample --grid --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) study --cells $(CELLS) --corner $(CORNER)
+
+test: venv
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf $(BUILD)

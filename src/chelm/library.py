@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# library.py  Cell records from fits, and the lib command
+# ----------------------------------------------------------------------------
+import json
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from .capacitance import pin_capacitance
+from .fit import TABLES, predictor
+from .kit import Kit, KitLiberty, corner_of, lef_area
+from .liberty import cell_group, library_group, table_shapes, write_cell
+from .model import device_fit, fit_path
+from .netlist import read_subckt
+from .pool import write_atomic
+from .tables import refine, sample
+
+GMIN = 1e-15
+REFINE_TOLERANCE = 0.01
+# 0.2 ps, a tenth of the 2 ps bound: delays that cross zero have no relative error
+REFINE_FLOOR_NS = 0.0002
+MAX_CAPACITANCE_STEPS = 60
+
+
+# ----------------------------------------------------------------------------
+# max_capacitance
+# ----------------------------------------------------------------------------
+def max_capacitance(transitions, slews, loads, limit: float) -> float:
+    """Load at which the worst modelled output transition reaches the limit,
+    over the slew box; the box's largest load where it never does."""
+    low, high = min(loads), max(loads)
+    grid = np.geomspace(min(slews), max(slews), 8)
+
+    def excess(load):
+        return max(float(np.max(model(grid, np.full_like(grid, load)))) for model in transitions) - limit
+
+    if excess(high) <= 0:
+        return high
+    if excess(low) >= 0:
+        raise ValueError(f"output transition is over {limit} ns at the smallest load {low} pF")
+    return brentq(excess, low, high, maxiter=MAX_CAPACITANCE_STEPS, xtol=1e-7)
+
+
+# ----------------------------------------------------------------------------
+# Cell record
+# ----------------------------------------------------------------------------
+def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLiberty,
+                fits: dict) -> tuple[dict, list[dict]]:
+    cell = data["cell"]
+    devices = read_subckt(Path(data["netlist"]), cell).devices
+    limit = liberty.number("default_max_transition")
+    pins, omitted = {}, []
+
+    for name in data["inputs"]:
+        on_pin = [{"name": d.name, "gate": d.gate, "model": d.model, "w": d.w, "l": d.l,
+                   "m": d.m, "fingers": 1} for d in devices if d.gate == name]
+        value = pin_capacitance(on_pin, fits)
+        pins[name] = {"direction": "input", "capacitance": value, "rise_capacitance": value,
+                      "fall_capacitance": value,
+                      "related_power_pin": data["pins"][name]["related_power_pin"],
+                      "related_ground_pin": data["pins"][name]["related_ground_pin"]}
+
+    for name in data["outputs"]:
+        pin = {"direction": "output", "function": data["pins"][name]["function"],
+               "related_power_pin": data["pins"][name]["related_power_pin"],
+               "related_ground_pin": data["pins"][name]["related_ground_pin"], "timing": []}
+        transitions, boxes = [], []
+        for arc in [a for a in data["arcs"] if a["pin"] == name]:
+            path = fit_path(build, corner, cell, arc)
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is missing; run chelm fit first")
+            result = json.loads(path.read_text())
+            if len(arc["states"]) > 1:
+                raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
+                                 "sensitising states are not written yet")
+            if not result["written"]:
+                worst = max(result["tables"].items(), key=lambda t: t[1]["held_out"]["worst_ratio"])
+                omitted.append({"cell": cell, "arc": result["arc"], "table": worst[0],
+                                **{k: worst[1]["held_out"][k] for k in
+                                   ("worst_ratio", "worst_percent", "worst_ps", "worst_at")}})
+                continue
+
+            slews, loads = liberty.grids(cell, arc["related_pin"], name)
+            models = [predictor(result["tables"][table]) for table in TABLES]
+            rows, columns = refine(slews, loads, models, REFINE_TOLERANCE, floor=REFINE_FLOOR_NS)
+            timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
+                      "timing_type": arc["timing_type"], "when": arc["when"],
+                      "sdf_cond": arc["sdf_cond"], "index_1": rows, "index_2": columns}
+            for table, model in zip(TABLES, models):
+                timing[table] = sample(rows, columns, model).tolist()
+            pin["timing"].append(timing)
+            transitions += models[2:]
+            boxes.append((slews, loads))
+        if transitions:
+            slews = [s for box in boxes for s in box[0]]
+            loads = [min(max(box[1]) for box in boxes), max(min(box[1]) for box in boxes)]
+            pin["max_capacitance"] = max_capacitance(transitions, slews, loads, limit)
+        pins[name] = pin
+
+    record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],
+              "pins": pins}
+    return record, omitted
+
+
+# ----------------------------------------------------------------------------
+# lib command
+# ----------------------------------------------------------------------------
+def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list[str]:
+    liberty = KitLiberty(kit.liberty(corner))
+    fits = device_fit(corner, build)
+    records, omitted = [], []
+    for data in cells:
+        record, missed = cell_record(data, corner, build, kit, liberty, fits)
+        records.append(record)
+        omitted += missed
+
+    header = library_group(f"chelm_{corner}", liberty.header, liberty.voltage_map,
+                           corner_of(corner), GMIN, table_shapes(records))
+    folder = Path(build) / "lib" / corner
+    lines = []
+    for record in records:
+        path = write_cell(folder / f"{record['cell']}.lib", header, cell_group(record))
+        arcs = sum(len(p.get("timing", [])) for p in record["pins"].values())
+        lines.append(f"{record['cell']:45s} {arcs} arcs written  {path}")
+    write_atomic(folder / "omitted.json", json.dumps(omitted, indent=1))
+    for miss in omitted:
+        lines.append(f"{miss['cell']:45s} {miss['arc']:10s} left out: {miss['table']} "
+                     f"held-out worst {miss['worst_percent']:.2f}% ({miss['worst_ps']:.2f} ps)")
+    return lines

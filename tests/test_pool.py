@@ -1,0 +1,50 @@
+# ----------------------------------------------------------------------------
+# test_pool.py  Deck cache key, result parsing and job count
+# ----------------------------------------------------------------------------
+import pytest
+
+from chelm.kit import Kit, netlist_copy
+from chelm.pool import Deck, SimulationError, cache_key, include_path, job_count, parse_results
+
+
+def test_cache_key_changes_when_an_edit_keeps_the_size(tmp_path):
+    kit = Kit()
+    netlist = netlist_copy("lpflow_isobufsrc_4", tmp_path, kit)
+    deck = Deck("d", "* title\n.include ../../netlists/x\n.end\n", netlists=[netlist])
+    before = cache_key(deck, kit.models, "tt")
+    text = netlist.read_text()
+    edited = text.replace("l=150000u", "l=300000u", 1)
+    assert len(edited) == len(text) and edited != text
+    netlist.write_text(edited)
+    assert cache_key(deck, kit.models, "tt") != before
+
+
+def test_cache_key_follows_the_deck_text_and_corner(tmp_path):
+    kit = Kit()
+    first = cache_key(Deck("d", "* a\n"), kit.models, "tt")
+    assert cache_key(Deck("d", "* b\n"), kit.models, "tt") != first
+    assert cache_key(Deck("d", "* a\n"), kit.models, "ss") != first
+
+
+def test_parse_results_fails_on_a_missing_value():
+    log = "c1_rise              =  1.5e-10 targ= 1 trig= 0\n"
+    assert parse_results(log, ["c1_rise"]) == {"c1_rise": 1.5e-10}
+    with pytest.raises(SimulationError, match="c1_fall"):
+        parse_results(log, ["c1_rise", "c1_fall"])
+    with pytest.raises(SimulationError):
+        parse_results("c1_rise = failed\n", ["c1_rise"])
+
+
+def test_job_count_refuses_a_garbled_setting(monkeypatch):
+    monkeypatch.setenv("CHELM_JOBS", "3")
+    assert job_count() == 3
+    for value in ("0", "two", "-1"):
+        monkeypatch.setenv("CHELM_JOBS", value)
+        with pytest.raises(ValueError):
+            job_count()
+
+
+def test_include_path_needs_a_netlist_copy(tmp_path):
+    assert include_path(tmp_path / "netlists" / "a.spice") == "../../netlists/a.spice"
+    with pytest.raises(SimulationError):
+        include_path(tmp_path / "a.spice")
