@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------------
+# test_library.py  max_capacitance from the transition models
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from chelm.library import max_capacitance
+
+SLEWS = [0.01, 0.1, 1.5]
+LOADS = [0.0005, 0.01, 0.2]
+
+
+def ramp(per_pf, slew_share=0.1):
+    return lambda slew, load: 0.01 + per_pf * np.asarray(load) + slew_share * np.asarray(slew)
+
+
+def test_load_where_the_transition_reaches_the_limit():
+    # 0.01 + 10 C + 0.15 = 1.5 at C = 0.134 pF, worst over slews at 1.5 ns
+    assert max_capacitance([ramp(10.0)], SLEWS, LOADS, 1.5) == pytest.approx(0.134, rel=1e-4)
+
+
+def test_the_worst_transition_model_sets_it_in_either_order():
+    slow, fast = ramp(12.0), ramp(10.0)
+    expected = (1.5 - 0.01 - 0.15) / 12.0
+    assert max_capacitance([slow, fast], SLEWS, LOADS, 1.5) == pytest.approx(expected, rel=1e-4)
+    assert max_capacitance([fast, slow], SLEWS, LOADS, 1.5) == pytest.approx(expected, rel=1e-4)
+
+
+def test_limit_past_the_box_gives_the_largest_load():
+    assert max_capacitance([ramp(5.0)], SLEWS, LOADS, 1.5) == max(LOADS)
+    # just past the box edge: 0.01 + 6.7 * 0.2 + 0.15 = 1.5 at 0.2 pF exactly
+    assert max_capacitance([ramp(6.69)], SLEWS, LOADS, 1.5) == max(LOADS)
+    assert max_capacitance([ramp(6.71)], SLEWS, LOADS, 1.5) < max(LOADS)
+
+
+def test_a_transition_over_the_limit_at_the_smallest_load_fails():
+    with pytest.raises(ValueError, match="smallest load"):
+        max_capacitance([ramp(10.0, slew_share=1.0)], SLEWS, LOADS, 1.5)
