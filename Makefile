@@ -34,7 +34,7 @@ fit: sample
 
 lib: fit
 	$(CHELM) --build $(BUILD) lib --cells $(CELLS) --corner $(CORNER)
-	$(CHELM) merge $(LIB)/chelm.lib $(addprefix $(LIB)/,$(addsuffix .lib,$(BUILT)))
+	$(CHELM) merge $(LIB)/chelm.lib $$(cat $(LIB)/written.txt)
 
 # Own checks on the written library
 check: venv
@@ -42,7 +42,7 @@ check: venv
 	$(CHELM) --build $(BUILD) check capacitance --cells $(CELLS) --corner $(CORNER)
 
 # Model study on the grid decks (not part of CI)
-study: discover
+study: fit
 	$(CHELM) --build $(BUILD) sample --grid --cells $(CELLS) --corner $(CORNER)
 	$(CHELM) --build $(BUILD) study --cells $(CELLS) --corner $(CORNER)
 

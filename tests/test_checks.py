@@ -60,3 +60,11 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     pending.write_text("key_without_reason\n")
     with pytest.raises(CheckError, match="key and a reason"):
         pending_rows(pending)
+
+
+def test_a_cell_with_every_arc_left_out_needs_its_own_row(tmp_path):
+    rows = "".join(f"{arc_key(CORNER, CELL, a)}  left out\n" for a in ("A-X", "SLEEP-X"))
+    pending = build_tree(tmp_path, {"A-X": 1.2, "SLEEP-X": 1.3}, ["A-X", "SLEEP-X"], rows)
+    assert any("so the cell is" in f for f in check_written(CELLS, CORNER, tmp_path, pending))
+    pending.write_text(rows + f"cell:{CELL}/{CORNER}  left out\n")
+    assert check_written(CELLS, CORNER, tmp_path, pending) == []

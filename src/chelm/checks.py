@@ -61,6 +61,14 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path) ->
 
     failures = []
     for data in cells:
+        cell_key = f"cell:{data['cell']}/{corner}"
+        names = {f"{a['related_pin']}-{a['pin']}" for a in data["arcs"]}
+        whole = all(arc_key(corner, data["cell"], n) in left_out for n in names)
+        if whole and cell_key not in rows:
+            failures.append(f"{cell_key}: every arc is left out, so the cell is, but it is "
+                            f"not in {pending}")
+        if not whole and cell_key in rows:
+            failures.append(f"{cell_key}: the cell is written but still in {pending}")
         for arc in data["arcs"]:
             name = f"{arc['related_pin']}-{arc['pin']}"
             key = arc_key(corner, data["cell"], name)
@@ -91,14 +99,13 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path) ->
 # ----------------------------------------------------------------------------
 # Pin capacitance and max_capacitance against direct runs
 # ----------------------------------------------------------------------------
-def _liberty_pins(path: Path, cell: str) -> dict:
+def _liberty_cells(path: Path) -> dict:
     if not Path(path).is_file():
         raise CheckError(f"library {path} is missing")
     library = parse_liberty(Path(path).read_text())
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') == cell:
-            return {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
-    raise CheckError(f"{path} has no cell {cell}")
+    return {str(group.args[0]).strip('"'): {str(pin.args[0]).strip('"'): pin
+                                            for pin in group.get_groups("pin")}
+            for group in library.get_groups("cell")}
 
 
 def _number(pin, name: str) -> float | None:
@@ -114,9 +121,16 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit) -> list[
     pool = Pool(build, kit.models, settings["process"])
     failures, lines = [], []
 
+    written = _liberty_cells(library)
+    if not written:
+        raise CheckError(f"{library} holds no cell")
     decks, jobs = [], []
     for data in cells:
-        pins = _liberty_pins(library, data["cell"])
+        if data["cell"] not in written:
+            # left out whole; check written holds it to its pending row
+            lines.append(f"{data['cell']} is not in the library")
+            continue
+        pins = written[data["cell"]]
         pin = data["inputs"][0]
         others = {p: 0 for p in data["inputs"] if p != pin}
         state = next((a["states"][0] for a in data["arcs"] if a["related_pin"] == pin), {})

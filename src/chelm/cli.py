@@ -49,7 +49,7 @@ def command_sample(args, kit):
     from .sample import sample_arcs, sample_devices
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     start = time.time()
-    sample_devices(args.corner, args.build, kit)
+    sample_devices(cells, args.corner, args.build, kit)
     written = sample_arcs(cells, args.corner, args.build, kit, kind="grid" if args.grid else "arc")
     for name, path in written.items():
         print(f"{name:50s} {path}")

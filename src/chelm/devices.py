@@ -71,9 +71,15 @@ def is_pfet(model: str) -> bool:
     raise FitError(f"model {model} is neither an nfet nor a pfet")
 
 
-def flavours() -> list[dict]:
-    return [{"model": model, "w": w, "l": LENGTH, "key": flavour_key(model, w, LENGTH),
-             "pfet": is_pfet(model)} for model, w in FLAVOURS]
+def flavours(entries=None) -> list[dict]:
+    """Flavours as (model, w, l) entries, by default the seven of the first cells."""
+    if entries is None:
+        entries = [(model, w, LENGTH) for model, w in FLAVOURS]
+    entries = sorted({(model, float(w), float(l)) for model, w, l in entries})
+    if not entries:
+        raise FitError("no device flavours to sweep")
+    return [{"model": model, "w": w, "l": l, "key": flavour_key(model, w, l),
+             "pfet": is_pfet(model)} for model, w, l in entries]
 
 
 # ----------------------------------------------------------------------------
@@ -85,11 +91,11 @@ def _common(corner: str, kit: Kit) -> dict:
             "temp": f"{settings['temp']:g}", "vdd": f"{settings['vdd']:g}"}
 
 
-def iv_deck(corner: str, kit: Kit) -> Deck:
+def iv_deck(corner: str, kit: Kit, entries=None) -> Deck:
     common = _common(corner, kit)
     vdd = corner_of(corner)["vdd"]
     lines, currents = [], []
-    for index, flavour in enumerate(flavours()):
+    for index, flavour in enumerate(flavours(entries)):
         size = f"w={flavour['w']} l={flavour['l']}"
         for bias_index, bias in enumerate(BODY_BIAS):
             tag = f"{index}_{bias_index}"
@@ -120,11 +126,11 @@ def _step(first: float, second: float) -> str:
     return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
 
 
-def cap_deck(corner: str, kit: Kit) -> Deck:
+def cap_deck(corner: str, kit: Kit, entries=None) -> Deck:
     common = _common(corner, kit)
     vdd = corner_of(corner)["vdd"]
     lines, measures = [], []
-    for index, flavour in enumerate(flavours()):
+    for index, flavour in enumerate(flavours(entries)):
         size = f"w={flavour['w']} l={flavour['l']}"
         model = flavour["model"]
 
@@ -154,21 +160,21 @@ def cap_deck(corner: str, kit: Kit) -> Deck:
     return Deck(f"cap_{corner}", text)
 
 
-def sweep_decks(corner: str, kit: Kit) -> list[Deck]:
-    return [iv_deck(corner, kit), cap_deck(corner, kit)]
+def sweep_decks(corner: str, kit: Kit, entries=None) -> list[Deck]:
+    return [iv_deck(corner, kit, entries), cap_deck(corner, kit, entries)]
 
 
 # ----------------------------------------------------------------------------
 # Sweep data
 # ----------------------------------------------------------------------------
-def read_iv(text: str, corner: str) -> dict:
+def read_iv(text: str, corner: str, entries=None) -> dict:
     """Sweep table of the iv deck as {key: {bias: (vgs, vds, ids)}}, magnitudes."""
     vdd = corner_of(corner)["vdd"]
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
         raise FitError(f"iv sweep of {corner} is empty")
     header = [name.lower() for name in lines[0]]
-    expected = ["v-sweep", "v(ds)"] + [f"i(vm{index}_{bias})" for index in range(len(FLAVOURS))
+    expected = ["v-sweep", "v(ds)"] + [f"i(vm{index}_{bias})" for index in range(len(flavours(entries)))
                                        for bias in range(len(BODY_BIAS))]
     if header != expected:
         raise FitError(f"iv sweep of {corner} has columns {' '.join(header[:4])} ..., "
@@ -189,7 +195,7 @@ def read_iv(text: str, corner: str) -> dict:
         raise FitError(f"iv sweep of {corner} stops short of vdd {vdd}")
 
     data = {}
-    for index, flavour in enumerate(flavours()):
+    for index, flavour in enumerate(flavours(entries)):
         data[flavour["key"]] = {
             bias * vdd: (vgs, vds, np.abs(table[:, 2 + index * len(BODY_BIAS) + bias_index]))
             for bias_index, bias in enumerate(BODY_BIAS)}
@@ -314,13 +320,13 @@ def fit_subthreshold(sweeps: dict, vdd: float, temp: float, threshold: float) ->
 # ----------------------------------------------------------------------------
 # Capacitance
 # ----------------------------------------------------------------------------
-def capacitance_fit(values: dict, corner: str) -> dict:
+def capacitance_fit(values: dict, corner: str, entries=None) -> dict:
     """Gate, gate-drain overlap and drain diffusion capacitance per um of width
     (MOS and Delay Models, slide 57), each the charge over the whole swing
     divided by vdd and averaged over both edges."""
     vdd = corner_of(corner)["vdd"]
     fits = {}
-    for index, flavour in enumerate(flavours()):
+    for index, flavour in enumerate(flavours(entries)):
         entry = {}
         for prefix, name in (("g", "cgate_ff_per_um"), ("m", "cgd_ff_per_um"),
                              ("d", "cdiff_ff_per_um")):
@@ -351,7 +357,7 @@ def check_rms(key: str, region: str, value: float):
                        f"{RMS_LIMIT[region]:.2f}")
 
 
-def fit(results: dict, corner: str) -> dict:
+def fit(results: dict, corner: str, entries=None) -> dict:
     """Fit of every flavour at the corner, keyed by flavour_key. Voltages and
     currents are magnitudes in SI units:
 
@@ -373,11 +379,11 @@ def fit(results: dict, corner: str) -> dict:
     files = results[f"iv_{corner}"].get("files", {})
     if f"iv_{corner}.txt" not in files:
         raise FitError(f"deck iv_{corner} wrote no iv_{corner}.txt")
-    sweeps = read_iv(files[f"iv_{corner}.txt"], corner)
-    capacitance = capacitance_fit(results[f"cap_{corner}"].get("values", {}), corner)
+    sweeps = read_iv(files[f"iv_{corner}.txt"], corner, entries)
+    capacitance = capacitance_fit(results[f"cap_{corner}"].get("values", {}), corner, entries)
 
     fits = {}
-    for flavour in flavours():
+    for flavour in flavours(entries):
         key = flavour["key"]
         vgs, vds, ids = sweeps[key][0.0]
         try:

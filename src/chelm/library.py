@@ -118,12 +118,20 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list
     header = library_group(f"chelm_{corner}", liberty.header, liberty.voltage_map,
                            corner_of(corner), GMIN, table_shapes(records))
     folder = Path(build) / "lib" / corner
-    lines = []
+    lines, written = [], []
     for record in records:
-        path = write_cell(folder / f"{record['cell']}.lib", header, cell_group(record))
+        path = folder / f"{record['cell']}.lib"
         arcs = sum(len(p.get("timing", [])) for p in record["pins"].values())
+        if arcs == 0:
+            # a cell without one written arc is left out whole
+            path.unlink(missing_ok=True)
+            lines.append(f"{record['cell']:45s} left out: no arc met its bound")
+            continue
+        write_cell(path, header, cell_group(record))
+        written.append(str(path))
         lines.append(f"{record['cell']:45s} {arcs} arcs written  {path}")
     write_atomic(folder / "omitted.json", json.dumps(omitted, indent=1))
+    write_atomic(folder / "written.txt", "".join(f"{path}\n" for path in written))
     for miss in omitted:
         lines.append(f"{miss['cell']:45s} {miss['arc']:10s} left out: {miss['table']} "
                      f"held-out worst {miss['worst_percent']:.2f}% ({miss['worst_ps']:.2f} ps)")

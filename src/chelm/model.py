@@ -29,7 +29,10 @@ def fit_devices(corner: str, build: Path) -> dict:
     path = Path(build) / corner / "samples" / "devices.json"
     if not path.is_file():
         raise FileNotFoundError(f"{path} is missing; run chelm sample first")
-    fits = devices.fit(json.loads(path.read_text()), corner)
+    sweeps = json.loads(path.read_text())
+    if not isinstance(sweeps, dict) or "flavours" not in sweeps or "results" not in sweeps:
+        raise ValueError(f"{path} is garbled; run chelm sample again")
+    fits = devices.fit(sweeps["results"], corner, [tuple(f) for f in sweeps["flavours"]])
     write_atomic(Path(build) / corner / "fit" / "devices.json", json.dumps(fits, indent=1))
     return fits
 

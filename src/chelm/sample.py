@@ -260,14 +260,19 @@ def arc_name(arc: dict) -> str:
     return f"{arc['related_pin']}-{arc['pin']}"
 
 
-def sample_devices(corner_name: str, build: Path, kit: Kit, pool: Pool | None = None) -> Path:
-    """The iv and cap sweeps of every device flavour, kept as ngspice gave them."""
+def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
+                   pool: Pool | None = None) -> Path:
+    """The iv and cap sweeps of every device flavour (model, W, L) of the cells'
+    netlist copies, kept as ngspice gave them."""
     from .devices import sweep_decks
+    from .netlist import read_subckt
+    entries = sorted({(d.model, d.w, d.l) for data in cells
+                      for d in read_subckt(Path(data["netlist"]), data["cell"]).devices})
     corner = corner_of(corner_name)
     pool = pool or Pool(build, kit.models, corner["process"])
-    results = pool.run(sweep_decks(corner_name, kit))
+    results = pool.run(sweep_decks(corner_name, kit, entries))
     path = Path(build) / corner_name / "samples" / "devices.json"
-    write_atomic(path, json.dumps(results))
+    write_atomic(path, json.dumps({"flavours": entries, "results": results}))
     return path
 
 
