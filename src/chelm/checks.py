@@ -2,13 +2,11 @@
 # checks.py  The project's own checks on the written library
 # ----------------------------------------------------------------------------
 import json
-import re
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from .capacitance import direct_decks, direct_result
-from .fit import bound
 from .kit import KitLiberty, corner_of
 from .pool import Pool
 from .sample import Point, arc_decks, collect, ports_of
@@ -89,7 +87,7 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path) ->
                 if key in rows:
                     failures.append(f"{key}: written but still in {pending}")
     for key in rows:
-        if key.startswith(f"arc:") and f"/{corner}/" in key and key not in left_out:
+        if key.startswith("arc:") and f"/{corner}/" in key and key not in left_out:
             if not any(key == arc_key(corner, d["cell"], f"{a['related_pin']}-{a['pin']}")
                        for d in cells for a in d["arcs"]):
                 failures.append(f"{key}: pending row names no arc of the built cells")

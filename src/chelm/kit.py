@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 

@@ -202,9 +202,6 @@ def arc_decks(arc: dict, points: list[Point], slews: list[float], cell: str, net
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
-FIELDS = ["slew", "load", "role", "cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-
-
 def collect(arc: dict, points: list[Point], decks, results: dict) -> list[dict]:
     """Rows in ns and pF, named by output edge as Liberty names its tables."""
     positive = arc["timing_sense"] == "positive_unate"
