@@ -34,7 +34,13 @@ fit: sample
 
 lib: fit
 	$(CHELM) --build $(BUILD) lib --cells $(CELLS) --corner $(CORNER)
-	$(CHELM) merge $(LIB)/chelm.lib $$(cat $(LIB)/written.txt)
+	@if [ -s $(LIB)/written.txt ]; then \
+	    echo "$(CHELM) merge $(LIB)/chelm.lib ..."; \
+	    $(CHELM) merge $(LIB)/chelm.lib $$(cat $(LIB)/written.txt); \
+	else \
+	    rm -f $(LIB)/chelm.lib; \
+	    echo "corner $(CORNER) left out: no cell has a written arc"; \
+	fi
 
 # Own checks on the written library
 check: venv

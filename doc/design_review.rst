@@ -9,9 +9,10 @@ chelm design findings
 1. Findings of the plan review
 ==============================
 
-The plan was reviewed before design work by reviewers who worked cases through
-it. Each finding below keeps its failing case, its severity and the fix taken,
-and names the test or run that covers it in this repository. A finding whose
+The findings below come from the plan's design review (chelm design review,
+section 1), which worked cases through the plan before design work. Each keeps
+its failing case, its severity and the fix taken, and names the test or run that
+covers it in this repository. A finding whose
 part is not built yet says so, and its part stands in ``signoff/pending``.
 
 The findings are listed in the following table.
