@@ -7,7 +7,8 @@ from string import Template
 
 from .devices import flavour_key
 from .elmore import finger_count
-from .kit import Kit, corner_of, subckt_text
+from .kit import Kit, corner_of
+from .netlist import read_subckt
 from .pool import Deck, include_path
 
 DECKS = Path(__file__).parent / "decks"
@@ -67,15 +68,6 @@ def pin_capacitance(devices_on_pin, fit: dict) -> float:
 # ----------------------------------------------------------------------------
 # Direct measurement
 # ----------------------------------------------------------------------------
-def _gate_nets(text: str) -> set[str]:
-    nets = set()
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][0] in "XxMm" and len(words) >= 6:
-            nets.add(words[2])
-    return nets
-
-
 def direct_decks(cell: str, ports: list, pin: str, levels: dict, netlist,
                  corner: str, kit: Kit) -> Deck:
     cell = kit.cell_name(cell)
@@ -86,7 +78,7 @@ def direct_decks(cell: str, ports: list, pin: str, levels: dict, netlist,
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CapacitanceError(f"netlist copy {netlist} is missing")
-    gates = _gate_nets(subckt_text(netlist.read_text(), cell))
+    gates = {device.gate for device in read_subckt(netlist, cell).devices}
     fixed = sorted(set(levels) & ({pin} | set(SUPPLY_HIGH) | set(SUPPLY_LOW)))
     if fixed:
         raise CapacitanceError(f"{', '.join(fixed)} cannot take a level")

@@ -94,8 +94,8 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
             boxes.append((slews, loads))
         if transitions:
             slews = [s for box in boxes for s in box[0]]
-            loads = [min(max(box[1]) for box in boxes), max(min(box[1]) for box in boxes)]
-            pin["max_capacitance"] = max_capacitance(transitions, slews, loads, limit)
+            shared = [max(min(box[1]) for box in boxes), min(max(box[1]) for box in boxes)]
+            pin["max_capacitance"] = max_capacitance(transitions, slews, shared, limit)
         pins[name] = pin
 
     record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],

@@ -185,7 +185,7 @@ def arc_decks(arc: dict, points: list[Point], slews: list[float], cell: str, net
                     edge_in_rise="rise" if follows else "fall",
                     edge_in_fall="fall" if follows else "rise", **levels))
 
-        # a stop time off the step grid ended some runs with 'timestep too small'
+        # stop time on a 10 ps grid
         stop = math.ceil(max(stops) / 1e-11) * 1e-11
         max_step = MAX_STEP
         title = f"{cell} {arc['related_pin']} to {arc['pin']} band {number}"
