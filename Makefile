@@ -10,9 +10,9 @@ BUILD   ?= build
 LIB      = $(BUILD)/lib/$(CORNER)
 BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
 
-.PHONY: all venv discover sample fit lib check study test clean
+.PHONY: all venv discover sample fit lib check report study test clean
 
-all: lib check
+all: lib check report
 
 # Environment
 venv: .venv/bin/chelm
@@ -46,6 +46,11 @@ lib: fit
 check: venv
 	$(CHELM) --build $(BUILD) check written --cells $(CELLS) --corner $(CORNER)
 	$(CHELM) --build $(BUILD) check capacitance --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) check leakage --cells $(CELLS) --corner $(CORNER)
+
+# Reports that gate nothing
+report: discover
+	$(CHELM) --build $(BUILD) report arcs --cells $(CELLS) --corner $(CORNER)
 
 # Model study on the grid decks (not part of CI)
 study: fit

@@ -92,14 +92,17 @@ The findings are listed in the following table.
      - serious
      - The enable arc moves Q once a pulse, and a leak operating point settles Q to D.
      - Two preset copies a point; .nodeset for stored leakage states.
-     - Not built (``cell:...inputisolatch_1``, ``leakage:tt_025C_1v80``).
+     - Not built for the latch (``cell:...inputisolatch_1``). The combinational cells'
+       leakage states are measured by operating points in the leak decks.
    * - R10
      - serious
      - At the default gmin an off nfet draws 1.84 pA, and every state lies under the
        20 pA floor, so a model that writes zero passes.
      - gmin 1e-15 in every deck and in sign-off's options; one state a cell at 10%.
      - Every deck template sets gmin 1e-15 and ``signoff/chelm.toml`` passes it to
-       sign-off. The leakage check is not built (``leakage:tt_025C_1v80``).
+       sign-off. ``chelm check leakage`` holds every state to 10% or 20 pA and the
+       largest state of each cell to 10% with no floor; ``tests/test_leakage.py``
+       fails a factor-2 error and a state 10.1% off with no floor.
    * - R11
      - minor
      - VPWR reaches no device in the KAPWR cells.

@@ -68,3 +68,15 @@ def test_a_cell_with_every_arc_left_out_needs_its_own_row(tmp_path):
     assert any("so the cell is" in f for f in check_written(CELLS, CORNER, tmp_path, pending))
     pending.write_text(rows + f"cell:{CELL}/{CORNER}  left out\n")
     assert check_written(CELLS, CORNER, tmp_path, pending) == []
+
+
+def test_left_out_leakage_needs_its_row_and_a_written_one_none(tmp_path):
+    rows = f"{arc_key(CORNER, CELL, 'A-X')}  left out\n"
+    pending = build_tree(tmp_path, {"A-X": 1.2, "SLEEP-X": 0.7}, ["A-X"], rows)
+    omitted = tmp_path / "lib" / CORNER / "omitted.json"
+    omitted.write_text(json.dumps([{"cell": CELL, "arc": "A-X"}, {"cell": CELL, "arc": "leakage"}]))
+    assert any("leakage groups left out" in f for f in check_written(CELLS, CORNER, tmp_path, pending))
+    pending.write_text(rows + f"leakage:{CELL}/{CORNER}  left out\n")
+    assert check_written(CELLS, CORNER, tmp_path, pending) == []
+    omitted.write_text(json.dumps([{"cell": CELL, "arc": "A-X"}]))
+    assert any("still in" in f for f in check_written(CELLS, CORNER, tmp_path, pending))

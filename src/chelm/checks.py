@@ -8,6 +8,7 @@ from liberty.parser import parse_liberty
 
 from .capacitance import direct_decks, direct_result
 from .kit import KitLiberty, corner_of
+from .leakage import check_leakage
 from .pool import Pool
 from .sample import Point, arc_decks, collect, ports_of
 
@@ -55,7 +56,8 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path) ->
         omitted = json.loads(omitted_path.read_text())
     except json.JSONDecodeError as error:
         raise CheckError(f"{omitted_path} is garbled: {error}") from None
-    left_out = {arc_key(corner, m["cell"], m["arc"]): m for m in omitted}
+    left_out = {arc_key(corner, m["cell"], m["arc"]): m for m in omitted if m["arc"] != "leakage"}
+    leakage_out = {f"leakage:{m['cell']}/{corner}" for m in omitted if m["arc"] == "leakage"}
 
     failures = []
     for data in cells:
@@ -86,7 +88,11 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path) ->
                     failures.append(f"{key}: written with held-out worst {worst:.3f} of the bound")
                 if key in rows:
                     failures.append(f"{key}: written but still in {pending}")
+    for key in leakage_out - set(rows):
+        failures.append(f"{key}: leakage groups left out but not in {pending}")
     for key in rows:
+        if key.startswith("leakage:") and key.endswith(f"/{corner}") and key not in leakage_out:
+            failures.append(f"{key}: leakage groups are written but still in {pending}")
         if key.startswith("arc:") and f"/{corner}/" in key and key not in left_out:
             if not any(key == arc_key(corner, d["cell"], f"{a['related_pin']}-{a['pin']}")
                        for d in cells for a in d["arcs"]):
@@ -193,6 +199,8 @@ def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Pa
         failures = check_written(cells, corner, build, pending)
     elif name == "capacitance":
         failures = check_capacitance(cells, corner, build, kit)
+    elif name == "leakage":
+        failures = check_leakage(cells, corner, build)
     else:
         raise CheckError(f"unknown check {name}")
     for failure in failures:

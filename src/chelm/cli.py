@@ -46,10 +46,13 @@ def command_discover(args, kit):
 
 
 def command_sample(args, kit):
+    from .leakage import sample_leakage
     from .sample import sample_arcs, sample_devices
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     start = time.time()
     sample_devices(cells, args.corner, args.build, kit)
+    if not args.grid:
+        print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit)}")
     written = sample_arcs(cells, args.corner, args.build, kit, kind="grid" if args.grid else "arc")
     for name, path in written.items():
         print(f"{name:50s} {path}")
@@ -83,6 +86,12 @@ def command_check(args, kit):
     sys.exit(1 if failed else 0)
 
 
+def command_report(args, kit):
+    from .report import report_arcs
+    cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
+    print(report_arcs(cells, args.corner, args.build, kit), end="")
+
+
 def command_study(args, kit):
     from .study import study
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
@@ -110,13 +119,19 @@ def main(argv=None):
             p.add_argument("--grid", action="store_true", help="grid decks of the model study")
         p.set_defaults(run=run)
 
+    p = sub.add_parser("report", help="discovered arcs against the kit's Liberty")
+    p.add_argument("name", choices=["arcs"])
+    p.add_argument("--cells", type=Path, default=Path("cells/lpflow6.txt"))
+    p.add_argument("--corner", default=CORNER)
+    p.set_defaults(run=command_report)
+
     p = sub.add_parser("merge", help="merge cell libraries under one header")
     p.add_argument("output")
     p.add_argument("files", nargs="+")
     p.set_defaults(run=command_merge)
 
     p = sub.add_parser("check", help="the project's own checks")
-    p.add_argument("name", choices=["capacitance", "written"])
+    p.add_argument("name", choices=["capacitance", "leakage", "written"])
     p.add_argument("--cells", type=Path, default=Path("cells/lpflow6.txt"))
     p.add_argument("--corner", default=CORNER)
     p.add_argument("--pending", default="signoff/pending")

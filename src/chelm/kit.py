@@ -237,6 +237,26 @@ class KitLiberty:
         raise KitError(f"{cell} has no delay table from {related_pin} to {pin} in the kit Liberty")
 
 
+    def arcs(self, cell: str) -> list[dict]:
+        """Timing arcs of a kit cell: pin, related_pin, timing_sense, timing_type, when."""
+        block = _cell_block(self.text, cell)
+        found = []
+        for pin in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
+            body = _balanced(block, pin.end() - 1)
+            for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", body):
+                group = _balanced(body, timing.end() - 1)
+                tables = re.sub(r"\{[^{}]*\}", "", group[1:-1])
+                fields = dict(re.findall(r'\b(related_pin|timing_sense|timing_type|when)\s*:'
+                                         r'\s*"?([^";]*)"?\s*;', tables))
+                if "related_pin" not in fields:
+                    raise KitError(f"{cell} pin {pin.group(1)} has a timing group with no related_pin")
+                found.append({"pin": pin.group(1), "related_pin": fields["related_pin"],
+                              "timing_sense": fields.get("timing_sense", ""),
+                              "timing_type": fields.get("timing_type", "combinational"),
+                              "when": fields.get("when", "")})
+        return found
+
+
 def _balanced(text: str, open_at: int) -> str:
     depth = 0
     for i in range(open_at, len(text)):

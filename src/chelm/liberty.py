@@ -289,15 +289,28 @@ def cell_group(record: dict) -> Group:
     if float(record["area"]) <= 0:
         raise LibertyError(f"cell {cell} area must be positive, not {record['area']}")
 
+    attributes = [Attribute("area", number(record["area"], f"cell {cell} area"))]
+    if "cell_leakage_power" in record:
+        value = number(record["cell_leakage_power"], f"cell {cell} cell_leakage_power")
+        if float(value) < 0:
+            raise LibertyError(f"cell {cell} cell_leakage_power is negative")
+        attributes.append(Attribute("cell_leakage_power", value))
+
     groups = _pg_pins(record["pg_pins"])
+    for state in record.get("leakage_power", []):
+        where = f"cell {cell} leakage_power {state.get('when')!r}"
+        value = number(state.get("value"), f"{where} value")
+        if not state.get("when") or float(value) < 0:
+            raise LibertyError(f"{where} needs a when and a value of 0 nW or more")
+        groups.append(Group("leakage_power", [], attributes=[
+            Attribute("when", quoted(state["when"], f"{where} when")),
+            Attribute("value", value)]))
     for name, pin in record["pins"].items():
         try:
             groups.append(_pin(name, pin, record["pins"], record["pg_pins"]))
         except LibertyError as error:
             raise LibertyError(f"cell {cell}: {error}") from None
-    return Group("cell", [quoted(cell, "cell name")],
-                 attributes=[Attribute("area", number(record["area"], f"cell {cell} area"))],
-                 groups=groups)
+    return Group("cell", [quoted(cell, "cell name")], attributes=attributes, groups=groups)
 
 
 # ----------------------------------------------------------------------------

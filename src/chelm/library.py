@@ -11,6 +11,7 @@ from .capacitance import pin_capacitance
 from .fit import TABLES, predictor
 from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
+from .leakage import leakage_record
 from .model import device_fit, fit_path
 from .netlist import read_subckt
 from .pool import write_atomic
@@ -100,6 +101,12 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
 
     record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],
               "pins": pins}
+
+    # leakage only where every state meets the check
+    leakage, missed = leakage_record(cell, corner, build)
+    record.update(leakage)
+    if missed:
+        omitted.append(missed)
     return record, omitted
 
 
@@ -133,6 +140,10 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list
     write_atomic(folder / "omitted.json", json.dumps(omitted, indent=1))
     write_atomic(folder / "written.txt", "".join(f"{path}\n" for path in written))
     for miss in omitted:
+        if miss["arc"] == "leakage":
+            lines.append(f"{miss['cell']:45s} leakage    left out: worst state "
+                         f"{miss['worst_percent']:.2f}% from its operating point")
+            continue
         lines.append(f"{miss['cell']:45s} {miss['arc']:10s} left out: {miss['table']} "
                      f"held-out worst {miss['worst_percent']:.2f}% ({miss['worst_ps']:.2f} ps)")
     return lines

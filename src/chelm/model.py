@@ -7,6 +7,7 @@ from pathlib import Path
 from . import devices
 from .elmore import device_resistance, stage_tau
 from .fit import fit_arc
+from .leakage import fit_leakage
 from .netlist import read_subckt
 from .pool import write_atomic
 from .sample import arc_name, read_rows
@@ -108,4 +109,4 @@ def fit_cells(cells: list[dict], corner: str, build: Path, form: str = FORM) -> 
                          f"{worst['held_out']['worst_percent']:5.2f}% "
                          f"{worst['held_out']['worst_ps']:6.2f} ps  "
                          f"{'written' if result['written'] else 'left out'}")
-    return lines
+    return lines + fit_leakage(cells, corner, build, fits)

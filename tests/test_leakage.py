@@ -1,0 +1,182 @@
+# ----------------------------------------------------------------------------
+# test_leakage.py  Stack solver, leakage check and leak deck
+# ----------------------------------------------------------------------------
+import json
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from chelm.kit import Kit, netlist_copy
+from chelm.leakage import (LeakageError, channel_current, compare, largest, leak_deck,
+                           leak_results, leakage_record, read_table, solve_state, stack_ratio)
+from chelm.liberty import cell_group
+from chelm.netlist import Device
+from chelm.pool import Deck, Pool, include_path
+
+CASES = Path(__file__).parent / "cases" / "leakage"
+CORNER = "tt_025C_1v80"
+VDD = 1.8
+NFET = "sky130_fd_pr__nfet_01v8"
+KEY = f"{NFET}:w0.42:l0.15"
+FIT = {"I0": 1e-12, "S": 0.09, "dibl": 0.06, "gamma": 0.4, "vdd": VDD, "temp": 25.0}
+CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+# 20 pA at 1.8 V
+FLOOR_NW = 0.036
+
+
+# ----------------------------------------------------------------------------
+# Stack solver
+# ----------------------------------------------------------------------------
+def test_stack_node_carries_equal_currents():
+    stack = [Device("M1", "out", "a", "x", "gnd", NFET, 0.42, 0.15),
+             Device("M2", "x", "b", "gnd", "gnd", NFET, 0.42, 0.15)]
+    solved = solve_state(stack, {"out": VDD, "a": 0.0, "b": 0.0, "gnd": 0.0}, {KEY: FIT},
+                         None, VDD)
+    x = solved["volts"]["x"]
+    assert solved["floating"] == ["x"] and 0 < x < 0.3
+    top = channel_current(FIT, False, VDD, 0.0, x, 0.0)
+    bottom = channel_current(FIT, False, x, 0.0, 0.0, 0.0)
+    assert top == pytest.approx(bottom, rel=1e-5)
+    assert solved["power_w"] == pytest.approx(VDD * top, rel=1e-5)
+
+
+def test_stack_leaks_less_than_one_device():
+    ratio = stack_ratio(FIT, NFET, 0.42, 0.15)
+    assert ratio["ratio"] > 1 and ratio["single_w"] > ratio["stack_w"] > 0
+
+
+def test_pfet_passing_a_low_is_left_to_the_solver():
+    pfet = "sky130_fd_pr__pfet_01v8_hvt"
+    fits = {f"{pfet}:w0.42:l0.15": dict(FIT, I0=3e-15),
+            KEY: FIT}
+    devices = [Device("P1", "x", "off", "vdd", "vdd", pfet, 0.42, 0.15),
+               Device("P2", "y", "on", "x", "vdd", pfet, 0.42, 0.15),
+               Device("N1", "y", "vdd", "gnd", "gnd", NFET, 0.42, 0.15)]
+    levels = {"vdd": VDD, "gnd": 0.0, "off": VDD, "on": 0.0}
+    solved = solve_state(devices, levels, fits, None, VDD)
+    assert solved["floating"] == ["x"] and 0.1 < solved["volts"]["x"] < VDD
+
+
+def test_rails_shorted_by_on_devices_fail():
+    devices = [Device("M1", "vdd", "on", "gnd", "gnd", NFET, 0.42, 0.15)]
+    with pytest.raises(LeakageError, match="is on between"):
+        solve_state(devices, {"vdd": VDD, "gnd": 0.0, "on": VDD}, {KEY: FIT}, None, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Check
+# ----------------------------------------------------------------------------
+def states(*powers):
+    return [{"when": f"S{k}", "power_nw": value} for k, value in enumerate(powers)]
+
+
+def test_factor_two_fails():
+    rows = compare("cell", states(2.0, 0.5), states(1.0, 0.5), VDD)
+    assert [row["pass"] for row in rows] == [False, True]
+
+
+def test_largest_state_just_past_ten_percent_fails_without_floor():
+    # 1.1% of 0.02 nW is far under the floor, so only the 10% rule can fail it
+    assert 0.02 * 0.11 < FLOOR_NW
+    inside = compare("cell", states(0.0219, 0.001), states(0.02, 0.001), VDD)
+    past = compare("cell", states(0.02202, 0.001), states(0.02, 0.001), VDD)
+    assert inside[0]["pass"] and not inside[0]["floor"]
+    assert not past[0]["pass"] and past[0]["ratio"] == pytest.approx(1.01)
+
+
+def test_smaller_state_passes_under_the_floor():
+    rows = compare("cell", states(0.04, 0.006), states(0.04, 0.003), VDD)
+    assert rows[1]["floor"] and rows[1]["pass"]
+    rows = compare("cell", states(0.5, 0.05), states(0.5, 0.01), VDD)
+    assert not rows[1]["pass"]
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.7), (0.7, 0.3)])
+def test_largest_direct_state_in_both_orders(order):
+    rows = compare("cell", states(*order), states(*order), VDD)
+    assert largest(rows)["direct_nw"] == 0.7
+    assert [row["floor"] for row in rows] == [value != 0.7 for value in order]
+
+
+@pytest.mark.parametrize("model, direct, message", [
+    (states(1.0), states(1.0) + [{"when": "S9", "power_nw": 1.0}], "no modelled leakage"),
+    (states(float("nan")), states(1.0), "is not a power"),
+    (states(1.0), [{"when": "S0", "power_nw": "1.0"}], "is not a power"),
+    (states(1.0), [{"when": "S0"}], "is not a power"),
+    (states(1.0), states(0.0), "is zero"),
+    (states(1.0), [], "no direct leakage"),
+    (states(1.0, 2.0), states(1.0), "no direct leakage for"),
+])
+def test_missing_or_garbled_values_fail(model, direct, message):
+    with pytest.raises(LeakageError, match=message):
+        compare("cell", model, direct, VDD)
+
+
+def test_missing_or_garbled_deck_output_fails():
+    good = " v-sweep  i(va)  i(vb)\n 1.8  -1e-12  2e-12\n"
+    scale, values = read_table(good, ["i(va)", "i(vb)"], "leak")
+    assert values["i(vb)"][0] == 2e-12
+    with pytest.raises(LeakageError, match="not the 3"):
+        read_table(good, ["i(va)", "i(vb)", "i(vc)"], "leak")
+    with pytest.raises(LeakageError, match="not a number"):
+        read_table(good.replace("2e-12", "nan%"), ["i(va)", "i(vb)"], "leak")
+    with pytest.raises(LeakageError, match="no values"):
+        read_table(" v-sweep  i(va)\n", ["i(va)"], "leak")
+    with pytest.raises(LeakageError, match="wrote no"):
+        leak_results({"files": {}}, {"copies": [], "flavours": []}, CORNER)
+
+
+# ----------------------------------------------------------------------------
+# Liberty groups
+# ----------------------------------------------------------------------------
+def write_leakage(build, model, direct):
+    for folder, powers in (("fit", model), ("samples", direct)):
+        path = build / CORNER / folder / "leakage.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps({"vdd": VDD, "states": {"inv": states(*powers)}}))
+
+
+def test_groups_written_only_when_every_state_passes(tmp_path):
+    write_leakage(tmp_path, (0.1, 0.3), (0.1, 0.3))
+    written, omitted = leakage_record("inv", CORNER, tmp_path)
+    assert omitted is None and written["cell_leakage_power"] == pytest.approx(0.2)
+    record = {"cell": "inv", "area": 1.0, "pins": {},
+              "pg_pins": {"VPWR": "primary_power", "VGND": "primary_ground"}, **written}
+    text = str(cell_group(record))
+    assert text.count("leakage_power ()") == 2 and 'when : "S1"' in text
+
+    write_leakage(tmp_path, (0.1, 0.4), (0.1, 0.3))
+    written, omitted = leakage_record("inv", CORNER, tmp_path)
+    assert written == {} and omitted["arc"] == "leakage"
+    assert omitted["worst_percent"] == pytest.approx(100 / 3)
+
+
+def test_missing_or_garbled_leakage_files_fail(tmp_path):
+    with pytest.raises(LeakageError, match="missing"):
+        leakage_record("inv", CORNER, tmp_path)
+    write_leakage(tmp_path, (0.1,), (0.1,))
+    (tmp_path / CORNER / "fit" / "leakage.json").write_text("{")
+    with pytest.raises(LeakageError, match="garbled"):
+        leakage_record("inv", CORNER, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# ngspice: leak deck against a second operating-point deck
+# ----------------------------------------------------------------------------
+def test_leak_deck_against_one_supply_deck(tmp_path):
+    kit = Kit()
+    netlist = netlist_copy(CELL, tmp_path, kit)
+    data = {"cell": CELL, "netlist": str(netlist), "outputs": ["Y"],
+            "leakage_states": [{"when": "A", "inputs": {"A": 1}}]}
+    deck, plan = leak_deck([data], CORNER, kit)
+    text = Template((CASES / "inverter_op.sp").read_text()).substitute(
+        models=kit.models, netlist=include_path(netlist))
+    second = Deck("inverter_op", text, netlists=[netlist], outputs=["inverter_op.txt"])
+
+    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([deck, second])
+    direct = leak_results(results[deck.name], plan, CORNER)["states"][CELL][0]["power_nw"]
+    _, values = read_table(results["inverter_op"]["files"]["inverter_op.txt"], ["power"], "op")
+    assert direct > 0.001
+    assert direct == pytest.approx(values["power"][0] * 1e9, rel=0.01)

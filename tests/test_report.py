@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------------
+# test_report.py  Discovered arcs against the kit's Liberty
+# ----------------------------------------------------------------------------
+import pytest
+
+from chelm.kit import Kit, KitError, KitLiberty
+from chelm.report import arc_differences
+
+A_X = {"pin": "X", "related_pin": "A", "timing_sense": "positive_unate",
+       "timing_type": "combinational", "when": "!SLEEP"}
+SLEEP_X = {"pin": "X", "related_pin": "SLEEP", "timing_sense": "positive_unate",
+           "timing_type": "combinational", "when": "!A"}
+
+
+def test_equal_arcs_but_for_when():
+    kit = [dict(A_X, when=""), dict(SLEEP_X, when="")]
+    lines = arc_differences([A_X, SLEEP_X], kit)
+    assert lines == ["A to X (combinational): when is '!SLEEP' here and '' in the kit",
+                     "SLEEP to X (combinational): when is '!A' here and '' in the kit"]
+
+
+def test_missing_arcs_in_either_direction():
+    assert arc_differences([A_X], [A_X, SLEEP_X]) == [
+        "SLEEP to X (combinational): in the kit, not discovered"]
+    assert arc_differences([A_X, SLEEP_X], [A_X]) == [
+        "SLEEP to X (combinational): discovered, not in the kit"]
+
+
+def test_flipped_sense_is_listed():
+    flipped = dict(SLEEP_X, timing_sense="negative_unate")
+    assert arc_differences([A_X, flipped], [A_X, SLEEP_X]) == [
+        "SLEEP to X (combinational): timing_sense is 'negative_unate' here and "
+        "'positive_unate' in the kit"]
+
+
+def test_kit_arcs_of_a_cell_and_a_missing_cell():
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    arcs = liberty.arcs(kit.cell_name("lpflow_isobufsrc_4"))
+    senses = {a["related_pin"]: a["timing_sense"] for a in arcs}
+    assert senses == {"A": "positive_unate", "SLEEP": "negative_unate"}
+    with pytest.raises(KitError, match="not in the kit Liberty"):
+        liberty.arcs("sky130_fd_sc_hd__nocell_1")

@@ -16,11 +16,18 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm fit` | samples | `build/CORNER/fit/` (device fits, arc models, held-out errors) |
 | `chelm lib` | fits, discovery, kit LEF | `build/lib/CORNER/CELL.lib`, merged to `chelm.lib` by make |
 
+`chelm check written`, `capacitance` and `leakage` are the project's own checks
+on the written library, and `chelm report arcs` lists where the discovered arcs
+differ from the kit's Liberty.
+
 Each arc is sampled at 40 Sobol points (fixed seed) over its kit index box, in
 decks of many copies grouped by input slew. Ten points are held out of the fit,
 half of them on the box edges. An arc is written only when its held-out worst
 error is within 5% or 2 ps, otherwise it is left out and listed in
-`signoff/pending` with its error. Every deck sets gmin to 1e-15, and results are
+`signoff/pending` with its error. Leakage power of every input state comes from
+the subthreshold fit of each off device, a drain leakage table of each device
+flavour and a stack solver, and is written only where every state lies within
+10% of its own operating-point run. Every deck sets gmin to 1e-15, and results are
 cached by the content of the deck, the netlist copy and every model file.
 
 The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80 on
