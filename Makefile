@@ -10,9 +10,12 @@ BUILD   ?= build
 LIB      = $(BUILD)/lib/$(CORNER)
 BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
 
+CORNERS ?= tt_025C_1v80 ff_n40C_1v95
+
 .PHONY: all venv discover sample fit lib check report study test clean
 
-all: lib check report
+all: venv
+	for corner in $(CORNERS); do $(MAKE) lib check report CORNER=$$corner || exit 1; done
 
 # Environment
 venv: .venv/bin/chelm

@@ -58,9 +58,9 @@ The findings are listed in the following table.
        hold placeholder indices.
      - Index grids come from each cell's own kit tables at the corner; max_capacitance
        is chelm's own.
-     - ``chelm check capacitance`` runs ngspice at the written max_capacitance and the
-       largest slew; ``tests/test_library.py`` covers the solver. Only tt is built, so
-       grids at a second corner are not tested yet.
+     - ``tests/test_kit.py`` reads the grids of one cell at tt, ss and ff.
+       ``chelm check capacitance`` runs ngspice at the written max_capacitance and the
+       largest slew; ``tests/test_library.py`` covers the solver.
    * - R5
      - serious
      - The long-device fault edited a netlist that later steps rewrote, and the cache
@@ -82,7 +82,8 @@ The findings are listed in the following table.
      - fatal
      - Three corners overran the 60-minute CI bound on 2 cores.
      - Slew-banded decks and step times printed by CI set n, bands and step.
-     - ``.ci/run`` prints each step's time. Only tt is built.
+     - ``.ci/run`` prints each step's time. tt and ff are built; ss is left out
+       (``chelm:liberty:ss_100C_1v60/present``).
    * - R8
      - serious
      - The latch search is serial and pulse width had no copies.

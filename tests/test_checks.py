@@ -80,3 +80,14 @@ def test_left_out_leakage_needs_its_row_and_a_written_one_none(tmp_path):
     assert check_written(CELLS, CORNER, tmp_path, pending) == []
     omitted.write_text(json.dumps([{"cell": CELL, "arc": "A-X"}]))
     assert any("still in" in f for f in check_written(CELLS, CORNER, tmp_path, pending))
+
+
+def test_an_arc_left_out_by_refinement_may_have_met_its_bound(tmp_path):
+    rows = f"{arc_key(CORNER, CELL, 'SLEEP-X')}  no table follows the model\n"
+    pending = build_tree(tmp_path, {"A-X": 0.5, "SLEEP-X": 0.7}, [], rows)
+    omitted = tmp_path / "lib" / CORNER / "omitted.json"
+    omitted.write_text(json.dumps([{"cell": CELL, "arc": "SLEEP-X", "table": "refine"}]))
+    assert check_written(CELLS, CORNER, tmp_path, pending) == []
+    omitted.write_text(json.dumps([{"cell": CELL, "arc": "SLEEP-X", "table": "cell_rise"}]))
+    assert any("left out with held-out worst 0.700" in f
+               for f in check_written(CELLS, CORNER, tmp_path, pending))

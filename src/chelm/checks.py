@@ -79,7 +79,7 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path) ->
             result = json.loads(path.read_text())
             worst = result["held_out_worst_ratio"]
             if key in left_out:
-                if worst <= 1.0:
+                if worst <= 1.0 and left_out[key].get("table") != "refine":
                     failures.append(f"{key}: left out with held-out worst {worst:.3f} of the bound")
                 if key not in rows:
                     failures.append(f"{key}: left out but not in {pending}")

@@ -15,12 +15,13 @@ from .leakage import leakage_record
 from .model import device_fit, fit_path
 from .netlist import read_subckt
 from .pool import write_atomic
-from .tables import refine, sample
+from .tables import RefineError, refine, sample
 
 GMIN = 1e-15
 REFINE_TOLERANCE = 0.01
-# 0.2 ps, a tenth of the 2 ps bound: delays that cross zero have no relative error
-REFINE_FLOOR_NS = 0.0002
+# 0.4 ps is the same share of the 2 ps floor as 1% is of the 5% bound; delays that
+# cross zero have no relative error
+REFINE_FLOOR_NS = 0.0004
 MAX_CAPACITANCE_STEPS = 60
 
 
@@ -84,7 +85,15 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
 
             slews, loads = liberty.grids(cell, arc["related_pin"], name)
             models = [predictor(result["tables"][table]) for table in TABLES]
-            rows, columns = refine(slews, loads, models, REFINE_TOLERANCE, floor=REFINE_FLOOR_NS)
+            try:
+                rows, columns = refine(slews, loads, models, REFINE_TOLERANCE,
+                                       floor=REFINE_FLOOR_NS)
+            except RefineError as error:
+                # no table of 25 points a side follows this model, so it is not written
+                omitted.append({"cell": cell, "arc": result["arc"], "table": "refine",
+                                "reason": str(error), "worst_ratio": 0.0, "worst_percent": 0.0,
+                                "worst_ps": 0.0, "worst_at": {"slew": 0, "load": 0}})
+                continue
             timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
                       "timing_type": arc["timing_type"], "when": arc["when"],
                       "sdf_cond": arc["sdf_cond"], "index_1": rows, "index_2": columns}
@@ -140,6 +149,9 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list
     write_atomic(folder / "omitted.json", json.dumps(omitted, indent=1))
     write_atomic(folder / "written.txt", "".join(f"{path}\n" for path in written))
     for miss in omitted:
+        if miss["table"] == "refine":
+            lines.append(f"{miss['cell']:45s} {miss['arc']:10s} left out: {miss['reason']}")
+            continue
         if miss["arc"] == "leakage":
             lines.append(f"{miss['cell']:45s} leakage    left out: worst state "
                          f"{miss['worst_percent']:.2f}% from its operating point")

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# test_kit.py  Kit Liberty header, grids at two corners, LEF area
+# ----------------------------------------------------------------------------
+import pytest
+
+from chelm.kit import Kit, KitError, KitLiberty, lef_area, model_files
+
+CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+
+def test_grids_of_one_cell_differ_by_corner():
+    kit = Kit()
+    typical = KitLiberty(kit.liberty("tt_025C_1v80")).grids(CELL, "A", "X")
+    slow = KitLiberty(kit.liberty("ss_100C_1v60")).grids(CELL, "A", "X")
+    fast = KitLiberty(kit.liberty("ff_n40C_1v95")).grids(CELL, "A", "X")
+    for slews, loads in (typical, slow, fast):
+        assert slews == sorted(slews) and loads == sorted(loads) and len(slews) >= 7
+    assert max(slow[0]) > max(typical[0])
+    assert typical != fast
+
+
+def test_header_thresholds_and_a_missing_corner_or_arc():
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    assert liberty.number("input_threshold_pct_rise") == 50
+    assert liberty.number("slew_upper_threshold_pct_fall") == 80
+    assert liberty.voltage_map["KAPWR"] == pytest.approx(1.8)
+    with pytest.raises(KitError, match="no Liberty"):
+        kit.liberty("tt_nocorner")
+    with pytest.raises(KitError, match="no delay table"):
+        liberty.grids(CELL, "X", "A")
+
+
+def test_lef_area_and_model_files():
+    kit = Kit()
+    assert lef_area(kit.lef, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2") == pytest.approx(5.0048)
+    with pytest.raises(KitError):
+        lef_area(kit.lef, "sky130_fd_sc_hd__nocell_1")
+    files = model_files(kit.models, "tt")
+    assert any(path.name == "tt.spice" for path in files)
+    with pytest.raises(KitError, match="no section"):
+        model_files(kit.models, "nosection")

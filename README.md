@@ -30,8 +30,8 @@ flavour and a stack solver, and is written only where every state lies within
 10% of its own operating-point run. Every deck sets gmin to 1e-15, and results are
 cached by the content of the deck, the netlist copy and every model file.
 
-The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80 on
-the sky130_fd_sc_hd netlists with the models of
+The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80
+and ff_n40C_1v95 on the sky130_fd_sc_hd netlists with the models of
 `libs.tech/combined/sky130.lib.spice`. The second column of the cell list says
 which cells are built so far.
 
@@ -41,10 +41,12 @@ The machine needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, GNU make,
 and `PDK_ROOT` naming the folder that holds sky130A. Both commands below create
 the virtual environment `.venv` first.
 
-Characterise the cell list at tt_025C_1v80, write `build/lib/`, and run the
-project's own checks:
+Characterise the cell list at tt_025C_1v80 and ff_n40C_1v95, write
+`build/lib/`, and run the project's own checks and reports:
 
     make all
+
+`make lib check CORNER=tt_025C_1v80` does one corner.
 
 Run the tests:
 
