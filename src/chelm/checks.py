@@ -125,16 +125,16 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit) -> list[
     pool = Pool(build, kit.models, settings["process"])
     failures, lines = [], []
 
-    written = _liberty_cells(library)
-    if not written:
+    in_library = _liberty_cells(library)
+    if not in_library:
         raise CheckError(f"{library} holds no cell")
     decks, jobs = [], []
     for data in cells:
-        if data["cell"] not in written:
+        if data["cell"] not in in_library:
             # left out whole; check written holds it to its pending row
             lines.append(f"{data['cell']} is not in the library")
             continue
-        pins = written[data["cell"]]
+        pins = in_library[data["cell"]]
         pin = data["inputs"][0]
         others = {p: 0 for p in data["inputs"] if p != pin}
         state = next((a["states"][0] for a in data["arcs"] if a["related_pin"] == pin), {})
@@ -182,8 +182,9 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit) -> list[
                          f"transition {slew:.4f} ns against {default_max} ns")
             reaches = slew > default_max * (1 + MAX_TRANSITION_PERCENT / 100)
             short = slew < default_max * (1 - MAX_TRANSITION_PERCENT / 100)
-            at_box_edge = abs(limit - max(liberty.grids(data["cell"], arc["related_pin"],
-                                                        output)[1])) < 1e-9
+            # the written value carries seven digits
+            largest = max(liberty.grids(data["cell"], arc["related_pin"], output)[1])
+            at_box_edge = abs(limit - largest) <= 1e-6 * largest
             if reaches or (short and not at_box_edge):
                 failures.append(lines[-1])
     for line in lines:

@@ -122,8 +122,7 @@ def ports_of(netlist: Path, cell: str) -> list[str]:
 
 
 def _on_grid(seconds: float) -> str:
-    """PWL corners on a 0.1 ps grid: corners of two copies a few attoseconds apart
-    stop ngspice with 'timestep too small'."""
+    """A PWL corner on the 0.1 ps grid, which the deck's maximum step is kept off."""
     return f"{round(seconds / 1e-13)}e-13"
 
 
