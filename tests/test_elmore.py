@@ -5,8 +5,11 @@ import math
 
 import pytest
 
+from chelm.devices import flavour_key
 from chelm.elmore import (ElmoreError, device_resistance, elmore_stack, stage_chain,
                           stage_delay, stage_tau)
+from chelm.model import net_capacitance
+from chelm.netlist import Device
 
 # Example 2.1 (MOS and Delay Models, slides 64, 67 and 68): NAND2 driving an inverter
 RN_PER_UM, RP_PER_UM = 3e3, 7.5e3
@@ -35,9 +38,50 @@ RESISTANCE = {"MN1": RN, "MN2": RN}
 CAPACITANCE = {"out": C_LOAD, "n": C_N}
 
 
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"
+
+
+def example_devices():
+    return [
+        Device("MP1", "out", "in1", "VPWR", "VPWR", PFET, WP,      0.15),
+        Device("MP2", "out", "in2", "VPWR", "VPWR", PFET, WP,      0.15),
+        Device("MN2", "out", "in2", "n",    "VGND", NFET, WN,      0.15),
+        Device("MN1", "n",   "in1", "VGND", "VGND", NFET, WN,      0.15),
+        Device("MP3", "y",   "out", "VPWR", "VPWR", PFET, WP_LOAD, 0.15),
+        Device("MN3", "y",   "out", "VGND", "VGND", NFET, WN_LOAD, 0.15),
+    ]
+
+
+def example_fits(devices):
+    fits = {}
+    for device in devices:
+        diffusion = CDP_PER_UM if device.kind == "pfet" else CDN_PER_UM
+        fits[flavour_key(device.model, device.w, device.l)] = {
+            "cgate_ff_per_um": CG_PER_UM * 1e15,
+            "cdiff_ff_per_um": diffusion * 1e15,
+            "cgd_ff_per_um":   0.0,
+        }
+    return fits
+
+
 def test_example_capacitances():
-    assert C_LOAD == pytest.approx(51e-15)
-    assert C_N == pytest.approx(3e-15)
+    devices = example_devices()
+    femtofarads = {net: value * 1e3
+                   for net, value in net_capacitance(devices, example_fits(devices)).items()}
+    assert femtofarads["out"] == pytest.approx(51.0, abs=1e-9)
+
+    # The slide counts the diffusion shared by the series nfets once (3 fF), while
+    # net_capacitance adds MN2's source and MN1's drain apart, as ngspice does,
+    # because the kit netlists give no AS or AD to show the sharing.
+    assert femtofarads["n"] == pytest.approx(6.0, abs=1e-9)
+
+
+def test_example_capacitances_without_device_fit_fail():
+    devices = example_devices()
+    fits = example_fits(devices)
+    del fits[flavour_key(NFET, WN_LOAD, 0.15)]
+    with pytest.raises(ValueError, match="device MN3: no device fit"):
+        net_capacitance(devices, fits)
 
 
 def test_example_pull_up():

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_netlist.py  Netlist reader, unit suffixes and finger merging
 # ----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +10,9 @@ from chelm.kit import Kit, KitError
 from chelm.netlist import NetlistError, merge_fingers, micrometres, read_subckt, spice_number
 
 CASES = Path(__file__).parent / "cases" / "netlists"
+
+KIT_CELLS = ["lpflow_clkinvkapwr_2", "lpflow_inputiso1p_1", "lpflow_inputiso0n_1",
+             "lpflow_isobufsrc_4", "lpflow_clkbufkapwr_8", "lpflow_inputisolatch_1"]
 
 
 # ----------------------------------------------------------------------------
@@ -84,6 +88,27 @@ def test_missing_cell():
 def test_missing_ends():
     with pytest.raises(NetlistError, match=r"no_ends.spice:4: cell inv has no .ends"):
         read_subckt(CASES / "no_ends.spice", "inv")
+
+
+@pytest.mark.parametrize("case, line, card", [
+    ("param_inside",   6, ".param wn=420000u"),
+    ("include_inside", 5, '.include "inv_sizes.spice"'),
+])
+def test_dot_card_inside_cell(case, line, card):
+    message = f"{case}.spice:{line}: {card.split()[0]} card inside inv: {card}"
+    with pytest.raises(NetlistError, match=re.escape(message) + "$"):
+        read_subckt(CASES / f"{case}.spice", "inv")
+
+
+def test_dot_cards_outside_cell():
+    subckt = read_subckt(CASES / "cards_outside.spice", "inv")
+    assert [device.name for device in subckt.devices] == ["X0", "X1"]
+
+
+def test_kit_lpflow_cells_hold_no_dot_cards():
+    kit = Kit()
+    for cell in KIT_CELLS:
+        assert read_subckt(kit.spice, kit.cell_name(cell)).devices
 
 
 def test_missing_file(tmp_path):

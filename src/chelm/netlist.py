@@ -159,7 +159,7 @@ def read_subckt(path_or_text, cell: str) -> Subckt:
         if key == ".subckt":
             fail(f".subckt inside {cell}")
         if key.startswith("."):
-            continue
+            fail(f"{words[0]} card inside {cell}")
         if key[0] not in "xm":
             fail("only MOSFETs (M or X lines) are read")
         devices.append(_device(words, fail))

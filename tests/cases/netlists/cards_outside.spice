@@ -1,0 +1,9 @@
+* ----------------------------------------------------------------------------
+* cards_outside.spice  Inverter with dot cards just before and after the cell
+* ----------------------------------------------------------------------------
+.param wn=420000u
+.subckt inv A VGND VNB VPB VPWR Y
+X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+.include "inv_sizes.spice"
