@@ -269,6 +269,46 @@ def test_bad_header_fails(key, value, message):
         _library([INVERTER], header=header)
 
 
+@pytest.mark.parametrize("key, value", [
+    ("time_unit",            "1ps"),
+    ("time_unit",            "1.01ns"),
+    ("time_unit",            "ns"),
+    ("time_unit",            "1,ns"),
+    ("voltage_unit",         "1mV"),
+    ("leakage_power_unit",   "1pW"),
+    ("leakage_power_unit",   "1uW"),
+    ("capacitive_load_unit", "1,ff"),
+    ("capacitive_load_unit", "0.001,pf"),
+    ("capacitive_load_unit", "one,pf"),
+])
+def test_wrong_unit_fails(key, value):
+    header = dict(HEADER, **{key: value})
+    with pytest.raises(LibertyError, match=f"kit header {key} is '{value}', chelm writes"):
+        _library([INVERTER], header=header)
+
+
+@pytest.mark.parametrize("key, value", [
+    ("time_unit",            '"1NS"'),
+    ("voltage_unit",         " 1.0 v "),
+    ("leakage_power_unit",   "1nw"),
+    ("capacitive_load_unit", '1.0000000000, "PF"'),
+])
+def test_unit_spelling_passes(key, value):
+    header = dict(HEADER, **{key: value})
+    library = parse_liberty(str(_library([INVERTER], header=header)))
+    assert [library[unit] for unit in ("time_unit", "voltage_unit", "leakage_power_unit")] == \
+        ["1ns", "1V", "1nW"]
+    assert library["capacitive_load_unit"] == [1, "pf"]
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ff_n40C_1v95"])
+def test_kit_header_units_pass(corner):
+    kit = KitLiberty(Kit().liberty(corner))
+    library = library_group(f"chelm_{corner}", kit.header, kit.voltage_map, corner, 1e-15,
+                            table_shapes([INVERTER]))
+    assert library["time_unit"].value == "1ns"
+
+
 def test_voltage_map_without_kapwr_fails():
     voltages = {net: volts for net, volts in VOLTAGES.items() if net != "KAPWR"}
     with pytest.raises(LibertyError, match="voltage_map has no KAPWR"):

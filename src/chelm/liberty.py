@@ -27,6 +27,16 @@ THRESHOLDS = {
 UNITS = ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
          "pulling_resistance_unit"]
 
+# Units chelm writes in. The kit header must agree, because its index grids are
+# taken as they stand and no value is rescaled.
+WRITTEN_UNITS = {
+    "time_unit":            "1ns",
+    "voltage_unit":         "1V",
+    "leakage_power_unit":   "1nW",
+    "capacitive_load_unit": "1,pf",
+}
+UNIT = re.compile(r"^(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(,?)([a-z]+)$")
+
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
 SENSES = ["positive_unate", "negative_unate", "non_unate"]
@@ -103,6 +113,12 @@ def _header_number(header: dict, key: str) -> float:
         raise LibertyError(f"kit header {key} is not a number: {header[key]!r}") from None
 
 
+def _unit(text: str):
+    """Scale, comma and unit name, with quotes, spaces and case dropped."""
+    match = UNIT.match(re.sub(r'[\s"]', "", str(text)).lower())
+    return (float(match.group(1)), match.group(2), match.group(3)) if match else None
+
+
 def template_group(rows: int, columns: int) -> Group:
     if rows < 2 or columns < 2:
         raise LibertyError(f"table shape {rows} by {columns} is under 2 by 2")
@@ -150,6 +166,9 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
     if len(load_unit) != 2:
         raise LibertyError("kit capacitive_load_unit is garbled: "
                            f"{header['capacitive_load_unit']!r}")
+    for key, unit in WRITTEN_UNITS.items():
+        if _unit(header[key]) != _unit(unit):
+            raise LibertyError(f"kit header {key} is {header[key]!r}, chelm writes {unit}")
     missing = [net for net in POWER_NETS if net not in voltage_map]
     if missing:
         raise LibertyError(f"voltage_map has no {', '.join(missing)}")
@@ -159,10 +178,10 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
         Attribute("technology", ["cmos"]),
         Attribute("delay_model", "table_lookup"),
     ]
-    attributes += [Attribute(key, quoted(header[key], key)) for key in UNITS]
+    attributes += [Attribute(key, quoted(WRITTEN_UNITS.get(key, header[key]), key))
+                   for key in UNITS]
     attributes.append(Attribute("capacitive_load_unit",
-                                [number(load_unit[0], "capacitive_load_unit"),
-                                 load_unit[1].strip()]))
+                                WRITTEN_UNITS["capacitive_load_unit"].split(",")))
     attributes += [Attribute(key, number(value)) for key, value in THRESHOLDS.items()]
     attributes += [
         Attribute("slew_derate_from_library",
@@ -310,7 +329,12 @@ def cell_group(record: dict) -> Group:
             groups.append(_pin(name, pin, record["pins"], record["pg_pins"]))
         except LibertyError as error:
             raise LibertyError(f"cell {cell}: {error}") from None
-    return Group("cell", [quoted(cell, "cell name")], attributes=attributes, groups=groups)
+    comments = list(record.get("comments", []))
+    for text in comments:
+        if not text or "*/" in text or "\n" in text:
+            raise LibertyError(f"cell {cell} comment cannot be written: {text!r}")
+    return CommentedGroup("cell", [quoted(cell, "cell name")], attributes=attributes,
+                          groups=groups, comments=comments)
 
 
 # ----------------------------------------------------------------------------
@@ -347,6 +371,16 @@ def write_cell(path, library: Group, cell: Group) -> Path:
     return path
 
 
+def cell_comments(text: str) -> dict[str, list[str]]:
+    """Comments right after each cell's opening line, which the parser drops."""
+    found = {}
+    for match in re.finditer(r'\bcell\s*\(\s*"?([^")\s]+)"?\s*\)\s*\{((?:\s*/\*.*?\*/)*)', text,
+                             re.S):
+        found[match.group(1)] = [c.strip() for c in re.findall(r"/\*(.*?)\*/", match.group(2),
+                                                              re.S)]
+    return found
+
+
 def _read(path: Path) -> tuple[Group, str]:
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} is missing")
@@ -379,6 +413,9 @@ def merge(paths) -> str:
     if not paths:
         raise LibertyError("merge needs at least one Liberty file")
     libraries = [_read(path) for path in paths]
+    comments = {}
+    for path in paths:
+        comments.update(cell_comments(path.read_text()))
 
     first, first_comment = libraries[0]
     header = _header(first)
@@ -401,7 +438,9 @@ def merge(paths) -> str:
             name = _text(cell.args[0])
             if name in cells:
                 raise LibertyError(f"cell {name} appears twice, again in {path}")
-            cells[name] = cell
+            cells[name] = CommentedGroup("cell", list(cell.args), attributes=list(cell.attributes),
+                                         groups=list(cell.groups),
+                                         comments=comments.get(name, []))
 
     base = [g for g in first.groups if g.group_name not in ("cell", "lu_table_template")]
     merged = CommentedGroup("library", list(first.args), attributes=list(first.attributes),
