@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------------
 # test_fit.py  Bound, worst pick and held-out judgement
 # ----------------------------------------------------------------------------
+import json
 import math
 
 import numpy as np
 import pytest
 
-from chelm.fit import LN2, TABLES, bound, fit_arc, predictor, score, summary, worst
+from chelm.fit import LN2, TABLES, bound, fit_arc, fit_table, predictor, score, summary, worst
 from chelm.sample import sobol_points
 
 PHYSICS = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
@@ -113,3 +114,95 @@ def test_predictor_reads_back_the_fitted_model_on_a_grid():
     model = predictor(result["tables"]["cell_rise"])
     slew, load = np.meshgrid([0.02, 0.3], [0.001, 0.1], indexing="ij")
     assert model(slew, load) == pytest.approx(lecture(slew, load), rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Held-out and regression rows never enter the fit
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("form", ["lecture", "hinge"])
+def test_doubled_held_out_rows_leave_the_fit_unchanged(form):
+    rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
+    doubled = [dict(r, **{t: 2 * r[t] for t in TABLES}) if r["role"] == "held_out" else r
+               for r in rows]
+    physics = {"rise": PHYSICS, "fall": PHYSICS}
+    result = fit_arc(doubled, form, physics)
+
+    train = [r for r in rows if r["role"] == "train"]
+    for table in TABLES:
+        alone = fit_table(form, train, table, PHYSICS)
+        assert result["tables"][table]["model"]["coefficients"] == \
+            pytest.approx(list(alone.coefficients), rel=1e-12, abs=1e-15)
+
+    # the model follows the true values, so every held-out error equals the value itself
+    for table in TABLES:
+        held = result["tables"][table]["held_out"]
+        assert held["worst_percent"] == pytest.approx(50.0, abs=0.5)
+        at = held["worst_at"]
+        assert held["worst_ps"] == pytest.approx(lecture(at["slew"], at["load"]) * 1000, rel=0.01)
+    assert not result["written"]
+
+
+# ----------------------------------------------------------------------------
+# Staged form on a synthetic two-stage arc
+# ----------------------------------------------------------------------------
+GRID_SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+GRID_LOADS = [0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805]
+OUTPUT_R, OUTPUT_SELF = 3.0, 0.003
+
+
+def log_slew(t):
+    return np.log(np.asarray(t) / 0.1)
+
+
+def inner_delay(t):
+    return 0.03 + 0.01 * log_slew(t) + 0.0004 * log_slew(t) ** 3 + 0.25 * np.asarray(t)
+
+
+def inner_slew(t):
+    return 0.02 + 0.002 * log_slew(t) ** 2 + 0.3 * np.asarray(t)
+
+
+def two_stage(table, t, c):
+    """Output stage driven by the inner stage's slew, delays counted from the input."""
+    tau = OUTPUT_R * (np.asarray(c) + OUTPUT_SELF)
+    s1 = inner_slew(t)
+    spread = tau * np.logaddexp(0.0, np.log(s1 / tau))
+    if table.startswith("cell_"):
+        return inner_delay(t) + 0.69 * tau + 0.1 * s1 + 0.2 * spread
+    return 1.6 * tau + 0.05 * s1 + 0.4 * spread
+
+
+def two_stage_rows(points):
+    rows = []
+    for point in points:
+        row = {"slew": point.slew, "load": point.load, "role": point.role,
+               "n0_delay_in_rise": float(inner_delay(point.slew)),
+               "n0_slew_fall": float(inner_slew(point.slew))}
+        row.update({t: float(two_stage(t, point.slew, point.load)) for t in TABLES})
+        rows.append(row)
+    return rows
+
+
+STAGED = {"resistance": OUTPUT_R, "self_load": OUTPUT_SELF, "stage_tau": 0.0,
+          "inner": {"delay": "n0_delay_in_rise", "slew": "n0_slew_fall"}}
+
+
+def test_staged_form_follows_a_two_stage_arc(tmp_path):
+    rows = two_stage_rows(sobol_points(GRID_SLEWS, GRID_LOADS))
+    staged = fit_arc(rows, "staged", {"rise": STAGED, "fall": STAGED})
+    hinge = fit_arc(rows, "hinge", {"rise": STAGED, "fall": STAGED})
+    for table in TABLES:
+        held = staged["tables"][table]["held_out"]["worst_percent"]
+        assert held < 0.5
+        assert hinge["tables"][table]["held_out"]["worst_percent"] > 2 * held
+
+    # round trip through a fit file
+    path = tmp_path / "arc.json"
+    path.write_text(json.dumps(staged))
+    read = json.loads(path.read_text())
+    slew, load = np.meshgrid([0.013, 0.21, 1.4], [0.0007, 0.02, 0.15], indexing="ij")
+    for table in TABLES:
+        before = predictor(staged["tables"][table])(slew, load)
+        after = predictor(read["tables"][table])(slew, load)
+        assert np.array_equal(before, after)
+        assert after == pytest.approx(two_stage(table, slew, load), rel=0.01)
