@@ -4,7 +4,9 @@
 import numpy as np
 import pytest
 
-from chelm.library import max_capacitance
+from chelm.liberty import (LibertyError, cell_comments, cell_group, library_group, merge,
+                           table_shapes, write_cell)
+from chelm.library import max_capacitance, output_limit
 
 SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.0005, 0.01, 0.2]
@@ -36,3 +38,24 @@ def test_limit_past_the_box_gives_the_largest_load():
 def test_a_transition_over_the_limit_at_the_smallest_load_fails():
     with pytest.raises(ValueError, match="smallest load"):
         max_capacitance([ramp(10.0, slew_share=1.0)], SLEWS, LOADS, 1.5)
+
+
+def test_a_limit_at_the_grid_edge_is_said_in_a_comment():
+    boxes = [(SLEWS, LOADS)]
+    value, note = output_limit("X", [ramp(5.0)], boxes, 1.5)
+    assert value == max(LOADS)
+    assert note.startswith("max_capacitance of X is the largest load of its index grid")
+    value, note = output_limit("X", [ramp(10.0)], boxes, 1.5)
+    assert value == pytest.approx(0.134, rel=1e-4) and note is None
+
+
+def test_the_comment_survives_writing_and_merge(tmp_path):
+    from test_liberty import HEADER, INVERTER, VOLTAGES
+    record = dict(INVERTER, comments=["max_capacitance of Y is the largest load of its grid"])
+    header = library_group("chelm_test", HEADER, VOLTAGES, "tt_025C_1v80", 1e-15,
+                           table_shapes([record]))
+    single = write_cell(tmp_path / "inv.lib", header, cell_group(record))
+    merged = merge([single])
+    assert cell_comments(merged) == {"chelm_test__inv_1": [record["comments"][0]]}
+    with pytest.raises(LibertyError, match="comment cannot be written"):
+        cell_group(dict(INVERTER, comments=["ends */ early"]))

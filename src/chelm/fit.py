@@ -175,12 +175,20 @@ def fit_stage(slew, measured) -> list[float]:
 # ----------------------------------------------------------------------------
 # Arc fit and judgement
 # ----------------------------------------------------------------------------
+ROLES = ("train", "held_out", "regression")
+
+
 def split(rows: list[dict]):
+    """Training, held-out and regression rows; only the first set is ever fitted."""
+    unknown = sorted({str(r.get("role")) for r in rows} - set(ROLES))
+    if unknown:
+        raise ValueError(f"samples hold rows of unknown role {', '.join(unknown)}")
     train = [r for r in rows if r["role"] == "train"]
     held = [r for r in rows if r["role"] == "held_out"]
+    regression = [r for r in rows if r["role"] == "regression"]
     if len(train) < 12 or len(held) < 2:
         raise ValueError(f"{len(train)} training and {len(held)} held-out rows are too few")
-    return train, held
+    return train, held, regression
 
 
 def column(rows: list[dict], name: str) -> np.ndarray:
@@ -222,14 +230,19 @@ def fit_table(form: str, rows: list[dict], table: str, physics: dict) -> TableMo
 
 
 def fit_arc(rows: list[dict], form: str, physics: dict, extra: dict | None = None) -> dict:
-    """Fit each table on training rows and judge it on held-out rows (and on extra sets)."""
-    train, held = split(rows)
-    result = {"form": form, "tables": {}, "held_out_worst_ratio": 0.0}
+    """Fit each table on training rows and judge it on held-out and regression rows
+    (and on extra sets, which are reported and decide nothing)."""
+    train, held, regression = split(rows)
+    judged_sets = [("training", train), ("held_out", held)]
+    if regression:
+        judged_sets.append(("regression", regression))
+    result = {"form": form, "tables": {}, "held_out_worst_ratio": 0.0,
+              "regression_worst_ratio": 0.0 if regression else None}
     for table in TABLES:
         edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
         model = fit_table(form, train, table, physics[edge])
         entry = {"model": model.to_dict()}
-        for name, subset in [("training", train), ("held_out", held)] + list((extra or {}).items()):
+        for name, subset in judged_sets + list((extra or {}).items()):
             judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
                              column(subset, table))
             judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
@@ -237,8 +250,25 @@ def fit_arc(rows: list[dict], form: str, physics: dict, extra: dict | None = Non
         result["tables"][table] = entry
         result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
                                              entry["held_out"]["worst_ratio"])
-    result["written"] = result["held_out_worst_ratio"] <= 1.0
+        if regression:
+            result["regression_worst_ratio"] = max(result["regression_worst_ratio"],
+                                                   entry["regression"]["worst_ratio"])
+    result["written"] = (result["held_out_worst_ratio"] <= 1.0
+                         and (result["regression_worst_ratio"] or 0.0) <= 1.0)
     return result
+
+
+def worst_table(result: dict) -> tuple[str, str, dict]:
+    """Table, judged set and judgement of the largest held-out or regression error."""
+    found = []
+    for table, entry in result["tables"].items():
+        for name in ("held_out", "regression"):
+            if name in entry:
+                found.append((entry[name]["worst_ratio"], table, name))
+    if not found:
+        raise ValueError("fit result judges no held-out or regression point")
+    _, table, name = max(found)
+    return table, name, result["tables"][table][name]
 
 
 def predictor(table_result: dict):

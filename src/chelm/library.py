@@ -8,14 +8,15 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .capacitance import pin_capacitance
-from .fit import TABLES, predictor
+from .fit import TABLES, column, predictor, summary, worst_table
 from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
 from .model import device_fit, fit_path
+from .sample import read_rows, samples_path
 from .netlist import read_subckt
 from .pool import write_atomic
-from .tables import RefineError, refine, sample
+from .tables import RefineError, bilinear, refine, sample
 
 GMIN = 1e-15
 REFINE_TOLERANCE = 0.01
@@ -44,6 +45,78 @@ def max_capacitance(transitions, slews, loads, limit: float) -> float:
     return brentq(excess, low, high, maxiter=MAX_CAPACITANCE_STEPS, xtol=1e-7)
 
 
+def output_limit(pin: str, transitions, boxes, limit: float) -> tuple[float, str | None]:
+    """max_capacitance over the load range that every arc of the pin shares, and the
+    Liberty comment that says so where the transition never reaches the limit."""
+    slews = [s for box in boxes for s in box[0]]
+    shared = [max(min(box[1]) for box in boxes), min(max(box[1]) for box in boxes)]
+    value = max_capacitance(transitions, slews, shared, limit)
+    if value < shared[1]:
+        return value, None
+    return value, (f"max_capacitance of {pin} is the largest load of its index grid: the "
+                   f"modelled output transition stays under default_max_transition "
+                   f"({limit:g} ns) up to that load, and no larger load is characterised")
+
+
+# ----------------------------------------------------------------------------
+# Arc tables and the write rule
+# ----------------------------------------------------------------------------
+def arc_tables(result: dict, slews, loads) -> tuple[list, list, dict]:
+    """Refined index and the four tables that the arc's model writes; RefineError
+    where no grid of MAX_POINTS a side follows the model."""
+    models = [predictor(result["tables"][table]) for table in TABLES]
+    rows, columns = refine(slews, loads, models, REFINE_TOLERANCE, floor=REFINE_FLOOR_NS)
+    return rows, columns, {table: sample(rows, columns, model)
+                           for table, model in zip(TABLES, models)}
+
+
+def judged_points(samples: list[dict]) -> list[dict]:
+    """Held-out and regression rows: the points that decide whether an arc is written."""
+    points = [row for row in samples if row["role"] in ("held_out", "regression")]
+    if not any(row["role"] == "held_out" for row in points):
+        raise ValueError("samples hold no held-out row")
+    return points
+
+
+def judge_tables(rows, columns, tables: dict, points: list[dict]) -> dict:
+    """Worst error of the tables, interpolated bilinearly as OpenSTA does, at the points."""
+    found = None
+    for table in TABLES:
+        predicted = [bilinear(rows, columns, tables[table], p["slew"], p["load"]) for p in points]
+        judged = summary(predicted, column(points, table))
+        if found is None or judged["worst_ratio"] > found["worst_ratio"]:
+            at = points[judged["worst_index"]]
+            found = {"table": table, "role": at["role"], **judged,
+                     "worst_at": {"slew": at["slew"], "load": at["load"]}}
+    return found
+
+
+def arc_timing(arc: dict, result: dict, slews, loads, samples: list[dict]) -> tuple[dict | None, dict | None]:
+    """The timing group of a written arc, or the entry that says why it is left out."""
+    cell, name = result["cell"], result["arc"]
+    if not result["written"]:
+        table, role, judged = worst_table(result)
+        return None, {"cell": cell, "arc": name, "table": table, "judged": f"model, {role}",
+                      **{k: judged[k] for k in ("worst_ratio", "worst_percent", "worst_ps",
+                                                "worst_at")}}
+    try:
+        rows, columns, tables = arc_tables(result, slews, loads)
+    except RefineError as error:
+        return None, {"cell": cell, "arc": name, "table": "refine", "reason": str(error)}
+
+    judged = judge_tables(rows, columns, tables, judged_points(samples))
+    if judged["worst_ratio"] > 1.0:
+        return None, {"cell": cell, "arc": name, "table": judged["table"],
+                      "judged": f"written table, {judged['role']}",
+                      **{k: judged[k] for k in ("worst_ratio", "worst_percent", "worst_ps",
+                                                "worst_at")}}
+    timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
+              "timing_type": arc["timing_type"], "when": arc["when"],
+              "sdf_cond": arc["sdf_cond"], "index_1": rows, "index_2": columns}
+    timing.update({table: values.tolist() for table, values in tables.items()})
+    return timing, None
+
+
 # ----------------------------------------------------------------------------
 # Cell record
 # ----------------------------------------------------------------------------
@@ -52,7 +125,7 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
     cell = data["cell"]
     devices = read_subckt(Path(data["netlist"]), cell).devices
     limit = liberty.number("default_max_transition")
-    pins, omitted = {}, []
+    pins, omitted, comments = {}, [], []
 
     for name in data["inputs"]:
         on_pin = [{"name": d.name, "gate": d.gate, "model": d.model, "w": d.w, "l": d.l,
@@ -76,43 +149,30 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
             if len(arc["states"]) > 1:
                 raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
                                  "sensitising states are not written yet")
-            if not result["written"]:
-                worst = max(result["tables"].items(), key=lambda t: t[1]["held_out"]["worst_ratio"])
-                omitted.append({"cell": cell, "arc": result["arc"], "table": worst[0],
-                                **{k: worst[1]["held_out"][k] for k in
-                                   ("worst_ratio", "worst_percent", "worst_ps", "worst_at")}})
-                continue
-
             slews, loads = liberty.grids(cell, arc["related_pin"], name)
-            models = [predictor(result["tables"][table]) for table in TABLES]
-            try:
-                rows, columns = refine(slews, loads, models, REFINE_TOLERANCE,
-                                       floor=REFINE_FLOOR_NS)
-            except RefineError as error:
-                # no table of 25 points a side follows this model, so it is not written
-                omitted.append({"cell": cell, "arc": result["arc"], "table": "refine",
-                                "reason": str(error), "worst_ratio": 0.0, "worst_percent": 0.0,
-                                "worst_ps": 0.0, "worst_at": {"slew": 0, "load": 0}})
+            samples = read_rows(samples_path(build, corner, cell, arc))
+            timing, missed = arc_timing(arc, result, slews, loads, samples)
+            if missed:
+                omitted.append(missed)
                 continue
-            timing = {"related_pin": arc["related_pin"], "timing_sense": arc["timing_sense"],
-                      "timing_type": arc["timing_type"], "when": arc["when"],
-                      "sdf_cond": arc["sdf_cond"], "index_1": rows, "index_2": columns}
-            for table, model in zip(TABLES, models):
-                timing[table] = sample(rows, columns, model).tolist()
             pin["timing"].append(timing)
-            transitions += models[2:]
+            transitions += [predictor(result["tables"][t])
+                            for t in ("rise_transition", "fall_transition")]
             boxes.append((slews, loads))
         if transitions:
-            slews = [s for box in boxes for s in box[0]]
-            shared = [max(min(box[1]) for box in boxes), min(max(box[1]) for box in boxes)]
-            pin["max_capacitance"] = max_capacitance(transitions, slews, shared, limit)
+            pin["max_capacitance"], note = output_limit(name, transitions, boxes, limit)
+            if note:
+                comments.append(note)
         pins[name] = pin
 
     record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],
               "pins": pins}
+    if comments:
+        record["comments"] = comments
 
     # leakage only where every state meets the check
-    leakage, missed = leakage_record(cell, corner, build)
+    leakage, missed = leakage_record(cell, corner, build,
+                                     [state["when"] for state in data["leakage_states"]])
     record.update(leakage)
     if missed:
         omitted.append(missed)
@@ -122,7 +182,12 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
 # ----------------------------------------------------------------------------
 # lib command
 # ----------------------------------------------------------------------------
-def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list[str]:
+def lib_folder(build: Path, corner: str) -> Path:
+    return Path(build) / "lib" / corner
+
+
+def write_library(cells: list[dict], corner: str, build: Path, kit: Kit,
+                  out: Path | None = None) -> list[str]:
     liberty = KitLiberty(kit.liberty(corner))
     fits = device_fit(corner, build)
     records, omitted = [], []
@@ -133,7 +198,7 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list
 
     header = library_group(f"chelm_{corner}", liberty.header, liberty.voltage_map,
                            corner_of(corner), GMIN, table_shapes(records))
-    folder = Path(build) / "lib" / corner
+    folder = Path(out) if out is not None else lib_folder(build, corner)
     lines, written = [], []
     for record in records:
         path = folder / f"{record['cell']}.lib"
@@ -157,5 +222,6 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit) -> list
                          f"{miss['worst_percent']:.2f}% from its operating point")
             continue
         lines.append(f"{miss['cell']:45s} {miss['arc']:10s} left out: {miss['table']} "
-                     f"held-out worst {miss['worst_percent']:.2f}% ({miss['worst_ps']:.2f} ps)")
+                     f"{miss['judged']} worst {miss['worst_percent']:.2f}% "
+                     f"({miss['worst_ps']:.2f} ps, {miss['worst_ratio']:.2f} of the bound)")
     return lines

@@ -6,11 +6,11 @@ from pathlib import Path
 
 from . import devices
 from .elmore import device_resistance, stage_tau
-from .fit import fit_arc
+from .fit import fit_arc, worst_table
 from .leakage import fit_leakage
 from .netlist import read_subckt
 from .pool import write_atomic
-from .sample import arc_name, read_rows
+from .sample import arc_name, read_rows, samples_path
 
 # the form the model study adopted so far
 FORM = "staged"
@@ -98,15 +98,15 @@ def fit_cells(cells: list[dict], corner: str, build: Path, form: str = FORM) -> 
     lines = []
     for data in cells:
         for arc in data["arcs"]:
-            samples = Path(build) / corner / "samples" / f"{data['cell']}.{arc_name(arc)}.csv"
             physics = arc_physics(data, arc, fits)
-            result = fit_arc(read_rows(samples), form, physics)
+            result = fit_arc(read_rows(samples_path(build, corner, data["cell"], arc)), form,
+                             physics)
             result.update({"cell": data["cell"], "arc": arc_name(arc), "corner": corner,
                            "physics": physics})
             write_atomic(fit_path(build, corner, data["cell"], arc), json.dumps(result, indent=1))
-            worst = max(result["tables"].values(), key=lambda t: t["held_out"]["worst_ratio"])
-            lines.append(f"{data['cell']:45s} {arc_name(arc):10s} {form:8s} held-out worst "
-                         f"{worst['held_out']['worst_percent']:5.2f}% "
-                         f"{worst['held_out']['worst_ps']:6.2f} ps  "
-                         f"{'written' if result['written'] else 'left out'}")
+            table, role, worst = worst_table(result)
+            lines.append(f"{data['cell']:45s} {arc_name(arc):10s} {form:8s} worst {role:10s} "
+                         f"{table:15s} {worst['worst_percent']:5.2f}% {worst['worst_ps']:6.2f} ps "
+                         f"{worst['worst_ratio']:5.2f} of the bound  "
+                         f"{'fits' if result['written'] else 'misses'}")
     return lines + fit_leakage(cells, corner, build, fits)

@@ -28,6 +28,8 @@ MAX_STEP = 0.9876543e-12
 SETTLE_OHMS = 10e3
 SETTLE_FARADS = 5e-15
 POWER_PORTS = {"VPWR": "vdd", "KAPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+REGRESSION = Path("tests/cases/regression/points.txt")
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def template(name: str) -> Template:
@@ -84,6 +86,68 @@ def sobol_points(slews: list[float], loads: list[float], count: int = POINTS,
         role = "held_out" if k < held_inside else "train"
         points.append(Point(float(slew_values[k]), float(load_values[k]), role))
     return points
+
+
+# ----------------------------------------------------------------------------
+# Regression points
+# ----------------------------------------------------------------------------
+def read_regression(path: Path) -> list[dict]:
+    """Committed points where a review found a miss: corner, cell, arc, slew, load,
+    the table that missed, and how it was found."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"regression points {path} are missing")
+    entries, seen = [], set()
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split("#")[0].split(None, 6)
+        if not words:
+            continue
+        where = f"{path}:{number}"
+        if len(words) < 7:
+            raise ValueError(f"{where}: expected corner, cell, arc, slew_ns, load_pf, table "
+                             f"and how the point was found")
+        corner, cell, arc, slew, load, table, found = words
+        try:
+            slew, load = float(slew), float(load)
+        except ValueError:
+            raise ValueError(f"{where}: slew {words[3]} or load {words[4]} is not a number") \
+                from None
+        if not (math.isfinite(slew) and math.isfinite(load) and slew > 0 and load > 0):
+            raise ValueError(f"{where}: slew and load must be positive")
+        if table not in TABLE_NAMES:
+            raise ValueError(f"{where}: {table} is not a table of a timing arc")
+        corner_of(corner)
+        if "-" not in arc:
+            raise ValueError(f"{where}: arc {arc} is not RELATED-PIN")
+        key = (corner, cell, arc, slew, load)
+        if key in seen:
+            raise ValueError(f"{where}: the point is listed twice")
+        seen.add(key)
+        entries.append({"corner": corner, "cell": cell, "arc": arc, "slew": slew,
+                        "load": load, "table": table, "found": found.strip()})
+    return entries
+
+
+def regression_points(entries: list[dict], corner: str, cell: str, arc: dict,
+                      slews: list[float], loads: list[float]) -> list[Point]:
+    points = []
+    for entry in entries:
+        if (entry["corner"], entry["cell"], entry["arc"]) != (corner, cell, arc_name(arc)):
+            continue
+        if not (min(slews) <= entry["slew"] <= max(slews)
+                and min(loads) <= entry["load"] <= max(loads)):
+            raise ValueError(f"regression point {entry['slew']} ns, {entry['load']} pF of "
+                             f"{cell} {arc_name(arc)} lies outside its index grid")
+        points.append(Point(entry["slew"], entry["load"], "regression"))
+    return points
+
+
+def unmatched_regression(entries: list[dict], corner: str, cells: list[dict]) -> list[dict]:
+    """Points of this corner that name a cell of the list but no arc of it."""
+    arcs = {(data["cell"], arc_name(arc)) for data in cells for arc in data["arcs"]}
+    listed = {data["cell"] for data in cells}
+    return [e for e in entries if e["corner"] == corner and e["cell"] in listed
+            and (e["cell"], e["arc"]) not in arcs]
 
 
 def grid_points(slews: list[float], loads: list[float]) -> list[Point]:
@@ -256,6 +320,10 @@ def arc_name(arc: dict) -> str:
     return f"{arc['related_pin']}-{arc['pin']}"
 
 
+def samples_path(build: Path, corner: str, cell: str, arc: dict) -> Path:
+    return Path(build) / corner / "samples" / f"{cell}.{arc_name(arc)}.csv"
+
+
 def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                    pool: Pool | None = None) -> Path:
     """The iv and cap sweeps of every device flavour (model, W, L) of the cells'
@@ -273,18 +341,29 @@ def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
 
 
 def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
-                kind: str = "arc", pool: Pool | None = None) -> dict[str, Path]:
-    """Run the arc (or grid) decks of every arc of the cells and write one CSV an arc."""
+                kind: str = "arc", pool: Pool | None = None, count: int = POINTS,
+                regression: Path | None = REGRESSION) -> dict[str, Path]:
+    """Run the arc (or grid) decks of every arc of the cells and write one CSV an arc.
+    Regression points join the arc decks of their slew band."""
     corner = corner_of(corner_name)
     liberty = KitLiberty(kit.liberty(corner_name))
     pool = pool or Pool(build, kit.models, corner["process"])
+    entries = read_regression(regression) if kind == "arc" and regression is not None else []
+    stray = unmatched_regression(entries, corner_name, cells)
+    if stray:
+        raise ValueError(f"regression point of {stray[0]['cell']} names arc {stray[0]['arc']}, "
+                         "which discovery does not list")
     plans = []
     for data in cells:
         cell = data["cell"]
         netlist = Path(data["netlist"])
         for arc in data["arcs"]:
             slews, loads = liberty.grids(cell, arc["related_pin"], arc["pin"])
-            points = sobol_points(slews, loads) if kind == "arc" else grid_points(slews, loads)
+            if kind == "arc":
+                points = sobol_points(slews, loads, count=count)
+                points += regression_points(entries, corner_name, cell, arc, slews, loads)
+            else:
+                points = grid_points(slews, loads)
             decks = arc_decks(arc, points, slews, cell, netlist, corner, kit, liberty.header, kind)
             plans.append((cell, arc, points, decks))
 
