@@ -4,13 +4,17 @@
 import json
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from .capacitance import direct_decks, direct_result
+from .fit import TABLES
 from .kit import KitLiberty, corner_of
 from .leakage import check_leakage
+from .library import arc_tables, judge_tables, judged_points, lib_folder
 from .pool import Pool
-from .sample import Point, arc_decks, collect, ports_of
+from .sample import Point, arc_decks, collect, ports_of, read_rows, samples_path
+from .tables import RefineError
 
 PIN_CAPACITANCE_PERCENT = 10.0
 MAX_TRANSITION_PERCENT = 5.0
@@ -45,54 +49,214 @@ def arc_key(corner: str, cell: str, arc: str) -> str:
 
 
 # ----------------------------------------------------------------------------
-# Written arcs against held-out errors and the pending list
+# Written library against the fits, the left-out list and the pending list
 # ----------------------------------------------------------------------------
-def check_written(cells: list[dict], corner: str, build: Path, pending: Path) -> list[str]:
-    rows = pending_rows(pending)
-    omitted_path = Path(build) / "lib" / corner / "omitted.json"
-    if not omitted_path.is_file():
-        raise CheckError(f"{omitted_path} is missing; run chelm lib first")
+def _text(value) -> str:
+    return str(getattr(value, "value", value)).strip('"')
+
+
+def _read_json(path: Path, step: str):
+    if not Path(path).is_file():
+        raise CheckError(f"{path} is missing; run chelm {step} first")
     try:
-        omitted = json.loads(omitted_path.read_text())
+        return json.loads(Path(path).read_text())
     except json.JSONDecodeError as error:
-        raise CheckError(f"{omitted_path} is garbled: {error}") from None
+        raise CheckError(f"{path} is garbled: {error}") from None
+
+
+def _read_library(path: Path) -> dict:
+    """Cell groups of the written library by name; a cell written twice is an error."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except Exception as error:
+        raise CheckError(f"library {path} does not parse: {error}") from None
+    cells = {}
+    for group in library.get_groups("cell"):
+        name = _text(group.args[0])
+        if name in cells:
+            raise CheckError(f"library {path} holds cell {name} twice")
+        cells[name] = group
+    return cells
+
+
+def _close(written, expected) -> bool:
+    written, expected = np.asarray(written, float), np.asarray(expected, float)
+    # values are written with seven significant digits
+    return written.shape == expected.shape and bool(
+        np.all(np.abs(written - expected) <= 1e-6 * np.abs(expected) + 1e-12))
+
+
+def _timing_faults(where: str, timing, arc: dict, result: dict, grids, samples) -> list[str]:
+    """Attributes and tables of one written timing group against discovery and the fit."""
+    faults = []
+    expected = {"timing_sense": arc["timing_sense"], "timing_type": arc["timing_type"],
+                "when": arc["when"], "sdf_cond": arc["sdf_cond"]}
+    for name, value in expected.items():
+        found = timing[name]
+        found = "" if found is None else _text(found)
+        if found != (value or ""):
+            faults.append(f"{where}: {name} is '{found}', discovery gives '{value}'")
+    if not result["written"]:
+        faults.append(f"{where}: written, but its model misses at a held-out or regression point")
+
+    try:
+        rows, columns, tables = arc_tables(result, *grids)
+    except RefineError as error:
+        return faults + [f"{where}: written, but no refined grid follows its model ({error})"]
+    read = {}
+    for table in TABLES:
+        groups = timing.get_groups(table)
+        if len(groups) != 1:
+            faults.append(f"{where}: {len(groups)} {table} groups, not one")
+            continue
+        group = groups[0]
+        try:
+            index_1, index_2 = group.get_array("index_1")[0], group.get_array("index_2")[0]
+            values = group.get_array("values")
+        except Exception as error:
+            faults.append(f"{where}: {table} cannot be read: {error}")
+            continue
+        if not (_close(index_1, rows) and _close(index_2, columns)):
+            faults.append(f"{where}: {table} index is not the refined grid of its model")
+        elif not _close(values, tables[table]):
+            faults.append(f"{where}: {table} values differ from its model on the refined grid")
+        else:
+            read[table] = values
+    if len(read) == len(TABLES):
+        judged = judge_tables(rows, columns, read, judged_points(samples))
+        if judged["worst_ratio"] > 1.0:
+            faults.append(f"{where}: written {judged['table']} misses by "
+                          f"{judged['worst_ratio']:.3f} of the bound at {judged['role']} point "
+                          f"{judged['worst_at']['slew']:g} ns, {judged['worst_at']['load']:g} pF")
+    return faults
+
+
+def _leakage_faults(where: str, group, states: list | None) -> list[str]:
+    """leakage_power groups of a written cell against the fitted states."""
+    written = []
+    for power in group.get_groups("leakage_power"):
+        when, value = power["when"], power["value"]
+        if when is None or value is None:
+            return [f"{where}: a leakage_power group has no when or value"]
+        written.append((_text(when), float(value)))
+    if states is None:
+        return [f"{where}: {len(written)} leakage_power groups written, but leakage is left out"] \
+            if written else []
+    faults = []
+    whens = [when for when, _ in written]
+    for when in sorted({w for w in whens if whens.count(w) > 1}):
+        faults.append(f"{where}: leakage_power when '{when}' is written {whens.count(when)} times")
+    fitted = {state["when"]: state["power_nw"] for state in states}
+    for when in sorted(set(fitted) - set(whens)):
+        faults.append(f"{where}: leakage state '{when}' has no leakage_power group")
+    for when, value in written:
+        if when not in fitted:
+            faults.append(f"{where}: leakage_power when '{when}' is no fitted state")
+        elif not _close(value, fitted[when]):
+            faults.append(f"{where}: leakage_power '{when}' is {value:g} nW, the fit "
+                          f"{fitted[when]:g} nW")
+    return faults
+
+
+def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
+                  folder: Path | None = None, grids=None) -> list[str]:
+    """Open the written library and hold every arc, leakage state and energy group to the
+    fits, to omitted.json and to the pending list. grids gives an arc's kit index grid."""
+    rows = pending_rows(pending)
+    folder = Path(folder) if folder is not None else lib_folder(build, corner)
+    omitted = _read_json(folder / "omitted.json", "lib")
+    if not isinstance(omitted, list) or not all(isinstance(m, dict) and "cell" in m
+                                                and "arc" in m for m in omitted):
+        raise CheckError(f"{folder / 'omitted.json'} is garbled: not a list of left-out entries")
     left_out = {arc_key(corner, m["cell"], m["arc"]): m for m in omitted if m["arc"] != "leakage"}
-    leakage_out = {f"leakage:{m['cell']}/{corner}" for m in omitted if m["arc"] == "leakage"}
+    leakage_out = {m["cell"] for m in omitted if m["arc"] == "leakage"}
+    library_path = folder / "chelm.lib"
+    library = _read_library(library_path) if library_path.is_file() else {}
+    leakage_fit = _read_json(Path(build) / corner / "fit" / "leakage.json", "fit")
+    if grids is None:
+        raise CheckError("check written needs the kit index grids")
 
     failures = []
+    without_energy = []
+    known = {data["cell"] for data in cells}
+    for name in sorted(set(library) - known):
+        failures.append(f"{library_path}: cell {name} is not a built cell of the list")
     for data in cells:
-        cell_key = f"cell:{data['cell']}/{corner}"
-        names = {f"{a['related_pin']}-{a['pin']}" for a in data["arcs"]}
-        whole = all(arc_key(corner, data["cell"], n) in left_out for n in names)
-        if whole and cell_key not in rows:
-            failures.append(f"{cell_key}: every arc is left out, so the cell is, but it is "
-                            f"not in {pending}")
-        if not whole and cell_key in rows:
+        cell = data["cell"]
+        cell_key = f"cell:{cell}/{corner}"
+        group = library.get(cell)
+        if group is None and cell_key not in rows:
+            failures.append(f"{cell_key}: not in {library_path}, and not in {pending}")
+        if group is not None and cell_key in rows:
             failures.append(f"{cell_key}: the cell is written but still in {pending}")
+
+        timings = {}
+        if group is not None:
+            for pin in group.get_groups("pin"):
+                for timing in pin.get_groups("timing"):
+                    pair = (_text(pin.args[0]), _text(timing["related_pin"]))
+                    if pair in timings:
+                        failures.append(f"{cell}: two timing groups from {pair[1]} to {pair[0]}")
+                    timings[pair] = timing
+        discovered = {(a["pin"], a["related_pin"]) for a in data["arcs"]}
+        for pin, related in sorted(set(timings) - discovered):
+            failures.append(f"{cell}: timing group from {related} to {pin} is no discovered arc")
+
         for arc in data["arcs"]:
             name = f"{arc['related_pin']}-{arc['pin']}"
-            key = arc_key(corner, data["cell"], name)
-            path = Path(build) / corner / "fit" / f"{data['cell']}.{name}.json"
+            key = arc_key(corner, cell, name)
+            path = Path(build) / corner / "fit" / f"{cell}.{name}.json"
             if not path.is_file():
                 failures.append(f"{key}: fit file {path} is missing")
                 continue
             result = json.loads(path.read_text())
-            worst = result["held_out_worst_ratio"]
-            if key in left_out:
-                if worst <= 1.0 and left_out[key].get("table") != "refine":
-                    failures.append(f"{key}: left out with held-out worst {worst:.3f} of the bound")
-                if key not in rows:
-                    failures.append(f"{key}: left out but not in {pending}")
-            else:
-                if worst > 1.0:
-                    failures.append(f"{key}: written with held-out worst {worst:.3f} of the bound")
+            timing = timings.get((arc["pin"], arc["related_pin"]))
+            if timing is not None:
+                if key in left_out:
+                    failures.append(f"{key}: written, but omitted.json leaves it out")
                 if key in rows:
                     failures.append(f"{key}: written but still in {pending}")
-    for key in leakage_out - set(rows):
-        failures.append(f"{key}: leakage groups left out but not in {pending}")
+                samples = read_rows(samples_path(build, corner, cell, arc))
+                failures += _timing_faults(key, timing, arc, result,
+                                           grids(cell, arc["related_pin"], arc["pin"]), samples)
+                continue
+            if key not in left_out:
+                failures.append(f"{key}: no timing group in {library_path}, and not left out")
+                continue
+            if key not in rows:
+                failures.append(f"{key}: left out but not in {pending}")
+            entry = left_out[key]
+            if entry.get("table") != "refine" and not entry.get("worst_ratio", 0.0) > 1.0:
+                failures.append(f"{key}: left out at {entry.get('worst_ratio', 0.0):.3f} of the "
+                                "bound")
+
+        if group is None:
+            continue
+        states = None
+        if cell not in leakage_out:
+            states = leakage_fit.get("states", {}).get(cell)
+            if states is None:
+                failures.append(f"{cell}: the leakage fit holds no states of the cell")
+                continue
+        failures += _leakage_faults(cell, group, states)
+        leakage_key = f"leakage:{cell}/{corner}"
+        if cell in leakage_out and leakage_key not in rows:
+            failures.append(f"{leakage_key}: leakage groups left out but not in {pending}")
+        if not any(pin.get_groups("internal_power") for pin in group.get_groups("pin")):
+            without_energy.append(cell)
+
+    energy_key = f"energy:{corner}"
+    if without_energy and energy_key not in rows:
+        failures.append(f"{energy_key}: {', '.join(without_energy)} written without "
+                        f"internal_power, and not in {pending}")
+    if library and not without_energy and energy_key in rows:
+        failures.append(f"{energy_key}: every written cell has internal_power, but the row "
+                        f"is still in {pending}")
     for key in rows:
-        if key.startswith("leakage:") and key.endswith(f"/{corner}") and key not in leakage_out:
-            failures.append(f"{key}: leakage groups are written but still in {pending}")
+        if key.startswith("leakage:") and key.endswith(f"/{corner}"):
+            cell = key[len("leakage:"):-len(f"/{corner}")]
+            if cell not in leakage_out:
+                failures.append(f"{key}: leakage groups are written but still in {pending}")
         if key.startswith("arc:") and f"/{corner}/" in key and key not in left_out:
             if not any(key == arc_key(corner, d["cell"], f"{a['related_pin']}-{a['pin']}")
                        for d in cells for a in d["arcs"]):
@@ -117,11 +281,12 @@ def _number(pin, name: str) -> float | None:
     return None if value is None else float(value)
 
 
-def check_capacitance(cells: list[dict], corner: str, build: Path, kit) -> list[str]:
+def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
+                      folder: Path | None = None) -> list[str]:
     """One input pin a cell and every output's max_capacitance, each against one direct run."""
     settings = corner_of(corner)
     liberty = KitLiberty(kit.liberty(corner))
-    library = Path(build) / "lib" / corner / "chelm.lib"
+    library = (Path(folder) if folder is not None else lib_folder(build, corner)) / "chelm.lib"
     pool = Pool(build, kit.models, settings["process"])
     failures, lines = [], []
 
@@ -195,11 +360,13 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit) -> list[
 # ----------------------------------------------------------------------------
 # Entry
 # ----------------------------------------------------------------------------
-def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Path) -> bool:
+def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Path,
+        folder: Path | None = None) -> bool:
     if name == "written":
-        failures = check_written(cells, corner, build, pending)
+        liberty = KitLiberty(kit.liberty(corner))
+        failures = check_written(cells, corner, build, pending, folder, grids=liberty.grids)
     elif name == "capacitance":
-        failures = check_capacitance(cells, corner, build, kit)
+        failures = check_capacitance(cells, corner, build, kit, folder)
     elif name == "leakage":
         failures = check_leakage(cells, corner, build)
     else:
