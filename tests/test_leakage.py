@@ -8,7 +8,7 @@ from string import Template
 import pytest
 
 from chelm.kit import Kit, netlist_copy
-from chelm.leakage import (LeakageError, channel_current, compare, largest, leak_deck,
+from chelm.leakage import (LeakageError, cell_rows, channel_current, compare, largest, leak_deck,
                            leak_results, leakage_record, read_table, solve_state, stack_ratio)
 from chelm.liberty import cell_group
 from chelm.netlist import Device
@@ -180,3 +180,33 @@ def test_leak_deck_against_one_supply_deck(tmp_path):
     _, values = read_table(results["inverter_op"]["files"]["inverter_op.txt"], ["power"], "op")
     assert direct > 0.001
     assert direct == pytest.approx(values["power"][0] * 1e9, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Duplicate and missing states
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("model, direct, message", [
+    (states(1.0, 2.0), states(1.0, 2.0) + states(1.0), "direct leakage lists state S0 twice"),
+    (states(1.0, 2.0) + states(1.0), states(1.0, 2.0), "modelled leakage lists state S0 twice"),
+])
+def test_a_state_listed_twice_fails(model, direct, message):
+    with pytest.raises(LeakageError, match=message):
+        compare("cell", model, direct, VDD)
+
+
+def test_samples_must_hold_every_discovered_state_once(tmp_path):
+    write_leakage(tmp_path, (0.1, 0.3), (0.1, 0.3))
+    assert len(cell_rows("inv", CORNER, tmp_path, ["S0", "S1"])) == 2
+    with pytest.raises(LeakageError, match=r"lack discovered states \['S2'\]"):
+        cell_rows("inv", CORNER, tmp_path, ["S0", "S1", "S2"])
+    with pytest.raises(LeakageError, match=r"undiscovered states \['S1'\]"):
+        leakage_record("inv", CORNER, tmp_path, ["S0"])
+
+
+def test_a_leak_deck_with_a_state_twice_fails():
+    plan = {"copies": [{"cell": "inv", "when": "A", "inputs": {"A": 1},
+                        "currents": {"VPWR": "i(va)"}}] * 2, "flavours": []}
+    files = {f"leak_{CORNER}.txt": " x i(va) i(va)\n 0 -1e-12 -1e-12\n",
+             f"junction_{CORNER}.txt": " x\n 0\n"}
+    with pytest.raises(LeakageError, match="holds state A of inv twice"):
+        leak_results({"files": files}, plan, CORNER)

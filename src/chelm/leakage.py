@@ -141,6 +141,9 @@ def leak_results(result: dict, plan: dict, corner_name: str) -> dict:
     _, values = read_table(files[f"leak_{corner_name}.txt"], supplies, "leak operating point")
     states: dict[str, list] = {}
     for copy in plan["copies"]:
+        if any(state["when"] == copy["when"] for state in states.get(copy["cell"], [])):
+            raise LeakageError(f"leak deck of {corner_name} holds state {copy['when']} of "
+                               f"{copy['cell']} twice")
         # a supply source's current is negative while it delivers
         drawn = {port: -float(values[name][0]) for port, name in copy["currents"].items()}
         power = sum(_level(port, vdd) * amps for port, amps in drawn.items())
@@ -369,6 +372,11 @@ def compare(cell: str, model: list, direct: list, vdd: float) -> list[dict]:
     extra = set(modelled) - {entry.get("when") for entry in direct if isinstance(entry, dict)}
     if extra:
         raise LeakageError(f"{cell}: no direct leakage for {sorted(map(str, extra))}")
+    for name, entries in (("direct", direct), ("modelled", model)):
+        whens = [entry.get("when") if isinstance(entry, dict) else None for entry in entries]
+        twice = sorted({str(w) for w in whens if whens.count(w) > 1})
+        if twice:
+            raise LeakageError(f"{cell}: {name} leakage lists state {', '.join(twice)} twice")
     rows = []
     for entry in direct:
         when = entry.get("when") if isinstance(entry, dict) else None
@@ -391,17 +399,27 @@ def compare(cell: str, model: list, direct: list, vdd: float) -> list[dict]:
     return rows
 
 
-def cell_rows(cell: str, corner: str, build: Path) -> list[dict]:
+def cell_rows(cell: str, corner: str, build: Path, whens: list[str] | None = None) -> list[dict]:
+    """Modelled against direct leakage of every state; whens, where given, are the
+    discovered states, and the samples must hold each of them once."""
     fitted, sampled = _load(_fit(build, corner), "fit"), _load(_samples(build, corner), "sample")
     for name, data in (("fit", fitted), ("samples", sampled)):
         if not isinstance(data.get("states"), dict) or cell not in data["states"]:
             raise LeakageError(f"leakage {name} of {corner} hold no states of {cell}")
-    return compare(cell, fitted["states"][cell], sampled["states"][cell], sampled["vdd"])
+    rows = compare(cell, fitted["states"][cell], sampled["states"][cell], sampled["vdd"])
+    if whens is not None:
+        missing = sorted(set(whens) - {row["when"] for row in rows})
+        extra = sorted({row["when"] for row in rows} - set(whens))
+        if missing or extra:
+            raise LeakageError(f"{cell}: leakage samples of {corner} lack discovered states "
+                               f"{missing} and hold undiscovered states {extra}")
+    return rows
 
 
-def leakage_record(cell: str, corner: str, build: Path) -> tuple[dict, dict | None]:
+def leakage_record(cell: str, corner: str, build: Path,
+                   whens: list[str] | None = None) -> tuple[dict, dict | None]:
     """leakage_power groups and cell_leakage_power, or the omitted entry."""
-    rows = cell_rows(cell, corner, build)
+    rows = cell_rows(cell, corner, build, whens)
     if all(row["pass"] for row in rows):
         groups = [{"when": row["when"], "value": row["model_nw"]} for row in rows]
         return {"leakage_power": groups,
@@ -416,7 +434,8 @@ def check_leakage(cells: list[dict], corner: str, build: Path) -> list[str]:
     failures = []
     print(f"{'cell':45s} {'when':14s} {'model nW':>11s} {'direct nW':>11s} {'error':>8s}")
     for data in cells:
-        for row in cell_rows(data["cell"], corner, build):
+        for row in cell_rows(data["cell"], corner, build,
+                             [state["when"] for state in data["leakage_states"]]):
             line = (f"{row['cell']:45s} {row['when']:14s} {row['model_nw']:11.5f} "
                     f"{row['direct_nw']:11.5f} {row['percent']:7.2f}%"
                     + ("" if row["floor"] else "  largest, no floor"))
