@@ -11,24 +11,46 @@ The flow is four commands that pass files forward through `build/`:
 
 | command | reads | writes |
 |---|---|---|
-| `chelm discover CELL` | the netlist copy `build/netlists/CELL.spice` | `build/discover/CELL.json` |
-| `chelm sample` | discovery, the kit Liberty's index grids, the kit models | `build/CORNER/samples/` |
-| `chelm fit` | samples | `build/CORNER/fit/` (device fits, arc models, held-out errors) |
-| `chelm lib` | fits, discovery, kit LEF | `build/lib/CORNER/CELL.lib`, merged to `chelm.lib` by make |
+| `chelm discover CELL ...` | the netlist copy `build/netlists/CELL.spice` | `build/discover/CELL.json` |
+| `chelm sample` | discovery, the kit Liberty's index grids, the kit models, the regression points | `build/CORNER/samples/` |
+| `chelm fit` | samples | `build/CORNER/fit/` (device fits, arc models, held-out and regression errors) |
+| `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `--out` (default `build/lib/CORNER/`) |
 
+`make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
 `chelm check written`, `capacitance` and `leakage` are the project's own checks
 on the written library, and `chelm report arcs` lists where the discovered arcs
 differ from the kit's Liberty.
 
-Each arc is sampled at 40 Sobol points (fixed seed) over its kit index box, in
-decks of many copies grouped by input slew. Ten points are held out of the fit,
-half of them on the box edges. An arc is written only when its held-out worst
-error is within 5% or 2 ps, otherwise it is left out and listed in
-`signoff/pending` with its error. Leakage power of every input state comes from
-the subthreshold fit of each off device, a drain leakage table of each device
-flavour and a stack solver, and is written only where every state lies within
-10% of its own operating-point run. Every deck sets gmin to 1e-15, and results are
-cached by the content of the deck, the netlist copy and every model file.
+Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
+kit index box, in decks of many copies grouped by input slew. Ten points are
+held out of the fit, half of them on the box edges. The regression points of
+`tests/cases/regression/points.txt`, each a point where a review found a miss,
+join the decks of their slew band, are never fitted, and are judged like the
+held-out points. An arc is written only when its model and its written tables,
+read back and interpolated bilinearly as OpenSTA does, lie within 5% or 2 ps
+of ngspice at every held-out and regression point. Otherwise it is left out and
+listed in `signoff/pending` with its error. `chelm check written` opens the
+merged library and fails unless every arc that is not left out has its timing
+group, with the discovered sense, when and sdf_cond and four tables equal to
+the model on the refined grid, and every leakage state its leakage_power group
+equal to the fit.
+
+Leakage power of every input state comes from the subthreshold fit of each off
+device, a drain leakage table of each device flavour and a stack solver. It is
+compared with its own operating-point run, and a cell's leakage_power groups
+are written only where every state lies within 10% or 20 pA of that run,
+whichever allowance is larger, and the state of largest leakage in each cell
+within 10% with no floor. Every deck sets gmin to 1e-15, and results are cached
+by the content of the deck, the netlist copy and every model file.
+
+max_capacitance of an output is the load at which the modelled output
+transition reaches the kit header's default_max_transition (1.5 ns), compared
+with one direct run by `chelm check capacitance`. Where the transition stays
+under that limit over the whole index grid, the largest load of the grid is
+written instead, because no larger load is characterised. The Liberty file of
+such a cell says so in a comment under its cell group. In the build of this
+commit that is X of isobufsrc_4 at tt_025C_1v80 and X of clkbufkapwr_8 at
+ff_n40C_1v95 (`make all`).
 
 The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80
 and ff_n40C_1v95 on the sky130_fd_sc_hd netlists with the models of
@@ -51,6 +73,17 @@ Characterise the cell list at tt_025C_1v80 and ff_n40C_1v95, write
 Run the tests:
 
     make test
+
+The steps of one corner can also be run by hand from the repository root, after
+`make venv` and `. .venv/bin/activate`. A cell list named without a folder is
+read from `cells/`.
+
+    chelm discover lpflow_clkinvkapwr_2 lpflow_inputiso1p_1 lpflow_inputiso0n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8
+    chelm sample --cells lpflow6.txt --corner tt_025C_1v80 --n 40
+    chelm fit --cells lpflow6.txt --corner tt_025C_1v80
+    chelm lib --cells lpflow6.txt --corner tt_025C_1v80 --out build/lib/tt_025C_1v80
+    chelm merge build/lib/tt_025C_1v80/chelm.lib build/lib/tt_025C_1v80/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib
+    chelm check written --cells lpflow6.txt --corner tt_025C_1v80 --lib build/lib/tt_025C_1v80
 
 `CHELM_JOBS` sets the number of ngspice processes (one thread each); it
 defaults to the core count. `make study` runs the grid decks of the model study
