@@ -50,8 +50,9 @@ The findings are listed in the following table.
      - Half the held-out points lie on the box edges, and the worst held-out error
        decides whether an arc is written.
      - ``tests/test_fit.py`` leaves out a model that is exact inside and 10% off on
-       the last slew row. The model study also found grid misses on two written arcs
-       that the ten held-out points did not see (``study:`` rows in the pending list).
+       the last slew row. The model study also found grid misses on two arcs that the
+       ten held-out points did not see. Those points are now regression points
+       (section 3, case 11).
    * - R4
      - serious
      - The top load of the grid was to come from the fit, and the header templates
@@ -70,8 +71,8 @@ The findings are listed in the following table.
      - ``tests/test_pool.py`` (an edit of equal length changes the key),
        ``tests/test_discover.py`` (discovery reads an edited copy), and the
        [[fault]] entry ``tests/faults/isobufsrc_4_long_sleep.patch``, which
-       ``signoff run`` catches on SLEEP to X of isobufsrc_4 (+63% at 1.18 ns,
-       7.6 fF in the run of 2026-12-19).
+       ``signoff run`` catches on the SLEEP to X delay items of isobufsrc_4 at
+       tt_025C_1v80 (section 3.1).
    * - R6
      - serious
      - Dropping a side input from a when changes no table value, so sign-off would
@@ -137,3 +138,189 @@ built yet, so each rule is kept in the pending row of that part.
      - Each arc-deck copy gets its own supply source; energy per output edge is taken
        less the load's CV² and leakage, and a missing energy group fails.
      - Not built (``energy:tt_025C_1v80``).
+
+3. Review of the first landing
+==============================
+
+A review of the first landing read the code and ran mutations against a copy of
+it. Each case below was fixed at its cause and given a test that fails on the
+case. No bound was eased. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - case
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - serious
+     - A ``split()`` that also trains on the held-out rows passed the fit tests,
+       because their only case moved one held-out point by 10%.
+     - None needed in the fit. ``split()`` now also returns the regression rows
+       and refuses a row of unknown role.
+     - ``tests/test_fit.py::test_doubled_held_out_rows_leave_the_fit_unchanged``
+       doubles every held-out row, asserts coefficients equal to a fit on the
+       training rows alone and a held-out error equal to the value itself.
+       ``tests/test_regression.py`` does the same for regression rows.
+   * - 2
+     - serious
+     - Making the staged form equal to the hinge form passed every test, although
+       the staged form writes every arc.
+     - None needed in the fit.
+     - ``tests/test_fit.py::test_staged_form_follows_a_two_stage_arc``: a synthetic
+       two-stage arc with known inner delay and slew, predicted within 0.5% on
+       held-out points, at least twice as close as the hinge form, and equal after
+       a round trip through a fit file.
+   * - 3
+     - serious
+     - ``rise_transition`` taken from the falling slew passed the deck test, which
+       compared three values of one single-stage point.
+     - None needed in the deck.
+     - ``tests/test_sample.py`` compares all four tables of clkinvkapwr_2 A to Y,
+       and the four tables with the internal node's delays and slews of
+       inputiso1p_1 A to X, with hand-written direct decks at 1%. Each compared
+       pair differs from its swapped partner by more than the tolerance.
+   * - 4
+     - serious
+     - ``check written`` read omitted.json and ``check leakage`` the fit files, so
+       a writer that dropped every timing group passed ``make check``.
+     - ``check written`` parses ``build/lib/CORNER/chelm.lib``. Every arc that is
+       not left out must have its timing group with the discovered sense, type,
+       when and sdf_cond, and four tables equal to the model on the refined grid
+       that also meet the bound at every held-out and regression point when
+       interpolated. Every leakage state must have its leakage_power group equal
+       to the fit, once.
+     - ``tests/test_checks.py``: a dropped timing group, a wrong when, sense or
+       sdf_cond, a changed table value, an index off the refined grid, a table
+       that misses a regression point, a missing library, and a dropped, doubled or
+       changed leakage state each fail.
+   * - 5
+     - minor
+     - The README said every leakage state lies within 10% of its operating point.
+     - The README states the rule as coded: 10% or 20 pA, whichever allowance is
+       larger, and the largest state of each cell at 10% with no floor.
+     - ``tests/test_leakage.py`` holds the rule (a factor-2 error and a state 10.1%
+       off with no floor fail).
+   * - 6
+     - serious
+     - The long-device fault's ``fails = "arcs"`` matched any arcs item, and the
+       patch also raises the written capacitance of SLEEP.
+     - The [[fault]] entry names the SLEEP to X delay items of isobufsrc_4 at
+       tt_025C_1v80 (``arcs:...isobufsrc_4/tt_025C_1v80/delay/SLEEP-X@A/*``).
+     - ``signoff run``. The item that caught it in the run of record is given in
+       section 3.1.
+   * - 7
+     - minor
+     - Energy stood pending at tt_025C_1v80 only, while ff_n40C_1v95 was also
+       built without internal_power.
+     - One ``energy:CORNER`` row a built corner. ``check written`` fails while a
+       written cell has no internal_power and its corner has no row, and when the
+       row stands with every written cell carrying energy groups.
+     - ``tests/test_checks.py::test_energy_row_stands_while_a_written_cell_has_no_internal_power``.
+   * - 8
+     - minor
+     - The leakage check could print a state twice, because the comparison keyed
+       the model by when and passed a duplicate in the samples.
+     - The comparison refuses a state listed twice on either side, the samples must
+       hold every discovered state once, the leak deck refuses a state twice, and a
+       cell list refuses a cell listed twice.
+     - ``tests/test_leakage.py`` (duplicate in either list, a missing and an
+       undiscovered state, a leak deck with a state twice) and
+       ``tests/test_cli.py::test_a_cell_listed_twice_fails``.
+   * - 9
+     - minor
+     - A ``.param`` or ``.include`` inside a subckt was passed over. The kit's time,
+       leakage and load units were copied without a check. max_capacitance fell
+       back to the largest index load while the documents called every value
+       chelm's own. ``test_example_capacitances`` asserted constants computed in
+       the test.
+     - The reader refuses a dot card inside a cell. The header must give 1ns, 1V,
+       1nW and (1, pf). A max_capacitance at the grid's largest load is stated in a
+       comment under the cell group, which merge keeps, and in the README. The
+       example test runs the product's ``net_capacitance``.
+     - ``tests/test_netlist.py``, ``tests/test_liberty.py`` (each unit wrong in
+       turn), ``tests/test_library.py`` (the comment, and its survival through
+       merge) and ``tests/test_elmore.py::test_example_capacitances``.
+   * - 10
+     - serious
+     - A random draw at review found written arcs that miss between the points the
+       fit saw: ff_n40C_1v95 inputiso0n_1 A to X fall_transition (1.44 and 1.41 of
+       the bound) and ff_n40C_1v95 isobufsrc_4 SLEEP to X fall_transition (1.24).
+     - The three points are regression points in
+       ``tests/cases/regression/points.txt``. They join the arc decks of their
+       slew band, are never fitted, and are judged with the held-out points, on
+       the model and on the written tables interpolated as OpenSTA does. Both arcs
+       are left out and listed.
+     - ``tests/test_regression.py`` (never fitted, picked by corner, cell and arc,
+       outside the grid or garbled fails, joins its band's deck, the write rule on
+       interpolated tables). Run of record: section 3.1.
+   * - 11
+     - serious
+     - The model study's grid found misses on two written arcs at tt_025C_1v80
+       (clkinvkapwr_2 A to Y cell_fall 1.23, inputiso1p_1 SLEEP to X
+       fall_transition 1.02) that stood as ``study:`` rows.
+     - Both grid points are regression points, so both arcs are left out and
+       listed as ``arc:`` rows with their errors.
+     - As case 10.
+   * - 12
+     - minor
+     - ``chelm sample --cells lpflow6.txt --n 40`` and ``chelm lib --out build/``
+       stopped on unknown options.
+     - ``--n`` sets the starting sample, held-out points included, a cell list named
+       without a folder is read from ``cells/``, and ``--out`` names the folder that
+       receives the Liberty files. The README shows the commands as typed.
+     - ``tests/test_cli.py`` runs every command of the README through the argument
+       parser.
+
+3.1 Run of record
+-----------------
+
+The figures below come from ``make all`` followed by ``signoff run
+signoff/chelm.toml`` on the tree of this change (2026-12-20). Each regression
+point was simulated in its band's arc deck and judged against the staged model,
+which it never entered. The worst table of each arc at its regression points is
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 22 16 24
+
+   * - corner
+     - arc
+     - point (slew, load)
+     - table
+     - error (share of the bound)
+   * - ff_n40C_1v95
+     - inputiso0n_1 A to X
+     - 1.3573 ns, 2.16 fF
+     - fall_transition
+     - 2.97 ps, 7.08% (1.42)
+   * - ff_n40C_1v95
+     - isobufsrc_4 SLEEP to X
+     - 0.1410 ns, 113.59 fF
+     - fall_transition
+     - 6.13 ps, 6.14% (1.23)
+   * - tt_025C_1v80
+     - clkinvkapwr_2 A to Y
+     - 1.5 ns, 1.52 fF
+     - cell_fall
+     - 2.47 ps, 12.53% (1.24)
+   * - tt_025C_1v80
+     - inputiso1p_1 SLEEP to X
+     - 1.5 ns, 2.38 fF
+     - fall_transition
+     - 2.93 ps, 5.09% (1.02)
+
+All four arcs are left out and stand in ``signoff/pending``. With them out,
+inputiso0n_1 is left out whole at ff_n40C_1v95, and clkinvkapwr_2 and
+inputiso1p_1 at tt_025C_1v80.
+
+In the same sign-off run the long-device fault was caught by
+``arcs:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/delay/SLEEP-X@A/rise``
+(101.6 ps written against 73.45 ps in ngspice, +38.3%, at slew 87.8 ps and load
+0.5 fF). The sense fault is aimed at
+``liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/senses``, because
+clkinvkapwr_2 is no longer written at tt_025C_1v80, and was caught there.

@@ -140,9 +140,11 @@ which a slew alone does not describe, and the inner node's slew itself moves
 with the load through the output stage's gate-drain overlap.
 
 The ten held-out points did not find the grid misses of clkinvkapwr_2 A-Y and
-inputiso1p_1 SLEEP-X, both on the last slew row at loads under 3 fF. Both arcs
-are written on their held-out figures and stand in the pending list with their
-grid errors.
+inputiso1p_1 SLEEP-X, both on the last slew row at loads under 3 fF. Each of
+the two grid points is now a regression point of its arc
+(``tests/cases/regression/points.txt``), simulated in every run and never
+fitted, so both arcs are left out at tt_025C_1v80 and stand in the pending list
+with the error at that point.
 
 Two variations were tried in scratch builds on 2026-12-19 and are not adopted.
 With 60 points a sample (12 held out, 16 edge training points) and with 80 (16
@@ -159,5 +161,5 @@ worse.
 
 No candidate reaches 0.70 of the bound on every arc, so no form is adopted by
 the rule. The fit uses the best so far, candidate 3, and each arc is written or
-left out on its own held-out worst. The gap stands in the pending list as
+left out on its own held-out and regression points. The gap stands in the pending list as
 ``study:adoption``.
