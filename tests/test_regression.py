@@ -158,7 +158,7 @@ def point(role="held_out", **values):
     return row
 
 
-def test_judge_tables_by_hand():
+def test_judge_tables_against_a_hand_calculation():
     judged = judge_tables(ROWS, COLUMNS, CORNERS, [point(cell_fall=0.26)])
     # 0.01 off against 5% of 0.26
     assert judged["table"] == "cell_fall"

@@ -74,15 +74,15 @@ Run the tests:
 
     make test
 
-The steps of one corner can also be run by hand from the repository root, after
-`make venv` and `. .venv/bin/activate`. A cell list named without a folder is
-read from `cells/`.
+The steps of one corner can also be run one at a time from the repository
+root, after `make venv` and `. .venv/bin/activate`. A cell list named without a
+folder is read from `cells/`.
 
     chelm discover lpflow_clkinvkapwr_2 lpflow_inputiso1p_1 lpflow_inputiso0n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8
     chelm sample --cells lpflow6.txt --corner tt_025C_1v80 --n 40
     chelm fit --cells lpflow6.txt --corner tt_025C_1v80
     chelm lib --cells lpflow6.txt --corner tt_025C_1v80 --out build/lib/tt_025C_1v80
-    chelm merge build/lib/tt_025C_1v80/chelm.lib build/lib/tt_025C_1v80/sky130_fd_sc_hd__lpflow_clkinvkapwr_2.lib
+    chelm merge build/lib/tt_025C_1v80/chelm.lib $(cat build/lib/tt_025C_1v80/written.txt)
     chelm check written --cells lpflow6.txt --corner tt_025C_1v80 --lib build/lib/tt_025C_1v80
 
 `CHELM_JOBS` sets the number of ngspice processes (one thread each); it
