@@ -13,9 +13,9 @@ from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
 from .model import device_fit, fit_path
-from .sample import read_rows, samples_path
 from .netlist import read_subckt
 from .pool import write_atomic
+from .sample import read_rows, samples_path
 from .tables import RefineError, bilinear, refine, sample
 
 GMIN = 1e-15
@@ -91,7 +91,8 @@ def judge_tables(rows, columns, tables: dict, points: list[dict]) -> dict:
     return found
 
 
-def arc_timing(arc: dict, result: dict, slews, loads, samples: list[dict]) -> tuple[dict | None, dict | None]:
+def arc_timing(arc: dict, result: dict, slews, loads,
+               samples: list[dict]) -> tuple[dict | None, dict | None]:
     """The timing group of a written arc, or the entry that says why it is left out."""
     cell, name = result["cell"], result["arc"]
     if not result["written"]:
