@@ -11,6 +11,7 @@ from .capacitance import direct_decks, direct_result
 from .fit import TABLES
 from .kit import KitLiberty, corner_of
 from .leakage import check_leakage
+from .liberty import _text
 from .library import arc_tables, judge_tables, judged_points, lib_folder
 from .pool import Pool
 from .sample import Point, arc_decks, collect, ports_of, read_rows, samples_path
@@ -51,10 +52,6 @@ def arc_key(corner: str, cell: str, arc: str) -> str:
 # ----------------------------------------------------------------------------
 # Written library against the fits, the left-out list and the pending list
 # ----------------------------------------------------------------------------
-def _text(value) -> str:
-    return str(getattr(value, "value", value)).strip('"')
-
-
 def _read_json(path: Path, step: str):
     if not Path(path).is_file():
         raise CheckError(f"{path} is missing; run chelm {step} first")
@@ -66,6 +63,8 @@ def _read_json(path: Path, step: str):
 
 def _read_library(path: Path) -> dict:
     """Cell groups of the written library by name; a cell written twice is an error."""
+    if not Path(path).is_file():
+        raise CheckError(f"library {path} is missing")
     try:
         library = parse_liberty(Path(path).read_text())
     except Exception as error:
@@ -159,7 +158,7 @@ def _leakage_faults(where: str, group, states: list | None) -> list[str]:
 
 
 def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
-                  folder: Path | None = None, grids=None) -> list[str]:
+                  folder: Path | None = None, *, grids) -> list[str]:
     """Open the written library and hold every arc, leakage state and energy group to the
     fits, to omitted.json and to the pending list. grids gives an arc's kit index grid."""
     rows = pending_rows(pending)
@@ -173,8 +172,6 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
     library_path = folder / "chelm.lib"
     library = _read_library(library_path) if library_path.is_file() else {}
     leakage_fit = _read_json(Path(build) / corner / "fit" / "leakage.json", "fit")
-    if grids is None:
-        raise CheckError("check written needs the kit index grids")
 
     failures = []
     without_energy = []
@@ -268,12 +265,8 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
 # Pin capacitance and max_capacitance against direct runs
 # ----------------------------------------------------------------------------
 def _liberty_cells(path: Path) -> dict:
-    if not Path(path).is_file():
-        raise CheckError(f"library {path} is missing")
-    library = parse_liberty(Path(path).read_text())
-    return {str(group.args[0]).strip('"'): {str(pin.args[0]).strip('"'): pin
-                                            for pin in group.get_groups("pin")}
-            for group in library.get_groups("cell")}
+    return {name: {_text(pin.args[0]): pin for pin in group.get_groups("pin")}
+            for name, group in _read_library(path).items()}
 
 
 def _number(pin, name: str) -> float | None:

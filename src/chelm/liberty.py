@@ -381,7 +381,7 @@ def cell_comments(text: str) -> dict[str, list[str]]:
     return found
 
 
-def _read(path: Path) -> tuple[Group, str]:
+def _read(path: Path) -> tuple[Group, str, dict]:
     if not path.is_file():
         raise LibertyError(f"Liberty file {path} is missing")
     try:
@@ -397,7 +397,7 @@ def _read(path: Path) -> tuple[Group, str]:
     comment = GMIN_COMMENT.search(text)
     if not comment:
         raise LibertyError(f"Liberty file {path} has no leakage gmin comment")
-    return library, comment.group(0)
+    return library, comment.group(0), cell_comments(text)
 
 
 def _header(library: Group) -> list[str]:
@@ -413,15 +413,13 @@ def merge(paths) -> str:
     if not paths:
         raise LibertyError("merge needs at least one Liberty file")
     libraries = [_read(path) for path in paths]
-    comments = {}
-    for path in paths:
-        comments.update(cell_comments(path.read_text()))
+    comments = {name: texts for *_, found in libraries for name, texts in found.items()}
 
-    first, first_comment = libraries[0]
+    first, first_comment, _ = libraries[0]
     header = _header(first)
     templates: dict[str, Group] = {}
     cells: dict[str, Group] = {}
-    for path, (library, comment) in zip(paths, libraries):
+    for path, (library, comment, _) in zip(paths, libraries):
         if comment != first_comment:
             raise LibertyError(f"{path} header disagrees with {paths[0]}: {comment} "
                                f"against {first_comment}")

@@ -11,6 +11,7 @@ from string import Template
 import numpy as np
 from scipy.stats import qmc
 
+from .fit import TABLES
 from .kit import Kit, KitLiberty, corner_of
 from .pool import Deck, Pool, SimulationError, include_path, write_atomic
 
@@ -29,7 +30,6 @@ SETTLE_OHMS = 10e3
 SETTLE_FARADS = 5e-15
 POWER_PORTS = {"VPWR": "vdd", "KAPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 REGRESSION = Path("tests/cases/regression/points.txt")
-TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def template(name: str) -> Template:
@@ -114,7 +114,7 @@ def read_regression(path: Path) -> list[dict]:
                 from None
         if not (math.isfinite(slew) and math.isfinite(load) and slew > 0 and load > 0):
             raise ValueError(f"{where}: slew and load must be positive")
-        if table not in TABLE_NAMES:
+        if table not in TABLES:
             raise ValueError(f"{where}: {table} is not a table of a timing arc")
         corner_of(corner)
         if "-" not in arc:
