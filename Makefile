@@ -10,9 +10,9 @@ BUILD   ?= build
 LIB      = $(BUILD)/lib/$(CORNER)
 BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
 
-CORNERS ?= tt_025C_1v80 ff_n40C_1v95
+CORNERS ?= tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 
-.PHONY: all venv discover sample fit lib check report study test clean
+.PHONY: all venv discover sample fit lib check report study study-steps test clean
 
 all: venv
 	for corner in $(CORNERS); do $(MAKE) lib check report CORNER=$$corner || exit 1; done
@@ -55,10 +55,13 @@ check: venv
 report: discover
 	$(CHELM) --build $(BUILD) report arcs --cells $(CELLS) --corner $(CORNER)
 
-# Model study on the grid decks (not part of CI)
+# Model study on the grid decks, and the step study of the arc decks (not part of CI)
 study: fit
 	$(CHELM) --build $(BUILD) sample --grid --cells $(CELLS) --corner $(CORNER)
 	$(CHELM) --build $(BUILD) study --cells $(CELLS) --corner $(CORNER)
+
+study-steps: fit
+	$(CHELM) --build $(BUILD) study --steps --cells $(CELLS) --corner $(CORNER)
 
 test: venv
 	$(PYTHON) -m pytest -q

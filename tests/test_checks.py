@@ -5,7 +5,7 @@ import json
 
 import pytest
 
-from chelm.checks import CheckError, arc_key, check_written, pending_rows
+from chelm.checks import CheckError, arc_key, check_capacitance, check_written, pending_rows
 from chelm.fit import fit_arc
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
@@ -198,13 +198,33 @@ def test_a_left_out_arc_needs_its_row_and_a_real_miss(tmp_path):
 
 
 def test_a_cell_left_out_whole_needs_its_own_row(tmp_path):
+    """The only cell is left out, so the corner has no library and needs its row too."""
     rows = "".join(f"{arc_key(CORNER, CELL, a)}  left out\n" for a in ("A-X", "SLEEP-X"))
     pending = build_tree(tmp_path, left_out=["A-X", "SLEEP-X"], rows=rows)
-    assert check(tmp_path, pending) == [f"cell:{CELL}/{CORNER}: not in "
-                                        f"{tmp_path / 'lib' / CORNER / 'chelm.lib'}, "
-                                        f"and not in {pending}"]
-    pending.write_text(pending.read_text() + f"cell:{CELL}/{CORNER}  left out\n")
+    library = tmp_path / "lib" / CORNER / "chelm.lib"
+    assert check(tmp_path, pending) == [
+        f"chelm:liberty:{CORNER}/present: {library} is not written, and the corner is not "
+        f"in {pending}",
+        f"cell:{CELL}/{CORNER}: not in {library}, and not in {pending}"]
+    pending.write_text(pending.read_text() + f"cell:{CELL}/{CORNER}  left out\n"
+                       f"chelm:liberty:{CORNER}/present  left out\n")
     assert check(tmp_path, pending) == []
+
+
+def test_a_written_corner_must_not_stand_as_left_out(tmp_path):
+    pending = build_tree(tmp_path, rows=f"chelm:liberty:{CORNER}/present  left out\n")
+    library = tmp_path / "lib" / CORNER / "chelm.lib"
+    assert check(tmp_path, pending) == [f"chelm:liberty:{CORNER}/present: {library} is "
+                                        f"written but the corner is still in {pending}"]
+
+
+def test_capacitance_of_a_corner_left_out_whole(tmp_path):
+    rows = "".join(f"{arc_key(CORNER, CELL, a)}  left out\n" for a in ("A-X", "SLEEP-X"))
+    pending = build_tree(tmp_path, left_out=["A-X", "SLEEP-X"], rows=rows)
+    with pytest.raises(CheckError, match="chelm.lib is missing"):
+        check_capacitance(CELLS, CORNER, tmp_path, Kit(), pending=pending)
+    pending.write_text(pending.read_text() + f"chelm:liberty:{CORNER}/present  left out\n")
+    assert check_capacitance(CELLS, CORNER, tmp_path, Kit(), pending=pending) == []
 
 
 # ----------------------------------------------------------------------------

@@ -174,14 +174,13 @@ LOAD = 20e-15
 
 
 @pytest.fixture(scope="module")
-def swept(tmp_path_factory):
+def swept(tmp_path_factory, tt_fits):
     kit = Kit()
     build = tmp_path_factory.mktemp("build")
     discharge = Deck("discharge", DISCHARGE.format(models=kit.models, vdd=VDD, half=VDD / 2,
                                                    load=LOAD))
-    results = Pool(build, kit.models, "tt", jobs=2).run(
-        devices.sweep_decks(CORNER, kit) + [discharge])
-    return devices.fit(results, CORNER), results["discharge"]["values"]["t50"]
+    results = Pool(build, kit.models, "tt", jobs=1).run([discharge])
+    return tt_fits, results["discharge"]["values"]["t50"]
 
 
 def test_seven_flavours_fitted(swept):

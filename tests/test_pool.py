@@ -4,7 +4,8 @@
 import pytest
 
 from chelm.kit import Kit, netlist_copy
-from chelm.pool import Deck, SimulationError, cache_key, include_path, job_count, parse_results
+from chelm.pool import (Deck, Pool, SimulationError, cache_key, include_path, job_count,
+                        parse_results)
 
 
 def test_cache_key_changes_when_an_edit_keeps_the_size(tmp_path):
@@ -48,3 +49,19 @@ def test_include_path_needs_a_netlist_copy(tmp_path):
     assert include_path(tmp_path / "netlists" / "a.spice") == "../../netlists/a.spice"
     with pytest.raises(SimulationError):
         include_path(tmp_path / "a.spice")
+
+
+def test_a_failed_measure_names_its_copy(tmp_path):
+    kit = Kit()
+    deck = Deck("failing", f"""* a measure that finds no crossing
+.lib "{kit.models}" tt
+v1 a 0 pwl(0 0 1n 1)
+r1 a 0 1k
+.tran 10p 2n
+.meas tran c4r_out_delay trig v(a) val=0.5 rise=1 targ v(a) val=2 rise=1
+.meas tran c5f_out_delay trig v(a) val=0.2 rise=1 targ v(a) val=0.4 rise=1
+.end
+""", copies={"c4r": "4 (A-Y at slew 0.1 ns, load 0.01 pF, input rise)"})
+    with pytest.raises(SimulationError, match=r"deck failing: measures c4r_out_delay found no "
+                                              r"value in copy 4 \(A-Y at slew 0.1 ns"):
+        Pool(tmp_path, kit.models, "tt", jobs=1).run([deck])

@@ -11,8 +11,8 @@ from chelm.discover import discover
 from chelm.fit import TABLES, fit_arc, worst_table
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.library import arc_timing, judge_tables
-from chelm.sample import (REGRESSION, Point, arc_decks, bands, read_regression, regression_points,
-                          sobol_points, unmatched_regression)
+from chelm.sample import (REGRESSION, Job, Point, bands, cell_decks, read_regression,
+                          regression_points, sobol_points, unmatched_regression)
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 
@@ -123,24 +123,38 @@ def test_missing_points_fail(tmp_path):
 # Decks: a regression point joins its slew band
 # ----------------------------------------------------------------------------
 def test_a_regression_point_joins_the_deck_of_its_band(tmp_path):
+    """Both arcs of the cell share one deck a band, and the regression points of A to
+    X sit in the slow band's deck beside their neighbours (review finding M9)."""
     kit = Kit()
     data = discover(CELL, tmp_path, kit)
-    arc = next(a for a in data["arcs"] if a["related_pin"] == "A")
     liberty = KitLiberty(kit.liberty("ff_n40C_1v95"))
-    slews, loads = liberty.grids(CELL, "A", "X")
-    points = sobol_points(slews, loads)
-    points += regression_points(read_regression(COMMITTED), "ff_n40C_1v95", CELL, arc,
-                                slews, loads)
-    decks = arc_decks(arc, points, slews, CELL, Path(data["netlist"]),
-                      corner_of("ff_n40C_1v95"), kit, liberty.header)
-    assert len(decks) == len(bands(points, slews))
-    slowest = decks[-1]
-    members = slowest[1]
-    regression = [i for i, p in enumerate(points) if p.role == "regression"]
-    assert len(regression) == 2 and set(regression) <= set(members)
-    assert len(members) > len(regression)
-    for index in regression:
-        assert f"copy {index}: slew {points[index].slew:g} ns" in slowest[0].text
+    terms = {"inner_tau": 0.01, "output_tau": 0.01, "resistance": 5.0}
+    jobs = []
+    for arc in data["arcs"]:
+        slews, loads = liberty.grids(CELL, arc["related_pin"], "X")
+        points = sobol_points(slews, loads)
+        points += regression_points(read_regression(COMMITTED), "ff_n40C_1v95", CELL, arc,
+                                    slews, loads)
+        jobs.append(Job(arc, points, {"rise": terms, "fall": terms}))
+    decks = cell_decks(CELL, Path(data["netlist"]), jobs, slews, corner_of("ff_n40C_1v95"),
+                       kit, liberty.header)
+    assert len(decks) == len(bands(jobs[0].points, slews))
+    first = next(j for j, job in enumerate(jobs) if job.arc["related_pin"] == "A")
+    regression = [i for i, p in enumerate(jobs[first].points) if p.role == "regression"]
+    assert len(regression) == 2
+    slowest, members = decks[-1]
+    assert {c.point for c in members if c.job == first} >= set(regression)
+    assert {c.job for c in members} == {0, 1}
+    for copy in members:
+        if copy.job == first and copy.point in regression:
+            point = jobs[first].points[copy.point]
+            for edge in ("rise", "fall"):
+                assert (f"copy {copy.number}{edge[0]}: A-X, input {edge}, slew {point.slew:g} ns"
+                        in slowest.text)
+    # every point of both arcs is in exactly one deck
+    placed = [(c.job, c.point) for _, m in decks for c in m]
+    assert sorted(placed) == [(j, i) for j, job in enumerate(jobs)
+                              for i in range(len(job.points))]
 
 
 # ----------------------------------------------------------------------------

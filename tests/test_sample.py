@@ -1,16 +1,25 @@
 # ----------------------------------------------------------------------------
 # test_sample.py  Sample points, bands and one arc against a direct run
 # ----------------------------------------------------------------------------
+import itertools
+import json
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from chelm.discover import discover
+from chelm.fit import bound
 from chelm.kit import Kit, KitLiberty, corner_of
-from chelm.pool import Pool
-from chelm.sample import (Point, arc_decks, bands, collect, grid_points, sobol_points)
+from chelm.model import arc_physics
+from chelm.pool import Deck, Pool, SimulationError
+from chelm.sample import (NOISE_LIMIT, NOISE_STEPS, SETTLED, T1, WINDOW_FLOOR, WINDOW_MARGIN,
+                          Copy, Job, Point, bands, cell_decks, check_noise, collect,
+                          copy_index, drive, elmore_time, grid_points, measured_nodes,
+                          noise_floor, noise_point, read_noise, settle_window, settled,
+                          sobol_points, window_use)
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS = [0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805]
@@ -95,16 +104,17 @@ cl x 0 {load}p
 """
 
 
-def sampled_row(tmp_path, cell, related_pin, slew, load):
+def sampled_row(tmp_path, fits, cell, related_pin, slew, load):
     kit = Kit()
     data = discover(cell, tmp_path, kit)
     arc = next(arc for arc in data["arcs"] if arc["related_pin"] == related_pin)
     liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
-    points = [Point(slew, load, "check")]
-    decks = arc_decks(arc, points, [slew, 1.0], cell, Path(data["netlist"]),
-                      corner_of("tt_025C_1v80"), kit, liberty.header)
+    corner = corner_of("tt_025C_1v80")
+    jobs = [Job(arc, [Point(slew, load, "check")], drive(arc_physics(data, arc, fits)))]
+    decks = cell_decks(cell, Path(data["netlist"]), jobs, [slew, 1.0], corner, kit,
+                       liberty.header)
     results = Pool(tmp_path, kit.models, "tt", jobs=1).run([d for d, _ in decks])
-    return Path(data["netlist"]), arc, collect(arc, points, decks, results)[0]
+    return Path(data["netlist"]), arc, collect(jobs, decks, results, corner["vdd"])[0][0]
 
 
 def direct_run(tmp_path, deck, netlist, slew, load, names):
@@ -120,10 +130,10 @@ def direct_run(tmp_path, deck, netlist, slew, load, names):
     return {name: found[name] for name in names}
 
 
-def test_arc_deck_agrees_with_a_direct_run(tmp_path):
+def test_arc_deck_agrees_with_a_direct_run(tmp_path, tt_fits):
     slew, load = 0.65, 0.001
-    netlist, _, row = sampled_row(tmp_path, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "A",
-                                  slew, load)
+    netlist, _, row = sampled_row(tmp_path, tt_fits, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
+                                  "A", slew, load)
     direct = direct_run(tmp_path, INVERTER_DECK, netlist, slew, load, TABLES)
 
     # each value is far from its swapped partner, so a swapped edge would show
@@ -133,11 +143,11 @@ def test_arc_deck_agrees_with_a_direct_run(tmp_path):
     assert {name: row[name] for name in TABLES} == pytest.approx(direct, rel=0.01)
 
 
-def test_internal_node_agrees_with_a_direct_run(tmp_path):
+def test_internal_node_agrees_with_a_direct_run(tmp_path, tt_fits):
     slew, load = 0.1, 0.02
     inner = ["n0_delay_in_rise", "n0_delay_in_fall", "n0_slew_rise", "n0_slew_fall"]
-    netlist, arc, row = sampled_row(tmp_path, "sky130_fd_sc_hd__lpflow_inputiso1p_1", "A",
-                                    slew, load)
+    netlist, arc, row = sampled_row(tmp_path, tt_fits, "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+                                    "A", slew, load)
     assert [stage["output"] for stage in arc["paths"]["rise"]] == ["a_68_297#", "X"]
     direct = direct_run(tmp_path, ISOLATION_DECK, netlist, slew, load, TABLES + inner)
 
@@ -147,3 +157,317 @@ def test_internal_node_agrees_with_a_direct_run(tmp_path):
                           ("n0_slew_rise", "n0_slew_fall")]:
         assert abs(direct[first] - direct[second]) > 0.05 * direct[second], (first, second)
     assert {name: row[name] for name in TABLES + inner} == pytest.approx(direct, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Settle windows from the cell's drive
+# ----------------------------------------------------------------------------
+STRONG = "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"
+WEAK = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+
+
+def edge(inner, own, resistance):
+    return {"stage_tau": inner, "output_tau": own, "resistance": resistance,
+            "self_load": 0.001}
+
+
+def test_drive_keeps_each_edge_and_the_window_takes_the_slower(tmp_path):
+    slow_rise = {"rise": edge(0.1, 0.02, 10.0), "fall": edge(0.05, 0.01, 2.0)}
+    slow_fall = {"rise": slow_rise["fall"], "fall": slow_rise["rise"]}
+    for physics in (slow_rise, slow_fall):
+        terms = drive(physics)
+        # 0.1 + 0.02 + 10 kohm * 0.05 pF = 0.62 ns, against 0.05 + 0.01 + 0.1 = 0.16 ns
+        assert elmore_time(terms, 0.05) == pytest.approx(0.62)
+        assert settle_window(terms, 0.05) == pytest.approx(WINDOW_MARGIN * 0.62)
+    # a small load still gets the floor
+    tiny = drive({"rise": edge(0.0, 1e-4, 0.1), "fall": edge(0.0, 1e-4, 0.1)})
+    assert settle_window(tiny, 1e-4) == WINDOW_FLOOR
+
+
+@pytest.mark.parametrize("broken, message", [
+    ({"rise": edge(0.1, 0.02, 10.0)}, "fall edge lacks"),
+    ({"rise": edge(0.1, 0.02, 10.0), "fall": {"stage_tau": 0.1}}, "fall edge lacks"),
+    ({"rise": edge(0.1, 0.02, 0.0), "fall": edge(0.1, 0.02, 1.0)}, "out of range"),
+    ({"rise": edge(-0.1, 0.02, 1.0), "fall": edge(0.1, 0.02, 1.0)}, "out of range"),
+    ({"rise": edge(0.1, float("nan"), 1.0), "fall": edge(0.1, 0.02, 1.0)}, "out of range"),
+    ({"rise": edge(0.1, "fast", 1.0), "fall": edge(0.1, 0.02, 1.0)}, "lacks"),
+])
+def test_missing_or_garbled_drive_fails(broken, message):
+    with pytest.raises(ValueError, match=message):
+        drive(broken)
+
+
+def cell_jobs(tmp_path, fits, cell, points):
+    kit = Kit()
+    data = discover(cell, tmp_path, kit)
+    return data, [Job(arc, list(points), drive(arc_physics(data, arc, fits)))
+                  for arc in data["arcs"]]
+
+
+def test_a_strong_cell_gets_a_shorter_window_than_a_weak_one(tmp_path, tt_fits):
+    load = 0.05
+    windows = {}
+    for cell in (STRONG, WEAK):
+        _, jobs = cell_jobs(tmp_path, tt_fits, cell, [])
+        windows[cell] = max(settle_window(job.terms, load) for job in jobs)
+    # clkbufkapwr_8 drives its load through about 1.2 kohm, inputiso1p_1 through about 10
+    assert windows[STRONG] < windows[WEAK] / 3
+    assert sorted(windows, key=windows.get) == [STRONG, WEAK]
+    assert sorted(reversed(list(windows)), key=windows.get) == [STRONG, WEAK]
+
+
+def window_ends(deck_text):
+    """Window end of the input-rise copy of each point, from its settle measure, in s."""
+    return {int(number): float(at) for number, at in
+            re.findall(r"^\.meas tran c(\d+)r_out_end find \S+ at=(\S+)$", deck_text, re.M)}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_copy_of_a_shared_deck_keeps_its_own_window(tmp_path, tt_fits, order):
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    points = [Point(0.05, 0.002, "train"), Point(0.05, 0.1, "train")]
+    data = discover(WEAK, tmp_path, kit)
+    fast = {"rise": edge(0.0, 0.01, 1.0), "fall": edge(0.0, 0.01, 1.0)}
+    slow = {"rise": edge(0.0, 0.01, 8.0), "fall": edge(0.0, 0.01, 8.0)}
+    terms = [drive(fast), drive(slow)]
+    jobs = [Job(data["arcs"][k], points, terms[k]) for k in order]
+    decks = cell_decks(WEAK, Path(data["netlist"]), jobs, [0.01, 1.5],
+                       corner_of("tt_025C_1v80"), kit, liberty.header)
+    assert len(decks) == 1
+    deck, members = decks[0]
+    ends = window_ends(deck.text)
+    ramp = 0.05 / 0.6 * 1e-9
+    for copy in members:
+        job, point = jobs[copy.job], points[copy.point]
+        expected = T1 + ramp + settle_window(job.terms, point.load) * 1e-9
+        assert ends[copy.number] == pytest.approx(expected, abs=1e-13)
+    # the transient ends with the slowest copy's window: 8 kohm on 0.1 pF, on a 10 ps grid
+    assert max(ends.values()) == pytest.approx(T1 + ramp + WINDOW_MARGIN * 0.81e-9, abs=1e-13)
+    stop = float(re.search(r"^\.tran \S+ (\S+)", deck.text, re.M).group(1))
+    assert max(ends.values()) <= stop < max(ends.values()) + 1e-11
+
+
+def test_the_slowest_copy_of_each_band_settles_in_its_window(tmp_path, tt_fits):
+    """inputiso1p_1 has an inner stage; its slowest copies are the largest load at the
+    largest slew of each band. collect checks every node of every copy."""
+    liberty = KitLiberty(Kit().liberty("tt_025C_1v80"))
+    slews, loads = liberty.grids(WEAK, "A", "X")
+    edges = np.exp(np.linspace(np.log(min(slews)), np.log(max(slews)), 4))
+    points = [Point(float(edges[k + 1]) * 0.999, max(loads), "train") for k in range(3)]
+    data, jobs = cell_jobs(tmp_path, tt_fits, WEAK, points)
+    corner = corner_of("tt_025C_1v80")
+    decks = cell_decks(WEAK, Path(data["netlist"]), jobs, slews, corner, Kit(), liberty.header)
+    assert len(decks) == 3
+    results = Pool(tmp_path, Kit().models, "tt", jobs=2).run([d for d, _ in decks])
+    rows = collect(jobs, decks, results, corner["vdd"])
+    assert [len(r) for r in rows] == [3, 3]
+    for deck, members in decks:
+        values = results[deck.name]["values"]
+        for copy in members:
+            for edge in ("rise", "fall"):
+                index = copy_index(copy.number, edge)
+                for tag, _, rises in measured_nodes(jobs[copy.job].arc, index, edge):
+                    end = values[f"c{index}_{tag}_end"]
+                    assert abs(end - (corner["vdd"] if rises else 0.0)) <= SETTLED * corner["vdd"]
+
+
+def test_a_copy_whose_window_is_too_short_fails_before_anything_is_written(
+        tmp_path, tt_fits, monkeypatch):
+    import chelm.sample as sample
+    kit = Kit()
+    data = discover(WEAK, tmp_path, kit)
+    fits = tmp_path / "tt_025C_1v80" / "fit" / "devices.json"
+    fits.parent.mkdir(parents=True)
+    fits.write_text(json.dumps(tt_fits))
+    # drive terms a hundred times too strong: every window ends before its edge
+    short = {"rise": edge(0.0, 1e-5, 0.01), "fall": edge(0.0, 1e-5, 0.01)}
+    monkeypatch.setattr("chelm.model.arc_physics", lambda *args: short)
+    # the first failure names the copy: a measure with no crossing, or a node short of its rail
+    with pytest.raises(SimulationError, match=r"copy \d+ \((A|SLEEP)-X at slew .* ns, load .* "
+                                              r"pF, input (rise|fall)\).*(did not complete in "
+                                              r"the copy's window|the settle window is too short)"):
+        sample.sample_arcs([data], "tt_025C_1v80", tmp_path, kit, count=24, regression=None,
+                           noise=False)
+    assert not (tmp_path / "tt_025C_1v80" / "samples").exists()
+
+
+# ----------------------------------------------------------------------------
+# Noise floor
+# ----------------------------------------------------------------------------
+def row(slew, load, **values):
+    base = {"slew": slew, "load": load, "role": "train", "cell_rise": 0.1, "cell_fall": 0.1,
+            "rise_transition": 0.05, "fall_transition": 0.05}
+    base.update(values)
+    return base
+
+
+def test_noise_point_is_the_slow_ramp_small_load_training_corner():
+    points = sobol_points(SLEWS, LOADS)
+    picked = points[noise_point(points)]
+    assert (picked.slew, picked.load, picked.role) == (max(SLEWS), min(LOADS), "train")
+    # in either order of the sample
+    reversed_points = list(reversed(points))
+    assert reversed_points[noise_point(reversed_points)] == picked
+    # a held-out point at that corner is never picked
+    others = [p for p in points if (p.slew, p.load) != (max(SLEWS), min(LOADS))]
+    with pytest.raises(ValueError, match="no training point"):
+        noise_point(others + [Point(max(SLEWS), min(LOADS), "held_out")])
+
+
+def test_noise_floor_is_the_spread_of_three_runs_per_table_kind():
+    arc = {"related_pin": "A", "pin": "X"}
+    jobs = [Job(arc, [], {})]
+    band = row(0.01, 0.001, cell_rise=0.1004, fall_transition=0.0297)
+    fine = row(0.01, 0.001, cell_rise=0.1001, fall_transition=0.0299)
+    alone = row(0.01, 0.001, cell_rise=0.1002, fall_transition=0.0301)
+    floor = noise_floor(jobs, [[row(0.1, 0.01), band]], [[fine]], [[alone]], [1])["A-X"]
+    # 0.3 ps against 5% of 100.1 ps; 0.4 ps against the 2 ps floor of the bound
+    assert floor["cell_rise"]["ns"] == pytest.approx(0.0003)
+    assert floor["cell_rise"]["share"] == pytest.approx(0.0003 / (0.05 * 0.1001))
+    assert floor["fall_transition"]["ns"] == pytest.approx(0.0004)
+    assert floor["fall_transition"]["share"] == pytest.approx(0.2)
+    assert floor["cell_fall"] == {"ns": 0, "share": 0}
+    # the same spread whichever run is which
+    for a, b, c in itertools.permutations([band, fine, alone]):
+        other = noise_floor(jobs, [[row(0.1, 0.01), a]], [[b]], [[c]], [1])["A-X"]
+        assert {t: v["ns"] for t, v in other.items()} == pytest.approx(
+            {t: v["ns"] for t, v in floor.items()})
+
+
+def test_a_missing_or_moved_noise_row_fails():
+    arc = {"related_pin": "A", "pin": "X"}
+    jobs = [Job(arc, [], {})]
+    rows = [[row(0.01, 0.001)]]
+    with pytest.raises(SimulationError, match="gave 0 and 1 rows"):
+        noise_floor(jobs, rows, [[]], [[row(0.01, 0.001)]], [0])
+    with pytest.raises(SimulationError, match="gave 1 and 0 rows"):
+        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[]], [0])
+    with pytest.raises(SimulationError, match="not at the same point"):
+        noise_floor(jobs, rows, [[row(0.01, 0.002)]], [[row(0.01, 0.001)]], [0])
+    with pytest.raises(SimulationError, match="not at the same point"):
+        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[row(0.02, 0.001)]], [0])
+
+
+def test_a_missing_or_garbled_noise_file_fails(tmp_path):
+    path = tmp_path / "noise.json"
+    with pytest.raises(FileNotFoundError, match="run chelm sample"):
+        read_noise(path)
+    entry = {"ns": 0.0001, "share": 0.05}
+    good = {"cell": {"A-X": {t: entry for t in TABLES}}}
+    path.write_text(json.dumps(good))
+    assert read_noise(path) == good
+    tables = good["cell"]["A-X"]
+    for text in ["{", json.dumps({"cell": {"A-X": {"cell_rise": entry}}}),
+                 json.dumps({"cell": {"A-X": dict(tables, cell_fall={"ns": -1e-4, "share": 0})}}),
+                 json.dumps({"cell": {"A-X": dict(tables, cell_fall={"ns": 1e-4})}}),
+                 json.dumps({"cell": {"A-X": dict(tables, cell_fall={"ns": "small",
+                                                                     "share": 0})}}),
+                 json.dumps({"cell": {"A-X": dict(tables, cell_fall=1e-4)}}),
+                 json.dumps({"cell": ["A-X"]}), json.dumps([1, 2])]:
+        path.write_text(text)
+        with pytest.raises(ValueError, match="garbled"):
+            read_noise(path)
+
+
+def test_noise_over_a_tenth_of_the_bound_fails():
+    tables = {t: {"ns": 0.0, "share": 0.0} for t in TABLES}
+    check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.000199, "share": 0.0995})}})
+    check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.0002, "share": 0.1})}})
+    with pytest.raises(SimulationError, match="cell A-X cell_fall 0.201 ps, 0.101 of the bound"):
+        check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.000201, "share": 0.1005})}})
+    with pytest.raises(SimulationError, match="B-X rise_transition"):
+        check_noise({"cell": {"A-X": tables, "B-X": dict(
+            tables, rise_transition={"ns": 0.0, "share": float("nan")})}})
+
+
+def test_a_point_in_its_band_deck_and_alone_agree_within_the_noise_floor(tmp_path, tt_fits):
+    """A to X of inputiso1p_1: the noise floor is measured at its noise corner as chelm
+    sample measures it, and a second point of the slow band, run in the shared deck of
+    both arcs and alone in a deck of its own, must agree within the arc's floor."""
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    corner = corner_of("tt_025C_1v80")
+    slews, loads = liberty.grids(WEAK, "A", "X")
+    corner_point = Point(max(slews), min(loads), "train")
+    other = Point(0.8, 0.02, "train")
+    shared_points = [corner_point, other, Point(0.5, 0.1, "train"),
+                     Point(1.2, max(loads), "train")]
+    data, jobs = cell_jobs(tmp_path, tt_fits, WEAK, shared_points)
+    first = next(j for j, job in enumerate(jobs) if job.arc["related_pin"] == "A")
+    netlist = Path(data["netlist"])
+
+    def alone(point, kind, steps=None):
+        job = [Job(jobs[first].arc, [point], jobs[first].terms)]
+        return job, cell_decks(WEAK, netlist, job, slews, corner, kit, liberty.header, kind,
+                               steps)
+
+    shared_decks = cell_decks(WEAK, netlist, jobs, slews, corner, kit, liberty.header)
+    runs = [alone(corner_point, "noise", NOISE_STEPS), alone(corner_point, "alone"),
+            alone(other, "other")]
+    assert len(shared_decks) == 1 and len(shared_decks[0][1]) == 8
+    decks = shared_decks + [d for _, planned in runs for d in planned]
+    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([d for d, _ in decks])
+    shared = collect(jobs, shared_decks, results, corner["vdd"])[first]
+    fine, single, elsewhere = (collect(job, planned, results, corner["vdd"])
+                               for job, planned in runs)
+    floor = noise_floor([jobs[first]], [shared], fine, single, [0])["A-X"]
+    assert max(v["share"] for v in floor.values()) <= NOISE_LIMIT
+    # step errors scale with the value, so the two runs are compared as shares of the
+    # bound; the floor of one table kind at one point is one draw, so the arc's largest
+    largest = max(v["share"] for v in floor.values())
+    for table in TABLES:
+        difference = abs(shared[1][table] - elsewhere[0][0][table])
+        assert difference / float(bound(shared[1][table])) <= largest, table
+
+
+INVERTER = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
+            "paths": {"rise": [{"output": "Y", "output_edge": "rise"}]}}
+
+
+@pytest.mark.parametrize("after_rise, after_fall, fails", [
+    (0.0, 1.8, None),
+    (SETTLED * 1.8 * 0.99, 1.8 - SETTLED * 1.8 * 0.99, None),
+    (SETTLED * 1.8 * 1.01, 1.8, "input rise"),
+    (0.0, 1.8 - SETTLED * 1.8 * 1.01, "input fall"),
+    (-SETTLED * 1.8 * 1.01, 1.8, "input rise"),
+    (1.8, 0.0, "input rise"),
+])
+def test_a_node_short_of_its_rail_at_the_window_end_fails(after_rise, after_fall, fails):
+    # the inverter's output falls when its input rises
+    job = Job(INVERTER, [Point(0.1, 0.01, "train")], {})
+    copy = Copy(3, 0, 0)
+    values = {"c3r_out_end": after_rise, "c3f_out_end": after_fall}
+    if fails is None:
+        settled(Deck("deck", ""), copy, job, values, 1.8)
+    else:
+        with pytest.raises(SimulationError, match=r"deck copy 3 \(A-Y at slew 0.1 ns, load "
+                                                  r"0.01 pF, " + fails + r"\): out3. is .* not "
+                                                  r"within"):
+            settled(Deck("deck", ""), copy, job, values, 1.8)
+
+
+def test_a_missing_window_end_fails():
+    job = Job(INVERTER, [Point(0.1, 0.01, "train")], {})
+    with pytest.raises(SimulationError, match="no value for c3f_out_end"):
+        settled(Deck("deck", ""), Copy(3, 0, 0), job, {"c3r_out_end": 0.0}, 1.8)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_window_use_picks_the_fullest_window_in_either_order(order):
+    terms = drive({"rise": edge(0.0, 0.01, 1.0), "fall": edge(0.0, 0.01, 1.0)})
+    points = [Point(0.06, 0.01, "train"), Point(0.06, 0.04, "train")]
+    job = Job(INVERTER, points, terms)
+    ramp_end = T1 + 0.1e-9
+    # windows: 8 x (0.01 + 0.01) = 0.16 ns and 8 x (0.01 + 0.04) = 0.40 ns
+    spent = {0: (0.08e-9, 0.02e-9), 1: (0.1e-9, 0.3e-9)}
+    values = {}
+    for number, (rise, fall) in spent.items():
+        values[f"c{number}r_out_settled"] = ramp_end + rise
+        values[f"c{number}f_out_settled"] = ramp_end + fall
+    copies = [Copy(k, 0, k) for k in order]
+    use = window_use([job], [(Deck("deck", ""), copies)], {"deck": {"values": values}},
+                     {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20})
+    assert use["share"] == pytest.approx(0.3 / 0.4)
+    assert use["taus"] == pytest.approx(0.3 / 0.05)
+    assert "copy 1 " in use["copy"] and "input fall" in use["copy"] and use["node"] == "out1f"

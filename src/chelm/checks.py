@@ -13,8 +13,10 @@ from .kit import KitLiberty, corner_of
 from .leakage import check_leakage
 from .liberty import _text
 from .library import arc_tables, judge_tables, judged_points, lib_folder
+from .model import arc_physics, device_fit
 from .pool import Pool
-from .sample import Point, arc_decks, collect, ports_of, read_rows, samples_path
+from .sample import (Job, Point, cell_decks, collect, drive, ports_of, read_rows,
+                     samples_path)
 from .tables import RefineError
 
 PIN_CAPACITANCE_PERCENT = 10.0
@@ -47,6 +49,11 @@ def pending_rows(path: Path) -> dict[str, str]:
 
 def arc_key(corner: str, cell: str, arc: str) -> str:
     return f"arc:{cell}/{corner}/{arc}"
+
+
+def corner_row(corner: str) -> str:
+    """signoff's row for a corner whose library is left out whole."""
+    return f"chelm:liberty:{corner}/present"
 
 
 # ----------------------------------------------------------------------------
@@ -175,6 +182,13 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
 
     failures = []
     without_energy = []
+    corner_key = corner_row(corner)
+    if not library_path.is_file() and corner_key not in rows:
+        failures.append(f"{corner_key}: {library_path} is not written, and the corner is not "
+                        f"in {pending}")
+    if library_path.is_file() and corner_key in rows:
+        failures.append(f"{corner_key}: {library_path} is written but the corner is still in "
+                        f"{pending}")
     known = {data["cell"] for data in cells}
     for name in sorted(set(library) - known):
         failures.append(f"{library_path}: cell {name} is not a built cell of the list")
@@ -275,7 +289,8 @@ def _number(pin, name: str) -> float | None:
 
 
 def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
-                      folder: Path | None = None) -> list[str]:
+                      folder: Path | None = None,
+                      pending: Path = Path("signoff/pending")) -> list[str]:
     """One input pin a cell and every output's max_capacitance, each against one direct run."""
     settings = corner_of(corner)
     liberty = KitLiberty(kit.liberty(corner))
@@ -283,6 +298,10 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
     pool = Pool(build, kit.models, settings["process"])
     failures, lines = [], []
 
+    # a corner left out whole has nothing to compare; check written holds it to its row
+    if not library.is_file() and corner_row(corner) in pending_rows(pending):
+        print(f"{library} is not written: corner {corner} is left out whole")
+        return []
     in_library = _liberty_cells(library)
     if not in_library:
         raise CheckError(f"{library} holds no cell")
@@ -310,11 +329,12 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                        and any(str(t["related_pin"]).strip('"') == a["related_pin"]
                                for t in pins[output].get_groups("timing")))
             slews, _ = liberty.grids(data["cell"], arc["related_pin"], output)
-            point = [Point(max(slews), limit, "check")]
-            planned = arc_decks(arc, point, slews, data["cell"], Path(data["netlist"]), settings,
-                                kit, liberty.header, kind="maxcap")
+            job = [Job(arc, [Point(max(slews), limit, "check")],
+                       drive(arc_physics(data, arc, device_fit(corner, build))))]
+            planned = cell_decks(data["cell"], Path(data["netlist"]), job, slews, settings,
+                                 kit, liberty.header, kind=f"maxcap-{output}")
             decks += [deck for deck, _ in planned]
-            jobs.append(("maxcap", data, output, limit, arc, point, planned))
+            jobs.append(("maxcap", data, output, limit, arc, job, planned))
 
     results = pool.run(decks)
     default_max = liberty.number("default_max_transition")
@@ -333,8 +353,8 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                 if error > PIN_CAPACITANCE_PERCENT:
                     failures.append(lines[-1])
         else:
-            _, data, output, limit, arc, point, planned = job
-            row = collect(arc, point, planned, results)[0]
+            _, data, output, limit, arc, single, planned = job
+            row = collect(single, planned, results, settings["vdd"])[0][0]
             slew = max(row["rise_transition"], row["fall_transition"])
             lines.append(f"{data['cell']} {output} max_capacitance {limit:.5f} pF: direct "
                          f"transition {slew:.4f} ns against {default_max} ns")
@@ -359,7 +379,7 @@ def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Pa
         liberty = KitLiberty(kit.liberty(corner))
         failures = check_written(cells, corner, build, pending, folder, grids=liberty.grids)
     elif name == "capacitance":
-        failures = check_capacitance(cells, corner, build, kit, folder)
+        failures = check_capacitance(cells, corner, build, kit, folder, pending)
     elif name == "leakage":
         failures = check_leakage(cells, corner, build)
     else:

@@ -66,17 +66,56 @@ def command_discover(args, kit):
 
 
 def command_sample(args, kit):
+    from .kit import corner_of
     from .leakage import sample_leakage
+    from .model import fit_devices
+    from .pool import Pool
     from .sample import sample_arcs, sample_devices
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
+    pool = Pool(args.build, kit.models, corner_of(args.corner)["process"])
     start = time.time()
-    sample_devices(cells, args.corner, args.build, kit)
+    steps = []
+
+    def tally(name):
+        now = pool.tally()
+        before = steps[-1][1] if steps else {k: 0 for k in now}
+        steps.append((name, now, {k: now[k] - before[k] for k in now}))
+
+    sample_devices(cells, args.corner, args.build, kit, pool=pool)
+    fit_devices(args.corner, args.build)
+    tally("devices")
     if not args.grid:
-        print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit)}")
-    written = sample_arcs(cells, args.corner, args.build, kit, kind="grid" if args.grid else "arc",
-                          count=args.n, regression=args.regression)
-    for name, path in written.items():
+        print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit, pool=pool)}")
+        tally("leakage")
+    report = sample_arcs(cells, args.corner, args.build, kit,
+                         kind="grid" if args.grid else "arc", pool=pool, count=args.n,
+                         regression=args.regression, noise=not args.grid)
+    tally("arcs and noise")
+    for name, path in report["written"].items():
         print(f"{name:50s} {path}")
+    print(f"transients an arc at {args.corner} (a copy of the cell for each edge of each point):")
+    for name, count in report["transients"].items():
+        print(f"  {name:50s} {count:3d} sampled + {0 if args.grid else 4} noise")
+    use = report["window"]
+    print(f"settle windows at {args.corner}: the fullest is {use['copy']}, whose {use['node']} "
+          f"settled after {use['share']:.2f} of its window ({use['taus']:.2f} Elmore time "
+          "constants after its ramp)")
+    if "noise" in report:
+        print(f"noise floor at {args.corner}, one point of each arc in its band deck, alone, "
+              "and alone at half the step, in ps (share of the bound at that point):")
+        for cell, arcs in report["noise"].items():
+            for arc, tables in arcs.items():
+                worst = max(v["ns"] for v in tables.values()) * 1e3
+                print(f"  {cell + ':' + arc:50s} "
+                      + " ".join(f"{t} {v['ns'] * 1e3:.3f} ({v['share']:.4f})"
+                                 for t, v in tables.items())
+                      + f"  largest {worst:.3f} ps, {worst / 2:.3f} of 2 ps")
+    print(f"ngspice core-seconds at {args.corner} (a cached deck counts the run that made it):")
+    for name, _, delta in steps:
+        print(f"  {name:16s} {delta['seconds'] + delta['cached_seconds']:8.1f} s "
+              f"({delta['ran']} decks run, {delta['cached']} from the cache)")
+    total = steps[-1][1]
+    print(f"  {'total':16s} {total['seconds'] + total['cached_seconds']:8.1f} s")
     print(f"sample: {time.time() - start:.0f} s")
 
 
@@ -115,9 +154,12 @@ def command_report(args, kit):
 
 
 def command_study(args, kit):
-    from .study import study
+    from .study import step_study, study
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    print(study(cells, args.corner, args.build))
+    if args.steps:
+        print(step_study(cells, args.corner, args.build, kit))
+    else:
+        print(study(cells, args.corner, args.build))
 
 
 def parser() -> argparse.ArgumentParser:
@@ -157,6 +199,8 @@ def parser() -> argparse.ArgumentParser:
 
     p = sub.add_parser("study", help="model study on the grid decks")
     listed(p)
+    p.add_argument("--steps", action="store_true",
+                   help="time step control of the arc decks against a fine reference")
     p.set_defaults(run=command_study)
 
     p = sub.add_parser("report", help="discovered arcs against the kit's Liberty")

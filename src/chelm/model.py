@@ -10,7 +10,7 @@ from .fit import fit_arc, worst_table
 from .leakage import fit_leakage
 from .netlist import read_subckt
 from .pool import write_atomic
-from .sample import arc_name, read_rows, samples_path
+from .sample import arc_name, noise_path, read_noise, read_rows, samples_path
 
 # the form the model study adopted so far
 FORM = "staged"
@@ -74,6 +74,8 @@ def arc_physics(data: dict, arc: dict, fits: dict) -> dict:
             "resistance": sum(resistance[d["name"]] for d in last["devices"]) / 1e3,
             "self_load": capacitance.get(last["output"], 0.0),
             "stage_tau": inner_tau,
+            # Elmore time of the output stage on its own nodes, with no load
+            "output_tau": stage_tau(last, resistance, farads) * 1e9,
         }
         if entry["self_load"] <= 0:
             raise ValueError(f"{data['cell']}: output {last['output']} has no self load")
@@ -95,14 +97,19 @@ def fit_path(build: Path, corner: str, cell: str, arc: dict) -> Path:
 
 def fit_cells(cells: list[dict], corner: str, build: Path, form: str = FORM) -> list[str]:
     fits = fit_devices(corner, build)
+    noise = read_noise(noise_path(build, corner))
     lines = []
     for data in cells:
         for arc in data["arcs"]:
+            floor = noise.get(data["cell"], {}).get(arc_name(arc))
+            if floor is None:
+                raise ValueError(f"the noise floor has no entry for {data['cell']} "
+                                 f"{arc_name(arc)}; run chelm sample again")
             physics = arc_physics(data, arc, fits)
             result = fit_arc(read_rows(samples_path(build, corner, data["cell"], arc)), form,
                              physics)
             result.update({"cell": data["cell"], "arc": arc_name(arc), "corner": corner,
-                           "physics": physics})
+                           "physics": physics, "noise_ns": floor})
             write_atomic(fit_path(build, corner, data["cell"], arc), json.dumps(result, indent=1))
             table, role, worst = worst_table(result)
             lines.append(f"{data['cell']:45s} {arc_name(arc):10s} {form:8s} worst {role:10s} "

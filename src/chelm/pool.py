@@ -25,10 +25,19 @@ class Deck:
     text: str
     netlists: list = field(default_factory=list)
     outputs: list = field(default_factory=list)
+    # what each copy of the deck is, by the prefix of its measure names
+    copies: dict = field(default_factory=dict)
+
+    def copy_of(self, measure: str) -> str | None:
+        for prefix, text in self.copies.items():
+            if measure.lower().startswith(prefix.lower() + "_"):
+                return text
+        return None
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEAS_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\S+)", re.I | re.M)
+FAILED_MEASURE = re.compile(r"^Error: measure\s+(\S+)", re.M)
 RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(" + NUMBER + r")(?:\s|$)", re.M)
 
 
@@ -110,8 +119,18 @@ class Pool:
         self.jobs = jobs or job_count()
         self.cache = self.build / "cache"
         self.runs = self.build / "runs"
+        self.lock = threading.Lock()
         self.ran = 0
         self.hits = 0
+        self.seconds = 0.0
+        self.cached_seconds = 0.0
+
+    def tally(self) -> dict:
+        """Decks run and taken from the cache so far, with ngspice's core-seconds
+        (for a cached deck, those of the run that made the entry)."""
+        with self.lock:
+            return {"ran": self.ran, "cached": self.hits, "seconds": self.seconds,
+                    "cached_seconds": self.cached_seconds}
 
     def _folders(self) -> queue.Queue:
         folders = queue.Queue()
@@ -126,21 +145,37 @@ class Pool:
         key = cache_key(deck, self.models, self.section)
         entry = self.cache / key[:2] / f"{key}.json"
         if entry.is_file():
-            self.hits += 1
-            return json.loads(entry.read_text())
+            result = json.loads(entry.read_text())
+            with self.lock:
+                self.hits += 1
+                self.cached_seconds += result.get("seconds", 0.0)
+            return result
 
         folder = folders.get()
         try:
             for output in deck.outputs:
                 (folder / output).unlink(missing_ok=True)
             (folder / "deck.sp").write_text(deck.text)
-            process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                     capture_output=True, text=True)
-            log = process.stdout + process.stderr
-            (folder / "deck.log").write_text(log)
-            if process.returncode != 0:
-                raise SimulationError(f"deck {deck.name}: ngspice exit {process.returncode}\n"
-                                      + _tail(log))
+            with open(folder / "deck.log", "w") as handle:
+                process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                           stdout=handle, stderr=subprocess.STDOUT)
+                # the child's own CPU time: one thread, so core-seconds
+                _, status, usage = os.wait4(process.pid, 0)
+            code = os.waitstatus_to_exitcode(status)
+            seconds = usage.ru_utime + usage.ru_stime
+            log = (folder / "deck.log").read_text(errors="replace")
+            if code != 0:
+                raise SimulationError(f"deck {deck.name}: ngspice exit {code}\n" + _tail(log))
+            failed = FAILED_MEASURE.findall(log)
+            if failed:
+                by_copy: dict[str, list[str]] = {}
+                for name in failed:
+                    by_copy.setdefault(deck.copy_of(name) or "", []).append(name)
+                parts = [f"measures {', '.join(names)} found no value"
+                         + (f" in copy {copy}" if copy else "")
+                         for copy, names in by_copy.items()]
+                raise SimulationError(f"deck {deck.name}: " + "; ".join(parts[:3])
+                                      + (f"; and {len(parts) - 3} more" if len(parts) > 3 else ""))
             if re.search(r"^\s*(Error|ERROR)\b|measure.*failed|fatal", log, re.M):
                 raise SimulationError(f"deck {deck.name}: ngspice reported an error\n"
                                       + _tail(log))
@@ -157,9 +192,11 @@ class Pool:
         finally:
             folders.put(folder)
 
-        result = {"deck": deck.name, "values": values, "files": files}
+        result = {"deck": deck.name, "values": values, "files": files, "seconds": seconds}
         write_atomic(entry, json.dumps(result))
-        self.ran += 1
+        with self.lock:
+            self.ran += 1
+            self.seconds += seconds
         return result
 
     def run(self, decks: list[Deck]) -> dict[str, dict]:

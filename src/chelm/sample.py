@@ -11,7 +11,7 @@ from string import Template
 import numpy as np
 from scipy.stats import qmc
 
-from .fit import TABLES
+from .fit import TABLES, bound
 from .kit import Kit, KitLiberty, corner_of
 from .pool import Deck, Pool, SimulationError, include_path, write_atomic
 
@@ -25,9 +25,12 @@ BANDS = 3
 # a 10 ps step moved their 20% to 80% time by 13%. A step of exactly 1 ps lined up
 # with PWL corners on the 0.1 ps grid and stopped ngspice with 'timestep too
 # small', so the step is kept off that grid.
-MAX_STEP = 0.9876543e-12
-SETTLE_OHMS = 10e3
-SETTLE_FARADS = 5e-15
+T1 = 0.05e-9
+# A copy's window: WINDOW_MARGIN time constants of its drive, at least WINDOW_FLOOR
+# ns, and every measured node within SETTLED (a share of vdd) of its rail at its end.
+WINDOW_MARGIN = 8.0
+WINDOW_FLOOR = 0.05
+SETTLED = 0.005
 POWER_PORTS = {"VPWR": "vdd", "KAPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 REGRESSION = Path("tests/cases/regression/points.txt")
 
@@ -175,8 +178,78 @@ def bands(points: list[Point], slews: list[float], count: int = BANDS) -> list[l
 
 
 # ----------------------------------------------------------------------------
-# Arc decks
+# Settle windows
 # ----------------------------------------------------------------------------
+def drive(physics: dict) -> dict:
+    """The terms of a copy's settle window from the arc's physics (model.arc_physics),
+    for each output edge: the inner stages' Elmore time and the output stage's own
+    Elmore time in ns, and the output stage's R in kohm, which the load sees."""
+    terms = {}
+    for edge in ("rise", "fall"):
+        try:
+            entry = physics[edge]
+            inner, own, r = (float(entry[k]) for k in ("stage_tau", "output_tau", "resistance"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"arc physics of the {edge} edge lacks a drive term: {error}") \
+                from None
+        if not (math.isfinite(inner) and math.isfinite(own) and math.isfinite(r)
+                and inner >= 0 and own > 0 and r > 0):
+            raise ValueError(f"arc physics of the {edge} edge has a drive term out of range: "
+                             f"inner tau {inner} ns, output tau {own} ns, R {r} kohm")
+        terms[edge] = {"inner_tau": inner, "output_tau": own, "resistance": r}
+    return terms
+
+
+def elmore_time(terms: dict, load: float) -> float:
+    """Elmore time constant in ns of the slower output edge at load pF."""
+    return max(t["inner_tau"] + t["output_tau"] + t["resistance"] * load
+               for t in terms.values())
+
+
+def settle_window(terms: dict, load: float) -> float:
+    """Time in ns from the end of an input ramp until every measured node of the copy
+    lies within SETTLED of its rail: WINDOW_MARGIN Elmore time constants of the
+    slower edge, and at least WINDOW_FLOOR."""
+    return max(WINDOW_FLOOR, WINDOW_MARGIN * elmore_time(terms, load))
+
+
+# ----------------------------------------------------------------------------
+# Arc decks: one deck a cell and slew band
+# ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Steps:
+    """Time step control of a transient: the largest step in s and ngspice's
+    truncation tolerances."""
+    max_step: float
+    reltol: float
+    trtol: float
+
+    def options(self) -> str:
+        return f".option reltol={self.reltol:g} trtol={self.trtol:g}"
+
+
+STEPS = Steps(max_step=49.876543e-12, reltol=1e-6, trtol=1)
+# the noise run: half the step, tolerances ten times tighter; the spread of a point's
+# runs must stay under a tenth of the bound at that point
+NOISE_LIMIT = 0.1
+NOISE_STEPS = Steps(max_step=STEPS.max_step / 2, reltol=STEPS.reltol / 10, trtol=STEPS.trtol)
+
+
+@dataclass
+class Job:
+    """One arc's points in a cell's decks, with the drive terms of its windows."""
+    arc: dict
+    points: list
+    terms: dict
+
+
+@dataclass(frozen=True)
+class Copy:
+    number: int
+    job: int
+    point: int
+
+
 def ports_of(netlist: Path, cell: str) -> list[str]:
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -190,107 +263,230 @@ def _on_grid(seconds: float) -> str:
     return f"{round(seconds / 1e-13)}e-13"
 
 
-def arc_decks(arc: dict, points: list[Point], slews: list[float], cell: str, netlist: Path,
-              corner: dict, kit: Kit, header: dict, kind: str = "arc") -> list[tuple[Deck, list[int]]]:
-    """One deck a slew band; each copy is driven by a pulse and gives both output edges."""
-    vdd = corner["vdd"]
-    ports = ports_of(netlist, cell)
-    state = arc["states"][0]
-    positive = arc["timing_sense"] == "positive_unate"
-    if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
-        raise SimulationError(f"{cell} {arc['related_pin']} to {arc['pin']}: "
-                              f"{arc['timing_sense']} arcs have no deck yet")
-    full_swing = 1.0 / ((float(header["slew_upper_threshold_pct_rise"])
-                         - float(header["slew_lower_threshold_pct_rise"])) / 100.0)
-    levels = {
+def _levels(header: dict, vdd: float) -> dict:
+    return {
         "mid": vdd * float(header["input_threshold_pct_rise"]) / 100.0,
         "low": vdd * float(header["slew_lower_threshold_pct_rise"]) / 100.0,
         "high": vdd * float(header["slew_upper_threshold_pct_rise"]) / 100.0,
     }
-    internal = [stage["output"] for stage in arc["paths"]["rise"][:-1]]
+
+
+def _ramp(slew: float, header: dict) -> float:
+    """Seconds of a straight 0 to 100% ramp whose 20% to 80% time is slew ns."""
+    share = (float(header["slew_upper_threshold_pct_rise"])
+             - float(header["slew_lower_threshold_pct_rise"])) / 100.0
+    return slew / share * 1e-9
+
+
+EDGES = ("rise", "fall")
+
+
+def copy_index(number: int, edge: str) -> str:
+    """Name of the copy of point number whose input makes the given edge."""
+    return f"{number}{edge[0]}"
+
+
+def measured_nodes(arc: dict, index: str, edge: str) -> list[tuple[str, str, bool]]:
+    """(tag, node, rises) of a copy whose input makes edge: the output and each inner
+    stage output, and whether it rises."""
+    positive = arc["timing_sense"] == "positive_unate"
+    up = edge == "rise"
+    nodes = [("out", f"out{index}", positive == up)]
+    for k, stage in enumerate(arc["paths"]["rise"][:-1]):
+        follows = (stage["output_edge"] == "rise") == positive
+        nodes.append((f"n{k}", f"x{index}.{stage['output']}", follows == up))
+    return nodes
+
+
+def band_slews(jobs: list[Job], slews_of: list[list[float]]) -> list[float]:
+    return [min(min(s) for s in slews_of), max(max(s) for s in slews_of)]
+
+
+def cell_decks(cell: str, netlist: Path, jobs: list[Job], slews: list[float], corner: dict,
+               kit: Kit, header: dict, kind: str = "arc",
+               steps: Steps | None = None) -> list[tuple[Deck, list[Copy]]]:
+    """One deck a slew band for all arcs of a cell. Each point has two copies, one for
+    each input edge, and each starts from its own DC operating point, so no edge
+    depends on how long the one before it had to settle. Every input ramp starts at
+    T1, so the copies' busy times coincide."""
+    steps = steps or STEPS
+    vdd = corner["vdd"]
+    ports = ports_of(netlist, cell)
+    levels = _levels(header, vdd)
     copy_text, measure_text = template("arc_copy.sp"), template("arc_measure.sp")
+    settle_text = template("arc_settle.sp")
+    for job in jobs:
+        arc = job.arc
+        if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
+            raise SimulationError(f"{cell} {arc['related_pin']} to {arc['pin']}: "
+                                  f"{arc['timing_sense']} arcs have no deck yet")
 
+    every = [(j, i) for j, job in enumerate(jobs) for i in range(len(job.points))]
+    flat = [jobs[j].points[i] for j, i in every]
     decks = []
-    for number, members in enumerate(bands(points, slews)):
-        copies, measures, stops, ramps = [], [], [], []
-        for index in members:
-            point = points[index]
-            ramp = point.slew * full_swing * 1e-9
-            settle = 2 * ramp + 4 * SETTLE_OHMS * (point.load * 1e-12 + SETTLE_FARADS)
-            t1 = 0.05e-9
-            t3 = t1 + ramp + settle
-            stops.append(t3 + ramp + settle)
-            ramps.append(ramp)
-            mapping = []
-            for port in ports:
-                if port == arc["related_pin"]:
-                    mapping.append(f"in{index}")
-                elif port == arc["pin"]:
-                    mapping.append(f"out{index}")
-                elif port in POWER_PORTS:
-                    mapping.append(POWER_PORTS[port])
-                elif port in state:
-                    mapping.append("high" if state[port] else "low")
-                else:
-                    mapping.append(f"open{index}_{port}")
-            copies.append(copy_text.substitute(
-                index=index, slew_ns=f"{point.slew:.6g}", load_pf=f"{point.load:.6g}",
-                t1=_on_grid(t1), t2=_on_grid(t1 + ramp), t3=_on_grid(t3), t4=_on_grid(t3 + ramp),
-                vdd=vdd, ports=" ".join(mapping), cell=cell))
-            nodes = [("out", f"out{index}", positive)]
-            for k, net in enumerate(internal):
-                stage = arc["paths"]["rise"][k]
-                rises = stage["output_edge"] == "rise"
-                nodes.append((f"n{k}", f"x{index}.{net}", rises if positive else not rises))
-            for tag, node, follows in nodes:
-                measures.append(measure_text.substitute(
-                    prefix=f"c{index}_{tag}", index=index, node=node,
-                    edge_in_rise="rise" if follows else "fall",
-                    edge_in_fall="fall" if follows else "rise", **levels))
+    for number, members in enumerate(bands(flat, slews)):
+        plan = []
+        for k in members:
+            j, i = every[k]
+            point = jobs[j].points[i]
+            ramp = _ramp(point.slew, header)
+            window = ramp + settle_window(jobs[j].terms, point.load) * 1e-9
+            plan.append((Copy(k, j, i), point, ramp, window))
+        stop = math.ceil((T1 + max(window for *_, window in plan)) / 1e-11) * 1e-11
 
-        # stop time on a 10 ps grid
-        stop = math.ceil(max(stops) / 1e-11) * 1e-11
-        max_step = MAX_STEP
-        title = f"{cell} {arc['related_pin']} to {arc['pin']} band {number}"
+        copies, measures, described = [], [], {}
+        for copy, point, ramp, window in plan:
+            arc = jobs[copy.job].arc
+            state = arc["states"][0]
+            for edge in EDGES:
+                index = copy_index(copy.number, edge)
+                mapping = []
+                for port in ports:
+                    if port == arc["related_pin"]:
+                        mapping.append(f"in{index}")
+                    elif port == arc["pin"]:
+                        mapping.append(f"out{index}")
+                    elif port in POWER_PORTS:
+                        mapping.append(POWER_PORTS[port])
+                    elif port in state:
+                        mapping.append("high" if state[port] else "low")
+                    else:
+                        mapping.append(f"open{index}_{port}")
+                start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+                copies.append(copy_text.substitute(
+                    index=index, arc=arc_name(arc), edge=edge, slew_ns=f"{point.slew:.6g}",
+                    load_pf=f"{point.load:.6g}", t1=_on_grid(T1), t2=_on_grid(T1 + ramp),
+                    start=f"{start:g}", end=f"{end:g}", ports=" ".join(mapping), cell=cell))
+                for tag, node, rises in measured_nodes(arc, index, edge):
+                    measures.append(measure_text.substitute(
+                        prefix=f"c{index}_{tag}", index=index, node=node, edge_in=edge,
+                        edge_node="rise" if rises else "fall",
+                        first=levels["low" if rises else "high"],
+                        last=levels["high" if rises else "low"], mid=levels["mid"]))
+                    level = (1 - SETTLED) * vdd if rises else SETTLED * vdd
+                    measures.append(settle_text.substitute(
+                        prefix=f"c{index}_{tag}", node=node, at=_on_grid(T1 + window),
+                        level=f"{level:.6g}", edge="rise" if rises else "fall"))
+                described[f"c{index}"] = (
+                    f"{copy.number} ({arc_name(arc)} at slew {point.slew:.6g} ns, load "
+                    f"{point.load:.6g} pF, input {edge}), so an edge did not complete in the "
+                    "copy's window")
+
+        title = f"{cell} band {number}"
         text = template("arc.sp").substitute(
             kind=kind, title=title, models=kit.models, section=corner["process"],
             temp=corner["temp"], netlist=include_path(netlist), vdd=vdd,
-            copies="\n".join(copies), step=f"{max_step:.4g}", stop=_on_grid(stop),
-            max_step=f"{max_step:.4g}", measures="".join(measures))
-        name = f"{kind}-{cell}-{arc['related_pin']}-{arc['pin']}-band{number}"
-        decks.append((Deck(name, text, netlists=[netlist]), members))
+            copies="\n".join(copies), step=f"{steps.max_step:.4g}", stop=_on_grid(stop),
+            max_step=f"{steps.max_step:.4g}", options=steps.options(),
+            measures="".join(measures))
+        name = f"{kind}-{cell}-band{number}"
+        decks.append((Deck(name, text, netlists=[netlist], copies=described),
+                      [c for c, *_ in plan]))
     return decks
 
 
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
-def collect(arc: dict, points: list[Point], decks, results: dict) -> list[dict]:
-    """Rows in ns and pF, named by output edge as Liberty names its tables."""
-    positive = arc["timing_sense"] == "positive_unate"
-    internal = [stage["output"] for stage in arc["paths"]["rise"][:-1]]
-    rows = {}
+def _copy_name(deck: Deck, copy: Copy, job: Job, edge: str) -> str:
+    point = job.points[copy.point]
+    return (f"{deck.name} copy {copy.number} ({arc_name(job.arc)} at slew {point.slew:.6g} ns, "
+            f"load {point.load:.6g} pF, input {edge})")
+
+
+def settled(deck: Deck, copy: Copy, job: Job, values: dict, vdd: float):
+    """Each measured node of both copies of a point must lie within SETTLED of its
+    rail at the end of the window; otherwise the window is too short."""
+    for edge in EDGES:
+        index = copy_index(copy.number, edge)
+        for tag, node, rises in measured_nodes(job.arc, index, edge):
+            name = f"c{index}_{tag}_end"
+            if name not in values:
+                raise SimulationError(f"{_copy_name(deck, copy, job, edge)}: no value for {name}")
+            value = values[name]
+            rail = vdd if rises else 0.0
+            if not abs(value - rail) <= SETTLED * vdd:
+                raise SimulationError(
+                    f"{_copy_name(deck, copy, job, edge)}: {node} is {value:.4g} V at the end "
+                    f"of its window, not within {SETTLED:.1%} of {rail:g} V; the settle window "
+                    "is too short")
+
+
+def window_use(jobs: list[Job], decks, results: dict, header: dict) -> dict:
+    """The copy that used most of its settle window: the time from the end of its
+    input ramp until its slowest node came within SETTLED of its rail, as a share of
+    the settle window and in Elmore time constants."""
+    worst = {"share": 0.0}
     for deck, members in decks:
         values = results[deck.name]["values"]
-        for index in members:
-            point = points[index]
-            get = lambda tag, name: values[f"c{index}_{tag}_{name}"] * 1e9
+        for copy in members:
+            job = jobs[copy.job]
+            point = job.points[copy.point]
+            ramp_end = T1 + _ramp(point.slew, header)
+            window = settle_window(job.terms, point.load) * 1e-9
+            for edge in EDGES:
+                index = copy_index(copy.number, edge)
+                for tag, node, _ in measured_nodes(job.arc, index, edge):
+                    spent = values[f"c{index}_{tag}_settled"] - ramp_end
+                    share = spent / window
+                    if share > worst["share"]:
+                        worst = {"share": share, "taus": spent * 1e9 / elmore_time(
+                                     job.terms, point.load),
+                                 "copy": _copy_name(deck, copy, job, edge), "node": node}
+    return worst
+
+
+def collect(jobs: list[Job], decks, results: dict, vdd: float) -> list[list[dict]]:
+    """Rows in ns and pF a job, named by output edge as Liberty names its tables.
+    Every copy is checked for a settled window before any row is made."""
+    for deck, members in decks:
+        values = results[deck.name]["values"]
+        for copy in members:
+            settled(deck, copy, jobs[copy.job], values, vdd)
+
+    rows = [dict() for _ in jobs]
+    for deck, members in decks:
+        values = results[deck.name]["values"]
+        for copy in members:
+            job = jobs[copy.job]
+            point = job.points[copy.point]
             row = {"slew": point.slew, "load": point.load, "role": point.role}
-            rise_from = "in_rise" if positive else "in_fall"
-            fall_from = "in_fall" if positive else "in_rise"
-            row["cell_rise"] = get("out", f"delay_{rise_from}")
-            row["cell_fall"] = get("out", f"delay_{fall_from}")
-            row["rise_transition"] = get("out", "slew_rise")
-            row["fall_transition"] = get("out", "slew_fall")
-            for k, net in enumerate(internal):
-                for name in ("delay_in_rise", "delay_in_fall", "slew_rise", "slew_fall"):
-                    row[f"n{k}_{name}"] = get(f"n{k}", name)
+            for edge in EDGES:
+                index = copy_index(copy.number, edge)
+                for tag, _, rises in measured_nodes(job.arc, index, edge):
+                    delay = values[f"c{index}_{tag}_delay"] * 1e9
+                    slew = values[f"c{index}_{tag}_slew"] * 1e9
+                    direction = "rise" if rises else "fall"
+                    if tag == "out":
+                        row[f"cell_{direction}"] = delay
+                        row[f"{direction}_transition"] = slew
+                    else:
+                        row[f"{tag}_delay_in_{edge}"] = delay
+                        row[f"{tag}_slew_{direction}"] = slew
             # a delay may be negative (a fast stage under a slow ramp), a slew never
             for name in ("rise_transition", "fall_transition"):
                 if not row[name] > 0:
-                    raise SimulationError(f"{deck.name} copy {index}: {name} is {row[name]}")
-            rows[index] = row
-    return [rows[index] for index in sorted(rows)]
+                    raise SimulationError(f"{deck.name} copy {copy.number}: {name} is {row[name]}")
+            rows[copy.job][copy.point] = {key: row[key] for key in _columns(job.arc, row)}
+    out = []
+    for j, job in enumerate(jobs):
+        missing = [i for i in range(len(job.points)) if i not in rows[j]]
+        if missing:
+            raise SimulationError(f"{arc_name(job.arc)}: points {missing} are in no deck")
+        out.append([rows[j][i] for i in range(len(job.points))])
+    return out
+
+
+def _columns(arc: dict, row: dict) -> list[str]:
+    """Columns in the order of the sample files."""
+    names = ["slew", "load", "role", "cell_rise", "cell_fall", "rise_transition",
+             "fall_transition"]
+    for k in range(len(arc["paths"]["rise"]) - 1):
+        names += [f"n{k}_{name}" for name in ("delay_in_rise", "delay_in_fall", "slew_rise",
+                                              "slew_fall")]
+    if set(names) != set(row):
+        raise SimulationError(f"{arc_name(arc)}: measured {sorted(row)}, not {sorted(names)}")
+    return names
 
 
 def write_rows(path: Path, rows: list[dict]):
@@ -340,39 +536,171 @@ def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     return path
 
 
-def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
-                kind: str = "arc", pool: Pool | None = None, count: int = POINTS,
-                regression: Path | None = REGRESSION) -> dict[str, Path]:
-    """Run the arc (or grid) decks of every arc of the cells and write one CSV an arc.
-    Regression points join the arc decks of their slew band."""
+def noise_point(points: list[Point]) -> int:
+    """The sample point run again for the noise floor: the training corner of the
+    box with the slowest ramp and the smallest load, where the step study found the
+    largest step errors (a fast output edge late in a slow ramp)."""
+    slowest = max(p.slew for p in points)
+    corner = (slowest, min(p.load for p in points if p.slew == slowest))
+    for index, point in enumerate(points):
+        if (point.slew, point.load) == corner and point.role == "train":
+            return index
+    raise ValueError("the sample has no training point at its slowest ramp and smallest load")
+
+
+def noise_floor(jobs: list[Job], rows: list[list[dict]], fine: list[list[dict]],
+                alone: list[list[dict]], picked: list[int]) -> dict[str, dict[str, float]]:
+    """The spread of one point measured three ways (in its band deck, alone in a deck of
+    its own, and alone at NOISE_STEPS) per arc and table kind, in ns and as a share of
+    the bound at that point. Step errors scale with the value, so the share is the
+    figure that carries over to the arc's other points."""
+    floor = {}
+    for job, arc_rows, finer, single, index in zip(jobs, rows, fine, alone, picked):
+        if len(finer) != 1 or len(single) != 1:
+            raise SimulationError(f"{arc_name(job.arc)}: the noise runs gave {len(finer)} "
+                                  f"and {len(single)} rows, not one each")
+        runs = [arc_rows[index], finer[0], single[0]]
+        if len({(r["slew"], r["load"]) for r in runs}) != 1:
+            raise SimulationError(f"{arc_name(job.arc)}: the noise runs are not at the same point")
+        floor[arc_name(job.arc)] = {
+            t: {"ns": max(r[t] for r in runs) - min(r[t] for r in runs),
+                "share": (max(r[t] for r in runs) - min(r[t] for r in runs))
+                / float(bound(finer[0][t]))}
+            for t in TABLES}
+    return floor
+
+
+def check_noise(floor: dict):
+    """The noise floor must stay at or under NOISE_LIMIT of the bound at its point, which
+    is 0.2 ps where the bound's 2 ps part applies."""
+    misses = [f"{cell} {arc} {table} {value['ns'] * 1e3:.3f} ps, {value['share']:.3f} of the "
+              "bound" for cell, arcs in floor.items() for arc, tables in arcs.items()
+              for table, value in tables.items() if not value["share"] <= NOISE_LIMIT]
+    if misses:
+        raise SimulationError(f"measurement noise over {NOISE_LIMIT:g} of the bound: "
+                              + "; ".join(misses))
+
+
+def read_noise(path: Path) -> dict:
+    """The noise floor that chelm sample wrote, per cell, arc and table kind, in ns and
+    as a share of the bound."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"noise floor {path} is missing; run chelm sample first")
+    try:
+        data = json.loads(path.read_text())
+        if not isinstance(data, dict):
+            raise ValueError("it is not a table of cells")
+        for cell, arcs in data.items():
+            for arc, tables in arcs.items():
+                if not isinstance(tables, dict) or set(tables) != set(TABLES):
+                    raise ValueError(f"{cell} {arc} has tables {sorted(tables)}")
+                for table, entry in tables.items():
+                    if not isinstance(entry, dict) or set(entry) != {"ns", "share"}:
+                        raise ValueError(f"{cell} {arc} {table} is {entry!r}")
+                    for value in entry.values():
+                        if not (isinstance(value, (int, float)) and math.isfinite(value)
+                                and value >= 0):
+                            raise ValueError(f"{cell} {arc} {table} is {entry!r}")
+    except (ValueError, AttributeError) as error:
+        raise ValueError(f"noise floor {path} is garbled: {error}") from None
+    return data
+
+
+def noise_path(build: Path, corner: str) -> Path:
+    return Path(build) / corner / "samples" / "noise.json"
+
+
+def plan_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit, kind: str,
+              points_of, steps: Steps | None = None) -> list[tuple]:
+    """One deck a cell and slew band at the points that points_of(cell, arc, slews,
+    loads) gives each arc; (cell data, jobs, band slews, decks) a cell."""
+    from .model import arc_physics, device_fit
     corner = corner_of(corner_name)
     liberty = KitLiberty(kit.liberty(corner_name))
+    fits = device_fit(corner_name, build)
+    plans = []
+    for data in cells:
+        jobs, grids = [], []
+        for arc in data["arcs"]:
+            slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
+            points = points_of(data["cell"], arc, slews, loads)
+            jobs.append(Job(arc, points, drive(arc_physics(data, arc, fits))))
+            grids.append(slews)
+        slews = band_slews(jobs, grids)
+        decks = cell_decks(data["cell"], Path(data["netlist"]), jobs, slews, corner, kit,
+                           liberty.header, kind, steps)
+        plans.append((data, jobs, slews, decks, liberty.header))
+    return plans
+
+
+def run_plans(plans: list[tuple], pool: Pool, vdd: float) -> list[tuple]:
+    """(cell data, jobs, band slews, rows a job, window use) a cell, every deck in one
+    pool run."""
+    results = pool.run([deck for plan in plans for deck, _ in plan[3]])
+    return [(data, jobs, slews, collect(jobs, decks, results, vdd),
+             window_use(jobs, decks, results, header))
+            for data, jobs, slews, decks, header in plans]
+
+
+def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
+                kind: str = "arc", pool: Pool | None = None, count: int = POINTS,
+                regression: Path | None = REGRESSION, steps: Steps | None = None,
+                noise: bool = True) -> dict:
+    """Run the arc (or grid) decks of every arc of the cells, one deck a cell and
+    slew band, and write one CSV an arc. Regression points join the decks of their
+    band. With noise, one point of each arc is run again at NOISE_STEPS and the
+    differences are written as the corner's noise floor."""
+    corner = corner_of(corner_name)
     pool = pool or Pool(build, kit.models, corner["process"])
     entries = read_regression(regression) if kind == "arc" and regression is not None else []
     stray = unmatched_regression(entries, corner_name, cells)
     if stray:
         raise ValueError(f"regression point of {stray[0]['cell']} names arc {stray[0]['arc']}, "
                          "which discovery does not list")
-    plans = []
-    for data in cells:
-        cell = data["cell"]
-        netlist = Path(data["netlist"])
-        for arc in data["arcs"]:
-            slews, loads = liberty.grids(cell, arc["related_pin"], arc["pin"])
-            if kind == "arc":
-                points = sobol_points(slews, loads, count=count)
-                points += regression_points(entries, corner_name, cell, arc, slews, loads)
-            else:
-                points = grid_points(slews, loads)
-            decks = arc_decks(arc, points, slews, cell, netlist, corner, kit, liberty.header, kind)
-            plans.append((cell, arc, points, decks))
 
-    results = pool.run([deck for plan in plans for deck, _ in plan[3]])
+    def points_of(cell, arc, slews, loads):
+        if kind != "arc":
+            return grid_points(slews, loads)
+        return (sobol_points(slews, loads, count=count)
+                + regression_points(entries, corner_name, cell, arc, slews, loads))
+
+    measured = run_plans(plan_arcs(cells, corner_name, build, kit, kind, points_of, steps),
+                         pool, corner["vdd"])
     written = {}
     folder = "samples" if kind == "arc" else "grid"
-    for cell, arc, points, decks in plans:
-        rows = collect(arc, points, decks, results)
-        path = Path(build) / corner_name / folder / f"{cell}.{arc_name(arc)}.csv"
-        write_rows(path, rows)
-        written[f"{cell}:{arc_name(arc)}"] = path
-    return written
+    for data, jobs, _, rows_of, _ in measured:
+        for job, rows in zip(jobs, rows_of):
+            path = Path(build) / corner_name / folder / f"{data['cell']}.{arc_name(job.arc)}.csv"
+            write_rows(path, rows)
+            written[f"{data['cell']}:{arc_name(job.arc)}"] = path
+    report = {"written": written,
+              "transients": {f"{data['cell']}:{arc_name(job.arc)}": 2 * len(job.points)
+                             for data, jobs, *_ in measured for job in jobs},
+              "window": max((use for *_, use in measured), key=lambda use: use["share"])}
+    if not noise:
+        return report
+
+    # the noise floor: one point of each arc again, alone in a deck of its own, at the
+    # sample's step and at half the step with tighter tolerances
+    plans, picked = [], {}
+    for data, jobs, *_ in measured:
+        picked[data["cell"]] = [noise_point(job.points) for job in jobs]
+        for job, index in zip(jobs, picked[data["cell"]]):
+            only = [dict(data, arcs=[job.arc])]
+            point = job.points[index]
+            for tag, setting in (("noise", NOISE_STEPS), ("alone", steps)):
+                plans += plan_arcs(only, corner_name, build, kit, f"{tag}-{arc_name(job.arc)}",
+                                   lambda *_, point=point: [point], setting)
+    again = iter(run_plans(plans, pool, corner["vdd"]))
+    floor = {}
+    for data, jobs, _, rows_of, _ in measured:
+        fine, alone = [], []
+        for _ in jobs:
+            fine.append(next(again)[3][0])
+            alone.append(next(again)[3][0])
+        floor[data["cell"]] = noise_floor(jobs, rows_of, fine, alone, picked[data["cell"]])
+    check_noise(floor)
+    write_atomic(noise_path(build, corner_name), json.dumps(floor, indent=1))
+    report["noise"] = floor
+    return report

@@ -3,6 +3,7 @@
 .lib "$models" $section
 .temp $temp
 .option gmin=1e-15
+$options
 .include "$netlist"
 
 * Supplies and side levels

@@ -22,7 +22,12 @@ on the written library, and `chelm report arcs` lists where the discovered arcs
 differ from the kit's Liberty.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
-kit index box, in decks of many copies grouped by input slew. Ten points are
+kit index box. All arcs of a cell share one deck a slew band, with two copies of
+the cell a point, one for each input edge, each starting from its DC operating
+point. A copy's transient lasts as long as its own drive needs, and a node that
+has not reached its rail by then fails the run. `chelm sample` runs one point of
+each arc again alone and at half the step, and writes the spread as the noise
+floor of the corner (doc/arc_decks.rst). Ten points are
 held out of the fit, half of them on the box edges. The regression points of
 `tests/cases/regression/points.txt`, each a point where a review found a miss,
 join the decks of their slew band, are never fitted, and are judged like the
@@ -52,8 +57,8 @@ such a cell says so in a comment under its cell group. In the build of this
 commit that is X of isobufsrc_4 at tt_025C_1v80 and X of clkbufkapwr_8 at
 ff_n40C_1v95 (`make all`).
 
-The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80
-and ff_n40C_1v95 on the sky130_fd_sc_hd netlists with the models of
+The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80,
+ff_n40C_1v95 and ss_100C_1v60 on the sky130_fd_sc_hd netlists with the models of
 `libs.tech/combined/sky130.lib.spice`. The second column of the cell list says
 which cells are built so far.
 
@@ -63,8 +68,8 @@ The machine needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, GNU make,
 and `PDK_ROOT` naming the folder that holds sky130A. Both commands below create
 the virtual environment `.venv` first.
 
-Characterise the cell list at tt_025C_1v80 and ff_n40C_1v95, write
-`build/lib/`, and run the project's own checks and reports:
+Characterise the cell list at tt_025C_1v80, ff_n40C_1v95 and ss_100C_1v60,
+write `build/lib/`, and run the project's own checks and reports:
 
     make all
 
@@ -87,7 +92,8 @@ folder is read from `cells/`.
 
 `CHELM_JOBS` sets the number of ngspice processes (one thread each); it
 defaults to the core count. `make study` runs the grid decks of the model study
-(doc/model_study.rst), which are not part of CI.
+(doc/model_study.rst) and `make study-steps` the step study of the arc decks
+(doc/arc_decks.rst); neither is part of CI.
 
 ## Sign-off
 
@@ -106,5 +112,6 @@ it built, and prints `signoff/pending` and the time of each step.
 
 | document | holds |
 |---|---|
+| doc/arc_decks.rst | the arc decks' windows, step control, noise floor and cost |
 | doc/model_study.rst | the candidate delay forms judged on held-out and grid points |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
