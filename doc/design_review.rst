@@ -324,3 +324,101 @@ In the same sign-off run the long-device fault was caught by
 0.5 fF). The sense fault is aimed at
 ``liberty:sky130_fd_sc_hd__lpflow_isobufsrc_4/tt_025C_1v80/senses``, because
 clkinvkapwr_2 is no longer written at tt_025C_1v80, and was caught there.
+
+4. Review of the arc deck revision
+==================================
+
+The arc decks were rearranged (doc/arc_decks.rst): one deck a cell and slew
+band, a copy of the cell for each input edge starting from its DC operating
+point, settle windows from the cell's own drive, step control by truncation
+tolerances, and a measured noise floor. One reviewer, given only the
+requirements and the proposed text of the plan's section 3, worked cases
+through it with small ngspice decks of its own. Its findings are listed in the
+following table, in its order, with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - D1
+     - serious
+     - The DC start is not shown to be the condition of sign-off or the kit. A stack
+       node floated by an earlier edge is far from its DC value for microseconds:
+       isobufsrc_4 SLEEP to X rise at 10 ps and 0.5 fF is 42.15 ps 1 ns after an
+       earlier edge and 43.87 ps from DC, 0.78 of the bound.
+     - doc/arc_decks.rst section 1 states the start and why: sign-off checks a
+       table with one input edge of the driver waveform (``signoff help
+       models``), and the transient tends to the DC value. The review's table of
+       the difference is recorded there.
+     - The direct-run tests of ``tests/test_sample.py`` run each edge from its DC
+       point and hold the deck's values within 0.3%; sign-off's arcs check passes
+       92 of 92 items on the DC-start tables in the run of record.
+   * - D2
+     - serious
+     - A noise gate as a share of the bound passes 7.6 ps at ss_100C_1v60
+       (inputiso1p_1 SLEEP fall, 5 ns, 0.5 fF: 1524.6 ps, bound 76 ps), nearly four
+       times the 2 ps part.
+     - The noise floor must stay under 0.2 ps and under 0.1 of the bound at its
+       point.
+     - ``test_noise_over_a_tenth_of_the_two_ps_or_of_the_bound_fails``; the floors
+       of the run of record (doc/arc_decks.rst section 4).
+   * - D3
+     - serious
+     - The band-versus-alone agreement cannot fail at the noise point, because the
+       floor is the spread of those very runs.
+     - The agreement is tested at a second point of the slow band that the noise
+       floor does not use.
+     - ``test_a_point_in_its_band_deck_and_alone_agree_within_the_noise_floor``.
+   * - D4
+     - minor
+     - One noise point understates the share elsewhere: inputiso1p_1 SLEEP fall at
+       tt has a share of 0.0005 at the slow point and 0.0035 at the fast corner.
+     - Two noise points an arc, the small-load corners with the slowest and the
+       fastest ramp; the larger share is kept.
+     - ``test_noise_points_are_the_small_load_training_corners``,
+       ``test_noise_floor_is_the_spread_of_three_runs_per_table_kind``.
+   * - D5
+     - minor
+     - A round's points change their band deck's text, so the whole band runs again
+       and its earlier points take new values; the budget did not count this or
+       the noise decks.
+     - doc/arc_decks.rst section 1 says so; the noise decks are in the core-seconds
+       that ``chelm sample`` prints. The rounds are not built yet (the model
+       issue), and their budget is to count the band re-runs.
+     - The core-seconds of the run of record (doc/arc_decks.rst section 5).
+   * - D6
+     - minor
+     - The step study ran at tt only; at ss the chosen setting's rise_transition
+       error at 5 ns and 0.5 fF is 0.24 ps against the reference, seven times tt's.
+     - The step study is run at ss_100C_1v60 as well.
+     - doc/arc_decks.rst section 3.
+   * - D7
+     - minor
+     - "ramp" in the window was undefined; read as the 20% to 80% slew, windows at
+       5 ns slew shrink by 3.3 ns and small-load copies at ss fail.
+     - The window is written as slew / 0.6 plus the settle time.
+     - ``test_each_copy_of_a_shared_deck_keeps_its_own_window`` checks each copy's
+       window end against T1 + slew / 0.6 + its settle time.
+   * - D8
+     - minor
+     - A DC start leaves the latch's stored value undefined; and a fallback that
+       starts only once CI has passed 45 minutes comes after the failure.
+     - The latch's copies keep their preset (``.ic``) when they are built (pending
+       row ``cell:...inputisolatch_1``). The fallback is chosen from measured
+       2-core step times before a run nears the limit.
+     - The step times of the run of record (doc/arc_decks.rst section 5).
+
+The reviewer also found these cases to hold: the DC state is well defined and
+does not depend on gmin (0.4815 V against 0.4812 V on the stack node at
+ff_n40C_1v95 with gmin 1e-15 and 1e-18, the delay 99.382 ps in both); the
+window's margin behaves alike at all three corners (the slowest node settled
+2.7 Elmore time constants of its own estimate after the ramp at tt, ss and ff);
+the settle check proves that each measured edge completed; copies of a shared
+deck couple only through the time step (band against alone within 0.09 ps); and
+an ss slow-band deck of 40 copies ran in 11.4 s against 63.5 s under the earlier
+1 ps cap, within 0.25 ps of the reference.

@@ -18,7 +18,7 @@ from chelm.pool import Deck, Pool, SimulationError
 from chelm.sample import (NOISE_LIMIT, NOISE_STEPS, SETTLED, T1, WINDOW_FLOOR, WINDOW_MARGIN,
                           Copy, Job, Point, bands, cell_decks, check_noise, collect,
                           copy_index, drive, elmore_time, grid_points, measured_nodes,
-                          noise_floor, noise_point, read_noise, settle_window, settled,
+                          noise_floor, noise_points, read_noise, settle_window, settled,
                           sobol_points, window_use)
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
@@ -64,44 +64,51 @@ def test_grid_points_and_bands():
 # ----------------------------------------------------------------------------
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
-INVERTER_DECK = """* direct run: clkinvkapwr_2 A to Y
+# Each direct deck is run twice, once for each input edge, each from its DC point.
+INVERTER_DECK = """* direct run: clkinvkapwr_2 A to Y, input {edge}
 .lib "{models}" tt
 .temp 25
 .option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 1.8
-va a 0 pwl(0 0 0.1n 0 {t1}n 1.8 5n 1.8 {t2}n 0)
+va a 0 pwl(0 {start} 0.1n {start} {t1}n {end})
 x1 a vdd 0 0 vdd vdd y sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 cl y 0 {load}p
-.tran 1p 10n 0 1p
-.meas tran cell_fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
-.meas tran cell_rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
-.meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1
-.meas tran fall_transition trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1
+.tran 0.1p 6n 0 0.1p
+{measures}
 .end
 """
+INVERTER_MEASURES = {
+    "rise": """.meas tran cell_fall trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1
+.meas tran fall_transition trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1""",
+    "fall": """.meas tran cell_rise trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1
+.meas tran rise_transition trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1""",
+}
 
 # SLEEP is tied low so that X follows A, and a_68_297# is the inverting first stage.
-ISOLATION_DECK = """* direct run: inputiso1p_1 A to X
+ISOLATION_DECK = """* direct run: inputiso1p_1 A to X, input {edge}
 .lib "{models}" tt
 .temp 25
 .option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 1.8
-va a 0 pwl(0 0 0.1n 0 {t1}n 1.8 5n 1.8 {t2}n 0)
+va a 0 pwl(0 {start} 0.1n {start} {t1}n {end})
 x1 a 0 0 0 vdd vdd x sky130_fd_sc_hd__lpflow_inputiso1p_1
 cl x 0 {load}p
-.tran 1p 10n 0 1p
-.meas tran cell_rise trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
-.meas tran cell_fall trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
-.meas tran rise_transition trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1
-.meas tran fall_transition trig v(x) val=1.44 fall=1 targ v(x) val=0.36 fall=1
-.meas tran n0_delay_in_rise trig v(a) val=0.9 rise=1 targ v(x1.a_68_297#) val=0.9 fall=1
-.meas tran n0_delay_in_fall trig v(a) val=0.9 fall=1 targ v(x1.a_68_297#) val=0.9 rise=1
-.meas tran n0_slew_rise trig v(x1.a_68_297#) val=0.36 rise=1 targ v(x1.a_68_297#) val=1.44 rise=1
-.meas tran n0_slew_fall trig v(x1.a_68_297#) val=1.44 fall=1 targ v(x1.a_68_297#) val=0.36 fall=1
+.tran 0.1p 6n 0 0.1p
+{measures}
 .end
 """
+ISOLATION_MEASURES = {
+    "rise": """.meas tran cell_rise trig v(a) val=0.9 rise=1 targ v(x) val=0.9 rise=1
+.meas tran rise_transition trig v(x) val=0.36 rise=1 targ v(x) val=1.44 rise=1
+.meas tran n0_delay_in_rise trig v(a) val=0.9 rise=1 targ v(x1.a_68_297#) val=0.9 fall=1
+.meas tran n0_slew_fall trig v(x1.a_68_297#) val=1.44 fall=1 targ v(x1.a_68_297#) val=0.36 fall=1""",
+    "fall": """.meas tran cell_fall trig v(a) val=0.9 fall=1 targ v(x) val=0.9 fall=1
+.meas tran fall_transition trig v(x) val=1.44 fall=1 targ v(x) val=0.36 fall=1
+.meas tran n0_delay_in_fall trig v(a) val=0.9 fall=1 targ v(x1.a_68_297#) val=0.9 rise=1
+.meas tran n0_slew_rise trig v(x1.a_68_297#) val=0.36 rise=1 targ v(x1.a_68_297#) val=1.44 rise=1""",
+}
 
 
 def sampled_row(tmp_path, fits, cell, related_pin, slew, load):
@@ -117,15 +124,18 @@ def sampled_row(tmp_path, fits, cell, related_pin, slew, load):
     return Path(data["netlist"]), arc, collect(jobs, decks, results, corner["vdd"])[0][0]
 
 
-def direct_run(tmp_path, deck, netlist, slew, load, names):
-    """Measures of a hand-written deck in ns; the input ramps 0-100% in slew / 0.6."""
-    ramp = slew / 0.6
-    (tmp_path / "direct.sp").write_text(deck.format(
-        models=Kit().models, netlist=netlist, t1=0.1 + ramp, t2=5 + ramp, load=load))
-    log = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path, capture_output=True,
-                         text=True).stdout
-    found = {name.lower(): float(value) * 1e9
-             for name, value in re.findall(r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", log, re.M)}
+def direct_run(tmp_path, deck, measures, netlist, slew, load, names):
+    """Measures of a hand-written deck in ns, one run an input edge, each from its DC
+    point; the input ramps 0-100% in slew / 0.6."""
+    found = {}
+    for edge, (start, end) in (("rise", (0, 1.8)), ("fall", (1.8, 0))):
+        (tmp_path / "direct.sp").write_text(deck.format(
+            models=Kit().models, netlist=netlist, edge=edge, start=start, end=end,
+            t1=0.1 + slew / 0.6, load=load, measures=measures[edge]))
+        log = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path,
+                             capture_output=True, text=True).stdout
+        found.update({name.lower(): float(value) * 1e9 for name, value in
+                      re.findall(r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", log, re.M)})
     assert set(names) <= set(found), log[-2000:]
     return {name: found[name] for name in names}
 
@@ -134,13 +144,15 @@ def test_arc_deck_agrees_with_a_direct_run(tmp_path, tt_fits):
     slew, load = 0.65, 0.001
     netlist, _, row = sampled_row(tmp_path, tt_fits, "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",
                                   "A", slew, load)
-    direct = direct_run(tmp_path, INVERTER_DECK, netlist, slew, load, TABLES)
+    direct = direct_run(tmp_path, INVERTER_DECK, INVERTER_MEASURES, netlist, slew, load,
+                        TABLES)
 
     # each value is far from its swapped partner, so a swapped edge would show
     for first, second in [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
                           ("fall_transition", "cell_fall")]:
         assert abs(direct[first] - direct[second]) > 0.05 * direct[second], (first, second)
-    assert {name: row[name] for name in TABLES} == pytest.approx(direct, rel=0.01)
+    # both runs start each edge from its DC point and agree within 0.2% here
+    assert {name: row[name] for name in TABLES} == pytest.approx(direct, rel=0.003)
 
 
 def test_internal_node_agrees_with_a_direct_run(tmp_path, tt_fits):
@@ -149,14 +161,15 @@ def test_internal_node_agrees_with_a_direct_run(tmp_path, tt_fits):
     netlist, arc, row = sampled_row(tmp_path, tt_fits, "sky130_fd_sc_hd__lpflow_inputiso1p_1",
                                     "A", slew, load)
     assert [stage["output"] for stage in arc["paths"]["rise"]] == ["a_68_297#", "X"]
-    direct = direct_run(tmp_path, ISOLATION_DECK, netlist, slew, load, TABLES + inner)
+    direct = direct_run(tmp_path, ISOLATION_DECK, ISOLATION_MEASURES, netlist, slew, load,
+                        TABLES + inner)
 
     # each value is far from its swapped partner, so a swapped edge or sense would show
     for first, second in [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition"),
                           ("n0_delay_in_rise", "n0_delay_in_fall"),
                           ("n0_slew_rise", "n0_slew_fall")]:
         assert abs(direct[first] - direct[second]) > 0.05 * direct[second], (first, second)
-    assert {name: row[name] for name in TABLES + inner} == pytest.approx(direct, rel=0.01)
+    assert {name: row[name] for name in TABLES + inner} == pytest.approx(direct, rel=0.003)
 
 
 # ----------------------------------------------------------------------------
@@ -302,17 +315,19 @@ def row(slew, load, **values):
     return base
 
 
-def test_noise_point_is_the_slow_ramp_small_load_training_corner():
+def test_noise_points_are_the_small_load_training_corners():
     points = sobol_points(SLEWS, LOADS)
-    picked = points[noise_point(points)]
-    assert (picked.slew, picked.load, picked.role) == (max(SLEWS), min(LOADS), "train")
+    picked = [points[k] for k in noise_points(points)]
+    assert [(p.slew, p.load, p.role) for p in picked] == [
+        (max(SLEWS), min(LOADS), "train"), (min(SLEWS), min(LOADS), "train")]
     # in either order of the sample
     reversed_points = list(reversed(points))
-    assert reversed_points[noise_point(reversed_points)] == picked
-    # a held-out point at that corner is never picked
-    others = [p for p in points if (p.slew, p.load) != (max(SLEWS), min(LOADS))]
-    with pytest.raises(ValueError, match="no training point"):
-        noise_point(others + [Point(max(SLEWS), min(LOADS), "held_out")])
+    assert [reversed_points[k] for k in noise_points(reversed_points)] == picked
+    # a held-out point at a corner is never picked
+    for corner in [(max(SLEWS), min(LOADS)), (min(SLEWS), min(LOADS))]:
+        others = [p for p in points if (p.slew, p.load) != corner]
+        with pytest.raises(ValueError, match="no training point"):
+            noise_points(others + [Point(*corner, "held_out")])
 
 
 def test_noise_floor_is_the_spread_of_three_runs_per_table_kind():
@@ -321,16 +336,18 @@ def test_noise_floor_is_the_spread_of_three_runs_per_table_kind():
     band = row(0.01, 0.001, cell_rise=0.1004, fall_transition=0.0297)
     fine = row(0.01, 0.001, cell_rise=0.1001, fall_transition=0.0299)
     alone = row(0.01, 0.001, cell_rise=0.1002, fall_transition=0.0301)
-    floor = noise_floor(jobs, [[row(0.1, 0.01), band]], [[fine]], [[alone]], [1])["A-X"]
+    quiet = row(1.5, 0.001)
+    floor = noise_floor(jobs, [[quiet, band]], [[quiet, fine]], [[quiet, alone]],
+                        [[0, 1]])["A-X"]
     # 0.3 ps against 5% of 100.1 ps; 0.4 ps against the 2 ps floor of the bound
     assert floor["cell_rise"]["ns"] == pytest.approx(0.0003)
     assert floor["cell_rise"]["share"] == pytest.approx(0.0003 / (0.05 * 0.1001))
     assert floor["fall_transition"]["ns"] == pytest.approx(0.0004)
     assert floor["fall_transition"]["share"] == pytest.approx(0.2)
     assert floor["cell_fall"] == {"ns": 0, "share": 0}
-    # the same spread whichever run is which
+    # the same spread whichever run is which, and whichever point comes first
     for a, b, c in itertools.permutations([band, fine, alone]):
-        other = noise_floor(jobs, [[row(0.1, 0.01), a]], [[b]], [[c]], [1])["A-X"]
+        other = noise_floor(jobs, [[quiet, a]], [[b, quiet]], [[c, quiet]], [[1, 0]])["A-X"]
         assert {t: v["ns"] for t, v in other.items()} == pytest.approx(
             {t: v["ns"] for t, v in floor.items()})
 
@@ -339,14 +356,14 @@ def test_a_missing_or_moved_noise_row_fails():
     arc = {"related_pin": "A", "pin": "X"}
     jobs = [Job(arc, [], {})]
     rows = [[row(0.01, 0.001)]]
-    with pytest.raises(SimulationError, match="gave 0 and 1 rows"):
-        noise_floor(jobs, rows, [[]], [[row(0.01, 0.001)]], [0])
+    with pytest.raises(SimulationError, match="gave 0 and 1 rows for 1 points"):
+        noise_floor(jobs, rows, [[]], [[row(0.01, 0.001)]], [[0]])
     with pytest.raises(SimulationError, match="gave 1 and 0 rows"):
-        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[]], [0])
+        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[]], [[0]])
     with pytest.raises(SimulationError, match="not at the same point"):
-        noise_floor(jobs, rows, [[row(0.01, 0.002)]], [[row(0.01, 0.001)]], [0])
+        noise_floor(jobs, rows, [[row(0.01, 0.002)]], [[row(0.01, 0.001)]], [[0]])
     with pytest.raises(SimulationError, match="not at the same point"):
-        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[row(0.02, 0.001)]], [0])
+        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[row(0.02, 0.001)]], [[0]])
 
 
 def test_a_missing_or_garbled_noise_file_fails(tmp_path):
@@ -370,12 +387,14 @@ def test_a_missing_or_garbled_noise_file_fails(tmp_path):
             read_noise(path)
 
 
-def test_noise_over_a_tenth_of_the_bound_fails():
+def test_noise_over_a_tenth_of_the_two_ps_or_of_the_bound_fails():
     tables = {t: {"ns": 0.0, "share": 0.0} for t in TABLES}
     check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.000199, "share": 0.0995})}})
     check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.0002, "share": 0.1})}})
-    with pytest.raises(SimulationError, match="cell A-X cell_fall 0.201 ps, 0.101 of the bound"):
-        check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.000201, "share": 0.1005})}})
+    with pytest.raises(SimulationError, match="cell A-X cell_fall 0.201 ps, 0.010 of the bound"):
+        check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.000201, "share": 0.01})}})
+    with pytest.raises(SimulationError, match="cell A-X cell_fall 0.100 ps, 0.101 of the bound"):
+        check_noise({"cell": {"A-X": dict(tables, cell_fall={"ns": 0.0001, "share": 0.101})}})
     with pytest.raises(SimulationError, match="B-X rise_transition"):
         check_noise({"cell": {"A-X": tables, "B-X": dict(
             tables, rise_transition={"ns": 0.0, "share": float("nan")})}})
@@ -411,7 +430,7 @@ def test_a_point_in_its_band_deck_and_alone_agree_within_the_noise_floor(tmp_pat
     shared = collect(jobs, shared_decks, results, corner["vdd"])[first]
     fine, single, elsewhere = (collect(job, planned, results, corner["vdd"])
                                for job, planned in runs)
-    floor = noise_floor([jobs[first]], [shared], fine, single, [0])["A-X"]
+    floor = noise_floor([jobs[first]], [shared], fine, single, [[0]])["A-X"]
     assert max(v["share"] for v in floor.values()) <= NOISE_LIMIT
     # step errors scale with the value, so the two runs are compared as shares of the
     # bound; the floor of one table kind at one point is one draw, so the arc's largest

@@ -95,14 +95,15 @@ def command_sample(args, kit):
         print(f"{name:50s} {path}")
     print(f"transients an arc at {args.corner} (a copy of the cell for each edge of each point):")
     for name, count in report["transients"].items():
-        print(f"  {name:50s} {count:3d} sampled + {0 if args.grid else 4} noise")
+        print(f"  {name:50s} {count:3d} sampled + {0 if args.grid else 8} noise")
     use = report["window"]
     print(f"settle windows at {args.corner}: the fullest is {use['copy']}, whose {use['node']} "
           f"settled after {use['share']:.2f} of its window ({use['taus']:.2f} Elmore time "
           "constants after its ramp)")
     if "noise" in report:
-        print(f"noise floor at {args.corner}, one point of each arc in its band deck, alone, "
-              "and alone at half the step, in ps (share of the bound at that point):")
+        print(f"noise floor at {args.corner}, the spread of two points of each arc run in "
+              "their band deck, in a deck of their own, and at half the step, in ps (share of "
+              "the bound at that point):")
         for cell, arcs in report["noise"].items():
             for arc, tables in arcs.items():
                 worst = max(v["ns"] for v in tables.values()) * 1e3

@@ -228,9 +228,10 @@ class Steps:
         return f".option reltol={self.reltol:g} trtol={self.trtol:g}"
 
 
-STEPS = Steps(max_step=49.876543e-12, reltol=1e-6, trtol=1)
+STEPS = Steps(max_step=9.876543e-12, reltol=1e-7, trtol=1)
 # the noise run: half the step, tolerances ten times tighter; the spread of a point's
-# runs must stay under a tenth of the bound at that point
+# runs must stay under a tenth of the bound's 2 ps part, and of the bound at that point
+NOISE_LIMIT_NS = 0.0002
 NOISE_LIMIT = 0.1
 NOISE_STEPS = Steps(max_step=STEPS.max_step / 2, reltol=STEPS.reltol / 10, trtol=STEPS.trtol)
 
@@ -536,49 +537,57 @@ def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     return path
 
 
-def noise_point(points: list[Point]) -> int:
-    """The sample point run again for the noise floor: the training corner of the
-    box with the slowest ramp and the smallest load, where the step study found the
-    largest step errors (a fast output edge late in a slow ramp)."""
-    slowest = max(p.slew for p in points)
-    corner = (slowest, min(p.load for p in points if p.slew == slowest))
-    for index, point in enumerate(points):
-        if (point.slew, point.load) == corner and point.role == "train":
-            return index
-    raise ValueError("the sample has no training point at its slowest ramp and smallest load")
+def noise_points(points: list[Point]) -> list[int]:
+    """The sample points run again for the noise floor: the training corners of the box
+    at the smallest load with the slowest and with the fastest ramp. The step study
+    found the largest step errors at the first (a fast output edge late in a slow ramp)."""
+    picked = []
+    for ramp in (max, min):
+        slew = ramp(p.slew for p in points)
+        corner = (slew, min(p.load for p in points if p.slew == slew))
+        index = next((k for k, p in enumerate(points)
+                      if (p.slew, p.load) == corner and p.role == "train"), None)
+        if index is None:
+            raise ValueError(f"the sample has no training point at slew {slew} ns and its "
+                             "smallest load")
+        picked.append(index)
+    return picked
 
 
 def noise_floor(jobs: list[Job], rows: list[list[dict]], fine: list[list[dict]],
-                alone: list[list[dict]], picked: list[int]) -> dict[str, dict[str, float]]:
-    """The spread of one point measured three ways (in its band deck, alone in a deck of
-    its own, and alone at NOISE_STEPS) per arc and table kind, in ns and as a share of
-    the bound at that point. Step errors scale with the value, so the share is the
-    figure that carries over to the arc's other points."""
+                alone: list[list[dict]], picked: list[list[int]]) -> dict:
+    """The spread of each noise point measured three ways (in its band deck, at the
+    same step in a deck of its own, and at NOISE_STEPS) per arc and table kind, the
+    larger of the two points, in ns and as a share of the bound at its point."""
     floor = {}
-    for job, arc_rows, finer, single, index in zip(jobs, rows, fine, alone, picked):
-        if len(finer) != 1 or len(single) != 1:
+    for job, arc_rows, finer, single, indices in zip(jobs, rows, fine, alone, picked):
+        if len(finer) != len(indices) or len(single) != len(indices):
             raise SimulationError(f"{arc_name(job.arc)}: the noise runs gave {len(finer)} "
-                                  f"and {len(single)} rows, not one each")
-        runs = [arc_rows[index], finer[0], single[0]]
-        if len({(r["slew"], r["load"]) for r in runs}) != 1:
-            raise SimulationError(f"{arc_name(job.arc)}: the noise runs are not at the same point")
-        floor[arc_name(job.arc)] = {
-            t: {"ns": max(r[t] for r in runs) - min(r[t] for r in runs),
-                "share": (max(r[t] for r in runs) - min(r[t] for r in runs))
-                / float(bound(finer[0][t]))}
-            for t in TABLES}
+                                  f"and {len(single)} rows for {len(indices)} points")
+        tables = {t: {"ns": 0.0, "share": 0.0} for t in TABLES}
+        for k, index in enumerate(indices):
+            runs = [arc_rows[index], finer[k], single[k]]
+            if len({(r["slew"], r["load"]) for r in runs}) != 1:
+                raise SimulationError(f"{arc_name(job.arc)}: the noise runs are not at the "
+                                      "same point")
+            for t in TABLES:
+                spread = max(r[t] for r in runs) - min(r[t] for r in runs)
+                tables[t]["ns"] = max(tables[t]["ns"], spread)
+                tables[t]["share"] = max(tables[t]["share"], spread / float(bound(finer[k][t])))
+        floor[arc_name(job.arc)] = tables
     return floor
 
 
 def check_noise(floor: dict):
-    """The noise floor must stay at or under NOISE_LIMIT of the bound at its point, which
-    is 0.2 ps where the bound's 2 ps part applies."""
+    """The noise floor must stay at or under NOISE_LIMIT_NS, a tenth of the bound's 2 ps
+    part, and at or under NOISE_LIMIT of the bound at its point."""
     misses = [f"{cell} {arc} {table} {value['ns'] * 1e3:.3f} ps, {value['share']:.3f} of the "
               "bound" for cell, arcs in floor.items() for arc, tables in arcs.items()
-              for table, value in tables.items() if not value["share"] <= NOISE_LIMIT]
+              for table, value in tables.items()
+              if not (value["ns"] <= NOISE_LIMIT_NS and value["share"] <= NOISE_LIMIT)]
     if misses:
-        raise SimulationError(f"measurement noise over {NOISE_LIMIT:g} of the bound: "
-                              + "; ".join(misses))
+        raise SimulationError(f"measurement noise over {NOISE_LIMIT_NS * 1e3:.1f} ps or "
+                              f"{NOISE_LIMIT:g} of the bound: " + "; ".join(misses))
 
 
 def read_noise(path: Path) -> dict:
@@ -681,24 +690,25 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     if not noise:
         return report
 
-    # the noise floor: one point of each arc again, alone in a deck of its own, at the
-    # sample's step and at half the step with tighter tolerances
+    # the noise floor: two points of each arc again, at the same step in a deck of the
+    # arc's own, and in a deck of the cell's at half the step with tighter tolerances
     plans, picked = [], {}
     for data, jobs, *_ in measured:
-        picked[data["cell"]] = [noise_point(job.points) for job in jobs]
-        for job, index in zip(jobs, picked[data["cell"]]):
-            only = [dict(data, arcs=[job.arc])]
-            point = job.points[index]
-            for tag, setting in (("noise", NOISE_STEPS), ("alone", steps)):
-                plans += plan_arcs(only, corner_name, build, kit, f"{tag}-{arc_name(job.arc)}",
-                                   lambda *_, point=point: [point], setting)
+        picked[data["cell"]] = [noise_points(job.points) for job in jobs]
+        chosen = {arc_name(job.arc): [job.points[i] for i in indices]
+                  for job, indices in zip(jobs, picked[data["cell"]])}
+        plans += plan_arcs([data], corner_name, build, kit, "noise",
+                           lambda cell, arc, *_, chosen=chosen: chosen[arc_name(arc)],
+                           NOISE_STEPS)
+        for job in jobs:
+            plans += plan_arcs([dict(data, arcs=[job.arc])], corner_name, build, kit,
+                               f"alone-{arc_name(job.arc)}",
+                               lambda cell, arc, *_, chosen=chosen: chosen[arc_name(arc)], steps)
     again = iter(run_plans(plans, pool, corner["vdd"]))
     floor = {}
     for data, jobs, _, rows_of, _ in measured:
-        fine, alone = [], []
-        for _ in jobs:
-            fine.append(next(again)[3][0])
-            alone.append(next(again)[3][0])
+        fine = next(again)[3]
+        alone = [next(again)[3][0] for _ in jobs]
         floor[data["cell"]] = noise_floor(jobs, rows_of, fine, alone, picked[data["cell"]])
     check_noise(floor)
     write_atomic(noise_path(build, corner_name), json.dumps(floor, indent=1))

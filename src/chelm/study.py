@@ -66,9 +66,12 @@ CANDIDATES = [
     Steps(max_step=0.9876543e-12, reltol=1e-3, trtol=7),
     Steps(max_step=1.9876543e-12, reltol=1e-3, trtol=7),
     Steps(max_step=9.876543e-12, reltol=1e-4, trtol=7),
+    Steps(max_step=4.9876543e-12, reltol=1e-6, trtol=1),
+    Steps(max_step=9.876543e-12, reltol=1e-6, trtol=1),
+    STEPS,
     Steps(max_step=19.876543e-12, reltol=1e-5, trtol=1),
     Steps(max_step=19.876543e-12, reltol=1e-6, trtol=1),
-    STEPS,
+    Steps(max_step=49.876543e-12, reltol=1e-6, trtol=1),
     Steps(max_step=49.876543e-12, reltol=1e-7, trtol=1),
     Steps(max_step=99.876543e-12, reltol=1e-6, trtol=1),
 ]

@@ -1,0 +1,291 @@
+.. ---------------------------------------------------------------------------
+.. arc_decks.rst  Arc decks: windows, step control, noise and cost
+.. ---------------------------------------------------------------------------
+
+=====================
+chelm arc decks
+=====================
+
+1. Design
+=========
+
+The sample points of every arc of a cell are split into three slew bands, equal
+shares of the log slew range that the cell's index grids span, and all copies of
+the cell that fall in one band share one ngspice deck. Points added later by the
+model's rounds join the deck of their band. Because a deck's text is its cache
+key, a band that gains points runs again whole, and its earlier points take the
+new values, which differ from the old ones within the noise floor (section 4).
+
+Each point has two copies of the cell, one whose input rises and one whose input
+falls. Each copy starts from the deck's DC operating point, and every input ramp
+starts at T1 = 50 ps, so the busy times of all copies coincide. The input is a
+straight ramp whose 20% to 80% time is the point's slew, so its full swing takes
+slew / 0.6. A copy measures the 50% delay from its input to the output and to the
+output of each inner stage on the arc's path, and the 20% to 80% slew of each of
+these nodes. cell_rise and rise_transition come from the copy whose output
+rises, cell_fall and fall_transition from the other.
+
+A copy that gives both edges, its input ramping back once the first edge has
+settled, was used before and was dropped, because the second edge depended on
+how long the copy had waited. A node inside a series stack that is left floating
+by the first edge drifts back by leakage over microseconds. The following table
+gives the 50% delay at 10 ps slew and 0.5 fF after an earlier edge at several
+gaps and from the DC operating point. It was measured with decks of their own
+in the design review of this deck arrangement (doc/design_review.rst, section
+4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - arc and corner
+     - gap 1 ns
+     - 10 ns
+     - 100 ns
+     - 1 µs
+     - DC
+   * - isobufsrc_4 SLEEP to X rise, tt_025C_1v80
+     - 42.15 ps
+     - 42.77 ps
+     - 43.12 ps
+     - 43.40 ps
+     - 43.87 ps
+   * - inputiso1p_1 SLEEP to X fall, tt_025C_1v80
+     - 145.11 ps
+     - 145.81 ps
+     - 146.19 ps
+     - 146.43 ps
+     - 146.82 ps
+   * - inputiso1p_1 SLEEP to X fall, ff_n40C_1v95
+     - 98.46 ps
+     - 98.82 ps
+     - 99.06 ps
+     - 99.21 ps
+     - 99.38 ps
+
+A table entry is the delay of one input edge with the library's driver
+waveform, which is how sign-off describes its own check of the tables (a single
+input edge from 0 to the full swing, ``signoff help models``), and the transient
+approaches the DC value as the gap grows. The first row moves by 0.78 of the
+bound between a 1 ns gap and DC, so the starting state is part of what a table
+means. The latch's copies are not built yet; they will keep the preset stored
+value (``.ic``) that their two enable copies need.
+
+2. Settle windows
+=================
+
+The transient of a copy must last until every measured node has reached its
+rail. The window of a copy is
+
+    window = slew / 0.6 + max(50 ps, 8 tau)
+
+    tau = tau_inner + tau_own + R_out C_load
+
+for the slower of the two output edges. tau_inner is the Elmore time of the
+inner stages on the arc's path, tau_own the Elmore time of the output stage on
+its own nodes with no load, and R_out the summed effective resistance of the
+output stage's conducting stack (MOS and Delay Models, slides 59 and 68), all
+from the alpha-power and capacitance fits of the devices at that corner. A deck
+stops at T1 plus the longest window of its copies, on a 10 ps grid.
+
+At the end of its own window, every measured node of a copy must lie within
+0.5% of vdd of its rail. A node short of it, or a measure that finds no crossing,
+is an error that names the copy (arc, slew, load and input edge), raised before
+any sample file is written. A node that has come that close has crossed the 20%,
+50% and 80% levels, so the check proves that every measured edge completed; the
+step study of section 3 covers the accuracy of the values.
+
+`chelm sample` prints the copy that used most of its window. The following
+table gives it for each corner of the run of record (section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 14 14
+
+   * - corner
+     - fullest copy
+     - share of its window
+     - tau after the ramp
+   * - tt_025C_1v80
+     - isobufsrc_4 SLEEP to X, 10 ps, 0.5 fF, input fall
+     - 0.64
+     - 5.11
+   * - ff_n40C_1v95
+     - TBD
+     - TBD
+     - TBD
+   * - ss_100C_1v60
+     - TBD
+     - TBD
+     - TBD
+
+The margin of 8 time constants is spent mostly at the smallest loads, where the
+stack's inner nodes and the ramp's end dominate. At the largest loads a node
+settles about 3 tau after its ramp.
+
+3. Step control
+===============
+
+Arc decks run with ngspice's truncation-error control, reltol = 1e-7 and
+trtol = 1, under a maximum step of 9.88 ps. Maximum steps are kept off the
+0.1 ps grid of the PWL corners, because a step lattice that meets a PWL corner
+stopped ngspice with 'timestep too small'. The setting was chosen by the step
+study (``make study-steps``), which runs every sample point of every arc of the
+five cells under each candidate and compares every measured delay and slew with
+a reference run at a 0.25 ps maximum step, reltol = 1e-5 and trtol = 1. The
+following table gives the worst difference over the bound of each kind of
+measure at tt_025C_1v80, and the ngspice core-seconds of each candidate. The
+study ran on 2026-12-20 with three to five ngspice processes on a machine
+shared with other runs, so the core-seconds compare the candidates only
+roughly (a second run of two candidates differed from the first by up to 18%).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 9 9 9 9 9
+
+   * - maximum step, reltol, trtol
+     - core-s
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+     - inner delay
+     - inner slew
+   * - 0.99 ps, 1e-3, 7 (the earlier setting)
+     - 710
+     - 0.0047
+     - 0.0045
+     - 0.0172
+     - 0.0235
+     - 0.0064
+     - 0.0105
+   * - 1.99 ps, 1e-3, 7
+     - 506
+     - 0.0205
+     - 0.0252
+     - 0.0739
+     - 0.0709
+     - 0.0162
+     - 0.0456
+   * - 9.88 ps, 1e-4, 7
+     - 202
+     - 0.1595
+     - 0.3159
+     - 1.0035
+     - 0.8885
+     - 0.3720
+     - 0.7986
+   * - 4.99 ps, 1e-6, 1
+     - 329
+     - 0.0023
+     - 0.0130
+     - 0.0237
+     - 0.0167
+     - 0.0045
+     - 0.0210
+   * - 9.88 ps, 1e-6, 1
+     - 257
+     - 0.0023
+     - 0.0197
+     - 0.0245
+     - 0.0277
+     - 0.0055
+     - 0.0269
+   * - 9.88 ps, 1e-7, 1 (chosen)
+     - 368
+     - 0.0005
+     - 0.0044
+     - 0.0053
+     - 0.0077
+     - 0.0013
+     - 0.0048
+   * - 19.88 ps, 1e-5, 1
+     - 228
+     - 0.0139
+     - 0.0555
+     - 0.1413
+     - 0.1253
+     - 0.0334
+     - 0.1293
+   * - 19.88 ps, 1e-6, 1
+     - 322
+     - 0.0024
+     - 0.0171
+     - 0.0259
+     - 0.0378
+     - 0.0058
+     - 0.0176
+   * - 49.88 ps, 1e-6, 1
+     - 250
+     - 0.0024
+     - 0.0171
+     - 0.0278
+     - 0.0382
+     - 0.0059
+     - 0.0169
+   * - 49.88 ps, 1e-7, 1
+     - 410
+     - 0.0005
+     - 0.0042
+     - 0.0059
+     - 0.0080
+     - 0.0011
+     - 0.0060
+   * - 99.88 ps, 1e-6, 1
+     - 242
+     - 0.0044
+     - 0.0195
+     - 0.0287
+     - 0.0358
+     - 0.0057
+     - 0.0219
+
+The reference itself took 2549 core-seconds. In the band decks the chosen
+setting is three times closer to the reference than the earlier 1 ps cap, at
+about half its cost. The worst points of every candidate lie at the smallest
+load, where the output edge is fastest. A maximum step alone does not control
+the error, because the fastest output edges (about 6 ps) occur in every slew
+band; a 10 ps cap at the default tolerances moved slews by up to the whole
+bound. The truncation tolerances place small steps where a copy's node moves.
+
+The cap still matters where a deck holds few copies. A copy alone in its deck
+is stepped only by its own edges, and a slow output edge is then sampled
+sparsely and its crossings are interpolated. Under a 49.88 ps cap, a build
+(``chelm sample``, 2026-12-20) measured a noise floor of 0.439 ps at
+tt_025C_1v80 with reltol = 1e-6 and 0.475 ps at ss_100C_1v60 with reltol = 1e-7,
+both on isobufsrc_4 SLEEP to X rise_transition at the slowest ramp and 0.5 fF
+(154 ps and 420 ps edges), over the 0.2 ps that section 4 allows. The 9.88 ps
+cap keeps such a copy within TBD ps.
+
+TBD ss
+
+4. Noise floor
+==============
+
+At each corner, two training points of each arc are run again: the box corners
+at the smallest load with the slowest and with the fastest ramp. The step study
+found the largest step errors at the first. Each is run once at the deck's step
+control in a deck of the arc's own, and once at half the maximum step with
+reltol ten times tighter. The spread of the three values of a point (band deck,
+own deck, finer run) is the noise of that point, and the noise floor of an arc
+and table kind is the larger of its two points, in ns and as a share of the
+bound at that point. Step errors scale with the value, so the share carries over
+to the arc's other points, and the correction layer of the model uses it.
+`chelm sample` fails when a floor exceeds 0.2 ps (a tenth of the bound's 2 ps
+part) or 0.1 of the bound at its point, and `chelm fit` fails without the floor.
+
+The following table gives the largest floor over the arcs of each corner for
+each table kind, from the run of record (section 5).
+
+TBD
+
+5. Cost
+=======
+
+Each arc has 40 sample points, and the regression points of
+``tests/cases/regression/points.txt`` join them, so an arc runs 80 to 84
+transients of the cell (two copies a point) and 8 more for its noise floor. A
+direct 7 by 7 grid is 98 transients an arc in the same arrangement, and the grid
+with its midpoints 338.
+
+TBD

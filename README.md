@@ -25,10 +25,11 @@ Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box. All arcs of a cell share one deck a slew band, with two copies of
 the cell a point, one for each input edge, each starting from its DC operating
 point. A copy's transient lasts as long as its own drive needs, and a node that
-has not reached its rail by then fails the run. `chelm sample` runs one point of
-each arc again alone and at half the step, and writes the spread as the noise
-floor of the corner (doc/arc_decks.rst). Ten points are
-held out of the fit, half of them on the box edges. The regression points of
+has not reached its rail by then fails the run. `chelm sample` runs two points
+of each arc again, in a deck of their own and at half the step, and writes the
+spread as the noise floor of the corner, which must stay under 0.2 ps and under
+a tenth of the bound (doc/arc_decks.rst). Ten points are held out of the fit,
+half of them on the box edges. The regression points of
 `tests/cases/regression/points.txt`, each a point where a review found a miss,
 join the decks of their slew band, are never fitted, and are judged like the
 held-out points. An arc is written only when its model and its written tables,
