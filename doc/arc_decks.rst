@@ -9,7 +9,9 @@ chelm arc decks
 1. Design
 =========
 
-The sample points of every arc of a cell are split into three slew bands, equal
+The arc decks below replace the pulse copies, the fixed stop time and the 1 ps
+maximum step of the sampling section of the plan (chelm architecture, section
+3). The sample points of every arc of a cell are split into three slew bands, equal
 shares of the log slew range that the cell's index grids span, and all copies of
 the cell that fall in one band share one ngspice deck. Points added later by the
 model's rounds join the deck of their band. Because a deck's text is its cache
@@ -111,13 +113,13 @@ table gives it for each corner of the run of record (section 5).
      - 0.64
      - 5.11
    * - ff_n40C_1v95
-     - TBD
-     - TBD
-     - TBD
+     - isobufsrc_4 SLEEP to X, 10 ps, 0.5 fF, input fall
+     - 0.59
+     - 4.75
    * - ss_100C_1v60
-     - TBD
-     - TBD
-     - TBD
+     - isobufsrc_4 SLEEP to X, 10 ps, 0.5 fF, input fall
+     - 0.65
+     - 5.19
 
 The margin of 8 time constants is spent mostly at the smallest loads, where the
 stack's inner nodes and the ramp's end dominate. At the largest loads a node
@@ -255,9 +257,120 @@ sparsely and its crossings are interpolated. Under a 49.88 ps cap, a build
 tt_025C_1v80 with reltol = 1e-6 and 0.475 ps at ss_100C_1v60 with reltol = 1e-7,
 both on isobufsrc_4 SLEEP to X rise_transition at the slowest ramp and 0.5 fF
 (154 ps and 420 ps edges), over the 0.2 ps that section 4 allows. The 9.88 ps
-cap keeps such a copy within TBD ps.
+cap brings the largest noise floor of any arc and corner to 0.133 ps (section
+4).
 
-TBD ss
+The study was run again at ss_100C_1v60, whose slew index reaches 5 ns, with
+four ngspice processes on the same shared machine. The following table gives
+its results in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 9 9 9 9 9
+
+   * - maximum step, reltol, trtol
+     - core-s
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+     - inner delay
+     - inner slew
+   * - 0.99 ps, 1e-3, 7 (the earlier setting)
+     - 2066
+     - 0.0047
+     - 0.0093
+     - 0.0135
+     - 0.0106
+     - 0.0047
+     - 0.0072
+   * - 1.99 ps, 1e-3, 7
+     - 941
+     - 0.0170
+     - 0.0209
+     - 0.0575
+     - 0.0485
+     - 0.0202
+     - 0.0290
+   * - 9.88 ps, 1e-4, 7
+     - 358
+     - 0.1603
+     - 0.2172
+     - 0.8677
+     - 0.8007
+     - 0.3559
+     - 0.5806
+   * - 4.99 ps, 1e-6, 1
+     - 700
+     - 0.0042
+     - 0.0081
+     - 0.0317
+     - 0.0250
+     - 0.0056
+     - 0.0143
+   * - 9.88 ps, 1e-6, 1
+     - 366
+     - 0.0061
+     - 0.0116
+     - 0.0479
+     - 0.0437
+     - 0.0057
+     - 0.0250
+   * - 9.88 ps, 1e-7, 1 (chosen)
+     - 567
+     - 0.0012
+     - 0.0018
+     - 0.0079
+     - 0.0102
+     - 0.0014
+     - 0.0037
+   * - 19.88 ps, 1e-5, 1
+     - 291
+     - 0.0241
+     - 0.0433
+     - 0.2124
+     - 0.1634
+     - 0.0340
+     - 0.0969
+   * - 19.88 ps, 1e-6, 1
+     - 393
+     - 0.0063
+     - 0.0102
+     - 0.0480
+     - 0.0340
+     - 0.0060
+     - 0.0367
+   * - 49.88 ps, 1e-6, 1
+     - 268
+     - 0.0062
+     - 0.0104
+     - 0.0480
+     - 0.0344
+     - 0.0060
+     - 0.0301
+   * - 49.88 ps, 1e-7, 1
+     - 357
+     - 0.0015
+     - 0.0024
+     - 0.0096
+     - 0.0102
+     - 0.0015
+     - 0.0067
+   * - 99.88 ps, 1e-6, 1
+     - 231
+     - 0.0057
+     - 0.0101
+     - 0.0480
+     - 0.0345
+     - 0.0066
+     - 0.0399
+
+The reference took 8698 core-seconds. At ss the chosen setting is again closer
+to the reference than the earlier 1 ps cap (0.0102 against 0.0135 of the bound)
+at about a quarter of its cost. Its cap costs more here than at tt, because
+the slow band's edges are long: reltol = 1e-7 under a 49.88 ps cap would be as
+close in the band decks at two thirds of the cost, but not in a deck of one copy,
+which the noise floor uses.
 
 4. Noise floor
 ==============
@@ -275,9 +388,36 @@ to the arc's other points, and the correction layer of the model uses it.
 part) or 0.1 of the bound at its point, and `chelm fit` fails without the floor.
 
 The following table gives the largest floor over the arcs of each corner for
-each table kind, from the run of record (section 5).
+each table kind, in ps and as a share of the bound, from the run of record
+(section 5). The largest of all, 0.133 ps, is 0.067 of the bound's 2 ps part.
 
-TBD
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - cell_rise
+     - cell_fall
+     - rise_transition
+     - fall_transition
+   * - tt_025C_1v80
+     - 0.012 ps (0.0018), inputiso0n_1 SLEEP_B to X
+     - 0.019 ps (0.0093), isobufsrc_4 SLEEP to X
+     - 0.133 ps (0.0173), isobufsrc_4 SLEEP to X
+     - 0.050 ps (0.0090), clkinvkapwr_2 A to Y
+   * - ff_n40C_1v95
+     - 0.007 ps (0.0034), inputiso0n_1 SLEEP_B to X
+     - 0.005 ps (0.0008), isobufsrc_4 SLEEP to X
+     - 0.079 ps (0.0111), isobufsrc_4 SLEEP to X
+     - 0.065 ps (0.0121), isobufsrc_4 SLEEP to X
+   * - ss_100C_1v60
+     - 0.014 ps (0.0007), inputiso0n_1 A to X
+     - 0.045 ps (0.0223), isobufsrc_4 SLEEP to X
+     - 0.067 ps (0.0112), isobufsrc_4 A to X
+     - 0.063 ps (0.0039), isobufsrc_4 SLEEP to X
+
+The largest share of any corner is 0.0223 (ss_100C_1v60, isobufsrc_4 SLEEP to
+X cell_fall), a forty-fifth of the bound.
 
 5. Cost
 =======
@@ -285,7 +425,88 @@ TBD
 Each arc has 40 sample points, and the regression points of
 ``tests/cases/regression/points.txt`` join them, so an arc runs 80 to 84
 transients of the cell (two copies a point) and 8 more for its noise floor. A
-direct 7 by 7 grid is 98 transients an arc in the same arrangement, and the grid
-with its midpoints 338.
+direct 7 by 7 grid would be 98 transients an arc in the same arrangement, and
+the grid with its midpoints 338.
 
-TBD
+The run of record is ``.ci/run`` on a clean clone of commit 5bfc97e, with HOME
+empty, pinned to two cores (``taskset -c 0,1``, ``CHELM_JOBS=2``) on
+2026-12-20, while other runs used the remaining cores of the machine. The
+ngspice core-seconds that ``chelm sample`` printed for each corner are given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - corner
+     - device sweeps
+     - leakage
+     - arcs and noise
+     - total
+     - sample step on 2 cores
+   * - tt_025C_1v80
+     - 14.4 s
+     - 6.7 s
+     - 482.9 s
+     - 503.9 s
+     - 263 s
+   * - ff_n40C_1v95
+     - 12.7 s
+     - 7.0 s
+     - 631.7 s
+     - 651.4 s
+     - 339 s
+   * - ss_100C_1v60
+     - 13.4 s
+     - 6.0 s
+     - 757.0 s
+     - 776.5 s
+     - 405 s
+
+The step times of ``.ci/run`` before this arrangement (commit ae5a5d1, pulse
+copies under a 1 ps cap, tt and ff only, the same pinning) and in the run of
+record are compared in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - step
+     - ae5a5d1
+     - 5bfc97e
+   * - install
+     - 30 s
+     - 33 s
+   * - tests
+     - 52 s
+     - 130 s
+   * - characterise tt_025C_1v80
+     - 588 s
+     - 274 s
+   * - own checks tt_025C_1v80
+     - 30 s
+     - 27 s
+   * - characterise ff_n40C_1v95
+     - 685 s
+     - 350 s
+   * - own checks ff_n40C_1v95
+     - 49 s
+     - 33 s
+   * - characterise ss_100C_1v60
+     - not run
+     - 413 s
+   * - own checks ss_100C_1v60
+     - not run
+     - 10 s
+   * - signoff run
+     - 213 s
+     - 204 s
+   * - total
+     - 1647 s
+     - 1474 s
+
+The three corners take 25 minutes on two cores, inside the 45 minutes that CI
+plans for, so every cell is built at every corner and section 9's fallback (a
+fixed sample of cells at ss and ff) is not needed. The tests take longer
+because they now run band decks, direct runs and a noise measurement of their
+own in ngspice.

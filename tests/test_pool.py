@@ -65,3 +65,25 @@ r1 a 0 1k
     with pytest.raises(SimulationError, match=r"deck failing: measures c4r_out_delay found no "
                                               r"value in copy 4 \(A-Y at slew 0.1 ns"):
         Pool(tmp_path, kit.models, "tt", jobs=1).run([deck])
+
+
+def test_tally_counts_core_seconds_of_runs_and_of_cached_runs(tmp_path):
+    kit = Kit()
+    deck = Deck("busy", f"""* a short transient
+.lib "{kit.models}" tt
+v1 a 0 pwl(0 0 1n 1)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 5n
+.meas tran t50 trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1
+.end
+""")
+    pool = Pool(tmp_path, kit.models, "tt", jobs=1)
+    pool.run([deck])
+    first = pool.tally()
+    assert (first["ran"], first["cached"]) == (1, 0) and first["seconds"] > 0
+    again = Pool(tmp_path, kit.models, "tt", jobs=1)
+    again.run([deck])
+    second = again.tally()
+    assert (second["ran"], second["cached"]) == (0, 1)
+    assert second["cached_seconds"] == pytest.approx(first["seconds"])

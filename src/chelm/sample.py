@@ -299,7 +299,8 @@ def measured_nodes(arc: dict, index: str, edge: str) -> list[tuple[str, str, boo
     return nodes
 
 
-def band_slews(jobs: list[Job], slews_of: list[list[float]]) -> list[float]:
+def band_slews(slews_of: list[list[float]]) -> list[float]:
+    """The slew range that a cell's arcs' index grids span together."""
     return [min(min(s) for s in slews_of), max(max(s) for s in slews_of)]
 
 
@@ -417,7 +418,7 @@ def window_use(jobs: list[Job], decks, results: dict, header: dict) -> dict:
     """The copy that used most of its settle window: the time from the end of its
     input ramp until its slowest node came within SETTLED of its rail, as a share of
     the settle window and in Elmore time constants."""
-    worst = {"share": 0.0}
+    worst = None
     for deck, members in decks:
         values = results[deck.name]["values"]
         for copy in members:
@@ -430,10 +431,12 @@ def window_use(jobs: list[Job], decks, results: dict, header: dict) -> dict:
                 for tag, node, _ in measured_nodes(job.arc, index, edge):
                     spent = values[f"c{index}_{tag}_settled"] - ramp_end
                     share = spent / window
-                    if share > worst["share"]:
+                    if worst is None or share > worst["share"]:
                         worst = {"share": share, "taus": spent * 1e9 / elmore_time(
                                      job.terms, point.load),
                                  "copy": _copy_name(deck, copy, job, edge), "node": node}
+    if worst is None:
+        raise SimulationError("no copy to judge the settle windows by")
     return worst
 
 
@@ -636,7 +639,7 @@ def plan_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit, kind: 
             points = points_of(data["cell"], arc, slews, loads)
             jobs.append(Job(arc, points, drive(arc_physics(data, arc, fits))))
             grids.append(slews)
-        slews = band_slews(jobs, grids)
+        slews = band_slews(grids)
         decks = cell_decks(data["cell"], Path(data["netlist"]), jobs, slews, corner, kit,
                            liberty.header, kind, steps)
         plans.append((data, jobs, slews, decks, liberty.header))
