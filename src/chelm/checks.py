@@ -305,6 +305,7 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
     in_library = _liberty_cells(library)
     if not in_library:
         raise CheckError(f"{library} holds no cell")
+    fits = device_fit(corner, build)
     decks, jobs = [], []
     for data in cells:
         if data["cell"] not in in_library:
@@ -330,7 +331,7 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                                for t in pins[output].get_groups("timing")))
             slews, _ = liberty.grids(data["cell"], arc["related_pin"], output)
             job = [Job(arc, [Point(max(slews), limit, "check")],
-                       drive(arc_physics(data, arc, device_fit(corner, build))))]
+                       drive(arc_physics(data, arc, fits)))]
             planned = cell_decks(data["cell"], Path(data["netlist"]), job, slews, settings,
                                  kit, liberty.header, kind=f"maxcap-{output}")
             decks += [deck for deck, _ in planned]

@@ -109,7 +109,7 @@ def fit_cells(cells: list[dict], corner: str, build: Path, form: str = FORM) -> 
             result = fit_arc(read_rows(samples_path(build, corner, data["cell"], arc)), form,
                              physics)
             result.update({"cell": data["cell"], "arc": arc_name(arc), "corner": corner,
-                           "physics": physics, "noise_ns": floor})
+                           "physics": physics, "noise_floor": floor})
             write_atomic(fit_path(build, corner, data["cell"], arc), json.dumps(result, indent=1))
             table, role, worst = worst_table(result)
             lines.append(f"{data['cell']:45s} {arc_name(arc):10s} {form:8s} worst {role:10s} "

@@ -161,7 +161,7 @@ class Pool:
                                            stdout=handle, stderr=subprocess.STDOUT)
                 # the child's own CPU time: one thread, so core-seconds
                 _, status, usage = os.wait4(process.pid, 0)
-            code = os.waitstatus_to_exitcode(status)
+            code = process.returncode = os.waitstatus_to_exitcode(status)
             seconds = usage.ru_utime + usage.ru_stime
             log = (folder / "deck.log").read_text(errors="replace")
             if code != 0:
