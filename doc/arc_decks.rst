@@ -121,9 +121,8 @@ table gives it for each corner of the run of record (section 5).
      - 0.65
      - 5.19
 
-The margin of 8 time constants is spent mostly at the smallest loads, where the
-stack's inner nodes and the ramp's end dominate. At the largest loads a node
-settles about 3 tau after its ramp.
+At every corner the fullest copy has the smallest load, where the stack's inner
+nodes and the end of the ramp weigh most against the load's time constant.
 
 3. Step control
 ===============
@@ -246,15 +245,18 @@ The reference itself took 2549 core-seconds. In the band decks the chosen
 setting is three times closer to the reference than the earlier 1 ps cap, at
 about half its cost. The worst points of every candidate lie at the smallest
 load, where the output edge is fastest. A maximum step alone does not control
-the error, because the fastest output edges (about 6 ps) occur in every slew
-band; a 10 ps cap at the default tolerances moved slews by up to the whole
-bound. The truncation tolerances place small steps where a copy's node moves.
+the error, because fast output edges occur in every slew band: the shortest
+output transition of the run of record (section 5) at tt_025C_1v80 is 5.58 ps in
+the fast band, 14.43 ps in the middle one and 23.92 ps in the slow one. A
+9.88 ps cap at reltol 1e-4 moved rise_transition by 1.00 of the bound (table
+above). The truncation tolerances place small steps where a copy's node moves.
 
 The cap still matters where a deck holds few copies. A copy alone in its deck
 is stepped only by its own edges, and a slow output edge is then sampled
-sparsely and its crossings are interpolated. Under a 49.88 ps cap, a build
-(``chelm sample``, 2026-12-20) measured a noise floor of 0.439 ps at
-tt_025C_1v80 with reltol = 1e-6 and 0.475 ps at ss_100C_1v60 with reltol = 1e-7,
+sparsely and its crossings are interpolated. Under a 49.88 ps cap, scratch builds
+of the working tree (``make sample``, 2026-12-20, not committed) measured a
+noise floor of 0.439 ps at tt_025C_1v80 with reltol = 1e-6 and 0.475 ps at
+ss_100C_1v60 with reltol = 1e-7,
 both on isobufsrc_4 SLEEP to X rise_transition at the slowest ramp and 0.5 fF
 (154 ps and 420 ps edges), over the 0.2 ps that section 4 allows. The 9.88 ps
 cap brings the largest noise floor of any arc and corner to 0.133 ps (section

@@ -357,7 +357,8 @@ following table, in its order, with the fix taken.
        the difference is recorded there.
      - The direct-run tests of ``tests/test_sample.py`` run each edge from its DC
        point and hold the deck's values within 0.3%; sign-off's arcs check passes
-       92 of 92 items on the DC-start tables in the run of record.
+       92 of 92 items on the DC-start tables in the run of record of
+       doc/arc_decks.rst section 5.
    * - D2
      - serious
      - A noise gate as a share of the bound passes 7.6 ps at ss_100C_1v60
