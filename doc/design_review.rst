@@ -423,3 +423,101 @@ the settle check proves that each measured edge completed; copies of a shared
 deck couple only through the time step (band against alone within 0.09 ps); and
 an ss slow-band deck of 40 copies ran in 11.4 s against 63.5 s under the earlier
 1 ps cap, within 0.25 ps of the reference.
+
+5. Review of the revised arc model
+==================================
+
+The plan's section on arc models was rewritten after the first landing (a
+physical layer with a Gaussian-process correction, adaptive rounds, energy and
+the latch pass rule) and reviewed once by reading (chelm design review, section
+2). Its findings are listed in the following table with the fix built here and
+the test or run that covers each. Findings on parts that are not built yet keep
+their pending row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - M1
+     - serious
+     - clkinvkapwr_2 at ss with a 5 ns ramp and the smallest load has a delay near
+       −180 ps at a box corner, which is always trained on. A log-ratio residual is
+       undefined there, and a NaN score could be picked as least.
+     - The residual is (y − p) / max(5% of \|y\|, 2 ps), defined for either sign. A
+       log ratio is offered only when every training value and every physical
+       value is positive, and a fold on which it is undefined scores infinity.
+       Table refinement works to 0.2 of the bound. A residual of 19 bounds or more
+       names two values and is refused.
+     - ``test_a_negative_box_corner_on_both_edges_fits_without_a_log_ratio``,
+       ``test_bound_residual_restores_its_value``,
+       ``test_a_residual_that_names_no_single_value_is_refused``, and
+       clkinvkapwr_2 A-Y at ss_100C_1v60 in CI.
+   * - M2
+     - serious
+     - In a setup search an offset past the capture limit leaves Q with no edge,
+       so a delay measure fails and the latch is never written.
+     - Not built. The latch is the next issue (pending row
+       ``cell:...inputisolatch_1``).
+     - None yet.
+   * - M3
+     - serious
+     - The deviation that scikit-learn predicts includes the white-noise term, so
+       the stop ratio of 0.25 cannot be reached where noise is large; one noise
+       figure a corner served every arc, table and unit.
+     - The stop ratio is the latent deviation, computed without the noise term.
+       The noise term's lower bound is the square of the noise floor of that arc
+       and table kind as a share of the bound (times 5% in the log space).
+     - ``test_rounds_stop_on_a_noisy_table`` (noise term 0.26 of the bound, rounds
+       stop), ``test_process_read_back_predicts_as_scikit_learn``,
+       ``test_noise_bound_is_the_squared_share_in_the_residual_units``,
+       ``test_noise_term_never_falls_under_its_bound``.
+   * - M4
+     - serious
+     - The rounds need the fit inside ``chelm sample``, and the latch chain was to
+       take its first bracket from the arc models.
+     - ``chelm sample`` runs the rounds by calling the fit code and records them in
+       ``samples/rounds.json``; ``chelm fit`` refits from the stored points. The
+       latch chain is not built.
+     - ``.ci/run`` runs sample, fit and lib in that order on a clean clone.
+   * - M5
+     - serious
+     - With every arc at its round limit CI was estimated at 4422 s on 2 cores.
+     - Measured 2-core step times decide; three corners are built in full while
+       they fit in 45 minutes.
+     - The step times of ``.ci/run`` on 2 cores (doc/model_study.rst section 6).
+   * - M6
+     - minor
+     - Energy was missing from the deck table and the Liberty contents.
+     - Not built (pending rows ``energy:...``).
+     - None yet.
+   * - M7
+     - minor
+     - Forms were to be adopted by held-out worst.
+     - The study adopts a form on the grid decks only. Held-out points decide
+       whether an arc is written and nothing else.
+     - ``test_held_out_rows_change_no_fitted_term``,
+       ``test_held_out_values_change_no_choice_of_any_round``.
+   * - M8
+     - minor
+     - 24 training and 10 held-out points are not ``--n 40``.
+     - ``--n`` is the starting sample, held-out points included; rounds add to it.
+     - ``test_transients_count_start_rounds_and_held_out_apart``.
+   * - M9
+     - minor
+     - A round deck that mixes slews pays the slowest ramp's stop time and runs at
+       another step than its band neighbours.
+     - A round's points go to decks of their cell and slew band, each run to the
+       stop time of its band's starting deck at the same step. Band numbers do not
+       depend on which points a deck holds.
+     - ``test_a_round_point_joins_its_band_and_pays_the_band_stop``,
+       ``test_a_band_keeps_its_number_when_the_bands_below_are_empty``.
+
+Finding D5 of section 4 assumed that a round's points would be added to their
+band's starting deck, so that the whole band ran again. A round's points have
+decks of their own instead, one a cell and band, so earlier points keep their
+values and the cache keeps their decks.

@@ -6,7 +6,7 @@ import json
 import pytest
 
 from chelm.checks import CheckError, arc_key, check_capacitance, check_written, pending_rows
-from chelm.fit import fit_arc
+from chelm.fit import fit_plain
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
 from chelm.library import arc_timing
@@ -43,7 +43,7 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
         name = f"{arc['related_pin']}-{arc['pin']}"
         samples = rows_from(function, sobol_points(SLEWS, LOADS))
         write_rows(tmp_path / CORNER / "samples" / f"{CELL}.{name}.csv", samples)
-        result = fit_arc(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+        result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
         result.update({"cell": CELL, "arc": name, "corner": CORNER})
         path = tmp_path / CORNER / "fit" / f"{CELL}.{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)

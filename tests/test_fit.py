@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from chelm.fit import LN2, TABLES, bound, fit_arc, fit_table, predictor, score, summary, worst
+from chelm.fit import LN2, TABLES, bound, fit_plain, fit_table, predictor, score, summary, worst
 from chelm.sample import sobol_points
 
 PHYSICS = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
@@ -77,7 +77,7 @@ LOADS = [0.0005, 0.005, 0.05, 0.4]
 
 def test_a_good_model_is_written():
     rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
-    result = fit_arc(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
     assert result["written"]
     assert result["held_out_worst_ratio"] < 0.01
 
@@ -92,7 +92,7 @@ def test_a_model_bad_on_one_edge_is_left_out():
     inside = [r for r in rows if r["role"] == "held_out"
               and min(SLEWS) < r["slew"] < max(SLEWS) and min(LOADS) < r["load"] < max(LOADS)]
     assert inside
-    result = fit_arc(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
     assert not result["written"]
     worst_at = result["tables"]["cell_rise"]["held_out"]["worst_at"]
     assert worst_at["slew"] == max(SLEWS)
@@ -103,14 +103,14 @@ def test_fit_refuses_missing_columns_and_too_few_rows():
     for row in rows:
         del row["cell_fall"]
     with pytest.raises(ValueError, match="cell_fall"):
-        fit_arc(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+        fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
     with pytest.raises(ValueError, match="too few"):
-        fit_arc(rows[:5], "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+        fit_plain(rows[:5], "lecture", {"rise": PHYSICS, "fall": PHYSICS})
 
 
 def test_predictor_reads_back_the_fitted_model_on_a_grid():
     rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
-    result = fit_arc(rows, "hinge", {"rise": PHYSICS, "fall": PHYSICS})
+    result = fit_plain(rows, "hinge", {"rise": PHYSICS, "fall": PHYSICS})
     model = predictor(result["tables"]["cell_rise"])
     slew, load = np.meshgrid([0.02, 0.3], [0.001, 0.1], indexing="ij")
     assert model(slew, load) == pytest.approx(lecture(slew, load), rel=0.02)
@@ -125,7 +125,7 @@ def test_doubled_held_out_rows_leave_the_fit_unchanged(form):
     doubled = [dict(r, **{t: 2 * r[t] for t in TABLES}) if r["role"] == "held_out" else r
                for r in rows]
     physics = {"rise": PHYSICS, "fall": PHYSICS}
-    result = fit_arc(doubled, form, physics)
+    result = fit_plain(doubled, form, physics)
 
     train = [r for r in rows if r["role"] == "train"]
     for table in TABLES:
@@ -189,8 +189,8 @@ STAGED = {"resistance": OUTPUT_R, "self_load": OUTPUT_SELF, "stage_tau": 0.0,
 
 def test_staged_form_follows_a_two_stage_arc(tmp_path):
     rows = two_stage_rows(sobol_points(GRID_SLEWS, GRID_LOADS))
-    staged = fit_arc(rows, "staged", {"rise": STAGED, "fall": STAGED})
-    hinge = fit_arc(rows, "hinge", {"rise": STAGED, "fall": STAGED})
+    staged = fit_plain(rows, "staged", {"rise": STAGED, "fall": STAGED})
+    hinge = fit_plain(rows, "hinge", {"rise": STAGED, "fall": STAGED})
     for table in TABLES:
         held = staged["tables"][table]["held_out"]["worst_percent"]
         assert held < 0.5

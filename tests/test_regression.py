@@ -8,7 +8,7 @@ import pytest
 
 from chelm import library
 from chelm.discover import discover
-from chelm.fit import TABLES, fit_arc, worst_table
+from chelm.fit import TABLES, fit_plain, worst_table
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.library import arc_timing, judge_tables
 from chelm.sample import (REGRESSION, Job, Point, bands, cell_decks, read_regression,
@@ -29,26 +29,26 @@ def coefficients(result):
 # ----------------------------------------------------------------------------
 def test_regression_rows_are_judged_and_never_fitted():
     rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
-    clean = fit_arc(rows, "hinge", {"rise": PHYSICS, "fall": PHYSICS})
+    clean = fit_plain(rows, "hinge", {"rise": PHYSICS, "fall": PHYSICS})
     assert clean["regression_worst_ratio"] is None and clean["written"]
 
     extra = [{"slew": 1.3, "load": 0.003, "role": "regression",
               **{t: 1.2 * lecture(1.3, 0.003) for t in TABLES}}]
-    result = fit_arc(rows + extra, "hinge", {"rise": PHYSICS, "fall": PHYSICS})
+    result = fit_plain(rows + extra, "hinge", {"rise": PHYSICS, "fall": PHYSICS})
     assert coefficients(result) == coefficients(clean)
     assert result["held_out_worst_ratio"] == clean["held_out_worst_ratio"]
     assert result["regression_worst_ratio"] > 1.0 and not result["written"]
     assert worst_table(result)[1] == "regression"
 
     extra[0].update({t: 1.001 * lecture(1.3, 0.003) for t in TABLES})
-    assert fit_arc(rows + extra, "hinge", {"rise": PHYSICS, "fall": PHYSICS})["written"]
+    assert fit_plain(rows + extra, "hinge", {"rise": PHYSICS, "fall": PHYSICS})["written"]
 
 
 def test_rows_of_an_unknown_role_fail():
     rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
     rows[3]["role"] = "heldout"
     with pytest.raises(ValueError, match="unknown role heldout"):
-        fit_arc(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+        fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
 
 
 # ----------------------------------------------------------------------------
@@ -190,7 +190,7 @@ def test_judge_tables_picks_the_worst_point_and_table_in_either_order(order):
 
 def test_an_arc_whose_written_table_misses_is_left_out(monkeypatch):
     rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
-    result = fit_arc(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
     result.update({"cell": CELL, "arc": "A-X"})
     arc = {"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
            "timing_type": "combinational", "when": "SLEEP_B", "sdf_cond": "SLEEP_B == 1'b1"}
@@ -209,13 +209,14 @@ def test_an_arc_whose_written_table_misses_is_left_out(monkeypatch):
     assert missed["judged"].startswith("written table") and missed["worst_ratio"] > 1.0
 
 
-def test_a_model_that_misses_is_left_out_with_its_worst_table():
+def test_a_table_that_misses_a_regression_point_is_left_out_with_its_worst_table():
     rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
     rows.append({"slew": 1.3, "load": 0.003, "role": "regression",
                  **{t: lecture(1.3, 0.003) * (1.3 if t == "rise_transition" else 1.0)
                     for t in TABLES}})
-    result = fit_arc(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
     result.update({"cell": CELL, "arc": "A-X"})
     timing, missed = arc_timing({}, result, SLEWS, LOADS, rows)
     assert timing is None
-    assert missed["table"] == "rise_transition" and missed["judged"] == "model, regression"
+    assert missed["table"] == "rise_transition"
+    assert missed["judged"] == "written table, regression" and missed["worst_ratio"] > 1.0

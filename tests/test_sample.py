@@ -11,7 +11,8 @@ import numpy as np
 import pytest
 
 from chelm.discover import discover
-from chelm.fit import bound
+from chelm.fit import bound, fit_arc
+from chelm.library import arc_tables
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.model import arc_physics
 from chelm.pool import Deck, Pool, SimulationError
@@ -55,8 +56,15 @@ def test_grid_points_and_bands():
     assert len(points) == 13 * 13
     assert sum(p.role == "grid" for p in points) == 49
     groups = bands(points, SLEWS)
-    assert sorted(i for g in groups for i in g) == list(range(len(points)))
-    assert max(points[i].slew for i in groups[0]) < min(points[i].slew for i in groups[-1])
+    assert [number for number, _ in groups] == [0, 1, 2]
+    assert sorted(i for _, g in groups for i in g) == list(range(len(points)))
+    assert (max(points[i].slew for i in groups[0][1])
+            < min(points[i].slew for i in groups[-1][1]))
+
+
+def test_a_band_keeps_its_number_when_the_bands_below_are_empty():
+    slow = [p for p in grid_points(SLEWS, LOADS) if p.slew == max(SLEWS)]
+    assert [number for number, _ in bands(slow, SLEWS)] == [2]
 
 
 # ----------------------------------------------------------------------------
@@ -490,3 +498,39 @@ def test_window_use_picks_the_fullest_window_in_either_order(order):
     assert use["share"] == pytest.approx(0.3 / 0.4)
     assert use["taus"] == pytest.approx(0.3 / 0.05)
     assert "copy 1 " in use["copy"] and "input fall" in use["copy"] and use["node"] == "out1f"
+
+
+# ----------------------------------------------------------------------------
+# A written table entry against a direct run
+# ----------------------------------------------------------------------------
+def test_a_written_table_entry_agrees_with_a_direct_run(tmp_path, tt_fits):
+    """Both layers fitted to the 30 training points of inputiso1p_1 A to X, the tables
+    written on the refined grid, and the entry at the kit grid's middle point against
+    the hand-written deck. The inverter's rise and fall transitions are alike there, so
+    the two-stage cell is used, whose edges differ."""
+    cell = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+    kit = Kit()
+    data = discover(cell, tmp_path, kit)
+    arc = next(arc for arc in data["arcs"] if arc["related_pin"] == "A")
+    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    corner = corner_of("tt_025C_1v80")
+    slews, loads = liberty.grids(cell, arc["related_pin"], arc["pin"])
+    physics = arc_physics(data, arc, tt_fits)
+    jobs = [Job(arc, sobol_points(slews, loads), drive(physics))]
+    decks = cell_decks(cell, Path(data["netlist"]), jobs, slews, corner, kit, liberty.header)
+    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([d for d, _ in decks])
+    rows = collect(jobs, decks, results, corner["vdd"])[0]
+    result = fit_arc(rows, physics, {t: {"ns": 0.0001, "share": 0.01} for t in TABLES})
+    index_1, index_2, tables = arc_tables(result, slews, loads)
+
+    slew, load = slews[3], loads[3]
+    written = {t: tables[t][index_1.index(slew)][index_2.index(load)] for t in TABLES}
+    direct = direct_run(tmp_path, ISOLATION_DECK, ISOLATION_MEASURES, Path(data["netlist"]),
+                        slew, load, TABLES)
+    # each swapped partner lies outside the other's bound, so a swap would show
+    for first, second in [("cell_rise", "cell_fall"), ("rise_transition", "fall_transition")]:
+        gap = abs(direct[first] - direct[second])
+        assert gap > float(bound(direct[first])) and gap > float(bound(direct[second]))
+    for table in TABLES:
+        assert abs(written[table] - direct[table]) <= float(bound(direct[table])), \
+            (table, written[table], direct[table])

@@ -140,13 +140,14 @@ def _triangle(slew, load):
 
 
 def test_grid_of_exactly_the_cap_passes():
-    columns = refine([0.0, 1.0], list(range(13)), _triangle, tolerance=0.01)[1]
+    columns = refine([0.0, 1.0], list(range((MAX_POINTS + 1) // 2)), _triangle,
+                     tolerance=0.01)[1]
     assert len(columns) == MAX_POINTS
 
 
 def test_grid_just_over_the_cap_fails():
-    with pytest.raises(RefineError, match="2 by 27, over 25"):
-        refine([0.0, 1.0], list(range(14)), _triangle, tolerance=0.01)
+    with pytest.raises(RefineError, match=f"2 by {MAX_POINTS + 2}, over {MAX_POINTS}"):
+        refine([0.0, 1.0], list(range((MAX_POINTS + 3) // 2)), _triangle, tolerance=0.01)
 
 
 def test_rounds_run_out():

@@ -102,8 +102,6 @@ def _timing_faults(where: str, timing, arc: dict, result: dict, grids, samples) 
         found = "" if found is None else _text(found)
         if found != (value or ""):
             faults.append(f"{where}: {name} is '{found}', discovery gives '{value}'")
-    if not result["written"]:
-        faults.append(f"{where}: written, but its model misses at a held-out or regression point")
 
     try:
         rows, columns, tables = arc_tables(result, *grids)

@@ -89,13 +89,24 @@ def command_sample(args, kit):
         tally("leakage")
     report = sample_arcs(cells, args.corner, args.build, kit,
                          kind="grid" if args.grid else "arc", pool=pool, count=args.n,
-                         regression=args.regression, noise=not args.grid)
-    tally("arcs and noise")
+                         regression=args.regression, noise=not args.grid,
+                         rounds=0 if args.grid else args.rounds)
+    tally("arcs, noise and rounds")
     for name, path in report["written"].items():
         print(f"{name:50s} {path}")
     print(f"transients an arc at {args.corner} (a copy of the cell for each edge of each point):")
     for name, count in report["transients"].items():
-        print(f"  {name:50s} {count:3d} sampled + {0 if args.grid else 8} noise")
+        print(f"  {name:50s} {count['total']:3d} = {count['start']} start + {count['rounds']} "
+              f"rounds + {count['held_out']} held-out + {count['regression']} regression + "
+              f"{count['noise']} noise")
+    if "rounds" in report:
+        print(f"rounds at {args.corner}: fitted points, latent deviation over the bound at its "
+              "largest (stop ratio), cross-validated worst, decision")
+        for cell, arcs in report["rounds"].items():
+            for arc, entries in arcs.items():
+                print(f"  {cell + ':' + arc:50s} " + "; ".join(
+                    f"{e['fitted']} {e['stop_ratio']:.2f} {e['cross_validated_worst']:.2f} "
+                    f"{e['decision']}" for e in entries))
     use = report["window"]
     print(f"settle windows at {args.corner}: the fullest is {use['copy']}, whose {use['node']} "
           f"settled after {use['share']:.2f} of its window ({use['taus']:.2f} Elmore time "
@@ -123,7 +134,7 @@ def command_sample(args, kit):
 def command_fit(args, kit):
     from .model import fit_cells
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    for line in fit_cells(cells, args.corner, args.build):
+    for line in fit_cells(cells, args.corner, args.build, kit):
         print(line)
 
 
@@ -164,6 +175,7 @@ def command_study(args, kit):
 
 
 def parser() -> argparse.ArgumentParser:
+    from .rounds import ROUNDS
     from .sample import POINTS, REGRESSION
     top = argparse.ArgumentParser(prog="chelm", description="cell characteriser")
     top.add_argument("--build", type=Path, default=Path("build"))
@@ -186,6 +198,8 @@ def parser() -> argparse.ArgumentParser:
     p.add_argument("--regression", type=Path, default=REGRESSION,
                    help="committed regression points, simulated and never fitted")
     p.add_argument("--grid", action="store_true", help="grid decks of the model study")
+    p.add_argument("--rounds", type=int, choices=range(0, ROUNDS + 1), default=ROUNDS,
+                   help=f"most rounds of training points where the model is unsure ({ROUNDS})")
     p.set_defaults(run=command_sample)
 
     p = sub.add_parser("fit", help="device and arc models")

@@ -6,6 +6,8 @@ import math
 import numpy as np
 from sklearn.linear_model import LinearRegression
 
+from . import process
+
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 FORMS = ["lecture", "slope", "hinge", "staged"]
 LN2 = math.log(2.0)
@@ -229,9 +231,9 @@ def fit_table(form: str, rows: list[dict], table: str, physics: dict) -> TableMo
     return best[1]
 
 
-def fit_arc(rows: list[dict], form: str, physics: dict, extra: dict | None = None) -> dict:
-    """Fit each table on training rows and judge it on held-out and regression rows
-    (and on extra sets, which are reported and decide nothing)."""
+def fit_plain(rows: list[dict], form: str, physics: dict, extra: dict | None = None) -> dict:
+    """Fit one plain form to each table on training rows and judge it on held-out and
+    regression rows (and on extra sets, which are reported and decide nothing)."""
     train, held, regression = split(rows)
     judged_sets = [("training", train), ("held_out", held)]
     if regression:
@@ -271,8 +273,171 @@ def worst_table(result: dict) -> tuple[str, str, dict]:
     return table, name, result["tables"][table][name]
 
 
+# ----------------------------------------------------------------------------
+# Two layers: the staged form and a process on its residual
+# ----------------------------------------------------------------------------
+FOLDS = 5
+FOLD_SEED = 20261220
+
+
+def folds(count: int, number: int = FOLDS) -> list[np.ndarray]:
+    """Fixed k-fold split of count training rows."""
+    if count < 2 * number:
+        raise ValueError(f"{count} training rows are too few for {number} folds")
+    order = np.random.default_rng(FOLD_SEED).permutation(count)
+    return [np.sort(order[k::number]) for k in range(number)]
+
+
+def _inputs(rows: list[dict]) -> np.ndarray:
+    return process.inputs(column(rows, "slew"), column(rows, "load"))
+
+
+def refit(model: TableModel, rows: list[dict], table: str, physics: dict) -> TableModel:
+    """The same form, C_self and knots, with coefficients (and inner stage terms) fitted
+    on the given rows."""
+    slew = column(rows, "slew")
+    stage = None
+    if model.stage is not None:
+        inner = physics["inner"]
+        stage = {"delay": fit_stage(slew, column(rows, inner["delay"])),
+                 "slew": fit_stage(slew, column(rows, inner["slew"]))}
+    again = TableModel(model.form, model.resistance, model.self_load, model.stage_tau,
+                       model.knots, stage, delay=model.delay)
+    return again.fit(slew, column(rows, "load"), column(rows, table))
+
+
+def fit_process(rows: list[dict], table: str, physical: TableModel, space: str,
+                share: float) -> process.Process:
+    predicted = physical.predict(column(rows, "slew"), column(rows, "load"))
+    return process.Process.fit(_inputs(rows), process.residual(space, column(rows, table),
+                                                               predicted),
+                               process.noise_bound(space, share))
+
+
+def cross_validate(rows: list[dict], table: str, physics: dict, physical: TableModel,
+                   space: str, correction: process.Process) -> float:
+    """Worst error over the bound of both layers at each training row, with each fold's
+    coefficients and residuals fitted on the other folds. C_self, the knots and the
+    process's hyperparameters are those of the fit on every training row, so a fold
+    costs two linear solves. A fold on which the space is not defined scores infinity."""
+    measured = column(rows, table)
+    predicted = np.empty(len(rows))
+    for fold in folds(len(rows)):
+        inside = set(fold.tolist())
+        kept = [r for k, r in enumerate(rows) if k not in inside]
+        out = [rows[k] for k in fold]
+        base_kept = refit(physical, kept, table, physics)
+        values = base_kept.predict(column(kept, "slew"), column(kept, "load"))
+        if space not in process.spaces_allowed(column(kept, table), values):
+            return math.inf
+        local = process.Process(correction.amplitude, correction.scales, correction.noise,
+                                correction.noise_lower, _inputs(kept),
+                                process.residual(space, column(kept, table), values))
+        base = base_kept.predict(column(out, "slew"), column(out, "load"))
+        predicted[fold] = process.restore(space, local.mean(_inputs(out)), base)
+    if not np.all(np.isfinite(predicted)):
+        return math.inf
+    return worst(score(predicted, measured))[1]
+
+
+def fit_two_layer(rows: list[dict], table: str, physics: dict, share: float) -> dict:
+    """The staged form on the training rows and a process on its residual, in the
+    residual space whose k-fold cross-validated worst is least (the bound space on a
+    tie)."""
+    physical = fit_table("staged", rows, table, physics)
+    allowed = process.spaces_allowed(column(rows, table),
+                                     physical.predict(column(rows, "slew"), column(rows, "load")))
+    fitted = {space: fit_process(rows, table, physical, space, share) for space in allowed}
+    validated = {space: cross_validate(rows, table, physics, physical, space, fitted[space])
+                 for space in allowed}
+    space = min(allowed, key=lambda name: (validated[name], process.SPACES.index(name)))
+    return {"form": "two_layer", "physical": physical.to_dict(), "space": space,
+            "process": fitted[space].to_dict(), "noise_share": share,
+            "cross_validated": {"folds": FOLDS, "seed": FOLD_SEED,
+                                "worst_ratio": {k: (None if math.isinf(v) else v)
+                                                for k, v in validated.items()}},
+            "cross_validated_worst": validated[space]}
+
+
+class TwoLayer:
+    """Both layers of one table, read back from its fit entry."""
+
+    def __init__(self, entry: dict):
+        missing = [k for k in ("physical", "space", "process") if k not in entry]
+        if missing:
+            raise process.ProcessError(f"two-layer entry has no {', '.join(missing)}")
+        if entry["space"] not in process.SPACES:
+            raise process.ProcessError(f"residual space {entry['space']!r} is unknown")
+        self.physical = TableModel.from_dict(entry["physical"])
+        self.space = entry["space"]
+        self.correction = process.Process.from_dict(entry["process"])
+
+    def predict(self, slew, load):
+        slew = np.atleast_1d(np.asarray(slew, float))
+        load = np.atleast_1d(np.asarray(load, float))
+        base = self.physical.predict(slew, load)
+        return process.restore(self.space, self.correction.mean(process.inputs(slew, load)),
+                               base)
+
+    def uncertainty(self, slew, load):
+        """Latent deviation of the correction over the bound at the predicted value."""
+        slew = np.atleast_1d(np.asarray(slew, float))
+        load = np.atleast_1d(np.asarray(load, float))
+        deviation = self.correction.latent_std(process.inputs(slew, load))
+        if self.space == "bound":
+            return deviation
+        value = self.predict(slew, load)
+        return deviation * np.abs(value) / bound(value)
+
+
+def fit_arc(rows: list[dict], physics: dict, noise: dict, extra: dict | None = None) -> dict:
+    """Both layers of each table on the training rows, judged on held-out and regression
+    rows (and on extra sets, which decide nothing), with the lecture's plain form fitted
+    beside them on the same rows as the verdict on the switched-resistor claim."""
+    train, held, regression = split(rows)
+    judged_sets = [("training", train), ("held_out", held)]
+    if regression:
+        judged_sets.append(("regression", regression))
+    result = {"form": "two_layer", "tables": {}, "held_out_worst_ratio": 0.0,
+              "regression_worst_ratio": 0.0 if regression else None,
+              "cross_validated_worst": 0.0, "lecture_held_out_worst_ratio": 0.0}
+    for table in TABLES:
+        edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
+        try:
+            share = float(noise[table]["share"])
+        except (KeyError, TypeError, ValueError):
+            raise ValueError(f"the noise floor has no share for {table}") from None
+        entry = fit_two_layer(train, table, physics[edge], share)
+        model = TwoLayer(entry)
+        lecture = fit_table("lecture", train, table, physics[edge])
+        for name, subset in judged_sets + list((extra or {}).items()):
+            judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
+                             column(subset, table))
+            judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
+            entry[name] = judged
+        entry["lecture"] = {"model": lecture.to_dict(),
+                            "held_out": summary(lecture.predict(column(held, "slew"),
+                                                                column(held, "load")),
+                                                column(held, table))}
+        result["tables"][table] = entry
+        result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
+                                             entry["held_out"]["worst_ratio"])
+        if regression:
+            result["regression_worst_ratio"] = max(result["regression_worst_ratio"],
+                                                   entry["regression"]["worst_ratio"])
+        result["cross_validated_worst"] = max(result["cross_validated_worst"],
+                                              entry["cross_validated_worst"])
+        result["lecture_held_out_worst_ratio"] = max(result["lecture_held_out_worst_ratio"],
+                                                     entry["lecture"]["held_out"]["worst_ratio"])
+    return result
+
+
 def predictor(table_result: dict):
-    model = TableModel.from_dict(table_result["model"])
+    """The model of one table entry of a fit file as a function of (slew, load)."""
+    if table_result.get("form") == "two_layer" or "process" in table_result:
+        model = TwoLayer(table_result)
+    else:
+        model = TableModel.from_dict(table_result["model"])
 
     def evaluate(slew, load):
         slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))

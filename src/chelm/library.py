@@ -8,7 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .capacitance import pin_capacitance
-from .fit import TABLES, column, predictor, summary, worst_table
+from .fit import TABLES, column, predictor, summary
 from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
@@ -16,13 +16,9 @@ from .model import device_fit, fit_path
 from .netlist import read_subckt
 from .pool import write_atomic
 from .sample import read_rows, samples_path
-from .tables import RefineError, bilinear, refine, sample
+from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, RefineError, bilinear, refine, sample
 
 GMIN = 1e-15
-REFINE_TOLERANCE = 0.01
-# 0.4 ps is the same share of the 2 ps floor as 1% is of the 5% bound; delays that
-# cross zero have no relative error
-REFINE_FLOOR_NS = 0.0004
 MAX_CAPACITANCE_STEPS = 60
 
 
@@ -61,10 +57,25 @@ def output_limit(pin: str, transitions, boxes, limit: float) -> tuple[float, str
 # ----------------------------------------------------------------------------
 # Arc tables and the write rule
 # ----------------------------------------------------------------------------
+def models_of(result: dict) -> list:
+    """The model of each table of a fit file; a missing or garbled entry is an error
+    that names the table."""
+    models = []
+    for table in TABLES:
+        entry = result.get("tables", {}).get(table)
+        if not isinstance(entry, dict):
+            raise ValueError(f"the fit has no entry for {table}")
+        try:
+            models.append(predictor(entry))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{table}: {error}") from None
+    return models
+
+
 def arc_tables(result: dict, slews, loads) -> tuple[list, list, dict]:
     """Refined index and the four tables that the arc's model writes; RefineError
     where no grid of MAX_POINTS a side follows the model."""
-    models = [predictor(result["tables"][table]) for table in TABLES]
+    models = models_of(result)
     rows, columns = refine(slews, loads, models, REFINE_TOLERANCE, floor=REFINE_FLOOR_NS)
     return rows, columns, {table: sample(rows, columns, model)
                            for table, model in zip(TABLES, models)}
@@ -95,11 +106,6 @@ def arc_timing(arc: dict, result: dict, slews, loads,
                samples: list[dict]) -> tuple[dict | None, dict | None]:
     """The timing group of a written arc, or the entry that says why it is left out."""
     cell, name = result["cell"], result["arc"]
-    if not result["written"]:
-        table, role, judged = worst_table(result)
-        return None, {"cell": cell, "arc": name, "table": table, "judged": f"model, {role}",
-                      **{k: judged[k] for k in ("worst_ratio", "worst_percent", "worst_ps",
-                                                "worst_at")}}
     try:
         rows, columns, tables = arc_tables(result, slews, loads)
     except RefineError as error:
@@ -146,7 +152,12 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
             path = fit_path(build, corner, cell, arc)
             if not path.is_file():
                 raise FileNotFoundError(f"{path} is missing; run chelm fit first")
-            result = json.loads(path.read_text())
+            try:
+                result = json.loads(path.read_text())
+                models_of(result)
+            except ValueError as error:
+                raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
+                                 "again") from None
             if len(arc["states"]) > 1:
                 raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
                                  "sensitising states are not written yet")
@@ -157,8 +168,7 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
                 omitted.append(missed)
                 continue
             pin["timing"].append(timing)
-            transitions += [predictor(result["tables"][t])
-                            for t in ("rise_transition", "fall_transition")]
+            transitions += models_of(result)[2:]
             boxes.append((slews, loads))
         if transitions:
             pin["max_capacitance"], note = output_limit(name, transitions, boxes, limit)

@@ -10,10 +10,8 @@ from .fit import fit_arc, worst_table
 from .leakage import fit_leakage
 from .netlist import read_subckt
 from .pool import write_atomic
-from .sample import arc_name, noise_path, read_noise, read_rows, samples_path
-
-# the form the model study adopted so far
-FORM = "staged"
+from .sample import (arc_name, noise_path, read_noise, read_rows, rounds_path, samples_path,
+                     transient_count)
 
 
 # ----------------------------------------------------------------------------
@@ -95,25 +93,59 @@ def fit_path(build: Path, corner: str, cell: str, arc: dict) -> Path:
     return Path(build) / corner / "fit" / f"{cell}.{arc_name(arc)}.json"
 
 
-def fit_cells(cells: list[dict], corner: str, build: Path, form: str = FORM) -> list[str]:
+def read_rounds(build: Path, corner: str) -> dict:
+    path = rounds_path(build, corner)
+    if not path.is_file():
+        raise FileNotFoundError(f"round record {path} is missing; run chelm sample first")
+    try:
+        data = json.loads(path.read_text())
+        if not isinstance(data, dict) or not all(isinstance(v, dict) for v in data.values()):
+            raise ValueError("it is not a table of cells")
+    except ValueError as error:
+        raise ValueError(f"round record {path} is garbled: {error}") from None
+    return data
+
+
+def fit_cells(cells: list[dict], corner: str, build: Path, kit) -> list[str]:
+    """Both layers of every arc from its stored points, and the lecture's plain form
+    beside them; each fit file holds every term, the noise floor and the rounds."""
+    from .kit import KitLiberty
+    from .rounds import state
     fits = fit_devices(corner, build)
     noise = read_noise(noise_path(build, corner))
-    lines = []
+    rounds = read_rounds(build, corner)
+    liberty = KitLiberty(kit.liberty(corner))
+    lines = [f"{'cell':45s} {'arc':10s} {'two layers, held-out worst':34s} "
+             f"{'lecture form':12s} {'cv':5s} {'stop':5s} transients (start + rounds + "
+             "held-out + regression + noise)"]
     for data in cells:
         for arc in data["arcs"]:
-            floor = noise.get(data["cell"], {}).get(arc_name(arc))
+            name = arc_name(arc)
+            floor = noise.get(data["cell"], {}).get(name)
             if floor is None:
                 raise ValueError(f"the noise floor has no entry for {data['cell']} "
-                                 f"{arc_name(arc)}; run chelm sample again")
+                                 f"{name}; run chelm sample again")
+            record = rounds.get(data["cell"], {}).get(name)
+            if not record:
+                raise ValueError(f"the round record has no entry for {data['cell']} {name}; "
+                                 "run chelm sample again")
             physics = arc_physics(data, arc, fits)
-            result = fit_arc(read_rows(samples_path(build, corner, data["cell"], arc)), form,
-                             physics)
-            result.update({"cell": data["cell"], "arc": arc_name(arc), "corner": corner,
-                           "physics": physics, "noise_floor": floor})
+            rows = read_rows(samples_path(build, corner, data["cell"], arc))
+            result = fit_arc(rows, physics, floor)
+            slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
+            final = state(result, slews, loads)
+            count = transient_count(rows)
+            result.update({"cell": data["cell"], "arc": name, "corner": corner,
+                           "physics": physics, "noise_floor": floor, "rounds": record,
+                           "stop_ratio": final["stop_ratio"], "transients": count})
             write_atomic(fit_path(build, corner, data["cell"], arc), json.dumps(result, indent=1))
             table, role, worst = worst_table(result)
-            lines.append(f"{data['cell']:45s} {arc_name(arc):10s} {form:8s} worst {role:10s} "
-                         f"{table:15s} {worst['worst_percent']:5.2f}% {worst['worst_ps']:6.2f} ps "
-                         f"{worst['worst_ratio']:5.2f} of the bound  "
-                         f"{'fits' if result['written'] else 'misses'}")
+            lines.append(
+                f"{data['cell']:45s} {name:10s} {worst['worst_ratio']:5.2f} {role:10s} "
+                f"{table:16s} {result['lecture_held_out_worst_ratio']:12.2f} "
+                f"{result['cross_validated_worst']:5.2f} {final['stop_ratio']:5.2f} "
+                f"{count['total']:4d} ({count['start']} + {count['rounds']} + "
+                f"{count['held_out']} + {count['regression']} + {count['noise']})")
+    lines.append("worst errors are shares of the bound (5% or 2 ps); the write rule judges "
+                 "the written tables (chelm lib)")
     return lines + fit_leakage(cells, corner, build, fits)

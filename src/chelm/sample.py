@@ -47,6 +47,7 @@ class Point:
     slew: float
     load: float
     role: str
+    round: int = 0
 
 
 def _scale(u: np.ndarray, low: float, high: float) -> np.ndarray:
@@ -168,13 +169,16 @@ def grid_points(slews: list[float], loads: list[float]) -> list[Point]:
     return points
 
 
-def bands(points: list[Point], slews: list[float], count: int = BANDS) -> list[list[int]]:
+def bands(points: list[Point], slews: list[float], count: int = BANDS) -> list[tuple[int, list[int]]]:
+    """(band number, indices of its points) of every band that holds a point; the
+    bands split the slew range evenly in ln t, so a point's band does not depend on
+    the other points."""
     low, high = math.log(min(slews)), math.log(max(slews))
     groups = [[] for _ in range(count)]
     for index, point in enumerate(points):
         share = (math.log(point.slew) - low) / (high - low) if high > low else 0.0
-        groups[min(count - 1, int(share * count))].append(index)
-    return [group for group in groups if group]
+        groups[min(count - 1, max(0, int(share * count)))].append(index)
+    return [(number, group) for number, group in enumerate(groups) if group]
 
 
 # ----------------------------------------------------------------------------
@@ -304,13 +308,33 @@ def band_slews(slews_of: list[list[float]]) -> list[float]:
     return [min(min(s) for s in slews_of), max(max(s) for s in slews_of)]
 
 
+def band_plans(jobs: list[Job], slews: list[float], header: dict) -> dict:
+    """Band number: (copies with point, ramp and window in s, stop time in s) of the
+    points of a cell's jobs."""
+    every = [(j, i) for j, job in enumerate(jobs) for i in range(len(job.points))]
+    flat = [jobs[j].points[i] for j, i in every]
+    found = {}
+    for number, members in bands(flat, slews):
+        plan = []
+        for k in members:
+            j, i = every[k]
+            point = jobs[j].points[i]
+            ramp = _ramp(point.slew, header)
+            window = ramp + settle_window(jobs[j].terms, point.load) * 1e-9
+            plan.append((Copy(k, j, i), point, ramp, window))
+        stop = math.ceil((T1 + max(window for *_, window in plan)) / 1e-11) * 1e-11
+        found[number] = (plan, stop)
+    return found
+
+
 def cell_decks(cell: str, netlist: Path, jobs: list[Job], slews: list[float], corner: dict,
-               kit: Kit, header: dict, kind: str = "arc",
-               steps: Steps | None = None) -> list[tuple[Deck, list[Copy]]]:
+               kit: Kit, header: dict, kind: str = "arc", steps: Steps | None = None,
+               least_stop: dict | None = None) -> list[tuple[Deck, list[Copy]]]:
     """One deck a slew band for all arcs of a cell. Each point has two copies, one for
     each input edge, and each starts from its own DC operating point, so no edge
     depends on how long the one before it had to settle. Every input ramp starts at
-    T1, so the copies' busy times coincide."""
+    T1, so the copies' busy times coincide. A band's deck runs at least to its
+    least_stop (s), so that a round's points pay the stop time of their band."""
     steps = steps or STEPS
     vdd = corner["vdd"]
     ports = ports_of(netlist, cell)
@@ -323,18 +347,9 @@ def cell_decks(cell: str, netlist: Path, jobs: list[Job], slews: list[float], co
             raise SimulationError(f"{cell} {arc['related_pin']} to {arc['pin']}: "
                                   f"{arc['timing_sense']} arcs have no deck yet")
 
-    every = [(j, i) for j, job in enumerate(jobs) for i in range(len(job.points))]
-    flat = [jobs[j].points[i] for j, i in every]
     decks = []
-    for number, members in enumerate(bands(flat, slews)):
-        plan = []
-        for k in members:
-            j, i = every[k]
-            point = jobs[j].points[i]
-            ramp = _ramp(point.slew, header)
-            window = ramp + settle_window(jobs[j].terms, point.load) * 1e-9
-            plan.append((Copy(k, j, i), point, ramp, window))
-        stop = math.ceil((T1 + max(window for *_, window in plan)) / 1e-11) * 1e-11
+    for number, (plan, stop) in band_plans(jobs, slews, header).items():
+        stop = max(stop, (least_stop or {}).get(number, 0.0))
 
         copies, measures, described = [], [], {}
         for copy, point, ramp, window in plan:
@@ -454,7 +469,8 @@ def collect(jobs: list[Job], decks, results: dict, vdd: float) -> list[list[dict
         for copy in members:
             job = jobs[copy.job]
             point = job.points[copy.point]
-            row = {"slew": point.slew, "load": point.load, "role": point.role}
+            row = {"slew": point.slew, "load": point.load, "role": point.role,
+                   "round": point.round}
             for edge in EDGES:
                 index = copy_index(copy.number, edge)
                 for tag, _, rises in measured_nodes(job.arc, index, edge):
@@ -483,7 +499,7 @@ def collect(jobs: list[Job], decks, results: dict, vdd: float) -> list[list[dict
 
 def _columns(arc: dict, row: dict) -> list[str]:
     """Columns in the order of the sample files."""
-    names = ["slew", "load", "role", "cell_rise", "cell_fall", "rise_transition",
+    names = ["slew", "load", "role", "round", "cell_rise", "cell_fall", "rise_transition",
              "fall_transition"]
     for k in range(len(arc["paths"]["rise"]) - 1):
         names += [f"n{k}_{name}" for name in ("delay_in_rise", "delay_in_fall", "slew_rise",
@@ -512,7 +528,9 @@ def read_rows(path: Path) -> list[dict]:
         raise ValueError(f"samples {path} hold no rows")
     out = []
     for row in rows:
-        out.append({k: (v if k == "role" else float(v)) for k, v in row.items()})
+        entry = {k: (v if k == "role" else float(v)) for k, v in row.items()}
+        entry["round"] = int(entry.get("round", 0))
+        out.append(entry)
     return out
 
 
@@ -624,9 +642,10 @@ def noise_path(build: Path, corner: str) -> Path:
 
 
 def plan_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit, kind: str,
-              points_of, steps: Steps | None = None) -> list[tuple]:
+              points_of, steps: Steps | None = None, least_stop: dict | None = None) -> list[tuple]:
     """One deck a cell and slew band at the points that points_of(cell, arc, slews,
-    loads) gives each arc; (cell data, jobs, band slews, decks) a cell."""
+    loads) gives each arc; (cell data, jobs, band slews, decks, header) a cell.
+    least_stop gives a cell's bands their least stop times."""
     from .model import arc_physics, device_fit
     corner = corner_of(corner_name)
     liberty = KitLiberty(kit.liberty(corner_name))
@@ -641,7 +660,7 @@ def plan_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit, kind: 
             grids.append(slews)
         slews = band_slews(grids)
         decks = cell_decks(data["cell"], Path(data["netlist"]), jobs, slews, corner, kit,
-                           liberty.header, kind, steps)
+                           liberty.header, kind, steps, (least_stop or {}).get(data["cell"]))
         plans.append((data, jobs, slews, decks, liberty.header))
     return plans
 
@@ -655,14 +674,19 @@ def run_plans(plans: list[tuple], pool: Pool, vdd: float) -> list[tuple]:
             for data, jobs, slews, decks, header in plans]
 
 
+def rounds_path(build: Path, corner: str) -> Path:
+    return Path(build) / corner / "samples" / "rounds.json"
+
+
 def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                 kind: str = "arc", pool: Pool | None = None, count: int = POINTS,
                 regression: Path | None = REGRESSION, steps: Steps | None = None,
-                noise: bool = True) -> dict:
+                noise: bool = True, rounds: int = 0) -> dict:
     """Run the arc (or grid) decks of every arc of the cells, one deck a cell and
     slew band, and write one CSV an arc. Regression points join the decks of their
-    band. With noise, one point of each arc is run again at NOISE_STEPS and the
-    differences are written as the corner's noise floor."""
+    band. With noise, two points of each arc are run again and their spread is written
+    as the corner's noise floor. Then each arc gets up to rounds rounds of training
+    points where its correction is unsure (arc decks only)."""
     corner = corner_of(corner_name)
     pool = pool or Pool(build, kit.models, corner["process"])
     entries = read_regression(regression) if kind == "arc" and regression is not None else []
@@ -670,6 +694,10 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     if stray:
         raise ValueError(f"regression point of {stray[0]['cell']} names arc {stray[0]['arc']}, "
                          "which discovery does not list")
+    if kind != "arc" and rounds:
+        raise ValueError("rounds are run on arc decks only")
+    if rounds and not noise:
+        raise ValueError("the rounds need the noise floor")
 
     def points_of(cell, arc, slews, loads):
         if kind != "arc":
@@ -677,24 +705,52 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
         return (sobol_points(slews, loads, count=count)
                 + regression_points(entries, corner_name, cell, arc, slews, loads))
 
-    measured = run_plans(plan_arcs(cells, corner_name, build, kit, kind, points_of, steps),
-                         pool, corner["vdd"])
-    written = {}
-    folder = "samples" if kind == "arc" else "grid"
-    for data, jobs, _, rows_of, _ in measured:
-        for job, rows in zip(jobs, rows_of):
-            path = Path(build) / corner_name / folder / f"{data['cell']}.{arc_name(job.arc)}.csv"
-            write_rows(path, rows)
-            written[f"{data['cell']}:{arc_name(job.arc)}"] = path
-    report = {"written": written,
-              "transients": {f"{data['cell']}:{arc_name(job.arc)}": 2 * len(job.points)
-                             for data, jobs, *_ in measured for job in jobs},
-              "window": max((use for *_, use in measured), key=lambda use: use["share"])}
-    if not noise:
-        return report
+    start = plan_arcs(cells, corner_name, build, kit, kind, points_of, steps)
+    measured = run_plans(start, pool, corner["vdd"])
+    rows = {(data["cell"], arc_name(job.arc)): list(arc_rows)
+            for data, jobs, _, rows_of, _ in measured for job, arc_rows in zip(jobs, rows_of)}
+    report = {"window": max((use for *_, use in measured), key=lambda use: use["share"])}
+    if noise:
+        floor = sample_noise(measured, corner_name, build, kit, pool, steps)
+        report["noise"] = floor
+    if rounds:
+        stops = {data["cell"]: {number: stop for number, (_, stop)
+                                in band_plans(jobs, slews, header).items()}
+                 for data, jobs, slews, _, header in start}
+        report["rounds"] = sample_rounds(cells, corner_name, build, kit, pool, rows, floor,
+                                         steps, stops, rounds)
+        write_atomic(rounds_path(build, corner_name), json.dumps(report["rounds"], indent=1))
 
-    # the noise floor: two points of each arc again, at the same step in a deck of the
-    # arc's own, and in a deck of the cell's at half the step with tighter tolerances
+    written, transients = {}, {}
+    folder = "samples" if kind == "arc" else "grid"
+    for data in cells:
+        for arc in data["arcs"]:
+            arc_rows = rows[(data["cell"], arc_name(arc))]
+            path = Path(build) / corner_name / folder / f"{data['cell']}.{arc_name(arc)}.csv"
+            write_rows(path, arc_rows)
+            written[f"{data['cell']}:{arc_name(arc)}"] = path
+            transients[f"{data['cell']}:{arc_name(arc)}"] = transient_count(arc_rows, noise)
+    report.update({"written": written, "transients": transients})
+    return report
+
+
+def transient_count(rows: list[dict], noise: bool = True) -> dict:
+    """Transients of an arc by purpose: two a point (one for each input edge), and the
+    eight of the noise floor (two points run twice more, two copies each)."""
+    count = {"start": 2 * sum(r["role"] == "train" and r["round"] == 0 for r in rows),
+             "rounds": 2 * sum(r["round"] > 0 for r in rows),
+             "held_out": 2 * sum(r["role"] == "held_out" for r in rows),
+             "regression": 2 * sum(r["role"] == "regression" for r in rows),
+             "noise": 8 if noise else 0}
+    count["total"] = sum(count.values())
+    return count
+
+
+def sample_noise(measured: list[tuple], corner_name: str, build: Path, kit: Kit, pool: Pool,
+                 steps: Steps | None) -> dict:
+    """The noise floor: two points of each arc again, at the same step in a deck of the
+    arc's own, and in a deck of the cell's at half the step with tighter tolerances."""
+    corner = corner_of(corner_name)
     plans, picked = [], {}
     for data, jobs, *_ in measured:
         picked[data["cell"]] = [noise_points(job.points) for job in jobs]
@@ -715,5 +771,55 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
         floor[data["cell"]] = noise_floor(jobs, rows_of, fine, alone, picked[data["cell"]])
     check_noise(floor)
     write_atomic(noise_path(build, corner_name), json.dumps(floor, indent=1))
-    report["noise"] = floor
-    return report
+    return floor
+
+
+def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, pool: Pool,
+                  rows: dict, floor: dict, steps: Steps | None, stops: dict,
+                  limit: int) -> dict:
+    """Rounds of training points where each arc's correction is unsure. Each round fits
+    both layers of every arc that has not stopped on its training rows alone, runs the
+    chosen points in decks of their cell and slew band, and adds their rows. rows is
+    extended in place; the record of every fit that decided is returned."""
+    from .model import arc_physics, device_fit
+    from .rounds import next_points
+    corner = corner_of(corner_name)
+    liberty = KitLiberty(kit.liberty(corner_name))
+    fits = device_fit(corner_name, build)
+    physics = {(data["cell"], arc_name(arc)): arc_physics(data, arc, fits)
+               for data in cells for arc in data["arcs"]}
+    record = {data["cell"]: {arc_name(arc): [] for arc in data["arcs"]} for data in cells}
+    active = {(data["cell"], arc_name(arc)) for data in cells for arc in data["arcs"]}
+
+    for done in range(limit + 1):
+        chosen = {}
+        for data in cells:
+            for arc in data["arcs"]:
+                key = (data["cell"], arc_name(arc))
+                if key not in active:
+                    continue
+                slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
+                points, entry = next_points(rows[key], physics[key], floor[key[0]][key[1]],
+                                            slews, loads, done, limit)
+                record[key[0]][key[1]].append(entry)
+                if points:
+                    chosen[key] = [Point(s, c, "train", done + 1) for s, c in points]
+                else:
+                    active.discard(key)
+        if not chosen:
+            break
+
+        subset = [dict(data, arcs=[a for a in data["arcs"] if (data["cell"], arc_name(a)) in chosen])
+                  for data in cells]
+        subset = [data for data in subset if data["arcs"]]
+        plans = plan_arcs(subset, corner_name, build, kit, f"round{done + 1}",
+                          lambda cell, arc, *_: chosen[(cell, arc_name(arc))], steps, stops)
+        try:
+            measured = run_plans(plans, pool, corner["vdd"])
+        except SimulationError as error:
+            names = ", ".join(f"{cell} {arc}" for cell, arc in sorted(chosen))
+            raise SimulationError(f"round {done + 1} of {names}: {error}") from None
+        for data, jobs, _, rows_of, _ in measured:
+            for job, arc_rows in zip(jobs, rows_of):
+                rows[(data["cell"], arc_name(job.arc))] += arc_rows
+    return record

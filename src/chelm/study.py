@@ -4,23 +4,37 @@
 import json
 from pathlib import Path
 
-from .fit import FORMS, TABLES, bound, fit_arc
+import numpy as np
+
+from .fit import TABLES, bound, column, fit_arc, fit_plain, summary
 from .kit import corner_of
 from .model import arc_physics, device_fit
 from .pool import Pool, write_atomic
-from .sample import POINTS, STEPS, Steps, arc_name, plan_arcs, read_rows, run_plans, sobol_points
+from .sample import (POINTS, STEPS, Steps, arc_name, noise_path, plan_arcs, read_noise,
+                     read_rows, run_plans, sobol_points, transient_count)
+from .tables import bilinear
 
-LABELS = {
-    "lecture": "1 lecture form",
-    "slope": "2 slope expansion, powers of x",
-    "hinge": "2h slope expansion, hinges in ln x",
-    "staged": "3 staged, inner stage modelled",
+CANDIDATE_LABELS = {
+    "lecture": "lecture form",
+    "staged": "staged form",
+    "two_layer_start": "two layers, no rounds",
+    "two_layer": "two layers, rounds",
+    "direct": "direct 7x7 grid",
 }
+ADOPTION = 0.70
+
+
+def same_point(row: dict, points: set) -> bool:
+    return (row["slew"], row["load"]) in points
 
 
 def study(cells: list[dict], corner: str, build: Path) -> str:
-    """Fit every form on the training points of each arc; judge on held-out and grid points."""
+    """Each candidate fitted on the training points of each arc and judged on the grid
+    decks (the kit grid and its midpoints) less any point that its fit used. The direct
+    grid is the kit grid simulated and interpolated bilinearly, judged at the midpoints.
+    Held-out points enter no fit and no choice here."""
     fits = device_fit(corner, build)
+    noise = read_noise(noise_path(build, corner))
     results = []
     for data in cells:
         for arc in data["arcs"]:
@@ -28,32 +42,84 @@ def study(cells: list[dict], corner: str, build: Path) -> str:
             rows = read_rows(Path(build) / corner / "samples" / f"{name}.csv")
             grid = read_rows(Path(build) / corner / "grid" / f"{name}.csv")
             physics = arc_physics(data, arc, fits)
-            for form in FORMS:
-                result = fit_arc(rows, form, physics, extra={"grid": grid})
-                results.append({"cell": data["cell"], "arc": arc_name(arc), "form": form,
-                                "tables": {t: {k: result["tables"][t][k]
-                                               for k in ("training", "held_out", "grid")}
-                                           for t in TABLES}})
+            floor = noise[data["cell"]][arc_name(arc)]
+            start = [r for r in rows if r["round"] == 0]
+            chosen = {(r["slew"], r["load"]) for r in rows if r["round"] > 0}
+            unused = [r for r in grid if not same_point(r, chosen)]
+            count = transient_count(rows)
+            entry = {"cell": data["cell"], "arc": arc_name(arc), "grid_points": len(grid),
+                     "unused_grid_points": len(unused), "candidates": {}}
+            for form in ("lecture", "staged"):
+                fitted = fit_plain(start, form, physics, extra={"grid": grid})
+                entry["candidates"][form] = judged(fitted, "grid", count["start"])
+            fitted = fit_arc(start, physics, floor, extra={"grid": grid})
+            entry["candidates"]["two_layer_start"] = judged(fitted, "grid", count["start"])
+            fitted = fit_arc(rows, physics, floor, extra={"grid": unused})
+            entry["candidates"]["two_layer"] = judged(fitted, "grid",
+                                                      count["start"] + count["rounds"])
+            entry["candidates"]["direct"] = direct_grid(grid)
+            results.append(entry)
     write_atomic(Path(build) / corner / "study" / "study.json", json.dumps(results, indent=1))
-    return table(results)
+    return table(results, corner)
 
 
-def table(results: list[dict]) -> str:
-    """reStructuredText table of the worst error over the bound (1.00 is on the bound)."""
-    lines = ["=========================  ========  ======================================  "
-             "=================  =================",
-             "cell                       arc       form                                    "
-             "held-out worst     grid worst",
-             "=========================  ========  ======================================  "
-             "=================  ================="]
+def judged(result: dict, name: str, transients: int) -> dict:
+    """Worst table of one judged set, over the bound and in percent, and where."""
+    worst_table = max(TABLES, key=lambda t: result["tables"][t][name]["worst_ratio"])
+    found = result["tables"][worst_table][name]
+    return {"worst_ratio": found["worst_ratio"], "worst_percent": found["worst_percent"],
+            "table": worst_table, "worst_at": found["worst_at"], "transients": transients}
+
+
+def direct_grid(grid: list[dict]) -> dict:
+    """The kit grid's own points, interpolated bilinearly, at the midpoints between them."""
+    nodes = [r for r in grid if r["role"] == "grid"]
+    between = [r for r in grid if r["role"] == "between"]
+    rows = sorted({r["slew"] for r in nodes})
+    columns = sorted({r["load"] for r in nodes})
+    if len(nodes) != len(rows) * len(columns) or not between:
+        raise ValueError(f"the grid deck holds {len(nodes)} grid points, not "
+                         f"{len(rows)} by {len(columns)}, and {len(between)} midpoints")
+    found = None
+    for t in TABLES:
+        values = np.empty((len(rows), len(columns)))
+        for r in nodes:
+            values[rows.index(r["slew"]), columns.index(r["load"])] = r[t]
+        predicted = [bilinear(rows, columns, values, r["slew"], r["load"]) for r in between]
+        judged_set = summary(predicted, column(between, t))
+        if found is None or judged_set["worst_ratio"] > found["worst_ratio"]:
+            at = between[judged_set["worst_index"]]
+            found = {"worst_ratio": judged_set["worst_ratio"],
+                     "worst_percent": judged_set["worst_percent"], "table": t,
+                     "worst_at": {"slew": at["slew"], "load": at["load"]}}
+    found["transients"] = 2 * len(nodes)
+    return found
+
+
+def adopted(results: list[dict], form: str = "two_layer") -> bool:
+    return all(entry["candidates"][form]["worst_ratio"] <= ADOPTION for entry in results)
+
+
+def table(results: list[dict], corner: str) -> str:
+    """reStructuredText table of the worst grid error over the bound (1.00 is on the
+    bound) and the transients each candidate used."""
+    forms = list(CANDIDATE_LABELS)
+    rule = "  ".join(["=" * 25, "=" * 8] + ["=" * 22] * len(forms))
+    lines = [rule, "  ".join([f"{'cell':25s}", f"{'arc':8s}"]
+                             + [f"{CANDIDATE_LABELS[f]:22s}" for f in forms]), rule]
     for entry in results:
-        held = max(entry["tables"].values(), key=lambda t: t["held_out"]["worst_ratio"])
-        grid = max(entry["tables"].values(), key=lambda t: t["grid"]["worst_ratio"])
-        lines.append(f"{entry['cell'].split('__')[-1]:25s}  {entry['arc']:8s}  "
-                     f"{LABELS[entry['form']]:38s}  "
-                     f"{held['held_out']['worst_ratio']:5.2f} ({held['held_out']['worst_percent']:5.1f}%)   "
-                     f"  {grid['grid']['worst_ratio']:5.2f} ({grid['grid']['worst_percent']:5.1f}%)")
-    lines.append(lines[0])
+        cells = []
+        for form in forms:
+            found = entry["candidates"][form]
+            cells.append(f"{found['worst_ratio']:5.2f} ({found['transients']:3d} tr.)"
+                         .ljust(22))
+        lines.append("  ".join([f"{entry['cell'].split('__')[-1]:25s}", f"{entry['arc']:8s}"]
+                               + cells))
+    lines.append(rule)
+    verdict = ("adopted: every arc is within" if adopted(results)
+               else "not adopted: an arc is over")
+    lines.append(f"\ntwo layers with rounds at {corner}, {verdict} {ADOPTION:.2f} of the bound "
+                 "on the grid points its fit did not use")
     return "\n".join(lines)
 
 
@@ -113,7 +179,7 @@ def step_study(cells: list[dict], corner: str, build: Path, kit) -> str:
             for job, rows, truth in zip(jobs, rows_of, reference_rows):
                 for row, ref in zip(rows, truth):
                     for name, value in ref.items():
-                        if name in ("slew", "load", "role"):
+                        if name in ("slew", "load", "role", "round"):
                             continue
                         kind = (name if name in TABLES
                                 else "inner delay" if "delay" in name else "inner slew")

@@ -12,8 +12,8 @@ The flow is four commands that pass files forward through `build/`:
 | command | reads | writes |
 |---|---|---|
 | `chelm discover CELL ...` | the netlist copy `build/netlists/CELL.spice` | `build/discover/CELL.json` |
-| `chelm sample` | discovery, the kit Liberty's index grids, the kit models, the regression points | `build/CORNER/samples/` |
-| `chelm fit` | samples | `build/CORNER/fit/` (device fits, arc models, held-out and regression errors) |
+| `chelm sample` | discovery, the kit Liberty's index grids, the kit models, the regression points | `build/CORNER/samples/` (points of every round, noise floor, round record) |
+| `chelm fit` | samples | `build/CORNER/fit/` (device fits, both layers of each arc, held-out and regression errors) |
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `--out` (default `build/lib/CORNER/`) |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
@@ -22,24 +22,34 @@ on the written library, and `chelm report arcs` lists where the discovered arcs
 differ from the kit's Liberty.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
-kit index box. All arcs of a cell share one deck a slew band, with two copies of
-the cell a point, one for each input edge, each starting from its DC operating
-point. A copy's transient lasts as long as its own drive needs, and a node that
-has not reached its rail by then fails the run. `chelm sample` runs two points
-of each arc again, in a deck of their own and at half the step, and writes the
-spread as the noise floor of the corner, which must stay under 0.2 ps and under
-a tenth of the bound (doc/arc_decks.rst). Ten points are held out of the fit,
-half of them on the box edges. The regression points of
+kit index box, ten of them held out of the fit, half of those on the box edges.
+All arcs of a cell share one deck a slew band, with two copies of the cell a
+point, one for each input edge, each starting from its DC operating point. A
+copy's transient lasts as long as its own drive needs, and a node that has not
+reached its rail by then fails the run. `chelm sample` runs two points of each
+arc again, in a deck of their own and at half the step, and writes the spread
+as the noise floor of the corner, which must stay under 0.2 ps and under a
+tenth of the bound (doc/arc_decks.rst).
+
+Each table of an arc is modelled in two layers (doc/model_study.rst). The
+physical layer is the staged Elmore form with a slope term. The correction is a
+Gaussian process over (ln t, ln C) on the physical layer's residual, whose
+white-noise term is bounded below by that arc's noise floor. `chelm sample`
+then runs up to three rounds of eight training points each, placed where the
+process is least sure, and stops an arc early only when the process is sure
+everywhere and its cross-validated worst is small. `chelm fit` refits both
+layers from the stored points and prints the held-out worst of the two layers
+and of the lecture's plain form, which gates nothing. The regression points of
 `tests/cases/regression/points.txt`, each a point where a review found a miss,
 join the decks of their slew band, are never fitted, and are judged like the
-held-out points. An arc is written only when its model and its written tables,
-read back and interpolated bilinearly as OpenSTA does, lie within 5% or 2 ps
-of ngspice at every held-out and regression point. Otherwise it is left out and
-listed in `signoff/pending` with its error. `chelm check written` opens the
-merged library and fails unless every arc that is not left out has its timing
-group, with the discovered sense, when and sdf_cond and four tables equal to
-the model on the refined grid, and every leakage state its leakage_power group
-equal to the fit.
+held-out points. An arc is written only when its written tables, read back and
+interpolated bilinearly as OpenSTA does, lie within 5% or 2 ps of ngspice at
+every held-out and regression point. Otherwise it is left out and listed in
+`signoff/pending` with its error. `chelm check written` opens the merged
+library and fails unless every arc that is not left out has its timing group,
+with the discovered sense, when and sdf_cond and four tables equal to the model
+on the refined grid, and every leakage state its leakage_power group equal to
+the fit.
 
 Leakage power of every input state comes from the subthreshold fit of each off
 device, a drain leakage table of each device flavour and a stack solver. It is
@@ -85,7 +95,7 @@ root, after `make venv` and `. .venv/bin/activate`. A cell list named without a
 folder is read from `cells/`.
 
     chelm discover lpflow_clkinvkapwr_2 lpflow_inputiso1p_1 lpflow_inputiso0n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8
-    chelm sample --cells lpflow6.txt --corner tt_025C_1v80 --n 40
+    chelm sample --cells lpflow6.txt --corner tt_025C_1v80 --n 40 --rounds 3
     chelm fit --cells lpflow6.txt --corner tt_025C_1v80
     chelm lib --cells lpflow6.txt --corner tt_025C_1v80 --out build/lib/tt_025C_1v80
     chelm merge build/lib/tt_025C_1v80/chelm.lib $(cat build/lib/tt_025C_1v80/written.txt)
@@ -114,5 +124,5 @@ it built, and prints `signoff/pending` and the time of each step.
 | document | holds |
 |---|---|
 | doc/arc_decks.rst | the arc decks' windows, step control, noise floor and cost |
-| doc/model_study.rst | the candidate delay forms judged on held-out and grid points |
+| doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
