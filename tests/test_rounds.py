@@ -243,3 +243,22 @@ def test_a_round_point_joins_its_band_and_pays_the_band_stop(tmp_path):
     start_decks = cell_decks(cell, Path(data["netlist"]), start, slews,
                              corner_of("tt_025C_1v80"), kit, liberty.header)
     assert step == re.search(r"^\.tran \S+ \S+ 0 (\S+)", start_decks[1][0].text, re.M).group(1)
+
+
+def test_a_failed_run_in_a_round_names_the_round_and_its_arcs():
+    from chelm.pool import SimulationError
+    from chelm.sample import Job, run_round
+
+    class FailingPool:
+        def run(self, decks):
+            raise SimulationError("deck round2-sky130_fd_sc_hd__lpflow_inputiso0n_1-band1: "
+                                  "ngspice exit 1")
+
+    arcs = [{"related_pin": "A", "pin": "X"}, {"related_pin": "SLEEP_B", "pin": "X"}]
+    plans = [({"cell": "sky130_fd_sc_hd__lpflow_inputiso0n_1"},
+              [Job(arc, [], {}) for arc in arcs], [0.01, 1.5], [], {}),
+             ({"cell": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"},
+              [Job({"related_pin": "A", "pin": "Y"}, [], {})], [0.01, 1.5], [], {})]
+    with pytest.raises(SimulationError, match=r"round 2 of sky130_fd_sc_hd__lpflow_inputiso0n_1 "
+                       r"A-X, sky130_fd_sc_hd__lpflow_inputiso0n_1 SLEEP_B-X: deck round2"):
+        run_round(plans, FailingPool(), 1.8, 2)

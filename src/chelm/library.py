@@ -121,6 +121,12 @@ def arc_timing(arc: dict, result: dict, slews, loads,
               "timing_type": arc["timing_type"], "when": arc["when"],
               "sdf_cond": arc["sdf_cond"], "index_1": rows, "index_2": columns}
     timing.update({table: values.tolist() for table, values in tables.items()})
+    timing["judged"] = {"table": judged["table"], "role": judged["role"],
+                        **{k: judged[k] for k in ("worst_ratio", "worst_percent", "worst_ps",
+                                                  "worst_at", "points")},
+                        "lecture_held_out_worst_ratio": result.get(
+                            "lecture_held_out_worst_ratio"),
+                        "transients": result.get("transients")}
     return timing, None
 
 
@@ -222,6 +228,17 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit,
         write_cell(path, header, cell_group(record))
         written.append(str(path))
         lines.append(f"{record['cell']:45s} {arcs} arcs written  {path}")
+    judged = []
+    for record in records:
+        for name, pin in record["pins"].items():
+            for timing in pin.get("timing", []):
+                arc = f"{timing['related_pin']}-{name}"
+                judged.append({"cell": record["cell"], "arc": arc, **timing["judged"]})
+                found = timing["judged"]
+                lines.append(f"{record['cell']:45s} {arc:10s} written: worst {found['table']} "
+                             f"at a {found['role']} point {found['worst_ratio']:.2f} of the "
+                             f"bound ({found['worst_percent']:.2f}%, {found['worst_ps']:.2f} ps)")
+    write_atomic(folder / "judged.json", json.dumps(judged, indent=1))
     write_atomic(folder / "omitted.json", json.dumps(omitted, indent=1))
     write_atomic(folder / "written.txt", "".join(f"{path}\n" for path in written))
     for miss in omitted:

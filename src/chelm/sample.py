@@ -774,6 +774,18 @@ def sample_noise(measured: list[tuple], corner_name: str, build: Path, kit: Kit,
     return floor
 
 
+def run_round(plans: list[tuple], pool: Pool, vdd: float, number: int) -> list[tuple]:
+    """run_plans for one round; a failed run is an error that names the round and the
+    arcs of the failed deck's cell, and no row of the round is kept."""
+    try:
+        return run_plans(plans, pool, vdd)
+    except SimulationError as error:
+        names = ", ".join(f"{data['cell']} {arc_name(job.arc)}"
+                          for data, jobs, *_ in plans for job in jobs
+                          if data["cell"] in str(error))
+        raise SimulationError(f"round {number} of {names or 'the arcs'}: {error}") from None
+
+
 def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, pool: Pool,
                   rows: dict, floor: dict, steps: Steps | None, stops: dict,
                   limit: int) -> dict:
@@ -814,11 +826,7 @@ def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, po
         subset = [data for data in subset if data["arcs"]]
         plans = plan_arcs(subset, corner_name, build, kit, f"round{done + 1}",
                           lambda cell, arc, *_: chosen[(cell, arc_name(arc))], steps, stops)
-        try:
-            measured = run_plans(plans, pool, corner["vdd"])
-        except SimulationError as error:
-            names = ", ".join(f"{cell} {arc}" for cell, arc in sorted(chosen))
-            raise SimulationError(f"round {done + 1} of {names}: {error}") from None
+        measured = run_round(plans, pool, corner["vdd"], done + 1)
         for data, jobs, _, rows_of, _ in measured:
             for job, arc_rows in zip(jobs, rows_of):
                 rows[(data["cell"], arc_name(job.arc))] += arc_rows
