@@ -13,10 +13,11 @@ The arc decks below replace the pulse copies, the fixed stop time and the 1 ps
 maximum step of the sampling section of the plan (chelm architecture, section
 3). The sample points of every arc of a cell are split into three slew bands, equal
 shares of the log slew range that the cell's index grids span, and all copies of
-the cell that fall in one band share one ngspice deck. Points added later by the
-model's rounds join the deck of their band. Because a deck's text is its cache
-key, a band that gains points runs again whole, and its earlier points take the
-new values, which differ from the old ones within the noise floor (section 4).
+the cell that fall in one band share one ngspice deck. The points of each of the
+model's rounds (doc/model_study.rst) go to decks of their own, one a cell and
+band, which run to the stop time of their band's starting deck at the same step.
+The band of a point depends on its slew alone, so earlier decks keep their text,
+their cache entries and their values.
 
 Each point has two copies of the cell, one whose input rises and one whose input
 falls. Each copy starts from the deck's DC operating point, and every input ramp

@@ -521,3 +521,12 @@ Finding D5 of section 4 assumed that a round's points would be added to their
 band's starting deck, so that the whole band ran again. A round's points have
 decks of their own instead, one a cell and band, so earlier points keep their
 values and the cache keeps their decks.
+
+The CI run of commit 3f1f2a9 found one more fault, in the project's own
+max_capacitance check. It simulated the first written arc of the output at its
+largest slew, while the limit is set by whichever arc and slew give the greatest
+modelled transition. At ss_100C_1v60 that is SLEEP to X of isobufsrc_4 at 5 ns
+(1.50 ns modelled at 0.130 pF), but A to X was simulated (1.01 ns), and the
+check failed. The check now simulates the arc and slew that set the limit
+(``test_the_limiting_arc_and_slew_are_found_in_either_order``), and the direct
+run there gave 1.504 ns.

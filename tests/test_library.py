@@ -6,7 +6,7 @@ import pytest
 
 from chelm.liberty import (LibertyError, cell_comments, cell_group, library_group, merge,
                            table_shapes, write_cell)
-from chelm.library import max_capacitance, output_limit
+from chelm.library import limiting_point, max_capacitance, output_limit
 
 SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.0005, 0.01, 0.2]
@@ -59,3 +59,28 @@ def test_the_comment_survives_writing_and_merge(tmp_path):
     assert cell_comments(merged) == {"chelm_test__inv_1": [record["comments"][0]]}
     with pytest.raises(LibertyError, match="comment cannot be written"):
         cell_group(dict(INVERTER, comments=["ends */ early"]))
+
+
+# ----------------------------------------------------------------------------
+# The point that sets max_capacitance, which check capacitance simulates
+# ----------------------------------------------------------------------------
+def slow_ramp(per_pf):
+    """A transition that grows with the input slew as well as the load."""
+    return lambda slew, load: per_pf * np.asarray(load) + 0.2 * np.asarray(slew)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_limiting_arc_and_slew_are_found_in_either_order(order):
+    steep = ("SLEEP", [ramp(4.0), slow_ramp(6.0)])
+    flat = ("A", [ramp(5.0), ramp(3.0)])
+    models = [steep, flat] if order == 0 else [flat, steep]
+    # at 0.1 pF: SLEEP fall reaches 0.6 + 0.2 * 1.5 = 0.9 ns at the slowest ramp,
+    # A rise 0.01 + 0.5 + 0.1 * slew stays at 0.66 or under
+    assert limiting_point(models, SLEWS, 0.1) == ("SLEEP", pytest.approx(max(SLEWS)))
+
+
+def test_the_limiting_point_refuses_no_model_or_a_garbled_one():
+    with pytest.raises(ValueError):
+        limiting_point([], SLEWS, 0.1)
+    with pytest.raises(ValueError, match="not finite"):
+        limiting_point([("A", [lambda s, c: np.full_like(s, np.nan)])], SLEWS, 0.1)

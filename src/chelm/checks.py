@@ -12,8 +12,9 @@ from .fit import TABLES
 from .kit import KitLiberty, corner_of
 from .leakage import check_leakage
 from .liberty import _text
-from .library import arc_tables, judge_tables, judged_points, lib_folder
-from .model import arc_physics, device_fit
+from .library import (arc_tables, judge_tables, judged_points, lib_folder, limiting_point,
+                      models_of)
+from .model import arc_physics, device_fit, fit_path
 from .pool import Pool
 from .sample import (Job, Point, cell_decks, collect, drive, ports_of, read_rows,
                      samples_path)
@@ -324,11 +325,19 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
             limit = _number(pins[output], "max_capacitance")
             if limit is None:
                 continue
-            arc = next(a for a in data["arcs"] if a["pin"] == output
+            # the arc and slew whose modelled transition set the limit
+            written = [a for a in data["arcs"] if a["pin"] == output
                        and any(str(t["related_pin"]).strip('"') == a["related_pin"]
-                               for t in pins[output].get_groups("timing")))
+                               for t in pins[output].get_groups("timing"))]
+            models, every = [], []
+            for candidate in written:
+                result = json.loads(fit_path(build, corner, data["cell"], candidate).read_text())
+                models.append((candidate["related_pin"], models_of(result)[2:]))
+                every += liberty.grids(data["cell"], candidate["related_pin"], output)[0]
+            related, slew = limiting_point(models, every, limit)
+            arc = next(a for a in written if a["related_pin"] == related)
             slews, _ = liberty.grids(data["cell"], arc["related_pin"], output)
-            job = [Job(arc, [Point(max(slews), limit, "check")],
+            job = [Job(arc, [Point(slew, limit, "check")],
                        drive(arc_physics(data, arc, fits)))]
             planned = cell_decks(data["cell"], Path(data["netlist"]), job, slews, settings,
                                  kit, liberty.header, kind=f"maxcap-{output}")
@@ -356,7 +365,9 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
             row = collect(single, planned, results, settings["vdd"])[0][0]
             slew = max(row["rise_transition"], row["fall_transition"])
             lines.append(f"{data['cell']} {output} max_capacitance {limit:.5f} pF: direct "
-                         f"transition {slew:.4f} ns against {default_max} ns")
+                         f"transition {slew:.4f} ns against {default_max} ns "
+                         f"({arc['related_pin']}-{output} at slew "
+                         f"{single[0].points[0].slew:.4g} ns)")
             reaches = slew > default_max * (1 + MAX_TRANSITION_PERCENT / 100)
             short = slew < default_max * (1 - MAX_TRANSITION_PERCENT / 100)
             # the written value carries seven digits

@@ -231,6 +231,17 @@ def fit_table(form: str, rows: list[dict], table: str, physics: dict) -> TableMo
     return best[1]
 
 
+def judge(model, sets: list, table: str) -> dict:
+    """The model's summary on each named set of rows, with the worst point."""
+    found = {}
+    for name, subset in sets:
+        judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
+                         column(subset, table))
+        judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
+        found[name] = judged
+    return found
+
+
 def fit_plain(rows: list[dict], form: str, physics: dict, extra: dict | None = None) -> dict:
     """Fit one plain form to each table on training rows and judge it on held-out and
     regression rows (and on extra sets, which are reported and decide nothing)."""
@@ -244,11 +255,7 @@ def fit_plain(rows: list[dict], form: str, physics: dict, extra: dict | None = N
         edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
         model = fit_table(form, train, table, physics[edge])
         entry = {"model": model.to_dict()}
-        for name, subset in judged_sets + list((extra or {}).items()):
-            judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
-                             column(subset, table))
-            judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
-            entry[name] = judged
+        entry.update(judge(model, judged_sets + list((extra or {}).items()), table))
         result["tables"][table] = entry
         result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
                                              entry["held_out"]["worst_ratio"])
@@ -410,11 +417,7 @@ def fit_arc(rows: list[dict], physics: dict, noise: dict, extra: dict | None = N
         entry = fit_two_layer(train, table, physics[edge], share)
         model = TwoLayer(entry)
         lecture = fit_table("lecture", train, table, physics[edge])
-        for name, subset in judged_sets + list((extra or {}).items()):
-            judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
-                             column(subset, table))
-            judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
-            entry[name] = judged
+        entry.update(judge(model, judged_sets + list((extra or {}).items()), table))
         entry["lecture"] = {"model": lecture.to_dict(),
                             "held_out": summary(lecture.predict(column(held, "slew"),
                                                                 column(held, "load")),

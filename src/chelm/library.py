@@ -25,11 +25,34 @@ MAX_CAPACITANCE_STEPS = 60
 # ----------------------------------------------------------------------------
 # max_capacitance
 # ----------------------------------------------------------------------------
+def slew_grid(slews) -> np.ndarray:
+    """The input slews at which the output transition's worst is sought."""
+    return np.geomspace(min(slews), max(slews), 8)
+
+
+def limiting_point(models: list[tuple], slews, load: float) -> tuple:
+    """(key, slew) of the greatest modelled output transition at the load, over the
+    keyed transition models (an arc's rise and fall) and the slew grid."""
+    grid = slew_grid(slews)
+    found = None
+    for key, transitions in models:
+        for model in transitions:
+            values = np.asarray(model(grid, np.full_like(grid, load)), float)
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"the transition model of {key} is not finite at {load} pF")
+            index = int(np.argmax(values))
+            if found is None or values[index] > found[0]:
+                found = (float(values[index]), key, float(grid[index]))
+    if found is None:
+        raise ValueError("no transition model to find the limiting point of")
+    return found[1], found[2]
+
+
 def max_capacitance(transitions, slews, loads, limit: float) -> float:
     """Load at which the worst modelled output transition reaches the limit,
     over the slew box; the box's largest load where it never does."""
     low, high = min(loads), max(loads)
-    grid = np.geomspace(min(slews), max(slews), 8)
+    grid = slew_grid(slews)
 
     def excess(load):
         return max(float(np.max(model(grid, np.full_like(grid, load)))) for model in transitions) - limit

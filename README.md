@@ -65,8 +65,9 @@ with one direct run by `chelm check capacitance`. Where the transition stays
 under that limit over the whole index grid, the largest load of the grid is
 written instead, because no larger load is characterised. The Liberty file of
 such a cell says so in a comment under its cell group. In the build of this
-commit that is X of isobufsrc_4 at tt_025C_1v80 and X of clkbufkapwr_8 at
-ff_n40C_1v95 (`make all`).
+commit that is Y of clkinvkapwr_2, X of isobufsrc_4 and X of clkbufkapwr_8 at
+tt_025C_1v80 and X of clkbufkapwr_8 at ff_n40C_1v95 (`make all`). The direct run
+is made at the arc and input slew whose modelled transition sets the limit.
 
 The first library is the lpflow cells of `cells/lpflow6.txt` at tt_025C_1v80,
 ff_n40C_1v95 and ss_100C_1v60 on the sky130_fd_sc_hd netlists with the models of
