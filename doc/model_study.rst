@@ -168,7 +168,46 @@ worst error of the written tables at the held-out and regression points, the
 held-out worst of the lecture's form fitted on the same training points, and
 the transients used (start, rounds, held-out, regression and noise).
 
-RESULTS
+.. code-block:: text
+
+   ==============  ====================  =========  ====================  =======  ===================  =====
+   corner          cell                  arc        written tables        lecture  transients: start,   total
+                                                    (worst table)         form     rounds, held-out,
+                                                                                   regression, noise
+   ==============  ====================  =========  ====================  =======  ===================  =====
+   tt_025C_1v80    lpflow_clkinvkapwr_2  A-Y        0.41 cell_fall         12.75    60  48  20   2   8  138
+   tt_025C_1v80    lpflow_inputiso1p_1   A-X        0.38 fall_transition   11.65    60  48  20   0   8  136
+   tt_025C_1v80    lpflow_inputiso1p_1   SLEEP-X    0.14 fall_transition   12.34    60  48  20   2   8  138
+   tt_025C_1v80    lpflow_inputiso0n_1   A-X        0.15 fall_transition    9.74    60  48  20   0   8  136
+   tt_025C_1v80    lpflow_inputiso0n_1   SLEEP_B-X  0.18 fall_transition   10.39    60  48  20   0   8  136
+   tt_025C_1v80    lpflow_isobufsrc_4    A-X        0.26 fall_transition   10.34    60  48  20   0   8  136
+   tt_025C_1v80    lpflow_isobufsrc_4    SLEEP-X    0.37 rise_transition   13.27    60  48  20   0   8  136
+   tt_025C_1v80    lpflow_clkbufkapwr_8  A-X        0.16 fall_transition   10.95    60  48  20   0   8  136
+   ff_n40C_1v95    lpflow_clkinvkapwr_2  A-Y        0.37 fall_transition   15.40    60  48  20   0   8  136
+   ff_n40C_1v95    lpflow_inputiso1p_1   A-X        0.24 fall_transition   12.92    60  48  20   0   8  136
+   ff_n40C_1v95    lpflow_inputiso1p_1   SLEEP-X    0.14 fall_transition   12.93    60  48  20   0   8  136
+   ff_n40C_1v95    lpflow_inputiso0n_1   A-X        0.20 fall_transition   10.09    60  48  20   4   8  140
+   ff_n40C_1v95    lpflow_inputiso0n_1   SLEEP_B-X  0.26 fall_transition    9.60    60  48  20   0   8  136
+   ff_n40C_1v95    lpflow_isobufsrc_4    A-X        0.47 fall_transition   10.48    60  48  20   0   8  136
+   ff_n40C_1v95    lpflow_isobufsrc_4    SLEEP-X    0.32 rise_transition   13.81    60  48  20   2   8  138
+   ff_n40C_1v95    lpflow_clkbufkapwr_8  A-X        0.29 cell_rise         10.14    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_clkinvkapwr_2  A-Y        0.72 cell_fall         12.77    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_inputiso1p_1   A-X        0.24 fall_transition   13.83    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_inputiso1p_1   SLEEP-X    0.21 fall_transition   14.01    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_inputiso0n_1   A-X        0.27 fall_transition   12.31    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_inputiso0n_1   SLEEP_B-X  0.59 fall_transition   12.40    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_isobufsrc_4    A-X        0.23 fall_transition   12.83    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_isobufsrc_4    SLEEP-X    0.50 fall_transition   17.02    60  48  20   0   8  136
+   ss_100C_1v60    lpflow_clkbufkapwr_8  A-X        0.92 rise_transition   12.17    60  48  20   0   8  136
+   ==============  ====================  =========  ====================  =======  ===================  =====
+
+Every arc is written at every corner. The largest error of a written table is
+0.92 of the bound, on rise_transition of clkbufkapwr_8 A-X at ss_100C_1v60, and
+sign-off's own simulation passed every arc item of the three corners. The
+lecture's plain form misses by 9.6 to 17.0 times the bound at every corner, so
+the switched-resistor claim in that form does not hold to the bound for these
+cells; the staged form keeps its R and C_self and adds the inner stage and the
+slope expansion, and the process corrects what remains.
 
 6. Cost
 =======

@@ -242,6 +242,16 @@ def judge(model, sets: list, table: str) -> dict:
     return found
 
 
+def add_table(result: dict, table: str, entry: dict):
+    """Enter a table's fit and raise the arc's held-out and regression worst to it."""
+    result["tables"][table] = entry
+    result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
+                                         entry["held_out"]["worst_ratio"])
+    if "regression" in entry:
+        result["regression_worst_ratio"] = max(result["regression_worst_ratio"],
+                                               entry["regression"]["worst_ratio"])
+
+
 def fit_plain(rows: list[dict], form: str, physics: dict, extra: dict | None = None) -> dict:
     """Fit one plain form to each table on training rows and judge it on held-out and
     regression rows (and on extra sets, which are reported and decide nothing)."""
@@ -256,12 +266,7 @@ def fit_plain(rows: list[dict], form: str, physics: dict, extra: dict | None = N
         model = fit_table(form, train, table, physics[edge])
         entry = {"model": model.to_dict()}
         entry.update(judge(model, judged_sets + list((extra or {}).items()), table))
-        result["tables"][table] = entry
-        result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
-                                             entry["held_out"]["worst_ratio"])
-        if regression:
-            result["regression_worst_ratio"] = max(result["regression_worst_ratio"],
-                                                   entry["regression"]["worst_ratio"])
+        add_table(result, table, entry)
     result["written"] = (result["held_out_worst_ratio"] <= 1.0
                          and (result["regression_worst_ratio"] or 0.0) <= 1.0)
     return result
@@ -422,12 +427,7 @@ def fit_arc(rows: list[dict], physics: dict, noise: dict, extra: dict | None = N
                             "held_out": summary(lecture.predict(column(held, "slew"),
                                                                 column(held, "load")),
                                                 column(held, table))}
-        result["tables"][table] = entry
-        result["held_out_worst_ratio"] = max(result["held_out_worst_ratio"],
-                                             entry["held_out"]["worst_ratio"])
-        if regression:
-            result["regression_worst_ratio"] = max(result["regression_worst_ratio"],
-                                                   entry["regression"]["worst_ratio"])
+        add_table(result, table, entry)
         result["cross_validated_worst"] = max(result["cross_validated_worst"],
                                               entry["cross_validated_worst"])
         result["lecture_held_out_worst_ratio"] = max(result["lecture_held_out_worst_ratio"],
