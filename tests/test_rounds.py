@@ -125,7 +125,8 @@ def start_rows():
 
 
 @pytest.mark.parametrize("done, limit, decision", [
-    (2, 3, "round"), (3, 3, "round limit"), (0, 1, "round"), (1, 1, "round limit")])
+    (2, 3, "round"), (3, 3, "round limit"), (0, 1, "round"), (1, 1, "round limit"),
+    (0, 0, "round limit")])
 def test_round_limit_just_reached_and_just_not(monkeypatch, start_rows, done, limit, decision):
     monkeypatch.setattr(rounds, "state", fake_state(0.9, 0.9))
     points, record = next_points(start_rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.01),

@@ -686,7 +686,8 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     slew band, and write one CSV an arc. Regression points join the decks of their
     band. With noise, two points of each arc are run again and their spread is written
     as the corner's noise floor. Then each arc gets up to rounds rounds of training
-    points where its correction is unsure (arc decks only)."""
+    points where its correction is unsure (arc decks with a noise floor only), and
+    the round record is written."""
     corner = corner_of(corner_name)
     pool = pool or Pool(build, kit.models, corner["process"])
     entries = read_regression(regression) if kind == "arc" and regression is not None else []
@@ -713,7 +714,8 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     if noise:
         floor = sample_noise(measured, corner_name, build, kit, pool, steps)
         report["noise"] = floor
-    if rounds:
+    # with no rounds the record still holds the fit that decided so
+    if kind == "arc" and noise:
         stops = {data["cell"]: {number: stop for number, (_, stop)
                                 in band_plans(jobs, slews, header).items()}
                  for data, jobs, slews, _, header in start}
