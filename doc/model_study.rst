@@ -138,10 +138,9 @@ measured verdict on the switched-resistor claim (section 5) and gates nothing.
 
 The staged form alone misses on fall_transition of the two-stage arcs at slow
 ramps and small loads, where the output edge follows the shape of the inner
-node's waveform. A process on its residual with 30 points helps little (1.20 to
-2.10 on five arcs), because the misses lie in corners of the box that the Sobol
-points leave thin. Three rounds of eight points placed by the latent deviation
-bring every arc to 0.48 of the bound or less.
+node's waveform. A process on its residual fitted to the 30 starting points
+helps little (1.20 to 2.10 of the bound on five arcs). Three rounds of eight
+points placed by the latent deviation bring every arc to 0.48 or less.
 
 The length scale's lower bound of 0.3 was set after the first run of the study
 code found 0.10 in ln C on clkinvkapwr_2 fall_transition, with ripples between
@@ -152,9 +151,10 @@ grid decks informed that bound; the held-out points did not.
 
 The cross-validated worst rarely reaches 0.5 of the bound, because each fold
 keeps the hyperparameters of the full fit and a fold that drops a box corner
-extrapolates. Every arc at every corner ran its three rounds in the runs of
-record, so the early stop saves nothing yet and the rounds cost their full 48
-transients an arc.
+extrapolates. Every arc at every corner ran its three rounds in the CI run of
+record (section 5); only isobufsrc_4 A-X at ff_n40C_1v95 met the stop rule, and
+only after its third round. The early stop saves nothing yet, and the rounds
+cost their full 48 transients an arc.
 
 5. Adoption and the lecture's verdict
 =====================================
@@ -163,7 +163,8 @@ The two layers with rounds are within 0.70 of the bound on the grid points of
 every combinational arc at tt_025C_1v80 (0.48 at most), so the form is adopted
 by the rule of the plan.
 
-The table below gives, for each corner and arc of the CI run of record, the
+The table below gives, for each corner and arc of the CI run of record
+(``.ci/run`` on a clean clone of commit d285e18, pinned to 2 cores), the
 worst error of the written tables at the held-out and regression points, the
 held-out worst of the lecture's form fitted on the same training points, and
 the transients used (start, rounds, held-out, regression and noise).
@@ -218,4 +219,75 @@ against 98 for the kit's 7 by 7 grid run directly and 338 for that grid with its
 midpoints. The rounds run in decks of their own, 3 rounds of up to 15 decks a
 corner, and each deck pays the models' load time.
 
-STEPS
+The ngspice core-seconds of each corner in the CI run of record are listed in
+the following table beside those of the arc decks' run of record
+(doc/arc_decks.rst section 5), which had no rounds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - arcs, noise and rounds
+     - all decks
+     - all decks, no rounds
+   * - tt_025C_1v80
+     - 704.7 s
+     - 723.1 s
+     - 503.9 s
+   * - ff_n40C_1v95
+     - 889.1 s
+     - 903.0 s
+     - 651.4 s
+   * - ss_100C_1v60
+     - 846.6 s
+     - 866.3 s
+     - 776.5 s
+
+The step times of the same run on 2 cores (``taskset -c 0,1``, ``CHELM_JOBS=2``,
+HOME empty) are given in the following table, beside those of commit 541d7aa,
+the last without rounds. The whole run took 35 minutes against the
+specification's 60 and the plan's 45.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - step
+     - 541d7aa
+     - d285e18
+   * - install
+     - 34 s
+     - 34 s
+   * - tests
+     - 122 s
+     - 149 s
+   * - characterise tt_025C_1v80
+     - 311 s
+     - 438 s
+   * - own checks tt_025C_1v80
+     - 35 s
+     - 38 s
+   * - characterise ff_n40C_1v95
+     - 341 s
+     - 544 s
+   * - own checks ff_n40C_1v95
+     - 41 s
+     - 47 s
+   * - characterise ss_100C_1v60
+     - 426 s
+     - 515 s
+   * - own checks ss_100C_1v60
+     - 11 s
+     - 38 s
+   * - signoff run
+     - 215 s
+     - 324 s
+   * - total
+     - 1536 s
+     - 2127 s
+
+Sign-off's fault runs rebuild tt_025C_1v80 for each planted fault, rounds
+included, so the signoff step grew with the rounds as well. Its last line in
+the run of record was ``SIGNOFF PASS``, with every arc item of the three
+corners passed.
