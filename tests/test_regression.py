@@ -198,7 +198,7 @@ def test_an_arc_whose_written_table_misses_is_left_out(monkeypatch):
     assert missed is None and timing["related_pin"] == "A"
 
     # a table of the box corners alone, whose interpolation misses inside the box
-    def coarse(result, slews, loads):
+    def coarse(result, slews, loads, models=None):
         corners = [min(slews), max(slews)], [min(loads), max(loads)]
         grid = np.meshgrid(*corners, indexing="ij")
         return corners[0], corners[1], {t: lecture(*grid) * np.where(grid[0] > 1, 1.2, 1.0)

@@ -7,6 +7,7 @@ import numpy as np
 from sklearn.linear_model import LinearRegression
 
 from . import process
+from .process import bound
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 FORMS = ["lecture", "slope", "hinge", "staged"]
@@ -23,11 +24,6 @@ SELF_LOAD_SPAN = (0.1, 20.0)
 # ----------------------------------------------------------------------------
 # Error against the bound
 # ----------------------------------------------------------------------------
-def bound(measured, percent: float = 5.0, floor_ns: float = 0.002):
-    """The allowed error at each point: a share of the value, or the floor where that is more."""
-    return np.maximum(np.abs(np.asarray(measured, float)) * percent / 100.0, floor_ns)
-
-
 def score(predicted, measured, percent: float = 5.0, floor_ns: float = 0.002) -> np.ndarray:
     """Error over the allowed error; 1 is exactly on the bound."""
     predicted = np.asarray(predicted, float)

@@ -95,10 +95,11 @@ def models_of(result: dict) -> list:
     return models
 
 
-def arc_tables(result: dict, slews, loads) -> tuple[list, list, dict]:
-    """Refined index and the four tables that the arc's model writes; RefineError
-    where no grid of MAX_POINTS a side follows the model."""
-    models = models_of(result)
+def arc_tables(result: dict, slews, loads, models: list | None = None) -> tuple[list, list, dict]:
+    """Refined index and the four tables that the arc's model (read from the fit once
+    more unless given) writes; RefineError where no grid of MAX_POINTS a side follows
+    the model."""
+    models = models if models is not None else models_of(result)
     rows, columns = refine(slews, loads, models, REFINE_TOLERANCE, floor=REFINE_FLOOR_NS)
     return rows, columns, {table: sample(rows, columns, model)
                            for table, model in zip(TABLES, models)}
@@ -125,12 +126,12 @@ def judge_tables(rows, columns, tables: dict, points: list[dict]) -> dict:
     return found
 
 
-def arc_timing(arc: dict, result: dict, slews, loads,
-               samples: list[dict]) -> tuple[dict | None, dict | None]:
+def arc_timing(arc: dict, result: dict, slews, loads, samples: list[dict],
+               models: list | None = None) -> tuple[dict | None, dict | None]:
     """The timing group of a written arc, or the entry that says why it is left out."""
     cell, name = result["cell"], result["arc"]
     try:
-        rows, columns, tables = arc_tables(result, slews, loads)
+        rows, columns, tables = arc_tables(result, slews, loads, models)
     except RefineError as error:
         return None, {"cell": cell, "arc": name, "table": "refine", "reason": str(error)}
 
@@ -183,7 +184,7 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
                 raise FileNotFoundError(f"{path} is missing; run chelm fit first")
             try:
                 result = json.loads(path.read_text())
-                models_of(result)
+                models = models_of(result)
             except ValueError as error:
                 raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
                                  "again") from None
@@ -192,12 +193,12 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
                                  "sensitising states are not written yet")
             slews, loads = liberty.grids(cell, arc["related_pin"], name)
             samples = read_rows(samples_path(build, corner, cell, arc))
-            timing, missed = arc_timing(arc, result, slews, loads, samples)
+            timing, missed = arc_timing(arc, result, slews, loads, samples, models)
             if missed:
                 omitted.append(missed)
                 continue
             pin["timing"].append(timing)
-            transitions += models_of(result)[2:]
+            transitions += models[2:]
             boxes.append((slews, loads))
         if transitions:
             pin["max_capacitance"], note = output_limit(name, transitions, boxes, limit)

@@ -36,8 +36,9 @@ class ProcessError(ValueError):
 # ----------------------------------------------------------------------------
 # Residual spaces
 # ----------------------------------------------------------------------------
-def bound_of(value):
-    return np.maximum(np.abs(np.asarray(value, float)) * PERCENT / 100.0, FLOOR_NS)
+def bound(measured, percent: float = PERCENT, floor_ns: float = FLOOR_NS):
+    """The allowed error at each point: a share of the value, or the floor where that is more."""
+    return np.maximum(np.abs(np.asarray(measured, float)) * percent / 100.0, floor_ns)
 
 
 def residual(space: str, measured, physical) -> np.ndarray:
@@ -45,7 +46,7 @@ def residual(space: str, measured, physical) -> np.ndarray:
     measured value, (y - p) / max(5% of |y|, 2 ps), or as ln(y / p)."""
     y, p = np.asarray(measured, float), np.asarray(physical, float)
     if space == "bound":
-        r = (y - p) / bound_of(y)
+        r = (y - p) / bound(y)
         # past 1 / 5% the residual no longer names one value
         if np.any(np.abs(r) >= RESIDUAL_LIMIT):
             raise ProcessError(f"the physical layer is {np.max(np.abs(r)):.1f} bounds off; "

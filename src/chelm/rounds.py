@@ -4,6 +4,7 @@
 import numpy as np
 
 from .fit import TABLES, TwoLayer, fit_arc, predictor
+from .sample import grid_points
 from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, RefineError, refine
 
 ROUNDS = 3
@@ -15,19 +16,9 @@ STOP_CROSS_VALIDATED = 0.5
 # ----------------------------------------------------------------------------
 # Candidate points
 # ----------------------------------------------------------------------------
-def _fill(values: list[float]) -> list[float]:
-    out = []
-    for a, b in zip(values[:-1], values[1:]):
-        out += [a, (a + b) / 2]
-    return out + [values[-1]]
-
-
 def candidates(slews, loads, rows=None, columns=None) -> list[tuple[float, float]]:
     """The kit grid, its midpoints, and the rows and columns of the refined grid."""
-    every = set()
-    for s in _fill(list(slews)):
-        for c in _fill(list(loads)):
-            every.add((float(s), float(c)))
+    every = {(float(p.slew), float(p.load)) for p in grid_points(list(slews), list(loads))}
     if rows is not None and columns is not None:
         for s in rows:
             for c in columns:

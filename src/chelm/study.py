@@ -24,10 +24,6 @@ CANDIDATE_LABELS = {
 ADOPTION = 0.70
 
 
-def same_point(row: dict, points: set) -> bool:
-    return (row["slew"], row["load"]) in points
-
-
 def study(cells: list[dict], corner: str, build: Path) -> str:
     """Each candidate fitted on the training points of each arc and judged on the grid
     decks (the kit grid and its midpoints) less any point that its fit used. The direct
@@ -45,7 +41,7 @@ def study(cells: list[dict], corner: str, build: Path) -> str:
             floor = noise[data["cell"]][arc_name(arc)]
             start = [r for r in rows if r["round"] == 0]
             chosen = {(r["slew"], r["load"]) for r in rows if r["round"] > 0}
-            unused = [r for r in grid if not same_point(r, chosen)]
+            unused = [r for r in grid if (r["slew"], r["load"]) not in chosen]
             count = transient_count(rows)
             entry = {"cell": data["cell"], "arc": arc_name(arc), "grid_points": len(grid),
                      "unused_grid_points": len(unused), "candidates": {}}

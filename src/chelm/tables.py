@@ -3,13 +3,15 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from .process import FLOOR_NS, PERCENT
+
 # Two layers on a 7-point kit axis needed up to 27 columns at 0.2 of the bound
 MAX_POINTS = 41
 # A table row or column is added where bilinear interpolation is off by more than
 # REFINE_SHARE of the bound (5% of the value or 2 ps)
 REFINE_SHARE = 0.2
-REFINE_TOLERANCE = REFINE_SHARE * 0.05
-REFINE_FLOOR_NS = REFINE_SHARE * 0.002
+REFINE_TOLERANCE = REFINE_SHARE * PERCENT / 100.0
+REFINE_FLOOR_NS = REFINE_SHARE * FLOOR_NS
 
 
 class RefineError(Exception):
