@@ -529,4 +529,4 @@ modelled transition. At ss_100C_1v60 that is SLEEP to X of isobufsrc_4 at 5 ns
 (1.50 ns modelled at 0.130 pF), but A to X was simulated (1.01 ns), and the
 check failed. The check now simulates the arc and slew that set the limit
 (``test_the_limiting_arc_and_slew_are_found_in_either_order``), and the direct
-run there gave 1.504 ns.
+run there gave 1.504 ns in the CI run of commit d285e18.

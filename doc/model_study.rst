@@ -142,8 +142,9 @@ node's waveform. A process on its residual fitted to the 30 starting points
 helps little (1.20 to 2.10 of the bound on five arcs). Three rounds of eight
 points placed by the latent deviation bring every arc to 0.48 or less.
 
-The length scale's lower bound of 0.3 was set after the first run of the study
-code found 0.10 in ln C on clkinvkapwr_2 fall_transition, with ripples between
+The length scale's lower bound of 0.3 was set after a scratch build of the
+study code at tt_025C_1v80 (2026-12-20, before commit 3f1f2a9, lower bound
+0.05) found 0.10 in ln C on clkinvkapwr_2 fall_transition, with ripples between
 the points that needed 27 table columns and missed 0.88 of the bound on the
 grid. Sample points lie half a kit grid step apart at the closest (0.42 in
 ln t, 0.55 in ln C), so a shorter scale is not resolved by them. The study's

@@ -17,7 +17,8 @@ JITTER = 1e-10
 AMPLITUDE_BOUNDS = (1e-4, 1e4)
 # Sample points lie half a kit grid step apart at the closest (0.42 in ln t, 0.55 in
 # ln C), so a shorter length scale is not resolved by the points and only makes
-# ripples between them; 0.10 was found on clkinvkapwr_2 fall_transition at tt.
+# ripples between them; 0.10 was found on clkinvkapwr_2 fall_transition at tt in a
+# scratch build of 2026-12-20.
 LENGTH_BOUNDS = (0.3, 100.0)
 NOISE_UPPER = 1.0
 # a noise floor of zero still needs a positive bound for the optimiser's log space

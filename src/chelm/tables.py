@@ -6,6 +6,7 @@ import numpy as np
 from .process import FLOOR_NS, PERCENT
 
 # Two layers on a 7-point kit axis needed up to 27 columns at 0.2 of the bound
+# (clkinvkapwr_2 A-Y at tt, scratch build of 2026-12-20)
 MAX_POINTS = 41
 # A table row or column is added where bilinear interpolation is off by more than
 # REFINE_SHARE of the bound (5% of the value or 2 ps)
