@@ -90,7 +90,7 @@ def spaces_allowed(measured, physical) -> list[str]:
 def noise_bound(space: str, share: float) -> float:
     """Lower bound of the white-noise variance in the residual's units, from the
     measured noise as a share of the bound. In the log space the share is taken at the
-    bound's 5% part, which is the largest the floor can be there."""
+    bound's 5% part, the least that noise can be in ln y, so the bound never exceeds it."""
     if not (math.isfinite(share) and share >= 0):
         raise ProcessError(f"noise share {share!r} is not a finite, non-negative number")
     level = share if space == "bound" else share * PERCENT / 100.0
