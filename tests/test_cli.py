@@ -1,12 +1,16 @@
 # ----------------------------------------------------------------------------
 # test_cli.py  The README's commands through the argument parser
 # ----------------------------------------------------------------------------
+import os
 import re
 import shlex
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+from chelm import cli
 from chelm.cli import parser, read_cells
 from chelm.kit import KitError
 from chelm.sample import POINTS
@@ -69,3 +73,26 @@ def test_a_cell_listed_twice_fails(tmp_path):
         read_cells(path)
     path.write_text("lpflow_clkinvkapwr_2  built\nlpflow_inputiso1p_1  pending\n")
     assert read_cells(path) == ["lpflow_clkinvkapwr_2"]
+
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+def test_help_and_discover_load_no_fitting_library():
+    source = Path(cli.__file__).parent.parent
+    script = ("import sys\n"
+              "from chelm.cli import main, parser\n"
+              "parser().parse_args(['discover', 'lpflow_inputiso1p_1'])\n"
+              "import chelm.discover\n"
+              "try:\n"
+              "    main(['--help'])\n"
+              "except SystemExit:\n"
+              "    pass\n"
+              "heavy = sorted({m.split('.')[0] for m in sys.modules} & {'sklearn', 'scipy'})\n"
+              "print('loaded', heavy)\n")
+    environment = dict(os.environ, PYTHONPATH=str(source))
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                          env=environment, timeout=60)
+    assert done.returncode == 0, done.stderr
+    assert "usage: chelm" in done.stdout
+    assert done.stdout.splitlines()[-1] == "loaded []"

@@ -7,6 +7,7 @@ import sys
 import time
 from pathlib import Path
 
+from .defaults import POINTS, REGRESSION, ROUNDS
 from .kit import Kit, KitError
 
 CORNER = "tt_025C_1v80"
@@ -175,8 +176,6 @@ def command_study(args, kit):
 
 
 def parser() -> argparse.ArgumentParser:
-    from .rounds import ROUNDS
-    from .sample import POINTS, REGRESSION
     top = argparse.ArgumentParser(prog="chelm", description="cell characteriser")
     top.add_argument("--build", type=Path, default=Path("build"))
     top.add_argument("--kit", default="sky130_fd_sc_hd")

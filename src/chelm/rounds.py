@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from .defaults import ROUNDS
 from .fit import TABLES, TwoLayer, fit_arc, predictor
 from .sample import grid_points
 from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, RefineError, refine
 
-ROUNDS = 3
 ROUND_POINTS = 8
 STOP_RATIO = 0.25
 STOP_CROSS_VALIDATED = 0.5

@@ -11,13 +11,13 @@ from string import Template
 import numpy as np
 from scipy.stats import qmc
 
+from .defaults import POINTS, REGRESSION
 from .fit import TABLES, bound
 from .kit import Kit, KitLiberty, corner_of
 from .pool import Deck, Pool, SimulationError, include_path, write_atomic
 
 DECKS = Path(__file__).parent / "decks"
 SEED = 20261219
-POINTS = 40
 HELD_OUT = 10
 EDGE_TRAINING = 8
 BANDS = 3
@@ -32,7 +32,6 @@ WINDOW_MARGIN = 8.0
 WINDOW_FLOOR = 0.05
 SETTLED = 0.005
 POWER_PORTS = {"VPWR": "vdd", "KAPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-REGRESSION = Path("tests/cases/regression/points.txt")
 
 
 def template(name: str) -> Template:
