@@ -1,11 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_kit.py  Kit Liberty header, grids at two corners, LEF area
 # ----------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import pytest
 
 from chelm.kit import Kit, KitError, KitLiberty, lef_area, model_files
 
 CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+DERATE_HALF = Path(__file__).parent / "cases" / "liberty" / "derate_half.lib"
 
 
 def test_grids_of_one_cell_differ_by_corner():
@@ -40,3 +44,32 @@ def test_lef_area_and_model_files():
     assert any(path.name == "tt.spice" for path in files)
     with pytest.raises(KitError, match="no section"):
         model_files(kit.models, "nosection")
+
+
+def test_a_kit_with_a_slew_derate_of_one_half_is_refused():
+    with pytest.raises(KitError, match=re.escape(f"{DERATE_HALF}: slew_derate_from_library "
+                                                 "is 0.5000000000")):
+        KitLiberty(DERATE_HALF)
+
+
+@pytest.mark.parametrize("value, refused", [
+    ("1.0000000000", None), ("1", None),
+    ("0.999", "slew_derate_from_library is 0.999;"),
+    ("1.001", "slew_derate_from_library is 1.001;"),
+    ("half", "slew_derate_from_library 'half' is not a number"),
+])
+def test_the_slew_derate_just_either_side_of_one(tmp_path, value, refused):
+    path = tmp_path / "derate.lib"
+    path.write_text(DERATE_HALF.read_text().replace(
+        "slew_derate_from_library : 0.5000000000", f"slew_derate_from_library : {value}"))
+    if refused is None:
+        assert KitLiberty(path).number("slew_derate_from_library") == 1.0
+        return
+    with pytest.raises(KitError, match=re.escape(f"{path}: {refused}")):
+        KitLiberty(path)
+
+
+def test_the_kit_corners_have_a_slew_derate_of_one():
+    kit = Kit()
+    for corner in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"):
+        assert KitLiberty(kit.liberty(corner)).number("slew_derate_from_library") == 1.0

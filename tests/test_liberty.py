@@ -255,6 +255,7 @@ def test_bad_record_fails(change, message):
     ("nom_temperature", "100.00000000", "disagrees with corner"),
     ("default_operating_conditions", "ss_100C_1v60", "not corner"),
     ("slew_upper_threshold_pct_rise", "70.000000000", "measurements use 80"),
+    ("slew_derate_from_library", "0.5000000000", "measurements use 1"),
     ("input_threshold_pct_fall", "garbled", "not a number"),
     ("capacitive_load_unit", "1pf", "garbled"),
     ("time_unit", None, "has no time_unit"),

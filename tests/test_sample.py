@@ -13,12 +13,12 @@ import pytest
 from chelm.discover import discover
 from chelm.fit import bound, fit_arc
 from chelm.library import arc_tables
-from chelm.kit import Kit, KitLiberty, corner_of
+from chelm.kit import Kit, KitError, KitLiberty, corner_of
 from chelm.model import arc_physics
 from chelm.pool import Deck, Pool, SimulationError
 from chelm.sample import (NOISE_LIMIT, NOISE_STEPS, SETTLED, T1, WINDOW_FLOOR, WINDOW_MARGIN,
-                          Copy, Job, Point, bands, cell_decks, check_noise, collect,
-                          copy_index, drive, elmore_time, grid_points, measured_nodes,
+                          Copy, Job, Point, _ramp, band_plans, bands, cell_decks, check_noise,
+                          collect, copy_index, drive, elmore_time, grid_points, measured_nodes,
                           noise_floor, noise_points, read_noise, settle_window, settled,
                           sobol_points, window_use)
 
@@ -65,6 +65,35 @@ def test_grid_points_and_bands():
 def test_a_band_keeps_its_number_when_the_bands_below_are_empty():
     slow = [p for p in grid_points(SLEWS, LOADS) if p.slew == max(SLEWS)]
     assert [number for number, _ in bands(slow, SLEWS)] == [2]
+
+
+# ----------------------------------------------------------------------------
+# Input ramp and the slew derate
+# ----------------------------------------------------------------------------
+def test_the_ramp_spans_the_index_slew_over_the_20_to_80_share():
+    header = KitLiberty(Kit().liberty("tt_025C_1v80")).header
+    assert _ramp(0.6, header) == pytest.approx(1e-9)
+
+
+@pytest.mark.parametrize("value, message", [
+    ("0.5000000000", "slew_derate_from_library is 0.5000000000"),
+    ("1.001", "slew_derate_from_library is 1.001"),
+    (None, "slew_derate_from_library 'None' is not a number"),
+])
+def test_a_ramp_from_a_header_whose_derate_is_not_one_is_refused(value, message):
+    header = dict(KitLiberty(Kit().liberty("tt_025C_1v80")).header)
+    if value is None:
+        del header["slew_derate_from_library"]
+    else:
+        header["slew_derate_from_library"] = value
+    with pytest.raises(KitError, match=message):
+        _ramp(0.6, header)
+    # the arc decks and the direct run of check capacitance plan their ramps here
+    job = Job({"related_pin": "A", "pin": "X"}, [Point(0.6, 0.01, "train")],
+              {edge: {"inner_tau": 0.0, "output_tau": 0.01, "resistance": 1.0}
+               for edge in ("rise", "fall")})
+    with pytest.raises(KitError, match=message):
+        band_plans([job], SLEWS, header)
 
 
 # ----------------------------------------------------------------------------
@@ -494,7 +523,8 @@ def test_window_use_picks_the_fullest_window_in_either_order(order):
         values[f"c{number}f_out_settled"] = ramp_end + fall
     copies = [Copy(k, 0, k) for k in order]
     use = window_use([job], [(Deck("deck", ""), copies)], {"deck": {"values": values}},
-                     {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20})
+                     {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
+                      "slew_derate_from_library": 1})
     assert use["share"] == pytest.approx(0.3 / 0.4)
     assert use["taus"] == pytest.approx(0.3 / 0.05)
     assert "copy 1 " in use["copy"] and "input fall" in use["copy"] and use["node"] == "out1f"

@@ -163,6 +163,22 @@ HEADER_KEYS = [
 ]
 
 
+def check_slew_derate(value, where) -> None:
+    """Refuse a slew derate other than 1. With a derate d an index slew s stands for a
+    measured threshold time of s d, and a written transition for the measured time over
+    d. chelm's input ramps and transition tables take the index slew as the measured
+    time itself, so only d = 1 is characterised."""
+    try:
+        derate = float(value)
+    except (TypeError, ValueError):
+        raise KitError(f"{where}: slew_derate_from_library '{value}' is not a number") \
+            from None
+    if derate != 1.0:
+        raise KitError(f"{where}: slew_derate_from_library is {value}; chelm takes an index "
+                       "slew as the measured 20% to 80% time and characterises a derate "
+                       "of 1 only")
+
+
 def _cell_block(text: str, cell: str) -> str:
     match = re.search(r'\bcell\s*\(\s*"?' + re.escape(cell) + r'"?\s*\)\s*\{', text)
     if not match:
@@ -201,6 +217,7 @@ class KitLiberty:
         if not cap:
             raise KitError(f"{path} header has no capacitive_load_unit")
         self.header["capacitive_load_unit"] = f"{float(cap.group(1)):g},{cap.group(2)}"
+        check_slew_derate(self.header["slew_derate_from_library"], self.path)
         self.voltage_map = dict(
             (name, float(value))
             for name, value in re.findall(r'voltage_map\s*\(\s*"?(\w+)"?\s*,\s*([-0-9.eE]+)\s*\)', head))

@@ -151,7 +151,7 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
     for key in UNITS + ["capacitive_load_unit", "default_operating_conditions"]:
         if key not in header:
             raise LibertyError(f"kit header has no {key}")
-    for key, expected in THRESHOLDS.items():
+    for key, expected in dict(THRESHOLDS, slew_derate_from_library=1.0).items():
         if _header_number(header, key) != expected:
             raise LibertyError(f"kit header {key} is {header[key]}, measurements use {expected:g}")
     checks = [("nom_voltage", corner["vdd"]), ("nom_temperature", corner["temp"])]

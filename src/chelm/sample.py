@@ -13,7 +13,7 @@ from scipy.stats import qmc
 
 from .defaults import POINTS, REGRESSION
 from .fit import TABLES, bound
-from .kit import Kit, KitLiberty, corner_of
+from .kit import Kit, KitLiberty, check_slew_derate, corner_of
 from .pool import Deck, Pool, SimulationError, include_path, write_atomic
 
 DECKS = Path(__file__).parent / "decks"
@@ -277,6 +277,7 @@ def _levels(header: dict, vdd: float) -> dict:
 
 def _ramp(slew: float, header: dict) -> float:
     """Seconds of a straight 0 to 100% ramp whose 20% to 80% time is slew ns."""
+    check_slew_derate(header.get("slew_derate_from_library"), "kit header")
     share = (float(header["slew_upper_threshold_pct_rise"])
              - float(header["slew_lower_threshold_pct_rise"])) / 100.0
     return slew / share * 1e-9
