@@ -7,7 +7,10 @@ CHELM   ?= PYTHONPATH=src $(PYTHON) -m chelm.cli
 CORNER  ?= tt_025C_1v80
 CELLS   ?= cells/lpflow6.txt
 BUILD   ?= build
-LIB      = $(BUILD)/lib/$(CORNER)
+OUT     ?= $(BUILD)/lib
+# the rule of chelm lib --out: OUT/CORNER, or OUT itself where it ends in the corner
+OUTDIR   = $(patsubst %/,%,$(OUT))
+LIB      = $(if $(filter $(CORNER),$(notdir $(OUTDIR))),$(OUTDIR),$(OUTDIR)/$(CORNER))
 BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
 
 CORNERS ?= tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
@@ -36,7 +39,7 @@ fit: sample
 	$(CHELM) --build $(BUILD) fit --cells $(CELLS) --corner $(CORNER)
 
 lib: fit
-	$(CHELM) --build $(BUILD) lib --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) lib --cells $(CELLS) --corner $(CORNER) --out $(OUT)
 	@if [ -s $(LIB)/written.txt ]; then \
 	    echo "$(CHELM) merge $(LIB)/chelm.lib ..."; \
 	    $(CHELM) merge $(LIB)/chelm.lib $$(cat $(LIB)/written.txt); \
@@ -47,8 +50,8 @@ lib: fit
 
 # Own checks on the written library
 check: venv
-	$(CHELM) --build $(BUILD) check written --cells $(CELLS) --corner $(CORNER)
-	$(CHELM) --build $(BUILD) check capacitance --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) check written --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
+	$(CHELM) --build $(BUILD) check capacitance --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check leakage --cells $(CELLS) --corner $(CORNER)
 
 # Reports that gate nothing

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_cli.py  The README's commands through the argument parser
 # ----------------------------------------------------------------------------
+import json
 import os
 import re
 import shlex
@@ -11,8 +12,8 @@ from pathlib import Path
 import pytest
 
 from chelm import cli
-from chelm.cli import parser, read_cells
-from chelm.kit import KitError
+from chelm.cli import main, parser, read_cells
+from chelm.kit import CORNERS, KitError
 from chelm.sample import POINTS
 
 README = Path(__file__).parent.parent / "README.md"
@@ -73,6 +74,122 @@ def test_a_cell_listed_twice_fails(tmp_path):
         read_cells(path)
     path.write_text("lpflow_clkinvkapwr_2  built\nlpflow_inputiso1p_1  pending\n")
     assert read_cells(path) == ["lpflow_clkinvkapwr_2"]
+
+
+# ----------------------------------------------------------------------------
+# chelm lib --out and chelm check --lib
+# ----------------------------------------------------------------------------
+CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+ARC = {"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
+       "timing_type": "combinational", "when": "!SLEEP", "sdf_cond": "SLEEP == 1'b0"}
+
+
+def one_arc_record(arcs: int):
+    """A cell record whose output X has the given count of written timing groups."""
+    from chelm.fit import fit_plain
+    from chelm.library import arc_timing
+    from chelm.sample import sobol_points
+    from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
+    samples = rows_from(lecture, sobol_points(SLEWS, LOADS))
+    result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result.update({"cell": CELL, "arc": "A-X", "corner": "tt_025C_1v80"})
+    timing = []
+    for related in ["A", "SLEEP"][:arcs]:
+        group, missed = arc_timing(dict(ARC, related_pin=related), result, SLEWS, LOADS,
+                                   samples)
+        assert missed is None
+        timing.append(group)
+    pins = {pin: {"direction": "input", "capacitance": 0.0017, "related_power_pin": "VPWR",
+                  "related_ground_pin": "VGND"} for pin in ("A", "SLEEP")}
+    pins["X"] = {"direction": "output", "function": "(A) | (SLEEP)",
+                 "related_power_pin": "VPWR", "related_ground_pin": "VGND", "timing": timing}
+    return {"cell": CELL, "area": 6.256, "pins": pins,
+            "pg_pins": {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
+                        "VPWR": "primary_power"}}
+
+
+@pytest.fixture
+def lib_run(tmp_path, monkeypatch):
+    """chelm lib through main() in tmp_path, with discovery, device fits and the cell
+    record stood in for; gives the command's words up to --corner."""
+    import chelm.library
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "lists").mkdir()
+    (tmp_path / "lists" / "one.txt").write_text(f"{CELL} built\n")
+    (tmp_path / "discover").mkdir()
+    (tmp_path / "discover" / f"{CELL}.json").write_text(json.dumps({"cell": CELL, "arcs": [ARC]}))
+    for corner in CORNERS:
+        (tmp_path / corner / "fit").mkdir(parents=True)
+        (tmp_path / corner / "fit" / "devices.json").write_text("{}")
+    records = {"count": 1}
+    monkeypatch.setattr(chelm.library, "cell_record",
+                        lambda *args: (one_arc_record(records["count"]), []))
+    return records, ["--build", ".", "lib", "--cells", "lists/one.txt"]
+
+
+def test_lib_out_as_typed_keeps_each_corner(lib_run, tmp_path, capsys):
+    _, words = lib_run
+    for corner in ("tt_025C_1v80", "ff_n40C_1v95"):
+        assert main(words + ["--corner", corner, "--out", "build/"]) == 0
+    loose = sorted(p.name for p in (tmp_path / "build").iterdir())
+    assert loose == ["ff_n40C_1v95", "tt_025C_1v80"]
+    for corner in ("tt_025C_1v80", "ff_n40C_1v95"):
+        folder = tmp_path / "build" / corner
+        assert sorted(p.name for p in folder.iterdir()) == sorted(
+            [f"{CELL}.lib", "judged.json", "omitted.json", "written.txt"])
+        assert (folder / "written.txt").read_text() == f"build/{corner}/{CELL}.lib\n"
+        assert f'default_operating_conditions : "{corner}"' in (folder / f"{CELL}.lib").read_text()
+
+
+@pytest.mark.parametrize("out, folder", [
+    ("build/lib/tt_025C_1v80", "build/lib/tt_025C_1v80"),
+    ("build/lib/tt_025C_1v80/", "build/lib/tt_025C_1v80"),
+    ("build/ff_n40C_1v95", "build/ff_n40C_1v95/tt_025C_1v80"),
+    ("libs", "libs/tt_025C_1v80"),
+])
+def test_an_out_that_ends_in_the_corner_is_taken_as_it_is(lib_run, tmp_path, out, folder):
+    _, words = lib_run
+    assert main(words + ["--corner", "tt_025C_1v80", "--out", out]) == 0
+    assert (tmp_path / folder / "written.txt").is_file()
+
+
+def test_lib_without_out_writes_build_lib_corner(lib_run, tmp_path):
+    _, words = lib_run
+    assert main(words + ["--corner", "ss_100C_1v60"]) == 0
+    assert (tmp_path / "lib" / "ss_100C_1v60" / "omitted.json").is_file()
+
+
+@pytest.mark.parametrize("name", ["written", "capacitance"])
+@pytest.mark.parametrize("given, folder", [
+    (["--lib", "build/"], "build/ff_n40C_1v95"),
+    (["--lib", "build/ff_n40C_1v95"], "build/ff_n40C_1v95"),
+    ([], "out/lib/ff_n40C_1v95"),
+])
+def test_check_reads_the_folder_that_lib_wrote(name, given, folder, monkeypatch):
+    import chelm.checks
+    seen = {}
+
+    def run(check, cells, corner, build, kit, pending, lib):
+        seen.update(check=check, lib=lib)
+        return False
+    monkeypatch.setattr(cli, "load_discovery", lambda build, cell: {"cell": cell})
+    monkeypatch.setattr(chelm.checks, "run", run)
+    with pytest.raises(SystemExit) as stop:
+        main(["--build", "out", "check", name, "--corner", "ff_n40C_1v95"] + given)
+    assert stop.value.code == 0
+    assert seen == {"check": name, "lib": Path(folder)}
+
+
+def test_check_written_passes_on_a_library_written_under_out(tmp_path):
+    from chelm.checks import check_written
+    from chelm.library import lib_folder
+    from test_checks import CELLS, CORNER as TYPICAL, build_tree, grids
+    pending = build_tree(tmp_path)
+    (tmp_path / "build").mkdir()
+    (tmp_path / "lib" / TYPICAL).rename(tmp_path / "build" / TYPICAL)
+    folder = lib_folder(tmp_path, TYPICAL, Path(f"{tmp_path}/build/"))
+    assert folder == tmp_path / "build" / TYPICAL
+    assert check_written(CELLS, TYPICAL, tmp_path, pending, folder, grids=grids) == []
 
 
 # ----------------------------------------------------------------------------

@@ -140,9 +140,10 @@ def command_fit(args, kit):
 
 
 def command_lib(args, kit):
-    from .library import write_library
+    from .library import lib_folder, write_library
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    for line in write_library(cells, args.corner, args.build, kit, args.out):
+    folder = lib_folder(args.build, args.corner, args.out)
+    for line in write_library(cells, args.corner, args.build, kit, folder):
         print(line)
 
 
@@ -154,9 +155,10 @@ def command_merge(args, kit):
 
 def command_check(args, kit):
     from . import checks
+    from .library import lib_folder
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     failed = checks.run(args.name, cells, args.corner, args.build, kit, Path(args.pending),
-                        args.lib)
+                        lib_folder(args.build, args.corner, args.lib))
     sys.exit(1 if failed else 0)
 
 
@@ -208,7 +210,8 @@ def parser() -> argparse.ArgumentParser:
     p = sub.add_parser("lib", help="one Liberty file a cell")
     listed(p)
     p.add_argument("--out", type=Path, default=None,
-                   help="folder that receives the Liberty files (build/lib/CORNER)")
+                   help="folder of the libraries; each corner is written to OUT/CORNER "
+                        "unless OUT ends in the corner's name (build/lib/CORNER)")
     p.set_defaults(run=command_lib)
 
     p = sub.add_parser("study", help="model study on the grid decks")
@@ -232,7 +235,8 @@ def parser() -> argparse.ArgumentParser:
     listed(p)
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--lib", type=Path, default=None,
-                   help="folder that chelm lib wrote (build/lib/CORNER)")
+                   help="the --out given to chelm lib, read by the same rule "
+                        "(build/lib/CORNER)")
     p.set_defaults(run=command_check)
     return top
 

@@ -223,8 +223,13 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
 # ----------------------------------------------------------------------------
 # lib command
 # ----------------------------------------------------------------------------
-def lib_folder(build: Path, corner: str) -> Path:
-    return Path(build) / "lib" / corner
+def lib_folder(build: Path, corner: str, out: Path | None = None) -> Path:
+    """The folder of a corner's library: build/lib/CORNER, or for a folder OUT given on
+    the command line, OUT/CORNER unless OUT already ends in the corner's name."""
+    if out is None:
+        return Path(build) / "lib" / corner
+    out = Path(out)
+    return out if out.name == corner else out / corner
 
 
 def write_library(cells: list[dict], corner: str, build: Path, kit: Kit,

@@ -14,7 +14,7 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm discover CELL ...` | the netlist copy `build/netlists/CELL.spice` | `build/discover/CELL.json` |
 | `chelm sample` | discovery, the kit Liberty's index grids, the kit models, the regression points | `build/CORNER/samples/` (points of every round, noise floor, round record) |
 | `chelm fit` | samples | `build/CORNER/fit/` (device fits, both layers of each arc, held-out and regression errors) |
-| `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `--out` (default `build/lib/CORNER/`) |
+| `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
 `chelm check written`, `capacitance` and `leakage` are the project's own checks
@@ -98,9 +98,14 @@ folder is read from `cells/`.
     chelm discover lpflow_clkinvkapwr_2 lpflow_inputiso1p_1 lpflow_inputiso0n_1 lpflow_isobufsrc_4 lpflow_clkbufkapwr_8
     chelm sample --cells lpflow6.txt --corner tt_025C_1v80 --n 40 --rounds 3
     chelm fit --cells lpflow6.txt --corner tt_025C_1v80
-    chelm lib --cells lpflow6.txt --corner tt_025C_1v80 --out build/lib/tt_025C_1v80
+    chelm lib --cells lpflow6.txt --corner tt_025C_1v80 --out build/lib
     chelm merge build/lib/tt_025C_1v80/chelm.lib $(cat build/lib/tt_025C_1v80/written.txt)
-    chelm check written --cells lpflow6.txt --corner tt_025C_1v80 --lib build/lib/tt_025C_1v80
+    chelm check written --cells lpflow6.txt --corner tt_025C_1v80 --lib build/lib
+
+`chelm lib --out OUT` writes a corner into `OUT/CORNER`, or into `OUT` itself
+where its last part is the corner's name, so each corner keeps its own folder.
+`chelm check --lib OUT` reads by the same rule, and `make lib check OUT=...`
+passes `OUT` to both.
 
 `CHELM_JOBS` sets the number of ngspice processes (one thread each); it
 defaults to the core count. `make study` runs the grid decks of the model study
