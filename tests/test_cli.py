@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
-# test_cli.py  The README's commands through the argument parser
+# test_cli.py  The chelm command: parser, messages and library folders
 # ----------------------------------------------------------------------------
 import json
 import os
+import random
 import re
 import shlex
 import subprocess
@@ -12,8 +13,11 @@ from pathlib import Path
 import pytest
 
 from chelm import cli
+from chelm.checks import CheckError
 from chelm.cli import main, parser, read_cells
-from chelm.kit import CORNERS, KitError
+from chelm.devices import FitError
+from chelm.kit import CORNERS, KitError, corner_of
+from chelm.pool import SimulationError
 from chelm.sample import POINTS
 
 README = Path(__file__).parent.parent / "README.md"
@@ -74,6 +78,113 @@ def test_a_cell_listed_twice_fails(tmp_path):
         read_cells(path)
     path.write_text("lpflow_clkinvkapwr_2  built\nlpflow_inputiso1p_1  pending\n")
     assert read_cells(path) == ["lpflow_clkinvkapwr_2"]
+
+
+# ----------------------------------------------------------------------------
+# Messages a user reads
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("command", ["sample", "fit", "lib", "report arcs", "check written"])
+def test_an_unknown_corner_lists_the_known_ones(command, capsys):
+    with pytest.raises(SystemExit):
+        main(command.split() + ["--corner", "nokit_025C_1v80"])
+    err = capsys.readouterr().err
+    assert "unknown corner 'nokit_025C_1v80'" in err
+    assert all(name in err for name in CORNERS)
+    assert "run chelm" not in err
+    with pytest.raises(KitError, match="chelm knows tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95"):
+        corner_of("nokit_025C_1v80")
+
+
+def test_a_cell_list_of_random_bytes_names_the_file(tmp_path, capsys):
+    path = tmp_path / "bytes.txt"
+    path.write_bytes(b"\xff" + random.Random(16).randbytes(255))
+    with pytest.raises(KitError, match=f"cell list {re.escape(str(path))} is not text"):
+        read_cells(path)
+    assert main(["fit", "--cells", str(path)]) == 2
+    assert capsys.readouterr().err.startswith(f"chelm: cell list {path} is not text")
+
+
+@pytest.mark.parametrize("line", ["lpflow_clkinvkapwr_2, built", "lpflow_clkinvkapwr_2; built",
+                                  '"lpflow_clkinvkapwr_2" built'])
+def test_a_mark_in_the_cell_name_is_refused(tmp_path, line):
+    path = tmp_path / "list.txt"
+    path.write_text(f"lpflow_inputiso1p_1 built\n{line}\n")
+    with pytest.raises(KitError, match=f"{re.escape(str(path))}:2: .* is not a cell name"):
+        read_cells(path)
+
+
+@pytest.mark.parametrize("error", [
+    KitError("cells/none.txt is missing"), CheckError("library build/x.lib is missing"),
+    FitError("iv sweep of tt_025C_1v80 is empty"), SimulationError("deck a: ngspice failed"),
+    ValueError("the fit has no entry for cell_rise"), FileNotFoundError("fit file f is missing"),
+])
+def test_main_prints_the_message_without_a_class_name(error, monkeypatch, capsys):
+    def fail(args, kit):
+        raise error
+    monkeypatch.setattr(cli, "command_fit", fail)
+    assert main(["fit"]) == 2
+    assert capsys.readouterr().err == f"chelm: {error}\n"
+
+
+def test_an_unexpected_error_still_says_its_kind(monkeypatch, capsys):
+    def fail(args, kit):
+        raise KeyError("cell_rise")
+    monkeypatch.setattr(cli, "command_fit", fail)
+    assert main(["fit"]) == 2
+    err = capsys.readouterr().err
+    assert err.startswith("chelm: 'cell_rise'") and "unexpected KeyError" in err
+
+
+def test_a_missing_discovery_says_what_to_run(tmp_path, capsys):
+    path = tmp_path / "list.txt"
+    path.write_text("sky130_fd_sc_hd__lpflow_inputiso1p_1 built\n")
+    assert main(["--build", str(tmp_path), "fit", "--cells", str(path)]) == 2
+    found = tmp_path / "discover" / "sky130_fd_sc_hd__lpflow_inputiso1p_1.json"
+    assert capsys.readouterr().err == (f"chelm: {found} is missing; run chelm discover "
+                                       "sky130_fd_sc_hd__lpflow_inputiso1p_1 first\n")
+
+
+class CountingPool:
+    """Stands in for the pool: each tally adds the next step's decks and seconds."""
+    STEPS = [(1, 0, 12.0), (3, 2, 4.5), (1, 41, 700.25)]
+
+    def __init__(self, *args):
+        self.total = {"ran": 0, "cached": 0, "seconds": 0.0, "cached_seconds": 0.0}
+        self.steps = iter(self.STEPS)
+
+    def tally(self):
+        ran, cached, seconds = next(self.steps)
+        self.total = {"ran": self.total["ran"] + ran, "cached": self.total["cached"] + cached,
+                      "seconds": self.total["seconds"] + seconds, "cached_seconds": 0.0}
+        return dict(self.total)
+
+
+def test_the_core_seconds_table_keeps_its_columns_and_plurals(tmp_path, monkeypatch, capsys):
+    import chelm.leakage
+    import chelm.model
+    import chelm.pool
+    import chelm.sample
+    path = tmp_path / "list.txt"
+    path.write_text("lpflow_inputiso1p_1 built\n")
+    monkeypatch.setattr(cli, "load_discovery", lambda build, cell: {"cell": cell, "arcs": []})
+    monkeypatch.setattr(chelm.pool, "Pool", CountingPool)
+    monkeypatch.setattr(chelm.sample, "sample_devices", lambda *args, **kwargs: None)
+    monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
+    monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
+    monkeypatch.setattr(chelm.sample, "sample_arcs", lambda *args, **kwargs: {
+        "written": {}, "transients": {},
+        "window": {"copy": "copy 1", "node": "out1r", "share": 0.5, "taus": 4.0}})
+    assert main(["--build", str(tmp_path), "sample", "--cells", str(path)]) == 0
+    out = capsys.readouterr().out
+    table = out[out.index("ngspice core-seconds"):].splitlines()[1:5]
+    assert [line.split(" s")[0].split()[0] for line in table] == [
+        "devices", "leakage", "arcs,", "total"]
+    # the seconds figures end in one column
+    assert len({line.index(" s") for line in table}) == 1, "\n".join(table)
+    assert "(1 deck run, 0 from the cache)" in table[0]
+    assert "(3 decks run, 2 from the cache)" in table[1]
+    assert "(1 deck run, 41 from the cache)" in table[2]
+    assert table[3].split() == ["total", "716.8", "s"]
 
 
 # ----------------------------------------------------------------------------
@@ -190,6 +301,18 @@ def test_check_written_passes_on_a_library_written_under_out(tmp_path):
     folder = lib_folder(tmp_path, TYPICAL, Path(f"{tmp_path}/build/"))
     assert folder == tmp_path / "build" / TYPICAL
     assert check_written(CELLS, TYPICAL, tmp_path, pending, folder, grids=grids) == []
+
+
+# ----------------------------------------------------------------------------
+# Plurals of chelm lib
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("count, words", [(1, "1 arc written"), (2, "2 arcs written")])
+def test_lib_counts_its_arcs_in_words(lib_run, capsys, count, words):
+    records, command = lib_run
+    records["count"] = count
+    assert main(command + ["--corner", "tt_025C_1v80"]) == 0
+    line = next(l for l in capsys.readouterr().out.splitlines() if "written  " in l)
+    assert f" {words}  " in line
 
 
 # ----------------------------------------------------------------------------

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
+import re
 import sys
 import time
 from pathlib import Path
 
 from .defaults import POINTS, REGRESSION, ROUNDS
-from .kit import Kit, KitError
+from .kit import CORNERS, Kit, KitError, corner_of
 
 CORNER = "tt_025C_1v80"
 CELL_LISTS = Path("cells")
@@ -18,13 +19,23 @@ def read_cells(path: Path, every: bool = False) -> list[str]:
     """Cells of a list file; the second column says built or pending."""
     if not Path(path).is_file():
         raise KitError(f"cell list {path} is missing")
+    try:
+        text = Path(path).read_text()
+    except UnicodeDecodeError as error:
+        raise KitError(f"cell list {path} is not text: byte {error.start} cannot be read "
+                       f"as {error.encoding}") from None
     cells, seen = [], set()
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    for number, line in enumerate(text.splitlines(), 1):
         words = line.split("#")[0].split()
         if not words:
             continue
         if len(words) != 2 or words[1] not in ("built", "pending"):
             raise KitError(f"{path}:{number}: expected 'CELL built' or 'CELL pending'")
+        # a comma or other mark is refused rather than stripped, so that a list in
+        # another format fails on its first line instead of being half read
+        if not re.fullmatch(r"[A-Za-z0-9_]+", words[0]):
+            raise KitError(f"{path}:{number}: '{words[0]}' is not a cell name; the columns "
+                           "are separated by blanks, as in 'CELL built'")
         if words[0] in seen:
             raise KitError(f"{path}:{number}: {words[0]} is listed twice")
         seen.add(words[0])
@@ -37,6 +48,14 @@ def cell_list(text: str) -> Path:
     """A list named without a folder is one of the cell lists in cells/."""
     path = Path(text)
     return CELL_LISTS / path if len(path.parts) == 1 else path
+
+
+def corner_name(text: str) -> str:
+    try:
+        corner_of(text)
+    except KitError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    return text
 
 
 def starting_points(text: str) -> int:
@@ -124,11 +143,13 @@ def command_sample(args, kit):
                                  for t, v in tables.items())
                       + f"  largest {worst:.3f} ps, {worst / 2:.3f} of 2 ps")
     print(f"ngspice core-seconds at {args.corner} (a cached deck counts the run that made it):")
+    width = max(len(name) for name, *_ in steps)
     for name, _, delta in steps:
-        print(f"  {name:16s} {delta['seconds'] + delta['cached_seconds']:8.1f} s "
-              f"({delta['ran']} decks run, {delta['cached']} from the cache)")
+        print(f"  {name:{width}s} {delta['seconds'] + delta['cached_seconds']:8.1f} s "
+              f"({delta['ran']} deck{'' if delta['ran'] == 1 else 's'} run, "
+              f"{delta['cached']} from the cache)")
     total = steps[-1][1]
-    print(f"  {'total':16s} {total['seconds'] + total['cached_seconds']:8.1f} s")
+    print(f"  {'total':{width}s} {total['seconds'] + total['cached_seconds']:8.1f} s")
     print(f"sample: {time.time() - start:.0f} s")
 
 
@@ -186,7 +207,8 @@ def parser() -> argparse.ArgumentParser:
     def listed(p):
         p.add_argument("--cells", type=cell_list, default=CELL_LISTS / "lpflow6.txt",
                        help="cell list; a bare name is looked up in cells/")
-        p.add_argument("--corner", default=CORNER)
+        p.add_argument("--corner", type=corner_name, default=CORNER,
+                       help=f"one of {', '.join(CORNERS)} ({CORNER})")
 
     p = sub.add_parser("discover", help="function, arcs, stacks and leakage states")
     p.add_argument("cells", nargs="+")
@@ -241,13 +263,22 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
+def message(error: Exception) -> str:
+    """What the user reads of an error. chelm's own errors, and those of files and
+    values, carry their own words; any other is a fault of chelm and says its kind."""
+    text = str(error)
+    if isinstance(error, (ValueError, OSError)) or type(error).__module__.startswith("chelm."):
+        return text or type(error).__name__
+    return f"{text} (unexpected {type(error).__name__} in chelm)"
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
         kit = Kit(args.kit)
         args.run(args, kit)
     except Exception as error:
-        print(f"chelm: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"chelm: {message(error)}", file=sys.stderr)
         return 2
     return 0
 

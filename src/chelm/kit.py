@@ -68,7 +68,7 @@ class Kit:
 
 def corner_of(name: str) -> dict:
     if name not in CORNERS:
-        raise KitError(f"unknown corner '{name}'")
+        raise KitError(f"unknown corner '{name}'; chelm knows {', '.join(CORNERS)}")
     return dict(CORNERS[name], name=name)
 
 

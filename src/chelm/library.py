@@ -256,7 +256,8 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit,
             continue
         write_cell(path, header, cell_group(record))
         written.append(str(path))
-        lines.append(f"{record['cell']:45s} {arcs} arcs written  {path}")
+        lines.append(f"{record['cell']:45s} {arcs} arc{'' if arcs == 1 else 's'} written  "
+                     f"{path}")
     judged = []
     for record in records:
         for name, pin in record["pins"].items():
