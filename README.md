@@ -74,6 +74,20 @@ ff_n40C_1v95 and ss_100C_1v60 on the sky130_fd_sc_hd netlists with the models of
 `libs.tech/combined/sky130.lib.spice`. The second column of the cell list says
 which cells are built so far.
 
+The kit's netlists carry no layout parasitics, so the written delays and slews
+are faster than the kit's tables. signoff compares every delay and slew entry
+of the written tables with the kit's entry of the same corner and holds the
+median error to 25% for plain netlists. The bias in the CI run of record on
+fcf5014, read from signoff's `models/reference.CORNER.csv`, is given in the
+following table (a negative signed median means the written value is the
+smaller).
+
+| corner | median error | signed median | table entries |
+|---|---|---|---|
+| tt_025C_1v80 | 11.4% | -10.9% | 7316 |
+| ff_n40C_1v95 | 8.9% | -4.0% | 10184 |
+| ss_100C_1v60 | 19.9% | -19.9% | 10412 |
+
 ## Set-up and use
 
 The machine needs Python 3.11, ngspice 45, OpenSTA (`sta`), Yosys, GNU make,
@@ -85,7 +99,25 @@ write `build/lib/`, and run the project's own checks and reports:
 
     make all
 
-`make lib check CORNER=tt_025C_1v80` does one corner.
+`make lib check CORNER=tt_025C_1v80` does one corner. The following table gives
+the step times of the CI run of record (`.ci/run` on a clean clone of fcf5014,
+`taskset -c 0,1`, `CHELM_JOBS=2`, HOME empty). A characterise step is
+`make lib` of its corner and an own-checks step `make check report`. These six
+steps are what `make all` runs, 1762 s on 2 cores in all and 538 s to 613 s a
+corner.
+
+| step | time |
+|---|---|
+| install | 32 s |
+| tests | 158 s |
+| characterise tt_025C_1v80 | 569 s |
+| own checks tt_025C_1v80 | 44 s |
+| characterise ff_n40C_1v95 | 491 s |
+| own checks ff_n40C_1v95 | 47 s |
+| characterise ss_100C_1v60 | 568 s |
+| own checks ss_100C_1v60 | 43 s |
+| signoff run | 341 s |
+| total | 2293 s |
 
 Run the tests:
 
@@ -106,6 +138,22 @@ folder is read from `cells/`.
 where its last part is the corner's name, so each corner keeps its own folder.
 `chelm check --lib OUT` reads by the same rule, and `make lib check OUT=...`
 passes `OUT` to both.
+
+`chelm fit` prints a line for each arc with the columns below. Every error is a
+share of the bound (5% or 2 ps, whichever is larger), and the worst of the four
+tables is given.
+
+| column | holds |
+|---|---|
+| two layers, held-out worst | the worst error of both layers at the held-out and regression points, the set it came from, and its table |
+| lecture form | the held-out worst of the lecture's plain form fitted on the same training points, which gates nothing |
+| cv | the worst five-fold cross-validated error at the training points; each fold keeps C_self, the knots and the process's hyperparameters of the full fit |
+| stop | the largest latent deviation of the correction over the bound at the kit grid, its midpoints and the refined grid |
+| transients | the arc's transients in all, then by start, rounds, held-out, regression and noise |
+
+An arc stops its rounds early where stop is at most 0.25 and cv at most 0.5.
+These columns judge the model; the write rule of `chelm lib` judges the written
+tables.
 
 `CHELM_JOBS` sets the number of ngspice processes (one thread each); it
 defaults to the core count. `make study` runs the grid decks of the model study
