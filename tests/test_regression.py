@@ -8,11 +8,12 @@ import pytest
 
 from chelm import library
 from chelm.discover import discover
-from chelm.fit import TABLES, fit_plain, worst_table
+from chelm.fit import TABLES, fit_plain, score, worst_table
 from chelm.kit import Kit, KitLiberty, corner_of
-from chelm.library import arc_timing, judge_tables
+from chelm.library import arc_tables, arc_timing, judge_tables
 from chelm.sample import (REGRESSION, Job, Point, bands, cell_decks, read_regression,
                           regression_points, sobol_points, unmatched_regression)
+from chelm.tables import bilinear
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 
@@ -220,3 +221,47 @@ def test_a_table_that_misses_a_regression_point_is_left_out_with_its_worst_table
     assert timing is None
     assert missed["table"] == "rise_transition"
     assert missed["judged"] == "written table, regression" and missed["worst_ratio"] > 1.0
+
+
+# ----------------------------------------------------------------------------
+# Write rule just either side of the bound
+# ----------------------------------------------------------------------------
+ARC = {"related_pin": "A", "pin": "X", "timing_sense": "positive_unate",
+       "timing_type": "combinational", "when": "SLEEP_B", "sdf_cond": "SLEEP_B == 1'b1"}
+
+
+def measured_at(predicted, ratio, side):
+    """The measured value whose error against predicted is ratio of its own bound, above
+    predicted (side 1) or below it (side -1)."""
+    share = predicted / (1 - side * ratio * 0.05)
+    if share >= 0.04:
+        return share
+    return predicted + side * ratio * 0.002
+
+
+@pytest.mark.parametrize("ratio, written", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("slew, load, side", [
+    (1.2, 0.3, 1), (1.2, 0.3, -1), (0.012, 0.0006, 1), (0.012, 0.0006, -1)])
+def test_a_held_out_point_just_either_side_of_the_bound_decides_the_write(
+        slew, load, side, ratio, written):
+    rows = rows_from(lecture, sobol_points(SLEWS, LOADS))
+    result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result.update({"cell": CELL, "arc": "A-X"})
+
+    # held-out rows enter no fit, so one is moved to the point under test
+    held = next(r for r in rows if r["role"] == "held_out")
+    held.update({"slew": slew, "load": load, **{t: lecture(slew, load) for t in TABLES}})
+    index_1, index_2, tables = arc_tables(result, SLEWS, LOADS)
+    predicted = bilinear(index_1, index_2, tables["cell_fall"], slew, load)
+    held["cell_fall"] = measured_at(predicted, ratio, side)
+    assert score([predicted], [held["cell_fall"]])[0] == pytest.approx(ratio, rel=1e-9)
+
+    timing, missed = arc_timing(ARC, result, SLEWS, LOADS, rows)
+    if written:
+        assert missed is None
+        assert timing["judged"]["table"] == "cell_fall"
+        assert timing["judged"]["worst_ratio"] == pytest.approx(ratio, rel=1e-6)
+    else:
+        assert timing is None
+        assert missed["table"] == "cell_fall" and missed["judged"] == "written table, held_out"
+        assert missed["worst_ratio"] == pytest.approx(ratio, rel=1e-6)
