@@ -7,7 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from chelm.fit import LN2, TABLES, bound, fit_plain, fit_table, predictor, score, summary, worst
+from chelm.fit import (LN2, TABLES, bound, fit_arc, fit_plain, fit_table, predictor, score, summary,
+                       worst)
 from chelm.sample import sobol_points
 
 PHYSICS = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
@@ -206,3 +207,53 @@ def test_staged_form_follows_a_two_stage_arc(tmp_path):
         after = predictor(read["tables"][table])(slew, load)
         assert np.array_equal(before, after)
         assert after == pytest.approx(two_stage(table, slew, load), rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Each table on its own edge's physics
+# ----------------------------------------------------------------------------
+RISE = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
+FALL = {"resistance": 2.0, "self_load": 0.02, "stage_tau": 0.0}
+
+
+def edge_of(table):
+    return RISE if table in ("cell_rise", "rise_transition") else FALL
+
+
+def unequal_edges(points):
+    """Lecture-form tables whose rise and fall output stages differ in R and C_self."""
+    rows = []
+    for point in points:
+        row = {"slew": point.slew, "load": point.load, "role": point.role}
+        for table in TABLES:
+            tau = edge_of(table)["resistance"] * (point.load + edge_of(table)["self_load"])
+            if table.startswith("cell_"):
+                row[table] = 0.9 * LN2 * tau + 0.3 * point.slew
+            else:
+                row[table] = 1.8 * tau + 0.1 * point.slew
+        rows.append(row)
+    return rows
+
+
+def test_each_plain_table_is_fitted_on_its_own_edge():
+    rows = unequal_edges(sobol_points(SLEWS, LOADS))
+    result = fit_plain(rows, "lecture", {"rise": RISE, "fall": FALL})
+    for table in TABLES:
+        model = result["tables"][table]["model"]
+        assert model["resistance_kohm"] == edge_of(table)["resistance"], table
+        assert model["self_load_pf"] == edge_of(table)["self_load"], table
+        assert result["tables"][table]["held_out"]["worst_ratio"] < 0.01, table
+
+
+def test_each_two_layer_table_and_its_lecture_form_take_their_own_edge():
+    rows = unequal_edges(sobol_points(SLEWS, LOADS))
+    result = fit_arc(rows, {"rise": RISE, "fall": FALL},
+                     {t: {"ns": 0.0, "share": 0.01} for t in TABLES})
+    for table in TABLES:
+        entry = result["tables"][table]
+        assert entry["physical"]["resistance_kohm"] == edge_of(table)["resistance"], table
+        lecture_model = entry["lecture"]["model"]
+        assert lecture_model["resistance_kohm"] == edge_of(table)["resistance"], table
+        assert lecture_model["self_load_pf"] == edge_of(table)["self_load"], table
+        # on its own edge the lecture form is exact here
+        assert entry["lecture"]["held_out"]["worst_ratio"] < 0.01, table
