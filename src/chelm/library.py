@@ -157,6 +157,45 @@ def arc_timing(arc: dict, result: dict, slews, loads, samples: list[dict],
 # ----------------------------------------------------------------------------
 # Cell record
 # ----------------------------------------------------------------------------
+def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLiberty,
+               limit: float) -> tuple[dict, list[dict], str | None]:
+    """Pin group of one output with a timing group for every written arc and
+    max_capacitance from their transition models, the arcs left out, and the
+    max_capacitance comment where there is one."""
+    cell = data["cell"]
+    pin = {"direction": "output", "function": data["pins"][name]["function"],
+           "related_power_pin": data["pins"][name]["related_power_pin"],
+           "related_ground_pin": data["pins"][name]["related_ground_pin"], "timing": []}
+    omitted, transitions, boxes = [], [], []
+    for arc in [a for a in data["arcs"] if a["pin"] == name]:
+        path = fit_path(build, corner, cell, arc)
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing; run chelm fit first")
+        try:
+            result = json.loads(path.read_text())
+            models = models_of(result)
+        except ValueError as error:
+            raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
+                             "again") from None
+        if len(arc["states"]) > 1:
+            raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
+                             "sensitising states are not written yet")
+        slews, loads = liberty.grids(cell, arc["related_pin"], name)
+        samples = read_rows(samples_path(build, corner, cell, arc))
+        timing, missed = arc_timing(arc, result, slews, loads, samples, models)
+        if missed:
+            omitted.append(missed)
+            continue
+        pin["timing"].append(timing)
+        transitions += models[2:]
+        boxes.append((slews, loads))
+
+    note = None
+    if transitions:
+        pin["max_capacitance"], note = output_limit(name, transitions, boxes, limit)
+    return pin, omitted, note
+
+
 def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLiberty,
                 fits: dict) -> tuple[dict, list[dict]]:
     cell = data["cell"]
@@ -174,37 +213,10 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
                       "related_ground_pin": data["pins"][name]["related_ground_pin"]}
 
     for name in data["outputs"]:
-        pin = {"direction": "output", "function": data["pins"][name]["function"],
-               "related_power_pin": data["pins"][name]["related_power_pin"],
-               "related_ground_pin": data["pins"][name]["related_ground_pin"], "timing": []}
-        transitions, boxes = [], []
-        for arc in [a for a in data["arcs"] if a["pin"] == name]:
-            path = fit_path(build, corner, cell, arc)
-            if not path.is_file():
-                raise FileNotFoundError(f"{path} is missing; run chelm fit first")
-            try:
-                result = json.loads(path.read_text())
-                models = models_of(result)
-            except ValueError as error:
-                raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
-                                 "again") from None
-            if len(arc["states"]) > 1:
-                raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
-                                 "sensitising states are not written yet")
-            slews, loads = liberty.grids(cell, arc["related_pin"], name)
-            samples = read_rows(samples_path(build, corner, cell, arc))
-            timing, missed = arc_timing(arc, result, slews, loads, samples, models)
-            if missed:
-                omitted.append(missed)
-                continue
-            pin["timing"].append(timing)
-            transitions += models[2:]
-            boxes.append((slews, loads))
-        if transitions:
-            pin["max_capacitance"], note = output_limit(name, transitions, boxes, limit)
-            if note:
-                comments.append(note)
-        pins[name] = pin
+        pins[name], missed, note = output_pin(data, name, corner, build, liberty, limit)
+        omitted += missed
+        if note:
+            comments.append(note)
 
     record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],
               "pins": pins}
