@@ -1,12 +1,19 @@
 # ----------------------------------------------------------------------------
 # test_library.py  max_capacitance from the transition models
 # ----------------------------------------------------------------------------
+import json
+
 import numpy as np
 import pytest
 
+from chelm.fit import TABLES, fit_plain
 from chelm.liberty import (LibertyError, cell_comments, cell_group, library_group, merge,
                            table_shapes, write_cell)
-from chelm.library import limiting_point, max_capacitance, output_limit
+from chelm.library import limiting_point, max_capacitance, output_limit, output_pin
+from chelm.model import fit_path
+from chelm.sample import samples_path, sobol_points, write_rows
+
+from test_fit import PHYSICS
 
 SLEWS = [0.01, 0.1, 1.5]
 LOADS = [0.0005, 0.01, 0.2]
@@ -38,6 +45,37 @@ def test_limit_past_the_box_gives_the_largest_load():
 def test_a_transition_over_the_limit_at_the_smallest_load_fails():
     with pytest.raises(ValueError, match="smallest load"):
         max_capacitance([ramp(10.0, slew_share=1.0)], SLEWS, LOADS, 1.5)
+
+
+def test_a_transition_worst_at_an_inner_slew_sets_the_limit():
+    # the fourth of eight slews spaced evenly in ln t over the box
+    inner = 0.01 * 150.0 ** (3 / 7)
+
+    def humped(slew, load):
+        return 0.01 + 10.0 * np.asarray(load) + 0.6 * np.exp(-np.log(np.asarray(slew) / inner) ** 2)
+
+    # 0.61 + 10 C = 1.5 at the hump; at the box's two slews the hump is under 6 ps
+    assert max_capacitance([humped], SLEWS, LOADS, 1.5) == pytest.approx(0.089, rel=1e-4)
+    assert limiting_point([("A", [humped])], SLEWS, 0.05) == ("A", pytest.approx(inner))
+
+
+def outside_its_box(slew, load):
+    """A transition model fitted on loads 0.001 to 0.1 pF, wild beyond them."""
+    load = np.asarray(load, float)
+    inside = 0.01 + 5.0 * load + 0.1 * np.asarray(slew)
+    return np.where((load >= 0.001) & (load <= 0.1), inside, 3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_keeps_to_the_loads_every_arc_shares(order):
+    boxes = [(SLEWS, LOADS), (SLEWS, [0.001, 0.01, 0.1])][::order]
+    value, note = output_limit("X", [ramp(5.0), outside_its_box][::order], boxes, 1.5)
+    assert value == 0.1
+    assert note.startswith("max_capacitance of X is the largest load of its index grid")
+
+    # 0.01 + 20 C + 0.15 = 1.5 at C = 0.067 pF, inside both boxes
+    value, note = output_limit("X", [ramp(20.0), outside_its_box][::order], boxes, 1.5)
+    assert value == pytest.approx(0.067, rel=1e-4) and note is None
 
 
 def test_a_limit_at_the_grid_edge_is_said_in_a_comment():
@@ -84,3 +122,54 @@ def test_the_limiting_point_refuses_no_model_or_a_garbled_one():
         limiting_point([], SLEWS, 0.1)
     with pytest.raises(ValueError, match="not finite"):
         limiting_point([("A", [lambda s, c: np.full_like(s, np.nan)])], SLEWS, 0.1)
+
+
+# ----------------------------------------------------------------------------
+# An output pin from its fit files
+# ----------------------------------------------------------------------------
+CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+CORNER = "tt_025C_1v80"
+FIT_SLEWS = [0.01, 0.05, 0.2, 1.5]
+FIT_LOADS = [0.0005, 0.005, 0.05, 0.4]
+OUTPUT = {"function": "(A) | (SLEEP)", "related_power_pin": "VPWR", "related_ground_pin": "VGND"}
+
+
+class Grids:
+    def grids(self, cell, related_pin, pin):
+        return FIT_SLEWS, FIT_LOADS
+
+
+def arc_to_x(related_pin):
+    return {"related_pin": related_pin, "pin": "X", "timing_sense": "positive_unate",
+            "timing_type": "combinational", "when": "", "sdf_cond": "", "states": [{}]}
+
+
+def write_fit(build, arc, transition_per_pf):
+    """Samples and a lecture-form fit of an arc whose delays grow by 3 ns a pF and whose
+    transitions by transition_per_pf, both exactly in the lecture's form."""
+    rows = []
+    for point in sobol_points(FIT_SLEWS, FIT_LOADS):
+        load = point.load + PHYSICS["self_load"]
+        rows.append({"slew": point.slew, "load": point.load, "role": point.role,
+                     **{t: (3.0 * load + 0.3 * point.slew if t.startswith("cell_")
+                            else transition_per_pf * load + 0.1 * point.slew) for t in TABLES}})
+    write_rows(samples_path(build, CORNER, CELL, arc), rows)
+    result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+    result.update({"cell": CELL, "arc": f"{arc['related_pin']}-X", "corner": CORNER})
+    path = fit_path(build, CORNER, CELL, arc)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_max_capacitance_of_an_output_comes_from_its_transition_tables(tmp_path, order):
+    arcs = [arc_to_x("A"), arc_to_x("SLEEP")]
+    for arc, per_pf in zip(arcs, (12.0, 15.0)):
+        write_fit(tmp_path, arc, per_pf)
+    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": arcs[::order]}
+    pin, omitted, note = output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)
+    assert omitted == [] and note is None
+    assert [t["related_pin"] for t in pin["timing"]] == ["A", "SLEEP"][::order]
+    # SLEEP's transition, 15 (C + 0.002) + 0.1 t, reaches 1.5 ns first at the slowest
+    # ramp; the delays, 3 (C + 0.002) + 0.3 t, would not until 0.348 pF
+    assert pin["max_capacitance"] == pytest.approx((1.5 - 0.15) / 15.0 - 0.002, rel=1e-4)
