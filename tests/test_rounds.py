@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from chelm import rounds
-from chelm.fit import TABLES, fit_arc
-from chelm.process import Process, inputs
+from chelm.fit import TABLES, TwoLayer, fit_arc
+from chelm.process import Process, bound, inputs, restore
 from chelm.rounds import (ROUND_POINTS, candidates, choose, next_points, position, state,
                           stops)
 from chelm.sample import Point, sobol_points, transient_count
@@ -99,6 +99,96 @@ def test_the_chooser_refuses_garbled_ratios():
         choose([(0.01, 0.0005)], [np.nan], SLEWS, LOADS)
     with pytest.raises(ValueError):
         choose([(0.01, 0.0005)], [0.1, 0.2], SLEWS, LOADS)
+
+
+# ----------------------------------------------------------------------------
+# Round choice over all four tables
+# ----------------------------------------------------------------------------
+# where the refined rows (0.2 + 0.4) / 2 ns and (0.05 + 0.125) / 2 pF cross
+BUMP = (0.3, 0.0875)
+
+
+def smooth(slew, load):
+    return 0.69 * 5.0 * (load + 0.002) + 0.25 * slew
+
+
+def hidden_bump(slew, load):
+    """60% over the smooth arc at BUMP, with a spread of 0.6 in ln t and ln C."""
+    spread = np.log(slew / BUMP[0]) ** 2 + np.log(load / BUMP[1]) ** 2
+    return smooth(slew, load) * (1.0 + 0.6 * np.exp(-spread / (2 * 0.6 ** 2)))
+
+
+def bump_rows(table):
+    """A 9 by 9 lattice, even in ln t and ln C, less the points within 1 of BUMP there,
+    and two held-out points; only table carries the bump."""
+    lattice = [(float(s), float(c)) for s in np.geomspace(min(SLEWS), max(SLEWS), 9)
+               for c in np.geomspace(min(LOADS), max(LOADS), 9)]
+    kept = [p for p in lattice if np.hypot(np.log(p[0] / BUMP[0]), np.log(p[1] / BUMP[1])) > 1]
+    points = ([Point(s, c, "train") for s, c in kept]
+              + [Point(0.03, 0.002, "held_out"), Point(0.9, 0.1, "held_out")])
+    return [{"slew": p.slew, "load": p.load, "role": p.role, "round": 0,
+             **{t: float((hidden_bump if t == table else smooth)(p.slew, p.load))
+                for t in TABLES}} for p in points]
+
+
+def first_round_point(table):
+    points, record = next_points(bump_rows(table), {"rise": PHYSICS, "fall": PHYSICS},
+                                 noise_of(0.01), SLEWS, LOADS, 0)
+    assert record["decision"] == "round" and points, record
+    return points[0], record
+
+
+def steps_from_bump(point):
+    return max(abs(position(point[0], SLEWS) - position(BUMP[0], SLEWS)),
+               abs(position(point[1], LOADS) - position(BUMP[1], LOADS)))
+
+
+@pytest.mark.parametrize("table", ["rise_transition", "fall_transition"])
+def test_a_bump_in_one_transition_table_alone_draws_the_first_round_point(table):
+    first, _ = first_round_point(table)
+    assert steps_from_bump(first) <= 0.25, first
+
+
+def test_the_least_sure_table_sets_the_ratio_of_each_candidate():
+    result = fit_arc(bump_rows("rise_transition"), {"rise": PHYSICS, "fall": PHYSICS},
+                     noise_of(0.01))
+    found = state(result, SLEWS, LOADS)
+    slew, load = (np.array([p[k] for p in found["points"]]) for k in (0, 1))
+    bumped = TwoLayer(result["tables"]["rise_transition"]).uncertainty(slew, load)
+    others = [TwoLayer(result["tables"][t]).uncertainty(slew, load)
+              for t in ("cell_rise", "cell_fall", "fall_transition")]
+    # the smooth tables are far surer than the bumped one at the bump
+    at_bump = int(np.argmax(bumped))
+    assert all(other[at_bump] < 0.2 * bumped[at_bump] for other in others)
+    assert found["ratios"][at_bump] == pytest.approx(bumped[at_bump], rel=1e-12)
+    assert found["stop_ratio"] == pytest.approx(bumped[at_bump], rel=1e-12)
+    first, _ = first_round_point("rise_transition")
+    assert steps_from_bump(first) <= 0.25, first
+
+
+def test_a_bump_between_the_kit_rows_is_met_on_the_refined_grid():
+    assert BUMP not in candidates(SLEWS, LOADS)
+    first, record = first_round_point("rise_transition")
+    assert record["refined_candidates"]
+    assert first == pytest.approx(BUMP, rel=1e-12)
+
+
+def test_a_log_space_deviation_counts_in_bound_units():
+    rows = bump_rows("rise_transition")
+    result = fit_arc(rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.01))
+    entry = result["tables"]["rise_transition"]
+    assert entry["space"] == "log"
+    first, record = first_round_point("rise_transition")
+
+    # one deviation of ln y, restored to the value it moves and set against the bound
+    model = TwoLayer(entry)
+    x = inputs([first[0]], [first[1]])
+    mean, deviation = model.correction.mean(x), model.correction.latent_std(x)
+    physical = model.physical.predict([first[0]], [first[1]])
+    value = restore("log", mean, physical)
+    moved = (restore("log", mean + deviation, physical) - value) / bound(value)
+    assert record["stop_ratio"] == pytest.approx(float(moved[0]), rel=0.02)
+    assert record["stop_ratio"] > rounds.STOP_RATIO
 
 
 # ----------------------------------------------------------------------------
