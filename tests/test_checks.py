@@ -2,14 +2,16 @@
 # test_checks.py  The written library against fits, left-out and pending lists
 # ----------------------------------------------------------------------------
 import json
+import math
 
 import pytest
 
-from chelm.checks import CheckError, arc_key, check_capacitance, check_written, pending_rows
+from chelm.checks import (CheckError, arc_key, capacitance_errors, check_capacitance,
+                          check_written, pending_rows, transition_at_limit)
 from chelm.fit import fit_plain
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
-from chelm.library import arc_timing
+from chelm.library import arc_timing, models_of, output_limit
 from chelm.sample import sobol_points, write_rows
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
@@ -38,7 +40,7 @@ def slower(slew, load):
 
 def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=None):
     """Samples, fit files, leakage fit, a written library, omitted.json and a pending list."""
-    timing, omitted = [], []
+    timing, omitted, transitions = [], [], []
     for arc, function in zip(ARCS, (lecture, slower)):
         name = f"{arc['related_pin']}-{arc['pin']}"
         samples = rows_from(function, sobol_points(SLEWS, LOADS))
@@ -55,6 +57,7 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
         group, missed = arc_timing(arc, result, SLEWS, LOADS, samples)
         assert missed is None
         timing.append(group)
+        transitions += models_of(result)[2:]
     (tmp_path / CORNER / "fit" / "leakage.json").write_text(
         json.dumps({"corner": CORNER, "states": {CELL: STATES}}))
 
@@ -64,6 +67,9 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
     record["pins"]["X"] = {"direction": "output", "function": "(A) | (SLEEP)",
                            "related_power_pin": "VPWR", "related_ground_pin": "VGND",
                            "timing": timing}
+    if timing:
+        record["pins"]["X"]["max_capacitance"], _ = output_limit(
+            "X", transitions, [(SLEWS, LOADS)] * len(timing), 1.5)
     if leakage_out:
         omitted.append({"cell": CELL, "arc": "leakage", "table": "leakage_power",
                         "worst_ratio": 1.5, "worst_percent": 15.0})
@@ -225,6 +231,74 @@ def test_capacitance_of_a_corner_left_out_whole(tmp_path):
         check_capacitance(CELLS, CORNER, tmp_path, Kit(), pending=pending)
     pending.write_text(pending.read_text() + f"chelm:liberty:{CORNER}/present  left out\n")
     assert check_capacitance(CELLS, CORNER, tmp_path, Kit(), pending=pending) == []
+
+
+# ----------------------------------------------------------------------------
+# check capacitance: each comparison just either side of its limit
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("written, missed, other", [
+    (0.0020 * 1.0999, False, 0.0021), (0.0020 * 1.1001, True, 0.0021),
+    (0.0020 * 0.9001, False, 0.0019), (0.0020 * 0.8999, True, 0.0019)])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_pin_capacitance_just_either_side_of_ten_percent(edge, written, missed, other):
+    # the other edge's direct value lies within 6% of the written one
+    direct = {"rise": 0.0020, "fall": other} if edge == "rise" else \
+        {"rise": other, "fall": 0.0020}
+    found = capacitance_errors(written, direct)
+    assert found[edge][1] is missed
+    other = "fall" if edge == "rise" else "rise"
+    assert found[other][1] is False
+
+
+@pytest.mark.parametrize("written", [math.nan, 0.0, -0.002, math.inf])
+def test_a_garbled_written_pin_capacitance_misses(written):
+    found = capacitance_errors(written, {"rise": 0.002, "fall": 0.002})
+    assert found["rise"][1] and found["fall"][1]
+
+
+@pytest.mark.parametrize("direct", [{"rise": 0.002}, {"rise": 0.002, "fall": math.nan},
+                                    {"rise": 0.0, "fall": 0.002}])
+def test_a_garbled_direct_pin_capacitance_fails(direct):
+    with pytest.raises(CheckError, match="direct pin capacitance"):
+        capacitance_errors(0.002, direct)
+
+
+LARGEST = 0.4
+
+
+@pytest.mark.parametrize("share, missed", [
+    (1.0499, False), (1.0501, True), (0.9501, False), (0.9499, True), (1.0, False)])
+@pytest.mark.parametrize("order", [1, -1])
+def test_transition_at_max_capacitance_just_either_side_of_five_percent(share, missed, order):
+    # the other edge is 1.2 ns, 20% short: the slower edge alone is judged
+    rise, fall = (1.5 * share, 1.2)[::order]
+    slew, found = transition_at_limit(0.2, rise, fall, 1.5, LARGEST)
+    assert slew == pytest.approx(1.5 * share) and found is missed
+
+
+@pytest.mark.parametrize("slower, faster, missed", [
+    (1.5, 1.3, False),   # the faster edge alone would be short
+    (1.6, 1.5, True),    # the faster edge alone would pass
+])
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_slower_edge_at_max_capacitance_is_judged_in_either_order(slower, faster, missed,
+                                                                     order):
+    rise, fall = (slower, faster)[::order]
+    assert transition_at_limit(0.2, rise, fall, 1.5, LARGEST) == (slower, missed)
+
+
+@pytest.mark.parametrize("limit, share, missed", [
+    (LARGEST, 0.9499, False), (LARGEST * (1 - 0.9e-6), 0.9499, False),
+    (LARGEST * (1 - 1.1e-6), 0.9499, True), (LARGEST, 1.0501, True), (LARGEST, 0.5, False)])
+def test_a_short_transition_passes_only_at_the_largest_load(limit, share, missed):
+    assert transition_at_limit(limit, 1.5 * share, 1.0, 1.5, LARGEST)[1] is missed
+
+
+@pytest.mark.parametrize("values", [
+    (0.2, math.nan, 1.0), (0.2, 1.0, 0.0), (-0.2, 1.0, 1.0), (math.inf, 1.0, 1.0)])
+def test_a_garbled_transition_or_limit_fails(values):
+    with pytest.raises(CheckError, match="cannot be judged"):
+        transition_at_limit(*values, 1.5, LARGEST)
 
 
 # ----------------------------------------------------------------------------

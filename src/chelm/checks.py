@@ -2,6 +2,7 @@
 # checks.py  The project's own checks on the written library
 # ----------------------------------------------------------------------------
 import json
+import math
 from pathlib import Path
 
 import numpy as np
@@ -287,6 +288,44 @@ def _number(pin, name: str) -> float | None:
     return None if value is None else float(value)
 
 
+def _positive(value) -> bool:
+    return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+
+
+def capacitance_errors(written: float, direct: dict) -> dict[str, tuple[float, bool]]:
+    """Error in percent of the written pin capacitance against each edge of the direct
+    run, and whether it is over the allowance. A written value that is not a positive
+    number misses."""
+    if sorted(direct) != ["fall", "rise"] or not all(_positive(v) for v in direct.values()):
+        raise CheckError(f"the direct pin capacitance run gave {direct!r}")
+    found = {}
+    for edge in ("rise", "fall"):
+        if not _positive(written):
+            found[edge] = (math.inf, True)
+            continue
+        error = abs(written - direct[edge]) / direct[edge] * 100
+        found[edge] = (error, error > PIN_CAPACITANCE_PERCENT)
+    return found
+
+
+def transition_at_limit(limit: float, rise: float, fall: float, default_max: float,
+                        largest: float) -> tuple[float, bool]:
+    """The slower output transition of the direct run at max_capacitance, and whether it
+    misses default_max_transition by more than the allowance. Falling short is allowed
+    only at the grid's largest load, beyond which nothing is characterised."""
+    values = {"max_capacitance": limit, "rise_transition": rise, "fall_transition": fall,
+              "default_max_transition": default_max, "largest load": largest}
+    garbled = [f"{name} {value!r}" for name, value in values.items() if not _positive(value)]
+    if garbled:
+        raise CheckError(f"max_capacitance cannot be judged: {', '.join(garbled)}")
+    slew = max(rise, fall)
+    reaches = slew > default_max * (1 + MAX_TRANSITION_PERCENT / 100)
+    short = slew < default_max * (1 - MAX_TRANSITION_PERCENT / 100)
+    # the written value carries seven digits
+    at_box_edge = abs(limit - largest) <= 1e-6 * largest
+    return slew, reaches or (short and not at_box_edge)
+
+
 def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                       folder: Path | None = None,
                       pending: Path = Path("signoff/pending")) -> list[str]:
@@ -354,26 +393,22 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                 failures.append(f"{data['cell']} pin {pin} has no capacitance")
                 continue
             measured = direct_result(results[deck.name]["values"])
-            for edge, value in measured.items():
-                error = abs(written - value) / value * 100
+            for edge, (error, missed) in capacitance_errors(written, measured).items():
                 lines.append(f"{data['cell']} {pin} capacitance {written:.5f} pF, direct {edge} "
-                             f"{value:.5f} pF, {error:.1f}%")
-                if error > PIN_CAPACITANCE_PERCENT:
+                             f"{measured[edge]:.5f} pF, {error:.1f}%")
+                if missed:
                     failures.append(lines[-1])
         else:
             _, data, output, limit, arc, single, planned = job
             row = collect(single, planned, results, settings["vdd"])[0][0]
-            slew = max(row["rise_transition"], row["fall_transition"])
+            largest = max(liberty.grids(data["cell"], arc["related_pin"], output)[1])
+            slew, missed = transition_at_limit(limit, row["rise_transition"],
+                                               row["fall_transition"], default_max, largest)
             lines.append(f"{data['cell']} {output} max_capacitance {limit:.5f} pF: direct "
                          f"transition {slew:.4f} ns against {default_max} ns "
                          f"({arc['related_pin']}-{output} at slew "
                          f"{single[0].points[0].slew:.4g} ns)")
-            reaches = slew > default_max * (1 + MAX_TRANSITION_PERCENT / 100)
-            short = slew < default_max * (1 - MAX_TRANSITION_PERCENT / 100)
-            # the written value carries seven digits
-            largest = max(liberty.grids(data["cell"], arc["related_pin"], output)[1])
-            at_box_edge = abs(limit - largest) <= 1e-6 * largest
-            if reaches or (short and not at_box_edge):
+            if missed:
                 failures.append(lines[-1])
     for line in lines:
         print(line)
