@@ -6,13 +6,16 @@ import math
 
 import pytest
 
+from chelm import library
 from chelm.checks import (CheckError, arc_key, capacitance_errors, check_capacitance,
                           check_written, pending_rows, transition_at_limit)
+from chelm.discover import discover
 from chelm.fit import fit_plain
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
-from chelm.library import arc_timing, models_of, output_limit
-from chelm.sample import sobol_points, write_rows
+from chelm.library import arc_timing, cell_record, models_of, output_limit
+from chelm.model import fit_path
+from chelm.sample import samples_path, sobol_points, write_rows
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 
@@ -234,6 +237,34 @@ def test_capacitance_of_a_corner_left_out_whole(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# max_capacitance in check written
+# ----------------------------------------------------------------------------
+def test_an_output_with_written_arcs_needs_its_max_capacitance(tmp_path):
+    pending = build_tree(tmp_path)
+    edit_library(tmp_path, "      max_capacitance : 0.2236523;\n", "")
+    assert check(tmp_path, pending) == [f"{CELL} pin X: has written arcs but no "
+                                        "max_capacitance"]
+
+
+@pytest.mark.parametrize("value, message", [
+    ("abc", "max_capacitance 'abc' is not a number"),
+    ("-0.2236523", "max_capacitance -0.223652 pF is not a positive load"),
+    ("0", "max_capacitance 0 pF is not a positive load"),
+])
+def test_a_garbled_max_capacitance_fails(tmp_path, value, message):
+    pending = build_tree(tmp_path)
+    edit_library(tmp_path, "max_capacitance : 0.2236523;", f"max_capacitance : {value};")
+    assert check(tmp_path, pending) == [f"{CELL} pin X: {message}"]
+
+
+def test_max_capacitance_on_a_pin_without_arcs_fails(tmp_path):
+    pending = build_tree(tmp_path)
+    edit_library(tmp_path, "direction : input;", "direction : input;\n      max_capacitance : 0.1;")
+    assert check(tmp_path, pending) == [f"{CELL} pin A: max_capacitance 0.1 pF is written, "
+                                        "but no arc"]
+
+
+# ----------------------------------------------------------------------------
 # check capacitance: each comparison just either side of its limit
 # ----------------------------------------------------------------------------
 @pytest.mark.parametrize("written, missed, other", [
@@ -299,6 +330,60 @@ def test_a_short_transition_passes_only_at_the_largest_load(limit, share, missed
 def test_a_garbled_transition_or_limit_fails(values):
     with pytest.raises(CheckError, match="cannot be judged"):
         transition_at_limit(*values, 1.5, LARGEST)
+
+
+# ----------------------------------------------------------------------------
+# check capacitance on a written corner, through ngspice
+# ----------------------------------------------------------------------------
+@pytest.fixture
+def written_corner(tmp_path, tt_fits, monkeypatch):
+    """inputiso1p_1 written at tt from lecture-form fits whose transitions stay under
+    default_max_transition over the kit grid, so max_capacitance is its largest load."""
+    kit = Kit()
+    data = discover(CELL, tmp_path, kit)
+    liberty = KitLiberty(kit.liberty(CORNER))
+    folder = tmp_path / CORNER / "fit"
+    folder.mkdir(parents=True)
+    (folder / "devices.json").write_text(json.dumps(tt_fits))
+    for arc in data["arcs"]:
+        slews, loads = liberty.grids(CELL, arc["related_pin"], arc["pin"])
+        samples = rows_from(lecture, sobol_points(slews, loads))
+        write_rows(samples_path(tmp_path, CORNER, CELL, arc), samples)
+        result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
+        result.update({"cell": CELL, "arc": f"{arc['related_pin']}-{arc['pin']}"})
+        fit_path(tmp_path, CORNER, CELL, arc).write_text(json.dumps(result))
+
+    # leakage has a check of its own
+    monkeypatch.setattr(library, "leakage_record", lambda *args: ({}, None))
+    record, omitted = cell_record(data, CORNER, tmp_path, kit, liberty, tt_fits)
+    assert omitted == []
+    assert record["pins"]["X"]["max_capacitance"] == max(liberty.grids(CELL, "A", "X")[1])
+    header = library_group(f"chelm_{CORNER}", liberty.header, liberty.voltage_map,
+                           corner_of(CORNER), 1e-15, table_shapes([record]))
+    lib = tmp_path / "lib" / CORNER
+    single = write_cell(lib / f"{CELL}.lib", header, cell_group(record))
+    (lib / "chelm.lib").write_text(merge([single]))
+    pending = tmp_path / "pending"
+    pending.write_text(f"energy:{CORNER}  no internal_power yet\n")
+    return data, pending
+
+
+def test_capacitance_of_a_written_corner(tmp_path, written_corner):
+    data, pending = written_corner
+
+    # At a 1.5 ns ramp the direct A to X transition crosses 1.5 ns near 0.142 pF: scratch
+    # runs of these decks gave 1.371 ns at 0.130 pF, 1.581 ns at 0.150 pF and 1.736 ns at
+    # the grid's largest load, where the lecture-form fits put max_capacitance.
+    failures = check_capacitance([data], CORNER, tmp_path, Kit(), pending=pending)
+    assert len(failures) == 1
+    assert failures[0].startswith(f"{CELL} X max_capacitance 0.16481 pF: direct transition "
+                                  "1.7")
+    edit_library(tmp_path, "max_capacitance : 0.164805;", "max_capacitance : 0.142;")
+    assert check_capacitance([data], CORNER, tmp_path, Kit(), pending=pending) == []
+
+    edit_library(tmp_path, "      max_capacitance : 0.142;\n", "")
+    assert check_capacitance([data], CORNER, tmp_path, Kit(), pending=pending) == [
+        f"{CELL} pin X: has written arcs but no max_capacitance"]
 
 
 # ----------------------------------------------------------------------------

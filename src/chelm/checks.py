@@ -209,6 +209,9 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
                     if pair in timings:
                         failures.append(f"{cell}: two timing groups from {pair[1]} to {pair[0]}")
                     timings[pair] = timing
+                fault = _max_capacitance_fault(pin)
+                if fault:
+                    failures.append(f"{cell} pin {_text(pin.args[0])}: {fault}")
         discovered = {(a["pin"], a["related_pin"]) for a in data["arcs"]}
         for pin, related in sorted(set(timings) - discovered):
             failures.append(f"{cell}: timing group from {related} to {pin} is no discovered arc")
@@ -288,6 +291,23 @@ def _number(pin, name: str) -> float | None:
     return None if value is None else float(value)
 
 
+def _max_capacitance_fault(pin) -> str | None:
+    """What is wrong with a pin's max_capacitance: missing on an output with written
+    arcs, written on a pin without one, or not a positive load."""
+    arcs = bool(pin.get_groups("timing"))
+    try:
+        value = _number(pin, "max_capacitance")
+    except (TypeError, ValueError):
+        return f"max_capacitance '{_text(pin['max_capacitance'])}' is not a number"
+    if value is None:
+        return "has written arcs but no max_capacitance" if arcs else None
+    if not arcs:
+        return f"max_capacitance {value:g} pF is written, but no arc"
+    if not (math.isfinite(value) and value > 0):
+        return f"max_capacitance {value:g} pF is not a positive load"
+    return None
+
+
 def _positive(value) -> bool:
     return isinstance(value, (int, float)) and math.isfinite(value) and value > 0
 
@@ -361,9 +381,13 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
         jobs.append(("pin", data, pin, pins, deck))
 
         for output in data["outputs"]:
-            limit = _number(pins[output], "max_capacitance")
-            if limit is None:
+            if not pins[output].get_groups("timing"):
                 continue
+            fault = _max_capacitance_fault(pins[output])
+            if fault:
+                failures.append(f"{data['cell']} pin {output}: {fault}")
+                continue
+            limit = _number(pins[output], "max_capacitance")
             # the arc and slew whose modelled transition set the limit
             written = [a for a in data["arcs"] if a["pin"] == output
                        and any(str(t["related_pin"]).strip('"') == a["related_pin"]
