@@ -10,7 +10,7 @@ from chelm import library
 from chelm.checks import (CheckError, arc_key, capacitance_errors, check_capacitance,
                           check_written, pending_rows, transition_at_limit)
 from chelm.discover import discover
-from chelm.fit import fit_plain
+from chelm.fit import TABLES, fit_plain
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
 from chelm.library import arc_timing, cell_record, models_of, output_limit
@@ -338,7 +338,8 @@ def test_a_garbled_transition_or_limit_fails(values):
 @pytest.fixture
 def written_corner(tmp_path, tt_fits, monkeypatch):
     """inputiso1p_1 written at tt from lecture-form fits whose transitions stay under
-    default_max_transition over the kit grid, so max_capacitance is its largest load."""
+    default_max_transition over the kit grid, so max_capacitance is its largest load.
+    SLEEP to X has the greater delays and A to X the greater transitions."""
     kit = Kit()
     data = discover(CELL, tmp_path, kit)
     liberty = KitLiberty(kit.liberty(CORNER))
@@ -348,6 +349,10 @@ def written_corner(tmp_path, tt_fits, monkeypatch):
     for arc in data["arcs"]:
         slews, loads = liberty.grids(CELL, arc["related_pin"], arc["pin"])
         samples = rows_from(lecture, sobol_points(slews, loads))
+        if arc["related_pin"] == "SLEEP":
+            for row in samples:
+                row.update({t: row[t] * (1.3 if t.startswith("cell_") else 0.8)
+                            for t in TABLES})
         write_rows(samples_path(tmp_path, CORNER, CELL, arc), samples)
         result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
         result.update({"cell": CELL, "arc": f"{arc['related_pin']}-{arc['pin']}"})
@@ -378,6 +383,8 @@ def test_capacitance_of_a_written_corner(tmp_path, written_corner):
     assert len(failures) == 1
     assert failures[0].startswith(f"{CELL} X max_capacitance 0.16481 pF: direct transition "
                                   "1.7")
+    # the run is on the arc and slew of the greatest modelled transition
+    assert failures[0].endswith("(A-X at slew 1.5 ns)")
     edit_library(tmp_path, "max_capacitance : 0.164805;", "max_capacitance : 0.142;")
     assert check_capacitance([data], CORNER, tmp_path, Kit(), pending=pending) == []
 
