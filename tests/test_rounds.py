@@ -6,9 +6,8 @@ import pytest
 
 from chelm import rounds
 from chelm.fit import TABLES, fit_arc
-from chelm.process import Process, inputs
-from chelm.rounds import (ROUND_POINTS, candidates, choose, next_points, position, state,
-                          stops)
+from chelm.process import Process, inputs, noise_bound
+from chelm.rounds import ROUND_POINTS, candidates, choose, next_points, position, state
 from chelm.sample import Point, sobol_points, transient_count
 
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
@@ -102,21 +101,18 @@ def test_the_chooser_refuses_garbled_ratios():
 
 
 # ----------------------------------------------------------------------------
-# Stop rule and round limit
+# Round limit
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("ratio, validated, stopped", [
-    (0.2499, 0.3, True), (0.2501, 0.3, False), (0.25, 0.5, True),
-    (0.1, 0.4999, True), (0.1, 0.5001, False), (0.2501, 0.5001, False)])
-def test_stop_ratio_and_cross_validated_worst_just_either_side(ratio, validated, stopped):
-    assert stops(ratio, validated) is stopped
-
-
-def fake_state(ratio, validated):
+def fake_state(ratio, validated, written=None):
     def found(result, slews, loads):
         points = candidates(slews, loads)
         return {"points": points, "ratios": np.full(len(points), ratio),
-                "stop_ratio": ratio, "cross_validated_worst": validated, "refined": True}
+                "stop_ratio": ratio, "cross_validated_worst": validated, "refined": True,
+                "written": written, "refine_error": None}
     return found
+
+
+NO_JUDGES = {"judges": [], "written": None, "refine_error": None, "judged": []}
 
 
 @pytest.fixture
@@ -129,45 +125,42 @@ def start_rows():
     (0, 0, "round limit")])
 def test_round_limit_just_reached_and_just_not(monkeypatch, start_rows, done, limit, decision):
     monkeypatch.setattr(rounds, "state", fake_state(0.9, 0.9))
-    points, record = next_points(start_rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.01),
-                                 SLEWS, LOADS, done, limit)
+    points, record, _ = next_points(start_rows, {"rise": PHYSICS, "fall": PHYSICS},
+                                    noise_of(0.01), SLEWS, LOADS, done, limit,
+                                    NO_JUDGES if done else None)
     assert record["decision"] == decision
     assert len(points) == (ROUND_POINTS if decision == "round" else 0)
-
-
-@pytest.mark.parametrize("ratio, decision", [(0.2499, "stop"), (0.2501, "round")])
-def test_stop_ratio_just_either_side_decides_the_round(monkeypatch, start_rows, ratio,
-                                                        decision):
-    monkeypatch.setattr(rounds, "state", fake_state(ratio, 0.3))
-    points, record = next_points(start_rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.01),
-                                 SLEWS, LOADS, 0)
-    assert record["decision"] == decision and record["stop_ratio"] == ratio
 
 
 # ----------------------------------------------------------------------------
 # Whole rounds on a synthetic arc
 # ----------------------------------------------------------------------------
-def run_rounds(rows, function, share, limit=rounds.ROUNDS):
-    """The rounds as chelm sample runs them, with function standing in for ngspice."""
-    rows, records = list(rows), []
+def run_rounds(rows, function, share, limit=rounds.ROUNDS, judge_function=None):
+    """The rounds as chelm sample runs them, with function standing in for ngspice
+    (judge_function at the judges, where given); the rows, the records, and what each
+    step kept to score its judges."""
+    rows, records, kept = list(rows), [], [None]
     for done in range(limit + 1):
-        points, record = next_points(rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(share),
-                                     SLEWS, LOADS, done, limit)
+        points, record, step = next_points(rows, {"rise": PHYSICS, "fall": PHYSICS},
+                                           noise_of(share), SLEWS, LOADS, done, limit, kept[-1])
         records.append(record)
+        kept.append(step)
         if not points:
             break
-        rows += rows_at([Point(s, c, "train", done + 1) for s, c in points], function)
-    return rows, records
+        judges = {(j["slew"], j["load"]) for j in record["judges"]}
+        for s, c in points:
+            at = judge_function if judge_function and (s, c) in judges else function
+            rows += rows_at([Point(s, c, "train", done + 1)], at)
+    return rows, records, kept[1:]
 
 
 def test_held_out_values_change_no_choice_of_any_round():
     start = sobol_points(SLEWS, LOADS)
-    rows, records = run_rounds(rows_at(start), bumped, 0.01, limit=2)
+    rows, records, _ = run_rounds(rows_at(start), bumped, 0.01, limit=2)
     changed = [dict(r, **{t: r[t] * 1.8 for t in TABLES}) if r["role"] == "held_out" else r
                for r in rows_at(start)]
-    again_rows, again = run_rounds(changed, bumped, 0.01, limit=2)
-    assert [r.get("points") for r in again] == [r.get("points") for r in records]
-    assert [r["decision"] for r in again] == [r["decision"] for r in records]
+    again_rows, again, _ = run_rounds(changed, bumped, 0.01, limit=2)
+    assert again == records
     first = fit_arc(rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.01))
     second = fit_arc(again_rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.01))
     for table in TABLES:
@@ -179,20 +172,19 @@ def test_held_out_values_change_no_choice_of_any_round():
 def test_rounds_stop_on_a_noisy_table():
     # values spread over 0.26 of the bound, so the noise term's deviation is 0.26 at
     # least: the deviation scikit-learn predicts, noise included, never falls under
-    # 0.25, while the latent deviation does
+    # 0.25, while the latent deviation does, and every judge carries the spread
     def noisy(slew, load):
         return bumped(slew, load, noise=0.13)
 
-    rows, records = run_rounds(rows_at(sobol_points(SLEWS, LOADS), noisy), noisy, 0.26)
+    rows, records, _ = run_rounds(rows_at(sobol_points(SLEWS, LOADS), noisy), noisy, 0.26)
     assert records[-1]["decision"] == "stop", records
+    assert records[-1]["round"] >= 1 and records[-1]["judge_worst"] <= rounds.STOP_JUDGE
     result = fit_arc(rows, {"rise": PHYSICS, "fall": PHYSICS}, noise_of(0.26))
     found = state(result, SLEWS, LOADS)
     assert found["stop_ratio"] <= rounds.STOP_RATIO
-    bound_space = [t for t in TABLES if result["tables"][t]["space"] == "bound"]
-    assert bound_space
-    for table in bound_space:
-        noise = result["tables"][table]["process"]["noise"]
-        assert np.sqrt(noise) >= 0.26 * (1 - 1e-9)
+    for table in TABLES:
+        entry = result["tables"][table]
+        assert entry["process"]["noise"] >= noise_bound(entry["space"], 0.26) * (1 - 1e-9)
 
 
 def test_transients_count_start_rounds_and_held_out_apart():

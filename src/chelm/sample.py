@@ -792,9 +792,10 @@ def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, po
                   rows: dict, floor: dict, steps: Steps | None, stops: dict,
                   limit: int) -> dict:
     """Rounds of training points where each arc's correction is unsure. Each round fits
-    both layers of every arc that has not stopped on its training rows alone, runs the
-    chosen points in decks of their cell and slew band, and adds their rows. rows is
-    extended in place; the record of every fit that decided is returned."""
+    both layers of every arc that has not stopped on its training rows alone, scores
+    the last round's judges against the tables of the fit before, runs the new judges
+    and chosen points in decks of their cell and slew band, and adds their rows. rows
+    is extended in place; the record of every fit that decided is returned."""
     from .model import arc_physics, device_fit
     from .rounds import next_points
     corner = corner_of(corner_name)
@@ -804,6 +805,7 @@ def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, po
                for data in cells for arc in data["arcs"]}
     record = {data["cell"]: {arc_name(arc): [] for arc in data["arcs"]} for data in cells}
     active = {(data["cell"], arc_name(arc)) for data in cells for arc in data["arcs"]}
+    judging = {}
 
     for done in range(limit + 1):
         chosen = {}
@@ -813,8 +815,9 @@ def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, po
                 if key not in active:
                     continue
                 slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
-                points, entry = next_points(rows[key], physics[key], floor[key[0]][key[1]],
-                                            slews, loads, done, limit)
+                points, entry, judging[key] = next_points(
+                    rows[key], physics[key], floor[key[0]][key[1]], slews, loads, done, limit,
+                    judging.get(key))
                 record[key[0]][key[1]].append(entry)
                 if points:
                     chosen[key] = [Point(s, c, "train", done + 1) for s, c in points]
