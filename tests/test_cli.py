@@ -187,6 +187,43 @@ def test_the_core_seconds_table_keeps_its_columns_and_plurals(tmp_path, monkeypa
     assert table[3].split() == ["total", "716.8", "s"]
 
 
+def round_entry(number, judge_worst, decision, judged=True):
+    return {"round": number, "fitted": 30 + 8 * number, "stop_ratio": 0.31,
+            "cross_validated_worst": 1.27, "decision": decision, "judge_worst": judge_worst,
+            "judged": [{"share": judge_worst}] if judged and number else []}
+
+
+def test_chelm_sample_prints_the_rounds_used_and_the_judge_worst_of_each(
+        tmp_path, monkeypatch, capsys):
+    import chelm.leakage
+    import chelm.model
+    import chelm.pool
+    import chelm.sample
+    path = tmp_path / "list.txt"
+    path.write_text("lpflow_inputiso1p_1 built\n")
+    monkeypatch.setattr(cli, "load_discovery", lambda build, cell: {"cell": cell, "arcs": []})
+    monkeypatch.setattr(chelm.pool, "Pool", CountingPool)
+    monkeypatch.setattr(chelm.sample, "sample_devices", lambda *args, **kwargs: None)
+    monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
+    monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
+    rounds = {"cell_a": {"A-X": [round_entry(0, None, "round"), round_entry(1, 0.73, "round"),
+                                 round_entry(2, 0.41, "stop")],
+                         "B-X": [round_entry(0, None, "round"), round_entry(1, None, "round"),
+                                 round_entry(2, 0.2, "round"),
+                                 round_entry(3, 0.1, "round limit")]}}
+    monkeypatch.setattr(chelm.sample, "sample_arcs", lambda *args, **kwargs: {
+        "written": {}, "transients": {}, "rounds": rounds,
+        "window": {"copy": "copy 1", "node": "out1r", "share": 0.5, "taus": 4.0}})
+    assert main(["--build", str(tmp_path), "sample", "--cells", str(path)]) == 0
+    out = capsys.readouterr().out
+    lines = {line.split()[0]: line for line in out.splitlines() if line.startswith("  cell_a:")}
+    assert lines["cell_a:A-X"].split(None, 1)[1] == (
+        "2 used: 30 - 0.31 1.27 round; 38 0.73 0.31 1.27 round; 46 0.41 0.31 1.27 stop")
+    assert lines["cell_a:B-X"].split(None, 1)[1] == (
+        "3 used: 30 - 0.31 1.27 round; 38 unscored 0.31 1.27 round; 46 0.20 0.31 1.27 round; "
+        "54 0.10 0.31 1.27 round limit")
+
+
 # ----------------------------------------------------------------------------
 # chelm lib --out and chelm check --lib
 # ----------------------------------------------------------------------------

@@ -85,6 +85,16 @@ def command_discover(args, kit):
         print(format_report(data))
 
 
+def judge_text(entry: dict) -> str:
+    """The worst judge of a round record: none before the first round, unscored where
+    the fit before it wrote no table."""
+    if not entry.get("judged"):
+        return "-"
+    if entry["judge_worst"] is None:
+        return "unscored"
+    return f"{entry['judge_worst']:.2f}"
+
+
 def command_sample(args, kit):
     from .kit import corner_of
     from .leakage import sample_leakage
@@ -120,13 +130,14 @@ def command_sample(args, kit):
               f"rounds + {count['held_out']} held-out + {count['regression']} regression + "
               f"{count['noise']} noise")
     if "rounds" in report:
-        print(f"rounds at {args.corner}: fitted points, latent deviation over the bound at its "
-              "largest (stop ratio), cross-validated worst, decision")
+        print(f"rounds at {args.corner}: rounds used, then after each fit the fitted points, "
+              "the worst judge of the round against the tables before it (share of the bound), "
+              "the stop ratio, the cross-validated worst (recorded only) and the decision")
         for cell, arcs in report["rounds"].items():
             for arc, entries in arcs.items():
-                print(f"  {cell + ':' + arc:50s} " + "; ".join(
-                    f"{e['fitted']} {e['stop_ratio']:.2f} {e['cross_validated_worst']:.2f} "
-                    f"{e['decision']}" for e in entries))
+                print(f"  {cell + ':' + arc:50s} {entries[-1]['round']} used: " + "; ".join(
+                    f"{e['fitted']} {judge_text(e)} {e['stop_ratio']:.2f} "
+                    f"{e['cross_validated_worst']:.2f} {e['decision']}" for e in entries))
     use = report["window"]
     print(f"settle windows at {args.corner}: the fullest is {use['copy']}, whose {use['node']} "
           f"settled after {use['share']:.2f} of its window ({use['taus']:.2f} Elmore time "
