@@ -59,24 +59,54 @@ measured value, or 2 ps where that is more.
 
 An arc starts with 40 points (``--n``): 30 training points, with the four box
 corners and eight points on the box edges, and 10 held-out points, half of them
-on the box edges. Each round fits both layers on the training points and
-evaluates the process's latent deviation over the bound, the deviation without
-the white-noise term, at every candidate point: the kit grid, the midpoints
-between its rows and columns, and the rows and columns of the refined table.
-Eight points are taken in order of that ratio, each at least one kit grid step
-from every point taken before it in either axis. They are run in decks of their
-cell and slew band at the band's stop time and step (doc/arc_decks.rst) and
-join the training points.
+on the box edges. Each round fits both layers on the training points and adds
+eight training points: five judges drawn as below, and three taken in order of
+the process's latent deviation over the bound, the deviation without the
+white-noise term, at every candidate point (the kit grid, the midpoints between
+its rows and columns, and the rows and columns of the refined table), each at
+least one kit grid step from every point taken before it in either axis. The
+points are run in decks of their cell and slew band at the band's stop time and
+step (doc/arc_decks.rst) and join the training points.
 
-An arc stops early only when the largest ratio (the stop ratio) is 0.25 or less
-and its cross-validated worst on the training points is 0.5 of the bound or
-less, because the deviation alone was found overconfident at review. Otherwise
-it stops after 3 rounds, at 54 training points. ``chelm sample`` records the
-fitted points, the stop ratio, the cross-validated worst and the decision of
-every round in ``samples/rounds.json``, and ``chelm fit`` refits from the stored
-points. The held-out and regression points enter no fit, no choice of space,
-point or stop; a test changes every held-out value and finds every choice
-unchanged.
+The judges sample the lattice of the kit grid and its midpoints (13 by 13 nodes
+on a 7 by 7 grid) in five strata, one judge each. The strata are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stratum
+     - nodes
+   * - four corner blocks
+     - the 3 by 3 nodes at each corner of the box
+   * - largest slew row, odd rounds
+     - the last row (largest slew) outside the corner blocks
+   * - largest load column, even rounds
+     - the last column (largest load) outside the corner blocks
+
+Within a stratum the nodes are taken in the order in which a scrambled Sobol
+draw over the lattice (seed 20261221) first meets them. A node is passed over
+when a training, held-out or regression point lies on it, when an earlier round
+judged it, or when this round has already taken it. A stratum with no node left
+is skipped, the round record names it, and the latent deviation takes the
+round's remaining points. The deviation's points are taken from the same
+candidates less the judges, so a held-out or regression node never becomes a
+training point.
+
+A judge is scored before it joins the fit. Its measured value is compared, in
+all four tables and as a share of the bound, with the tables that the fit which
+chose its round would write: refined as ``chelm lib`` refines them and read
+back bilinearly. After round r (r of 1 or more) an arc stops when every judge of
+round r lies within 0.5 of the bound and the stop ratio (the largest latent
+deviation over the bound at the candidates) of the fit after round r is 0.25 or
+less. Otherwise it stops after 3 rounds, at 54 training points and 136
+transients. The cross-validated worst is recorded and printed, and decides
+nothing. ``chelm sample`` records for every round the fitted points, each judge
+with its share and worst table, the stop ratio, the cross-validated worst, the
+decision, the next round's judges and points and any skipped stratum in
+``samples/rounds.json``, and ``chelm fit`` refits from the stored points. The
+held-out and regression points enter no fit, no choice of space, point or stop.
+Tests change every held-out and regression value and find every choice, judge
+and decision unchanged.
 
 A table is written on the kit grid with a row or column added wherever bilinear
 interpolation of the model is off by more than 0.2 of the bound, up to 41 a
@@ -155,7 +185,9 @@ keeps the hyperparameters of the full fit and a fold that drops a box corner
 extrapolates. Every arc at every corner ran its three rounds in the CI run of
 record (section 5); only isobufsrc_4 A-X at ff_n40C_1v95 met the stop rule, and
 only after its third round. The early stop saves nothing yet, and the rounds
-cost their full 48 transients an arc.
+cost their full 48 transients an arc. That run used the earlier stop rule on the
+cross-validated worst. The judged stop of section 2 has not yet been run on the
+kit, and its rounds and transients per arc are still to be measured.
 
 5. Adoption and the lecture's verdict
 =====================================
