@@ -181,7 +181,10 @@ def test_strata_rotate_between_the_last_row_and_the_last_column(number, fifth):
     judges, skipped = pick_judges(SLEWS, LOADS, number, [])
     assert not skipped and [j["stratum"] for j in judges][4] == fifth
     i, j = node_of(judges[4]["slew"], judges[4]["load"])
-    assert (i == last and 3 <= j < SIZE[1] - 3) if number % 2 else (j == last and 3 <= i < SIZE[0] - 3)
+    if number % 2:
+        assert i == last and 3 <= j < SIZE[1] - 3
+    else:
+        assert j == last and 3 <= i < SIZE[0] - 3
     for judge in judges[:4]:
         i, j = node_of(judge["slew"], judge["load"])
         assert (i < 3 or i >= SIZE[0] - 3) and (j < 3 or j >= SIZE[1] - 3)
@@ -219,7 +222,8 @@ def test_a_stratum_without_a_free_node_is_skipped_and_the_round_still_has_its_po
     nodes = lattice(SLEWS, LOADS)
     block = dict(strata(SIZE, 1))["largest slew, largest load block"]
     rows = start_rows() + rows_at([Point(*nodes[k], "train", 1) for k in sorted(block)])
-    found = {"points": candidates(SLEWS, LOADS), "ratios": np.full(len(candidates(SLEWS, LOADS)), 0.5)}
+    points = candidates(SLEWS, LOADS)
+    found = {"points": points, "ratios": np.full(len(points), 0.5)}
     judges, points, skipped = plan_round(found, rows, SLEWS, LOADS, 2, [])
     assert skipped == ["largest slew, largest load block"]
     assert len(judges) == JUDGES - 1 and len(judges) + len(points) == ROUND_POINTS
