@@ -60,7 +60,7 @@ measured value, or 2 ps where that is more.
 An arc starts with 40 points (``--n``): 30 training points, with the four box
 corners and eight points on the box edges, and 10 held-out points, half of them
 on the box edges. Each round fits both layers on the training points and adds
-eight training points: five judges drawn as below, and three taken in order of
+eight training points: six judges drawn as below, and two taken in order of
 the process's latent deviation over the bound, the deviation without the
 white-noise term, at every candidate point (the kit grid, the midpoints between
 its rows and columns, and the rows and columns of the refined table), each at
@@ -69,7 +69,8 @@ points are run in decks of their cell and slew band at the band's stop time and
 step (doc/arc_decks.rst) and join the training points.
 
 The judges sample the lattice of the kit grid and its midpoints (13 by 13 nodes
-on a 7 by 7 grid) in five strata, one judge each. The strata are listed below.
+on a 7 by 7 grid) in six strata, one judge each in every round, so a stop after
+any round has seen every stratum. The strata are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -78,9 +79,9 @@ on a 7 by 7 grid) in five strata, one judge each. The strata are listed below.
      - nodes
    * - four corner blocks
      - the 3 by 3 nodes at each corner of the box
-   * - largest slew row, odd rounds
+   * - largest slew row
      - the last row (largest slew) outside the corner blocks
-   * - largest load column, even rounds
+   * - largest load column
      - the last column (largest load) outside the corner blocks
 
 Within a stratum the nodes are taken in the order in which a scrambled Sobol

@@ -166,25 +166,24 @@ def test_the_draw_is_a_fixed_order_of_every_node():
     assert draw_order(SIZE) == order
 
 
-@pytest.mark.parametrize("number, fifth", [(1, "largest slew row"), (2, "largest load column"),
-                                           (3, "largest slew row")])
-def test_strata_rotate_between_the_last_row_and_the_last_column(number, fifth):
+@pytest.mark.parametrize("number", [1, 2, 3])
+def test_every_round_judges_the_four_blocks_the_last_row_and_the_last_column(number):
     found = dict(strata(SIZE, number))
-    assert len(found) == 5 and fifth in found
+    assert len(found) == JUDGES == 6
     blocks = [nodes for name, nodes in found.items() if name.endswith("block")]
     assert [len(nodes) for nodes in blocks] == [9, 9, 9, 9]
     last = SIZE[0] - 1
-    if fifth == "largest slew row":
-        assert found[fifth] == {(last, j) for j in range(3, SIZE[1] - 3)}
-    else:
-        assert found[fifth] == {(i, last) for i in range(3, SIZE[0] - 3)}
+    assert found["largest slew row"] == {(last, j) for j in range(3, SIZE[1] - 3)}
+    assert found["largest load column"] == {(i, SIZE[1] - 1) for i in range(3, SIZE[0] - 3)}
     judges, skipped = pick_judges(SLEWS, LOADS, number, [])
-    assert not skipped and [j["stratum"] for j in judges][4] == fifth
-    i, j = node_of(judges[4]["slew"], judges[4]["load"])
-    if number % 2:
-        assert i == last and 3 <= j < SIZE[1] - 3
-    else:
-        assert j == last and 3 <= i < SIZE[0] - 3
+    assert not skipped
+    names = [j["stratum"] for j in judges]
+    i, j = node_of(judges[names.index("largest slew row")]["slew"],
+                   judges[names.index("largest slew row")]["load"])
+    assert i == last and 3 <= j < SIZE[1] - 3
+    i, j = node_of(judges[names.index("largest load column")]["slew"],
+                   judges[names.index("largest load column")]["load"])
+    assert j == SIZE[1] - 1 and 3 <= i < SIZE[0] - 3
     for judge in judges[:4]:
         i, j = node_of(judge["slew"], judge["load"])
         assert (i < 3 or i >= SIZE[0] - 3) and (j < 3 or j >= SIZE[1] - 3)

@@ -11,8 +11,8 @@ from .sample import grid_points
 from .tables import RefineError
 
 ROUND_POINTS = 8
-# one judge a stratum: four corner blocks and the last row or column
-JUDGES = 5
+# one judge a stratum: four corner blocks, the last row and the last column
+JUDGES = 6
 STOP_RATIO = 0.25
 STOP_JUDGE = 0.5
 JUDGE_SEED = 20261221
@@ -106,8 +106,8 @@ def draw_order(size: tuple[int, int]) -> list[tuple[int, int]]:
 
 def strata(size: tuple[int, int], number: int) -> list[tuple[str, set]]:
     """(name, lattice nodes) of the strata judged in round number: the four corner
-    blocks, and the largest-slew row in odd rounds or the largest-load column in even
-    rounds outside the blocks."""
+    blocks, and the largest-slew row and the largest-load column outside the blocks.
+    Every round judges every stratum, so a stop after any round has seen them all."""
     rows, columns = size
     if min(rows, columns) < 2 * BLOCK + 1:
         raise ValueError(f"a {rows} by {columns} lattice is too small for corner blocks of "
@@ -119,11 +119,8 @@ def strata(size: tuple[int, int], number: int) -> list[tuple[str, set]]:
         for load, load_range in (("least", low_columns), ("largest", high_columns)):
             found.append((f"{slew} slew, {load} load block",
                           {(i, j) for i in slew_range for j in load_range}))
-    if number % 2:
-        found.append(("largest slew row", {(rows - 1, j) for j in range(BLOCK, columns - BLOCK)}))
-    else:
-        found.append(("largest load column",
-                      {(i, columns - 1) for i in range(BLOCK, rows - BLOCK)}))
+    found.append(("largest slew row", {(rows - 1, j) for j in range(BLOCK, columns - BLOCK)}))
+    found.append(("largest load column", {(i, columns - 1) for i in range(BLOCK, rows - BLOCK)}))
     return found
 
 
