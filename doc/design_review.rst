@@ -530,3 +530,132 @@ modelled transition. At ss_100C_1v60 that is SLEEP to X of isobufsrc_4 at 5 ns
 check failed. The check now simulates the arc and slew that set the limit
 (``test_the_limiting_arc_and_slew_are_found_in_either_order``), and the direct
 run there gave 1.504 ns in the CI run of commit d285e18.
+
+6. Review of the model landing
+==============================
+
+A review of main at fcf5014 ran 27 mutations of product code in a copy against
+the tests, and 15 were caught. It also found one own check that passed on
+missing input and what a new user meets on the daily commands. The findings are
+listed in the following table with the fix built here and the test that covers
+each. Each test named fails on fcf5014, or under the mutation named, and passes
+now. The mutations were applied to a scratch copy of this tree and run against
+the test files of the part they touch, not against the whole suite.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - L1
+     - serious
+     - The write rule's ``worst_ratio > 1.0`` made ``> 1.5`` passed every test.
+     - Tests only. A held-out point is set to 0.99 and to 1.01 of its own bound
+       against the written table, above and below the value, in the 5% part and
+       in the 2 ps floor.
+     - ``test_a_held_out_point_just_either_side_of_the_bound_decides_the_write``
+       (catches ``> 1.5`` and ``> 0.98``).
+   * - L2
+     - minor
+     - The round deviation restricted to the two delay tables, ``np.max`` made
+       ``np.min``, the refined rows dropped from the candidates, or the log-space
+       deviation left unscaled passed every test, because every synthetic arc gave
+       its four tables the same values.
+     - Tests only. A synthetic arc carries a bump in one transition table alone,
+       in a hole of the training lattice where a refined row and column cross.
+     - ``test_a_bump_in_one_transition_table_alone_draws_the_first_round_point``,
+       ``test_the_least_sure_table_sets_the_ratio_of_each_candidate``,
+       ``test_a_bump_between_the_kit_rows_is_met_on_the_refined_grid`` (the only
+       one to catch the dropped rows), and
+       ``test_a_log_space_deviation_counts_in_bound_units`` (the only one to catch
+       the unscaled deviation).
+   * - L3
+     - serious
+     - max_capacitance taken from the delay models (``models[:2]``), the limit
+       search cut to 2 slews, or the shared load range made a union passed every
+       test, because no test called the cell record.
+     - The output pin of the cell record is built by ``library.output_pin``,
+       tested on fits whose delays and transitions differ.
+     - ``test_max_capacitance_of_an_output_comes_from_its_transition_tables``,
+       ``test_a_transition_worst_at_an_inner_slew_sets_the_limit``,
+       ``test_max_capacitance_keeps_to_the_loads_every_arc_shares``.
+   * - L4
+     - serious
+     - ``chelm check capacitance`` passed a written output with no
+       max_capacitance, and ``check written`` never read it. ``max(rise, fall)``
+       made ``min``, the 10% pin allowance made 100% and the 5% transition
+       allowance made 50% survived, and the only test ran on a corner left out
+       whole.
+     - Both checks fail an output with written arcs and a missing or non-positive
+       max_capacitance, and ``check written`` fails one on a pin without arcs. The
+       comparisons are functions of their own, tested just either side of each
+       allowance. A real-path test runs the direct decks on inputiso1p_1 at
+       tt_025C_1v80.
+     - ``test_an_output_with_written_arcs_needs_its_max_capacitance``,
+       ``test_pin_capacitance_just_either_side_of_ten_percent``,
+       ``test_transition_at_max_capacitance_just_either_side_of_five_percent``,
+       ``test_the_slower_edge_at_max_capacitance_is_judged_in_either_order``,
+       ``test_capacitance_of_a_written_corner``.
+   * - L5
+     - serious
+     - Rise and fall exchanged in the edge line of the two-layer fit or of the
+       plain fit passed every test, so the lecture form could be fitted on the
+       wrong edge unnoticed.
+     - Tests only, on lecture-form tables with unequal edges (rise 5 kΩ and
+       0.002 pF, fall 2 kΩ and 0.02 pF).
+     - ``test_each_plain_table_is_fitted_on_its_own_edge``,
+       ``test_each_two_layer_table_and_its_lecture_form_take_their_own_edge``.
+   * - L6
+     - minor
+     - The input ramp ignored ``slew_derate_from_library`` (1 in this kit).
+     - A derate other than 1 is refused where the kit Liberty is read, where a
+       ramp is made and where a header is written. Applying it to the ramp alone
+       would leave the written transitions on the other scale.
+     - ``test_a_kit_with_a_slew_derate_of_one_half_is_refused``,
+       ``test_the_slew_derate_just_either_side_of_one``,
+       ``test_a_ramp_from_a_header_whose_derate_is_not_one_is_refused``.
+   * - L7
+     - minor
+     - ``chelm lib --out build/`` wrote every file loose in build/, a second
+       corner overwrote the first, and ``check written`` could not find them.
+     - ``--out OUT`` writes into OUT/CORNER unless OUT already ends in the corner's
+       name; ``--lib`` and the Makefile read by the same rule.
+     - ``test_lib_out_as_typed_keeps_each_corner``,
+       ``test_check_reads_the_folder_that_lib_wrote``.
+   * - L8
+     - minor
+     - An unknown corner was reported as a missing sample file; a cell list of
+       random bytes gave a bare UnicodeDecodeError; ``CELL, built`` took the comma
+       into the name; class names led the messages; "1 decks run"; a broken
+       column in the core-seconds table.
+     - The corner is checked by the parser and the known corners are listed; the
+       list file is named; a cell name with a mark is refused; messages lead with
+       the text; plurals and columns are kept.
+     - ``test_an_unknown_corner_lists_the_known_ones``,
+       ``test_a_cell_list_of_random_bytes_names_the_file``,
+       ``test_a_mark_in_the_cell_name_is_refused``,
+       ``test_main_prints_the_message_without_a_class_name``,
+       ``test_the_core_seconds_table_keeps_its_columns_and_plurals``.
+   * - L9
+     - minor
+     - The README gave no run times, did not say that the plain netlists carry
+       no layout parasitics, and did not explain the columns of ``chelm fit``.
+     - README sections on the bias against the kit's tables per corner, the step
+       times of a named run and the columns of ``chelm fit``.
+     - None (prose).
+   * - L10
+     - minor
+     - ``chelm sample`` printed nothing for 21 minutes, and Ctrl-C took about five
+       minutes and printed a traceback, because ngspice in batch mode ignores
+       SIGINT (C7 of the plan's review).
+     - See section 7.
+     - See section 7.
+   * - L11
+     - minor
+     - ``chelm --help`` took 5 to 9 s because the parser imported scikit-learn.
+     - The parser's defaults live in a module that imports no fitting library.
+     - ``test_help_and_discover_load_no_fitting_library``.
