@@ -15,12 +15,14 @@ from chelm.fit import bound, fit_arc
 from chelm.library import arc_tables
 from chelm.kit import Kit, KitError, KitLiberty, corner_of
 from chelm.model import arc_physics
+from chelm.netlist import read_subckt
 from chelm.pool import Deck, Pool, SimulationError
+from chelm.leakage import STACK_DEVICE
 from chelm.sample import (NOISE_LIMIT, NOISE_STEPS, SETTLED, T1, WINDOW_FLOOR, WINDOW_MARGIN,
                           Copy, Job, Point, _ramp, band_plans, bands, cell_decks, check_noise,
                           collect, copy_index, drive, elmore_time, grid_points, measured_nodes,
-                          noise_floor, noise_points, read_noise, settle_window, settled,
-                          sobol_points, window_use)
+                          noise_floor, noise_points, read_noise, sample_devices, settle_window,
+                          settled, sobol_points, window_use)
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS = [0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805]
@@ -564,3 +566,27 @@ def test_a_written_table_entry_agrees_with_a_direct_run(tmp_path, tt_fits):
     for table in TABLES:
         assert abs(written[table] - direct[table]) <= float(bound(direct[table])), \
             (table, written[table], direct[table])
+
+
+# ----------------------------------------------------------------------------
+# Device sweeps of a short cell list
+# ----------------------------------------------------------------------------
+class SweepPool:
+    def __init__(self):
+        self.decks = []
+
+    def run(self, decks):
+        self.decks += decks
+        return {deck.name: {} for deck in decks}
+
+
+@pytest.mark.parametrize("cell, added", [("sky130_fd_sc_hd__lpflow_isobufsrc_4", True),
+                                         ("sky130_fd_sc_hd__lpflow_clkinvkapwr_2", False)])
+def test_the_stack_device_is_swept_for_any_cell_list(tmp_path, cell, added):
+    kit = Kit()
+    data = discover(cell, tmp_path, kit)
+    own = {(d.model, d.w, d.l) for d in read_subckt(Path(data["netlist"]), cell).devices}
+    path = sample_devices([data], "tt_025C_1v80", tmp_path, kit, pool=SweepPool())
+    swept = [tuple(entry) for entry in json.loads(Path(path).read_text())["flavours"]]
+    assert (STACK_DEVICE in own) is not added
+    assert sorted(swept) == sorted(own | {STACK_DEVICE})

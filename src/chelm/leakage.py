@@ -293,6 +293,10 @@ def solve_state(devices: list[Device], levels: dict, fits: dict, junctions: dict
             "junction_w": power["junction"], "power_w": power["channel"] + power["junction"]}
 
 
+# device of the two-high stack whose leakage ratio is reported
+STACK_DEVICE = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
+
+
 def stack_ratio(fit: dict, model: str, w: float, l: float) -> dict:
     """Off current of one device over that of a two-high stack of the same."""
     vdd = fit["vdd"]
@@ -335,7 +339,7 @@ def fit_leakage(cells: list[dict], corner: str, build: Path, fits: dict) -> list
                                  "channel_nw": solved["channel_w"] * 1e9,
                                  "junction_nw": solved["junction_w"] * 1e9})
 
-    model, w, l = "sky130_fd_pr__nfet_01v8", 0.42, 0.15
+    model, w, l = STACK_DEVICE
     key = flavour_key(model, w, l)
     if key not in fits:
         raise LeakageError(f"no device fit for {key}, the stack of the ratio")

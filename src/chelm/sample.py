@@ -546,10 +546,16 @@ def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                    pool: Pool | None = None) -> Path:
     """The iv and cap sweeps of every device flavour (model, W, L) of the cells'
     netlist copies, kept as ngspice gave them."""
-    from .devices import sweep_decks
+    from .devices import flavour_key, sweep_decks
+    from .leakage import STACK_DEVICE
     from .netlist import read_subckt
-    entries = sorted({(d.model, d.w, d.l) for data in cells
-                      for d in read_subckt(Path(data["netlist"]), data["cell"]).devices})
+    entries = {(d.model, d.w, d.l) for data in cells
+               for d in read_subckt(Path(data["netlist"]), data["cell"]).devices}
+    # The leakage fit reports the stack ratio of a fixed device, which a short cell
+    # list (a planted fault's one cell) may not hold, so it is always swept.
+    if flavour_key(*STACK_DEVICE) not in {flavour_key(*entry) for entry in entries}:
+        entries.add(STACK_DEVICE)
+    entries = sorted(entries)
     corner = corner_of(corner_name)
     pool = pool or Pool(build, kit.models, corner["process"])
     results = pool.run(sweep_decks(corner_name, kit, entries))
