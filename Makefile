@@ -6,12 +6,15 @@ PYTHON  ?= .venv/bin/python
 CHELM   ?= PYTHONPATH=src $(PYTHON) -m chelm.cli
 CORNER  ?= tt_025C_1v80
 CELLS   ?= cells/lpflow6.txt
+# cells characterised again, by default all of CELLS
+REBUILD ?= $(CELLS)
 BUILD   ?= build
 OUT     ?= $(BUILD)/lib
 # the rule of chelm lib --out: OUT/CORNER, or OUT itself where it ends in the corner
 OUTDIR   = $(patsubst %/,%,$(OUT))
 LIB      = $(if $(filter $(CORNER),$(notdir $(OUTDIR))),$(OUTDIR),$(OUTDIR)/$(CORNER))
 BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
+REBUILT  = $(shell awk '$$2 == "built" {print $$1}' $(REBUILD))
 
 CORNERS ?= tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 
@@ -30,19 +33,25 @@ venv: .venv/bin/chelm
 
 # Flow
 discover: venv
-	$(CHELM) --build $(BUILD) discover $(BUILT)
+	$(if $(filter-out $(BUILT),$(REBUILT)),$(error REBUILD $(REBUILD) holds cells that are no built cell of $(CELLS): $(filter-out $(BUILT),$(REBUILT))))
+	$(CHELM) --build $(BUILD) discover $(REBUILT)
 
 sample: discover
-	$(CHELM) --build $(BUILD) sample --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) sample --cells $(REBUILD) --corner $(CORNER)
 
 fit: sample
-	$(CHELM) --build $(BUILD) fit --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) fit --cells $(REBUILD) --corner $(CORNER)
 
+# The merge takes the Liberty file of every built cell of CELLS that the corner
+# holds, so the cells that REBUILD leaves out keep the files of their last build.
+# judged.json, omitted.json and the leakage fit then hold the rebuilt cells only,
+# and check fails on the others until the whole list is built again.
 lib: fit
-	$(CHELM) --build $(BUILD) lib --cells $(CELLS) --corner $(CORNER) --out $(OUT)
-	@if [ -s $(LIB)/written.txt ]; then \
+	$(CHELM) --build $(BUILD) lib --cells $(REBUILD) --corner $(CORNER) --out $(OUT)
+	@files="$$(for cell in $(BUILT); do [ ! -f $(LIB)/$$cell.lib ] || echo $(LIB)/$$cell.lib; done)"; \
+	if [ -n "$$files" ]; then \
 	    echo "$(CHELM) merge $(LIB)/chelm.lib ..."; \
-	    $(CHELM) merge $(LIB)/chelm.lib $$(cat $(LIB)/written.txt); \
+	    $(CHELM) merge $(LIB)/chelm.lib $$files; \
 	else \
 	    rm -f $(LIB)/chelm.lib; \
 	    echo "corner $(CORNER) left out: no cell has a written arc"; \
