@@ -119,6 +119,29 @@ corner.
 | signoff run | 341 s |
 | total | 2293 s |
 
+CI does not build the whole library at every corner. A review of the plan
+recomputed three full corners at 40 to 42 minutes on a busy 2-core machine,
+against a CI budget of 30 minutes, so `.ci/run` builds every cell at
+tt_025C_1v80 and only the cells of `cells/corner_sample.txt` at ff_n40C_1v95 and
+ss_100C_1v60. The sample holds one cell of each kind (the inverter, the isolation
+gate with a stacked enable, and the latch once it is written), and the list
+gives the reason for each. `make all` still builds every cell at every corner,
+and its figures are the run of record. One sample corner is built and checked
+with
+
+    make lib check report CORNER=ff_n40C_1v95 CELLS=cells/corner_sample.txt
+
+`REBUILD` names the cells of `CELLS` that are characterised again. The other
+cells keep the Liberty files of their last build and are merged again, so the
+corner's `chelm.lib` still holds every cell. Each planted fault of sign-off
+rebuilds its cell this way:
+
+    make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt
+
+After such a build, judged.json, omitted.json and the leakage fit hold the
+rebuilt cells only, so `make check` of the whole list fails until the whole
+list is built again.
+
 Run the tests:
 
     make test
@@ -163,15 +186,39 @@ defaults to the core count. `make study` runs the grid decks of the model study
 ## Sign-off
 
 The project is signed off by `signoff`, a tool this project needs and does not
-contain:
+contain. Each set that CI builds has a configuration of its own, which CI runs
+whole, and the configuration of the whole library is run after `make all` at
+each release. The configurations are listed in the following table.
 
-    signoff run signoff/chelm.toml
+| configuration | name | corner with a library | cells | planted faults |
+|---|---|---|---|---|
+| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | both, each rebuilding isobufsrc_4 at tt_025C_1v80 |
+| signoff/ff/chelm.toml | chelm-ff | ff_n40C_1v95 | cells/corner_sample.txt | none |
+| signoff/ss/chelm.toml | chelm-ss | ss_100C_1v60 | cells/corner_sample.txt | none |
+| signoff/chelm.toml | chelm | all three | cells/lpflow6.txt | none |
+
+A configuration is run from the repository root:
+
+    signoff run signoff/tt/chelm.toml
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed stands in `signoff/pending`, which lists every unmet
 figure and every cell, corner, check and fault of the specification that is not
-built yet. `.ci/run` installs, tests, characterises, runs `signoff run` on what
-it built, and prints `signoff/pending` and the time of each step.
+built yet. The locked limits file gives every configuration all three corners,
+and a corner without a library must stand in `signoff/pending` as
+`NAME:liberty:CORNER/present`. Each set therefore has two such rows and ends
+`SIGNOFF OPEN`, which CI takes as a pass. A set's file is named chelm.toml, in
+a folder of its own, with the name chelm-SET. signoff's lock check takes such a
+file as a variant of chelm and holds it to the locked `chelm.limits.toml`,
+which it does not do for a file named, for example, chelm_ff.toml. The planted
+faults stand in chelm-tt only, because each is aimed at isobufsrc_4 at
+tt_025C_1v80.
+`tests/test_ci_sets.py` fails when a configuration no longer names exactly the
+cells and corner that CI builds for it.
+
+`.ci/run` installs, tests, characterises each set, runs its own checks on it,
+runs each set's configuration, fails when one of them neither passes nor stands
+open, and prints `signoff/pending` and the time of each step.
 
 ## Documents
 
