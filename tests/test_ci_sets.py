@@ -103,7 +103,7 @@ def fault_faults(root: Path, config: dict, where: str, corner: str, cells: list[
     if config.get("fault") and corner != FAULT_CORNER:
         faults.append(f"{where}: holds planted faults; they stand in the {FAULT_CORNER} set only")
     for fault in config.get("fault", []):
-        check, _, item = fault.get("fails", "").partition(":")
+        _, _, item = fault.get("fails", "").partition(":")
         parts = item.split("/")
         if len(parts) < 2:
             faults.append(f"{where}: fault {fault.get('patch')} fails {fault.get('fails')!r}, "
@@ -133,11 +133,12 @@ def drift(root: Path) -> list[str]:
     """Where the signoff configurations and the cells CI or make all builds disagree."""
     faults = []
     corners = [c["name"] for c in read_toml(root / LIMITS)["corner"]]
-    configs = {}
+    configs, names = {}, []
 
     for corner, listed, path in ci_sets(root):
         config = configs[path] = read_toml(root / path)
         where = path
+        names.append(config.get("name"))
         # signoff's lock holds a configuration to the locked chelm.limits.toml only
         # when its file is chelm.toml and its name chelm-VARIANT
         if Path(path).name != "chelm.toml" or not config.get("name", "").startswith("chelm-"):
@@ -151,6 +152,9 @@ def drift(root: Path) -> list[str]:
         faults += corner_faults(root, config, where, corners)
         faults += cell_faults(config, where, cells, listed)
         faults += fault_faults(root, config, where, corner, cells)
+
+    for name in sorted({n for n in names if names.count(n) > 1}):
+        faults.append(f"two sets are named {name}")
 
     whole = configs[WHOLE] = read_toml(root / WHOLE)
     built = make_default(root, "CORNERS").split()
@@ -166,7 +170,11 @@ def drift(root: Path) -> list[str]:
 
     # each patch planted once
     planted = [f.get("patch") for config in configs.values() for f in config.get("fault", [])]
-    for patch in sorted(p.relative_to(root).as_posix() for p in (root / "tests/faults").glob("*.patch")):
+    for patch in sorted(set(planted)):
+        if not (root / str(patch)).is_file():
+            faults.append(f"planted patch {patch} is missing")
+    patches = (root / "tests/faults").glob("*.patch")
+    for patch in sorted(path.relative_to(root).as_posix() for path in patches):
         if planted.count(patch) != 1:
             faults.append(f"{patch} is planted {planted.count(patch)} times")
 
@@ -237,6 +245,11 @@ def test_ci_builds_every_cell_at_tt_and_the_sample_at_ff_and_ss():
      "rebuilds at ff_n40C_1v95, not tt_025C_1v80"),
     ("signoff/tt/chelm.toml", 'name    = "chelm-tt"', 'name    = "chelm_tt"',
      "not a file chelm.toml named chelm-VARIANT"),
+    ("signoff/ss/chelm.toml", 'name    = "chelm-ss"', 'name    = "chelm-ff"',
+     "two sets are named chelm-ff"),
+    ("signoff/tt/chelm.toml", 'patch = "tests/faults/sense_flipped.patch"',
+     'patch = "tests/faults/sense_flip.patch"',
+     "planted patch tests/faults/sense_flip.patch is missing"),
     ("signoff/tt/chelm.toml", 'include = "signoff/chelm.limits.toml"\n',
      'include = "signoff/chelm.limits.toml"\n'
      '\n[[fault]]\npatch = "tests/faults/sense_flipped.patch"\n', "planted 2 times"),
