@@ -11,7 +11,24 @@ class KitError(Exception):
     pass
 
 
-KITS = {"sky130_fd_sc_hd": "sky130A"}
+# Supply and bias pins, and the rail each is tied to in a testbench
+POWER_PORTS = {"VPWR": "vdd", "KAPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# What a deck needs from each kit: the PDK folder, the model library and its section
+# for each corner's process, the lines of the run folders' .spiceinit, where the cell
+# netlists come from and in which format, and the supply and bias pins. The HSPICE
+# compatibility mode is needed by the sky130 model cards.
+KITS = {
+    "sky130_fd_sc_hd": {
+        "pdk":            "sky130A",
+        "models":         "libs.tech/combined/sky130.lib.spice",
+        "sections":       {"tt": "tt", "ss": "ss", "ff": "ff"},
+        "spiceinit":      ["set ngbehavior=hsa"],
+        "netlists":       "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "netlist_format": "spice",
+        "power_ports":    POWER_PORTS,
+    },
+}
 
 CORNERS = {
     "tt_025C_1v80": {"process": "tt", "vdd": 1.80, "temp": 25.0},
@@ -35,10 +52,14 @@ class Kit:
             pdk_root = os.environ.get("PDK_ROOT")
             if not pdk_root:
                 raise KitError("PDK_ROOT is not set")
-            self.root = Path(pdk_root) / KITS[self.name]
+            self.root = Path(pdk_root) / KITS[self.name]["pdk"]
         self.root = Path(self.root)
         if not self.root.is_dir():
             raise KitError(f"kit folder {self.root} is missing")
+
+    @property
+    def description(self) -> dict:
+        return KITS[self.name]
 
     @property
     def library(self) -> Path:
@@ -46,7 +67,27 @@ class Kit:
 
     @property
     def spice(self) -> Path:
-        return self.library / "spice" / f"{self.name}.spice"
+        return self.root / self.description["netlists"]
+
+    @property
+    def netlist_format(self) -> str:
+        return self.description["netlist_format"]
+
+    @property
+    def spiceinit(self) -> list[str]:
+        return list(self.description["spiceinit"])
+
+    @property
+    def power_ports(self) -> dict[str, str]:
+        return dict(self.description["power_ports"])
+
+    def section(self, corner: str) -> str:
+        """The model library's section for a corner."""
+        process = corner_of(corner)["process"]
+        sections = self.description["sections"]
+        if process not in sections:
+            raise KitError(f"kit {self.name} has no model section for process {process}")
+        return sections[process]
 
     @property
     def lef(self) -> Path:
@@ -54,7 +95,7 @@ class Kit:
 
     @property
     def models(self) -> Path:
-        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+        return self.root / self.description["models"]
 
     def liberty(self, corner: str) -> Path:
         path = self.library / "lib" / f"{self.name}__{corner}.lib"
@@ -97,6 +138,9 @@ def netlist_copy(cell: str, build: Path, kit: Kit) -> Path:
     path = Path(build) / "netlists" / f"{cell}.spice"
     if path.is_file():
         return path
+    if kit.netlist_format != "spice":
+        raise KitError(f"kit {kit.name} gives {kit.netlist_format} netlists, which chelm "
+                       "cannot read yet")
     if not kit.spice.is_file():
         raise KitError(f"kit netlist {kit.spice} is missing")
     text = subckt_text(kit.spice.read_text(), cell)
@@ -105,6 +149,14 @@ def netlist_copy(cell: str, build: Path, kit: Kit) -> Path:
     temporary.write_text(text)
     os.replace(temporary, path)
     return path
+
+
+def subckt_ports(netlist: Path, cell: str) -> list[str]:
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise KitError(f"{netlist} has no subckt {cell}")
 
 
 # ----------------------------------------------------------------------------
