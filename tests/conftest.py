@@ -5,7 +5,7 @@ import pytest
 
 from chelm import devices
 from chelm.kit import Kit
-from chelm.pool import Pool
+from chelm.spice import Pool
 
 CORNER = "tt_025C_1v80"
 
@@ -15,7 +15,7 @@ def tt_sweeps(tmp_path_factory):
     """The iv and cap sweeps of every device flavour at tt, as ngspice gave them."""
     kit = Kit()
     build = tmp_path_factory.mktemp("sweeps")
-    return Pool(build, kit.models, "tt", jobs=2).run(devices.sweep_decks(CORNER, kit))
+    return Pool(build, kit, CORNER, jobs=2).run(devices.sweep_decks(CORNER, kit))
 
 
 @pytest.fixture(scope="session")

@@ -8,7 +8,7 @@ import pytest
 from chelm import devices
 from chelm.capacitance import CapacitanceError, direct_decks, direct_result, pin_capacitance
 from chelm.kit import Kit, netlist_copy, subckt_text
-from chelm.pool import Pool
+from chelm.spice import Pool
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -40,7 +40,7 @@ def measured(tmp_path_factory):
     ports, cell_devices = cell_ports_and_devices(netlist, CELL)
     direct = direct_decks(CELL, ports, "A", {}, netlist, CORNER, kit)
     cap = devices.cap_deck(CORNER, kit)
-    results = Pool(build, kit.models, "tt", jobs=2).run([direct, cap])
+    results = Pool(build, kit, CORNER, jobs=2).run([direct, cap])
     fit = devices.capacitance_fit(results[cap.name]["values"], CORNER)
     on_pin = [device for device in cell_devices if device["gate"] == "A"]
     return pin_capacitance(on_pin, fit), direct_result(results[direct.name]["values"]), fit
@@ -96,7 +96,7 @@ def test_direct_deck_bad_levels_fail(tmp_path):
     netlist = netlist_copy(cell, tmp_path, kit)
     ports = ["A", "SLEEP", "VGND", "VNB", "VPB", "VPWR", "X"]
     deck = direct_decks(cell, ports, "A", {"SLEEP": 0}, netlist, CORNER, kit)
-    assert "Xcell pin in_SLEEP 0 0 vdd vdd out_X" in deck.text
+    assert "Xcell pin in_SLEEP 0 0 vdd vdd out_X" in deck.circuit
     with pytest.raises(CapacitanceError, match="input SLEEP has no level"):
         direct_decks(cell, ports, "A", {}, netlist, CORNER, kit)
     with pytest.raises(CapacitanceError, match="not 0 or 1"):

@@ -10,7 +10,8 @@ from chelm.fit import fit_plain
 from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
 from chelm.library import arc_timing
-from chelm.sample import sobol_points, write_rows
+from chelm.points import sobol_points
+from chelm.records import write_rows
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 

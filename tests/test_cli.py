@@ -17,8 +17,8 @@ from chelm.checks import CheckError
 from chelm.cli import main, parser, read_cells
 from chelm.devices import FitError
 from chelm.kit import CORNERS, KitError, corner_of
-from chelm.pool import SimulationError
-from chelm.sample import POINTS
+from chelm.spice import SimulationError
+from chelm.defaults import POINTS
 
 README = Path(__file__).parent.parent / "README.md"
 
@@ -145,46 +145,46 @@ def test_a_missing_discovery_says_what_to_run(tmp_path, capsys):
 
 
 class CountingPool:
-    """Stands in for the pool: each tally adds the next step's decks and seconds."""
-    STEPS = [(1, 0, 12.0), (3, 2, 4.5), (1, 41, 700.25)]
+    """Stands in for the pool: runs, processes and seconds of each kind of run."""
+    KINDS = {"devices": (2, 0, 2, 12.0, 0.0), "leakage": (1, 0, 1, 4.5, 0.0),
+             "start": (0, 41, 0, 0.0, 600.25), "noise": (1, 15, 0, 0.2, 3.0),
+             "rounds": (48, 0, 8, 96.9, 0.0)}
 
     def __init__(self, *args):
-        self.total = {"ran": 0, "cached": 0, "seconds": 0.0, "cached_seconds": 0.0}
-        self.steps = iter(self.STEPS)
+        pass
 
     def tally(self):
-        ran, cached, seconds = next(self.steps)
-        self.total = {"ran": self.total["ran"] + ran, "cached": self.total["cached"] + cached,
-                      "seconds": self.total["seconds"] + seconds, "cached_seconds": 0.0}
-        return dict(self.total)
+        return {kind: dict(zip(("ran", "cached", "sessions", "seconds", "cached_seconds"),
+                               entry)) for kind, entry in self.KINDS.items()}
 
 
 def test_the_core_seconds_table_keeps_its_columns_and_plurals(tmp_path, monkeypatch, capsys):
     import chelm.leakage
     import chelm.model
-    import chelm.pool
     import chelm.sample
+    import chelm.spice
     path = tmp_path / "list.txt"
     path.write_text("lpflow_inputiso1p_1 built\n")
     monkeypatch.setattr(cli, "load_discovery", lambda build, cell: {"cell": cell, "arcs": []})
-    monkeypatch.setattr(chelm.pool, "Pool", CountingPool)
+    monkeypatch.setattr(chelm.spice, "Pool", CountingPool)
     monkeypatch.setattr(chelm.sample, "sample_devices", lambda *args, **kwargs: None)
     monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
     monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
     monkeypatch.setattr(chelm.sample, "sample_arcs", lambda *args, **kwargs: {
         "written": {}, "transients": {},
-        "window": {"copy": "copy 1", "node": "out1r", "share": 0.5, "taus": 4.0}})
+        "window": {"copy": "copy 1", "node": "outr", "share": 0.5, "taus": 4.0}})
     assert main(["--build", str(tmp_path), "sample", "--cells", str(path)]) == 0
     out = capsys.readouterr().out
-    table = out[out.index("ngspice core-seconds"):].splitlines()[1:5]
-    assert [line.split(" s")[0].split()[0] for line in table] == [
-        "devices", "leakage", "arcs,", "total"]
+    table = out[out.index("ngspice core-seconds"):].splitlines()[1:7]
+    assert [line.split()[0] for line in table] == [
+        "devices", "leakage", "start", "noise", "rounds", "total"]
     # the seconds figures end in one column
-    assert len({line.index(" s") for line in table}) == 1, "\n".join(table)
-    assert "(1 deck run, 0 from the cache)" in table[0]
-    assert "(3 decks run, 2 from the cache)" in table[1]
-    assert "(1 deck run, 41 from the cache)" in table[2]
-    assert table[3].split() == ["total", "716.8", "s"]
+    assert len({re.search(r"\d s\b", line).end() for line in table}) == 1, "\n".join(table)
+    assert "(2 runs in 2 ngspice processes, 0 from the cache)" in table[0]
+    assert "(1 run in 1 ngspice process, 0 from the cache)" in table[1]
+    assert "(0 runs in 0 ngspice processes, 41 from the cache)" in table[2]
+    assert table[2].split()[1] == "600.2" and table[3].split()[1] == "3.2"
+    assert table[5].split() == ["total", "716.9", "s"]
 
 
 # ----------------------------------------------------------------------------
@@ -199,7 +199,7 @@ def one_arc_record(arcs: int):
     """A cell record whose output X has the given count of written timing groups."""
     from chelm.fit import fit_plain
     from chelm.library import arc_timing
-    from chelm.sample import sobol_points
+    from chelm.points import sobol_points
     from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
     samples = rows_from(lecture, sobol_points(SLEWS, LOADS))
     result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})

@@ -9,7 +9,7 @@ import pytest
 from chelm import devices
 from chelm.devices import FitError
 from chelm.kit import Kit
-from chelm.pool import Deck, Pool
+from chelm.spice import Pool, Run, Session
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -166,9 +166,6 @@ Vg g 0 pwl(0 0 100p 0 102p {vdd})
 Cload d 0 {load}
 X1 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ic v(d)={vdd}
-.tran 0.1p 1n
-.meas tran t50 trig v(g) val={half} rise=1 targ v(d) val={half} fall=1
-.end
 """
 LOAD = 20e-15
 
@@ -177,9 +174,11 @@ LOAD = 20e-15
 def swept(tmp_path_factory, tt_fits):
     kit = Kit()
     build = tmp_path_factory.mktemp("build")
-    discharge = Deck("discharge", DISCHARGE.format(models=kit.models, vdd=VDD, half=VDD / 2,
-                                                   load=LOAD))
-    results = Pool(build, kit.models, "tt", jobs=1).run([discharge])
+    measure = f"meas tran t50 trig v(g) val={VDD / 2} rise=1 targ v(d) val={VDD / 2} fall=1"
+    discharge = Session("discharge", DISCHARGE.format(models=kit.models, vdd=VDD, load=LOAD),
+                        [Run("discharge", ["tran 0.1p 1n", measure], "nfet discharge", "devices",
+                             measures=["t50"], stop=1e-9)])
+    results = Pool(build, kit, CORNER, jobs=1).run([discharge])
     return tt_fits, results["discharge"]["values"]["t50"]
 
 

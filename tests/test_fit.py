@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from chelm.fit import LN2, TABLES, bound, fit_plain, fit_table, predictor, score, summary, worst
-from chelm.sample import sobol_points
+from chelm.points import sobol_points
 
 PHYSICS = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
 

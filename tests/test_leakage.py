@@ -12,7 +12,7 @@ from chelm.leakage import (LeakageError, cell_rows, channel_current, compare, la
                            leak_results, leakage_record, read_table, solve_state, stack_ratio)
 from chelm.liberty import cell_group
 from chelm.netlist import Device
-from chelm.pool import Deck, Pool, include_path
+from chelm.spice import Pool, Run, Session, include_path
 
 CASES = Path(__file__).parent / "cases" / "leakage"
 CORNER = "tt_025C_1v80"
@@ -173,9 +173,13 @@ def test_leak_deck_against_one_supply_deck(tmp_path):
     deck, plan = leak_deck([data], CORNER, kit)
     text = Template((CASES / "inverter_op.sp").read_text()).substitute(
         models=kit.models, netlist=include_path(netlist))
-    second = Deck("inverter_op", text, netlists=[netlist], outputs=["inverter_op.txt"])
+    lines = ["set wr_singlescale", "set wr_vecnames", "op", "let power = -1.8 * i(vsupply)",
+             "wrdata inverter_op.txt power"]
+    second = Session("inverter_op", text, [Run("inverter_op", lines, "inverter at A high",
+                                               "leakage", outputs=["inverter_op.txt"])],
+                     netlists=[netlist])
 
-    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([deck, second])
+    results = Pool(tmp_path, kit, CORNER, jobs=2).run([deck, second])
     direct = leak_results(results[deck.name], plan, CORNER)["states"][CELL][0]["power_nw"]
     _, values = read_table(results["inverter_op"]["files"]["inverter_op.txt"], ["power"], "op")
     assert direct > 0.001

@@ -14,7 +14,7 @@ from chelm import process
 from chelm.fit import TABLES, fit_arc, folds, predictor, split
 from chelm.library import models_of
 from chelm.process import Process, ProcessError, residual, restore, spaces_allowed
-from chelm.sample import sobol_points
+from chelm.points import sobol_points
 
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.0005, 0.005, 0.05, 0.2, 0.4]

@@ -7,12 +7,14 @@ import numpy as np
 import pytest
 
 from chelm import library
+from chelm.defaults import REGRESSION
 from chelm.discover import discover
 from chelm.fit import TABLES, fit_plain, worst_table
-from chelm.kit import Kit, KitLiberty, corner_of
+from chelm.kit import Kit, KitLiberty
 from chelm.library import arc_timing, judge_tables
-from chelm.sample import (REGRESSION, Job, Point, bands, cell_decks, read_regression,
-                          regression_points, sobol_points, unmatched_regression)
+from chelm.points import (Point, read_regression, regression_points, sobol_points,
+                          unmatched_regression)
+from chelm.spice.arc import STEPS, Job, arc_plan
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 
@@ -120,41 +122,43 @@ def test_missing_points_fail(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Decks: a regression point joins its slew band
+# Sessions: a regression point joins its arc's session
 # ----------------------------------------------------------------------------
-def test_a_regression_point_joins_the_deck_of_its_band(tmp_path):
-    """Both arcs of the cell share one deck a band, and the regression points of A to
-    X sit in the slow band's deck beside their neighbours (review finding M9)."""
+def test_a_regression_point_runs_in_its_arcs_session_at_its_own_stop(tmp_path):
+    """Each arc has one start session, and the regression points of A to X run in it
+    beside the Sobol points at the same step, each to the stop of its own window
+    (review finding M9 and K12)."""
     kit = Kit()
     data = discover(CELL, tmp_path, kit)
-    liberty = KitLiberty(kit.liberty("ff_n40C_1v95"))
+    corner = "ff_n40C_1v95"
+    liberty = KitLiberty(kit.liberty(corner))
     terms = {"inner_tau": 0.01, "output_tau": 0.01, "resistance": 5.0}
-    jobs = []
+    plans = []
     for arc in data["arcs"]:
         slews, loads = liberty.grids(CELL, arc["related_pin"], "X")
         points = sobol_points(slews, loads)
-        points += regression_points(read_regression(COMMITTED), "ff_n40C_1v95", CELL, arc,
-                                    slews, loads)
-        jobs.append(Job(arc, points, {"rise": terms, "fall": terms}))
-    decks = cell_decks(CELL, Path(data["netlist"]), jobs, slews, corner_of("ff_n40C_1v95"),
-                       kit, liberty.header)
-    assert len(decks) == len(bands(jobs[0].points, slews))
-    first = next(j for j, job in enumerate(jobs) if job.arc["related_pin"] == "A")
-    regression = [i for i, p in enumerate(jobs[first].points) if p.role == "regression"]
+        points += regression_points(read_regression(COMMITTED), corner, CELL, arc, slews,
+                                    loads)
+        job = Job(arc, points, {"rise": terms, "fall": terms})
+        plans.append(arc_plan(f"start-{arc['related_pin']}", CELL, Path(data["netlist"]), job,
+                              corner, kit, liberty.header, ["start"] * len(points),
+                              [STEPS] * len(points)))
+    first = next(plan for plan in plans if plan.job.arc["related_pin"] == "A")
+    regression = [k for k, p in enumerate(first.job.points) if p.role == "regression"]
     assert len(regression) == 2
-    slowest, members = decks[-1]
-    assert {c.point for c in members if c.job == first} >= set(regression)
-    assert {c.job for c in members} == {0, 1}
-    for copy in members:
-        if copy.job == first and copy.point in regression:
-            point = jobs[first].points[copy.point]
-            for edge in ("rise", "fall"):
-                assert (f"copy {copy.number}{edge[0]}: A-X, input {edge}, slew {point.slew:g} ns"
-                        in slowest.text)
-    # every point of both arcs is in exactly one deck
-    placed = [(c.job, c.point) for _, m in decks for c in m]
-    assert sorted(placed) == [(j, i) for j, job in enumerate(jobs)
-                              for i in range(len(job.points))]
+    assert all(len(plan.session.runs) == len(plan.job.points) for plan in plans)
+    assert "A-X at ff_n40C_1v95" in first.session.circuit
+    steps = {next(line for line in run.lines if line.startswith("tran")).split()[1]
+             for plan in plans for run in plan.session.runs}
+    assert steps == {f"{STEPS.max_step:.4g}"}
+    for k in regression:
+        point, run = first.job.points[k], first.session.runs[k]
+        assert f"at slew {point.slew:.6g} ns, load {point.load:.6g} pF" in run.about
+        alone = arc_plan("alone", CELL, Path(data["netlist"]), Job(first.job.arc, [point],
+                                                                  first.job.terms),
+                         corner, kit, liberty.header, ["start"], [STEPS])
+        assert alone.session.runs[0].lines == run.lines
+        assert alone.session.circuit == first.session.circuit
 
 
 # ----------------------------------------------------------------------------

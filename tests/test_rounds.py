@@ -9,7 +9,8 @@ from chelm.fit import TABLES, fit_arc
 from chelm.process import Process, inputs
 from chelm.rounds import (ROUND_POINTS, candidates, choose, next_points, position, state,
                           stops)
-from chelm.sample import Point, sobol_points, transient_count
+from chelm.points import Point, sobol_points
+from chelm.records import transient_count
 
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.0005, 0.005, 0.05, 0.2, 0.4]
@@ -201,20 +202,23 @@ def test_transients_count_start_rounds_and_held_out_apart():
     rows.append(dict(rows[0], role="regression"))
     count = transient_count(rows)
     # --n 40 is the starting sample with its ten held-out points; rounds add to it
-    assert count == {"start": 60, "rounds": 4, "held_out": 20, "regression": 2, "noise": 8,
-                     "total": 94}
+    # the noise floor runs two points once more at the finer step, two copies each
+    assert count == {"start": 60, "rounds": 4, "held_out": 20, "regression": 2, "noise": 4,
+                     "total": 90}
 
 
 # ----------------------------------------------------------------------------
-# Round decks (review finding M9)
+# Round sessions (review findings M9 and K12)
 # ----------------------------------------------------------------------------
-def test_a_round_point_joins_its_band_and_pays_the_band_stop(tmp_path):
-    import re
+def test_a_round_point_runs_at_its_own_stop_and_the_start_step(tmp_path):
+    """A round point reads the lines it would read among the start points, so it runs
+    at the start step and to the stop of its own window, not to that of slower
+    points."""
     from pathlib import Path
 
     from chelm.discover import discover
-    from chelm.kit import Kit, KitLiberty, corner_of
-    from chelm.sample import Job, band_plans, cell_decks
+    from chelm.kit import Kit, KitLiberty
+    from chelm.spice.arc import STEPS, Job, arc_plan
 
     cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
     kit = Kit()
@@ -223,43 +227,41 @@ def test_a_round_point_joins_its_band_and_pays_the_band_stop(tmp_path):
     terms = {"inner_tau": 0.01, "output_tau": 0.01, "resistance": 5.0}
     arc = data["arcs"][0]
     slews, loads = liberty.grids(cell, arc["related_pin"], "X")
-    start = [Job(arc, sobol_points(slews, loads), {"rise": terms, "fall": terms})]
-    stops = {n: stop for n, (_, stop) in band_plans(start, slews, liberty.header).items()}
-    assert sorted(stops) == [0, 1, 2] and stops[0] < stops[1] < stops[2]
+    middle = Point(slews[3], loads[0], "train", 1)
+    start_points = sobol_points(slews, loads) + [Point(slews[3], loads[0], "train")]
 
-    # one point of the middle band at its smallest load, whose own window is short
-    middle = next(s for s in slews if band_plans(
-        [Job(arc, [Point(s, loads[0], "train", 1)], start[0].terms)], slews,
-        liberty.header).keys() == {1})
-    round_job = [Job(arc, [Point(middle, loads[0], "train", 1)], start[0].terms)]
-    alone = band_plans(round_job, slews, liberty.header)[1][1]
-    assert alone < stops[1]
-    decks = cell_decks(cell, Path(data["netlist"]), round_job, slews,
-                       corner_of("tt_025C_1v80"), kit, liberty.header, "round1",
-                       least_stop=stops)
-    assert [deck.name for deck, _ in decks] == [f"round1-{cell}-band1"]
-    stop = float(re.search(r"^\.tran \S+ (\S+)", decks[0][0].text, re.M).group(1))
-    assert stop == pytest.approx(stops[1], rel=1e-9)
-    step = re.search(r"^\.tran \S+ \S+ 0 (\S+)", decks[0][0].text, re.M).group(1)
-    start_decks = cell_decks(cell, Path(data["netlist"]), start, slews,
-                             corner_of("tt_025C_1v80"), kit, liberty.header)
-    assert step == re.search(r"^\.tran \S+ \S+ 0 (\S+)", start_decks[1][0].text, re.M).group(1)
+    def plan(name, points, kind):
+        job = Job(arc, points, {"rise": terms, "fall": terms})
+        return arc_plan(name, cell, Path(data["netlist"]), job, "tt_025C_1v80", kit,
+                        liberty.header, [kind] * len(points), [STEPS] * len(points))
+
+    round_run = plan("round1", [middle], "rounds").session.runs[0]
+    start = plan("start", start_points, "start").session
+    assert round_run.lines == start.runs[-1].lines and round_run.stop == start.runs[-1].stop
+    assert round_run.stop < max(run.stop for run in start.runs) / 3
+    assert round_run.kind == "rounds" and "(rounds point 0 of round1)" in round_run.about
 
 
-def test_a_failed_run_in_a_round_names_the_round_and_its_arcs():
-    from chelm.pool import SimulationError
-    from chelm.sample import Job, run_round
+def test_a_failed_run_in_a_round_names_the_round_and_its_arc(tmp_path, tt_fits):
+    import json
 
-    class FailingPool:
-        def run(self, decks):
-            raise SimulationError("deck round2-sky130_fd_sc_hd__lpflow_inputiso0n_1-band1: "
-                                  "ngspice exit 1")
+    from chelm.discover import discover
+    from chelm.kit import Kit
+    from chelm.sample import plan_arcs
 
-    arcs = [{"related_pin": "A", "pin": "X"}, {"related_pin": "SLEEP_B", "pin": "X"}]
-    plans = [({"cell": "sky130_fd_sc_hd__lpflow_inputiso0n_1"},
-              [Job(arc, [], {}) for arc in arcs], [0.01, 1.5], [], {}),
-             ({"cell": "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"},
-              [Job({"related_pin": "A", "pin": "Y"}, [], {})], [0.01, 1.5], [], {})]
-    with pytest.raises(SimulationError, match=r"round 2 of sky130_fd_sc_hd__lpflow_inputiso0n_1 "
-                       r"A-X, sky130_fd_sc_hd__lpflow_inputiso0n_1 SLEEP_B-X: deck round2"):
-        run_round(plans, FailingPool(), 1.8, 2)
+    cell = "sky130_fd_sc_hd__lpflow_inputiso0n_1"
+    kit = Kit()
+    data = discover(cell, tmp_path, kit)
+    fits = tmp_path / "tt_025C_1v80" / "fit" / "devices.json"
+    fits.parent.mkdir(parents=True)
+    fits.write_text(json.dumps(tt_fits))
+    planned, _ = plan_arcs([data], "tt_025C_1v80", tmp_path, kit, "round2",
+                           lambda *_: [Point(0.1, 0.01, "train", 2)], kind="rounds")
+    abouts = sorted(item.plan.session.runs[0].about for item in planned)
+    assert abouts == [
+        f"{cell} A-X at slew 0.1 ns, load 0.01 pF (rounds point 0 of round2-{cell}-A-X)",
+        f"{cell} SLEEP_B-X at slew 0.1 ns, load 0.01 pF (rounds point 0 of "
+        f"round2-{cell}-SLEEP_B-X)"]
+    assert {item.plan.session.runs[0].kind for item in planned} == {"rounds"}
+
+

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sample.py  Sample points, bands and one arc against a direct run
+# test_sample.py  Sample points, arc sessions and one arc against a direct run
 # ----------------------------------------------------------------------------
 import itertools
 import json
@@ -10,20 +10,29 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from chelm import sample
 from chelm.discover import discover
 from chelm.fit import bound, fit_arc
 from chelm.library import arc_tables
 from chelm.kit import Kit, KitError, KitLiberty, corner_of
 from chelm.model import arc_physics
-from chelm.pool import Deck, Pool, SimulationError
-from chelm.sample import (NOISE_LIMIT, NOISE_STEPS, SETTLED, T1, WINDOW_FLOOR, WINDOW_MARGIN,
-                          Copy, Job, Point, _ramp, band_plans, bands, cell_decks, check_noise,
-                          collect, copy_index, drive, elmore_time, grid_points, measured_nodes,
-                          noise_floor, noise_points, read_noise, settle_window, settled,
-                          sobol_points, window_use)
+from chelm.points import Point, grid_points, noise_points, sobol_points
+from chelm.records import read_noise
+from chelm.sample import NOISE_LIMIT, check_noise, noise_floor, sample_arcs
+from chelm.spice import Pool, Progress, SimulationError, run_key
+from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, T1, WINDOW_FLOOR, WINDOW_MARGIN,
+                             ArcPlan, Job, arc_plan, collect, drive, elmore_time,
+                             measured_nodes, point_run, ramp_seconds, settle_window, settled,
+                             window_use)
+from chelm.spice.session import Run, Session, run_text
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS = [0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805]
+CORNER = "tt_025C_1v80"
+
+
+def quiet_pool(build, jobs=2):
+    return Pool(build, Kit(), CORNER, jobs=jobs, progress=Progress(open("/dev/null", "w")))
 
 
 def test_sobol_points_hold_corners_and_edge_held_out_share():
@@ -51,20 +60,12 @@ def test_sobol_points_refuse_too_small_a_count():
         sobol_points(SLEWS, LOADS, count=12)
 
 
-def test_grid_points_and_bands():
+def test_grid_points_are_the_kit_grid_and_its_midpoints():
     points = grid_points(SLEWS, LOADS)
     assert len(points) == 13 * 13
     assert sum(p.role == "grid" for p in points) == 49
-    groups = bands(points, SLEWS)
-    assert [number for number, _ in groups] == [0, 1, 2]
-    assert sorted(i for _, g in groups for i in g) == list(range(len(points)))
-    assert (max(points[i].slew for i in groups[0][1])
-            < min(points[i].slew for i in groups[-1][1]))
-
-
-def test_a_band_keeps_its_number_when_the_bands_below_are_empty():
-    slow = [p for p in grid_points(SLEWS, LOADS) if p.slew == max(SLEWS)]
-    assert [number for number, _ in bands(slow, SLEWS)] == [2]
+    assert {(p.slew, p.load) for p in points if p.role == "grid"} == {
+        (s, c) for s in SLEWS for c in LOADS}
 
 
 # ----------------------------------------------------------------------------
@@ -72,7 +73,7 @@ def test_a_band_keeps_its_number_when_the_bands_below_are_empty():
 # ----------------------------------------------------------------------------
 def test_the_ramp_spans_the_index_slew_over_the_20_to_80_share():
     header = KitLiberty(Kit().liberty("tt_025C_1v80")).header
-    assert _ramp(0.6, header) == pytest.approx(1e-9)
+    assert ramp_seconds(0.6, header) == pytest.approx(1e-9)
 
 
 @pytest.mark.parametrize("value, message", [
@@ -87,17 +88,17 @@ def test_a_ramp_from_a_header_whose_derate_is_not_one_is_refused(value, message)
     else:
         header["slew_derate_from_library"] = value
     with pytest.raises(KitError, match=message):
-        _ramp(0.6, header)
-    # the arc decks and the direct run of check capacitance plan their ramps here
-    job = Job({"related_pin": "A", "pin": "X"}, [Point(0.6, 0.01, "train")],
-              {edge: {"inner_tau": 0.0, "output_tau": 0.01, "resistance": 1.0}
-               for edge in ("rise", "fall")})
+        ramp_seconds(0.6, header)
+    # the arc sessions and the direct run of check capacitance plan their ramps here
+    terms = {edge: {"inner_tau": 0.0, "output_tau": 0.01, "resistance": 1.0}
+             for edge in ("rise", "fall")}
     with pytest.raises(KitError, match=message):
-        band_plans([job], SLEWS, header)
+        point_run("p", "p", INVERTER, Point(0.6, 0.01, "train"), terms, header, 1.8, STEPS,
+                  "start")
 
 
 # ----------------------------------------------------------------------------
-# One point of an arc deck against a second, hand-written deck
+# One point of an arc session against a second, hand-written deck
 # ----------------------------------------------------------------------------
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 
@@ -152,13 +153,12 @@ def sampled_row(tmp_path, fits, cell, related_pin, slew, load):
     kit = Kit()
     data = discover(cell, tmp_path, kit)
     arc = next(arc for arc in data["arcs"] if arc["related_pin"] == related_pin)
-    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
-    corner = corner_of("tt_025C_1v80")
-    jobs = [Job(arc, [Point(slew, load, "check")], drive(arc_physics(data, arc, fits)))]
-    decks = cell_decks(cell, Path(data["netlist"]), jobs, [slew, 1.0], corner, kit,
-                       liberty.header)
-    results = Pool(tmp_path, kit.models, "tt", jobs=1).run([d for d, _ in decks])
-    return Path(data["netlist"]), arc, collect(jobs, decks, results, corner["vdd"])[0][0]
+    liberty = KitLiberty(kit.liberty(CORNER))
+    job = Job(arc, [Point(slew, load, "check")], drive(arc_physics(data, arc, fits)))
+    plan = arc_plan("check", cell, Path(data["netlist"]), job, CORNER, kit, liberty.header,
+                    ["checks"], [STEPS])
+    results = quiet_pool(tmp_path, jobs=1).run([plan.session])
+    return Path(data["netlist"]), arc, collect(plan, results, 1.8)[0]
 
 
 def direct_run(tmp_path, deck, measures, netlist, slew, load, names):
@@ -266,80 +266,151 @@ def test_a_strong_cell_gets_a_shorter_window_than_a_weak_one(tmp_path, tt_fits):
     assert sorted(reversed(list(windows)), key=windows.get) == [STRONG, WEAK]
 
 
-def window_ends(deck_text):
-    """Window end of the input-rise copy of each point, from its settle measure, in s."""
-    return {int(number): float(at) for number, at in
-            re.findall(r"^\.meas tran c(\d+)r_out_end find \S+ at=(\S+)$", deck_text, re.M)}
+def stop_of(run):
+    return float(re.search(r"^tran \S+ (\S+)", "\n".join(run.lines), re.M).group(1))
+
+
+def window_end_of(run):
+    """Window end of the input-rise copy, from its settle measure, in s."""
+    return float(re.search(r"^meas tran r_out_end find \S+ at=(\S+)$", "\n".join(run.lines),
+                           re.M).group(1))
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_each_copy_of_a_shared_deck_keeps_its_own_window(tmp_path, tt_fits, order):
+def test_each_run_keeps_its_own_window_and_stop(tmp_path, order):
+    """A point's window and stop depend on the point and its arc's drive only, so a
+    fast point keeps its short transient beside a slow one (review finding K12)."""
     kit = Kit()
-    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    liberty = KitLiberty(kit.liberty(CORNER))
     points = [Point(0.05, 0.002, "train"), Point(0.05, 0.1, "train")]
+    points = [points[k] for k in order]
     data = discover(WEAK, tmp_path, kit)
-    fast = {"rise": edge(0.0, 0.01, 1.0), "fall": edge(0.0, 0.01, 1.0)}
     slow = {"rise": edge(0.0, 0.01, 8.0), "fall": edge(0.0, 0.01, 8.0)}
-    terms = [drive(fast), drive(slow)]
-    jobs = [Job(data["arcs"][k], points, terms[k]) for k in order]
-    decks = cell_decks(WEAK, Path(data["netlist"]), jobs, [0.01, 1.5],
-                       corner_of("tt_025C_1v80"), kit, liberty.header)
-    assert len(decks) == 1
-    deck, members = decks[0]
-    ends = window_ends(deck.text)
+    job = Job(data["arcs"][0], points, drive(slow))
+    plan = arc_plan("start", WEAK, Path(data["netlist"]), job, CORNER, kit, liberty.header,
+                    ["start"] * 2, [STEPS] * 2)
     ramp = 0.05 / 0.6 * 1e-9
-    for copy in members:
-        job, point = jobs[copy.job], points[copy.point]
+    for run, point in zip(plan.session.runs, points):
         expected = T1 + ramp + settle_window(job.terms, point.load) * 1e-9
-        assert ends[copy.number] == pytest.approx(expected, abs=1e-13)
-    # the transient ends with the slowest copy's window: 8 kohm on 0.1 pF, on a 10 ps grid
-    assert max(ends.values()) == pytest.approx(T1 + ramp + WINDOW_MARGIN * 0.81e-9, abs=1e-13)
-    stop = float(re.search(r"^\.tran \S+ (\S+)", deck.text, re.M).group(1))
-    assert max(ends.values()) <= stop < max(ends.values()) + 1e-11
+        assert window_end_of(run) == pytest.approx(expected, abs=1e-13)
+        # the transient ends with its own window, on a 10 ps grid and at least 1 ps later
+        assert window_end_of(run) + 1e-12 <= stop_of(run) < window_end_of(run) + 1.1e-11
+        assert run.stop == pytest.approx(stop_of(run), rel=1e-12)
+    # 8 kohm on 0.1 pF against 8 kohm on 2 fF
+    stops = {point.load: stop_of(run) for run, point in zip(plan.session.runs, points)}
+    assert stops[0.1] == pytest.approx(T1 + ramp + WINDOW_MARGIN * 0.81e-9, abs=1.1e-11)
+    assert stops[0.002] < stops[0.1] / 5
 
 
-def test_the_slowest_copy_of_each_band_settles_in_its_window(tmp_path, tt_fits):
-    """inputiso1p_1 has an inner stage; its slowest copies are the largest load at the
-    largest slew of each band. collect checks every node of every copy."""
-    liberty = KitLiberty(Kit().liberty("tt_025C_1v80"))
+def test_adding_a_point_changes_no_other_points_key(tmp_path):
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty(CORNER))
+    data = discover(WEAK, tmp_path, kit)
+    terms = drive({"rise": edge(0.0, 0.01, 8.0), "fall": edge(0.0, 0.01, 8.0)})
+    points = sobol_points(*liberty.grids(WEAK, "A", "X"))[:6]
+
+    def keys(chosen):
+        plan = arc_plan("start", WEAK, Path(data["netlist"]), Job(data["arcs"][0], chosen, terms),
+                        CORNER, kit, liberty.header, ["start"] * len(chosen),
+                        [STEPS] * len(chosen))
+        spiceinit = quiet_pool(tmp_path).spiceinit()
+        return [run_key(run_text(plan.session, run, spiceinit), plan.session.netlists,
+                        kit.models, kit.section(CORNER)) for run in plan.session.runs]
+
+    alone = keys(points)
+    # a slower point at the largest load and slew, first and last
+    slowest = Point(1.5, 0.16, "train", 1)
+    assert keys(points + [slowest])[:6] == alone
+    assert keys([slowest] + points)[1:] == alone
+
+
+def test_a_noise_point_and_its_normal_point_have_different_keys(tmp_path):
+    """The noise run reads a finer step and tighter tolerances (review finding C2)."""
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty(CORNER))
+    data = discover(WEAK, tmp_path, kit)
+    terms = drive({"rise": edge(0.0, 0.01, 8.0), "fall": edge(0.0, 0.01, 8.0)})
+    point = Point(1.5, 0.0005, "train")
+    plan = arc_plan("start", WEAK, Path(data["netlist"]), Job(data["arcs"][0], [point] * 2,
+                                                             terms),
+                    CORNER, kit, liberty.header, ["start", "noise"], [STEPS, NOISE_STEPS])
+    spiceinit = quiet_pool(tmp_path).spiceinit()
+    normal, fine = (run_key(run_text(plan.session, run, spiceinit), plan.session.netlists,
+                            kit.models, kit.section(CORNER)) for run in plan.session.runs)
+    assert normal != fine
+    lines = [set(run.lines) for run in plan.session.runs]
+    assert {line.split()[0] for line in lines[0] ^ lines[1]} == {"option", "tran"}
+
+
+def test_the_slowest_point_of_each_slew_third_settles_in_its_window(tmp_path, tt_fits):
+    """inputiso1p_1 has an inner stage; its slowest points are the largest load at the
+    largest slews. collect checks every node of both copies of every point."""
+    liberty = KitLiberty(Kit().liberty(CORNER))
     slews, loads = liberty.grids(WEAK, "A", "X")
     edges = np.exp(np.linspace(np.log(min(slews)), np.log(max(slews)), 4))
     points = [Point(float(edges[k + 1]) * 0.999, max(loads), "train") for k in range(3)]
     data, jobs = cell_jobs(tmp_path, tt_fits, WEAK, points)
-    corner = corner_of("tt_025C_1v80")
-    decks = cell_decks(WEAK, Path(data["netlist"]), jobs, slews, corner, Kit(), liberty.header)
-    assert len(decks) == 3
-    results = Pool(tmp_path, Kit().models, "tt", jobs=2).run([d for d, _ in decks])
-    rows = collect(jobs, decks, results, corner["vdd"])
-    assert [len(r) for r in rows] == [3, 3]
-    for deck, members in decks:
-        values = results[deck.name]["values"]
-        for copy in members:
-            for edge in ("rise", "fall"):
-                index = copy_index(copy.number, edge)
-                for tag, _, rises in measured_nodes(jobs[copy.job].arc, index, edge):
-                    end = values[f"c{index}_{tag}_end"]
-                    assert abs(end - (corner["vdd"] if rises else 0.0)) <= SETTLED * corner["vdd"]
+    plans = [arc_plan(f"start-{k}", WEAK, Path(data["netlist"]), job, CORNER, Kit(),
+                      liberty.header, ["start"] * 3, [STEPS] * 3) for k, job in enumerate(jobs)]
+    results = quiet_pool(tmp_path).run([plan.session for plan in plans])
+    for plan in plans:
+        assert len(collect(plan, results, 1.8)) == 3
+        for name in plan.names:
+            values = results[name]["values"]
+            for edge_name in ("rise", "fall"):
+                for tag, _, rises in measured_nodes(plan.job.arc, edge_name):
+                    end = values[f"{edge_name[0]}_{tag}_end"]
+                    assert abs(end - (1.8 if rises else 0.0)) <= SETTLED * 1.8
 
 
 def test_a_copy_whose_window_is_too_short_fails_before_anything_is_written(
         tmp_path, tt_fits, monkeypatch):
-    import chelm.sample as sample
     kit = Kit()
     data = discover(WEAK, tmp_path, kit)
-    fits = tmp_path / "tt_025C_1v80" / "fit" / "devices.json"
+    fits = tmp_path / CORNER / "fit" / "devices.json"
     fits.parent.mkdir(parents=True)
     fits.write_text(json.dumps(tt_fits))
     # drive terms a hundred times too strong: every window ends before its edge
     short = {"rise": edge(0.0, 1e-5, 0.01), "fall": edge(0.0, 1e-5, 0.01)}
-    monkeypatch.setattr("chelm.model.arc_physics", lambda *args: short)
+    monkeypatch.setattr(sample, "arc_physics", lambda *args: short)
     # the first failure names the copy: a measure with no crossing, or a node short of its rail
-    with pytest.raises(SimulationError, match=r"copy \d+ \((A|SLEEP)-X at slew .* ns, load .* "
-                                              r"pF, input (rise|fall)\).*(did not complete in "
-                                              r"the copy's window|the settle window is too short)"):
-        sample.sample_arcs([data], "tt_025C_1v80", tmp_path, kit, count=24, regression=None,
-                           noise=False)
-    assert not (tmp_path / "tt_025C_1v80" / "samples").exists()
+    with pytest.raises(SimulationError, match=r"(A|SLEEP)-X at slew .* ns, load .* pF "
+                                              r"\((start|noise) point \d+ of start-.*\).*"
+                                              r"(input (rise|fall) copy, so an edge did not "
+                                              r"complete in its window|the settle window is "
+                                              r"too short)"):
+        sample_arcs([data], CORNER, tmp_path, kit, count=24, regression=None, noise=False,
+                    pool=quiet_pool(tmp_path))
+    assert not (tmp_path / CORNER / "samples").exists()
+
+
+def test_a_middle_point_that_aborts_is_named_and_no_sample_is_written(
+        tmp_path, tt_fits, monkeypatch):
+    """The fifth point's transient is made to abort (a maximum step of 1e-22 s, which
+    ngspice meets with 'timestep too small'); ngspice goes on with the next point and
+    exits 0."""
+    from chelm.spice import arc
+    kit = Kit()
+    data = discover(INVERTER_CELL, tmp_path, kit)
+    fits = tmp_path / CORNER / "fit" / "devices.json"
+    fits.parent.mkdir(parents=True)
+    fits.write_text(json.dumps(tt_fits))
+    made = arc.point_run
+    aborting = arc.Steps(max_step=1e-22, reltol=STEPS.reltol, trtol=STEPS.trtol)
+
+    def point_run(name, about, arc_data, point, terms, header, vdd, steps, kind):
+        if name.endswith(":4"):
+            steps = aborting
+        return made(name, about, arc_data, point, terms, header, vdd, steps, kind)
+
+    monkeypatch.setattr(arc, "point_run", point_run)
+    with pytest.raises(SimulationError, match=r"^sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A-Y at "
+                                              r"slew \S+ ns, load \S+ pF \(start point 4 of "
+                                              r"start-sky130_fd_sc_hd__lpflow_clkinvkapwr_2-A-Y\)"
+                                              r": .*its transient ended at .*aborted"):
+        sample_arcs([data], CORNER, tmp_path, kit, count=24, regression=None, noise=False,
+                    pool=quiet_pool(tmp_path))
+    assert not (tmp_path / CORNER / "samples").exists()
 
 
 # ----------------------------------------------------------------------------
@@ -367,15 +438,11 @@ def test_noise_points_are_the_small_load_training_corners():
             noise_points(others + [Point(*corner, "held_out")])
 
 
-def test_noise_floor_is_the_spread_of_three_runs_per_table_kind():
-    arc = {"related_pin": "A", "pin": "X"}
-    jobs = [Job(arc, [], {})]
-    band = row(0.01, 0.001, cell_rise=0.1004, fall_transition=0.0297)
-    fine = row(0.01, 0.001, cell_rise=0.1001, fall_transition=0.0299)
-    alone = row(0.01, 0.001, cell_rise=0.1002, fall_transition=0.0301)
+def test_noise_floor_is_the_spread_of_two_runs_per_table_kind():
+    normal = row(0.01, 0.001, cell_rise=0.1004, fall_transition=0.0297)
+    fine = row(0.01, 0.001, cell_rise=0.1001, fall_transition=0.0301)
     quiet = row(1.5, 0.001)
-    floor = noise_floor(jobs, [[quiet, band]], [[quiet, fine]], [[quiet, alone]],
-                        [[0, 1]])["A-X"]
+    floor = noise_floor("A-X", [quiet, normal], [quiet, fine], [0, 1])
     # 0.3 ps against 5% of 100.1 ps; 0.4 ps against the 2 ps floor of the bound
     assert floor["cell_rise"]["ns"] == pytest.approx(0.0003)
     assert floor["cell_rise"]["share"] == pytest.approx(0.0003 / (0.05 * 0.1001))
@@ -383,24 +450,20 @@ def test_noise_floor_is_the_spread_of_three_runs_per_table_kind():
     assert floor["fall_transition"]["share"] == pytest.approx(0.2)
     assert floor["cell_fall"] == {"ns": 0, "share": 0}
     # the same spread whichever run is which, and whichever point comes first
-    for a, b, c in itertools.permutations([band, fine, alone]):
-        other = noise_floor(jobs, [[quiet, a]], [[b, quiet]], [[c, quiet]], [[1, 0]])["A-X"]
+    for a, b in itertools.permutations([normal, fine]):
+        other = noise_floor("A-X", [a, quiet], [quiet, b], [1, 0])
         assert {t: v["ns"] for t, v in other.items()} == pytest.approx(
             {t: v["ns"] for t, v in floor.items()})
 
 
 def test_a_missing_or_moved_noise_row_fails():
-    arc = {"related_pin": "A", "pin": "X"}
-    jobs = [Job(arc, [], {})]
-    rows = [[row(0.01, 0.001)]]
-    with pytest.raises(SimulationError, match="gave 0 and 1 rows for 1 points"):
-        noise_floor(jobs, rows, [[]], [[row(0.01, 0.001)]], [[0]])
-    with pytest.raises(SimulationError, match="gave 1 and 0 rows"):
-        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[]], [[0]])
+    rows = [row(0.01, 0.001)]
+    with pytest.raises(SimulationError, match="gave 0 rows for 1 points"):
+        noise_floor("A-X", rows, [], [0])
     with pytest.raises(SimulationError, match="not at the same point"):
-        noise_floor(jobs, rows, [[row(0.01, 0.002)]], [[row(0.01, 0.001)]], [[0]])
+        noise_floor("A-X", rows, [row(0.01, 0.002)], [0])
     with pytest.raises(SimulationError, match="not at the same point"):
-        noise_floor(jobs, rows, [[row(0.01, 0.001)]], [[row(0.02, 0.001)]], [[0]])
+        noise_floor("A-X", rows, [row(0.02, 0.001)], [0])
 
 
 def test_a_missing_or_garbled_noise_file_fails(tmp_path):
@@ -437,48 +500,48 @@ def test_noise_over_a_tenth_of_the_two_ps_or_of_the_bound_fails():
             tables, rise_transition={"ns": 0.0, "share": float("nan")})}})
 
 
-def test_a_point_in_its_band_deck_and_alone_agree_within_the_noise_floor(tmp_path, tt_fits):
-    """A to X of inputiso1p_1: the noise floor is measured at its noise corner as chelm
-    sample measures it, and a second point of the slow band, run in the shared deck of
-    both arcs and alone in a deck of its own, must agree within the arc's floor."""
+def test_a_point_after_others_and_alone_gives_one_value(tmp_path, tt_fits):
+    """A to X of inputiso1p_1: a point run after three others in the arc's session, and
+    alone in a session of its own in another build, reads the same lines, so both runs
+    give the same values; the noise floor measured at the arc's noise corner in the
+    same session stays within the gate."""
     kit = Kit()
-    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
-    corner = corner_of("tt_025C_1v80")
+    liberty = KitLiberty(kit.liberty(CORNER))
     slews, loads = liberty.grids(WEAK, "A", "X")
     corner_point = Point(max(slews), min(loads), "train")
     other = Point(0.8, 0.02, "train")
-    shared_points = [corner_point, other, Point(0.5, 0.1, "train"),
-                     Point(1.2, max(loads), "train")]
-    data, jobs = cell_jobs(tmp_path, tt_fits, WEAK, shared_points)
-    first = next(j for j, job in enumerate(jobs) if job.arc["related_pin"] == "A")
-    netlist = Path(data["netlist"])
-
-    def alone(point, kind, steps=None):
-        job = [Job(jobs[first].arc, [point], jobs[first].terms)]
-        return job, cell_decks(WEAK, netlist, job, slews, corner, kit, liberty.header, kind,
-                               steps)
-
-    shared_decks = cell_decks(WEAK, netlist, jobs, slews, corner, kit, liberty.header)
-    runs = [alone(corner_point, "noise", NOISE_STEPS), alone(corner_point, "alone"),
-            alone(other, "other")]
-    assert len(shared_decks) == 1 and len(shared_decks[0][1]) == 8
-    decks = shared_decks + [d for _, planned in runs for d in planned]
-    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([d for d, _ in decks])
-    shared = collect(jobs, shared_decks, results, corner["vdd"])[first]
-    fine, single, elsewhere = (collect(job, planned, results, corner["vdd"])
-                               for job, planned in runs)
-    floor = noise_floor([jobs[first]], [shared], fine, single, [[0]])["A-X"]
+    points = [corner_point, Point(0.5, 0.1, "train"), Point(1.2, max(loads), "train"), other,
+              corner_point]
+    data, jobs = cell_jobs(tmp_path, tt_fits, WEAK, points)
+    job = next(job for job in jobs if job.arc["related_pin"] == "A")
+    plan = arc_plan("start", WEAK, Path(data["netlist"]), job, CORNER, kit, liberty.header,
+                    ["start"] * 4 + ["noise"], [STEPS] * 4 + [NOISE_STEPS])
+    rows = collect(plan, quiet_pool(tmp_path).run([plan.session]), 1.8)
+    floor = noise_floor("A-X", rows[:4], rows[4:], [0])
     assert max(v["share"] for v in floor.values()) <= NOISE_LIMIT
-    # step errors scale with the value, so the two runs are compared as shares of the
-    # bound; the floor of one table kind at one point is one draw, so the arc's largest
-    largest = max(v["share"] for v in floor.values())
-    for table in TABLES:
-        difference = abs(shared[1][table] - elsewhere[0][0][table])
-        assert difference / float(bound(shared[1][table])) <= largest, table
+    alone = arc_plan("alone", WEAK, Path(data["netlist"]), Job(job.arc, [other], job.terms),
+                     CORNER, kit, liberty.header, ["start"], [STEPS])
+    elsewhere = tmp_path / "elsewhere"
+    (elsewhere / "netlists").mkdir(parents=True)
+    copy = elsewhere / "netlists" / Path(data["netlist"]).name
+    copy.write_text(Path(data["netlist"]).read_text())
+    alone.session.netlists = [copy]
+    second = quiet_pool(elsewhere).run([alone.session])
+    assert not second[alone.names[0]]["cached"]
+    assert collect(alone, second, 1.8)[0] == rows[3]
 
 
+INVERTER_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 INVERTER = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
             "paths": {"rise": [{"output": "Y", "output_edge": "rise"}]}}
+
+
+def bare_plan(points):
+    runs = [Run(f"deck:{k}", [], f"point {k} (A-Y at slew {p.slew:g} ns, load {p.load:g} pF)",
+                "start") for k, p in enumerate(points)]
+    terms = drive({"rise": edge(0.0, 0.01, 1.0), "fall": edge(0.0, 0.01, 1.0)})
+    return ArcPlan("cell", Job(INVERTER, points, terms), Session("deck", "* x\n", runs),
+                   [run.name for run in runs])
 
 
 @pytest.mark.parametrize("after_rise, after_fall, fails", [
@@ -491,43 +554,40 @@ INVERTER = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
 ])
 def test_a_node_short_of_its_rail_at_the_window_end_fails(after_rise, after_fall, fails):
     # the inverter's output falls when its input rises
-    job = Job(INVERTER, [Point(0.1, 0.01, "train")], {})
-    copy = Copy(3, 0, 0)
-    values = {"c3r_out_end": after_rise, "c3f_out_end": after_fall}
+    plan = bare_plan([Point(0.1, 0.01, "train")])
+    values = {"r_out_end": after_rise, "f_out_end": after_fall}
     if fails is None:
-        settled(Deck("deck", ""), copy, job, values, 1.8)
+        settled(plan, 0, values, 1.8)
     else:
-        with pytest.raises(SimulationError, match=r"deck copy 3 \(A-Y at slew 0.1 ns, load "
-                                                  r"0.01 pF, " + fails + r"\): out3. is .* not "
-                                                  r"within"):
-            settled(Deck("deck", ""), copy, job, values, 1.8)
+        with pytest.raises(SimulationError, match=r"point 0 \(A-Y at slew 0.1 ns, load 0.01 "
+                                                  r"pF\), " + fails + r": out. is .* not within"):
+            settled(plan, 0, values, 1.8)
 
 
 def test_a_missing_window_end_fails():
-    job = Job(INVERTER, [Point(0.1, 0.01, "train")], {})
-    with pytest.raises(SimulationError, match="no value for c3f_out_end"):
-        settled(Deck("deck", ""), Copy(3, 0, 0), job, {"c3r_out_end": 0.0}, 1.8)
+    with pytest.raises(SimulationError, match="no value for f_out_end"):
+        settled(bare_plan([Point(0.1, 0.01, "train")]), 0, {"r_out_end": 0.0}, 1.8)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_window_use_picks_the_fullest_window_in_either_order(order):
-    terms = drive({"rise": edge(0.0, 0.01, 1.0), "fall": edge(0.0, 0.01, 1.0)})
     points = [Point(0.06, 0.01, "train"), Point(0.06, 0.04, "train")]
-    job = Job(INVERTER, points, terms)
+    points = [points[k] for k in order]
+    plan = bare_plan(points)
     ramp_end = T1 + 0.1e-9
     # windows: 8 x (0.01 + 0.01) = 0.16 ns and 8 x (0.01 + 0.04) = 0.40 ns
-    spent = {0: (0.08e-9, 0.02e-9), 1: (0.1e-9, 0.3e-9)}
-    values = {}
-    for number, (rise, fall) in spent.items():
-        values[f"c{number}r_out_settled"] = ramp_end + rise
-        values[f"c{number}f_out_settled"] = ramp_end + fall
-    copies = [Copy(k, 0, k) for k in order]
-    use = window_use([job], [(Deck("deck", ""), copies)], {"deck": {"values": values}},
+    spent = {0.01: (0.08e-9, 0.02e-9), 0.04: (0.1e-9, 0.3e-9)}
+    results = {}
+    for name, point in zip(plan.names, points):
+        rise, fall = spent[point.load]
+        results[name] = {"values": {"r_out_settled": ramp_end + rise,
+                                    "f_out_settled": ramp_end + fall}}
+    use = window_use([plan], results,
                      {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
                       "slew_derate_from_library": 1})
     assert use["share"] == pytest.approx(0.3 / 0.4)
     assert use["taus"] == pytest.approx(0.3 / 0.05)
-    assert "copy 1 " in use["copy"] and "input fall" in use["copy"] and use["node"] == "out1f"
+    assert "load 0.04 pF" in use["copy"] and "input fall" in use["copy"] and use["node"] == "outf"
 
 
 # ----------------------------------------------------------------------------
@@ -546,10 +606,10 @@ def test_a_written_table_entry_agrees_with_a_direct_run(tmp_path, tt_fits):
     corner = corner_of("tt_025C_1v80")
     slews, loads = liberty.grids(cell, arc["related_pin"], arc["pin"])
     physics = arc_physics(data, arc, tt_fits)
-    jobs = [Job(arc, sobol_points(slews, loads), drive(physics))]
-    decks = cell_decks(cell, Path(data["netlist"]), jobs, slews, corner, kit, liberty.header)
-    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([d for d, _ in decks])
-    rows = collect(jobs, decks, results, corner["vdd"])[0]
+    points = sobol_points(slews, loads)
+    plan = arc_plan("start", cell, Path(data["netlist"]), Job(arc, points, drive(physics)),
+                    CORNER, kit, liberty.header, ["start"] * len(points), [STEPS] * len(points))
+    rows = collect(plan, quiet_pool(tmp_path).run([plan.session]), corner["vdd"])
     result = fit_arc(rows, physics, {t: {"ns": 0.0001, "share": 0.01} for t in TABLES})
     index_1, index_2, tables = arc_tables(result, slews, loads)
 
@@ -564,3 +624,72 @@ def test_a_written_table_entry_agrees_with_a_direct_run(tmp_path, tt_fits):
     for table in TABLES:
         assert abs(written[table] - direct[table]) <= float(bound(direct[table])), \
             (table, written[table], direct[table])
+
+
+# ----------------------------------------------------------------------------
+# A point of each cell: session against a plain deck of its own
+# ----------------------------------------------------------------------------
+BUILT = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_inputiso1p_1",
+         "sky130_fd_sc_hd__lpflow_inputiso0n_1", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+         "sky130_fd_sc_hd__lpflow_clkbufkapwr_8"]
+
+
+def plain_deck(plan: ArcPlan, k: int) -> str:
+    """The arrangement before sessions: the point's two copies with their values in
+    place, a .tran line and .meas lines, and no control block."""
+    run = plan.session.runs[k]
+    ramp_end = next(line.split("=")[1] for line in run.lines if "ramp_end=" in line)
+    load = next(line.split("=")[1] for line in run.lines if "load=" in line)
+    circuit = re.sub(r"^\.param .*$", f".param ramp_end={ramp_end} load={load}",
+                     plan.session.circuit, flags=re.M)
+    option = next(line for line in run.lines if line.startswith("option "))
+    tran = next(line for line in run.lines if line.startswith("tran "))
+    measures = [line for line in run.lines if line.startswith("meas ")]
+    return "\n".join([circuit.rstrip(), "." + option, "." + tran]
+                     + ["." + line for line in measures] + [".end"]) + "\n"
+
+
+def test_a_point_of_each_cell_agrees_with_a_plain_deck_of_its_own(tmp_path, tt_fits):
+    """One point of one arc of each cell: in a session, after another point, and in a
+    deck of its own with .tran and .meas lines. The same point at NOISE_STEPS in the
+    session gives its noise floor, and the two arrangements agree within it."""
+    from concurrent.futures import ThreadPoolExecutor
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty(CORNER))
+    plans = []
+    for cell in BUILT:
+        data = discover(cell, tmp_path, kit)
+        arc = data["arcs"][0]
+        slews, loads = liberty.grids(cell, arc["related_pin"], arc["pin"])
+        point = Point(slews[3], loads[2], "train")
+        job = Job(arc, [Point(slews[5], loads[5], "train"), point, point],
+                  drive(arc_physics(data, arc, tt_fits)))
+        plans.append(arc_plan(f"each-{cell}", cell, Path(data["netlist"]), job, CORNER, kit,
+                              liberty.header, ["start"] * 3, [STEPS, STEPS, NOISE_STEPS]))
+    pool = quiet_pool(tmp_path)
+    results = pool.run([plan.session for plan in plans])
+    spiceinit = pool.spiceinit()
+
+    def plain(plan):
+        folder = tmp_path / "runs" / f"plain-{plan.cell}"
+        folder.mkdir(parents=True)
+        (folder / ".spiceinit").write_text(spiceinit)
+        (folder / "deck.sp").write_text(plain_deck(plan, 1))
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                              text=True, start_new_session=True)
+        assert done.returncode == 0 and not done.stderr.strip(), done.stderr
+        return {name.lower(): float(value) for name, value in re.findall(
+            r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
+
+    with ThreadPoolExecutor(max_workers=2) as executor:
+        decks = list(executor.map(plain, plans))
+    for plan, values in zip(plans, decks):
+        rows = collect(plan, results, 1.8)
+        names = plan.session.runs[1].measures
+        assert set(names) <= set(values), plan.cell
+        deck_row = collect(plan, {name: {"values": values} for name in plan.names}, 1.8)[1]
+        for table in TABLES:
+            floor = abs(rows[1][table] - rows[2][table])
+            difference = abs(rows[1][table] - deck_row[table])
+            assert difference <= floor, (plan.cell, table, difference, floor)
+

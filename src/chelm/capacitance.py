@@ -7,14 +7,14 @@ from string import Template
 
 from .devices import flavour_key
 from .elmore import finger_count
-from .kit import Kit, corner_of
+from .kit import POWER_PORTS, Kit, corner_of
 from .netlist import read_subckt
-from .pool import Deck, include_path
+from .spice import Run, Session, include_path
 
 DECKS = Path(__file__).parent / "decks"
 
-SUPPLY_HIGH = ("VPWR", "KAPWR", "VPB")
-SUPPLY_LOW = ("VGND", "VNB")
+SUPPLY_HIGH = tuple(port for port, rail in POWER_PORTS.items() if rail == "vdd")
+SUPPLY_LOW = tuple(port for port, rail in POWER_PORTS.items() if rail != "vdd")
 
 # pincap deck timing: 100 ps ramps at 1 ns and 6 ns
 EDGE_RISE, EDGE_FALL, RAMP, STOP = 1e-9, 6e-9, 100e-12, 11e-9
@@ -69,7 +69,7 @@ def pin_capacitance(devices_on_pin, fit: dict) -> float:
 # Direct measurement
 # ----------------------------------------------------------------------------
 def direct_decks(cell: str, ports: list, pin: str, levels: dict, netlist,
-                 corner: str, kit: Kit) -> Deck:
+                 corner: str, kit: Kit) -> Session:
     cell = kit.cell_name(cell)
     settings = corner_of(corner)
     vdd = settings["vdd"]
@@ -108,15 +108,20 @@ def direct_decks(cell: str, ports: list, pin: str, levels: dict, netlist,
 
     points = [(0, 0), (EDGE_RISE, 0), (EDGE_RISE + RAMP, vdd), (EDGE_FALL, vdd),
               (EDGE_FALL + RAMP, 0)]
-    text = Template((DECKS / "pincap.sp").read_text()).substitute(
-        cell=cell, pin=pin, corner=corner, models=str(kit.models), section=settings["process"],
+    circuit = Template((DECKS / "pincap.sp").read_text()).substitute(
+        cell=cell, pin=pin, corner=corner, models=str(kit.models), section=kit.section(corner),
         temp=f"{settings['temp']:g}", netlist=include_path(netlist), vdd=f"{vdd:g}",
         sources="\n".join(sources),
         ramp="pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")",
-        nodes=" ".join(nodes), stop=f"{STOP:g}",
+        nodes=" ".join(nodes))
+    lines = Template((DECKS / "pincap_run.sp").read_text()).substitute(
+        vdd=f"{vdd:g}", stop=f"{STOP:g}",
         rise_from=f"{EDGE_RISE / 2:g}", rise_to=f"{(EDGE_RISE + EDGE_FALL) / 2:g}",
         fall_from=f"{(EDGE_RISE + EDGE_FALL) / 2:g}", fall_to=f"{STOP - EDGE_RISE / 2:g}")
-    return Deck(f"pincap_{cell}_{pin}_{corner}", text, netlists=[netlist])
+    name = f"pincap_{cell}_{pin}_{corner}"
+    run = Run(name, lines.splitlines(), f"{cell} pin {pin} capacitance at {corner}", "checks",
+              measures=["q_rise", "q_fall", "c_rise", "c_fall"], stop=STOP)
+    return Session(name, circuit, [run], netlists=[netlist])
 
 
 def direct_result(values: dict) -> dict:

@@ -14,10 +14,12 @@ from .leakage import check_leakage
 from .liberty import _text
 from .library import (arc_tables, judge_tables, judged_points, lib_folder, limiting_point,
                       models_of)
+from .kit import subckt_ports
 from .model import arc_physics, device_fit, fit_path
-from .pool import Pool
-from .sample import (Job, Point, cell_decks, collect, drive, ports_of, read_rows,
-                     samples_path)
+from .points import Point
+from .records import read_rows, samples_path
+from .spice import Pool
+from .spice.arc import STEPS, Job, arc_plan, collect, drive
 from .tables import RefineError
 
 PIN_CAPACITANCE_PERCENT = 10.0
@@ -294,7 +296,7 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
     settings = corner_of(corner)
     liberty = KitLiberty(kit.liberty(corner))
     library = (Path(folder) if folder is not None else lib_folder(build, corner)) / "chelm.lib"
-    pool = Pool(build, kit.models, settings["process"])
+    pool = Pool(build, kit, corner)
     failures, lines = [], []
 
     # a corner left out whole has nothing to compare; check written holds it to its row
@@ -316,7 +318,7 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
         others = {p: 0 for p in data["inputs"] if p != pin}
         state = next((a["states"][0] for a in data["arcs"] if a["related_pin"] == pin), {})
         others.update({k: v for k, v in state.items() if k in others})
-        deck = direct_decks(data["cell"], ports_of(Path(data["netlist"]), data["cell"]), pin,
+        deck = direct_decks(data["cell"], subckt_ports(Path(data["netlist"]), data["cell"]), pin,
                             others, Path(data["netlist"]), corner, kit)
         decks.append(deck)
         jobs.append(("pin", data, pin, pins, deck))
@@ -336,13 +338,12 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                 every += liberty.grids(data["cell"], candidate["related_pin"], output)[0]
             related, slew = limiting_point(models, every, limit)
             arc = next(a for a in written if a["related_pin"] == related)
-            slews, _ = liberty.grids(data["cell"], arc["related_pin"], output)
-            job = [Job(arc, [Point(slew, limit, "check")],
-                       drive(arc_physics(data, arc, fits)))]
-            planned = cell_decks(data["cell"], Path(data["netlist"]), job, slews, settings,
-                                 kit, liberty.header, kind=f"maxcap-{output}")
-            decks += [deck for deck, _ in planned]
-            jobs.append(("maxcap", data, output, limit, arc, job, planned))
+            job = Job(arc, [Point(slew, limit, "check")], drive(arc_physics(data, arc, fits)))
+            plan = arc_plan(f"maxcap-{data['cell']}-{output}", data["cell"],
+                            Path(data["netlist"]), job, corner, kit, liberty.header,
+                            ["checks"], [STEPS])
+            decks.append(plan.session)
+            jobs.append(("maxcap", data, output, limit, arc, plan))
 
     results = pool.run(decks)
     default_max = liberty.number("default_max_transition")
@@ -353,7 +354,7 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
             if written is None:
                 failures.append(f"{data['cell']} pin {pin} has no capacitance")
                 continue
-            measured = direct_result(results[deck.name]["values"])
+            measured = direct_result(results[deck.runs[0].name]["values"])
             for edge, value in measured.items():
                 error = abs(written - value) / value * 100
                 lines.append(f"{data['cell']} {pin} capacitance {written:.5f} pF, direct {edge} "
@@ -361,13 +362,13 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                 if error > PIN_CAPACITANCE_PERCENT:
                     failures.append(lines[-1])
         else:
-            _, data, output, limit, arc, single, planned = job
-            row = collect(single, planned, results, settings["vdd"])[0][0]
+            _, data, output, limit, arc, plan = job
+            row = collect(plan, results, settings["vdd"])[0]
             slew = max(row["rise_transition"], row["fall_transition"])
             lines.append(f"{data['cell']} {output} max_capacitance {limit:.5f} pF: direct "
                          f"transition {slew:.4f} ns against {default_max} ns "
                          f"({arc['related_pin']}-{output} at slew "
-                         f"{single[0].points[0].slew:.4g} ns)")
+                         f"{plan.job.points[0].slew:.4g} ns)")
             reaches = slew > default_max * (1 + MAX_TRANSITION_PERCENT / 100)
             short = slew < default_max * (1 - MAX_TRANSITION_PERCENT / 100)
             # the written value carries seven digits
@@ -377,6 +378,11 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                 failures.append(lines[-1])
     for line in lines:
         print(line)
+    spent = pool.tally().get("checks")
+    if spent:
+        print(f"direct runs: {spent['seconds'] + spent['cached_seconds']:.1f} ngspice "
+              f"core-seconds ({spent['ran']} run, {spent['cached']} from the cache, "
+              f"{spent['sessions']} ngspice process{'' if spent['sessions'] == 1 else 'es'})")
     return failures
 
 

@@ -4,6 +4,7 @@
 import argparse
 import json
 import re
+import signal
 import sys
 import time
 from pathlib import Path
@@ -59,7 +60,7 @@ def corner_name(text: str) -> str:
 
 
 def starting_points(text: str) -> int:
-    from .sample import sobol_points
+    from .points import sobol_points
     try:
         count = int(text)
         sobol_points([0.01, 1.0], [0.001, 0.1], count=count)
@@ -86,32 +87,22 @@ def command_discover(args, kit):
 
 
 def command_sample(args, kit):
-    from .kit import corner_of
+    from . import spice
     from .leakage import sample_leakage
     from .model import fit_devices
-    from .pool import Pool
     from .sample import sample_arcs, sample_devices
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    pool = Pool(args.build, kit.models, corner_of(args.corner)["process"])
+    pool = spice.Pool(args.build, kit, args.corner)
     start = time.time()
-    steps = []
-
-    def tally(name):
-        now = pool.tally()
-        before = steps[-1][1] if steps else {k: 0 for k in now}
-        steps.append((name, now, {k: now[k] - before[k] for k in now}))
 
     sample_devices(cells, args.corner, args.build, kit, pool=pool)
     fit_devices(args.corner, args.build)
-    tally("devices")
     if not args.grid:
         print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit, pool=pool)}")
-        tally("leakage")
     report = sample_arcs(cells, args.corner, args.build, kit,
                          kind="grid" if args.grid else "arc", pool=pool, count=args.n,
                          regression=args.regression, noise=not args.grid,
                          rounds=0 if args.grid else args.rounds)
-    tally("arcs, noise and rounds")
     for name, path in report["written"].items():
         print(f"{name:50s} {path}")
     print(f"transients an arc at {args.corner} (a copy of the cell for each edge of each point):")
@@ -132,9 +123,8 @@ def command_sample(args, kit):
           f"settled after {use['share']:.2f} of its window ({use['taus']:.2f} Elmore time "
           "constants after its ramp)")
     if "noise" in report:
-        print(f"noise floor at {args.corner}, the spread of two points of each arc run in "
-              "their band deck, in a deck of their own, and at half the step, in ps (share of "
-              "the bound at that point):")
+        print(f"noise floor at {args.corner}, the spread of two points of each arc run at the "
+              "arc's step and at half the step, in ps (share of the bound at that point):")
         for cell, arcs in report["noise"].items():
             for arc, tables in arcs.items():
                 worst = max(v["ns"] for v in tables.values()) * 1e3
@@ -142,15 +132,26 @@ def command_sample(args, kit):
                       + " ".join(f"{t} {v['ns'] * 1e3:.3f} ({v['share']:.4f})"
                                  for t, v in tables.items())
                       + f"  largest {worst:.3f} ps, {worst / 2:.3f} of 2 ps")
-    print(f"ngspice core-seconds at {args.corner} (a cached deck counts the run that made it):")
-    width = max(len(name) for name, *_ in steps)
-    for name, _, delta in steps:
-        print(f"  {name:{width}s} {delta['seconds'] + delta['cached_seconds']:8.1f} s "
-              f"({delta['ran']} deck{'' if delta['ran'] == 1 else 's'} run, "
-              f"{delta['cached']} from the cache)")
-    total = steps[-1][1]
-    print(f"  {'total':{width}s} {total['seconds'] + total['cached_seconds']:8.1f} s")
+    for line in core_seconds(pool.tally(), args.corner):
+        print(line)
     print(f"sample: {time.time() - start:.0f} s")
+
+
+def core_seconds(tally: dict, corner: str) -> list[str]:
+    """The table of ngspice core-seconds by kind of run."""
+    lines = [f"ngspice core-seconds at {corner} by kind of run (each run carries its share "
+             "of its session's model load; a cached run counts the run that made it):"]
+    width = max([len(kind) for kind in tally] + [len("total")])
+    total = 0.0
+    for kind, entry in tally.items():
+        seconds = entry["seconds"] + entry["cached_seconds"]
+        total += seconds
+        lines.append(f"  {kind:{width}s} {seconds:8.1f} s ({entry['ran']} "
+                     f"run{'' if entry['ran'] == 1 else 's'} in {entry['sessions']} "
+                     f"ngspice process{'' if entry['sessions'] == 1 else 'es'}, "
+                     f"{entry['cached']} from the cache)")
+    lines.append(f"  {'total':{width}s} {total:8.1f} s")
+    return lines
 
 
 def command_fit(args, kit):
@@ -170,7 +171,7 @@ def command_lib(args, kit):
 
 def command_merge(args, kit):
     from .liberty import merge
-    from .pool import write_atomic
+    from .spice import write_atomic
     write_atomic(Path(args.output), merge([Path(p) for p in args.files]))
 
 
@@ -272,14 +273,29 @@ def message(error: Exception) -> str:
     return f"{text} (unexpected {type(error).__name__} in chelm)"
 
 
+def interrupt(number, frame):
+    raise KeyboardInterrupt
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
+    # SIGTERM ends a run as Ctrl-C does, so that its ngspice processes are killed
+    try:
+        previous = signal.signal(signal.SIGTERM, interrupt)
+    except ValueError:
+        previous = None
     try:
         kit = Kit(args.kit)
         args.run(args, kit)
+    except KeyboardInterrupt as stopped:
+        print(f"chelm: {str(stopped) or 'interrupted'}", file=sys.stderr)
+        return 130
     except Exception as error:
         print(f"chelm: {message(error)}", file=sys.stderr)
         return 2
+    finally:
+        if previous is not None:
+            signal.signal(signal.SIGTERM, previous)
     return 0
 
 

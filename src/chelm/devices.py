@@ -9,7 +9,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from .kit import Kit, corner_of
-from .pool import Deck
+from .spice import Run, Session
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -87,11 +87,15 @@ def flavours(entries=None) -> list[dict]:
 # ----------------------------------------------------------------------------
 def _common(corner: str, kit: Kit) -> dict:
     settings = corner_of(corner)
-    return {"corner": corner, "models": str(kit.models), "section": settings["process"],
+    return {"corner": corner, "models": str(kit.models), "section": kit.section(corner),
             "temp": f"{settings['temp']:g}", "vdd": f"{settings['vdd']:g}"}
 
 
-def iv_deck(corner: str, kit: Kit, entries=None) -> Deck:
+def _template(name: str) -> Template:
+    return Template((DECKS / name).read_text())
+
+
+def iv_deck(corner: str, kit: Kit, entries=None) -> Session:
     common = _common(corner, kit)
     vdd = corner_of(corner)["vdd"]
     lines, currents = [], []
@@ -110,10 +114,13 @@ def iv_deck(corner: str, kit: Kit, entries=None) -> Deck:
                           f"X{tag} ds gs s{tag} b{tag} {flavour['model']} {size}"]
             currents.append(f"i(vm{tag})")
     output = f"iv_{corner}.txt"
-    text = Template((DECKS / "iv.sp").read_text()).substitute(
-        common, devices="\n".join(lines), currents=" ".join(currents),
-        step=f"{vdd / POINTS:.10g}", stop=f"{vdd * (1 + 0.5 / POINTS):.10g}", output=output)
-    return Deck(f"iv_{corner}", text, outputs=[output])
+    circuit = _template("iv.sp").substitute(common, devices="\n".join(lines))
+    run = _template("iv_run.sp").substitute(
+        currents=" ".join(currents), step=f"{vdd / POINTS:.10g}",
+        stop=f"{vdd * (1 + 0.5 / POINTS):.10g}", output=output)
+    name = f"iv_{corner}"
+    return Session(name, circuit, [Run(name, run.splitlines(), f"device iv sweeps at {corner}",
+                                       "devices", outputs=[output])])
 
 
 # cap deck timing: edges at 1 ns and 6 ns, 100 ps ramps
@@ -126,7 +133,7 @@ def _step(first: float, second: float) -> str:
     return "pwl(" + " ".join(f"{time:g} {value:g}" for time, value in points) + ")"
 
 
-def cap_deck(corner: str, kit: Kit, entries=None) -> Deck:
+def cap_deck(corner: str, kit: Kit, entries=None) -> Session:
     common = _common(corner, kit)
     vdd = corner_of(corner)["vdd"]
     lines, measures = [], []
@@ -150,17 +157,18 @@ def cap_deck(corner: str, kit: Kit, entries=None) -> Deck:
                       f"Xd{index} d{index} h{index} 0 0 {model} {size}"]
         for source, prefix in (("vg", "g"), ("vd", "d"), ("vh", "m")):
             measures += [
-                f".meas tran {prefix}{index}r integ i({source}{index}) "
+                f"meas tran {prefix}{index}r integ i({source}{index}) "
                 f"from={EDGE_RISE / 2:g} to={(EDGE_RISE + EDGE_FALL) / 2:g}",
-                f".meas tran {prefix}{index}f integ i({source}{index}) "
+                f"meas tran {prefix}{index}f integ i({source}{index}) "
                 f"from={(EDGE_RISE + EDGE_FALL) / 2:g} to={STOP - EDGE_RISE / 2:g}"]
-    text = Template((DECKS / "cap.sp").read_text()).substitute(
-        common, devices="\n".join(lines), measures="\n".join(measures),
-        step="1p", stop=f"{STOP:g}")
-    return Deck(f"cap_{corner}", text)
+    circuit = _template("cap.sp").substitute(common, devices="\n".join(lines))
+    name = f"cap_{corner}"
+    run = Run(name, [f"tran 1p {STOP:g}"] + measures, f"device capacitance steps at {corner}",
+              "devices", measures=[line.split()[2] for line in measures], stop=STOP)
+    return Session(name, circuit, [run])
 
 
-def sweep_decks(corner: str, kit: Kit, entries=None) -> list[Deck]:
+def sweep_decks(corner: str, kit: Kit, entries=None) -> list[Session]:
     return [iv_deck(corner, kit, entries), cap_deck(corner, kit, entries)]
 
 

@@ -8,8 +8,8 @@ from sklearn.linear_model import LinearRegression
 
 from . import process
 from .process import bound
+from .records import TABLES
 
-TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 FORMS = ["lecture", "slope", "hinge", "staged"]
 LN2 = math.log(2.0)
 

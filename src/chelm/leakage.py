@@ -10,10 +10,9 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .devices import flavour_key, is_pfet, subthreshold_current
-from .kit import Kit, corner_of
+from .kit import POWER_PORTS, Kit, corner_of, subckt_ports
 from .netlist import Device, read_subckt
-from .pool import Deck, Pool, include_path, write_atomic
-from .sample import POWER_PORTS, ports_of
+from .spice import Pool, Run, Session, include_path, write_atomic
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -59,7 +58,7 @@ def _level(port: str, vdd: float) -> float:
     return vdd if POWER_PORTS[port] == "vdd" else 0.0
 
 
-def leak_deck(cells: list[dict], corner_name: str, kit: Kit) -> tuple[Deck, dict]:
+def leak_deck(cells: list[dict], corner_name: str, kit: Kit) -> tuple[Session, dict]:
     """One deck holding a copy of each cell per leakage state and the
     drain-leakage sweep of every device flavour, with the plan to read it."""
     corner = corner_of(corner_name)
@@ -68,7 +67,7 @@ def leak_deck(cells: list[dict], corner_name: str, kit: Kit) -> tuple[Deck, dict
     for cell_index, data in enumerate(cells):
         cell, netlist = data["cell"], Path(data["netlist"])
         includes.append(f'.include "{include_path(netlist)}"')
-        ports = ports_of(netlist, cell)
+        ports = subckt_ports(netlist, cell)
         for state_index, state in enumerate(data["leakage_states"]):
             tag = f"c{cell_index}s{state_index}"
             nodes, measured = [], {}
@@ -100,15 +99,20 @@ def leak_deck(cells: list[dict], corner_name: str, kit: Kit) -> tuple[Deck, dict
                           f"Xj{index} jsweep 0 0 jb{index} {model} {size}"]
         plan["flavours"].append({"model": model, "w": w, "l": l, "current": f"i(vj{index})"})
 
-    text = Template((DECKS / "leak.sp").read_text()).substitute(
-        corner=corner_name, models=kit.models, section=corner["process"],
+    circuit = Template((DECKS / "leak.sp").read_text()).substitute(
+        corner=corner_name, models=kit.models, section=kit.section(corner_name),
         temp=f"{corner['temp']:g}", includes="\n".join(includes), copies="\n".join(copies),
-        vdd=f"{vdd:g}", junctions="\n".join(junctions), states=f"leak_{corner_name}.txt",
-        supplies=" ".join(supplies), sweep=f"junction_{corner_name}.txt",
+        vdd=f"{vdd:g}", junctions="\n".join(junctions))
+    outputs = [f"leak_{corner_name}.txt", f"junction_{corner_name}.txt"]
+    lines = Template((DECKS / "leak_run.sp").read_text()).substitute(
+        states=outputs[0], supplies=" ".join(supplies), sweep=outputs[1],
         bulks=" ".join(f["current"] for f in plan["flavours"]),
         stop=f"{vdd * (1 + 0.5 / SWEEP_STEPS):.10g}", step=f"{vdd / SWEEP_STEPS:.10g}")
-    deck = Deck(f"leak_{corner_name}", text, netlists=[Path(d["netlist"]) for d in cells],
-                outputs=[f"leak_{corner_name}.txt", f"junction_{corner_name}.txt"])
+    name = f"leak_{corner_name}"
+    deck = Session(name, circuit, [Run(name, lines.splitlines(),
+                                       f"leakage operating points at {corner_name}", "leakage",
+                                       outputs=outputs)],
+                   netlists=[Path(d["netlist"]) for d in cells])
     return deck, plan
 
 
@@ -162,8 +166,7 @@ def leak_results(result: dict, plan: dict, corner_name: str) -> dict:
 
 def sample_leakage(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                    pool: Pool | None = None) -> Path:
-    corner = corner_of(corner_name)
-    pool = pool or Pool(build, kit.models, corner["process"])
+    pool = pool or Pool(build, kit, corner_name)
     deck, plan = leak_deck(cells, corner_name, kit)
     result = pool.run([deck])[deck.name]
     path = _samples(build, corner_name)

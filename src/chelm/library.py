@@ -14,8 +14,8 @@ from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
 from .model import device_fit, fit_path
 from .netlist import read_subckt
-from .pool import write_atomic
-from .sample import read_rows, samples_path
+from .spice import write_atomic
+from .records import read_rows, samples_path
 from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, RefineError, bilinear, refine, sample
 
 GMIN = 1e-15

@@ -4,7 +4,7 @@
 from pathlib import Path
 
 from .kit import KitLiberty
-from .pool import write_atomic
+from .spice import write_atomic
 
 FIELDS = ("timing_sense", "timing_type", "when")
 

@@ -5,7 +5,7 @@ import numpy as np
 
 from .defaults import ROUNDS
 from .fit import TABLES, TwoLayer, fit_arc, predictor
-from .sample import grid_points
+from .points import grid_points
 from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, RefineError, refine
 
 ROUND_POINTS = 8

@@ -6,12 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
+from .defaults import POINTS
 from .fit import TABLES, bound, column, fit_arc, fit_plain, summary
-from .kit import corner_of
+from .kit import KitLiberty, corner_of
 from .model import arc_physics, device_fit
-from .pool import Pool, write_atomic
-from .sample import (POINTS, STEPS, Steps, arc_name, noise_path, plan_arcs, read_noise,
-                     read_rows, run_plans, sobol_points, transient_count)
+from .points import sobol_points
+from .records import arc_name, noise_path, read_noise, read_rows, transient_count
+from .spice import Pool, write_atomic
+from .spice.arc import STEPS, Job, Steps, arc_plan, collect, drive
 from .tables import bilinear
 
 CANDIDATE_LABELS = {
@@ -146,46 +148,49 @@ def label(steps: Steps) -> str:
 
 def step_study(cells: list[dict], corner: str, build: Path, kit) -> str:
     """Every sample point of every arc under each candidate step control, against the
-    reference; worst difference over the bound per kind of measure, and core-seconds."""
-    pool = Pool(build, kit.models, corner_of(corner)["process"])
+    reference; worst difference over the bound per kind of measure, and core-seconds.
+    Each arc's runs of every candidate share one session."""
+    pool = Pool(build, kit, corner)
     vdd = corner_of(corner)["vdd"]
-    points = {}
+    liberty = KitLiberty(kit.liberty(corner))
+    fits = device_fit(corner, build)
+    every = [REFERENCE] + CANDIDATES
+    plans = []
+    for data in cells:
+        for arc in data["arcs"]:
+            slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
+            points = sobol_points(slews, loads, POINTS)
+            job = Job(arc, points * len(every), drive(arc_physics(data, arc, fits)))
+            kinds = [f"steps{k}" for k in range(len(every)) for _ in points]
+            stepping = [steps for steps in every for _ in points]
+            plans.append((data, len(points), arc_plan(
+                f"steps-{data['cell']}-{arc_name(arc)}", data["cell"], Path(data["netlist"]),
+                job, corner, kit, liberty.header, kinds, stepping)))
+    results = pool.run([plan.session for *_, plan in plans])
+    spent = pool.tally()
+    measured = [(data, count, plan, collect(plan, results, vdd)) for data, count, plan in plans]
 
-    def points_of(cell, arc, slews, loads):
-        return points.setdefault((cell, arc_name(arc)), sobol_points(slews, loads, POINTS))
-
-    measured = {}
-    for k, steps in enumerate([REFERENCE] + CANDIDATES):
-        before = pool.tally()
-        plans = plan_arcs(cells, corner, build, kit, f"steps{k}", points_of, steps)
-        measured[k] = run_plans(plans, pool, vdd)
-        after = pool.tally()
-        measured[k] = (measured[k], after["seconds"] + after["cached_seconds"]
-                       - before["seconds"] - before["cached_seconds"])
-
-    reference = measured[0][0]
-    lines = [f"step study at {corner}: {len(points)} arcs, {POINTS} points an arc, each "
+    lines = [f"step study at {corner}: {len(plans)} arcs, {POINTS} points an arc, each "
              f"against {label(REFERENCE)}",
              f"{'maximum step and tolerances':36s} {'core-s':>7s}  "
              + "  ".join(f"{kind:>15s}" for kind in KINDS) + "  worst at"]
-    for k, steps in enumerate([REFERENCE] + CANDIDATES):
+    for k, steps in enumerate(every):
         worst = {kind: (0.0, "") for kind in KINDS}
-        for (data, jobs, _, rows_of, _), (_, _, _, reference_rows, _) in zip(
-                measured[k][0], reference):
-            for job, rows, truth in zip(jobs, rows_of, reference_rows):
-                for row, ref in zip(rows, truth):
-                    for name, value in ref.items():
-                        if name in ("slew", "load", "role", "round"):
-                            continue
-                        kind = (name if name in TABLES
-                                else "inner delay" if "delay" in name else "inner slew")
-                        share = abs(row[name] - value) / float(bound(value))
-                        if share > worst[kind][0]:
-                            worst[kind] = (share, f"{data['cell'].split('__')[-1]} "
-                                                  f"{arc_name(job.arc)} {name} at "
-                                                  f"{row['slew']:.4g} ns, {row['load']:.4g} pF")
+        for data, count, plan, rows in measured:
+            for row, ref in zip(rows[k * count:(k + 1) * count], rows[:count]):
+                for name, value in ref.items():
+                    if name in ("slew", "load", "role", "round"):
+                        continue
+                    kind = (name if name in TABLES
+                            else "inner delay" if "delay" in name else "inner slew")
+                    share = abs(row[name] - value) / float(bound(value))
+                    if share > worst[kind][0]:
+                        worst[kind] = (share, f"{data['cell'].split('__')[-1]} "
+                                              f"{arc_name(plan.job.arc)} {name} at "
+                                              f"{row['slew']:.4g} ns, {row['load']:.4g} pF")
         top = max(worst.values())
-        lines.append(f"{label(steps):36s} {measured[k][1]:7.0f}  "
+        seconds = spent[f"steps{k}"]["seconds"] + spent[f"steps{k}"]["cached_seconds"]
+        lines.append(f"{label(steps):36s} {seconds:7.0f}  "
                      + "  ".join(f"{worst[kind][0]:15.4f}" for kind in KINDS)
                      + f"  {top[1]}")
     return "\n".join(lines)

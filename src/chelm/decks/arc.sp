@@ -1,9 +1,8 @@
-* chelm $kind deck: $title
+* chelm arc circuit: $title
 * ----------------------------------------------------------------------------
 .lib "$models" $section
 .temp $temp
 .option gmin=1e-15
-$options
 .include "$netlist"
 
 * Supplies and side levels
@@ -11,9 +10,6 @@ vpower  vdd  0 $vdd
 vhigh   high 0 $vdd
 vlow    low  0 0
 
-* Copies
+* Copies, one for each input edge
+.param ramp_end=$ramp_end load=$load
 $copies
-
-.tran $step $stop 0 $max_step
-$measures
-.end

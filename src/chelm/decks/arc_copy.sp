@@ -1,4 +1,4 @@
-* copy $index: $arc, input $edge, slew $slew_ns ns, load $load_pf pF
-vin$index in$index 0 pwl(0 $start $t1 $start $t2 $end)
+* copy $index: input $edge
+vin$index in$index 0 pwl(0 $start $t1 $start {ramp_end} $end)
 x$index $ports $cell
-cload$index out$index 0 ${load_pf}p
+cload$index out$index 0 {load}

@@ -9,7 +9,3 @@ Vtop top 0 $vdd
 * Like the kit's cell netlists, devices carry no ad, as, pd or ps, so the
 * drain junction has no area or outer perimeter term.
 $devices
-
-.tran $step $stop
-$measures
-.end

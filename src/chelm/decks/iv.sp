@@ -16,12 +16,3 @@ Edp  dp  top ds 0 -1
 * The ammeter sits in the source, so drain-to-bulk leakage (GIDL) stays out
 * of the channel current.
 $devices
-
-.control
-set wr_singlescale
-set wr_vecnames
-* stop half a step past vdd, so that rounding cannot drop the last point
-dc Vgs 0 $stop $step Vds $step $stop $step
-wrdata $output v(ds) $currents
-.endc
-.end

@@ -16,13 +16,3 @@ Vjtop   jtop   0 $vdd
 Vjsweep jsweep 0 $vdd
 Ejdrain jdrain 0 jtop jsweep 1
 $junctions
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-wrdata $states $supplies
-dc Vjsweep 0 $stop $step
-wrdata $sweep $bulks
-.endc
-.end

@@ -11,10 +11,3 @@ $sources
 * pin ramp up at 1 ns, down at 6 ns
 Vpin pin 0 $ramp
 Xcell $nodes $cell
-
-.tran 1p $stop
-.meas tran q_rise integ i(Vpin) from=$rise_from to=$rise_to
-.meas tran q_fall integ i(Vpin) from=$fall_from to=$fall_to
-.meas tran c_rise param='abs(q_rise)/$vdd'
-.meas tran c_fall param='abs(q_fall)/$vdd'
-.end

@@ -7,12 +7,3 @@
 Vsupply vdd 0 1.8
 Va      a   0 1.8
 Xcell a vdd 0 0 vdd vdd y sky130_fd_sc_hd__lpflow_clkinvkapwr_2
-
-.control
-set wr_singlescale
-set wr_vecnames
-op
-let power = -1.8 * i(vsupply)
-wrdata inverter_op.txt power
-.endc
-.end
