@@ -10,14 +10,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from chelm import sample
+from chelm import rounds, sample
 from chelm.discover import discover
 from chelm.fit import bound, fit_arc
 from chelm.library import arc_tables
 from chelm.kit import Kit, KitError, KitLiberty, corner_of
-from chelm.model import arc_physics
+from chelm.model import arc_physics, fit_cells, fit_devices
 from chelm.points import Point, grid_points, noise_points, sobol_points
-from chelm.records import read_noise
+from chelm.records import read_noise, samples_path
 from chelm.sample import NOISE_LIMIT, check_noise, noise_floor, sample_arcs
 from chelm.spice import Pool, Progress, SimulationError, run_key
 from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, T1, WINDOW_FLOOR, WINDOW_MARGIN,
@@ -693,3 +693,54 @@ def test_a_point_of_each_cell_agrees_with_a_plain_deck_of_its_own(tmp_path, tt_f
             difference = abs(rows[1][table] - deck_row[table])
             assert difference <= floor, (plan.cell, table, difference, floor)
 
+
+# ----------------------------------------------------------------------------
+# Cached reruns
+# ----------------------------------------------------------------------------
+def test_a_rerun_with_every_run_cached_starts_no_ngspice_and_fits_nothing(
+        tmp_path, tt_sweeps, tt_fits, monkeypatch):
+    import chelm.model
+    from chelm import devices, fit
+    kit = Kit()
+    data = discover(INVERTER_CELL, tmp_path, kit)
+    samples = tmp_path / CORNER / "samples"
+    samples.mkdir(parents=True)
+    flavours = [(f["model"], f["w"], f["l"]) for f in devices.flavours()]
+    (samples / "devices.json").write_text(json.dumps({"flavours": flavours, "results": {
+        name: {"values": result["values"], "files": result["files"]}
+        for name, result in tt_sweeps.items()}}))
+    assert fit_devices(CORNER, tmp_path) == json.loads(json.dumps(tt_fits))
+    calls = {"choice": 0, "fit": 0}
+    choose, fit_arc_once = rounds.next_points, fit.fit_arc
+
+    def counted_choice(*args):
+        calls["choice"] += 1
+        return choose(*args)
+
+    def counted_fit(*args, **kwargs):
+        calls["fit"] += 1
+        return fit_arc_once(*args, **kwargs)
+
+    monkeypatch.setattr(rounds, "next_points", counted_choice)
+    monkeypatch.setattr(fit, "fit_arc", counted_fit)
+    monkeypatch.setattr(chelm.model, "fit_leakage", lambda *args: [])
+
+    def once():
+        pool = quiet_pool(tmp_path)
+        report = sample_arcs([data], CORNER, tmp_path, kit, count=24, regression=None,
+                             rounds=1, pool=pool)
+        lines = fit_cells([data], CORNER, tmp_path, kit)
+        return pool.tally(), report, lines, samples_path(tmp_path, CORNER, INVERTER_CELL,
+                                                         data["arcs"][0]).read_text()
+
+    first, report, lines, rows = once()
+    assert calls == {"choice": 2, "fit": 1}
+    assert {kind: entry["ran"] for kind, entry in first.items()} == {
+        "start": 24, "noise": 2, "rounds": 8}
+    again, second_report, second_lines, second_rows = once()
+    assert calls == {"choice": 2, "fit": 1}
+    assert all(entry["ran"] == 0 and entry["sessions"] == 0 for entry in again.values())
+    assert {kind: entry["cached"] for kind, entry in again.items()} == {
+        "start": 24, "noise": 2, "rounds": 8}
+    assert (second_report["rounds"], second_lines, second_rows) == (report["rounds"], lines,
+                                                                   rows)

@@ -426,3 +426,39 @@ def test_an_interrupt_kills_ngspice_at_once_and_leaves_the_cache_whole(tmp_path,
             json.loads(path.read_text())
     assert not (build / CORNER / "samples").exists()
 
+
+# ----------------------------------------------------------------------------
+# Results keyed by their source (review finding K15)
+# ----------------------------------------------------------------------------
+CHOICE = """
+import sys
+from chelm.sample import ROUND_SOURCES
+from chelm.spice import remembered
+ran = []
+remembered(sys.argv[1], "round", {"rows": [1.5, 2.5]}, ROUND_SOURCES,
+           lambda: ran.append(1) or [[0.1, 0.01]])
+print("fitted" if ran else "cached")
+"""
+
+
+def test_a_planted_change_in_the_round_code_reruns_the_round(tmp_path):
+    """signoff plants a fault in a copy of the tree and its build: a cached choice must
+    not answer for the changed code."""
+    import shutil
+    source = Path(__file__).parent.parent / "src"
+    planted = tmp_path / "planted" / "src"
+    shutil.copytree(source, planted, ignore=shutil.ignore_patterns("__pycache__"))
+    with open(planted / "chelm" / "rounds.py", "a") as handle:
+        handle.write("\nSTOP_RATIO = 0.5\n")
+    build = tmp_path / "build"
+
+    def choose(tree):
+        environment = dict(os.environ, PYTHONPATH=str(tree))
+        return subprocess.run([sys.executable, "-c", CHOICE, str(build)], env=environment,
+                              capture_output=True, text=True, check=True).stdout.strip()
+
+    assert choose(source) == "fitted"
+    assert choose(source) == "cached"
+    assert choose(planted) == "fitted"
+    assert choose(planted) == "cached"
+    assert len(list(build.rglob("*.json"))) == 2

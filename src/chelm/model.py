@@ -4,14 +4,14 @@
 import json
 from pathlib import Path
 
-from . import devices, fit
+from . import devices, fit, process
 from .elmore import device_resistance, stage_tau
 from .fit import worst_table
 from .leakage import fit_leakage
 from .netlist import read_subckt
 from .records import (arc_name, noise_path, read_noise, read_rows, rounds_path, samples_path,
                       transient_count)
-from .spice import write_atomic
+from .spice import remembered, write_atomic
 
 
 # ----------------------------------------------------------------------------
@@ -32,7 +32,8 @@ def fit_devices(corner: str, build: Path) -> dict:
     if not isinstance(sweeps, dict) or "flavours" not in sweeps or "results" not in sweeps:
         raise ValueError(f"{path} is garbled; run chelm sample again")
     flavours = [tuple(f) for f in sweeps["flavours"]]
-    fits = devices.fit(sweeps["results"], corner, flavours)
+    fits = remembered(build, "devices", {"corner": corner, "sweeps": sweeps}, [devices],
+                      lambda: devices.fit(sweeps["results"], corner, flavours))
     write_atomic(Path(build) / corner / "fit" / "devices.json", json.dumps(fits, indent=1))
     return fits
 
@@ -132,7 +133,9 @@ def fit_cells(cells: list[dict], corner: str, build: Path, kit) -> list[str]:
                                  "run chelm sample again")
             physics = arc_physics(data, arc, fits)
             rows = read_rows(samples_path(build, corner, data["cell"], arc))
-            result = fit.fit_arc(rows, physics, floor)
+            result = remembered(build, "arc", {"rows": rows, "physics": physics,
+                                               "noise": floor}, [fit, process],
+                                lambda: fit.fit_arc(rows, physics, floor))
             slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
             final = state(result, slews, loads)
             count = transient_count(rows)

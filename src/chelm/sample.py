@@ -5,6 +5,7 @@ import json
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import fit, process, tables
 from . import rounds as round_choice
 from .defaults import POINTS, REGRESSION
 from .fit import bound
@@ -13,7 +14,7 @@ from .model import arc_physics, device_fit
 from .points import (Point, grid_points, noise_points, read_regression, regression_points,
                      sobol_points, unmatched_regression)
 from .records import TABLES, arc_name, noise_path, rounds_path, transient_count, write_rows
-from .spice import Pool, SimulationError, write_atomic
+from .spice import Pool, SimulationError, remembered, write_atomic
 from .spice.arc import (NOISE_STEPS, STEPS, ArcPlan, Job, Steps, arc_plan, collect, drive,
                         window_use)
 
@@ -21,6 +22,8 @@ from .spice.arc import (NOISE_STEPS, STEPS, ArcPlan, Job, Steps, arc_plan, colle
 # and of the bound at that point
 NOISE_LIMIT_NS = 0.0002
 NOISE_LIMIT = 0.1
+# the modules whose source decides a round's choice
+ROUND_SOURCES = (fit, process, round_choice, tables)
 
 
 @dataclass
@@ -169,6 +172,18 @@ def sample_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit,
     return report
 
 
+def choose_round(build: Path, rows: list[dict], physics: dict, floor: dict, slews, loads,
+                 done: int, limit: int) -> tuple[list, dict]:
+    """rounds.next_points, kept under build/cache by its inputs and by the source of
+    the modules that fit and choose, so that a rerun on the same rows fits nothing."""
+    inputs = {"rows": rows, "physics": physics, "noise": floor, "slews": list(slews),
+              "loads": list(loads), "round": done, "limit": limit}
+    points, record = remembered(build, "round", inputs, ROUND_SOURCES,
+                                lambda: round_choice.next_points(rows, physics, floor, slews,
+                                                                 loads, done, limit))
+    return [tuple(point) for point in points], record
+
+
 def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, pool: Pool,
                   rows: dict, floor: dict, steps: Steps | None, limit: int) -> dict:
     """Rounds of training points where each arc's correction is unsure. Each round fits
@@ -191,9 +206,8 @@ def sample_rounds(cells: list[dict], corner_name: str, build: Path, kit: Kit, po
                 if key not in active:
                     continue
                 slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
-                points, entry = round_choice.next_points(rows[key], physics[key],
-                                                         floor[key[0]][key[1]], slews, loads,
-                                                         done, limit)
+                points, entry = choose_round(build, rows[key], physics[key],
+                                             floor[key[0]][key[1]], slews, loads, done, limit)
                 record[key[0]][key[1]].append(entry)
                 if points:
                     chosen[key] = [Point(s, c, "train", done + 1) for s, c in points]

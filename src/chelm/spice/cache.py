@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# cache.py  Cache entries, one a run
+# cache.py  Cache entries a run, and results keyed by their source
 # ----------------------------------------------------------------------------
 import hashlib
 import json
@@ -73,3 +73,35 @@ class RunCache:
     def put(self, key: str, entry: dict):
         write_atomic(self.path(key), json.dumps(dict(entry, key=key)))
 
+
+# ----------------------------------------------------------------------------
+# Results keyed by their inputs and the source that computes them
+# ----------------------------------------------------------------------------
+def source_digest(modules) -> str:
+    digest = hashlib.sha256()
+    for module in modules:
+        path = Path(module.__file__)
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def remembered(build: Path, what: str, inputs, modules, compute):
+    """compute() once for the same inputs and the same source of the modules that
+    compute it; the result must be plain JSON. A cached result is returned as JSON
+    gives it back, and so is a fresh one, so both read alike."""
+    text = json.dumps(inputs, sort_keys=True)
+    digest = hashlib.sha256()
+    digest.update(what.encode())
+    digest.update(text.encode())
+    digest.update(source_digest(modules).encode())
+    key = digest.hexdigest()
+    path = Path(build) / "cache" / "results" / what / key[:2] / f"{key}.json"
+    if path.is_file():
+        try:
+            return json.loads(path.read_text())["result"]
+        except (ValueError, KeyError, TypeError):
+            pass
+    result = json.loads(json.dumps({"result": compute()}))["result"]
+    write_atomic(path, json.dumps({"what": what, "result": result}))
+    return result
