@@ -186,6 +186,23 @@ def test_leak_deck_against_one_supply_deck(tmp_path):
     assert direct == pytest.approx(values["power"][0] * 1e9, rel=0.01)
 
 
+def test_the_leakage_fit_reads_the_samples_of_a_discovered_cell(tmp_path, tt_fits):
+    """sample_leakage and fit_leakage on clkinvkapwr_2, whose pull-up sits on KAPWR:
+    every discovered state is modelled from the netlist copy's ports and devices."""
+    from chelm.discover import discover
+    from chelm.leakage import fit_leakage, sample_leakage
+    kit = Kit()
+    data = discover(CELL, tmp_path, kit)
+    sample_leakage([data], CORNER, tmp_path, kit, pool=Pool(tmp_path, kit, CORNER, jobs=1))
+    lines = fit_leakage([data], CORNER, tmp_path, tt_fits)
+    assert lines[0].startswith(f"leakage: {len(data['leakage_states'])} states modelled")
+    fitted = json.loads((tmp_path / CORNER / "fit" / "leakage.json").read_text())
+    measured = json.loads((tmp_path / CORNER / "samples" / "leakage.json").read_text())
+    assert [s["when"] for s in fitted["states"][CELL]] == [
+        s["when"] for s in measured["states"][CELL]]
+    assert all(s["power_nw"] > 0 for s in fitted["states"][CELL])
+
+
 # ----------------------------------------------------------------------------
 # Duplicate and missing states
 # ----------------------------------------------------------------------------

@@ -143,8 +143,17 @@ def test_the_stop_is_compared_within_one_part_in_a_million():
         run_values("chelm_last = 2.683330e-09", run)
 
 
+CHECK = ("\nChecking parameters for BSIM 4.5 model x0_3:nshort_model.48\n"
+         "Warning: Eta0 = -0.0286127 is negative.\n")
+
+
 @pytest.mark.parametrize("stdout, stderr, code, message", [
     (marked("chelm_last = 5e-9"), "", 1, "ngspice exit 1"),
+    (marked("chelm_last = 5e-9"), CHECK + CHECK, 0, None),
+    (marked("chelm_last = 5e-9"), "Warning: Eta0 = -0.0286127 is negative.\n", 0, "Eta0"),
+    (marked("chelm_last = 5e-9"), CHECK + "Fatal: Lpe0 is less than -Leff.\n", 0, "Fatal"),
+    (marked("chelm_last = 5e-9"), CHECK + "\nWarning: singular matrix\n", 0, "singular"),
+    (marked("chelm_last = 5e-9"), CHECK + "Note: Transient op started\n", 0, "Transient op"),
     (marked("chelm_last = 5e-9"), "Note: Transient op started\n", 0, "Transient op"),
     (marked("chelm_last = 5e-9"), "\n  \n", 0, None),
     (marked("chelm_last = 5e-9").replace("chelm run 0 end\n", ""), "", 0, "marks"),

@@ -327,7 +327,7 @@ def fit_leakage(cells: list[dict], corner: str, build: Path, fits: dict) -> list
     for data in cells:
         cell = data["cell"]
         devices = read_subckt(Path(data["netlist"]), cell).devices
-        ports = ports_of(Path(data["netlist"]), cell)
+        ports = subckt_ports(Path(data["netlist"]), cell)
         rails = {port: _level(port, vdd) for port in ports if port in POWER_PORTS}
         states[cell] = []
         for state in data["leakage_states"]:

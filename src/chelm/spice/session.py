@@ -56,6 +56,9 @@ TROUBLE = re.compile(r"error|abort|fail|fatal|singular|stepping|transient op|too
 # circuit lines that would start an analysis or a control block of their own
 ANALYSIS = re.compile(r"^\s*\.(tran|dc|op|ac|noise|meas\w*|control|endc|end|print|plot|"
                       r"probe|save)\b", re.I | re.M)
+# ngspice's parameter check of the kit's BSIM cards: a header and its warnings (Eta0
+# of one nfet bin is negative at ff and ss), the same for every run of a corner
+MODEL_CHECK = re.compile(r"^Checking parameters for BSIM [\d.]+ model \S+$")
 OPTION = re.compile(r"^\s*option\s+(.*)$", re.I)
 PARAM = re.compile(r"^\s*\.param\s+(.*)$", re.I | re.M)
 ALTER = re.compile(r"^\s*alterparam\s+(\w+)\s*=\s*(\S+)\s*$", re.I)
@@ -210,12 +213,27 @@ def trouble(text: str) -> list[str]:
     return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
 
 
+def said_lines(stderr: str) -> list[str]:
+    """The lines of stderr less the model cards' parameter check: a warning counts as
+    the check's only directly under its header or another of its warnings."""
+    kept, checking = [], False
+    for line in (raw.strip() for raw in stderr.splitlines()):
+        if not line:
+            checking = False
+        elif MODEL_CHECK.match(line):
+            checking = True
+        elif not (checking and line.startswith("Warning: ")):
+            checking = False
+            kept.append(line)
+    return kept
+
+
 def read_session(stdout: str, stderr: str, code: int, runs: list[Run]) -> list[str]:
     """Each run's own output. A failure that ngspice does not tie to one run (exit code,
     stderr, marks, or trouble outside every run's marks) raises SessionFailed."""
     if code != 0:
         raise SessionFailed(f"ngspice exit {code}")
-    said = list(dict.fromkeys(line.strip() for line in stderr.splitlines() if line.strip()))
+    said = list(dict.fromkeys(said_lines(stderr)))
     if said:
         shown = said if len(said) <= 5 else said[:2] + ["..."] + said[-3:]
         raise SessionFailed("ngspice wrote to stderr: " + " | ".join(shown))
