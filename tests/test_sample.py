@@ -588,6 +588,12 @@ def test_window_use_picks_the_fullest_window_in_either_order(order):
     assert use["share"] == pytest.approx(0.3 / 0.4)
     assert use["taus"] == pytest.approx(0.3 / 0.05)
     assert "load 0.04 pF" in use["copy"] and "input fall" in use["copy"] and use["node"] == "outf"
+    # the same point run again for the noise floor is not judged twice
+    noise = bare_plan(points)
+    noise.session.runs[[p.load for p in points].index(0.04)].kind = "noise"
+    assert "load 0.01 pF" in window_use([noise], results, {
+        "slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
+        "slew_derate_from_library": 1})["copy"]
 
 
 # ----------------------------------------------------------------------------

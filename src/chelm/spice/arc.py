@@ -268,6 +268,9 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
     worst = None
     for plan in plans:
         for k, point in enumerate(plan.job.points):
+            # a noise run repeats a point at a finer step
+            if plan.session.runs[k].kind == "noise":
+                continue
             values = results[plan.names[k]]["values"]
             ramp_end = T1 + ramp_seconds(point.slew, header)
             window = settle_window(plan.job.terms, point.load) * 1e-9
