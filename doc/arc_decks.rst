@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. arc_decks.rst  Arc decks: windows, step control, noise and cost
+.. arc_decks.rst  Arc sessions: windows, step control, noise and cost
 .. ---------------------------------------------------------------------------
 
 =====================
@@ -9,24 +9,30 @@ chelm arc decks
 1. Design
 =========
 
-The arc decks below replace the pulse copies, the fixed stop time and the 1 ps
-maximum step of the sampling section of the plan (chelm architecture, section
-3). The sample points of every arc of a cell are split into three slew bands, equal
-shares of the log slew range that the cell's index grids span, and all copies of
-the cell that fall in one band share one ngspice deck. The points of each of the
-model's rounds (doc/model_study.rst) go to decks of their own, one a cell and
-band, which run to the stop time of their band's starting deck at the same step.
-The band of a point depends on its slew alone, so earlier decks keep their text,
-their cache entries and their values.
+Each sample point of an arc is one ngspice transient of two copies of the cell,
+one whose input rises and one whose input falls. The points of one arc run one
+after another in a session, one ngspice process that loads the kit's models
+once. A session's circuit holds only the arc's two copies, whose input ramp
+end and load are parameters, and its control block sets each point in turn,
+resets the circuit and runs the point's own transient. Loading
+libs.tech/combined/sky130.lib.spice costs 5 s to 6 s of one core, and a point
+of these cells about 0.1 s to 0.4 s, so an arc's 40 start points, its
+regression points and its two noise runs cost one load. A round's points run in
+a session of their arc.
 
-Each point has two copies of the cell, one whose input rises and one whose input
-falls. Each copy starts from the deck's DC operating point, and every input ramp
-starts at T1 = 50 ps, so the busy times of all copies coincide. The input is a
-straight ramp whose 20% to 80% time is the point's slew, so its full swing takes
-slew / 0.6. A copy measures the 50% delay from its input to the output and to the
-output of each inner stage on the arc's path, and the 20% to 80% slew of each of
-these nodes. cell_rise and rise_transition come from the copy whose output
-rises, cell_fall and fall_transition from the other.
+Each copy starts from its own DC operating point, and every input ramp starts
+at T1 = 50 ps. The input is a straight ramp whose 20% to 80% time is the point's
+slew, so its full swing takes slew / 0.6. A copy measures the 50% delay from its
+input to the output and to the output of each inner stage on the arc's path,
+and the 20% to 80% slew of each of these nodes. cell_rise and rise_transition
+come from the copy whose output rises, cell_fall and fall_transition from the
+other. A point's transient stops at the end of its own settle window (section
+4), so a fast point does not pay the stop time of a slow one.
+
+The band decks that came before sessions put every point of a slew band of a
+cell into one transient. Each transient then simulated every copy of its band
+to the stop of the slowest, and every round, noise and check deck paid a model
+load of its own. Section 7 gives the measurement that decided the change.
 
 A copy that gives both edges, its input ramping back once the first edge has
 settled, was used before and was dropped, because the second edge depended on
@@ -34,8 +40,8 @@ how long the copy had waited. A node inside a series stack that is left floating
 by the first edge drifts back by leakage over microseconds. The following table
 gives the 50% delay at 10 ps slew and 0.5 fF after an earlier edge at several
 gaps and from the DC operating point. It was measured with decks of their own
-in the design review of this deck arrangement (doc/design_review.rst, section
-4).
+in the design review of the band deck arrangement (doc/design_review.rst,
+section 4).
 
 .. list-table::
    :header-rows: 1
@@ -74,11 +80,141 @@ bound between a 1 ns gap and DC, so the starting state is part of what a table
 means. The latch's copies are not built yet; they will keep the preset stored
 value (``.ic``) that their two enable copies need.
 
-2. Settle windows
+
+2. Sessions
+===========
+
+A session deck is the circuit, a title line first, followed by one control
+block. The circuit holds no analysis, measure or control line of its own, and
+the control block ends with ``quit``, because without it ngspice in batch mode
+would run the circuit's analyses once more after the block. The following table
+lists the lines of one point's block in order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - line
+     - purpose
+   * - ``echo chelm run N begin``
+     - the point's begin mark
+   * - ``alterparam ramp_end=...``, ``alterparam load=...``
+     - every parameter of the circuit, whatever the points before it set
+   * - ``reset``
+     - loads the circuit again with those values
+   * - ``option reltol=... trtol=...``
+     - the point's tolerances
+   * - ``tran STEP STOP 0 STEP``
+     - the point's own step and stop
+   * - ``meas tran ...``
+     - the delay, slew, window end and settle time of each measured node of both copies
+   * - ``let chelm_last = time[length(time)-1]``, ``print chelm_last``
+     - the last time point of the plot
+   * - ``rusage cputime``
+     - the point's elapsed time, by which the process's core-seconds are shared out
+   * - ``echo chelm run N end``
+     - the point's end mark
+   * - ``destroy all``
+     - removes the point's plots, so that no later line can read them
+
+An ``alterparam`` value stays set through ``reset`` until it is altered again,
+so every point sets every parameter and the options that any point of the
+session sets. The deck writer refuses a point that leaves one out. A point's
+result therefore does not depend on its place in the session, and a point run
+after other points and alone in a session of its own gives the same digits
+(tests/test_sample.py). The iv, cap, leak and pin capacitance decks are
+sessions of one run each, whose block holds their ``dc``, ``op`` or ``tran``
+analysis and ``wrdata`` or ``meas`` lines.
+
+stdout and stderr are written to separate files. ngspice buffers stdout, so its
+lines keep their order and a measure or last time is read only between its
+point's marks. stderr is not buffered and its lines cannot be tied to a point.
+A point counts as run only when every measure has exactly one value under its
+marks, its last time lies within a relative 1e-6 of its stop (print gives seven
+digits), and no line under its marks reports trouble (a failed measure, an
+error, an abort or a warning). A session fails as a whole on a non-zero exit
+status, on marks that are missing, repeated or out of order, on trouble outside
+every point's marks, and on any line of stderr. The only stderr output accepted
+is ngspice's parameter check of the kit's BSIM cards (a ``Checking parameters``
+header and the warnings under it, such as a negative Eta0 in one nfet bin at
+ff_n40C_1v95 and ss_100C_1v60), which is the same for every run of a corner.
+Nothing of a failed session is cached.
+
+When a point of a failed session shows the failure under its own marks, the
+error names that point at once. Otherwise the session's points are run again in
+two halves, and each half that fails in halves again, until the failing point
+runs in a session of its own and is named. An operating point found by
+ngspice's transient fallback (gmin and source stepping failed, "Transient op
+finished successfully" on stderr) reaches its stop with plausible values, and
+is caught by this rule only. A failed point is an error that names the cell,
+arc, slew, load and, for a measure, the copy, and nothing after it is written.
+In the tests, a point whose transient aborted ("Timestep too small", ngspice
+went on with the next point and exited 0) is named by its short last time and
+its failed measures.
+
+A point whose transient neither aborts nor reaches its stop, such as one with a
+source that chatters, holds its session and its worker. chelm sets no time-out
+on a session, because every loop of the project is bounded by a count. No cell
+of this library has such a source.
+
+A serial search, such as the latch's constraint bisection that comes later,
+can run its steps inside one session's control block, one transient a step,
+because the block may hold any control lines between a point's marks. No such
+search is built yet.
+
+2.1 Progress and interrupt
+--------------------------
+
+The pool prints the points done of all, the sessions running and the
+core-seconds so far. On a terminal the line is rewritten in place every 2 s,
+and otherwise one line is printed for each finished session. Each ngspice
+process is started in a session of its own, because ngspice in batch mode
+ignores SIGINT. On Ctrl-C or SIGTERM, chelm kills every running ngspice process
+group at once, discards its output, prints the sessions and points left undone
+and exits with status 130.
+
+3. Cache
+========
+
+Every point is cached on its own under build/cache/runs by the SHA-256 of the
+inputs in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - input
+     - why
+   * - the run folder's .spiceinit
+     - one thread, and the kit's compatibility mode
+   * - the session's circuit
+     - title, model library and section, temperature, gmin, netlist include, supplies and copies
+   * - the point's own block
+     - every parameter value, the options, step, stop and measures
+   * - the content of the netlist copy
+     - an edit of equal length changes the key
+   * - the content of every model file that the corner's section reaches
+     - a changed model card changes the key
+
+The session's name, the point's place in it and the other points are not in
+the key, so a round with one new point runs one point, and a noise run at half
+the step never shares an entry with its normal run. An entry holds ngspice's
+own output between the point's marks, which is read again on every use, and
+the point's core-seconds with its share of its session's model load. It is
+written to a temporary name and renamed when whole.
+
+Each round's fit and choice, each arc fit of ``chelm fit`` and the device fit
+are cached under build/cache/results by the SHA-256 of their inputs (rows,
+physics, noise floor, grids, round number and limit) and of the source files of
+the modules that compute them, so a code change planted in a copy of the tree
+is fitted again. A rerun of ``chelm sample`` and ``chelm fit`` on an unchanged
+build starts no ngspice process and fits nothing.
+
+4. Settle windows
 =================
 
-The transient of a copy must last until every measured node has reached its
-rail. The window of a copy is
+The transient of a point must last until every measured node of both copies
+has reached its rail. The window of a copy is
 
     window = slew / 0.6 + max(50 ps, 8 tau)
 
@@ -88,18 +224,21 @@ for the slower of the two output edges. tau_inner is the Elmore time of the
 inner stages on the arc's path, tau_own the Elmore time of the output stage on
 its own nodes with no load, and R_out the summed effective resistance of the
 output stage's conducting stack (MOS and Delay Models, slides 59 and 68), all
-from the alpha-power and capacitance fits of the devices at that corner. A deck
-stops at T1 plus the longest window of its copies, on a 10 ps grid.
+from the alpha-power and capacitance fits of the devices at that corner. A
+point's transient stops at least 1 ps after T1 plus its window, rounded up to
+10 ps, because a measure at the plot's last time point can miss it. The stop
+and the step depend on the point and the corner's fits only, never on the other
+points of its session.
 
 At the end of its own window, every measured node of a copy must lie within
-0.5% of vdd of its rail. A node short of it, or a measure that finds no crossing,
-is an error that names the copy (arc, slew, load and input edge), raised before
-any sample file is written. A node that has come that close has crossed the 20%,
-50% and 80% levels, so the check proves that every measured edge completed; the
-step study of section 3 covers the accuracy of the values.
+0.5% of vdd of its rail. A node short of it, or a measure that finds no
+crossing, is an error that names the copy (arc, slew, load and input edge),
+raised before any sample file is written. A node that has come that close has
+crossed the 20%, 50% and 80% levels, so the check proves that every measured
+edge completed. The step study of section 5 covers the accuracy of the values.
 
-`chelm sample` prints the copy that used most of its window. The following
-table gives it for each corner of the run of record (section 5).
+``chelm sample`` prints the copy that used most of its window. The following
+table gives it for each corner of the run of record (section 7).
 
 .. list-table::
    :header-rows: 1
@@ -125,19 +264,21 @@ table gives it for each corner of the run of record (section 5).
 At every corner the fullest copy has the smallest load, where the stack's inner
 nodes and the end of the ramp weigh most against the load's time constant.
 
-3. Step control
+5. Step control
 ===============
 
-Arc decks run with ngspice's truncation-error control, reltol = 1e-7 and
+Arc runs use ngspice's truncation-error control, reltol = 1e-7 and
 trtol = 1, under a maximum step of 9.88 ps. Maximum steps are kept off the
 0.1 ps grid of the PWL corners, because a step lattice that meets a PWL corner
 stopped ngspice with 'timestep too small'. The setting was chosen by the step
 study (``make study-steps``), which runs every sample point of every arc of the
 five cells under each candidate and compares every measured delay and slew with
 a reference run at a 0.25 ps maximum step, reltol = 1e-5 and trtol = 1. The
-following table gives the worst difference over the bound of each kind of
-measure at tt_025C_1v80, and the ngspice core-seconds of each candidate. The
-study ran on 2026-12-20 with three to five ngspice processes on a machine
+study was run on the band decks that came before sessions (every point of a
+slew band in one transient, commit 5bfc97e), and it has not been run again on
+sessions. The following table gives the worst difference over the bound of each
+kind of measure at tt_025C_1v80, and the ngspice core-seconds of each candidate.
+The study ran on 2026-12-20 with three to five ngspice processes on a machine
 shared with other runs, so the core-seconds compare the candidates only
 roughly (a second run of two candidates differed from the first by up to 18%).
 
@@ -247,21 +388,21 @@ setting is three times closer to the reference than the earlier 1 ps cap, at
 about half its cost. The worst points of every candidate lie at the smallest
 load, where the output edge is fastest. A maximum step alone does not control
 the error, because fast output edges occur in every slew band: the shortest
-output transition of the run of record (section 5) at tt_025C_1v80 is 5.58 ps in
+output transition of the band decks' run of record at tt_025C_1v80 is 5.58 ps in
 the fast band, 14.43 ps in the middle one and 23.92 ps in the slow one. A
 9.88 ps cap at reltol 1e-4 moved rise_transition by 1.00 of the bound (table
 above). The truncation tolerances place small steps where a copy's node moves.
 
-The cap still matters where a deck holds few copies. A copy alone in its deck
-is stepped only by its own edges, and a slow output edge is then sampled
-sparsely and its crossings are interpolated. Under a 49.88 ps cap, scratch builds
+The cap matters most where a transient holds few copies, which is now every
+transient. A point's two copies are stepped only by their own edges, and a slow
+output edge is then sampled sparsely and its crossings are interpolated. Under a 49.88 ps cap, scratch builds
 of the working tree (``make sample``, 2026-12-20, not committed) measured a
 noise floor of 0.439 ps at tt_025C_1v80 with reltol = 1e-6 and 0.475 ps at
 ss_100C_1v60 with reltol = 1e-7,
 both on isobufsrc_4 SLEEP to X rise_transition at the slowest ramp and 0.5 fF
-(154 ps and 420 ps edges), over the 0.2 ps that section 4 allows. The 9.88 ps
-cap brings the largest noise floor of any arc and corner to 0.133 ps (section
-4).
+(154 ps and 420 ps edges), over the 0.2 ps that section 6 allows. Under the
+9.88 ps cap the largest noise floor of any arc and corner is 0.108 ps in
+sessions (section 6).
 
 The study was run again at ss_100C_1v60, whose slew index reaches 5 ns, with
 four ngspice processes on the same shared machine. The following table gives
@@ -372,27 +513,36 @@ The reference took 8698 core-seconds. At ss the chosen setting is again closer
 to the reference than the earlier 1 ps cap (0.0102 against 0.0135 of the bound)
 at about a quarter of its cost. Its cap costs more here than at tt, because
 the slow band's edges are long: reltol = 1e-7 under a 49.88 ps cap would be as
-close in the band decks at two thirds of the cost, but not in a deck of one copy,
-which the noise floor uses.
+close in the band decks at two thirds of the cost, but not in a transient of one
+point's copies, which sessions run.
 
-4. Noise floor
+6. Noise floor
 ==============
 
-At each corner, two training points of each arc are run again: the box corners
-at the smallest load with the slowest and with the fastest ramp. The step study
-found the largest step errors at the first. Each is run once at the deck's step
-control in a deck of the arc's own, and once at half the maximum step with
-reltol ten times tighter. The spread of the three values of a point (band deck,
-own deck, finer run) is the noise of that point, and the noise floor of an arc
+At each corner, two training points of each arc are run once more in the arc's
+start session: the box corners at the smallest load with the slowest and with
+the fastest ramp. The step study found the largest step errors at the first.
+The second run is at half the maximum step with reltol ten times tighter. The
+spread of the two values of a point is its noise, and the noise floor of an arc
 and table kind is the larger of its two points, in ns and as a share of the
-bound at that point. Step errors scale with the value, so the share carries over
-to the arc's other points, and the correction layer of the model uses it.
-`chelm sample` fails when a floor exceeds 0.2 ps (a tenth of the bound's 2 ps
-part) or 0.1 of the bound at its point, and `chelm fit` fails without the floor.
+bound at that point. Step errors scale with the value, so the share carries
+over to the arc's other points, and the correction layer of the model uses it
+as the lower bound of its white-noise term. ``chelm sample`` fails when a floor
+exceeds 0.2 ps (a tenth of the bound's 2 ps part) or 0.1 of the bound at its
+point, and ``chelm fit`` fails without the floor.
+
+The spread covers the time-step error of the point's own transient only. The
+band decks' floor was the spread of three runs (the band deck, a deck of the
+point's own and the finer run), and its third part measured how much a point
+depended on the copies beside it. In sessions a point reads the same lines
+wherever it runs, so a run in another session is answered by the same cache
+entry, and a session and a plain deck of the point's own gave the same digits
+for one point of each cell (tests/test_sample.py). That part is therefore no
+longer measured and is taken as nil.
 
 The following table gives the largest floor over the arcs of each corner for
 each table kind, in ps and as a share of the bound, from the run of record
-(section 5). The largest of all, 0.133 ps, is 0.067 of the bound's 2 ps part.
+(section 7). The largest of all, 0.108 ps, is 0.054 of the bound's 2 ps part.
 
 .. list-table::
    :header-rows: 1
@@ -404,112 +554,203 @@ each table kind, in ps and as a share of the bound, from the run of record
      - rise_transition
      - fall_transition
    * - tt_025C_1v80
-     - 0.012 ps (0.0018), inputiso0n_1 SLEEP_B to X
-     - 0.019 ps (0.0093), isobufsrc_4 SLEEP to X
-     - 0.133 ps (0.0173), isobufsrc_4 SLEEP to X
+     - 0.010 ps (0.0015), inputiso0n_1 SLEEP_B to X
+     - 0.017 ps (0.0085), isobufsrc_4 SLEEP to X
+     - 0.108 ps (0.0139), isobufsrc_4 SLEEP to X
      - 0.050 ps (0.0090), clkinvkapwr_2 A to Y
    * - ff_n40C_1v95
-     - 0.007 ps (0.0034), inputiso0n_1 SLEEP_B to X
-     - 0.005 ps (0.0008), isobufsrc_4 SLEEP to X
-     - 0.079 ps (0.0111), isobufsrc_4 SLEEP to X
-     - 0.065 ps (0.0121), isobufsrc_4 SLEEP to X
+     - 0.005 ps (0.0026), inputiso0n_1 SLEEP_B to X
+     - 0.005 ps (0.0009), isobufsrc_4 SLEEP to X
+     - 0.066 ps (0.0092), isobufsrc_4 SLEEP to X
+     - 0.057 ps (0.0106), isobufsrc_4 SLEEP to X
    * - ss_100C_1v60
-     - 0.014 ps (0.0007), inputiso0n_1 A to X
-     - 0.045 ps (0.0223), isobufsrc_4 SLEEP to X
-     - 0.067 ps (0.0112), isobufsrc_4 A to X
-     - 0.063 ps (0.0039), isobufsrc_4 SLEEP to X
+     - 0.013 ps (0.0007), inputiso1p_1 A to X
+     - 0.041 ps (0.0206), isobufsrc_4 SLEEP to X
+     - 0.065 ps (0.0109), isobufsrc_4 A to X
+     - 0.053 ps (0.0032), clkinvkapwr_2 A to Y
 
-The largest share of any corner is 0.0223 (ss_100C_1v60, isobufsrc_4 SLEEP to
-X cell_fall), a forty-fifth of the bound.
+Of the 96 floors (eight arcs, four tables, three corners), 59 are smaller than
+the band decks' floor of the same arc and table at fcf5014, 30 equal within 0.001 ps
+and 7 larger. The correction layer is sensitive to the floor. On inputiso1p_1 A to X at
+ss_100C_1v60 the two layers fitted to one set of rows have a held-out worst of
+0.15 of the bound with the band decks' floor and 0.48 with the sessions' floor
+(cell_rise, share 0.0009 against 0.0007), whichever of the two builds' rows is
+used. The run of record's written tables of that arc stay within 0.50 of the
+bound (section 7).
 
-5. Cost
+7. Cost
 =======
 
-Each arc has 40 sample points, and the regression points of
-``tests/cases/regression/points.txt`` join them, so an arc runs 80 to 84
-transients of the cell (two copies a point) and 8 more for its noise floor. A
-direct 7 by 7 grid would be 98 transients an arc in the same arrangement, and
-the grid with its midpoints 338.
+7.1 One cell at tt_025C_1v80
+----------------------------
 
-The run of record is ``.ci/run`` on a clean clone of commit 5bfc97e, with HOME
-empty, pinned to two cores (``taskset -c 0,1``, ``CHELM_JOBS=2``) on
-2026-12-20, while other runs used the remaining cores of the machine. The
-ngspice core-seconds that ``chelm sample`` printed for each corner are given in
-the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 16 16 16 16 16
-
-   * - corner
-     - device sweeps
-     - leakage
-     - arcs and noise
-     - total
-     - sample step on 2 cores
-   * - tt_025C_1v80
-     - 14.4 s
-     - 6.7 s
-     - 482.9 s
-     - 503.9 s
-     - 263 s
-   * - ff_n40C_1v95
-     - 12.7 s
-     - 7.0 s
-     - 631.7 s
-     - 651.4 s
-     - 339 s
-   * - ss_100C_1v60
-     - 13.4 s
-     - 6.0 s
-     - 757.0 s
-     - 776.5 s
-     - 405 s
-
-The step times of ``.ci/run`` before this arrangement (commit ae5a5d1, pulse
-copies under a 1 ps cap, tt and ff only, the same pinning) and in the run of
-record are compared in the following table.
+The arrangement was decided by ``chelm sample --rounds 0`` for isobufsrc_4 at
+tt_025C_1v80 on an empty build folder, once on the band decks (a copy of commit
+936939b) and once on sessions (commit 0228770), both pinned to two cores
+(``taskset -c 2,3``, ``CHELM_JOBS=2``) on 2026-12-20 with other work on the
+machine. Both ran the same 40 points of each of the two arcs and the same two
+noise points of each. The following table gives the ngspice core-seconds of the
+arc runs.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 20 20
 
-   * - step
-     - ae5a5d1
-     - 5bfc97e
-   * - install
-     - 30 s
-     - 33 s
-   * - tests
-     - 52 s
-     - 130 s
-   * - characterise tt_025C_1v80
-     - 588 s
-     - 274 s
-   * - own checks tt_025C_1v80
-     - 30 s
-     - 27 s
-   * - characterise ff_n40C_1v95
-     - 685 s
-     - 350 s
-   * - own checks ff_n40C_1v95
-     - 49 s
-     - 33 s
-   * - characterise ss_100C_1v60
-     - not run
-     - 413 s
-   * - own checks ss_100C_1v60
-     - not run
-     - 10 s
-   * - signoff run
-     - 213 s
-     - 204 s
-   * - total
-     - 1647 s
-     - 1474 s
+   * - runs
+     - band decks
+     - sessions
+   * - start, held-out and regression points
+     - 253.3 s (3 decks)
+     - 32.2 s (2 processes)
+   * - noise floor
+     - 42.0 s (6 decks)
+     - 1.9 s (in the same processes)
+   * - in all
+     - 295.3 s
+     - 34.1 s
+   * - sample step, wall time
+     - 199 s
+     - 34 s
 
-The three corners take 25 minutes on two cores, inside the 45 minutes that CI
-plans for, so every cell is built at every corner and section 9's fallback (a
-fixed sample of cells at ss and ff) is not needed. The tests take longer
-because they now run band decks, direct runs and a noise measurement of their
-own in ngspice.
+Every delay and slew of every start point agreed between the two within 0.0173
+of the bound (0.133 ps, SLEEP to X rise_transition at 1.5 ns and 0.5 fF, the
+band decks' noise point). The other three tables agreed within 0.0095 of the
+bound. The 84 session points took 22.2 core-seconds of their own and 11.9 of
+model loading, 0.26 core-seconds a point beside its load, against 3.0 a point,
+loads included, in the band decks.
+
+7.2 Three corners
+-----------------
+
+The run of record is ``make lib`` of each corner on an empty build folder of
+commit 1af81d2, pinned to four cores (``taskset -c 0,1,2,3``,
+``CHELM_JOBS=4``) on 2026-12-20. The baseline is the same command on commit
+fcf5014, pinned to two cores (``taskset -c 6,7``, ``CHELM_JOBS=2``) on the same
+day. Core-seconds hardly depend on the process count, and the wall times are
+not comparable. The following table gives the ngspice core-seconds that
+``chelm sample`` printed (a point carries its share of its session's model
+load).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - corner
+     - devices
+     - leakage
+     - start
+     - noise
+     - rounds
+     - total (fcf5014)
+   * - tt_025C_1v80
+     - 15.2 s
+     - 7.0 s
+     - 104.8 s
+     - 6.2 s
+     - 201.5 s
+     - 334.7 s (837.8 s)
+   * - ff_n40C_1v95
+     - 14.9 s
+     - 7.5 s
+     - 128.8 s
+     - 7.2 s
+     - 224.8 s
+     - 383.2 s (997.7 s)
+   * - ss_100C_1v60
+     - 13.5 s
+     - 8.3 s
+     - 137.7 s
+     - 8.2 s
+     - 218.4 s
+     - 386.1 s (973.9 s)
+
+The totals are 0.40, 0.38 and 0.40 of fcf5014's, against the limits of 0.65,
+0.70 and 0.78. Each corner started 8 start sessions and 24 round sessions (three
+rounds of eight arcs), and the rounds' model loads are now their largest cost.
+An arc runs 132 to 136 transients, counted as copies of the cell: 60 start, 48
+in rounds, 20 held out, 0 to 4 regression and 4 for the noise floor (8 at
+fcf5014, whose floor ran each noise point twice more).
+
+Every arc of the five cells was written at every corner in both builds. The
+following table gives the worst error of each arc's written tables over its
+held-out and regression points (judged.json of ``chelm lib``), as a share of the
+bound, in this build and at fcf5014.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 12
+
+   * - arc
+     - tt
+     - tt fcf5014
+     - ff
+     - ff fcf5014
+     - ss
+     - ss fcf5014
+   * - clkinvkapwr_2 A to Y
+     - 0.412
+     - 0.412
+     - 0.374
+     - 0.374
+     - 0.716
+     - 0.716
+   * - inputiso1p_1 A to X
+     - 0.383
+     - 0.384
+     - 0.240
+     - 0.240
+     - 0.500
+     - 0.242
+   * - inputiso1p_1 SLEEP to X
+     - 0.142
+     - 0.142
+     - 0.141
+     - 0.141
+     - 0.210
+     - 0.212
+   * - inputiso0n_1 A to X
+     - 0.149
+     - 0.148
+     - 0.198
+     - 0.199
+     - 0.623
+     - 0.269
+   * - inputiso0n_1 SLEEP_B to X
+     - 0.176
+     - 0.181
+     - 0.261
+     - 0.262
+     - 0.588
+     - 0.587
+   * - isobufsrc_4 A to X
+     - 0.256
+     - 0.256
+     - 0.469
+     - 0.467
+     - 0.801
+     - 0.229
+   * - isobufsrc_4 SLEEP to X
+     - 0.369
+     - 0.370
+     - 0.315
+     - 0.316
+     - 0.483
+     - 0.499
+   * - clkbufkapwr_8 A to X
+     - 0.161
+     - 0.162
+     - 0.289
+     - 0.289
+     - 0.646
+     - 0.920
+
+At tt and ff every arc moved by 0.005 of the bound or less, and both builds
+chose the same round points but two on one arc. At ss three arcs are worse and
+one better. The start points' values differ by 0.022 of the bound at most, yet
+the fits that chose the rounds' points differed, and isobufsrc_4 A to X,
+inputiso0n_1 A to X and clkbufkapwr_8 A to X shared only 17, 21 and 11 of their
+24 round points with fcf5014. Both layers refitted to isobufsrc_4 A to X on
+fcf5014's rows have a held-out worst of 0.24 of the bound with either build's
+floor, and on this build's rows 0.78 with either, and inputiso0n_1 A to X gives
+0.28 and 0.48 the same way, so their change comes from the points chosen. That
+of inputiso1p_1 A to X comes from the floor (section 6).
