@@ -23,13 +23,17 @@ differ from the kit's Liberty.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
-All arcs of a cell share one deck a slew band, with two copies of the cell a
-point, one for each input edge, each starting from its DC operating point. A
-copy's transient lasts as long as its own drive needs, and a node that has not
-reached its rail by then fails the run. `chelm sample` runs two points of each
-arc again, in a deck of their own and at half the step, and writes the spread
-as the noise floor of the corner, which must stay under 0.2 ps and under a
-tenth of the bound (doc/arc_decks.rst).
+Each point is one transient of two copies of the cell, one for each input
+edge, each starting from its DC operating point. The points of an arc run one
+after another in one ngspice process, a session, which loads the kit's models
+once, and every point sets all of its own parameters, options, step and stop.
+A point's transient lasts as long as its own drive needs, and a node that has
+not reached its rail by then fails the run. A point whose transient aborts or
+stops short, or a session that writes an error to stderr, is an error that
+names the point, and nothing is written after it. `chelm sample` runs two
+points of each arc again at half the step and writes the spread as the noise
+floor of the corner, which must stay under 0.2 ps and under a tenth of the
+bound (doc/arc_decks.rst).
 
 Each table of an arc is modelled in two layers (doc/model_study.rst). The
 physical layer is the staged Elmore form with a slope term. The correction is a
@@ -41,8 +45,8 @@ everywhere and its cross-validated worst is small. `chelm fit` refits both
 layers from the stored points and prints the held-out worst of the two layers
 and of the lecture's plain form, which gates nothing. The regression points of
 `tests/cases/regression/points.txt`, each a point where a review found a miss,
-join the decks of their slew band, are never fitted, and are judged like the
-held-out points. An arc is written only when its written tables, read back and
+run in their arc's session, are never fitted, and are judged like the held-out
+points. An arc is written only when its written tables, read back and
 interpolated bilinearly as OpenSTA does, lie within 5% or 2 ps of ngspice at
 every held-out and regression point. Otherwise it is left out and listed in
 `signoff/pending` with its error. `chelm check written` opens the merged
@@ -56,8 +60,11 @@ device, a drain leakage table of each device flavour and a stack solver. It is
 compared with its own operating-point run, and a cell's leakage_power groups
 are written only where every state lies within 10% or 20 pA of that run,
 whichever allowance is larger, and the state of largest leakage in each cell
-within 10% with no floor. Every deck sets gmin to 1e-15, and results are cached
-by the content of the deck, the netlist copy and every model file.
+within 10% with no floor. Every deck sets gmin to 1e-15. Each point is cached
+under `build/cache` by every line it reads, the netlist copy and every model
+file, and each round's fit and choice, each arc fit and the device fit by their
+inputs and the source of the code that computes them, so a rerun on an
+unchanged build starts no ngspice process and fits nothing.
 
 max_capacitance of an output is the load at which the modelled output
 transition reaches the kit header's default_max_transition (1.5 ns), compared
@@ -119,6 +126,12 @@ corner.
 | signoff run | 341 s |
 | total | 2293 s |
 
+That run used the band decks that came before sessions. On sessions, `make lib`
+of one corner on an empty build folder took 179 s (tt_025C_1v80), 205 s
+(ff_n40C_1v95) and 200 s (ss_100C_1v60) on four cores (`taskset -c 0,1,2,3`,
+`CHELM_JOBS=4`) with 0.38 to 0.40 of the ngspice core-seconds of fcf5014
+(doc/arc_decks.rst, section 7). No `.ci/run` has been timed on sessions yet.
+
 Run the tests:
 
     make test
@@ -156,7 +169,11 @@ These columns judge the model; the write rule of `chelm lib` judges the written
 tables.
 
 `CHELM_JOBS` sets the number of ngspice processes (one thread each); it
-defaults to the core count. `make study` runs the grid decks of the model study
+defaults to the core count. `chelm sample` prints the points done, the sessions
+running and the core-seconds so far, in place on a terminal and a line a
+finished session in a log. Ctrl-C or SIGTERM kills the running ngspice processes
+at once, prints what was left undone and exits with status 130, and every
+finished point stays cached. `make study` runs the grid decks of the model study
 (doc/model_study.rst) and `make study-steps` the step study of the arc decks
 (doc/arc_decks.rst); neither is part of CI.
 
@@ -177,6 +194,6 @@ it built, and prints `signoff/pending` and the time of each step.
 
 | document | holds |
 |---|---|
-| doc/arc_decks.rst | the arc decks' windows, step control, noise floor and cost |
+| doc/arc_decks.rst | the arc sessions, their cache, windows, step control, noise floor and cost |
 | doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
