@@ -381,7 +381,8 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
     spent = pool.tally().get("checks")
     if spent:
         print(f"direct runs: {spent['seconds'] + spent['cached_seconds']:.1f} ngspice "
-              f"core-seconds ({spent['ran']} run, {spent['cached']} from the cache, "
+              f"core-seconds ({spent['ran']} run{'' if spent['ran'] == 1 else 's'}, "
+              f"{spent['cached']} from the cache, "
               f"{spent['sessions']} ngspice process{'' if spent['sessions'] == 1 else 'es'})")
     return failures
 
