@@ -336,3 +336,38 @@ def test_help_and_discover_load_no_fitting_library():
     assert done.returncode == 0, done.stderr
     assert "usage: chelm" in done.stdout
     assert done.stdout.splitlines()[-1] == "loaded []"
+
+
+def imports_of(path: Path, package: Path) -> set[str]:
+    """The chelm modules that a module imports, at its top or inside a function."""
+    import ast
+    name = ".".join(path.relative_to(package.parent).with_suffix("").parts)
+    parts = name.split(".")
+    found = set()
+    for node in ast.walk(ast.parse(path.read_text())):
+        if isinstance(node, ast.ImportFrom) and node.level:
+            base = parts[:len(parts) - node.level + (path.name == "__init__.py")]
+            if node.module:
+                found.add(".".join(base + node.module.split(".")))
+            else:
+                found |= {".".join(base + [alias.name]) for alias in node.names}
+    return {module.removesuffix(".__init__") for module in found}
+
+
+def test_no_module_of_chelm_imports_itself_back():
+    """sample imports model and rounds, model imports leakage: none of them may import
+    sample, directly or through another module, and no import inside a function may
+    close a circle either."""
+    package = Path(cli.__file__).parent
+    graph = {}
+    for path in package.rglob("*.py"):
+        name = ".".join(path.relative_to(package.parent).with_suffix("").parts)
+        graph[name.removesuffix(".__init__")] = imports_of(path, package)
+    assert graph["chelm.sample"] >= {"chelm.model", "chelm.rounds", "chelm.spice"}
+
+    def reaches(start, goal, seen=()):
+        return any(module == goal or (module not in seen
+                                      and reaches(module, goal, seen + (module,)))
+                   for module in graph.get(start, ()))
+
+    assert [name for name in graph if reaches(name, name)] == []

@@ -407,9 +407,11 @@ def test_a_middle_point_that_aborts_is_named_and_no_sample_is_written(
     with pytest.raises(SimulationError, match=r"^sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A-Y at "
                                               r"slew \S+ ns, load \S+ pF \(start point 4 of "
                                               r"start-sky130_fd_sc_hd__lpflow_clkinvkapwr_2-A-Y\)"
-                                              r": .*its transient ended at .*aborted"):
+                                              r": .*its transient ended at .*aborted") as failure:
         sample_arcs([data], CORNER, tmp_path, kit, count=24, regression=None, noise=False,
                     pool=quiet_pool(tmp_path))
+    # ngspice went on after the abort and exited 0
+    assert "exit" not in str(failure.value)
     assert not (tmp_path / CORNER / "samples").exists()
 
 

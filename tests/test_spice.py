@@ -241,8 +241,9 @@ def test_a_middle_run_that_aborts_is_named_and_its_session_is_not_cached(tmp_pat
     with pytest.raises(SimulationError, match=r"^point p2 \(r 2k, k 0\): measures t50 found "
                                               r"no value; .*its transient ended at "
                                               r"\S+ s, not at its stop 5e-09 s.*"
-                                              r"tran simulation\(s\) aborted"):
+                                              r"tran simulation\(s\) aborted") as failure:
         first.run([Session("s", RC, runs)])
+    assert "exit" not in str(failure.value)
     assert first.tally()["start"]["ran"] == 0
     again = pool(tmp_path)
     results = again.run([Session("s", RC, [runs[0], runs[2]])])

@@ -7,10 +7,12 @@ from pathlib import Path
 from . import devices, fit, process
 from .elmore import device_resistance, stage_tau
 from .fit import worst_table
+from .kit import KitLiberty
 from .leakage import fit_leakage
 from .netlist import read_subckt
 from .records import (arc_name, noise_path, read_noise, read_rows, rounds_path, samples_path,
                       transient_count)
+from .rounds import state
 from .spice import remembered, write_atomic
 
 
@@ -111,8 +113,6 @@ def read_rounds(build: Path, corner: str) -> dict:
 def fit_cells(cells: list[dict], corner: str, build: Path, kit) -> list[str]:
     """Both layers of every arc from its stored points, and the lecture's plain form
     beside them; each fit file holds every term, the noise floor and the rounds."""
-    from .kit import KitLiberty
-    from .rounds import state
     fits = fit_devices(corner, build)
     noise = read_noise(noise_path(build, corner))
     rounds = read_rounds(build, corner)

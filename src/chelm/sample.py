@@ -8,9 +8,11 @@ from pathlib import Path
 from . import fit, process, tables
 from . import rounds as round_choice
 from .defaults import POINTS, REGRESSION
+from .devices import sweep_decks
 from .fit import bound
 from .kit import Kit, KitLiberty, corner_of
 from .model import arc_physics, device_fit
+from .netlist import read_subckt
 from .points import (Point, grid_points, noise_points, read_regression, regression_points,
                      sobol_points, unmatched_regression)
 from .records import TABLES, arc_name, noise_path, rounds_path, transient_count, write_rows
@@ -235,8 +237,6 @@ def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                    pool: Pool | None = None) -> Path:
     """The iv and cap sweeps of every device flavour (model, W, L) of the cells'
     netlist copies, kept as ngspice gave them."""
-    from .devices import sweep_decks
-    from .netlist import read_subckt
     entries = sorted({(d.model, d.w, d.l) for data in cells
                       for d in read_subckt(Path(data["netlist"]), data["cell"]).devices})
     pool = pool or Pool(build, kit, corner_name)
