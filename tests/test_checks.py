@@ -15,7 +15,8 @@ from chelm.kit import Kit, KitLiberty, corner_of
 from chelm.liberty import cell_group, library_group, merge, table_shapes, write_cell
 from chelm.library import arc_timing, cell_record, models_of, output_limit
 from chelm.model import fit_path
-from chelm.sample import samples_path, sobol_points, write_rows
+from chelm.points import sobol_points
+from chelm.records import samples_path, write_rows
 
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 

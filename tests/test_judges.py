@@ -10,7 +10,8 @@ from chelm.library import arc_tables
 from chelm.rounds import (JUDGES, ROUND_POINTS, STOP_JUDGE, STOP_RATIO, candidates, draw_order,
                           lattice, next_points, pick_judges, places, plan_round, score_judges,
                           stops, strata, worst_judge)
-from chelm.sample import Point, sobol_points, transient_count
+from chelm.points import Point, sobol_points
+from chelm.records import transient_count
 from test_rounds import LOADS, PHYSICS, SLEWS, bumped, fake_state, noise_of, rows_at, run_rounds
 
 BOTH = {"rise": PHYSICS, "fall": PHYSICS}
@@ -376,7 +377,7 @@ def test_an_arc_whose_corner_block_misses_does_not_stop_while_chosen_points_agre
             assert record["decision"] != "stop"
 
 
-def test_an_arc_at_the_round_limit_keeps_its_136_transients(monkeypatch):
+def test_an_arc_at_the_round_limit_runs_48_round_transients_and_132_in_all(monkeypatch):
     real_state = rounds.state
     monkeypatch.setattr(rounds, "state",
                         lambda *args: dict(real_state(*args), stop_ratio=0.9))
@@ -385,7 +386,7 @@ def test_an_arc_at_the_round_limit_keeps_its_136_transients(monkeypatch):
     assert all(len(r["judges"]) == JUDGES and len(r["points"]) == ROUND_POINTS - JUDGES
                for r in records[:3])
     count = transient_count(rows)
-    assert count["rounds"] == 48 and count["total"] == 136
+    assert count["rounds"] == 48 and count["total"] == 132
 
 
 # ----------------------------------------------------------------------------
@@ -393,36 +394,34 @@ def test_an_arc_at_the_round_limit_keeps_its_136_transients(monkeypatch):
 # ----------------------------------------------------------------------------
 def test_chelm_sample_runs_judges_in_the_round_decks_and_scores_them_next_round(
         monkeypatch, tmp_path):
-    import chelm.model
     from chelm import sample
     from chelm.kit import Kit, KitLiberty
 
     cell, arc = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2", {"related_pin": "A", "pin": "Y"}
     kit = Kit()
     slews, loads = KitLiberty(kit.liberty("tt_025C_1v80")).grids(cell, "A", "Y")
-    monkeypatch.setattr(chelm.model, "device_fit", lambda *args: {})
-    monkeypatch.setattr(chelm.model, "arc_physics", lambda *args: BOTH)
+    monkeypatch.setattr(sample, "device_fit", lambda *args: {})
+    monkeypatch.setattr(sample, "arc_physics", lambda *args: BOTH)
     decks = []
 
-    def plan_arcs(subset, corner, build, kit, kind, points_of, steps, stops):
-        plans = []
+    def plan_arcs(subset, corner, build, kit, name, points_of, steps, kind=None):
+        planned = []
         for data in subset:
-            jobs = [sample.Job(a, points_of(data["cell"], a, slews, loads), {})
-                    for a in data["arcs"]]
-            decks.append((kind, [(p.slew, p.load, p.round) for job in jobs for p in job.points]))
-            plans.append((data, jobs, slews, [], {}))
-        return plans
+            for a in data["arcs"]:
+                points = list(points_of(data["cell"], a, slews, loads))
+                decks.append((name, [(p.slew, p.load, p.round) for p in points]))
+                planned.append(((data["cell"], f"{a['related_pin']}-{a['pin']}"), points))
+        return planned, {}
 
-    def run_round(plans, pool, vdd, number):
-        return [(data, jobs, slews, [rows_at(job.points) for job in jobs], None)
-                for data, jobs, *_ in plans]
+    def run_planned(planned, pool, vdd):
+        return {key: rows_at(points) for key, points in planned}, {}
 
     monkeypatch.setattr(sample, "plan_arcs", plan_arcs)
-    monkeypatch.setattr(sample, "run_round", run_round)
+    monkeypatch.setattr(sample, "run_planned", run_planned)
     rows = {(cell, "A-Y"): rows_at(sobol_points(slews, loads))}
     floor = {cell: {"A-Y": noise_of(0.01)}}
     record = sample.sample_rounds([{"cell": cell, "arcs": [arc]}], "tt_025C_1v80", tmp_path, kit,
-                                  None, rows, floor, None, {}, 2)
+                                  None, rows, floor, None, 2)
     entries = record[cell]["A-Y"]
     assert [e["round"] for e in entries] == list(range(len(entries)))
     assert entries[0]["decision"] == "round" and entries[-1]["decision"] != "round"

@@ -12,7 +12,7 @@ from chelm.leakage import (LeakageError, cell_rows, channel_current, compare, la
                            leak_results, leakage_record, read_table, solve_state, stack_ratio)
 from chelm.liberty import cell_group
 from chelm.netlist import Device
-from chelm.pool import Deck, Pool, include_path
+from chelm.spice import Pool, Run, Session, include_path
 
 CASES = Path(__file__).parent / "cases" / "leakage"
 CORNER = "tt_025C_1v80"
@@ -173,13 +173,34 @@ def test_leak_deck_against_one_supply_deck(tmp_path):
     deck, plan = leak_deck([data], CORNER, kit)
     text = Template((CASES / "inverter_op.sp").read_text()).substitute(
         models=kit.models, netlist=include_path(netlist))
-    second = Deck("inverter_op", text, netlists=[netlist], outputs=["inverter_op.txt"])
+    lines = ["set wr_singlescale", "set wr_vecnames", "op", "let power = -1.8 * i(vsupply)",
+             "wrdata inverter_op.txt power"]
+    second = Session("inverter_op", text, [Run("inverter_op", lines, "inverter at A high",
+                                               "leakage", outputs=["inverter_op.txt"])],
+                     netlists=[netlist])
 
-    results = Pool(tmp_path, kit.models, "tt", jobs=2).run([deck, second])
+    results = Pool(tmp_path, kit, CORNER, jobs=2).run([deck, second])
     direct = leak_results(results[deck.name], plan, CORNER)["states"][CELL][0]["power_nw"]
     _, values = read_table(results["inverter_op"]["files"]["inverter_op.txt"], ["power"], "op")
     assert direct > 0.001
     assert direct == pytest.approx(values["power"][0] * 1e9, rel=0.01)
+
+
+def test_the_leakage_fit_reads_the_samples_of_a_discovered_cell(tmp_path, tt_fits):
+    """sample_leakage and fit_leakage on clkinvkapwr_2, whose pull-up sits on KAPWR:
+    every discovered state is modelled from the netlist copy's ports and devices."""
+    from chelm.discover import discover
+    from chelm.leakage import fit_leakage, sample_leakage
+    kit = Kit()
+    data = discover(CELL, tmp_path, kit)
+    sample_leakage([data], CORNER, tmp_path, kit, pool=Pool(tmp_path, kit, CORNER, jobs=1))
+    lines = fit_leakage([data], CORNER, tmp_path, tt_fits)
+    assert lines[0].startswith(f"leakage: {len(data['leakage_states'])} states modelled")
+    fitted = json.loads((tmp_path / CORNER / "fit" / "leakage.json").read_text())
+    measured = json.loads((tmp_path / CORNER / "samples" / "leakage.json").read_text())
+    assert [s["when"] for s in fitted["states"][CELL]] == [
+        s["when"] for s in measured["states"][CELL]]
+    assert all(s["power_nw"] > 0 for s in fitted["states"][CELL])
 
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,8 @@ from chelm.liberty import (LibertyError, cell_comments, cell_group, library_grou
                            table_shapes, write_cell)
 from chelm.library import limiting_point, max_capacitance, output_limit, output_pin
 from chelm.model import fit_path
-from chelm.sample import samples_path, sobol_points, write_rows
+from chelm.points import sobol_points
+from chelm.records import samples_path, write_rows
 
 from test_fit import PHYSICS
 

@@ -8,15 +8,15 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .capacitance import pin_capacitance
-from .fit import TABLES, column, predictor, summary
 from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
 from .model import device_fit, fit_path
 from .netlist import read_subckt
-from .pool import write_atomic
-from .sample import read_rows, samples_path
-from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, RefineError, bilinear, refine, sample
+from .spice import write_atomic
+from .records import read_rows, samples_path
+from .tables import RefineError
+from .written import arc_tables, judge_tables, models_of
 
 GMIN = 1e-15
 MAX_CAPACITANCE_STEPS = 60
@@ -78,52 +78,14 @@ def output_limit(pin: str, transitions, boxes, limit: float) -> tuple[float, str
 
 
 # ----------------------------------------------------------------------------
-# Arc tables and the write rule
+# Write rule
 # ----------------------------------------------------------------------------
-def models_of(result: dict) -> list:
-    """The model of each table of a fit file; a missing or garbled entry is an error
-    that names the table."""
-    models = []
-    for table in TABLES:
-        entry = result.get("tables", {}).get(table)
-        if not isinstance(entry, dict):
-            raise ValueError(f"the fit has no entry for {table}")
-        try:
-            models.append(predictor(entry))
-        except (KeyError, TypeError, ValueError) as error:
-            raise ValueError(f"{table}: {error}") from None
-    return models
-
-
-def arc_tables(result: dict, slews, loads, models: list | None = None) -> tuple[list, list, dict]:
-    """Refined index and the four tables that the arc's model (read from the fit once
-    more unless given) writes; RefineError where no grid of MAX_POINTS a side follows
-    the model."""
-    models = models if models is not None else models_of(result)
-    rows, columns = refine(slews, loads, models, REFINE_TOLERANCE, floor=REFINE_FLOOR_NS)
-    return rows, columns, {table: sample(rows, columns, model)
-                           for table, model in zip(TABLES, models)}
-
-
 def judged_points(samples: list[dict]) -> list[dict]:
     """Held-out and regression rows: the points that decide whether an arc is written."""
     points = [row for row in samples if row["role"] in ("held_out", "regression")]
     if not any(row["role"] == "held_out" for row in points):
         raise ValueError("samples hold no held-out row")
     return points
-
-
-def judge_tables(rows, columns, tables: dict, points: list[dict]) -> dict:
-    """Worst error of the tables, interpolated bilinearly as OpenSTA does, at the points."""
-    found = None
-    for table in TABLES:
-        predicted = [bilinear(rows, columns, tables[table], p["slew"], p["load"]) for p in points]
-        judged = summary(predicted, column(points, table))
-        if found is None or judged["worst_ratio"] > found["worst_ratio"]:
-            at = points[judged["worst_index"]]
-            found = {"table": table, "role": at["role"], **judged,
-                     "worst_at": {"slew": at["slew"], "load": at["load"]}}
-    return found
 
 
 def arc_timing(arc: dict, result: dict, slews, loads, samples: list[dict],

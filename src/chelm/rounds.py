@@ -6,9 +6,9 @@ from scipy.stats import qmc
 
 from .defaults import ROUNDS
 from .fit import TABLES, TwoLayer, fit_arc
-from .library import arc_tables, judge_tables, models_of
-from .sample import grid_points
+from .points import grid_points
 from .tables import RefineError
+from .written import arc_tables, judge_tables, models_of
 
 ROUND_POINTS = 8
 # one judge a stratum: four corner blocks, the last row and the last column
@@ -273,6 +273,12 @@ def next_points(rows: list[dict], physics: dict, noise: dict, slews, loads, done
     judges, points, skipped = plan_round(found, rows, slews, loads, done + 1, earlier)
     record.update({"decision": "round", "judges": judges, "points": [list(p) for p in points],
                    "strata_skipped": skipped})
-    kept = {"judges": judges, "written": found["written"], "refine_error": found["refine_error"],
+    written = found["written"]
+    if written is not None:
+        # plain lists, so that the record and its cached copy read alike
+        index_1, index_2, tables = written
+        written = [[float(v) for v in index_1], [float(v) for v in index_2],
+                   {t: np.asarray(v, float).tolist() for t, v in tables.items()}]
+    kept = {"judges": judges, "written": written, "refine_error": found["refine_error"],
             "judged": earlier + [[j["slew"], j["load"]] for j in judges]}
     return [(j["slew"], j["load"]) for j in judges] + points, record, kept
