@@ -659,3 +659,216 @@ the test files of the part they touch, not against the whole suite.
      - ``chelm --help`` took 5 to 9 s because the parser imported scikit-learn.
      - The parser's defaults live in a module that imports no fitting library.
      - ``test_help_and_discover_load_no_fitting_library``.
+
+7. Review of the deck and stop revision
+=======================================
+
+Sections 3, 4.2 and 9 of the plan were revised so that a deck loads the models
+once and runs many transients, the round stop fires on points no model chose,
+and CI builds a fixed sample of cells at ff_n40C_1v95 and ss_100C_1v60. The
+plan's own review of that revision (chelm design review, section 3) found C1 to
+C7. One more reviewer, given only the two issues and the plan, worked cases
+through it with short ngspice runs of its own and found K1 to K15. Both sets
+are listed in the following table with the fix built here and the test or run
+that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - serious
+     - In an ``alterparam`` and ``reset`` loop whose middle point fails, ngspice
+       prints "tran simulation(s) aborted", exits 0, runs the next point and
+       prints 0 for the failed point's measures.
+     - Each run prints the last time of its plot between its own begin and end
+       marks and removes its plots. Measures are control-mode ``meas``, so a
+       failed one gives no value. A run counts only when every measure has one
+       value, the last time is within 1e-6 of its stop and no trouble word stands
+       under its marks. The error names the run, and nothing after it is
+       written.
+     - ``test_a_middle_run_that_aborts_is_named_and_its_session_is_not_cached``,
+       ``test_a_middle_point_that_aborts_is_named_and_no_sample_is_written``.
+   * - C2
+     - serious
+     - A point key on the circuit and the point's parameters alone answers the
+       noise point at half the step with the normal point's entry.
+     - The key is the SHA-256 of every line the run reads (.spiceinit, the
+       session's circuit, the run's own block) and of the netlist copy and every
+       model file.
+     - ``test_a_noise_point_and_its_normal_point_have_different_keys``,
+       ``test_cache_key_follows_the_run_the_circuit_and_the_corner``.
+   * - C3
+     - serious
+     - The RC netlist of the playback was to reproduce the closed form.
+     - Not built (pending row ``check:playback``).
+     - None yet.
+   * - C4
+     - serious
+     - A stop judged on points the latent deviation chose can agree everywhere
+       while the grid misses (0.21 against a grid worst of 1.47).
+     - The stop is judged on six judges a round from a fixed stratified draw
+       (K7), scored before they join the fit against the tables that the fit
+       which chose them would write (K9). The deviation's points play no part in
+       the stop.
+     - ``test_an_arc_whose_corner_block_misses_does_not_stop_while_chosen_points_agree``,
+       ``test_judge_values_enter_no_choice_before_they_are_judged``, and the
+       ``make study`` run of doc/model_study.rst.
+   * - C5
+     - serious
+     - Three full corners in CI take 40 to 42 minutes on the busy machine, and
+       each planted fault rebuilt every cell at tt.
+     - CI builds every cell at tt_025C_1v80 and the cells of
+       ``cells/corner_sample.txt`` at ff_n40C_1v95 and ss_100C_1v60, each set with
+       its own signoff configuration. ``REBUILD`` characterises the planted
+       fault's cell alone and merges the whole corner again. A one-cell rebuild
+       of the device sweeps now always holds the stack device of the leakage
+       report.
+     - ``tests/test_ci_sets.py``,
+       ``test_the_stack_device_is_swept_for_any_cell_list``, and the step times
+       of ``.ci/run`` (doc/arc_decks.rst, section 7).
+   * - C6
+     - minor
+     - OpenSTA writes SDF with three digits by default.
+     - Not built (pending row ``check:paths``).
+     - None yet.
+   * - C7
+     - minor
+     - ngspice in batch mode ignores SIGINT, so Ctrl-C let every running deck
+       finish (about five minutes) and printed a traceback.
+     - Each ngspice process runs in a session of its own. On Ctrl-C or SIGTERM
+       every running process group is killed at once, queued sessions are
+       dropped, the sessions and runs left undone are printed and chelm exits
+       with status 130. A progress line (runs done of all, sessions running,
+       core-seconds) is rewritten every 2 s on a terminal, and one line is
+       printed a finished session otherwise (finding L10).
+     - ``test_an_interrupt_kills_ngspice_at_once_and_leaves_the_cache_whole``
+       (SIGINT and SIGTERM), ``test_progress_prints_a_line_a_session_to_a_log``,
+       ``test_progress_rewrites_one_line_on_a_terminal``.
+   * - K1
+     - serious
+     - An ``alterparam`` value stays set through ``reset``, so a point that sets
+       only its load runs with its predecessor's slew (89.02 ps against
+       39.75 ps for the same lines after another point).
+     - Every run sets every parameter and every option of its session; the
+       writer refuses a run that leaves one out.
+     - ``test_a_run_that_leaves_out_a_parameter_is_refused``,
+       ``test_a_point_gets_one_key_and_one_value_after_any_predecessor``.
+   * - K2
+     - serious
+     - Convergence messages go to unbuffered stderr and measures to buffered
+       stdout, so a failed operating point appeared under the previous point's
+       tag, and the point itself, solved by the "Transient op" fallback, looked
+       whole.
+     - stdout and stderr are read apart and stderr is never tied to a run. Any
+       stderr line but the model cards' parameter check fails the whole session,
+       which is then run again in halves until the failing run stands alone and
+       is named. The transient fallback fails every kind of session.
+     - ``test_a_session_whose_third_run_falls_back_is_rejected_and_the_rerun_names_it``.
+   * - K3
+     - serious
+     - Without ``quit``, ngspice runs the deck's own analyses once more after the
+       control block and prints a second measure set under the last tag.
+     - The circuit holds no analysis or measure, every control block ends with
+       ``quit``, and each measure must appear exactly once under its run's marks.
+     - ``test_a_deck_without_quit_is_refused``,
+       ``test_a_fine_run_placed_last_keeps_its_own_values``.
+   * - K4
+     - minor
+     - A deck holding every point's copies and running one point at a time
+       simulates every copy in every transient (5.19 s against 0.84 s for eight
+       points in the reviewer's run).
+     - A session's circuit holds one arc's two copies. The arrangement was
+       chosen by measurement (doc/arc_decks.rst, section 7).
+     - ``test_a_point_of_each_cell_agrees_with_a_plain_deck_of_its_own``.
+   * - K5
+     - serious
+     - A serial search written as decks pays a model load each step.
+     - Not built. The latch's constraint searches are pending; a session can run
+       a search inside one control block.
+     - None yet.
+   * - K6
+     - serious
+     - The stop still needed a cross-validated worst of 0.5 or less, which was
+       0.54 to 2.27 at tt, so no arc stopped early.
+     - One rule: after round r an arc stops when every judge of round r lies
+       within 0.5 of the bound and the stop ratio after round r is 0.25 or less.
+       The cross-validated worst is recorded and decides nothing.
+     - ``test_stop_rule_just_either_side_of_each_limit``,
+       ``test_judges_just_either_side_decide_the_round``,
+       ``test_rounds_stop_on_a_noisy_table``.
+   * - K7
+     - serious
+     - Two to four judges drawn over the whole lattice leave a corner block
+       unjudged with probability 0.84 to 0.91 a round, so a miss confined there
+       is written.
+     - Six judges a round, one in each corner block (3 by 3 nodes), one in the
+       last row and one in the last column, so every stratum is judged in every
+       round. The deviation adds two points.
+     - ``test_an_arc_whose_corner_block_misses_does_not_stop_while_chosen_points_agree``,
+       ``test_every_round_judges_the_four_blocks_the_last_row_and_the_last_column``.
+   * - K8
+     - serious
+     - A round could choose or judge a regression or held-out node, so its cache
+       entry became a training point and the regression check passed by
+       construction.
+     - Judges and chosen points skip every node of a row of any role, every
+       earlier judge and every point already taken in the round.
+     - ``test_a_regression_or_held_out_node_of_largest_deviation_is_never_chosen``,
+       ``test_held_out_and_regression_values_change_no_judge_choice_or_stop``.
+   * - K9
+     - minor
+     - A judge compared with the model can pass at a midpoint where the bilinear
+       table misses.
+     - Judges are scored against the refined tables read back bilinearly, as the
+       write rule reads them. The model written after a stop is the refit with
+       the last round's points, which only the held-out and regression points
+       judge.
+     - ``test_a_judge_is_scored_against_the_table_not_the_model``.
+   * - K10
+     - minor
+     - Judges on top of eight points would raise the transients of an arc at the
+       round limit.
+     - The judges are six of each round's eight points. An arc at the round
+       limit runs 132 transients (136 before, the noise runs now taking 4).
+     - ``test_an_arc_at_the_round_limit_runs_48_round_transients_and_132_in_all``.
+   * - K11
+     - serious
+     - The locked limits give every configuration all three corners, so a set
+       configuration must give only its own corner's library and list the others
+       as present rows; a fault moved out of the tt set is not caught.
+     - signoff/tt, signoff/ff and signoff/ss each hold a chelm.toml named
+       chelm-tt, chelm-ff or chelm-ss, each with its two missing corners in
+       ``signoff/pending``. The planted faults stand in chelm-tt.
+     - ``test_each_configuration_names_exactly_the_cells_ci_builds_for_it``,
+       ``test_a_drift_fails``, and the signoff runs of ``.ci/run``.
+   * - K12
+     - minor
+     - A stop taken from the slowest sample of a deck makes a point's key depend
+       on the other points.
+     - A point's stop is the end of its own settle window rounded up to 10 ps.
+     - ``test_adding_a_point_changes_no_other_points_key``.
+   * - K13
+     - minor
+     - The last time printed with six digits never equals a stop such as
+       2.68333333 ns.
+     - Seven digits, compared within a relative 1e-6.
+     - ``test_the_stop_is_compared_within_one_part_in_a_million``.
+   * - K14
+     - minor
+     - A chattering point neither aborts nor finishes and holds its session.
+     - Not changed. Loops are bounded by count, not by seconds, and no cell of
+       this library has a source that chatters.
+     - None.
+   * - K15
+     - minor
+     - signoff copies the build with each planted fault, so a result cache keyed
+       on data alone answers a code fault from the clean entry.
+     - Round choices, arc fits and device fits are keyed also on the source of
+       the modules that compute them. The Liberty writer is not cached.
+     - ``test_a_planted_change_in_the_round_code_reruns_the_round``.
