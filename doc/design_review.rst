@@ -809,7 +809,7 @@ that covers each.
        is written.
      - Six judges a round, one in each corner block (3 by 3 nodes), one in the
        last row and one in the last column, so every stratum is judged in every
-       round. The deviation adds two points.
+       round. The deviation adds its eight points beside them.
      - ``test_an_arc_whose_corner_block_misses_does_not_stop_while_chosen_points_agree``,
        ``test_every_round_judges_the_four_blocks_the_last_row_and_the_last_column``.
    * - K8
@@ -834,9 +834,13 @@ that covers each.
      - minor
      - Judges on top of eight points would raise the transients of an arc at the
        round limit.
-     - The judges are six of each round's eight points. An arc at the round
-       limit runs 132 transients (136 before, the noise runs now taking 4).
-     - ``test_an_arc_at_the_round_limit_runs_48_round_transients_and_132_in_all``.
+     - Not taken. With six of eight points a round given to judges, ``make
+       study`` at tt_025C_1v80 found isobufsrc_4 SLEEP-X at 0.93 of the bound on
+       grid points no fit used, over the study's 0.70. The judges come on top of
+       the eight points of the deviation, so an arc at the round limit runs 168
+       transients (136 before). A transient now costs a run in a session, not a
+       deck, so the cost is measured per corner instead (doc/arc_decks.rst).
+     - ``test_an_arc_at_the_round_limit_runs_at_most_84_round_transients``.
    * - K11
      - serious
      - The locked limits give every configuration all three corners, so a set

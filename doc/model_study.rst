@@ -60,13 +60,13 @@ measured value, or 2 ps where that is more.
 An arc starts with 40 points (``--n``): 30 training points, with the four box
 corners and eight points on the box edges, and 10 held-out points, half of them
 on the box edges. Each round fits both layers on the training points and adds
-eight training points: six judges drawn as below, and two taken in order of
+fourteen training points: six judges drawn as below, and eight taken in order of
 the process's latent deviation over the bound, the deviation without the
 white-noise term, at every candidate point (the kit grid, the midpoints between
 its rows and columns, and the rows and columns of the refined table), each at
 least one kit grid step from every point taken before it in either axis. The
-points are run in decks of their cell and slew band at the band's stop time and
-step (doc/arc_decks.rst) and join the training points.
+points run in their arc's session, each at its own stop time and the corner's
+step (doc/arc_decks.rst), and join the training points.
 
 The judges sample the lattice of the kit grid and its midpoints (13 by 13 nodes
 on a 7 by 7 grid) in six strata, one judge each in every round, so a stop after
@@ -88,8 +88,7 @@ Within a stratum the nodes are taken in the order in which a scrambled Sobol
 draw over the lattice (seed 20261221) first meets them. A node is passed over
 when a training, held-out or regression point lies on it, when an earlier round
 judged it, or when this round has already taken it. A stratum with no node left
-is skipped, the round record names it, and the latent deviation takes the
-round's remaining points. The deviation's points are taken from the same
+is skipped and the round record names it. The deviation's points are taken from the same
 candidates less the judges, so a held-out or regression node never becomes a
 training point.
 
@@ -99,7 +98,7 @@ chose its round would write: refined as ``chelm lib`` refines them and read
 back bilinearly. After round r (r of 1 or more) an arc stops when every judge of
 round r lies within 0.5 of the bound and the stop ratio (the largest latent
 deviation over the bound at the candidates) of the fit after round r is 0.25 or
-less. Otherwise it stops after 3 rounds, at 54 training points and 136
+less. Otherwise it stops after 3 rounds, at 72 training points and 168
 transients. The cross-validated worst is recorded and printed, and decides
 nothing. ``chelm sample`` records for every round the fitted points, each judge
 with its share and worst table, the stop ratio, the cross-validated worst, the

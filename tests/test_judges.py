@@ -7,7 +7,7 @@ import pytest
 from chelm import rounds
 from chelm.fit import TABLES, bound, score
 from chelm.library import arc_tables
-from chelm.rounds import (JUDGES, ROUND_POINTS, STOP_JUDGE, STOP_RATIO, candidates, draw_order,
+from chelm.rounds import (DEVIATION_POINTS, JUDGES, ROUND_POINTS, STOP_JUDGE, STOP_RATIO, candidates, draw_order,
                           lattice, next_points, pick_judges, places, plan_round, score_judges,
                           stops, strata, worst_judge)
 from chelm.points import Point, sobol_points
@@ -218,7 +218,7 @@ def test_the_judges_skip_every_excluded_node_in_draw_order():
     assert (judges[1]["slew"], judges[1]["load"]) == nodes[second]
 
 
-def test_a_stratum_without_a_free_node_is_skipped_and_the_round_still_has_its_points():
+def test_a_stratum_without_a_free_node_is_skipped_and_the_deviation_keeps_its_points():
     nodes = lattice(SLEWS, LOADS)
     block = dict(strata(SIZE, 1))["largest slew, largest load block"]
     rows = start_rows() + rows_at([Point(*nodes[k], "train", 1) for k in sorted(block)])
@@ -226,7 +226,7 @@ def test_a_stratum_without_a_free_node_is_skipped_and_the_round_still_has_its_po
     found = {"points": points, "ratios": np.full(len(points), 0.5)}
     judges, points, skipped = plan_round(found, rows, SLEWS, LOADS, 2, [])
     assert skipped == ["largest slew, largest load block"]
-    assert len(judges) == JUDGES - 1 and len(judges) + len(points) == ROUND_POINTS
+    assert len(judges) == JUDGES - 1 and len(points) == DEVIATION_POINTS
 
 
 # ----------------------------------------------------------------------------
@@ -367,7 +367,7 @@ def test_an_arc_whose_corner_block_misses_does_not_stop_while_chosen_points_agre
     # the points the deviation chose for round 1 lie outside the block and agree
     chosen = [r for r in rows if r["round"] == 1
               and [r["slew"], r["load"]] in records[0]["points"]]
-    assert len(chosen) == ROUND_POINTS - JUDGES
+    assert len(chosen) == DEVIATION_POINTS
     agreed = score_judges([{"slew": r["slew"], "load": r["load"], "stratum": "chosen"}
                            for r in chosen], rows, 1, kept[0]["written"], SLEWS, LOADS)
     assert max(j["share"] for j in agreed) <= STOP_JUDGE
@@ -377,16 +377,18 @@ def test_an_arc_whose_corner_block_misses_does_not_stop_while_chosen_points_agre
             assert record["decision"] != "stop"
 
 
-def test_an_arc_at_the_round_limit_runs_48_round_transients_and_132_in_all(monkeypatch):
+def test_an_arc_at_the_round_limit_runs_at_most_84_round_transients(monkeypatch):
     real_state = rounds.state
     monkeypatch.setattr(rounds, "state",
                         lambda *args: dict(real_state(*args), stop_ratio=0.9))
     rows, records, _ = run_rounds(start_rows(), bumped, 0.01)
     assert [r["decision"] for r in records] == ["round"] * 3 + ["round limit"]
-    assert all(len(r["judges"]) == JUDGES and len(r["points"]) == ROUND_POINTS - JUDGES
-               for r in records[:3])
+    assert all(len(r["judges"]) == JUDGES - len(r["strata_skipped"])
+               and len(r["points"]) == DEVIATION_POINTS for r in records[:3])
+    added = sum(len(r["judges"]) + len(r["points"]) for r in records[:3])
     count = transient_count(rows)
-    assert count["rounds"] == 48 and count["total"] == 132
+    assert count["rounds"] == 2 * added <= 2 * 3 * ROUND_POINTS == 84
+    assert count["total"] == count["start"] + count["rounds"] + count["held_out"] + count["noise"]
 
 
 # ----------------------------------------------------------------------------

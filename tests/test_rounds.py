@@ -7,7 +7,7 @@ import pytest
 from chelm import rounds
 from chelm.fit import TABLES, TwoLayer, fit_arc
 from chelm.process import Process, bound, inputs, noise_bound, restore
-from chelm.rounds import ROUND_POINTS, candidates, choose, next_points, position, state
+from chelm.rounds import DEVIATION_POINTS, ROUND_POINTS, candidates, choose, next_points, position, state
 from chelm.points import Point, sobol_points
 from chelm.records import transient_count
 
@@ -73,7 +73,7 @@ def holes_process(big, small):
 def test_the_larger_hole_is_chosen_first_and_the_smaller_one_too(big, small):
     points, places, ratios = holes_process(big, small)
     chosen = choose(points, ratios, SLEWS, LOADS)
-    assert len(chosen) == ROUND_POINTS
+    assert len(chosen) == DEVIATION_POINTS
 
     def near(k, centre, reach):
         return max(abs(places[k][0] - centre[0]), abs(places[k][1] - centre[1])) <= reach

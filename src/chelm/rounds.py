@@ -10,9 +10,10 @@ from .points import grid_points
 from .tables import RefineError
 from .written import arc_tables, judge_tables, models_of
 
-ROUND_POINTS = 8
+DEVIATION_POINTS = 8
 # one judge a stratum: four corner blocks, the last row and the last column
 JUDGES = 6
+ROUND_POINTS = DEVIATION_POINTS + JUDGES
 STOP_RATIO = 0.25
 STOP_JUDGE = 0.5
 JUDGE_SEED = 20261221
@@ -60,7 +61,7 @@ def taken(points, others, slews, loads) -> np.ndarray:
     return np.any(apart <= SAME_NODE, axis=1)
 
 
-def choose(points, ratios, slews, loads, count: int = ROUND_POINTS) -> list[int]:
+def choose(points, ratios, slews, loads, count: int = DEVIATION_POINTS) -> list[int]:
     """Indices of up to count points, largest ratio first (the earlier point on a tie),
     each at least one grid step from every point chosen before it in either axis."""
     ratios = np.asarray(ratios, float)
@@ -148,7 +149,7 @@ def pick_judges(slews, loads, number: int, excluded) -> tuple[list[dict], list[s
 def plan_round(found: dict, rows: list[dict], slews, loads, number: int,
                judged) -> tuple[list[dict], list[tuple[float, float]], list[str]]:
     """Judges, deviation-chosen points and skipped strata of round number. The judges
-    are drawn first and the deviation fills the round to ROUND_POINTS. Neither lands
+    are drawn first and the deviation adds DEVIATION_POINTS. Neither lands
     on the node of a row of any role, of an earlier judge or of a point of this round."""
     ratios = np.asarray(found["ratios"], float)
     if len(found["points"]) != ratios.size:
@@ -160,7 +161,7 @@ def plan_round(found: dict, rows: list[dict], slews, loads, number: int,
     excluded += [(j["slew"], j["load"]) for j in judges]
     free = np.flatnonzero(~taken(found["points"], excluded, slews, loads))
     picked = choose([found["points"][k] for k in free], ratios[free], slews, loads,
-                    ROUND_POINTS - len(judges))
+                    DEVIATION_POINTS)
     return judges, [found["points"][free[k]] for k in picked], skipped
 
 

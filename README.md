@@ -39,8 +39,8 @@ Each table of an arc is modelled in two layers (doc/model_study.rst). The
 physical layer is the staged Elmore form with a slope term. The correction is a
 Gaussian process over (ln t, ln C) on the physical layer's residual, whose
 white-noise term is bounded below by that arc's noise floor. `chelm sample`
-then runs up to three rounds of eight training points each, placed where the
-process is least sure or drawn as judges, and stops an arc after a round whose
+then runs up to three rounds, each of eight training points where the process
+is least sure and six judges from a fixed draw, and stops an arc after a round whose
 judges, scored against the tables written before they joined, all lie within
 half the bound while the process is sure everywhere. `chelm fit` refits both
 layers from the stored points and prints the held-out worst of the two layers
