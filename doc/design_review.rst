@@ -796,11 +796,15 @@ that covers each.
      - serious
      - The stop still needed a cross-validated worst of 0.5 or less, which was
        0.54 to 2.27 at tt, so no arc stopped early.
-     - One rule: after round r an arc stops when every judge of round r lies
-       within 0.5 of the bound and the stop ratio after round r is 0.25 or less.
-       The cross-validated worst is recorded and decides nothing.
+     - One rule: after round r, from the second round on, an arc stops when
+       every judge of round r lies within 0.5 of the bound and the stop ratio
+       after round r is 0.25 or less. The cross-validated worst is recorded and
+       decides nothing. A stop after the first round was allowed at first, and
+       ``make study`` then found clkinvkapwr_2 A-Y at 0.78 of the bound on the
+       grid after its round-1 judges passed at 0.17.
      - ``test_stop_rule_just_either_side_of_each_limit``,
        ``test_judges_just_either_side_decide_the_round``,
+       ``test_no_arc_stops_before_its_least_rounds``,
        ``test_rounds_stop_on_a_noisy_table``.
    * - K7
      - serious

@@ -95,10 +95,12 @@ training point.
 A judge is scored before it joins the fit. Its measured value is compared, in
 all four tables and as a share of the bound, with the tables that the fit which
 chose its round would write: refined as ``chelm lib`` refines them and read
-back bilinearly. After round r (r of 1 or more) an arc stops when every judge of
+back bilinearly. After round r (r of 2 or more) an arc stops when every judge of
 round r lies within 0.5 of the bound and the stop ratio (the largest latent
 deviation over the bound at the candidates) of the fit after round r is 0.25 or
-less. Otherwise it stops after 3 rounds, at 72 training points and 168
+less. No arc stops after its first round, because the judges of one round passed
+on clkinvkapwr_2 A-Y at tt_025C_1v80 (worst 0.17) while ``make study`` found a
+grid point at 0.78 of the bound. Otherwise it stops after 3 rounds, at 72 training points and 168
 transients. The cross-validated worst is recorded and printed, and decides
 nothing. ``chelm sample`` records for every round the fitted points, each judge
 with its share and worst table, the stop ratio, the cross-validated worst, the

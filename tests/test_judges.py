@@ -7,9 +7,9 @@ import pytest
 from chelm import rounds
 from chelm.fit import TABLES, bound, score
 from chelm.library import arc_tables
-from chelm.rounds import (DEVIATION_POINTS, JUDGES, ROUND_POINTS, STOP_JUDGE, STOP_RATIO, candidates, draw_order,
-                          lattice, next_points, pick_judges, places, plan_round, score_judges,
-                          stops, strata, worst_judge)
+from chelm.rounds import (DEVIATION_POINTS, JUDGES, MIN_ROUNDS, ROUND_POINTS, STOP_JUDGE,
+                          STOP_RATIO, candidates, draw_order, lattice, next_points, pick_judges,
+                          places, plan_round, score_judges, stops, strata, worst_judge)
 from chelm.points import Point, sobol_points
 from chelm.records import transient_count
 from test_rounds import LOADS, PHYSICS, SLEWS, bumped, fake_state, noise_of, rows_at, run_rounds
@@ -65,16 +65,28 @@ def test_judges_just_either_side_decide_the_round(monkeypatch, share, ratio, dec
     points, first, kept = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, 0)
     assert first["decision"] == "round" and len(first["judges"]) == JUDGES
     judges = {(j["slew"], j["load"]) for j in first["judges"]}
+    # the judges are scored as those of round 2, the first after which an arc may stop
     for s, c in points:
-        rows += rows_at([Point(s, c, "train", 1)],
+        rows += rows_at([Point(s, c, "train", 2)],
                         at_share(linear, share) if (s, c) in judges else linear)
 
     monkeypatch.setattr(rounds, "state", fake_state(ratio, 9.9, written(linear)))
-    points, record, _ = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, 1, 3, kept)
+    points, record, _ = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, 2, 3, kept)
     assert record["decision"] == decision
     assert record["judge_worst"] == pytest.approx(share, rel=1e-6)
     assert [j["share"] for j in record["judged"]] == pytest.approx([share] * JUDGES, rel=1e-6)
     assert len(points) == (0 if decision == "stop" else ROUND_POINTS)
+
+
+@pytest.mark.parametrize("done, decision", [(MIN_ROUNDS - 1, "round"), (MIN_ROUNDS, "stop")])
+def test_no_arc_stops_before_its_least_rounds(monkeypatch, done, decision):
+    monkeypatch.setattr(rounds, "state", fake_state(0.1, 9.9, written(linear)))
+    rows = start_rows(linear)
+    _, first, kept = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, 0)
+    rows += rows_at([Point(j["slew"], j["load"], "train", done) for j in first["judges"]], linear)
+    _, record, _ = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, done, 3, kept)
+    assert record["judge_worst"] < 0.01
+    assert record["decision"] == decision
 
 
 def curved(slew, load):
@@ -94,13 +106,13 @@ def test_a_judge_is_scored_against_the_table_not_the_model(monkeypatch, side, de
 
     # the model is off by 0.45 of the bound, the table by 0.60 below it and 0.30 above
     measured = float(curved(1.05, LOADS[0])) + side * 0.45 * 0.002
-    rows = start_rows(curved) + [dict(rows_at([Point(1.05, LOADS[0], "train", 1)])[0],
+    rows = start_rows(curved) + [dict(rows_at([Point(1.05, LOADS[0], "train", 2)])[0],
                                 **{t: measured for t in TABLES})]
     assert score([curved(1.05, LOADS[0])], [measured])[0] == pytest.approx(0.45)
     previous = {"judges": [judge], "written": (index_1, index_2, tables), "refine_error": None,
                 "judged": [[1.05, LOADS[0]]]}
     monkeypatch.setattr(rounds, "state", fake_state(0.1, 9.9, written(curved)))
-    _, record, _ = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, 1, 3, previous)
+    _, record, _ = next_points(rows, BOTH, noise_of(0.01), SLEWS, LOADS, 2, 3, previous)
     expected = abs(-gap - side * 0.45 * 0.002) / 0.002
     assert record["judge_worst"] == pytest.approx(expected, rel=1e-6)
     assert record["decision"] == decision

@@ -16,6 +16,8 @@ JUDGES = 6
 ROUND_POINTS = DEVIATION_POINTS + JUDGES
 STOP_RATIO = 0.25
 STOP_JUDGE = 0.5
+# One round's judges passed on clkinvkapwr_2 at tt while a grid point missed by 0.78
+MIN_ROUNDS = 2
 JUDGE_SEED = 20261221
 JUDGE_DRAW = 1024
 BLOCK = 3
@@ -200,7 +202,7 @@ def worst_judge(judged: list[dict]) -> dict | None:
 
 
 def stops(stop_ratio: float, shares: list) -> bool:
-    """After a round, an arc stops when every judge of the round was scored within
+    """After round MIN_ROUNDS or later, an arc stops when every judge of the round was scored within
     STOP_JUDGE of the bound and the process is sure on every candidate. A round
     without a scored judge never stops the arc."""
     if not shares or any(s is None for s in shares):
@@ -263,7 +265,8 @@ def next_points(rows: list[dict], physics: dict, noise: dict, slews, loads, done
         worst = worst_judge(record["judged"])
         if worst is not None:
             record["judge_worst"], record["judge_table"] = worst["share"], worst["table"]
-        if stops(found["stop_ratio"], [j["share"] for j in record["judged"]]):
+        shares = [j["share"] for j in record["judged"]]
+        if done >= MIN_ROUNDS and stops(found["stop_ratio"], shares):
             record["decision"] = "stop"
             return [], record, {}
     if done >= limit:

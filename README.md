@@ -40,9 +40,10 @@ physical layer is the staged Elmore form with a slope term. The correction is a
 Gaussian process over (ln t, ln C) on the physical layer's residual, whose
 white-noise term is bounded below by that arc's noise floor. `chelm sample`
 then runs up to three rounds, each of eight training points where the process
-is least sure and six judges from a fixed draw, and stops an arc after a round whose
-judges, scored against the tables written before they joined, all lie within
-half the bound while the process is sure everywhere. `chelm fit` refits both
+is least sure and six judges from a fixed draw. From the second round on it
+stops an arc after a round whose judges, scored against the tables written
+before they joined, all lie within half the bound while the process is sure
+everywhere. `chelm fit` refits both
 layers from the stored points and prints the held-out worst of the two layers
 and of the lecture's plain form, which gates nothing. The regression points of
 `tests/cases/regression/points.txt`, each a point where a review found a miss,
@@ -188,8 +189,8 @@ tables is given.
 | stop | the largest latent deviation of the correction over the bound at the kit grid, its midpoints and the refined grid |
 | transients | the arc's transients in all, then by start, rounds, held-out, regression and noise |
 
-An arc stops after a round whose judges all lie within 0.5 of the bound when
-stop is also at most 0.25. The cv column decides nothing (doc/model_study.rst).
+From the second round on, an arc stops after a round whose judges all lie
+within 0.5 of the bound when stop is also at most 0.25. The cv column decides nothing (doc/model_study.rst).
 These columns judge the model; the write rule of `chelm lib` judges the written
 tables.
 
