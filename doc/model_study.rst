@@ -130,8 +130,10 @@ held-out points, which every candidate but the direct grid needs for the write
 rule, are left out.
 
 The table below was written by ``chelm study`` after ``make study`` in this
-repository's build at commit 3f1f2a9 (2026-12-20). Each entry is the worst
-table's error over the bound, with the transients its fit used.
+repository's build at commit 3f1f2a9 (2026-12-20), under the first stop rule,
+with which every arc ran three rounds of eight points. Each entry is the worst
+table's error over the bound, with the transients its fit used. Section 7 gives
+the same study under the judged stop.
 
 .. code-block:: text
 
@@ -184,15 +186,15 @@ grid decks informed that bound; the held-out points did not.
 
 The cross-validated worst rarely reaches 0.5 of the bound, because each fold
 keeps the hyperparameters of the full fit and a fold that drops a box corner
-extrapolates. Every arc at every corner ran its three rounds in the CI run of
-record (section 5); only isobufsrc_4 A-X at ff_n40C_1v95 met the stop rule, and
-only after its third round. The early stop saves nothing yet, and the rounds
-cost their full 48 transients an arc. That run used the earlier stop rule on the
-cross-validated worst. The judged stop of section 2 has not yet been run on the
-kit, and its rounds and transients per arc are still to be measured.
+extrapolates. Under the first stop rule every arc therefore ran its three
+rounds. The judged stop of section 2 replaced it, and section 7 gives the rounds
+it takes.
 
 5. Adoption and the lecture's verdict
 =====================================
+
+This section and the next hold the CI run of record of commit d285e18, before
+sessions (doc/arc_decks.rst) and the judged stop.
 
 The two layers with rounds are within 0.70 of the bound on the grid points of
 every combinational arc at tt_025C_1v80 (0.48 at most), so the form is adopted
@@ -326,3 +328,99 @@ Sign-off's fault runs rebuild tt_025C_1v80 for each planted fault, rounds
 included, so the signoff step grew with the rounds as well. Its last line in
 the run of record was ``SIGNOFF PASS``, with every arc item of the three
 corners passed.
+
+7. Judged stop
+==============
+
+The judged stop of section 2 was first built with six of each round's eight
+points given to judges and a stop allowed after the first round. ``make study``
+at tt_025C_1v80 then found isobufsrc_4 SLEEP-X at 0.93 and clkinvkapwr_2 A-Y at
+0.70 of the bound on the grid points no fit used, so the form was not adopted
+under it. The deviation now keeps its eight points, the judges come beside
+them, and no arc stops before its second round. The table below was written by
+``chelm study`` after ``make study`` at tt_025C_1v80 under that rule, in a clone
+of commit e17b974 with the second-round rule of commit 177a81d applied, on 6
+cores. Every arc is within 0.70, so the two layers with rounds stay adopted.
+
+.. code-block:: text
+
+   ====================  ========  ============  ============  ==============  ==============  ============
+   cell                  arc       lecture form  staged form   two layers, no  two layers,     direct 7x7
+                                                               rounds          rounds          grid
+   ====================  ========  ============  ============  ==============  ==============  ============
+   lpflow_clkinvkapwr_2  A-Y       17.50 (60)    1.24 (60)     1.21 (60)       0.64 (116)      1.71 (98)
+   lpflow_inputiso1p_1   A-X       12.10 (60)    1.76 (60)     1.56 (60)       0.37 (116)      1.04 (98)
+   lpflow_inputiso1p_1   SLEEP-X   12.37 (60)    0.98 (60)     0.85 (60)       0.17 (116)      0.93 (98)
+   lpflow_inputiso0n_1   A-X        9.19 (60)    1.99 (60)     1.93 (60)       0.25 (116)      0.84 (98)
+   lpflow_inputiso0n_1   SLEEP_B-X  9.18 (60)    1.47 (60)     1.38 (60)       0.31 (116)      0.84 (98)
+   lpflow_isobufsrc_4    A-X       11.20 (60)    1.18 (60)     0.95 (60)       0.30 (116)      0.67 (98)
+   lpflow_isobufsrc_4    SLEEP-X   25.02 (60)    1.19 (60)     1.06 (60)       0.36 (144)      2.01 (98)
+   lpflow_clkbufkapwr_8  A-X       11.39 (60)    2.10 (60)     2.10 (60)       0.38 (144)      0.74 (98)
+   ====================  ========  ============  ============  ==============  ==============  ============
+
+The table below gives, for each corner and arc, the rounds the arc ran, its
+transients, and the worst error of its written tables at the held-out and
+regression points, beside that of fcf5014 (``make lib`` of each corner of the
+whole cell list in the same clone, and of a clone of fcf5014 on cores 6 and 7).
+Every arc is written at every corner. The largest error of a corner is 0.36 at
+tt_025C_1v80, 0.42 at ff_n40C_1v95 and 0.68 at ss_100C_1v60, against 0.41, 0.47
+and 0.92 on fcf5014. Eleven arcs have a larger worst than on fcf5014, most
+isobufsrc_4 A-X at ss_100C_1v60 (0.62 against 0.23), because other points were
+chosen and the noise floor changed (doc/arc_decks.rst). An arc runs 140 to 168
+transients against 136 on fcf5014, since the judges come beside the deviation's
+points, and both stand in ``signoff/pending``.
+
+.. code-block:: text
+
+   ==============  ====================  =========  ======  ===========  ====================  ====================
+   corner          cell                  arc        rounds  transients   written tables        fcf5014
+   ==============  ====================  =========  ======  ===========  ====================  ====================
+   tt_025C_1v80    lpflow_clkinvkapwr_2  A-Y             2          142  0.24 cell_fall         0.41 cell_fall
+   tt_025C_1v80    lpflow_inputiso1p_1   A-X             2          140  0.36 fall_transition   0.38 fall_transition
+   tt_025C_1v80    lpflow_inputiso1p_1   SLEEP-X         2          142  0.16 fall_transition   0.14 fall_transition
+   tt_025C_1v80    lpflow_inputiso0n_1   A-X             2          140  0.34 fall_transition   0.15 fall_transition
+   tt_025C_1v80    lpflow_inputiso0n_1   SLEEP_B-X       2          140  0.23 fall_transition   0.18 fall_transition
+   tt_025C_1v80    lpflow_isobufsrc_4    A-X             2          140  0.19 fall_transition   0.26 fall_transition
+   tt_025C_1v80    lpflow_isobufsrc_4    SLEEP-X         3          168  0.21 rise_transition   0.37 rise_transition
+   tt_025C_1v80    lpflow_clkbufkapwr_8  A-X             3          168  0.30 rise_transition   0.16 fall_transition
+   ff_n40C_1v95    lpflow_clkinvkapwr_2  A-Y             3          168  0.19 rise_transition   0.37 fall_transition
+   ff_n40C_1v95    lpflow_inputiso1p_1   A-X             2          140  0.28 fall_transition   0.24 fall_transition
+   ff_n40C_1v95    lpflow_inputiso1p_1   SLEEP-X         2          140  0.20 fall_transition   0.14 fall_transition
+   ff_n40C_1v95    lpflow_inputiso0n_1   A-X             2          144  0.17 fall_transition   0.20 fall_transition
+   ff_n40C_1v95    lpflow_inputiso0n_1   SLEEP_B-X       2          140  0.27 fall_transition   0.26 fall_transition
+   ff_n40C_1v95    lpflow_isobufsrc_4    A-X             2          140  0.42 fall_transition   0.47 fall_transition
+   ff_n40C_1v95    lpflow_isobufsrc_4    SLEEP-X         2          142  0.39 rise_transition   0.32 rise_transition
+   ff_n40C_1v95    lpflow_clkbufkapwr_8  A-X             2          140  0.32 fall_transition   0.29 cell_rise
+   ss_100C_1v60    lpflow_clkinvkapwr_2  A-Y             3          168  0.38 cell_rise         0.72 cell_fall
+   ss_100C_1v60    lpflow_inputiso1p_1   A-X             2          140  0.22 fall_transition   0.24 fall_transition
+   ss_100C_1v60    lpflow_inputiso1p_1   SLEEP-X         2          140  0.18 cell_rise         0.21 fall_transition
+   ss_100C_1v60    lpflow_inputiso0n_1   A-X             2          140  0.21 fall_transition   0.27 fall_transition
+   ss_100C_1v60    lpflow_inputiso0n_1   SLEEP_B-X       2          140  0.60 fall_transition   0.59 fall_transition
+   ss_100C_1v60    lpflow_isobufsrc_4    A-X             2          140  0.62 fall_transition   0.23 fall_transition
+   ss_100C_1v60    lpflow_isobufsrc_4    SLEEP-X         3          168  0.47 fall_transition   0.50 fall_transition
+   ss_100C_1v60    lpflow_clkbufkapwr_8  A-X             3          168  0.68 fall_transition   0.92 rise_transition
+   ==============  ====================  =========  ======  ===========  ====================  ====================
+
+The ngspice core-seconds of the same builds are listed in the following table.
+A run taken from the cache counts the core-seconds of the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - corner
+     - judged stop
+     - fcf5014
+     - share
+   * - tt_025C_1v80
+     - 395.4 s
+     - 837.8 s
+     - 0.47
+   * - ff_n40C_1v95
+     - 356.5 s
+     - 997.7 s
+     - 0.36
+   * - ss_100C_1v60
+     - 447.0 s
+     - 973.9 s
+     - 0.46

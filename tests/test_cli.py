@@ -158,7 +158,9 @@ class CountingPool:
                                entry)) for kind, entry in self.KINDS.items()}
 
 
-def test_the_core_seconds_table_keeps_its_columns_and_plurals(tmp_path, monkeypatch, capsys):
+def stub_sample(tmp_path, monkeypatch) -> Path:
+    """chelm sample with the pool counted and every step but the arcs stubbed; the
+    cell list it reads."""
     import chelm.leakage
     import chelm.model
     import chelm.sample
@@ -170,6 +172,12 @@ def test_the_core_seconds_table_keeps_its_columns_and_plurals(tmp_path, monkeypa
     monkeypatch.setattr(chelm.sample, "sample_devices", lambda *args, **kwargs: None)
     monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
     monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
+    return path
+
+
+def test_the_core_seconds_table_keeps_its_columns_and_plurals(tmp_path, monkeypatch, capsys):
+    import chelm.sample
+    path = stub_sample(tmp_path, monkeypatch)
     monkeypatch.setattr(chelm.sample, "sample_arcs", lambda *args, **kwargs: {
         "written": {}, "transients": {},
         "window": {"copy": "copy 1", "node": "outr", "share": 0.5, "taus": 4.0}})
@@ -195,17 +203,8 @@ def round_entry(number, judge_worst, decision, judged=True):
 
 def test_chelm_sample_prints_the_rounds_used_and_the_judge_worst_of_each(
         tmp_path, monkeypatch, capsys):
-    import chelm.leakage
-    import chelm.model
     import chelm.sample
-    import chelm.spice
-    path = tmp_path / "list.txt"
-    path.write_text("lpflow_inputiso1p_1 built\n")
-    monkeypatch.setattr(cli, "load_discovery", lambda build, cell: {"cell": cell, "arcs": []})
-    monkeypatch.setattr(chelm.spice, "Pool", CountingPool)
-    monkeypatch.setattr(chelm.sample, "sample_devices", lambda *args, **kwargs: None)
-    monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
-    monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
+    path = stub_sample(tmp_path, monkeypatch)
     rounds = {"cell_a": {"A-X": [round_entry(0, None, "round"), round_entry(1, 0.73, "round"),
                                  round_entry(2, 0.41, "stop")],
                          "B-X": [round_entry(0, None, "round"), round_entry(1, None, "round"),
