@@ -20,6 +20,7 @@ from chelm.model import arc_physics, fit_cells, fit_devices
 from chelm.netlist import read_subckt
 from chelm.points import Point, grid_points, noise_points, sobol_points
 from chelm.records import read_noise, samples_path
+from chelm.rounds import ROUND_POINTS
 from chelm.sample import NOISE_LIMIT, check_noise, noise_floor, sample_arcs, sample_devices
 from chelm.spice import Pool, Progress, SimulationError, run_key
 from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, T1, WINDOW_FLOOR, WINDOW_MARGIN,
@@ -770,11 +771,11 @@ def test_a_rerun_with_every_run_cached_starts_no_ngspice_and_fits_nothing(
     first, report, lines, rows = once()
     assert calls == {"choice": 2, "fit": 1}
     assert {kind: entry["ran"] for kind, entry in first.items()} == {
-        "start": 24, "noise": 2, "rounds": 8}
+        "start": 24, "noise": 2, "rounds": ROUND_POINTS}
     again, second_report, second_lines, second_rows = once()
     assert calls == {"choice": 2, "fit": 1}
     assert all(entry["ran"] == 0 and entry["sessions"] == 0 for entry in again.values())
     assert {kind: entry["cached"] for kind, entry in again.items()} == {
-        "start": 24, "noise": 2, "rounds": 8}
+        "start": 24, "noise": 2, "rounds": ROUND_POINTS}
     assert (second_report["rounds"], second_lines, second_rows) == (report["rounds"], lines,
                                                                    rows)

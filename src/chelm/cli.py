@@ -290,11 +290,15 @@ def interrupt(number, frame):
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    # SIGTERM ends a run as Ctrl-C does, so that its ngspice processes are killed
-    try:
-        previous = signal.signal(signal.SIGTERM, interrupt)
-    except ValueError:
-        previous = None
+    # SIGTERM ends a run as Ctrl-C does, so that its ngspice processes are killed. A
+    # job started in the background inherits SIGINT ignored, and Python then gives it
+    # no handler, so SIGINT is taken explicitly too.
+    previous = {}
+    for number in (signal.SIGINT, signal.SIGTERM):
+        try:
+            previous[number] = signal.signal(number, interrupt)
+        except ValueError:
+            pass
     try:
         kit = Kit(args.kit)
         args.run(args, kit)
@@ -305,8 +309,8 @@ def main(argv=None):
         print(f"chelm: {message(error)}", file=sys.stderr)
         return 2
     finally:
-        if previous is not None:
-            signal.signal(signal.SIGTERM, previous)
+        for number, handler in previous.items():
+            signal.signal(number, handler)
     return 0
 
 
