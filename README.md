@@ -109,30 +109,29 @@ write `build/lib/`, and run the project's own checks and reports:
     make all
 
 `make lib check CORNER=tt_025C_1v80` does one corner. The following table gives
-the step times of the CI run of record (`.ci/run` on a clean clone of fcf5014,
-`taskset -c 0,1`, `CHELM_JOBS=2`, HOME empty). A characterise step is
-`make lib` of its corner and an own-checks step `make check report`. These six
-steps are what `make all` runs, 1762 s on 2 cores in all and 538 s to 613 s a
-corner.
+the step times of `.ci/run` on a clean clone of commit a076b0d (`taskset -c 0,1`,
+`CHELM_JOBS=2`, HOME empty, with another CI run and the test suite on the other
+cores), beside those of the CI run of record of fcf5014, which built every cell
+at every corner on band decks. A characterise step is `make lib` of its corner
+and an own-checks step `make check report`.
 
-| step | time |
-|---|---|
-| install | 32 s |
-| tests | 158 s |
-| characterise tt_025C_1v80 | 569 s |
-| own checks tt_025C_1v80 | 44 s |
-| characterise ff_n40C_1v95 | 491 s |
-| own checks ff_n40C_1v95 | 47 s |
-| characterise ss_100C_1v60 | 568 s |
-| own checks ss_100C_1v60 | 43 s |
-| signoff run | 341 s |
-| total | 2293 s |
+| step | fcf5014 | a076b0d |
+|---|---|---|
+| install | 32 s | 34 s |
+| tests | 158 s | 277 s |
+| characterise tt_025C_1v80 (every cell) | 569 s | 209 s |
+| own checks tt_025C_1v80 | 44 s | 30 s |
+| characterise ff_n40C_1v95 (a076b0d: the sample) | 491 s | 111 s |
+| own checks ff_n40C_1v95 | 47 s | 25 s |
+| characterise ss_100C_1v60 (a076b0d: the sample) | 568 s | 141 s |
+| own checks ss_100C_1v60 | 43 s | 24 s |
+| signoff run (fcf5014: one configuration; a076b0d: tt, ff and ss) | 341 s | 113 + 3 + 4 s |
+| total | 2293 s | 971 s |
 
-That run used the band decks that came before sessions. On sessions, `make lib`
-of one corner on an empty build folder took 179 s (tt_025C_1v80), 205 s
-(ff_n40C_1v95) and 200 s (ss_100C_1v60) on four cores (`taskset -c 0,1,2,3`,
-`CHELM_JOBS=4`) with 0.38 to 0.40 of the ngspice core-seconds of fcf5014
-(doc/arc_decks.rst, section 7). No `.ci/run` has been timed on sessions yet.
+`make lib` of every cell at one corner takes 57 s to 68 s on six cores with
+the decks of an earlier build in the cache, and 395, 357 and 447 ngspice
+core-seconds at tt_025C_1v80, ff_n40C_1v95 and ss_100C_1v60, 0.36 to 0.47 of
+those of fcf5014 (doc/model_study.rst, section 7).
 
 CI does not build the whole library at every corner. A review of the plan
 recomputed three full corners at 40 to 42 minutes on a busy 2-core machine,
