@@ -6,11 +6,13 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import fit, process, tables, written
+from . import points as point_sets
 from . import rounds as round_choice
 from .defaults import POINTS, REGRESSION
-from .devices import sweep_decks
+from .devices import flavour_key, sweep_decks
 from .fit import bound
 from .kit import Kit, KitLiberty, corner_of
+from .leakage import STACK_DEVICE
 from .model import arc_physics, device_fit
 from .netlist import read_subckt
 from .points import (Point, grid_points, noise_points, read_regression, regression_points,
@@ -25,7 +27,7 @@ from .spice.arc import (NOISE_STEPS, STEPS, ArcPlan, Job, Steps, arc_plan, colle
 NOISE_LIMIT_NS = 0.0002
 NOISE_LIMIT = 0.1
 # the modules whose source decides a round's choice
-ROUND_SOURCES = (fit, process, round_choice, tables, written)
+ROUND_SOURCES = (fit, point_sets, process, round_choice, tables, written)
 
 
 @dataclass
@@ -242,8 +244,6 @@ def sample_devices(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                    pool: Pool | None = None) -> Path:
     """The iv and cap sweeps of every device flavour (model, W, L) of the cells'
     netlist copies, kept as ngspice gave them."""
-    from .devices import flavour_key
-    from .leakage import STACK_DEVICE
     entries = {(d.model, d.w, d.l) for data in cells
                for d in read_subckt(Path(data["netlist"]), data["cell"]).devices}
     # The leakage fit reports the stack ratio of a fixed device, which a short cell
