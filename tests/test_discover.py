@@ -159,6 +159,17 @@ def test_latch_structure(found):
     assert set(data["latch"]["storage"]) == {"a_476_47#", "a_629_21#"}
 
 
+def test_latch_stored_levels_and_constraints(found):
+    latch = found["lpflow_inputisolatch_1"]["latch"]
+    assert latch["state_pin"] == "Q"
+    assert latch["stored"] == {"0": {"a_476_47#": 1, "a_629_21#": 0},
+                               "1": {"a_476_47#": 0, "a_629_21#": 1}}
+    assert [(c["pin"], c["related_pin"], c["timing_type"]) for c in latch["constraints"]] == [
+        ("D", "SLEEP_B", "setup_falling"), ("D", "SLEEP_B", "hold_falling"),
+        ("SLEEP_B", "SLEEP_B", "min_pulse_width")]
+    assert latch["constraints"][2]["pulse"] == "high"
+
+
 def test_latch_arcs(found):
     data = found["lpflow_inputisolatch_1"]
     data_arc = arc(data, "D")

@@ -112,7 +112,45 @@ def latch_group(circuit: Circuit) -> dict | None:
             for assignment, values, _ in _state_rows(circuit)
             if assignment[latch.enable] == latch.level and values[latch.state_pin] == 1}
     return {"data_in": liberty_expression(names, minimal_sop(len(names), ones)),
-            "enable": latch.enable, "enable_level": latch.level, "storage": latch.storage}
+            "enable": latch.enable, "enable_level": latch.level, "storage": latch.storage,
+            "state_pin": latch.state_pin, "stored": stored_levels(circuit),
+            "constraints": latch_constraints(circuit)}
+
+
+def stored_levels(circuit: Circuit) -> dict:
+    """The level of every storage net while the latch holds each value of its output,
+    keyed "0" and "1" by the output's value. Every holding input state must agree."""
+    latch = circuit.latch
+    found: dict[str, dict] = {}
+    for assignment in circuit.assignments:
+        if circuit.mode(assignment) != "hold":
+            continue
+        for stored in (0, 1):
+            values = circuit.evaluate(assignment, stored)[0]
+            key = str(values[latch.state_pin])
+            levels = {net: values[net] for net in latch.storage}
+            if found.setdefault(key, levels) != levels:
+                raise DiscoveryError(f"storage nets of {latch.cut} hold {levels} and "
+                                     f"{found[key]} for the same {latch.state_pin}")
+    if set(found) != {"0", "1"}:
+        raise DiscoveryError(f"the latch on {latch.cut} does not hold both values of "
+                             f"{latch.state_pin}")
+    return found
+
+
+def latch_constraints(circuit: Circuit) -> list[dict]:
+    """Setup and hold of every data input against the closing edge of the enable, and
+    the least width of the enable's open pulse."""
+    latch = circuit.latch
+    closing = "falling" if latch.level == 1 else "rising"
+    data = [name for name in circuit.inputs if name != latch.enable]
+    found = [{"pin": name, "related_pin": latch.enable, "timing_type": f"{kind}_{closing}"}
+             for kind in ("setup", "hold") for name in data]
+    found.append({"pin": latch.enable, "related_pin": latch.enable,
+                  "timing_type": "min_pulse_width",
+                  "pulse": "high" if latch.level == 1 else "low",
+                  "related_output_pin": latch.state_pin})
+    return found
 
 
 # ----------------------------------------------------------------------------
