@@ -4,7 +4,7 @@
 import pytest
 
 from chelm.kit import Kit, KitError, KitLiberty
-from chelm.report import arc_differences
+from chelm.report import arc_differences, discovered_groups, latch_differences
 
 A_X = {"pin": "X", "related_pin": "A", "timing_sense": "positive_unate",
        "timing_type": "combinational", "when": "!SLEEP"}
@@ -41,3 +41,46 @@ def test_kit_arcs_of_a_cell_and_a_missing_cell():
     assert senses == {"A": "positive_unate", "SLEEP": "negative_unate"}
     with pytest.raises(KitError, match="not in the kit Liberty"):
         liberty.arcs("sky130_fd_sc_hd__nocell_1")
+
+
+# ----------------------------------------------------------------------------
+# Latch group and constraints
+# ----------------------------------------------------------------------------
+LATCH = {"data_in": "D", "enable": "SLEEP_B", "enable_level": 1,
+         "constraints": [{"pin": "D", "related_pin": "SLEEP_B", "timing_type": "setup_falling"},
+                         {"pin": "D", "related_pin": "SLEEP_B", "timing_type": "hold_falling"}]}
+KIT_LATCH = {"names": ["IQ", "IQ_N"], "data_in": "D", "enable": "SLEEP_B"}
+
+
+def test_latch_group_alike_and_unlike():
+    assert latch_differences(LATCH, KIT_LATCH) == []
+    assert latch_differences(dict(LATCH, enable="D"), KIT_LATCH) == [
+        "latch group: enable is 'D' here and 'SLEEP_B' in the kit"]
+    assert latch_differences(LATCH, None) == ["latch group: discovered, not in the kit"]
+    assert latch_differences(None, KIT_LATCH) == ["latch group: in the kit, not discovered"]
+    assert latch_differences(None, None) == []
+
+
+def test_a_missing_constraint_is_listed():
+    data = {"arcs": [A_X], "latch": LATCH}
+    kit = [A_X, {"pin": "D", "related_pin": "SLEEP_B", "timing_sense": "",
+                 "timing_type": "setup_falling", "when": ""}]
+    assert arc_differences(discovered_groups(data), kit) == [
+        "SLEEP_B to D (hold_falling): discovered, not in the kit"]
+
+
+def test_kit_latch_group():
+    kit = Kit()
+    liberty = KitLiberty(kit.liberty("tt_025C_1v80"))
+    assert liberty.latch(kit.cell_name("lpflow_inputisolatch_1")) == KIT_LATCH
+    assert liberty.latch(kit.cell_name("lpflow_isobufsrc_4")) is None
+
+
+def test_a_kit_latch_without_enable_fails():
+    text = ('library (x) {\n cell ("c") {\n  latch ("IQ","IQ_N") {\n   data_in : "D";\n  }\n'
+            ' }\n}\n')
+    # the reader of a whole file needs a header, so the cell text is set directly
+    liberty = object.__new__(KitLiberty)
+    liberty.text = text
+    with pytest.raises(KitError, match="lacks data_in or enable"):
+        liberty.latch("c")

@@ -326,6 +326,19 @@ class KitLiberty:
         return found
 
 
+    def latch(self, cell: str) -> dict | None:
+        """The cell's latch group: its two state names, data_in and enable, or None."""
+        block = _cell_block(self.text, cell)
+        found = re.search(r'\blatch\s*\(\s*"?(\w+)"?\s*,\s*"?(\w+)"?\s*\)\s*\{', block)
+        if not found:
+            return None
+        body = _balanced(block, found.end() - 1)
+        fields = dict(re.findall(r'\b(data_in|enable)\s*:\s*"([^"]*)"\s*;', body))
+        if set(fields) != {"data_in", "enable"}:
+            raise KitError(f"{cell} latch group lacks data_in or enable")
+        return {"names": [found.group(1), found.group(2)], **fields}
+
+
 def _balanced(text: str, open_at: int) -> str:
     depth = 0
     for i in range(open_at, len(text)):
