@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from chelm.arcs import arcs
+from chelm.arcs import arcs, latch_group
 from chelm.discover import discover, format_report
 from chelm.kit import Kit, subckt_text
 from chelm.netlist import read_subckt
@@ -192,6 +192,18 @@ def test_latch_leakage_states(found):
     states = [state["when"] for state in found["lpflow_inputisolatch_1"]["leakage_states"]]
     assert states == ["!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "!D&SLEEP_B&!Q",
                       "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q", "D&SLEEP_B&Q"]
+
+
+def test_latch_with_its_enable_flipped_gives_the_opposite_edges():
+    circuit = Circuit(read_subckt(CASES / "latch_open_low.spice",
+                                  "sky130_fd_sc_hd__lpflow_inputisolatch_1"))
+    found = {arc["related_pin"]: arc for arc in arcs(circuit)}
+    assert (circuit.latch.enable, circuit.latch.level) == ("SLEEP_B", 0)
+    assert found["SLEEP_B"]["timing_type"] == "falling_edge"
+    assert found["D"]["when"] == "!SLEEP_B"
+    kinds = [c["timing_type"] for c in latch_group(circuit)["constraints"]]
+    assert kinds == ["setup_rising", "hold_rising", "min_pulse_width"]
+    assert latch_group(circuit)["constraints"][2]["pulse"] == "low"
 
 
 def test_sr_latch_is_refused():
