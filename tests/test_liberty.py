@@ -408,3 +408,100 @@ def test_merge_unreadable_file_fails(tmp_path):
     path.write_bytes(b"\xff\xfe\x00library")
     with pytest.raises(LibertyError, match="cannot be read|does not parse"):
         merge([path])
+
+
+# ----------------------------------------------------------------------------
+# Latch group and constraint groups
+# ----------------------------------------------------------------------------
+def _latch():
+    # made-up latch: transparent while G is high, 3 by 3 setup and hold tables
+    record = copy.deepcopy(INVERTER)
+    record["cell"] = "chelm_test__latch_1"
+    record["latch"] = {"data_in": "D", "enable": "G"}
+    pins = record["pins"]
+    pins["D"] = pins.pop("A")
+    pins["G"] = pins.pop("SLEEP")
+    pins["G"]["clock"] = True
+    output = pins.pop("Y")
+    output["function"] = "IQ"
+    arc = output["timing"][0]
+    arc.update(related_pin="D", timing_sense="positive_unate", when="G", sdf_cond="G == 1'b1")
+    enable = copy.deepcopy(arc)
+    enable.update(related_pin="G", timing_sense="non_unate", timing_type="rising_edge",
+                  when="", sdf_cond="")
+    output["timing"] = [arc, enable]
+    pins["Q"] = output
+    grid = [0.01, 0.5, 1.5]
+    pins["D"]["constraints"] = [
+        {"related_pin": "G", "timing_type": kind, "index_1": grid, "index_2": grid,
+         "rise_constraint": [[0.11 * sign, 0.12 * sign, 0.13 * sign],
+                             [0.21 * sign, 0.22 * sign, 0.23 * sign],
+                             [0.31 * sign, 0.32 * sign, 0.33 * sign]],
+         "fall_constraint": [[0.14 * sign, 0.15 * sign, 0.16 * sign],
+                             [0.24 * sign, 0.25 * sign, 0.26 * sign],
+                             [0.34 * sign, 0.35 * sign, 0.36 * sign]]}
+        for kind, sign in (("setup_falling", 1), ("hold_falling", -1))]
+    pins["G"]["constraints"] = [
+        {"related_pin": "G", "related_output_pin": "Q", "timing_type": "min_pulse_width",
+         "index_1": grid, "rise_constraint": [0.18, 0.29, 0.47]}]
+    return record
+
+
+def test_latch_round_trip(tmp_path):
+    record = _latch()
+    library = parse_liberty(_write(tmp_path, record).read_text())
+    pulse = library.get_group("lu_table_template", "pulse_3")
+    assert pulse["variable_1"] == "related_pin_transition" and "variable_2" not in pulse
+    vio = library.get_group("lu_table_template", "vio_3_3")
+    assert vio["variable_2"] == "constrained_pin_transition"
+
+    cell = library.get_group("cell", "chelm_test__latch_1")
+    latch = cell.get_group("latch")
+    assert [str(name).strip("\"") for name in latch.args] == ["IQ", "IQ_N"]
+    assert (latch["enable"], latch["data_in"]) == ("G", "D")
+    groups = {group["timing_type"]: group for group in cell.get_group("pin", "D").get_groups("timing")}
+    setup = groups["setup_falling"]
+    assert setup["related_pin"] == "G"
+    assert np.array_equal(setup.get_group("fall_constraint").get_array("values"),
+                          record["pins"]["D"]["constraints"][0]["fall_constraint"])
+    assert np.array_equal(groups["hold_falling"].get_group("rise_constraint").get_array("values"),
+                          record["pins"]["D"]["constraints"][1]["rise_constraint"])
+    width = cell.get_group("pin", "G").get_group("timing")
+    assert (width["timing_type"], width["related_output_pin"]) == ("min_pulse_width", "Q")
+    assert np.array_equal(width.get_group("rise_constraint").get_array("values")[0],
+                          [0.18, 0.29, 0.47])
+
+
+def test_latch_reads_in_opensta_and_yosys(tmp_path):
+    path = _write(tmp_path, _latch())
+    output = _opensta(tmp_path, path)
+    assert "G -> Q" in output and "G -> D" in output
+    assert "setup" in output and "hold" in output
+    _yosys(path)
+
+
+def _constraint(record, index):
+    return record["pins"]["D"]["constraints"][index]
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: _constraint(r, 0).update(timing_type="setup"), "timing_type is not one of"),
+    (lambda r: _constraint(r, 0).update(related_pin="CLK"), "is not a pin"),
+    (lambda r: _constraint(r, 0).pop("index_2"), "index_1 alone"),
+    (lambda r: r["pins"]["G"]["constraints"][0].update(index_2=[0.01, 0.5, 1.5]), "index_1 alone"),
+    (lambda r: _constraint(r, 1)["rise_constraint"].pop(), "rise_constraint is not 3 by 3"),
+    (lambda r: _constraint(r, 1).update(index_1=[0.5, 0.01, 1.5]), "must rise"),
+    (lambda r: [_constraint(r, 0).pop(k) for k in ("rise_constraint", "fall_constraint")],
+     "neither rise_constraint nor fall_constraint"),
+    (lambda r: r["pins"]["G"]["constraints"][0].update(rise_constraint=[0.2, 0.3]),
+     "is not a row of 3"),
+    (lambda r: r["pins"]["G"]["constraints"][0].update(related_output_pin="QN"),
+     "related_output_pin is not a pin"),
+    (lambda r: r["latch"].pop("enable"), "latch group has no enable"),
+    (lambda r: r["latch"].update(enable="E"), "latch enable E is not a pin"),
+])
+def test_bad_latch_record_fails(change, message):
+    record = _latch()
+    change(record)
+    with pytest.raises(LibertyError, match=message):
+        cell_group(record)

@@ -47,7 +47,13 @@ PG_TYPES = ["primary_power", "primary_ground", "backup_power", "backup_ground",
 PIN_NUMBERS = ["capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
                "max_transition"]
 PIN_STRINGS = ["function", "related_power_pin", "related_ground_pin"]
-PIN_KEYS = ["direction", "clock"] + PIN_STRINGS + PIN_NUMBERS + ["timing"]
+PIN_KEYS = ["direction", "clock"] + PIN_STRINGS + PIN_NUMBERS + ["timing", "constraints"]
+
+# constraint groups of a latch: the tables each timing_type carries
+CONSTRAINT_TYPES = ["setup_rising", "setup_falling", "hold_rising", "hold_falling",
+                    "min_pulse_width"]
+CONSTRAINT_TABLES = ["rise_constraint", "fall_constraint"]
+LATCH_NAMES = ("IQ", "IQ_N")
 
 GMIN_COMMENT = re.compile(r"/\*\s*leakage runs: gmin (\S+)\s*\*/")
 
@@ -119,6 +125,25 @@ def _unit(text: str):
     return (float(match.group(1)), match.group(2), match.group(3)) if match else None
 
 
+def constraint_template_name(rows: int, columns: int) -> str:
+    """Setup and hold over (related, constrained) slew, or a pulse width over the
+    related slew alone where columns is 0."""
+    return f"vio_{rows}_{columns}" if columns else f"pulse_{rows}"
+
+
+def constraint_template_group(rows: int, columns: int) -> Group:
+    if rows < 2 or columns == 1 or columns < 0:
+        raise LibertyError(f"constraint table shape {rows} by {columns} is under 2 by 2")
+    attributes = [Attribute("variable_1", "related_pin_transition")]
+    if columns:
+        attributes.append(Attribute("variable_2", "constrained_pin_transition"))
+    attributes.append(Attribute("index_1", [row(range(1, rows + 1), "index")]))
+    if columns:
+        attributes.append(Attribute("index_2", [row(range(1, columns + 1), "index")]))
+    return Group("lu_table_template", [quoted(constraint_template_name(rows, columns))],
+                 attributes=attributes)
+
+
 def template_group(rows: int, columns: int) -> Group:
     if rows < 2 or columns < 2:
         raise LibertyError(f"table shape {rows} by {columns} is under 2 by 2")
@@ -130,14 +155,17 @@ def template_group(rows: int, columns: int) -> Group:
     ])
 
 
-def table_shapes(records) -> list[tuple[int, int]]:
-    """Table shapes used by cell records, for library_group's templates."""
+def table_shapes(records) -> list[tuple]:
+    """Table shapes used by cell records, for library_group's templates: (rows,
+    columns) of a delay table, ("constraint", rows, columns) of a constraint table."""
     shapes = set()
     for record in records:
         for pin in record.get("pins", {}).values():
             for arc in pin.get("timing", []):
                 shapes.add((len(arc["index_1"]), len(arc["index_2"])))
-    return sorted(shapes)
+            for group in pin.get("constraints", []):
+                shapes.add(("constraint", len(group["index_1"]), len(group.get("index_2", []))))
+    return sorted(shapes, key=lambda shape: (len(shape), shape[-2:]))
 
 
 def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: float,
@@ -203,13 +231,18 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
         Attribute("temperature", number(corner["temp"])),
         Attribute("tree_type",   quoted("balanced_tree")),
     ])
-    shapes = set()
+    shapes, constraints = set(), set()
     for shape in templates:
+        if (isinstance(shape, (tuple, list)) and len(shape) == 3 and shape[0] == "constraint"
+                and all(isinstance(size, int) for size in shape[1:])):
+            constraints.add(tuple(shape[1:]))
+            continue
         if not (isinstance(shape, (tuple, list)) and len(shape) == 2
                 and all(isinstance(size, int) for size in shape)):
             raise LibertyError(f"template shape must be a pair of point counts, not {shape!r}")
         shapes.add(tuple(shape))
     groups = [conditions] + [template_group(rows, columns) for rows, columns in sorted(shapes)]
+    groups += [constraint_template_group(rows, columns) for rows, columns in sorted(constraints)]
 
     return CommentedGroup("library", [quoted(name, "library name")], attributes=attributes,
                           groups=groups, comments=[f"leakage runs: gmin {gmin:.7g}"])
@@ -273,6 +306,64 @@ def _timing(arc: dict, pin: str, pins: dict) -> Group:
                  groups=[_table(kind, arc, where) for kind in TABLES])
 
 
+def _constraint(group: dict, pin: str, pins: dict) -> Group:
+    """A setup, hold or minimum pulse width group of a latch pin."""
+    where = f"{group.get('timing_type')} of {pin}"
+    if group.get("timing_type") not in CONSTRAINT_TYPES:
+        raise LibertyError(f"{where}: timing_type is not one of {CONSTRAINT_TYPES}")
+    if group.get("related_pin") not in pins:
+        raise LibertyError(f"{where}: related pin {group.get('related_pin')!r} is not a pin "
+                           "of the cell")
+    index_1, index_2 = list(group.get("index_1", [])), list(group.get("index_2", []))
+    pulse = group["timing_type"] == "min_pulse_width"
+    if pulse == bool(index_2):
+        raise LibertyError(f"{where}: a pulse width has index_1 alone, setup and hold both "
+                           "indices")
+    for label, index in (("index_1", index_1), ("index_2", index_2)):
+        if (index or label == "index_1") and (
+                len(index) < 2 or any(b <= a for a, b in zip(index, index[1:]))):
+            raise LibertyError(f"{where} {label} must rise through at least two points: {index}")
+    tables = [kind for kind in CONSTRAINT_TABLES if kind in group]
+    if not tables:
+        raise LibertyError(f"{where} has neither rise_constraint nor fall_constraint")
+
+    attributes = [Attribute("related_pin", quoted(group["related_pin"]))]
+    if group.get("related_output_pin"):
+        if group["related_output_pin"] not in pins:
+            raise LibertyError(f"{where}: related_output_pin is not a pin of the cell")
+        attributes.append(Attribute("related_output_pin", quoted(group["related_output_pin"])))
+    attributes.append(Attribute("timing_type", group["timing_type"]))
+    template = quoted(constraint_template_name(len(index_1), len(index_2)))
+    groups = []
+    for kind in tables:
+        values = group[kind]
+        if pulse:
+            if len(values) != len(index_1) or any(isinstance(v, (list, tuple)) for v in values):
+                raise LibertyError(f"{where} {kind} is not a row of {len(index_1)}")
+            lines = [row(values, f"{where} {kind}")]
+        else:
+            if len(values) != len(index_1) or any(len(line) != len(index_2) for line in values):
+                raise LibertyError(f"{where} {kind} is not {len(index_1)} by {len(index_2)}")
+            lines = [row(line, f"{where} {kind}") for line in values]
+        table = [Attribute("index_1", [row(index_1, f"{where} index_1")])]
+        if not pulse:
+            table.append(Attribute("index_2", [row(index_2, f"{where} index_2")]))
+        table.append(Attribute("values", lines))
+        groups.append(Group(kind, [template], attributes=table))
+    return Group("timing", [], attributes=attributes, groups=groups)
+
+
+def _latch(latch: dict, pins: dict) -> Group:
+    for key in ("data_in", "enable"):
+        if not latch.get(key):
+            raise LibertyError(f"latch group has no {key}")
+    if latch["enable"] not in pins:
+        raise LibertyError(f"latch enable {latch['enable']} is not a pin of the cell")
+    return Group("latch", [quoted(name) for name in LATCH_NAMES], attributes=[
+        Attribute("enable", quoted(latch["enable"], "latch enable")),
+        Attribute("data_in", quoted(latch["data_in"], "latch data_in"))])
+
+
 def _pin(name: str, pin: dict, pins: dict, pg_pins: dict) -> Group:
     unknown = set(pin) - set(PIN_KEYS)
     if unknown:
@@ -297,6 +388,7 @@ def _pin(name: str, pin: dict, pins: dict, pg_pins: dict) -> Group:
                 raise LibertyError(f"pin {name} {key} is negative: {pin[key]}")
             attributes.append(Attribute(key, number(pin[key], f"pin {name} {key}")))
     timing = [_timing(arc, name, pins) for arc in pin.get("timing", [])]
+    timing += [_constraint(group, name, pins) for group in pin.get("constraints", [])]
     return Group("pin", [quoted(name, "pin name")], attributes=attributes, groups=timing)
 
 
@@ -324,6 +416,11 @@ def cell_group(record: dict) -> Group:
         groups.append(Group("leakage_power", [], attributes=[
             Attribute("when", quoted(state["when"], f"{where} when")),
             Attribute("value", value)]))
+    if record.get("latch"):
+        try:
+            groups.append(_latch(record["latch"], record["pins"]))
+        except LibertyError as error:
+            raise LibertyError(f"cell {cell}: {error}") from None
     for name, pin in record["pins"].items():
         try:
             groups.append(_pin(name, pin, record["pins"], record["pg_pins"]))
