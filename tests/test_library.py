@@ -9,7 +9,8 @@ import pytest
 from chelm.fit import TABLES, fit_plain
 from chelm.liberty import (LibertyError, cell_comments, cell_group, library_group, merge,
                            table_shapes, write_cell)
-from chelm.library import limiting_point, max_capacitance, output_limit, output_pin
+from chelm.library import (limiting_point, max_capacitance, output_limit, output_pin,
+                           several_states_an_edge)
 from chelm.model import fit_path
 from chelm.points import sobol_points
 from chelm.records import samples_path, write_rows
@@ -174,3 +175,14 @@ def test_max_capacitance_of_an_output_comes_from_its_transition_tables(tmp_path,
     # SLEEP's transition, 15 (C + 0.002) + 0.1 t, reaches 1.5 ns first at the slowest
     # ramp; the delays, 3 (C + 0.002) + 0.3 t, would not until 0.348 pF
     assert pin["max_capacitance"] == pytest.approx((1.5 - 0.15) / 15.0 - 0.002, rel=1e-4)
+
+
+def test_an_edge_made_by_two_states_is_refused_and_the_enable_arc_is_not():
+    rise, fall = {"rise": []}, {"fall": []}
+    both = {"rise": [], "fall": []}
+    enable = {"states": [{"D": 0, "Q": 1}, {"D": 1, "Q": 0}], "paths": both,
+              "paths_by_state": [fall, rise]}
+    assert not several_states_an_edge(enable)
+    assert not several_states_an_edge({"states": [{"S": 0}], "paths": both})
+    assert several_states_an_edge(dict(enable, paths_by_state=[both, rise]))
+    assert several_states_an_edge(dict(enable, paths_by_state=[rise, both]))

@@ -139,9 +139,9 @@ def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLibe
         except ValueError as error:
             raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
                              "again") from None
-        if len(arc["states"]) > 1:
+        if several_states_an_edge(arc):
             raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
-                             "sensitising states are not written yet")
+                             "sensitising states an output edge are not written yet")
         slews, loads = liberty.grids(cell, arc["related_pin"], name)
         samples = read_rows(samples_path(build, corner, cell, arc))
         timing, missed = arc_timing(arc, result, slews, loads, samples, models)
@@ -156,6 +156,16 @@ def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLibe
     if transitions:
         pin["max_capacitance"], note = output_limit(name, transitions, boxes, limit)
     return pin, omitted, note
+
+
+def several_states_an_edge(arc: dict) -> bool:
+    """Whether more than one sensitising state makes one output edge. A latch's enable
+    arc has two states, but each makes its own edge, so one timing group holds both."""
+    if len(arc["states"]) < 2:
+        return False
+    by_state = arc.get("paths_by_state") or [arc["paths"]] * len(arc["states"])
+    edges = [edge for paths in by_state for edge in paths]
+    return len(edges) != len(set(edges))
 
 
 def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLiberty,
@@ -182,6 +192,10 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
 
     record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],
               "pins": pins}
+    if data.get("latch"):
+        latch = data["latch"]
+        record["latch"] = {"data_in": latch["data_in"], "enable": latch["enable"]}
+        pins[latch["enable"]]["clock"] = True
     if comments:
         record["comments"] = comments
 
