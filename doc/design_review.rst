@@ -94,8 +94,10 @@ The findings are listed in the following table.
      - serious
      - The enable arc moves Q once a pulse, and a leak operating point settles Q to D.
      - Two preset copies a point; .nodeset for stored leakage states.
-     - Not built for the latch (``cell:...inputisolatch_1``). The combinational cells'
-       leakage states are measured by operating points in the leak decks.
+     - The preset copies of the enable arc are not built (``cell:...inputisolatch_1``).
+       The leak deck sets .nodeset on the storage nets of every holding latch state
+       and refuses a copy that settled off its stored levels
+       (``tests/test_leakage.py``).
    * - R10
      - serious
      - At the default gmin an off nfet draws 1.84 pA, and every state lies under the

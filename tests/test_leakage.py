@@ -7,11 +7,12 @@ from string import Template
 
 import pytest
 
-from chelm.kit import Kit, netlist_copy
+from chelm.kit import POWER_PORTS, Kit, netlist_copy
 from chelm.leakage import (LeakageError, cell_rows, channel_current, compare, largest, leak_deck,
-                           leak_results, leakage_record, read_table, solve_state, stack_ratio)
+                           leak_results, leakage_record, read_table, solve_state, stack_ratio,
+                           state_levels, stored_levels)
 from chelm.liberty import cell_group
-from chelm.netlist import Device
+from chelm.netlist import Device, read_subckt
 from chelm.spice import Pool, Run, Session, include_path
 
 CASES = Path(__file__).parent / "cases" / "leakage"
@@ -21,6 +22,7 @@ NFET = "sky130_fd_pr__nfet_01v8"
 KEY = f"{NFET}:w0.42:l0.15"
 FIT = {"I0": 1e-12, "S": 0.09, "dibl": 0.06, "gamma": 0.4, "vdd": VDD, "temp": 25.0}
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 
 # 20 pA at 1.8 V
 FLOOR_NW = 0.036
@@ -231,3 +233,154 @@ def test_a_leak_deck_with_a_state_twice_fails():
              f"junction_{CORNER}.txt": " x\n 0\n"}
     with pytest.raises(LeakageError, match="holds state A of inv twice"):
         leak_results({"files": files}, plan, CORNER)
+
+
+# ----------------------------------------------------------------------------
+# Latch: stored value in the deck, its reader and the model
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    from chelm.discover import discover
+    return discover(LATCH, tmp_path_factory.mktemp("latch"), Kit())
+
+
+def by_when(data, *whens):
+    return dict(data, leakage_states=[s for s in data["leakage_states"] if s["when"] in whens])
+
+
+def test_a_latch_deck_sets_the_storage_nets_of_holding_states_only(latch):
+    deck, plan = leak_deck([latch], CORNER, Kit())
+    lines = deck.circuit.splitlines()
+    nodesets = [line for line in lines if line.startswith(".nodeset")]
+    held = [copy for copy in plan["copies"] if copy["holds"]]
+    written = next(line for line in deck.runs[0].lines if line.startswith("wrdata leak_"))
+    assert [copy["when"] for copy in held] == [
+        "!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q", "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q"]
+    assert len(nodesets) == len(held)
+    for copy in held:
+        stored = latch["latch"]["stored"][str(copy["inputs"]["Q"])]
+        expected = " ".join(f"v(x{copy['copy']}.{net})={level * VDD:g}"
+                            for net, level in stored.items())
+        assert f".nodeset {expected}" in nodesets
+
+    # open states carry their storage nets to the reader but no nodeset
+    for copy in plan["copies"]:
+        assert set(copy["storage"]) == {"a_476_47#", "a_629_21#"}
+        assert (f"v(x{copy['copy']}.a_476_47#)" in " ".join(nodesets)) == copy["holds"]
+        assert all(entry["vector"] in written for entry in copy["storage"].values())
+        assert not any(line.startswith(f"V{copy['copy']}_q ") for line in lines)
+
+
+def test_an_open_latch_state_must_store_its_data(latch):
+    state = {"when": "D&SLEEP_B&!Q", "inputs": {"D": 1, "SLEEP_B": 1, "Q": 0}}
+    with pytest.raises(LeakageError, match="the latch is open, so Q must equal D"):
+        stored_levels(latch, state)
+    with pytest.raises(LeakageError, match="gives no level of Q"):
+        stored_levels(latch, {"when": "D&SLEEP_B", "inputs": {"D": 1, "SLEEP_B": 1}})
+    garbled = dict(latch, latch=dict(latch["latch"], stored={"0": {"a_476_47#": 1}}))
+    with pytest.raises(LeakageError, match="no level of every storage net for Q=0"):
+        stored_levels(garbled, {"when": "!D&!SLEEP_B&!Q", "inputs": {"D": 0, "SLEEP_B": 0, "Q": 0}})
+
+
+HELD = {"cell": "latch", "when": "!D&!SLEEP_B&Q", "copy": "c0s1",
+        "inputs": {"D": 0, "SLEEP_B": 0, "Q": 1}, "currents": {"VPWR": "i(va)"},
+        "storage": {"n": {"vector": "v(xc0s1.n)", "level": 0},
+                    "p": {"vector": "v(xc0s1.p)", "level": 1}}, "holds": True}
+
+
+def held_result(low, high, header=" x i(va) v(xc0s1.n) v(xc0s1.p)"):
+    text = f"{header}\n 0 -1e-12 {low} {high}\n"
+    return {"files": {f"leak_{CORNER}.txt": text, f"junction_{CORNER}.txt": " x\n 0\n"}}
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (VDD, 1e-9, "copy c0s1 of latch in state !D&!SLEEP_B&Q settled on the other stored value"),
+    (0.451, VDD, "settled on neither stored value, with storage net n at 0.451 V against 0 V"),
+    (0.0, VDD - 0.451, "settled on neither stored value, with storage net p at 1.349 V"),
+])
+def test_a_copy_off_its_stored_value_fails(low, high, message):
+    with pytest.raises(LeakageError, match=message):
+        leak_results(held_result(low, high), {"copies": [HELD], "flavours": []}, CORNER)
+
+
+def test_a_copy_inside_the_margin_keeps_its_storage_voltages():
+    states = leak_results(held_result(0.449, VDD - 0.449), {"copies": [HELD], "flavours": []},
+                          CORNER)["states"]["latch"]
+    assert states[0]["storage_v"] == {"n": 0.449, "p": pytest.approx(VDD - 0.449)}
+
+
+@pytest.mark.parametrize("header, message", [
+    (" x i(va) v(xc0s1.n)", "wrote no voltage of storage net p of copy c0s1"),
+    (" x i(va) v(xc0s1.p) v(xc0s1.n)", "not the 3 the deck writes"),
+    ("", "wrote no voltage of storage net n"),
+])
+def test_a_missing_storage_voltage_fails(header, message):
+    with pytest.raises(LeakageError, match=message):
+        leak_results(held_result(0.0, VDD, header), {"copies": [HELD], "flavours": []}, CORNER)
+
+
+def latch_model(data, fits, whens):
+    devices = read_subckt(Path(data["netlist"]), data["cell"]).devices
+    rails = {port: VDD if POWER_PORTS[port] == "vdd" else 0.0
+             for port in data["ports"] if port in POWER_PORTS}
+    states = {s["when"]: s for s in data["leakage_states"]}
+    return [(when, solve_state(devices, state_levels(data, states[when], rails, VDD), fits,
+                               None, VDD)) for when in whens]
+
+
+def test_the_model_solves_every_latch_state_with_its_loop_at_the_stored_levels(latch, tt_fits):
+    whens = [s["when"] for s in latch["leakage_states"]]
+    for when, solved in latch_model(latch, tt_fits, whens):
+        stored = latch["latch"]["stored"]["1" if when.endswith("&Q") else "0"]
+        assert {net: solved["volts"][net] for net in stored} == {
+            net: level * VDD for net, level in stored.items()}
+        assert solved["volts"]["Q"] == (VDD if when.endswith("&Q") else 0.0)
+        assert solved["power_w"] > 0
+
+
+@pytest.mark.parametrize("whens", [("!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"),
+                                   ("!D&!SLEEP_B&Q", "!D&!SLEEP_B&!Q")])
+def test_both_stored_values_of_one_input_state_in_both_orders(latch, tt_fits, whens):
+    solved = dict(latch_model(latch, tt_fits, whens))
+    low, high = (solved[w]["power_w"] * 1e9 for w in ("!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"))
+    assert low != pytest.approx(high, rel=0.01)
+    rows = [{"when": when, "power_nw": solved[when]["power_w"] * 1e9} for when in whens]
+    checked = compare(LATCH, rows, rows, VDD)
+    assert largest(checked)["when"] == ("!D&!SLEEP_B&!Q" if low > high else "!D&!SLEEP_B&Q")
+    assert [row["floor"] for row in checked] == [row["when"] != largest(checked)["when"]
+                                                 for row in checked]
+
+
+# ----------------------------------------------------------------------------
+# ngspice: latch copies against their operating points
+# ----------------------------------------------------------------------------
+def test_a_held_latch_state_against_its_operating_point(tmp_path, tt_fits):
+    """One held state alone, so that the strict 10% rule judges it without a floor."""
+    from chelm.discover import discover
+    from chelm.leakage import fit_leakage, sample_leakage
+    kit = Kit()
+    data = by_when(discover(LATCH, tmp_path, kit), "!D&!SLEEP_B&Q")
+    sample_leakage([data], CORNER, tmp_path, kit, pool=Pool(tmp_path, kit, CORNER, jobs=1))
+    fit_leakage([data], CORNER, tmp_path, tt_fits)
+    measured = json.loads((tmp_path / CORNER / "samples" / "leakage.json").read_text())
+    volts = measured["states"][LATCH][0]["storage_v"]
+    assert volts["a_476_47#"] < 0.01 and volts["a_629_21#"] > VDD - 0.01
+    [row] = cell_rows(LATCH, CORNER, tmp_path, ["!D&!SLEEP_B&Q"])
+    assert not row["floor"] and row["pass"] and row["direct_nw"] > 0.001
+
+
+def test_held_copies_without_a_nodeset_are_refused(tmp_path):
+    """Both stored values of one input state, with the nodesets taken out of the deck:
+    the two copies are then the same circuit and settle alike, so one of them is on
+    the wrong value and the reader must refuse it."""
+    from chelm.discover import discover
+    kit = Kit()
+    data = by_when(discover(LATCH, tmp_path, kit), "D&!SLEEP_B&!Q", "D&!SLEEP_B&Q")
+    deck, plan = leak_deck([data], CORNER, kit)
+    bare = Session(deck.name, "\n".join(line for line in deck.circuit.splitlines()
+                                        if not line.startswith(".nodeset")),
+                   deck.runs, netlists=deck.netlists)
+    result = Pool(tmp_path, kit, CORNER, jobs=1).run([bare])[deck.name]
+    with pytest.raises(LeakageError, match=r"of \S+ in state D&!SLEEP_B&!?Q settled on "
+                                           r"(the other|neither) stored value"):
+        leak_results(result, plan, CORNER)

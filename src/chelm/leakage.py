@@ -23,6 +23,8 @@ ROUNDS              = 40
 BRENT_STEPS         = 100
 SETTLED             = 1e-7
 LECTURE_STACK_RATIO = 10.0
+# share of vdd that a storage net may sit from its stored level
+STORAGE_MARGIN      = 0.25
 
 
 class LeakageError(Exception):
@@ -58,6 +60,28 @@ def _level(port: str, vdd: float) -> float:
     return vdd if POWER_PORTS[port] == "vdd" else 0.0
 
 
+def stored_levels(data: dict, state: dict) -> tuple[dict, bool]:
+    """Level (0 or 1) of each storage net of a latch in a leakage state, and whether
+    the latch holds there; no nets for a cell without a latch."""
+    latch = data.get("latch")
+    if not latch:
+        return {}, False
+    cell, when, inputs = data["cell"], state["when"], state["inputs"]
+    for pin in (latch["state_pin"], latch["enable"], latch["data_in"]):
+        if pin not in inputs:
+            raise LeakageError(f"{cell} state {when} gives no level of {pin}")
+    value = inputs[latch["state_pin"]]
+    holds = inputs[latch["enable"]] != latch["enable_level"]
+    if not holds and value != inputs[latch["data_in"]]:
+        raise LeakageError(f"{cell} state {when}: the latch is open, so "
+                           f"{latch['state_pin']} must equal {latch['data_in']}")
+    stored = latch["stored"].get(str(value))
+    if not isinstance(stored, dict) or set(stored) != set(latch["storage"]):
+        raise LeakageError(f"{cell}: the latch gives no level of every storage net for "
+                           f"{latch['state_pin']}={value}")
+    return dict(stored), holds
+
+
 def leak_deck(cells: list[dict], corner_name: str, kit: Kit) -> tuple[Session, dict]:
     """One deck holding a copy of each cell per leakage state and the
     drain-leakage sweep of every device flavour, with the plan to read it."""
@@ -74,18 +98,32 @@ def leak_deck(cells: list[dict], corner_name: str, kit: Kit) -> tuple[Session, d
             for port in ports:
                 node = f"{tag}_{port.lower()}"
                 nodes.append(node)
+                # The state pin of a latch is a state input and an output. It is left
+                # open, because a source on it would carry the output stage's leakage.
                 if port in POWER_PORTS:
                     copies.append(f"V{node} {node} 0 {_level(port, vdd):g}")
                     measured[port] = f"i(v{node})"
+                elif port in data["outputs"]:
+                    continue
                 elif port in state["inputs"]:
                     copies.append(f"V{node} {node} 0 {vdd if state['inputs'][port] else 0:g}")
-                elif port not in data["outputs"]:
+                else:
                     raise LeakageError(f"{cell} port {port} is neither a supply, an input "
                                        f"of state {state['when']} nor an output")
             copies.append(f"X{tag} {' '.join(nodes)} {cell}")
-            supplies += measured.values()
-            plan["copies"].append({"cell": cell, "when": state["when"],
-                                   "inputs": state["inputs"], "currents": measured})
+
+            # A held value is only a guess to the operating point, so the reader
+            # checks the storage nets of every latch copy afterwards.
+            levels, holds = stored_levels(data, state)
+            storage = {net: {"vector": f"v(x{tag}.{net})".lower(), "level": level}
+                       for net, level in levels.items()}
+            if holds:
+                copies.append(".nodeset " + " ".join(
+                    f"{entry['vector']}={entry['level'] * vdd:g}" for entry in storage.values()))
+            supplies += list(measured.values()) + [entry["vector"] for entry in storage.values()]
+            plan["copies"].append({"cell": cell, "when": state["when"], "copy": tag,
+                                   "inputs": state["inputs"], "currents": measured,
+                                   "storage": storage, "holds": holds})
 
     # drain swept from 0 to vdd against the own rail
     junctions = []
@@ -141,8 +179,20 @@ def leak_results(result: dict, plan: dict, corner_name: str) -> dict:
         if name not in files:
             raise LeakageError(f"leak deck of {corner_name} wrote no {name}")
 
-    supplies = [name for copy in plan["copies"] for name in copy["currents"].values()]
-    _, values = read_table(files[f"leak_{corner_name}.txt"], supplies, "leak operating point")
+    columns = []
+    for copy in plan["copies"]:
+        columns += list(copy["currents"].values())
+        columns += [entry["vector"] for entry in copy.get("storage", {}).values()]
+    text = files[f"leak_{corner_name}.txt"]
+    lines = [line.split() for line in text.splitlines() if line.strip()]
+    header = [name.lower() for name in lines[0][1:]] if lines else []
+    for copy in plan["copies"]:
+        for net, entry in copy.get("storage", {}).items():
+            if entry["vector"] not in header:
+                raise LeakageError(f"leak deck of {corner_name} wrote no voltage of storage "
+                                   f"net {net} of copy {copy['copy']} ({copy['cell']} "
+                                   f"{copy['when']})")
+    _, values = read_table(text, columns, "leak operating point")
     states: dict[str, list] = {}
     for copy in plan["copies"]:
         if any(state["when"] == copy["when"] for state in states.get(copy["cell"], [])):
@@ -151,9 +201,11 @@ def leak_results(result: dict, plan: dict, corner_name: str) -> dict:
         # a supply source's current is negative while it delivers
         drawn = {port: -float(values[name][0]) for port, name in copy["currents"].items()}
         power = sum(_level(port, vdd) * amps for port, amps in drawn.items())
-        states.setdefault(copy["cell"], []).append(
-            {"when": copy["when"], "inputs": copy["inputs"], "supply_amps": drawn,
-             "power_nw": power * 1e9})
+        entry = {"when": copy["when"], "inputs": copy["inputs"], "supply_amps": drawn,
+                 "power_nw": power * 1e9}
+        if copy.get("storage"):
+            entry["storage_v"] = storage_volts(copy, values, vdd, corner_name)
+        states.setdefault(copy["cell"], []).append(entry)
 
     volts, bulks = read_table(files[f"junction_{corner_name}.txt"],
                               [f["current"] for f in plan["flavours"]], "drain leakage sweep")
@@ -162,6 +214,24 @@ def leak_results(result: dict, plan: dict, corner_name: str) -> dict:
         key = flavour_key(flavour["model"], flavour["w"], flavour["l"])
         junction[key] = {"volts": volts.tolist(), "amps": np.abs(bulks[flavour["current"]]).tolist()}
     return {"corner": corner_name, "vdd": vdd, "states": states, "junction": junction}
+
+
+def storage_volts(copy: dict, values: dict, vdd: float, corner_name: str) -> dict:
+    """Storage net voltages of a latch copy, each of which must sit near the level
+    of the copy's stored value."""
+    volts = {}
+    for net, entry in copy["storage"].items():
+        value = float(values[entry["vector"]][0])
+        target = entry["level"] * vdd
+        if abs(value - target) > STORAGE_MARGIN * vdd:
+            found = ("the other stored value" if abs(value - (vdd - target)) < abs(value - target)
+                     else "neither stored value")
+            raise LeakageError(f"leak deck of {corner_name}: copy {copy['copy']} of "
+                               f"{copy['cell']} in state {copy['when']} settled on {found}, "
+                               f"with storage net {net} at {value:.3f} V against "
+                               f"{target:g} V")
+        volts[net] = value
+    return volts
 
 
 def sample_leakage(cells: list[dict], corner_name: str, build: Path, kit: Kit,
@@ -321,6 +391,17 @@ def stack_ratio(fit: dict, model: str, w: float, l: float) -> dict:
 # ----------------------------------------------------------------------------
 # Fit step
 # ----------------------------------------------------------------------------
+def state_levels(data: dict, state: dict, rails: dict, vdd: float) -> dict:
+    """Known voltages of a state: rails, inputs and, in a latch, the storage nets.
+    The state pin is an output and is left to the solver."""
+    levels = dict(rails)
+    levels.update({pin: vdd if value else 0.0 for pin, value in state["inputs"].items()
+                   if pin not in data["outputs"]})
+    stored, _ = stored_levels(data, state)
+    levels.update({net: level * vdd for net, level in stored.items()})
+    return levels
+
+
 def fit_leakage(cells: list[dict], corner: str, build: Path, fits: dict) -> list[str]:
     sampled = _load(_samples(build, corner), "sample")
     for key in ("vdd", "junction"):
@@ -335,9 +416,8 @@ def fit_leakage(cells: list[dict], corner: str, build: Path, fits: dict) -> list
         rails = {port: _level(port, vdd) for port in ports if port in POWER_PORTS}
         states[cell] = []
         for state in data["leakage_states"]:
-            levels = dict(rails, **{pin: vdd if value else 0.0
-                                    for pin, value in state["inputs"].items()})
-            solved = solve_state(devices, levels, fits, sampled["junction"], vdd)
+            solved = solve_state(devices, state_levels(data, state, rails, vdd), fits,
+                                 sampled["junction"], vdd)
             states[cell].append({"when": state["when"], "power_nw": solved["power_w"] * 1e9,
                                  "channel_nw": solved["channel_w"] * 1e9,
                                  "junction_nw": solved["junction_w"] * 1e9})

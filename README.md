@@ -62,7 +62,12 @@ device, a drain leakage table of each device flavour and a stack solver. It is
 compared with its own operating-point run, and a cell's leakage_power groups
 are written only where every state lies within 10% or 20 pA of that run,
 whichever allowance is larger, and the state of largest leakage in each cell
-within 10% with no floor. Every deck sets gmin to 1e-15. Each point is cached
+within 10% with no floor. The states of a latch also give the stored value
+(Q). The leak deck sets a .nodeset of the storage nets of each holding copy to
+the levels that discovery gives for its Q, leaves Q itself open, and refuses a
+copy whose storage nets settled more than a quarter of VDD from those levels,
+open copies included. The stack solver takes the same levels as known nets.
+Every deck sets gmin to 1e-15. Each point is cached
 under `build/cache` by every line it reads, the netlist copy and every model
 file, and each round's fit and choice, each arc fit and the device fit by their
 inputs and the source of the code that computes them, so a rerun on an
