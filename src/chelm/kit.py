@@ -305,6 +305,53 @@ class KitLiberty:
             return _numbers(index_1.group(1)), _numbers(index_2.group(1))
         raise KitError(f"{cell} has no delay table from {related_pin} to {pin} in the kit Liberty")
 
+    def constraint_grid(self, cell: str, pin: str, related_pin: str,
+                        timing_type: str) -> tuple[list[float], list[float] | None]:
+        """index_1 (related pin slew, ns) and index_2 (constrained pin slew, ns, None for a
+        pulse width) of a cell's constraint tables; both tables of a group must agree."""
+        where = f"{cell} {timing_type} of {pin} against {related_pin}"
+        block = _cell_block(self.text, cell)
+        pin_match = re.search(r'\bpin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{', block)
+        if not pin_match:
+            raise KitError(f"{cell} has no pin {pin} in the kit Liberty")
+        body = _balanced(block, pin_match.end() - 1)
+        for timing in re.finditer(r"\btiming\s*\(\s*\)\s*\{", body):
+            group = _balanced(body, timing.end() - 1)
+            fields = dict(re.findall(r'\b(related_pin|timing_type)\s*:\s*"?(\w+)"?\s*;',
+                                     re.sub(r"\{[^{}]*\}", "", group[1:-1])))
+            if fields.get("related_pin") != related_pin or fields.get("timing_type") != timing_type:
+                continue
+            found = {}
+            for table in re.finditer(r'\b(rise|fall)_constraint\s*\(\s*"?(\w+)"?\s*\)\s*\{', group):
+                text = _balanced(group, table.end() - 1)
+                variables = self._template_variables(table.group(2))
+                if variables[:1] != ["related_pin_transition"] or \
+                        variables[1:] not in ([], ["constrained_pin_transition"]):
+                    raise KitError(f"{where}: template {table.group(2)} has variables "
+                                   f"{variables}, not the related and constrained pin slews")
+                index_1 = re.search(r'index_1\s*\(\s*"([^"]+)"', text)
+                index_2 = re.search(r'index_2\s*\(\s*"([^"]+)"', text)
+                if not index_1 or bool(index_2) != (len(variables) == 2):
+                    raise KitError(f"{where}: {table.group(1)}_constraint lacks an index")
+                found[table.group(1)] = (_numbers(index_1.group(1)),
+                                         _numbers(index_2.group(1)) if index_2 else None)
+            if not found:
+                raise KitError(f"{where}: the timing group holds no constraint table")
+            if len(set(map(repr, found.values()))) != 1:
+                raise KitError(f"{where}: rise and fall constraint tables have different indices")
+            return next(iter(found.values()))
+        raise KitError(f"{cell} has no {timing_type} table of {pin} against {related_pin} in "
+                       "the kit Liberty")
+
+    def _template_variables(self, name: str) -> list[str]:
+        head = self.text[: self.text.find("cell (")]
+        match = re.search(r'lu_table_template\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{'
+                          r'([^}]*)\}', head)
+        if not match:
+            raise KitError(f"{self.path} has no template {name}")
+        return [value for _, value in sorted(re.findall(r'variable_(\d)\s*:\s*"?(\w+)"?\s*;',
+                                                        match.group(1)))]
+
 
     def arcs(self, cell: str) -> list[dict]:
         """Timing arcs of a kit cell: pin, related_pin, timing_sense, timing_type, when."""
