@@ -26,8 +26,14 @@ WIDTH_FLOOR = 0.005    # ns, narrowest pulse tried
 FLAT        = 1e-13    # s, flat top of a pulse too short to reach its level
 KIND        = "constraint"
 
-# The latch decides within a few picoseconds of its limit, so the tolerances are
-# kept tight and the step is kept off the 0.1 ps grid of the PWL corners.
+# Q is read WINDOW after the last input edge; a reference copy that has not settled
+# by then stops the search with an error, so a late Q is never taken for a limit.
+# Every Q node also drives a guard node that steps to Q's new rail JUMP_LEAD before
+# the reading, so its crossing always exists and one at the step means no edge.
+
+# reltol 1e-5 against the arc decks' 1e-7 at the middle grid point at tt: the same
+# brackets but one (hold, data falling, 0.7 ps lower), at 78% of the core-seconds.
+# The step is kept off the 0.1 ps grid of the PWL corners.
 STEPS = Steps(max_step=9.876543e-12, reltol=1e-5, trtol=1)
 
 TYPES = {"setup": "setup", "hold": "hold", "min_pulse_width": "pulse"}
