@@ -2,9 +2,9 @@
 .. constraint_decks.rst  Latch setup, hold and pulse width by offset search
 .. ---------------------------------------------------------------------------
 
-=====================
+======================
 chelm constraint decks
-=====================
+======================
 
 1. Design
 =========
