@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # test_checks.py  The written library against fits, left-out and pending lists
 # ----------------------------------------------------------------------------
+import copy
 import json
 import math
 
 import pytest
 
 from chelm import library
-from chelm.checks import (CheckError, arc_key, capacitance_errors, check_capacitance,
-                          check_written, pending_rows, transition_at_limit)
+from chelm.checks import (CheckError, _latch_faults, arc_key, capacitance_errors,
+                          check_capacitance, check_written, pending_rows, transition_at_limit)
 from chelm.discover import discover
 from chelm.fit import TABLES, fit_plain
 from chelm.kit import Kit, KitLiberty, corner_of
@@ -482,3 +483,71 @@ def test_a_library_cell_outside_the_list_fails(tmp_path):
     edit_library(tmp_path, f'cell ("{CELL}")', 'cell ("chelm_test__other_1")')
     failures = check(tmp_path, pending)
     assert any("chelm_test__other_1 is not a built cell" in f for f in failures)
+
+
+# ----------------------------------------------------------------------------
+# Latch group and constraint groups of a written cell
+# ----------------------------------------------------------------------------
+def _written_latch(tmp_path, change=None):
+    """The made-up latch of test_liberty written and read back, its constraint groups
+    by key, and a measured record that agrees with it."""
+    from chelm.checks import _read_library
+    from chelm.liberty import CONSTRAINT_TYPES, _text
+    from test_liberty import _latch, _library
+    record = _latch()
+    measured = {"cell": record["cell"], "partial": False, "rounds": 4, "offsets": 8, "swing": 0.1,
+                "degrade": 0.1, "constraints": []}
+    for pin in ("D", "G"):
+        for group in record["pins"][pin]["constraints"]:
+            entry = dict(copy.deepcopy(group), pin=pin, resolution=0.0007,
+                         points=[{"value": 0.1}])
+            measured["constraints"].append(entry)
+    if change:
+        change(record)
+    path = write_cell(tmp_path / "latch.lib", _library([record]), cell_group(record))
+    group = _read_library(path)[record["cell"]]
+    written = {(_text(pin.args[0]), _text(t["related_pin"]), _text(t["timing_type"])): t
+               for pin in group.get_groups("pin") for t in pin.get_groups("timing")
+               if _text(t["timing_type"]) in CONSTRAINT_TYPES}
+    record_path = tmp_path / "latch.constraints.json"
+    record_path.write_text(json.dumps(measured))
+    return group, written, record_path
+
+
+LATCH = {"enable": "G", "data_in": "D"}
+
+
+def test_a_written_latch_that_agrees_passes(tmp_path):
+    group, written, path = _written_latch(tmp_path)
+    assert _latch_faults("chelm_test__latch_1", group, written, LATCH, path) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r["pins"]["D"]["constraints"].pop(1), "hold_falling of D against G is not written"),
+    (lambda r: r["pins"]["G"].pop("constraints"), "min_pulse_width of G against G is not"),
+    (lambda r: r["pins"]["D"]["constraints"][0]["fall_constraint"][2].__setitem__(1, 0.5),
+     "setup_falling fall_constraint of D differs"),
+    (lambda r: r["pins"]["D"]["constraints"][1].pop("rise_constraint"),
+     "hold_falling of D has no rise_constraint"),
+    (lambda r: r.pop("latch"), "0 latch groups"),
+    (lambda r: r["latch"].update(data_in="G", enable="D"), "latch group enable D"),
+])
+def test_a_written_latch_that_disagrees_fails(tmp_path, change, message):
+    group, written, path = _written_latch(tmp_path, change)
+    faults = _latch_faults("chelm_test__latch_1", group, written, LATCH, path)
+    assert any(message in fault for fault in faults), faults
+
+
+def test_a_missing_or_garbled_constraint_record_fails(tmp_path):
+    group, written, path = _written_latch(tmp_path)
+    path.write_text("{garbled")
+    assert "is garbled" in _latch_faults("chelm_test__latch_1", group, written, LATCH, path)[0]
+    path.unlink()
+    assert "is missing" in _latch_faults("chelm_test__latch_1", group, written, LATCH, path)[0]
+
+
+def test_latch_groups_where_discovery_found_no_latch_fail(tmp_path):
+    group, written, path = _written_latch(tmp_path)
+    faults = _latch_faults("chelm_test__latch_1", group, written, None, path)
+    assert faults[0] == "chelm_test__latch_1: a latch group, but discovery found no latch"
+    assert len(faults) == 4

@@ -150,6 +150,8 @@ class CountingPool:
              "start": (0, 41, 0, 0.0, 600.25), "noise": (1, 15, 0, 0.2, 3.0),
              "rounds": (48, 0, 8, 96.9, 0.0)}
 
+    jobs = 2
+
     def __init__(self, *args):
         pass
 

@@ -7,8 +7,9 @@ import subprocess
 
 import pytest
 
-from chelm.constraints import (Bracket, ConstraintError, ConstraintSearch, Expect, judge,
-                               read_constraints, search_constraints, worst_width)
+from chelm.constraints import (Bracket, ConstraintError, ConstraintSearch, Expect,
+                               SearchPool, judge, read_constraints, search_constraints,
+                               worst_width)
 from chelm.discover import discover
 from chelm.kit import Kit, KitError, KitLiberty
 from chelm.spice import Pool, Progress
@@ -314,3 +315,62 @@ def test_a_setup_search_agrees_with_direct_runs_at_and_short_of_its_offset(latch
                                     record["load"])
         assert abs(final - new) > 0.1 * VDD or delay is None or \
             abs(delay - reference) > 0.1 * reference, (point["edge"], short, final, delay)
+
+
+# ----------------------------------------------------------------------------
+# Searches riding on the sample's pool
+# ----------------------------------------------------------------------------
+class _Session:
+    def __init__(self, name, runs):
+        self.name = name
+        self.runs = [type("R", (), {"name": run})() for run in runs]
+
+
+class _Search:
+    """Two rounds of one run each; records what each round read."""
+    def __init__(self, cell):
+        self.cell, self.corner, self.round, self.read = cell, {"name": "tt_025C_1v80"}, 0, []
+        self.rounds = 2
+
+    @property
+    def done(self):
+        return self.round >= self.rounds
+
+    def sessions(self):
+        return [_Session(f"{self.cell}_r{self.round}", [f"{self.cell}:r{self.round}"])]
+
+    def take(self, results):
+        self.read.append(results[f"{self.cell}:r{self.round}"])
+        self.round += 1
+
+    def result(self):
+        return {"cell": self.cell, "read": self.read}
+
+
+class _Pool:
+    jobs = 2
+
+    def __init__(self):
+        self.calls = []
+
+    def tally(self):
+        return {}
+
+    def run(self, sessions):
+        self.calls.append([session.name for session in sessions])
+        return {run.name: run.name for session in sessions for run in session.runs}
+
+
+def test_searches_ride_along_and_finish(tmp_path):
+    pool = _Pool()
+    searches = [_Search("latch_a"), _Search("latch_b")]
+    riding = SearchPool(pool, searches)
+    own = riding.run([_Session("arcs", ["arc:0", "arc:1"])])
+    assert own == {"arc:0": "arc:0", "arc:1": "arc:1"}
+    assert pool.calls == [["arcs", "latch_a_r0", "latch_b_r0"]]
+    paths = riding.finish(tmp_path)
+    assert pool.calls[1:] == [["latch_a_r1", "latch_b_r1"]]
+    assert [json.loads(p.read_text())["read"] for p in paths] == [
+        ["latch_a:r0", "latch_a:r1"], ["latch_b:r0", "latch_b:r1"]]
+    riding.run([_Session("more", ["x:0"])])
+    assert pool.calls[-1] == ["more"]

@@ -9,10 +9,11 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from .capacitance import direct_decks, direct_result
+from .constraints import ConstraintError, constraints_path, read_constraints
 from .fit import TABLES
 from .kit import KitLiberty, corner_of
 from .leakage import check_leakage
-from .liberty import _text
+from .liberty import CONSTRAINT_TYPES, _text
 from .library import (arc_tables, judge_tables, judged_points, lib_folder, limiting_point,
                       models_of)
 from .kit import subckt_ports
@@ -166,6 +167,52 @@ def _leakage_faults(where: str, group, states: list | None) -> list[str]:
     return faults
 
 
+def _latch_faults(cell: str, group, written: dict, latch: dict | None, path: Path) -> list[str]:
+    """A written latch holds its latch group and every discovered constraint group with
+    the measured values; a cell without a latch holds none of them."""
+    if not latch:
+        return ([f"{cell}: a latch group, but discovery found no latch"]
+                if group.get_groups("latch") else []) + [
+            f"{cell}: {kind} group of {pin}, but discovery found no latch"
+            for pin, _, kind in sorted(written)]
+    faults = []
+    found = group.get_groups("latch")
+    if len(found) != 1:
+        faults.append(f"{cell}: {len(found)} latch groups, not one")
+    elif (_text(found[0]["enable"]), _text(found[0]["data_in"])) != (latch["enable"],
+                                                                      latch["data_in"]):
+        faults.append(f"{cell}: latch group enable {_text(found[0]['enable'])} data_in "
+                      f"{_text(found[0]['data_in'])}, discovery gives {latch['enable']} "
+                      f"{latch['data_in']}")
+    try:
+        measured = read_constraints(path, cell)
+    except ConstraintError as error:
+        return faults + [f"{cell}: {error}"]
+    expected = {(g["pin"], g["related_pin"], g["timing_type"]): g
+                for g in measured["constraints"]}
+    for key in sorted(set(written) - set(expected)):
+        faults.append(f"{cell}: {key[2]} group of {key[0]} was not measured")
+    for key, entry in sorted(expected.items()):
+        timing = written.get(key)
+        if timing is None:
+            faults.append(f"{cell}: {key[2]} of {key[0]} against {key[1]} is not written")
+            continue
+        for kind in ("rise_constraint", "fall_constraint"):
+            if kind not in entry:
+                continue
+            tables = timing.get_groups(kind)
+            if len(tables) != 1:
+                faults.append(f"{cell}: {key[2]} of {key[0]} has no {kind}")
+                continue
+            values = np.atleast_2d(np.asarray(tables[0].get_array("values"), dtype=float))
+            wanted = np.atleast_2d(np.asarray(entry[kind], dtype=float))
+            if values.shape != wanted.shape or not np.allclose(values, wanted, rtol=1e-6,
+                                                               atol=1e-9):
+                faults.append(f"{cell}: {key[2]} {kind} of {key[0]} differs from the "
+                              f"measured values in {path}")
+    return faults
+
+
 def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
                   folder: Path | None = None, *, grids) -> list[str]:
     """Open the written library and hold every arc, leakage state and energy group to the
@@ -203,10 +250,17 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
         if group is not None and cell_key in rows:
             failures.append(f"{cell_key}: the cell is written but still in {pending}")
 
-        timings = {}
+        timings, constraints = {}, {}
         if group is not None:
             for pin in group.get_groups("pin"):
                 for timing in pin.get_groups("timing"):
+                    if _text(timing["timing_type"]) in CONSTRAINT_TYPES:
+                        key = (_text(pin.args[0]), _text(timing["related_pin"]),
+                               _text(timing["timing_type"]))
+                        if key in constraints:
+                            failures.append(f"{cell}: two {key[2]} groups of {key[0]}")
+                        constraints[key] = timing
+                        continue
                     pair = (_text(pin.args[0]), _text(timing["related_pin"]))
                     if pair in timings:
                         failures.append(f"{cell}: two timing groups from {pair[1]} to {pair[0]}")
@@ -248,6 +302,8 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
 
         if group is None:
             continue
+        failures += _latch_faults(cell, group, constraints, data.get("latch"),
+                                  constraints_path(build, corner, cell))
         states = None
         if cell not in leakage_out:
             states = leakage_fit.get("states", {}).get(cell)

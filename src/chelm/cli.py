@@ -101,9 +101,14 @@ def command_sample(args, kit):
     from .leakage import sample_leakage
     from .model import fit_devices
     from .sample import sample_arcs, sample_devices
+    from .constraints import ConstraintSearch, SearchPool
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     pool = spice.Pool(args.build, kit, args.corner)
     start = time.time()
+    # the latches' constraint searches ride along from the first simulations on
+    if not args.grid:
+        pool = SearchPool(pool, [ConstraintSearch(data, args.corner, kit, jobs=pool.jobs)
+                                 for data in cells if data.get("latch")])
 
     sample_devices(cells, args.corner, args.build, kit, pool=pool)
     fit_devices(args.corner, args.build)
@@ -115,6 +120,9 @@ def command_sample(args, kit):
                          rounds=0 if args.grid else args.rounds)
     for name, path in report["written"].items():
         print(f"{name:50s} {path}")
+    if not args.grid:
+        for path in pool.finish(args.build):
+            print(f"{'constraints':50s} {path}")
     print(f"transients an arc at {args.corner} (a copy of the cell for each edge of each point):")
     for name, count in report["transients"].items():
         print(f"  {name:50s} {count['total']:3d} = {count['start']} start + {count['rounds']} "

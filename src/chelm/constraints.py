@@ -612,6 +612,41 @@ def search_constraints(data: dict, corner_name: str, build: Path, kit: Kit,
     return path
 
 
+class SearchPool:
+    """A pool that runs the next round of each constraint search beside whatever
+    sessions it is given, so that the serial rounds of the searches start with the
+    first simulations of a sample and overlap the arc decks."""
+
+    def __init__(self, pool: Pool, searches: list[ConstraintSearch]):
+        self.pool = pool
+        self.searches = list(searches)
+        self.jobs = pool.jobs
+
+    def tally(self) -> dict:
+        return self.pool.tally()
+
+    def run(self, sessions: list[Session]) -> dict:
+        riding = [search for search in self.searches if not search.done]
+        extra = [session for search in riding for session in search.sessions()]
+        results = self.pool.run(list(sessions) + extra)
+        for search in riding:
+            search.take(results)
+        own = {run.name for session in sessions for run in session.runs}
+        return {name: value for name, value in results.items() if name in own}
+
+    def finish(self, build: Path) -> list[Path]:
+        """Run the rounds that are left, then write every search's record."""
+        while any(not search.done for search in self.searches):
+            self.run([])
+        paths = []
+        for search in self.searches:
+            record = search.result()
+            path = constraints_path(build, search.corner["name"], search.cell)
+            write_atomic(path, json.dumps(record, indent=1))
+            paths.append(path)
+        return paths
+
+
 # ----------------------------------------------------------------------------
 # Reader
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from .capacitance import pin_capacitance
+from .constraints import constraints_path, read_constraints
 from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
@@ -168,6 +169,23 @@ def several_states_an_edge(arc: dict) -> bool:
     return len(edges) != len(set(edges))
 
 
+def constraint_group(group: dict) -> dict:
+    """The Liberty fields of one measured constraint group."""
+    keys = ["related_pin", "timing_type", "index_1", "index_2", "rise_constraint",
+            "fall_constraint", "related_output_pin"]
+    return {key: group[key] for key in keys if key in group}
+
+
+def constraint_comment(measured: dict) -> str:
+    """The cell comment that gives how the constraints were measured."""
+    widest = max(group["resolution"] for group in measured["constraints"])
+    return (f"setup, hold and min_pulse_width measured in ngspice by an offset search of "
+            f"{measured['rounds']} rounds of {measured['offsets']} offsets, resolution "
+            f"{widest * 1e3:.2f} ps or finer, least passing offset written; a pass needs Q "
+            f"within {measured['swing']:.0%} of vdd of its level and, for setup and pulse "
+            f"width, its delay within {measured['degrade']:.0%} of a wide offset's")
+
+
 def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLiberty,
                 fits: dict) -> tuple[dict, list[dict]]:
     cell = data["cell"]
@@ -196,6 +214,10 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
         latch = data["latch"]
         record["latch"] = {"data_in": latch["data_in"], "enable": latch["enable"]}
         pins[latch["enable"]]["clock"] = True
+        measured = read_constraints(constraints_path(build, corner, cell), cell)
+        for group in measured["constraints"]:
+            pins[group["pin"]].setdefault("constraints", []).append(constraint_group(group))
+        comments.append(constraint_comment(measured))
     if comments:
         record["comments"] = comments
 
