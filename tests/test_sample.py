@@ -24,9 +24,8 @@ from chelm.rounds import ROUND_POINTS
 from chelm.sample import NOISE_LIMIT, check_noise, noise_floor, sample_arcs, sample_devices
 from chelm.spice import Pool, Progress, SimulationError, run_key
 from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, T1, WINDOW_FLOOR, WINDOW_MARGIN,
-                             ArcPlan, Job, arc_plan, collect, drive, elmore_time,
-                             measured_nodes, point_run, ramp_seconds, settle_window, settled,
-                             window_use)
+                             ArcPlan, Job, arc_copies, arc_plan, collect, drive, elmore_time,
+                             point_run, ramp_seconds, settle_window, settled, window_use)
 from chelm.spice.session import Run, Session, run_text
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
@@ -96,8 +95,8 @@ def test_a_ramp_from_a_header_whose_derate_is_not_one_is_refused(value, message)
     terms = {edge: {"inner_tau": 0.0, "output_tau": 0.01, "resistance": 1.0}
              for edge in ("rise", "fall")}
     with pytest.raises(KitError, match=message):
-        point_run("p", "p", INVERTER, Point(0.6, 0.01, "train"), terms, header, 1.8, STEPS,
-                  "start")
+        point_run("p", "p", arc_copies(INVERTER), Point(0.6, 0.01, "train"), terms, header,
+                  1.8, STEPS, "start")
 
 
 # ----------------------------------------------------------------------------
@@ -360,9 +359,9 @@ def test_the_slowest_point_of_each_slew_third_settles_in_its_window(tmp_path, tt
         assert len(collect(plan, results, 1.8)) == 3
         for name in plan.names:
             values = results[name]["values"]
-            for edge_name in ("rise", "fall"):
-                for tag, _, rises in measured_nodes(plan.job.arc, edge_name):
-                    end = values[f"{edge_name[0]}_{tag}_end"]
+            for copy in plan.copies:
+                for tag, _, rises in copy.nodes():
+                    end = values[f"{copy.index}_{tag}_end"]
                     assert abs(end - (1.8 if rises else 0.0)) <= SETTLED * 1.8
 
 
@@ -401,10 +400,10 @@ def test_a_middle_point_that_aborts_is_named_and_no_sample_is_written(
     made = arc.point_run
     aborting = arc.Steps(max_step=1e-22, reltol=STEPS.reltol, trtol=STEPS.trtol)
 
-    def point_run(name, about, arc_data, point, terms, header, vdd, steps, kind):
+    def point_run(name, about, copies, point, terms, header, vdd, steps, kind):
         if name.endswith(":4"):
             steps = aborting
-        return made(name, about, arc_data, point, terms, header, vdd, steps, kind)
+        return made(name, about, copies, point, terms, header, vdd, steps, kind)
 
     monkeypatch.setattr(arc, "point_run", point_run)
     with pytest.raises(SimulationError, match=r"^sky130_fd_sc_hd__lpflow_clkinvkapwr_2 A-Y at "
@@ -537,8 +536,9 @@ def test_a_point_after_others_and_alone_gives_one_value(tmp_path, tt_fits):
 
 
 INVERTER_CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
-INVERTER = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate",
-            "paths": {"rise": [{"output": "Y", "output_edge": "rise"}]}}
+INVERTER = {"related_pin": "A", "pin": "Y", "timing_sense": "negative_unate", "states": [{}],
+            "paths": {"rise": [{"output": "Y", "output_edge": "rise"}],
+                      "fall": [{"output": "Y", "output_edge": "fall"}]}}
 
 
 def bare_plan(points):

@@ -401,7 +401,8 @@ def check_capacitance(cells: list[dict], corner: str, build: Path, kit,
                 every += liberty.grids(data["cell"], candidate["related_pin"], output)[0]
             related, slew = limiting_point(models, every, limit)
             arc = next(a for a in written if a["related_pin"] == related)
-            job = Job(arc, [Point(slew, limit, "check")], drive(arc_physics(data, arc, fits)))
+            job = Job(arc, [Point(slew, limit, "check")], drive(arc_physics(data, arc, fits)),
+                      data.get("latch"))
             plan = arc_plan(f"maxcap-{data['cell']}-{output}", data["cell"],
                             Path(data["netlist"]), job, corner, kit, liberty.header,
                             ["checks"], [STEPS])

@@ -14,6 +14,7 @@ from .rounds import state
 from .records import (arc_name, noise_path, read_noise, read_rows, rounds_path, samples_path,
                       transient_count)
 from .spice import remembered, write_atomic
+from .spice.arc import arc_copies
 
 
 # ----------------------------------------------------------------------------
@@ -61,13 +62,15 @@ def net_capacitance(cell_devices, fits: dict) -> dict:
 
 
 def arc_physics(data: dict, arc: dict, fits: dict) -> dict:
-    """R and C_self of the output stage, tau of the inner stages, inner columns."""
+    """R and C_self of the output stage, tau of the inner stages, inner columns. Each
+    output edge takes the stages and the input edge of the copy that makes it."""
     cell_devices = read_subckt(Path(data["netlist"]), data["cell"]).devices
     capacitance = net_capacitance(cell_devices, fits)
+    copies = {copy.output_edge: copy for copy in arc_copies(arc, data.get("latch"))}
     physics = {}
-    positive = arc["timing_sense"] == "positive_unate"
     for edge in ("rise", "fall"):
-        stages = arc["paths"][edge]
+        copy = copies[edge]
+        stages = copy.path
         last = stages[-1]
         resistance = {d["name"]: device_resistance(d, fits) for s in stages for d in s["devices"]}
         farads = {net: value * 1e-12 for net, value in capacitance.items()}
@@ -83,9 +86,8 @@ def arc_physics(data: dict, arc: dict, fits: dict) -> dict:
             raise ValueError(f"{data['cell']}: output {last['output']} has no self load")
         if len(stages) > 1:
             k = len(stages) - 2
-            input_edge = edge if positive else ("fall" if edge == "rise" else "rise")
-            entry["inner"] = {"delay": f"n{k}_delay_in_{input_edge}",
-                              "slew": f"n{k}_slew_{stages[k]['output_edge']}"}
+            delay, slew = copy.columns(f"n{k}", stages[k]["output_edge"] == "rise")
+            entry["inner"] = {"delay": delay, "slew": slew}
         physics[edge] = entry
     return physics
 

@@ -56,7 +56,7 @@ def plan_arcs(cells: list[dict], corner_name: str, build: Path, kit: Kit, name: 
             count = len(points)
             picked = noise_points(points) if noise else []
             job = Job(arc, points + [points[k] for k in picked],
-                      drive(arc_physics(data, arc, fits)))
+                      drive(arc_physics(data, arc, fits)), data.get("latch"))
             kinds = [kind] * count + ["noise"] * len(picked)
             stepping = [steps or STEPS] * count + [NOISE_STEPS] * len(picked)
             plan = arc_plan(f"{name}-{data['cell']}-{arc_name(arc)}", data["cell"],

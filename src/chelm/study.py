@@ -160,7 +160,8 @@ def step_study(cells: list[dict], corner: str, build: Path, kit) -> str:
         for arc in data["arcs"]:
             slews, loads = liberty.grids(data["cell"], arc["related_pin"], arc["pin"])
             points = sobol_points(slews, loads, POINTS)
-            job = Job(arc, points * len(every), drive(arc_physics(data, arc, fits)))
+            job = Job(arc, points * len(every), drive(arc_physics(data, arc, fits)),
+                      data.get("latch"))
             kinds = [f"steps{k}" for k in range(len(every)) for _ in points]
             stepping = [steps for steps in every for _ in points]
             plans.append((data, len(points), arc_plan(

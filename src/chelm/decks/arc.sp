@@ -10,6 +10,6 @@ vpower  vdd  0 $vdd
 vhigh   high 0 $vdd
 vlow    low  0 0
 
-* Copies, one for each input edge
+* Copies, one for each $grouping
 .param ramp_end=$ramp_end load=$load
 $copies

@@ -2,6 +2,7 @@
 # arc.py  Arc sessions: two copies of a cell, a run a point
 # ----------------------------------------------------------------------------
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -26,6 +27,11 @@ SETTLED = 0.005
 STOP_GRID = 1e-11
 STOP_MARGIN = 1e-12
 EDGES = ("rise", "fall")
+OPPOSITE = {"rise": "fall", "fall": "rise"}
+UNATE = ("positive_unate", "negative_unate")
+EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
+IC_LINE = re.compile(r"^\.ic\s+(.*)$", re.I | re.M)
+IC_ITEM = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", re.I)
 
 
 def template(name: str) -> Template:
@@ -51,10 +57,103 @@ NOISE_STEPS = Steps(max_step=STEPS.max_step / 2, reltol=STEPS.reltol / 10, trtol
 
 @dataclass
 class Job:
-    """One arc's points, with the drive terms of their windows."""
+    """One arc's points, with the drive terms of their windows and, for a latch, its
+    storage nets and their levels (discovery's latch group)."""
     arc: dict
     points: list
     terms: dict
+    latch: dict | None = None
+
+
+# ----------------------------------------------------------------------------
+# Copies
+# ----------------------------------------------------------------------------
+@dataclass
+class Copy:
+    """One copy of the cell in an arc's circuit: the edges of its related pin and of its
+    output, its side input levels, its stages from the related pin to the output and,
+    for a copy preset by .ic, the value its latch stores."""
+    index: str
+    input_edge: str
+    output_edge: str
+    state: dict
+    path: list
+    label: str
+    stored: int | None = None
+    own_columns: bool = False
+
+    def nodes(self) -> list[tuple[str, str, bool]]:
+        """(tag, node, rises) of the output and of each inner stage output."""
+        found = [("out", f"out{self.index}", self.output_edge == "rise")]
+        for k, stage in enumerate(self.path[:-1]):
+            found.append((f"n{k}", f"x{self.index}.{stage['output']}",
+                          stage["output_edge"] == "rise"))
+        return found
+
+    def columns(self, tag: str, rises: bool) -> tuple[str, str]:
+        """Delay and slew columns of an inner stage. Copies that share their stages name
+        them by input edge and node edge; a copy whose stages are its own names them by
+        its output edge, so that the two copies never give one name."""
+        if self.own_columns:
+            return f"{self.output_edge}_{tag}_delay", f"{self.output_edge}_{tag}_slew"
+        return f"{tag}_delay_in_{self.input_edge}", f"{tag}_slew_{'rise' if rises else 'fall'}"
+
+
+def arc_copies(arc: dict, latch: dict | None = None) -> list[Copy]:
+    """The copies of one arc, in the order of their circuit. A unate arc has one copy
+    for each input edge. An edge arc of a latch moves its output once a pulse, so it
+    has one copy for each state, preset to the state's stored value, and each takes
+    the enable's opening edge."""
+    where = arc_name(arc)
+    sense = arc["timing_sense"]
+    if sense in UNATE:
+        positive = sense == "positive_unate"
+        copies = [Copy(edge[0], edge, edge if positive else OPPOSITE[edge], arc["states"][0],
+                       arc["paths"][edge if positive else OPPOSITE[edge]], f"input {edge}")
+                  for edge in EDGES]
+    elif sense == "non_unate" and arc.get("timing_type") in EDGE_TYPES:
+        if not latch:
+            raise SimulationError(f"{where}: an edge arc needs the cell's latch group")
+        opening = EDGE_TYPES[arc["timing_type"]]
+        if arc["related_pin"] != latch["enable"] or \
+                opening != ("rise" if latch["enable_level"] else "fall"):
+            raise SimulationError(f"{where}: a {arc['timing_type']} arc is not the opening "
+                                  f"edge of enable {latch['enable']}, open at "
+                                  f"{latch['enable_level']}")
+        pin = latch["state_pin"]
+        by_state = arc.get("paths_by_state") or []
+        if len(by_state) != len(arc["states"]):
+            raise SimulationError(f"{where}: {len(by_state)} stage paths for "
+                                  f"{len(arc['states'])} states")
+        copies = []
+        for state, paths in zip(arc["states"], by_state):
+            if state.get(pin) not in (0, 1):
+                raise SimulationError(f"{where}: state {state} stores no value of {pin}")
+            if len(paths) != 1:
+                raise SimulationError(f"{where}: state {state} makes output edges "
+                                      f"{sorted(paths)}, not one")
+            (output, path), = paths.items()
+            stored = state[pin]
+            if arc["pin"] == pin and output != ("rise" if stored == 0 else "fall"):
+                raise SimulationError(f"{where}: state {state} makes {pin} {output} from "
+                                      f"{pin}={stored}")
+            side = {name: level for name, level in state.items() if name != pin}
+            copies.append(Copy(f"s{stored}", opening, output, side, path,
+                               f"input {opening} with {pin} stored {stored}", stored))
+        if len({copy.stored for copy in copies}) != len(copies):
+            raise SimulationError(f"{where}: two states store one value of {pin}")
+        copies.sort(key=lambda copy: EDGES.index(copy.output_edge))
+    else:
+        raise SimulationError(f"{where}: {sense} {arc.get('timing_type')} arcs have no deck")
+
+    if sorted(copy.output_edge for copy in copies) != sorted(EDGES):
+        raise SimulationError(f"{where}: the copies give output edges "
+                              f"{[copy.output_edge for copy in copies]}, not one of each")
+    shared = len({tuple(stage["output"] for stage in copy.path[:-1]) for copy in copies}) == 1
+    if not shared or len({copy.input_edge for copy in copies}) == 1:
+        for copy in copies:
+            copy.own_columns = True
+    return copies
 
 
 # ----------------------------------------------------------------------------
@@ -127,36 +226,22 @@ def _levels(header: dict, vdd: float) -> dict:
     }
 
 
-def measured_nodes(arc: dict, edge: str) -> list[tuple[str, str, bool]]:
-    """(tag, node, rises) of the copy whose input makes edge: the output and each inner
-    stage output, and whether it rises."""
-    positive = arc["timing_sense"] == "positive_unate"
-    up = edge == "rise"
-    index = edge[0]
-    nodes = [("out", f"out{index}", positive == up)]
-    for k, stage in enumerate(arc["paths"]["rise"][:-1]):
-        follows = (stage["output_edge"] == "rise") == positive
-        nodes.append((f"n{k}", f"x{index}.{stage['output']}", follows == up))
-    return nodes
-
-
 # ----------------------------------------------------------------------------
 # Circuit and runs
 # ----------------------------------------------------------------------------
-def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit) -> str:
-    """The two copies of a cell for one arc, one whose input rises and one whose input
-    falls, with the ramp's end and the load as parameters. Each copy starts from its
-    own DC operating point, so no edge depends on an edge before it."""
-    if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
-        raise SimulationError(f"{cell} {arc_name(arc)}: {arc['timing_sense']} arcs have no "
-                              "deck yet")
+def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
+                latch: dict | None = None) -> str:
+    """The two copies of a cell for one arc (arc_copies), with the ramp's end and the
+    load as parameters. Each copy starts from its own DC operating point, so no edge
+    depends on an edge before it; a preset copy's storage nets are held by .ic through
+    that operating point."""
+    copies = arc_copies(arc, latch)
     corner = corner_of(corner_name)
     vdd = corner["vdd"]
     power = kit.power_ports
-    state = arc["states"][0]
-    copies = []
-    for edge in EDGES:
-        index = edge[0]
+    blocks = []
+    for copy in copies:
+        index = copy.index
         mapping = []
         for port in subckt_ports(netlist, cell):
             if port == arc["related_pin"]:
@@ -165,21 +250,94 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit)
                 mapping.append(f"out{index}")
             elif port in power:
                 mapping.append(power[port])
-            elif port in state:
-                mapping.append("high" if state[port] else "low")
+            elif port in copy.state:
+                mapping.append("high" if copy.state[port] else "low")
             else:
                 mapping.append(f"open{index}_{port}")
-        start, end = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-        copies.append(template("arc_copy.sp").substitute(
-            index=index, edge=edge, t1=_on_grid(T1), start=f"{start:g}", end=f"{end:g}",
-            ports=" ".join(mapping), cell=cell))
-    return template("arc.sp").substitute(
+        start, end = (0.0, vdd) if copy.input_edge == "rise" else (vdd, 0.0)
+        text = template("arc_copy.sp").substitute(
+            index=index, edge=copy.input_edge, t1=_on_grid(T1), start=f"{start:g}",
+            end=f"{end:g}", ports=" ".join(mapping), cell=cell)
+        if copy.stored is not None:
+            levels = latch["stored"][str(copy.stored)]
+            text += template("arc_preset.sp").substitute(
+                pin=latch["state_pin"], stored=copy.stored, levels=" ".join(
+                    f"v(x{index}.{net})={levels[net] * vdd:g}" for net in latch["storage"]))
+        blocks.append(text)
+    preset = any(copy.stored is not None for copy in copies)
+    circuit = template("arc.sp").substitute(
         title=f"{cell} {arc_name(arc)} at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"], netlist=include_path(netlist),
-        vdd=vdd, ramp_end=_on_grid(T1 + 1e-10), load="1e-15", copies="\n".join(copies))
+        vdd=vdd, grouping="stored value" if preset else "input edge",
+        ramp_end=_on_grid(T1 + 1e-10), load="1e-15", copies="\n".join(blocks))
+    check_presets(circuit, arc, latch, vdd)
+    return circuit
 
 
-def point_run(name: str, about: str, arc: dict, point, terms: dict, header: dict,
+def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
+    """Refuse a circuit whose .ic lines do not preset each copy as the arc's states need:
+    every storage net of a preset copy set to the level of its stored value, each stored
+    value of the states given once, and no .ic line on any other node."""
+    where = f"{arc_name(arc)} circuit"
+    given = {}
+    for body in IC_LINE.findall(circuit):
+        items = IC_ITEM.findall(body)
+        if not items or IC_ITEM.sub("", body).strip():
+            raise SimulationError(f"{where}: unparsed .ic line '.ic {body.strip()}'")
+        for node, value in items:
+            node = node.lower()
+            if node in given:
+                raise SimulationError(f"{where}: .ic sets v({node}) twice")
+            try:
+                given[node] = float(value)
+            except ValueError:
+                raise SimulationError(f"{where}: .ic level '{value}' of v({node}) is not a "
+                                      "number") from None
+    copies = [copy for copy in arc_copies(arc, latch) if copy.stored is not None]
+    if not copies:
+        if given:
+            raise SimulationError(f"{where}: .ic on {', '.join(sorted(given))}, but no copy "
+                                  "is preset")
+        return
+
+    pin = latch["state_pin"]
+    found = {}
+    for copy in copies:
+        levels = {}
+        for net in latch["storage"]:
+            node = f"x{copy.index}.{net}".lower()
+            if node not in given:
+                raise SimulationError(f"{where}: copy {copy.index} has no .ic for v({node}), "
+                                      f"so its {pin} would start wherever the operating point "
+                                      "falls")
+            levels[net] = given.pop(node)
+        stores = [int(value) for value, table in latch["stored"].items()
+                  if all(abs(levels[net] - table[net] * vdd) <= SETTLED * vdd
+                         for net in latch["storage"])]
+        if len(stores) != 1:
+            raise SimulationError(f"{where}: the .ic levels {levels} of copy {copy.index} "
+                                  f"store no single value of {pin}")
+        found.setdefault(stores[0], []).append(copy.index)
+    twice = {value: names for value, names in found.items() if len(names) > 1}
+    if twice:
+        value, names = next(iter(twice.items()))
+        raise SimulationError(f"{where}: copies {' and '.join(names)} are both preset to "
+                              f"{pin}={value}; each stored value is given once")
+    for copy in copies:
+        if copy.index not in found.get(copy.stored, []):
+            actual = next(value for value, names in found.items() if copy.index in names)
+            raise SimulationError(f"{where}: copy {copy.index} is preset to {pin}={actual}, "
+                                  f"but its state stores {pin}={copy.stored}")
+    wanted = sorted(state[pin] for state in arc["states"])
+    if sorted(found) != wanted:
+        raise SimulationError(f"{where}: the copies store {pin}={sorted(found)}, the arc's "
+                              f"states {wanted}")
+    if given:
+        raise SimulationError(f"{where}: .ic on {', '.join(sorted(given))}, which no copy "
+                              "stores on")
+
+
+def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, header: dict,
               vdd: float, steps: Steps, kind: str) -> Run:
     """A point's run: every parameter, the options, its own stop and step, and the
     measures of both copies."""
@@ -191,10 +349,13 @@ def point_run(name: str, about: str, arc: dict, point, terms: dict, header: dict
     lines = [f"alterparam ramp_end={_on_grid(T1 + ramp)}",
              f"alterparam load={point.load * 1e-12:.6g}", "reset", steps.option(),
              f"tran {step} {stop}e-11 0 {step}"]
-    measures, copies = [], {}
-    for edge in EDGES:
-        index = edge[0]
-        for tag, node, rises in measured_nodes(arc, edge):
+    measures, described = [], {}
+    for copy in copies:
+        index, edge = copy.index, copy.input_edge
+        if copy.stored is not None:
+            lines.append(f"meas tran {index}_out_start find v(out{index}) at={_on_grid(T1)}")
+            measures.append(f"{index}_out_start")
+        for tag, node, rises in copy.nodes():
             prefix = f"{index}_{tag}"
             lines += template("arc_measure.sp").substitute(
                 prefix=prefix, index=index, node=node, edge_in=edge,
@@ -206,9 +367,11 @@ def point_run(name: str, about: str, arc: dict, point, terms: dict, header: dict
                 prefix=prefix, node=node, at=at, level=f"{level:.6g}",
                 edge="rise" if rises else "fall").splitlines()
             measures += [f"{prefix}_{what}" for what in ("delay", "slew", "end", "settled")]
-        copies[index] = f"input {edge} copy, so an edge did not complete in its window"
+        described[index] = f"{copy.label} copy, so an edge did not complete in its window"
+    if len(set(measures)) != len(measures):
+        raise SimulationError(f"{about}: the copies give one measure name twice")
     return Run(name, lines, about, kind, measures=measures, stop=stop * STOP_GRID,
-               copies=copies)
+               copies=described)
 
 
 @dataclass
@@ -219,19 +382,24 @@ class ArcPlan:
     session: Session
     names: list
 
+    @property
+    def copies(self) -> list[Copy]:
+        return arc_copies(self.job.arc, self.job.latch)
+
 
 def arc_plan(name: str, cell: str, netlist: Path, job: Job, corner_name: str, kit: Kit,
              header: dict, kinds: list[str], steps: list[Steps]) -> ArcPlan:
     """One session for the points of one arc; point k runs as kinds[k] at steps[k]."""
     netlist = Path(netlist)
-    circuit = arc_circuit(cell, netlist, job.arc, corner_name, kit)
+    circuit = arc_circuit(cell, netlist, job.arc, corner_name, kit, job.latch)
+    copies = arc_copies(job.arc, job.latch)
     vdd = corner_of(corner_name)["vdd"]
     runs, names = [], []
     for k, point in enumerate(job.points):
         run_name = f"{name}:{k}"
         about = (f"{cell} {arc_name(job.arc)} at slew {point.slew:.6g} ns, load "
                  f"{point.load:.6g} pF ({kinds[k]} point {k} of {name})")
-        runs.append(point_run(run_name, about, job.arc, point, job.terms, header, vdd,
+        runs.append(point_run(run_name, about, copies, point, job.terms, header, vdd,
                               steps[k], kinds[k]))
         names.append(run_name)
     return ArcPlan(cell, job, Session(name, circuit, runs, netlists=[netlist]), names)
@@ -240,23 +408,41 @@ def arc_plan(name: str, cell: str, netlist: Path, job: Job, corner_name: str, ki
 # ----------------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------------
-def _copy_name(plan: ArcPlan, k: int, edge: str) -> str:
-    return f"{plan.session.runs[k].about}, input {edge}"
+def _copy_name(plan: ArcPlan, k: int, copy: Copy) -> str:
+    return f"{plan.session.runs[k].about}, {copy.label}"
+
+
+def _value(plan: ArcPlan, k: int, copy: Copy, values: dict, name: str) -> float:
+    if name not in values:
+        raise SimulationError(f"{_copy_name(plan, k, copy)}: no value for {name}")
+    return values[name]
+
+
+def started(plan: ArcPlan, k: int, values: dict, vdd: float):
+    """The output of each preset copy must lie within SETTLED of the rail its edge
+    leaves when the input ramp begins; otherwise its preset did not hold."""
+    for copy in plan.copies:
+        if copy.stored is None:
+            continue
+        value = _value(plan, k, copy, values, f"{copy.index}_out_start")
+        rail = 0.0 if copy.output_edge == "rise" else vdd
+        if not abs(value - rail) <= SETTLED * vdd:
+            raise SimulationError(
+                f"{_copy_name(plan, k, copy)}: out{copy.index} is {value:.4g} V as its input "
+                f"ramp begins, not within {SETTLED:.1%} of {rail:g} V; the preset stored value "
+                "did not hold")
 
 
 def settled(plan: ArcPlan, k: int, values: dict, vdd: float):
     """Each measured node of both copies of a point must lie within SETTLED of its
     rail at the end of the window; otherwise the window is too short."""
-    for edge in EDGES:
-        for tag, node, rises in measured_nodes(plan.job.arc, edge):
-            name = f"{edge[0]}_{tag}_end"
-            if name not in values:
-                raise SimulationError(f"{_copy_name(plan, k, edge)}: no value for {name}")
-            value = values[name]
+    for copy in plan.copies:
+        for tag, node, rises in copy.nodes():
+            value = _value(plan, k, copy, values, f"{copy.index}_{tag}_end")
             rail = vdd if rises else 0.0
             if not abs(value - rail) <= SETTLED * vdd:
                 raise SimulationError(
-                    f"{_copy_name(plan, k, edge)}: {node} is {value:.4g} V at the end of its "
+                    f"{_copy_name(plan, k, copy)}: {node} is {value:.4g} V at the end of its "
                     f"window, not within {SETTLED:.1%} of {rail:g} V; the settle window is "
                     "too short")
 
@@ -267,6 +453,7 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
     the settle window and in Elmore time constants."""
     worst = None
     for plan in plans:
+        copies = plan.copies
         for k, point in enumerate(plan.job.points):
             # a noise run repeats a point at a finer step
             if plan.session.runs[k].kind == "noise":
@@ -274,14 +461,14 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
             values = results[plan.names[k]]["values"]
             ramp_end = T1 + ramp_seconds(point.slew, header)
             window = settle_window(plan.job.terms, point.load) * 1e-9
-            for edge in EDGES:
-                for tag, node, _ in measured_nodes(plan.job.arc, edge):
-                    spent = values[f"{edge[0]}_{tag}_settled"] - ramp_end
+            for copy in copies:
+                for tag, node, _ in copy.nodes():
+                    spent = values[f"{copy.index}_{tag}_settled"] - ramp_end
                     share = spent / window
                     if worst is None or share > worst["share"]:
                         worst = {"share": share,
                                  "taus": spent * 1e9 / elmore_time(plan.job.terms, point.load),
-                                 "copy": _copy_name(plan, k, edge), "node": node}
+                                 "copy": _copy_name(plan, k, copy), "node": node}
     if worst is None:
         raise SimulationError("no copy to judge the settle windows by")
     return worst
@@ -289,41 +476,53 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
 
 def collect(plan: ArcPlan, results: dict, vdd: float) -> list[dict]:
     """Rows in ns and pF, one a point, named by output edge as Liberty names its tables.
-    Every point is checked for a settled window before any row is made."""
-    arc = plan.job.arc
+    Every point is checked for a held preset and a settled window before any row is
+    made."""
+    copies = plan.copies
     for k in range(len(plan.job.points)):
-        settled(plan, k, results[plan.names[k]]["values"], vdd)
+        values = results[plan.names[k]]["values"]
+        started(plan, k, values, vdd)
+        settled(plan, k, values, vdd)
     rows = []
     for k, point in enumerate(plan.job.points):
         values = results[plan.names[k]]["values"]
         row = {"slew": point.slew, "load": point.load, "role": point.role,
                "round": point.round}
-        for edge in EDGES:
-            for tag, _, rises in measured_nodes(arc, edge):
-                delay = values[f"{edge[0]}_{tag}_delay"] * 1e9
-                slew = values[f"{edge[0]}_{tag}_slew"] * 1e9
-                direction = "rise" if rises else "fall"
+        for copy in copies:
+            for tag, _, rises in copy.nodes():
+                delay = values[f"{copy.index}_{tag}_delay"] * 1e9
+                slew = values[f"{copy.index}_{tag}_slew"] * 1e9
                 if tag == "out":
+                    direction = "rise" if rises else "fall"
                     row[f"cell_{direction}"] = delay
                     row[f"{direction}_transition"] = slew
                 else:
-                    row[f"{tag}_delay_in_{edge}"] = delay
-                    row[f"{tag}_slew_{direction}"] = slew
+                    delay_name, slew_name = copy.columns(tag, rises)
+                    row[delay_name] = delay
+                    row[slew_name] = slew
         # a delay may be negative (a fast stage under a slow ramp), a slew never
         for name in ("rise_transition", "fall_transition"):
             if not row[name] > 0:
                 raise SimulationError(f"{plan.session.runs[k].about}: {name} is {row[name]}")
-        rows.append({key: row[key] for key in columns(arc, row)})
+        rows.append({key: row[key] for key in columns(copies, row)})
     return rows
 
 
-def columns(arc: dict, row: dict) -> list[str]:
-    """Columns in the order of the sample files."""
+def columns(copies: list[Copy], row: dict) -> list[str]:
+    """Columns in the order of the sample files: the tables, then for each inner stage
+    its delays and its slews, the rise column of each pair first."""
     names = ["slew", "load", "role", "round", "cell_rise", "cell_fall", "rise_transition",
              "fall_transition"]
-    for k in range(len(arc["paths"]["rise"]) - 1):
-        names += [f"n{k}_{name}" for name in ("delay_in_rise", "delay_in_fall", "slew_rise",
-                                              "slew_fall")]
+    depth = max(len(copy.path) for copy in copies) - 1
+    for k in range(depth):
+        pairs = [copy.columns(f"n{k}", stage["output_edge"] == "rise")
+                 for copy in copies if k < len(copy.path) - 1
+                 for stage in [copy.path[k]]]
+        for part in (0, 1):
+            names += sorted((pair[part] for pair in pairs), key=lambda name: "rise" not in name)
+    if len(set(names)) != len(names):
+        twice = sorted({name for name in names if names.count(name) > 1})
+        raise SimulationError(f"inner columns {twice} are named by two copies")
     if set(names) != set(row):
-        raise SimulationError(f"{arc_name(arc)}: measured {sorted(row)}, not {sorted(names)}")
+        raise SimulationError(f"measured {sorted(row)}, not {sorted(names)}")
     return names
