@@ -77,8 +77,100 @@ waveform, which is how sign-off describes its own check of the tables (a single
 input edge from 0 to the full swing, ``signoff help models``), and the transient
 approaches the DC value as the gap grows. The first row moves by 0.78 of the
 bound between a 1 ns gap and DC, so the starting state is part of what a table
-means. The latch's copies are not built yet; they will keep the preset stored
-value (``.ic``) that their two enable copies need.
+means. The latch's enable copies start from a preset stored value instead
+(section 1.1).
+
+1.1 Preset copies of the latch
+------------------------------
+
+The D to Q arc of lpflow_inputisolatch_1 is sampled with SLEEP_B tied high, so
+the latch is transparent and the arc runs as any positive unate arc. The enable
+arc SLEEP_B to Q (non_unate, rising_edge) moves Q once for each opening edge of
+SLEEP_B, so a copy gives one output edge only. Each point of the enable arc
+therefore holds two copies whose SLEEP_B both rise and whose latches are preset
+to opposite stored values. The following table lists them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 8 10 30 10 34
+
+   * - copy
+     - D
+     - Q stored
+     - storage nets set by ``.ic``
+     - Q edge
+     - stages from SLEEP_B to Q
+   * - s0
+     - high
+     - 0
+     - a_476_47# at vdd, a_629_21# at 0
+     - rise
+     - a_27_47#, a_193_47#, a_476_47#, Q
+   * - s1
+     - low
+     - 1
+     - a_476_47# at 0, a_629_21# at vdd
+     - fall
+     - a_27_47#, a_476_47#, Q
+
+The side inputs of a copy come from the arc's state, and the ``.ic`` levels are
+discovery's storage levels for the copy's stored Q, times vdd. ngspice holds an
+``.ic`` node at its level while it finds the DC operating point and releases it
+when the transient starts, so each copy starts closed on its preset value, and
+the presets hold through ``reset`` for every point of a session. The deck writer
+reads the ``.ic`` lines of the circuit back and compares them with the arc's
+states. It refuses a circuit in which a storage net of a preset copy has no
+``.ic``, a level lies more than 0.5% of vdd from the stored level, two copies
+store the same value, a copy stores another value than its state, or an
+``.ic`` names any other node. Each preset copy also measures its output at T1,
+and a point whose output then lies more than 0.5% of vdd from the rail its edge
+leaves is an error that names the copy.
+
+The copies of a unate arc pass through the same stage outputs, so their inner
+columns keep the names ``nK_delay_in_EDGE`` (input edge) and ``nK_slew_EDGE``
+(node edge). The two enable copies pass through different stages and share
+their input edge, so their columns carry the copy's output edge instead
+(``rise_n2_delay``, ``fall_n1_slew``). The physics of each output edge takes
+that copy's own stages and the opening edge. A unate arc's circuit and run
+lines, and with them its cache keys, are the same as before the preset copies
+(tests/cases/decks/unate_tt.sp.txt).
+
+The following table gives both latch arcs at tt_025C_1v80, from ``chelm sample``
+with the cells file build/latch.txt (the latch as built) on two cores
+(CHELM_JOBS=2), followed by ``chelm fit`` on the same file. Each arc stopped
+after its second round. ``chelm fit`` wrote both arc fits and then stopped in
+the leakage fit, which finds the latch's storage nets undriven in its held
+states, so the fit figures were printed by model.fit_cells with the leakage fit
+left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 20 20
+
+   * - arc
+     - two layers, held-out worst
+     - written tables, held-out worst
+     - lecture form, held-out worst
+     - transients
+   * - D to Q
+     - 0.18 (rise_transition)
+     - 0.17 (rise_transition)
+     - 12.92
+     - 140
+   * - SLEEP_B to Q
+     - 0.05 (cell_rise)
+     - 0.13 (cell_rise)
+     - 13.11
+     - 140
+
+Errors are shares of the bound (5% or 2 ps). The written-table figures come from
+the write rule of ``chelm lib`` applied to each arc's tables (library.arc_timing)
+in the same build, because ``chelm lib`` itself does not yet write an arc with
+two sensitising states. The sample run took 109.9 ngspice core-seconds (15.9
+devices, 7.5 leakage, 44.0 start, 2.5 noise, 40.0 rounds) and 116 s of wall
+time. At slew 0.1 ns and 10 fF, the s0 copy's Q rise delay (244.43 ps) and
+transition (116.43 ps) agree with a hand-written deck of the same copy within
+0.01% (tests/test_enable_arc.py).
 
 
 2. Sessions
