@@ -216,15 +216,14 @@ def test_ci_builds_every_cell_at_tt_and_the_sample_at_ff_and_ss():
     sets = {corner: (read_cells(ROOT / listed), path) for corner, listed, path in ci_sets(ROOT)}
     assert sorted(sets) == sorted(["tt_025C_1v80", "ff_n40C_1v95", "ss_100C_1v60"])
     assert sets["tt_025C_1v80"][0] == read_cells(ROOT / "cells/lpflow6.txt")
-    sample = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_4"]
+    sample = ["sky130_fd_sc_hd__lpflow_clkinvkapwr_2", "sky130_fd_sc_hd__lpflow_isobufsrc_4",
+              "sky130_fd_sc_hd__lpflow_inputisolatch_1"]
     assert sets["ff_n40C_1v95"][0] == sets["ss_100C_1v60"][0] == sample
-    assert "sky130_fd_sc_hd__lpflow_inputisolatch_1" in read_cells(
-        ROOT / "cells/corner_sample.txt", every=True)
     assert len({path for _, path in sets.values()}) == 3
 
 
 @pytest.mark.parametrize("path, old, new, says", [
-    ("cells/corner_sample.txt", "inputisolatch_1  pending", "inputisolatch_1  built",
+    ("signoff/ss/chelm.toml", '    "sky130_fd_sc_hd__lpflow_inputisolatch_1",\n', "",
      "inputisolatch_1 is built from cells/corner_sample.txt but not named"),
     ("signoff/ff/chelm.toml", '    "sky130_fd_sc_hd__lpflow_clkinvkapwr_2",\n', "",
      "clkinvkapwr_2 is built from cells/corner_sample.txt but not named"),
