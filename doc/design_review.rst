@@ -32,9 +32,10 @@ The findings are listed in the following table.
        every gate vector sets a_27_47# and a_193_47# both low and refuses the cell.
      - Stages are evaluated only over the gate values their driving stages produce;
        a loop cut by two elements conducting on opposite enable levels is a latch.
-     - ``tests/test_discover.py`` finds the latch with data_in D and enable SLEEP_B.
-       The latch group, its arcs and constraints are not built yet
-       (``cell:...inputisolatch_1`` in the pending list).
+     - ``tests/test_discover.py`` finds the latch with data_in D and enable SLEEP_B,
+       and with the gates of its clocked inverters swapped finds it open low with a
+       falling_edge arc and rising constraints. ``signoff run`` judges its arcs,
+       constraints, pulse width and leakage in CI.
    * - R2
      - fatal
      - The lecture's form a + b·C + η·t leaves far more than 5% worst error, so every
@@ -89,13 +90,17 @@ The findings are listed in the following table.
      - serious
      - The latch search is serial and pulse width had no copies.
      - Several offsets a round, rounds spread over the pool, pulse-width copies.
-     - Not built (``cell:...inputisolatch_1``).
+     - Eight offsets a transient, each round split over the pool's workers and run
+       beside the other decks of ``chelm sample`` (``SearchPool``,
+       ``test_searches_ride_along_and_finish``); doc/constraint_decks.rst gives the
+       core-seconds.
    * - R9
      - serious
      - The enable arc moves Q once a pulse, and a leak operating point settles Q to D.
      - Two preset copies a point; .nodeset for stored leakage states.
-     - The preset copies of the enable arc are not built (``cell:...inputisolatch_1``).
-       The leak deck sets .nodeset on the storage nets of every holding latch state
+     - ``tests/test_enable_arc.py`` refuses a deck whose .ic is missing or stores
+       one value twice, and a copy that did not start at its stored value; one
+       point agrees with a direct deck. The leak deck sets .nodeset on the storage nets of every holding latch state
        and refuses a copy that settled off its stored levels
        (``tests/test_leakage.py``).
    * - R10
@@ -116,8 +121,9 @@ The findings are listed in the following table.
 2. Cases of the second review
 =============================
 
-Two cases were found by reading the plan after the first review. Neither part is
-built yet, so each rule is kept in the pending row of that part.
+Two cases were found by reading the plan after the first review. The latch rule
+of case 1 is built. Energy (case 2) is not, so its rule is kept in the pending
+rows of energy.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +139,9 @@ built yet, so each rule is kept in the pending row of that part.
        so a failing path is reported as met.
      - A constraint point passes only with the stored value right and Q within 10% of
        its delay at a wide offset; hold must leave Q undisturbed.
-     - Not built (``cell:...inputisolatch_1``).
+     - ``tests/test_constraints.py``: a delay push just under and over 10%, a
+       stored value wrong at the last offset, glitches either side of a tenth of
+       vdd, and one written setup against direct runs at and 30% short of it.
    * - 2
      - Sign-off holds switching energy to a factor of 1.35, but no deck measures it and
        no internal_power group is written, so a clock buffer reports almost no power.
@@ -411,8 +419,8 @@ following table, in its order, with the fix taken.
      - minor
      - A DC start leaves the latch's stored value undefined; and a fallback that
        starts only once CI has passed 45 minutes comes after the failure.
-     - The latch's copies keep their preset (``.ic``) when they are built (pending
-       row ``cell:...inputisolatch_1``). The fallback is chosen from measured
+     - The latch's enable-arc and constraint copies are preset by ``.ic`` on the
+       storage nets. The fallback is chosen from measured
        2-core step times before a run nears the limit.
      - The step times of the run of record (doc/arc_decks.rst section 5).
 
@@ -463,9 +471,11 @@ their pending row.
      - serious
      - In a setup search an offset past the capture limit leaves Q with no edge,
        so a delay measure fails and the latch is never written.
-     - Not built. The latch is the next issue (pending row
-       ``cell:...inputisolatch_1``).
-     - None yet.
+     - Q's final value and swing are taken by FIND, MAX and MIN, and the delay
+       targets a guard node that steps to the far rail just before Q is read, so no
+       offset leaves a measure without a crossing.
+     - ``test_setup_copy`` (no edge and a late edge fail as offsets) and the
+       constraint runs of every built corner in CI.
    * - M3
      - serious
      - The deviation that scikit-learn predicts includes the white-noise term, so
@@ -484,7 +494,8 @@ their pending row.
        take its first bracket from the arc models.
      - ``chelm sample`` runs the rounds by calling the fit code and records them in
        ``samples/rounds.json``; ``chelm fit`` refits from the stored points. The
-       latch chain is not built.
+       latch's first round carries its own wide-offset reference copy and rides
+       beside the device sweeps.
      - ``.ci/run`` runs sample, fit and lib in that order on a clean clone.
    * - M5
      - serious

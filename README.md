@@ -73,6 +73,22 @@ file, and each round's fit and choice, each arc fit and the device fit by their
 inputs and the source of the code that computes them, so a rerun on an
 unchanged build starts no ngspice process and fits nothing.
 
+The latch lpflow_inputisolatch_1 is discovered from its loop of two clocked
+inverters (data_in D, enable SLEEP_B, open high). Its D to Q arc is sampled with
+SLEEP_B tied high like a combinational arc. Its SLEEP_B to Q arc moves Q once a
+pulse, so each point holds two copies preset by .ic on the storage nets to
+opposite stored values, one giving Q rise and the other Q fall, and a copy that
+did not start at its value fails the run. Setup, hold and minimum pulse width
+are measured directly, not modelled, on the kit's constraint index grid of the
+corner (doc/constraint_decks.rst). Each entry is a search of 4 rounds of 8
+offsets, each round one transient, that keeps the least passing offset. A setup
+or pulse width passes only where Q ends at the new value and its delay lies
+within 10% of the delay at a wide offset, and a hold only where Q never leaves
+its old level by more than 10% of VDD. The resolution of every written entry is
+1.4 ps or finer at tt_025C_1v80 (the final bracket of the search), and the
+Liberty file states it in a comment of the cell group. The rounds of the search
+run beside the device, leakage and arc decks of `chelm sample`.
+
 max_capacitance of an output is the load at which the modelled output
 transition reaches the kit header's default_max_transition (1.5 ns), compared
 with one direct run by `chelm check capacitance`. Where the transition stays
@@ -143,7 +159,7 @@ recomputed three full corners at 40 to 42 minutes on a busy 2-core machine,
 against a CI budget of 30 minutes, so `.ci/run` builds every cell at
 tt_025C_1v80 and only the cells of `cells/corner_sample.txt` at ff_n40C_1v95 and
 ss_100C_1v60. The sample holds one cell of each kind (the inverter, the isolation
-gate with a stacked enable, and the latch once it is written), and the list
+gate with a stacked enable, and the latch), and the list
 gives the reason for each. `make all` still builds every cell at every corner,
 and its figures are the run of record. One sample corner is built and checked
 with
@@ -250,4 +266,5 @@ open, and prints `signoff/pending` and the time of each step.
 |---|---|
 | doc/arc_decks.rst | the arc sessions, their cache, windows, step control, noise floor and cost |
 | doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
+| doc/constraint_decks.rst | the latch's setup, hold and pulse-width decks, their search and cost |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
