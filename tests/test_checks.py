@@ -551,3 +551,13 @@ def test_latch_groups_where_discovery_found_no_latch_fail(tmp_path):
     faults = _latch_faults("chelm_test__latch_1", group, written, None, path)
     assert faults[0] == "chelm_test__latch_1: a latch group, but discovery found no latch"
     assert len(faults) == 4
+
+
+def test_constraint_groups_ask_no_max_capacitance_of_an_input(tmp_path):
+    from chelm.checks import _max_capacitance_fault
+    group, _, _ = _written_latch(tmp_path)
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    assert [_max_capacitance_fault(pins[name]) for name in ("D", "G", "Q")] == [None] * 3
+    group, _, _ = _written_latch(tmp_path, lambda r: r["pins"]["G"].update(max_capacitance=0.1))
+    pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
+    assert _max_capacitance_fault(pins["G"]) == "max_capacitance 0.1 pF is written, but no arc"

@@ -352,7 +352,8 @@ def _number(pin, name: str) -> float | None:
 def _max_capacitance_fault(pin) -> str | None:
     """What is wrong with a pin's max_capacitance: missing on an output with written
     arcs, written on a pin without one, or not a positive load."""
-    arcs = bool(pin.get_groups("timing"))
+    arcs = any(_text(timing["timing_type"]) not in CONSTRAINT_TYPES
+               for timing in pin.get_groups("timing"))
     try:
         value = _number(pin, "max_capacitance")
     except (TypeError, ValueError):
