@@ -186,3 +186,12 @@ def test_an_edge_made_by_two_states_is_refused_and_the_enable_arc_is_not():
     assert not several_states_an_edge({"states": [{"S": 0}], "paths": both})
     assert several_states_an_edge(dict(enable, paths_by_state=[both, rise]))
     assert several_states_an_edge(dict(enable, paths_by_state=[rise, both]))
+
+
+def test_an_arc_of_several_states_an_edge_is_not_written(tmp_path):
+    arc = dict(arc_to_x("A"), when="SLEEP|B", states=[{"SLEEP": 1, "B": 0}, {"SLEEP": 0, "B": 1}],
+               paths_by_state=[{"rise": [], "fall": []}, {"rise": [], "fall": []}])
+    write_fit(tmp_path, arc, 5.0)
+    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": [arc]}
+    with pytest.raises(ValueError, match="each state needs its own samples"):
+        output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)

@@ -140,9 +140,12 @@ def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLibe
         except ValueError as error:
             raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
                              "again") from None
+        # The slowest of several states (written.slowest_state) needs the tables of
+        # each state, and the arc decks sample the first state only.
         if several_states_an_edge(arc):
             raise ValueError(f"{cell} {arc['related_pin']} to {name}: arcs with several "
-                             "sensitising states an output edge are not written yet")
+                             "sensitising states an output edge are not written yet, "
+                             "because each state needs its own samples")
         slews, loads = liberty.grids(cell, arc["related_pin"], name)
         samples = read_rows(samples_path(build, corner, cell, arc))
         timing, missed = arc_timing(arc, result, slews, loads, samples, models)

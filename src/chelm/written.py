@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # written.py  The tables an arc writes, read back as OpenSTA reads them
 # ----------------------------------------------------------------------------
+import numpy as np
+
 from .fit import TABLES, column, predictor, summary
 from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, bilinear, refine, sample
 
@@ -41,3 +43,59 @@ def judge_tables(rows, columns, tables: dict, points: list[dict]) -> dict:
             found = {"table": table, "role": at["role"], **judged,
                      "worst_at": {"slew": at["slew"], "load": at["load"]}}
     return found
+
+
+# ----------------------------------------------------------------------------
+# Slowest sensitising state
+# ----------------------------------------------------------------------------
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"),
+               "fall": ("cell_fall", "fall_transition")}
+
+
+def _state_tables(by_state: list[dict]) -> list[dict]:
+    if not by_state:
+        raise ValueError("no sensitising state to choose from")
+    shape, found = None, []
+    for index, tables in enumerate(by_state):
+        if not isinstance(tables, dict):
+            raise ValueError(f"state {index} holds no tables")
+        arrays = {}
+        for table in TABLES:
+            if table not in tables:
+                raise ValueError(f"state {index} has no {table}")
+            try:
+                values = np.asarray(tables[table], dtype=float)
+            except (TypeError, ValueError):
+                raise ValueError(f"state {index} {table} is not a table of numbers") from None
+            if values.ndim != 2 or values.size == 0:
+                raise ValueError(f"state {index} {table} is not a two-axis table")
+            if not np.all(np.isfinite(values)):
+                raise ValueError(f"state {index} {table} holds a value that is not finite")
+            shape = shape or values.shape
+            if values.shape != shape:
+                raise ValueError(f"state {index} {table} is {values.shape}, not {shape} as the "
+                                 "first state's tables")
+            arrays[table] = values
+        found.append(arrays)
+    return found
+
+
+def slowest_state(by_state: list[dict]) -> tuple[dict, dict]:
+    """The four tables of an arc sensitised by several states, on one grid, and the
+    state that gave each entry of each output edge."""
+    arrays = _state_tables(by_state)
+    written, chosen = {}, {}
+
+    # Each edge and entry takes the state of the greatest delay, so cell_rise and
+    # cell_fall may come from different states. The transition is taken from the same
+    # state, so every written pair is one that a state produces. Among states of equal
+    # delay the greater transition wins, which leaves the order of the states free.
+    for edge, (delay_table, transition_table) in EDGE_TABLES.items():
+        delays = np.stack([state[delay_table] for state in arrays])
+        transitions = np.stack([state[transition_table] for state in arrays])
+        order = np.lexsort((transitions, delays), axis=0)
+        picked = order[-1]
+        written[delay_table] = np.take_along_axis(delays, picked[None], axis=0)[0]
+        written[transition_table] = np.take_along_axis(transitions, picked[None], axis=0)[0]
+        chosen[edge] = picked
+    return {table: written[table] for table in TABLES}, chosen
