@@ -173,6 +173,19 @@ def related_pins(circuit: Circuit) -> dict[str, dict]:
 # ----------------------------------------------------------------------------
 # Switching stacks
 # ----------------------------------------------------------------------------
+def branch_weight(path: list, gate: str) -> tuple:
+    """Order of the worst among the conducting branches that a switching input turns
+    on: the most squares (L/W summed along the branch), then the most devices, then
+    the switching device placed lowest. Device names settle a full tie, so the netlist's
+    order never decides."""
+    # Discovery holds no device fit, so squares stand in for R. A branch is of one
+    # polarity, and a mix of threshold flavours along it is not weighed.
+    squares = sum(device.l / device.w for device, _, _ in path)
+    lowest = max(position for position, (device, _, _) in enumerate(path, start=1)
+                 if device.gate == gate)
+    return round(squares, 9), len(path), lowest, tuple(device.name for device, _, _ in path)
+
+
 class _Toggle:
     """One toggle of a pin: which stage inputs moved and which stacks conduct afterwards."""
 
@@ -214,11 +227,9 @@ class _Toggle:
         return stages[::-1]
 
     def stage_record(self, net: str, gate: str) -> dict:
-        # Of the parallel branches the switching input turns on, the longest is
-        # taken, because it sets the stage delay.
         branches = [(rail, path) for rail, path in self.paths(net)
                     if any(device.gate == gate for device, _, _ in path)]
-        rail, path = max(branches, key=lambda branch: len(branch[1]))
+        rail, path = max(branches, key=lambda branch: branch_weight(branch[1], gate))
         stage = self.circuit.driver[net]
         devices = [{"name": device.name, "fingers": list(device.fingers), "model": device.model,
                     "w": device.w, "l": device.l, "gate": device.gate, "nets": [near, far],
