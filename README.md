@@ -268,3 +268,4 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
 | doc/constraint_decks.rst | the latch's setup, hold and pulse-width decks, their search and cost |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
+| doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
