@@ -56,8 +56,20 @@ def test_a_bracket_moves_outward_a_bounded_number_of_times():
     bracket = Bracket((-1.0, 1.0))
     with pytest.raises(ConstraintError, match="no offset passed after 2 outward moves"):
         search(bracket, 100.0, rounds=3)
-    with pytest.raises(ConstraintError, match="every offset passed down to the floor"):
-        search(Bracket((0.005, 2.0), floor=0.005), -1.0, rounds=1)
+
+
+
+@pytest.mark.parametrize("limit, value, resolution", [(-1.0, 0.0, 0.0), (0.0, 0.0, 0.0)])
+def test_a_width_that_passes_at_its_floor_is_the_floor(limit, value, resolution):
+    # a pulse narrower than the floor does not exist, so the floor is written
+    found = search(Bracket((0.0, 2.0), floor=0.0), limit, rounds=4)
+    assert found.value() == (value, resolution) and found.moves == 0
+
+
+def test_a_width_just_over_its_floor_is_searched():
+    found = search(Bracket((0.0, 2.0), floor=0.0), 0.001, rounds=4)
+    value, resolution = found.value()
+    assert value >= 0.001 and value - resolution < 0.001 and resolution > 0
 
 
 def test_a_search_with_no_limit_has_no_value():
@@ -176,6 +188,12 @@ def test_rounds_end_at_their_limit_and_the_record_reads_back(latch, tmp_path):
     only = {("setup", 1, 1), ("hold", 1, 1), ("pulse", 1, None)}
     state = ConstraintSearch(latch, CORNER, Kit(), jobs=2, only=only, rounds=3)
     assert len(state.sessions()) == 2
+    # the pulse copies start closed and are preset; setup and hold copies start open
+    for session in state.sessions():
+        pulse = all(run.about.split(" ")[1] == "min_pulse_width" for run in session.runs)
+        assert all(run.about.split(" ")[1] in ("setup_falling", "hold_falling") or pulse
+                   for run in session.runs)
+        assert ("bpreset" in session.circuit) == pulse, session.name
     with pytest.raises(ConstraintError, match="has run 0 of 3 rounds"):
         state.result()
     for _ in range(3):

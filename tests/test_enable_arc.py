@@ -95,9 +95,13 @@ def test_the_enable_arc_has_two_copies_preset_to_opposite_values(tmp_path):
         ("s0", "rise", "rise", 0, {"D": 1}), ("s1", "rise", "fall", 1, {"D": 0})]
     assert [[stage["output"] for stage in c.path] for c in copies] == [
         ["a_27_47#", "a_193_47#", "a_476_47#", "Q"], ["a_27_47#", "a_476_47#", "Q"]]
-    ics = re.findall(r"^\.ic .*$", circuit, re.M)
-    assert ics == [".ic v(xs0.a_476_47#)=1.8 v(xs0.a_629_21#)=0",
-                   ".ic v(xs1.a_476_47#)=0 v(xs1.a_629_21#)=1.8"]
+    presets = re.findall(r"^bpreset.*$", circuit, re.M)
+    assert presets == [
+        "bpresets0_0 xs0.a_476_47# 0 i = (v(xs0.a_476_47#) - 1.8) * 0.001 * v(preset)",
+        "bpresets0_1 xs0.a_629_21# 0 i = (v(xs0.a_629_21#) - 0) * 0.001 * v(preset)",
+        "bpresets1_0 xs1.a_476_47# 0 i = (v(xs1.a_476_47#) - 0) * 0.001 * v(preset)",
+        "bpresets1_1 xs1.a_629_21# 0 i = (v(xs1.a_629_21#) - 1.8) * 0.001 * v(preset)"]
+    assert re.findall(r"^vpreset .*$", circuit, re.M) == ["vpreset preset 0 pwl(0 1 1e-12 1 2e-12 0)"]
     # D high in the copy that stores 0, low in the one that stores 1
     assert re.search(r"^xs0 high ins0 ", circuit, re.M)
     assert re.search(r"^xs1 low ins1 ", circuit, re.M)
@@ -110,39 +114,45 @@ def without(circuit: str, pattern: str) -> str:
 
 
 @pytest.mark.parametrize("pattern, message", [
-    (r"^\.ic v\(xs0\..*$", "copy s0 has no .ic for v\\(xs0.a_476_47#\\)"),
-    (r"^\.ic v\(xs1\..*$", "copy s1 has no .ic for v\\(xs1.a_476_47#\\)"),
-    (r" v\(xs1\.a_629_21#\)=1\.8$", "copy s1 has no .ic for v\\(xs1.a_629_21#\\)"),
-    (r"^\.ic .*$", "copy s0 has no .ic"),
+    (r"^bpresets0_.*$", "copy s0 has no preset of v\\(xs0.a_476_47#\\)"),
+    (r"^bpresets1_0 .*$", "copy s1 has no preset of v\\(xs1.a_476_47#\\)"),
+    (r"^bpresets1_1 .*$", "copy s1 has no preset of v\\(xs1.a_629_21#\\)"),
+    (r"^bpreset.*$", "copy s0 has no preset"),
 ])
-def test_a_deck_whose_ic_is_missing_fails(tmp_path, pattern, message):
+def test_a_deck_whose_preset_is_missing_fails(tmp_path, pattern, message):
     data, enable, circuit = enable_circuit(tmp_path)
     check_presets(circuit, enable, data["latch"], 1.8)
     with pytest.raises(SimulationError, match=message):
         check_presets(without(circuit, pattern), enable, data["latch"], 1.8)
 
 
+def _levels(circuit, copy, first, second):
+    """The circuit with copy's two storage nets preset to first and second volts."""
+    for k, level in enumerate((first, second)):
+        circuit = re.sub(rf"(?<=^bpreset{copy}_{k} )(\S+) 0 i = \(v\(\S+\) - \S+\)",
+                         lambda m: f"{m.group(1)} 0 i = (v({m.group(1)}) - {level})",
+                         circuit, flags=re.M)
+    return circuit
+
+
 @pytest.mark.parametrize("first, second, message", [
-    ("=1.8 v(xs0.a_629_21#)=0", "=1.8 v(xs1.a_629_21#)=0",
-     "copies s0 and s1 are both preset to Q=0"),
-    ("=0 v(xs0.a_629_21#)=1.8", "=0 v(xs1.a_629_21#)=1.8",
-     "copies s0 and s1 are both preset to Q=1"),
-    ("=0 v(xs0.a_629_21#)=1.8", "=1.8 v(xs1.a_629_21#)=0",
-     "copy s0 is preset to Q=1, but its state stores Q=0"),
+    ((1.8, 0), (1.8, 0), "copies s0 and s1 are both preset to Q=0"),
+    ((0, 1.8), (0, 1.8), "copies s0 and s1 are both preset to Q=1"),
+    ((0, 1.8), (1.8, 0), "copy s0 is preset to Q=1, but its state stores Q=0"),
 ])
 def test_a_deck_that_gives_one_stored_value_twice_fails(tmp_path, first, second, message):
     data, enable, circuit = enable_circuit(tmp_path)
-    changed = re.sub(r"(?<=^\.ic v\(xs0\.a_476_47#\)).*$", first, circuit, flags=re.M)
-    changed = re.sub(r"(?<=^\.ic v\(xs1\.a_476_47#\)).*$", second, changed, flags=re.M)
+    changed = _levels(_levels(circuit, "s0", *first), "s1", *second)
+    assert changed != circuit
     with pytest.raises(SimulationError, match=message):
         check_presets(changed, enable, data["latch"], 1.8)
 
 
 @pytest.mark.parametrize("level, fails", [(1.8 * (1 - SETTLED * 0.99), False),
                                           (1.8 * (1 - SETTLED * 1.01), True)])
-def test_an_ic_level_just_past_the_settled_share_fails(tmp_path, level, fails):
+def test_a_preset_level_just_past_the_settled_share_fails(tmp_path, level, fails):
     data, enable, circuit = enable_circuit(tmp_path)
-    changed = circuit.replace("v(xs0.a_476_47#)=1.8", f"v(xs0.a_476_47#)={level:.6g}")
+    changed = _levels(circuit, "s0", f"{level:.6g}", 0)
     if not fails:
         check_presets(changed, enable, data["latch"], 1.8)
         return
@@ -150,23 +160,29 @@ def test_an_ic_level_just_past_the_settled_share_fails(tmp_path, level, fails):
         check_presets(changed, enable, data["latch"], 1.8)
 
 
+PRESET = "bpresetx {node} 0 i = (v({node}) - {level}) * 0.001 * v(preset)\n"
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text + ".ic v(xs0.a_193_47#)=0\n", "which no copy stores on"),
-    (lambda text: text + ".ic v(xs0.a_476_47#)=0\n", "sets v\\(xs0.a_476_47#\\) twice"),
-    (lambda text: text + ".ic v(xs0.a_193_47#)=low\n", "is not a number"),
-    (lambda text: text + ".ic xs0.a_193_47# 0\n", "unparsed .ic line"),
+    (lambda text: text + PRESET.format(node="xs0.a_193_47#", level=0), "which no copy stores on"),
+    (lambda text: text + PRESET.format(node="xs0.a_476_47#", level=0), "two presets hold"),
+    (lambda text: text + PRESET.format(node="xs0.a_193_47#", level="low"), "is not a number"),
+    (lambda text: text + "bpresetx xs0.a_193_47# 0 v = 0\n", "unparsed preset line"),
+    (lambda text: text + ".ic v(xs0.a_193_47#)=0\n", "fall back to gmin stepping"),
+    (lambda text: text + ".nodeset v(xs0.a_476_47#)=0\n", "fall back to gmin stepping"),
 ])
-def test_a_stray_or_garbled_ic_line_fails(tmp_path, change, message):
+def test_a_stray_or_garbled_preset_fails(tmp_path, change, message):
     data, enable, circuit = enable_circuit(tmp_path)
     with pytest.raises(SimulationError, match=message):
         check_presets(change(circuit), enable, data["latch"], 1.8)
 
 
-def test_an_ic_line_in_a_unate_arcs_deck_fails(tmp_path):
+def test_a_preset_in_a_unate_arcs_deck_fails(tmp_path):
     data = discover("sky130_fd_sc_hd__lpflow_inputiso1p_1", tmp_path, Kit())
     circuit = arc_circuit(data["cell"], Path(data["netlist"]), data["arcs"][0], CORNER, Kit())
     with pytest.raises(SimulationError, match="but no copy is preset"):
-        check_presets(circuit + ".ic v(xr.a_68_297#)=0\n", data["arcs"][0], None, 1.8)
+        check_presets(circuit + PRESET.format(node="xr.a_68_297#", level=0),
+                      data["arcs"][0], None, 1.8)
 
 
 def test_states_that_store_one_value_twice_or_no_latch_fail(tmp_path):

@@ -9,7 +9,8 @@ from string import Template
 
 from .kit import Kit, KitLiberty, corner_of, subckt_ports
 from .spice import Pool, Run, Session, include_path, write_atomic
-from .spice.arc import STOP_GRID, STOP_MARGIN, T1, Steps, ramp_seconds
+from .spice.arc import (PRESET_SOURCE, STOP_GRID, STOP_MARGIN, T1, Steps, preset_line,
+                        ramp_seconds)
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -22,7 +23,8 @@ MARGIN      = 1.0      # ns added to the larger ramp on each side of the first b
 WINDOW      = 1.5      # ns from the last input edge to the reading of Q
 JUMP_LEAD   = 0.02     # ns from the guard step to the reading of Q
 JUMP_RAMP   = 0.001    # ns
-WIDTH_FLOOR = 0.005    # ns, narrowest pulse tried
+# ns, the narrowest pulse: its two 50% points meet at its peak
+WIDTH_FLOOR = 0.0
 FLAT        = 1e-13    # s, flat top of a pulse too short to reach its level
 KIND        = "constraint"
 
@@ -105,6 +107,9 @@ class Bracket:
         width = self.high - self.low
         if fail is not None and least is not None:
             self.low, self.high = fail, least
+        elif fail is None and self.floor is not None and least <= self.floor:
+            # nothing narrower than the floor exists, so the floor is the limit
+            self.low = self.high = self.floor
         else:
             # no limit yet, so the bracket moves outward by its own width
             self.moves += 1
@@ -116,14 +121,14 @@ class Bracket:
                 self.low, self.high = fail, fail + width
             else:
                 low = least - width if self.floor is None else max(self.floor, least - width)
-                if not low < least:
-                    raise ConstraintError(f"every offset passed down to the floor {self.floor:g}")
                 self.low, self.high = low, least
         self.history.append([self.low, self.high])
 
     def value(self) -> tuple[float, float]:
         """The written offset and the resolution (width of the last bracket)."""
         fail, least = self.limits()
+        if fail is None and least is not None and least == self.floor:
+            return least, 0.0
         if fail is None or least is None:
             raise ConstraintError("the search ended without both a failing and a passing "
                                   "offset")
@@ -419,11 +424,14 @@ class ConstraintSearch:
                           f"e{index}_m": 0})
         return names
 
-    def circuit(self) -> str:
+    def circuit(self, preset: bool = True) -> str:
+        """The copies of a session. Setup and hold copies start with the latch open, so
+        their operating point is unique and they carry no preset: at ff_n40C_1v95 even
+        a preset that agrees with the open latch sent ngspice to gmin stepping."""
         copies = []
         for index in self._indices():
-            presets = [f".ic v(x{index}.{net})={{store_{k}}}"
-                       for k, net in enumerate(self.latch["storage"])]
+            presets = [preset_line(f"{index}_{k}", f"x{index}.{net}", f"{{store_{k}}}")
+                       for k, net in enumerate(self.latch["storage"])] if preset else []
             copies.append(template("constraint_copy.sp").substitute(
                 index=index, ports=self._ports(index), cell=self.cell,
                 presets="\n".join(presets)))
@@ -433,7 +441,7 @@ class ConstraintSearch:
             title=f"{self.cell} at {self.corner['name']}", models=self.kit.models,
             section=self.kit.section(self.corner["name"]), temp=self.corner["temp"],
             netlist=include_path(self.netlist), vdd=self.vdd, params="\n".join(params),
-            copies="\n".join(copies))
+            preset_source=PRESET_SOURCE if preset else "", copies="\n".join(copies))
 
     def run(self, search: Search) -> tuple[Run, dict]:
         """A search's run of this round: its offsets as copies and, in the first round,
@@ -497,14 +505,22 @@ class ConstraintSearch:
             return []
         if self.plan is None:
             built = [self.run(search) for search in self.searches]
-            count = min(self.jobs, len(built))
-            circuit = self.circuit()
-            self.plan = []
-            for k in range(count):
-                runs = [run for run, _ in built[k::count]]
-                name = f"{KIND}_{self.cell}_{self.corner['name']}_r{self.round}_{k}"
-                self.plan.append(Session(name, circuit, runs, netlists=[self.netlist]))
             self.reads = {run.name: read for run, read in built}
+            # pulse copies start closed and are preset; the others start open
+            groups = {True: [], False: []}
+            for run, read in built:
+                groups[read["search"].kind == "pulse"].append(run)
+            groups = {preset: runs for preset, runs in groups.items() if runs}
+            count = max(len(groups), min(self.jobs, len(built)))
+            self.plan = []
+            for preset, runs in groups.items():
+                share = max(1, round(count * len(runs) / len(built)))
+                circuit = self.circuit(preset)
+                for k in range(min(share, len(runs))):
+                    name = (f"{KIND}_{self.cell}_{self.corner['name']}_r{self.round}_"
+                            f"{'pulse' if preset else 'edge'}{k}")
+                    self.plan.append(Session(name, circuit, runs[k::share],
+                                             netlists=[self.netlist]))
         return list(self.plan)
 
     def take(self, results: dict):

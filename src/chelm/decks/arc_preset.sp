@@ -1,2 +1,2 @@
-* $pin stored $stored, its storage nets held by .ic through the operating point
-.ic $levels
+* $pin stored $stored, its storage nets held until the presets are released
+$presets

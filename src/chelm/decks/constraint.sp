@@ -8,6 +8,7 @@
 * Supplies and the step of the guard nodes
 vpower  vdd  0 $vdd
 vjump   jump 0 pwl(0 0 {jump_start} 0 {jump_end} 1)
+$preset_source
 
 * Parameters
 $params

@@ -30,8 +30,48 @@ EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 UNATE = ("positive_unate", "negative_unate")
 EDGE_TYPES = {"rising_edge": "rise", "falling_edge": "fall"}
-IC_LINE = re.compile(r"^\.ic\s+(.*)$", re.I | re.M)
-IC_ITEM = re.compile(r"v\(\s*([^)\s]+)\s*\)\s*=\s*(\S+)", re.I)
+# A stored value is preset by a conductance from each storage net to its level,
+# switched off by PRESET_RELEASE seconds, long before any input moves. An .ic or
+# .nodeset on those nets sent ngspice 45 to gmin stepping on every latch copy at
+# ff_n40C_1v95, and a session refuses that fallback.
+PRESET_SIEMENS = 1e-3
+PRESET_RELEASE = (1e-12, 2e-12)
+PRESET_SOURCE = (f"vpreset preset 0 pwl(0 1 {PRESET_RELEASE[0]:g} 1 "
+                 f"{PRESET_RELEASE[1]:g} 0)")
+PRESET_LINE = re.compile(r"^bpreset\S*\s+(.*)$", re.I | re.M)
+PRESET_BODY = re.compile(r"^([^\s()]+)\s+0\s+i\s*=\s*\(\s*v\(\s*([^)\s]+)\s*\)\s*-\s*"
+                         r"(\S+?)\s*\)\s*\*\s*(\S+)\s*\*\s*v\(preset\)\s*$", re.I)
+FORCED = re.compile(r"^\s*\.(ic|nodeset)\b.*$", re.I | re.M)
+
+
+def preset_line(name: str, node: str, level: str) -> str:
+    """The element that holds node at level (a number or a {parameter}) through the
+    operating point and lets it go at PRESET_RELEASE."""
+    return (f"bpreset{name} {node} 0 i = (v({node}) - {level}) * {PRESET_SIEMENS:g} "
+            "* v(preset)")
+
+
+def preset_levels(circuit: str, where: str) -> dict:
+    """The level that each preset element of a circuit holds its node at, by node."""
+    forced = FORCED.search(circuit)
+    if forced:
+        raise SimulationError(f"{where}: '{forced.group(0).strip()}' presets by ngspice's "
+                              "initial conditions, which fall back to gmin stepping; "
+                              "storage nets are preset by a released conductance")
+    given = {}
+    for body in PRESET_LINE.findall(circuit):
+        match = PRESET_BODY.match(body.strip())
+        if not match or match.group(1).lower() != match.group(2).lower():
+            raise SimulationError(f"{where}: unparsed preset line '{body.strip()}'")
+        node, value = match.group(1).lower(), match.group(3)
+        if node in given:
+            raise SimulationError(f"{where}: two presets hold v({node})")
+        try:
+            given[node] = float(value)
+        except ValueError:
+            raise SimulationError(f"{where}: preset level '{value}' of v({node}) is not a "
+                                  "number") from None
+    return given
 
 
 def template(name: str) -> Template:
@@ -72,7 +112,7 @@ class Job:
 class Copy:
     """One copy of the cell in an arc's circuit: the edges of its related pin and of its
     output, its side input levels, its stages from the related pin to the output and,
-    for a copy preset by .ic, the value its latch stores."""
+    for a preset copy, the value its latch stores."""
     index: str
     input_edge: str
     output_edge: str
@@ -233,8 +273,8 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
                 latch: dict | None = None) -> str:
     """The two copies of a cell for one arc (arc_copies), with the ramp's end and the
     load as parameters. Each copy starts from its own DC operating point, so no edge
-    depends on an edge before it; a preset copy's storage nets are held by .ic through
-    that operating point."""
+    depends on an edge before it; a preset copy's storage nets are held at their levels
+    through that operating point and released before the input moves."""
     copies = arc_copies(arc, latch)
     corner = corner_of(corner_name)
     vdd = corner["vdd"]
@@ -261,10 +301,13 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
         if copy.stored is not None:
             levels = latch["stored"][str(copy.stored)]
             text += template("arc_preset.sp").substitute(
-                pin=latch["state_pin"], stored=copy.stored, levels=" ".join(
-                    f"v(x{index}.{net})={levels[net] * vdd:g}" for net in latch["storage"]))
+                pin=latch["state_pin"], stored=copy.stored, presets="\n".join(
+                    preset_line(f"{index}_{k}", f"x{index}.{net}", f"{levels[net] * vdd:g}")
+                    for k, net in enumerate(latch["storage"])))
         blocks.append(text)
     preset = any(copy.stored is not None for copy in copies)
+    if preset:
+        blocks.append(f"* release of the presets\n{PRESET_SOURCE}\n")
     circuit = template("arc.sp").substitute(
         title=f"{cell} {arc_name(arc)} at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"], netlist=include_path(netlist),
@@ -275,29 +318,16 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
 
 
 def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
-    """Refuse a circuit whose .ic lines do not preset each copy as the arc's states need:
+    """Refuse a circuit whose presets do not set each copy as the arc's states need:
     every storage net of a preset copy set to the level of its stored value, each stored
-    value of the states given once, and no .ic line on any other node."""
+    value of the states given once, no preset on any other node, and no .ic or .nodeset."""
     where = f"{arc_name(arc)} circuit"
-    given = {}
-    for body in IC_LINE.findall(circuit):
-        items = IC_ITEM.findall(body)
-        if not items or IC_ITEM.sub("", body).strip():
-            raise SimulationError(f"{where}: unparsed .ic line '.ic {body.strip()}'")
-        for node, value in items:
-            node = node.lower()
-            if node in given:
-                raise SimulationError(f"{where}: .ic sets v({node}) twice")
-            try:
-                given[node] = float(value)
-            except ValueError:
-                raise SimulationError(f"{where}: .ic level '{value}' of v({node}) is not a "
-                                      "number") from None
+    given = preset_levels(circuit, where)
     copies = [copy for copy in arc_copies(arc, latch) if copy.stored is not None]
     if not copies:
         if given:
-            raise SimulationError(f"{where}: .ic on {', '.join(sorted(given))}, but no copy "
-                                  "is preset")
+            raise SimulationError(f"{where}: a preset on {', '.join(sorted(given))}, but no "
+                                  "copy is preset")
         return
 
     pin = latch["state_pin"]
@@ -307,7 +337,7 @@ def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
         for net in latch["storage"]:
             node = f"x{copy.index}.{net}".lower()
             if node not in given:
-                raise SimulationError(f"{where}: copy {copy.index} has no .ic for v({node}), "
+                raise SimulationError(f"{where}: copy {copy.index} has no preset of v({node}), "
                                       f"so its {pin} would start wherever the operating point "
                                       "falls")
             levels[net] = given.pop(node)
@@ -315,7 +345,7 @@ def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
                   if all(abs(levels[net] - table[net] * vdd) <= SETTLED * vdd
                          for net in latch["storage"])]
         if len(stores) != 1:
-            raise SimulationError(f"{where}: the .ic levels {levels} of copy {copy.index} "
+            raise SimulationError(f"{where}: the preset levels {levels} of copy {copy.index} "
                                   f"store no single value of {pin}")
         found.setdefault(stores[0], []).append(copy.index)
     twice = {value: names for value, names in found.items() if len(names) > 1}
@@ -333,8 +363,8 @@ def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
         raise SimulationError(f"{where}: the copies store {pin}={sorted(found)}, the arc's "
                               f"states {wanted}")
     if given:
-        raise SimulationError(f"{where}: .ic on {', '.join(sorted(given))}, which no copy "
-                              "stores on")
+        raise SimulationError(f"{where}: a preset on {', '.join(sorted(given))}, which no "
+                              "copy stores on")
 
 
 def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, header: dict,
