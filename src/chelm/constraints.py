@@ -23,8 +23,9 @@ MARGIN      = 1.0      # ns added to the larger ramp on each side of the first b
 WINDOW      = 1.5      # ns from the last input edge to the reading of Q
 JUMP_LEAD   = 0.02     # ns from the guard step to the reading of Q
 JUMP_RAMP   = 0.001    # ns
-# ns, the narrowest pulse: its two 50% points meet at its peak
-WIDTH_FLOOR = 0.0
+# ns, the narrowest pulse tried, under the search's resolution; at zero width the
+# two 50% points meet at the peak and the delay measure finds no trigger
+WIDTH_FLOOR = 0.001
 FLAT        = 1e-13    # s, flat top of a pulse too short to reach its level
 KIND        = "constraint"
 
@@ -108,7 +109,7 @@ class Bracket:
         if fail is not None and least is not None:
             self.low, self.high = fail, least
         elif fail is None and self.floor is not None and least <= self.floor:
-            # nothing narrower than the floor exists, so the floor is the limit
+            # the floor passes, and nothing narrower is tried
             self.low = self.high = self.floor
         else:
             # no limit yet, so the bracket moves outward by its own width

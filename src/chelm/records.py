@@ -7,6 +7,12 @@ import math
 from pathlib import Path
 
 TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+# internal energy of the output's rise and fall edge in pJ (V^2 pF), as Liberty's
+# rise_power and fall_power name them; the bound of an energy is ENERGY_PERCENT of
+# its value or ENERGY_FLOOR_PJ, whichever is more
+ENERGY_TABLES = ["rise_power", "fall_power"]
+ENERGY_PERCENT = 10.0
+ENERGY_FLOOR_PJ = 0.001
 
 
 def arc_name(arc: dict) -> str:
