@@ -516,6 +516,9 @@ def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Pa
         failures = check_capacitance(cells, corner, build, kit, folder, pending)
     elif name == "leakage":
         failures = check_leakage(cells, corner, build)
+    elif name == "toggle":
+        from .toggle import check_toggle
+        failures = check_toggle(cells, corner, build, kit, folder, pending)
     else:
         raise CheckError(f"unknown check {name}")
     for failure in failures:
