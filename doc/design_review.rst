@@ -79,7 +79,12 @@ The findings are listed in the following table.
      - Dropping a side input from a when changes no table value, so sign-off would
        not catch it.
      - chelm check toggle toggles the related pin in every state each when admits.
-     - Not built (``check:toggle`` and ``fault:when_literal_dropped``).
+     - ``chelm check toggle`` in ``make check`` (doc/toggle_decks.rst);
+       ``tests/test_toggle.py`` passes an arc at 90.1% of vdd and fails it at 89.9%,
+       passes a non-arc at 9.9% and fails it at 10.1%, fails a wider when before and
+       after its simulation, and compares one latch copy with a direct deck. The [[fault]]
+       entry ``tests/faults/when_literal_dropped.patch`` is caught by the state
+       SLEEP=1 of the isobufsrc_4 A to X arc (section 5 of doc/toggle_decks.rst).
    * - R7
      - fatal
      - Three corners overran the 60-minute CI bound on 2 cores.

@@ -53,12 +53,28 @@ def read_toml(path: Path) -> dict:
         return tomllib.load(stream)
 
 
-def make_variables(command: str) -> dict:
-    """Variables of a 'make lib VAR=value ...' fault build."""
+def make_variables(command: str, target: str = "lib") -> dict:
+    """Variables of a 'make TARGET VAR=value ...' fault build or command."""
     words = shlex.split(command)
-    if words[:2] != ["make", "lib"] or not all("=" in w for w in words[2:]):
-        raise ValueError(f"fault build {command!r} is not 'make lib VAR=value ...'")
+    if words[:2] != ["make", target] or not all("=" in w for w in words[2:]):
+        raise ValueError(f"fault {command!r} is not 'make {target} VAR=value ...'")
     return dict(word.split("=", 1) for word in words[2:])
+
+
+def fault_aim(root: Path, fault: dict) -> tuple[str, str] | None:
+    """Cell and corner of a planted fault: those of the item it fails or, for a fault
+    caught by an own check, of the one cell and the corner that the check's command
+    takes. None where they cannot be read."""
+    if "command" in fault:
+        variables = make_variables(fault["command"], "toggle")
+        listed = variables.get("CELLS")
+        cells = read_cells(root / listed) if listed else []
+        if len(cells) != 1 or "CORNER" not in variables or not fault.get("says"):
+            return None
+        return cells[0], variables["CORNER"]
+    _, _, item = fault.get("fails", "").partition(":")
+    parts = item.split("/")
+    return (parts[0], parts[1]) if len(parts) >= 2 else None
 
 
 # ----------------------------------------------------------------------------
@@ -103,13 +119,13 @@ def fault_faults(root: Path, config: dict, where: str, corner: str, cells: list[
     if config.get("fault") and corner != FAULT_CORNER:
         faults.append(f"{where}: holds planted faults; they stand in the {FAULT_CORNER} set only")
     for fault in config.get("fault", []):
-        _, _, item = fault.get("fails", "").partition(":")
-        parts = item.split("/")
-        if len(parts) < 2:
-            faults.append(f"{where}: fault {fault.get('patch')} fails {fault.get('fails')!r}, "
-                          "which names no cell and corner")
+        aim = fault_aim(root, fault)
+        if aim is None:
+            faults.append(f"{where}: fault {fault.get('patch')} fails "
+                          f"{fault.get('fails', fault.get('command'))!r}, which names no cell "
+                          "and corner")
             continue
-        cell, at = parts[:2]
+        cell, at = aim
         variables = make_variables(fault.get("build", ""))
         rebuilt = read_cells(root / variables["REBUILD"]) if "REBUILD" in variables else None
         if at != corner:
@@ -242,6 +258,12 @@ def test_ci_builds_every_cell_at_tt_and_the_sample_at_ff_and_ss():
      "rebuilds every cell, not only sky130_fd_sc_hd__lpflow_isobufsrc_4"),
     ("signoff/tt/chelm.toml", "CORNER=tt_025C_1v80 REBUILD", "CORNER=ff_n40C_1v95 REBUILD",
      "rebuilds at ff_n40C_1v95, not tt_025C_1v80"),
+    ("signoff/tt/chelm.toml", "command = \"make toggle CORNER=tt_025C_1v80 CELLS=",
+     "command = \"make toggle CORNER=ff_n40C_1v95 CELLS=",
+     "when_literal_dropped.patch is aimed at ff_n40C_1v95, the set is tt_025C_1v80"),
+    ("signoff/tt/chelm.toml", " CELLS=cells/isobufsrc_4.txt\"", " CELLS=cells/lpflow6.txt\"",
+     "when_literal_dropped.patch fails 'make toggle CORNER=tt_025C_1v80 "
+     "CELLS=cells/lpflow6.txt', which names no cell and corner"),
     ("signoff/tt/chelm.toml", 'name    = "chelm-tt"', 'name    = "chelm_tt"',
      "not a file chelm.toml named chelm-VARIANT"),
     ("signoff/ss/chelm.toml", 'name    = "chelm-ss"', 'name    = "chelm-ff"',

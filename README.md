@@ -17,9 +17,9 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
-`chelm check written`, `capacitance` and `leakage` are the project's own checks
-on the written library, and `chelm report arcs` lists where the discovered arcs
-differ from the kit's Liberty.
+`chelm check written`, `capacitance`, `leakage` and `toggle` are the project's own
+checks on the written library, and `chelm report arcs` lists where the discovered
+arcs differ from the kit's Liberty.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
@@ -88,6 +88,15 @@ its old level by more than 10% of VDD. The resolution of every written entry is
 1.4 ps or finer at tt_025C_1v80 (the final bracket of the search), and the
 Liberty file states it in a comment of the cell group. The rounds of the search
 run beside the device, leakage and arc decks of `chelm sample`.
+
+`chelm check toggle` pulses every input of each cell in every state of its other
+inputs, and of the stored value where a latch holds, in one transient a cell and
+corner (doc/toggle_decks.rst). Each output must swing 90% of VDD or more in every
+state that the written when of its arc admits, and stay within 10% of VDD of a
+rail in every other state, those of input and output pairs with no arc included.
+The whens are parsed from the written library, so a when that has lost a literal
+fails on the state it wrongly admits, as the planted fault
+`tests/faults/when_literal_dropped.patch` shows.
 
 max_capacitance of an output is the load at which the modelled output
 transition reaches the kit header's default_max_transition (1.5 ns), compared
@@ -267,4 +276,5 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/arc_decks.rst | the arc sessions, their cache, windows, step control, noise floor and cost |
 | doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
 | doc/constraint_decks.rst | the latch's setup, hold and pulse-width decks, their search and cost |
+| doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
