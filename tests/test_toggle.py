@@ -400,3 +400,17 @@ def test_a_latch_copy_agrees_with_a_direct_run_of_its_state(tmp_path):
     assert swapped["q_high"] - swapped["q_low"] < 0.1 * VDD
     for what in ("start", "high", "low"):
         assert toggled[what] == pytest.approx(direct[f"q_{what}"], abs=0.005), what
+
+
+def test_the_command_fails_on_a_missing_library(tmp_path, capsys):
+    from chelm.cli import main
+    (tmp_path / "discover").mkdir()
+    (tmp_path / "discover" / f"{ISOLATION}.json").write_text(json.dumps(ISOLATION_DATA))
+    (tmp_path / "cells.txt").write_text(f"{ISOLATION} built\n")
+    folder = lib_tree(tmp_path)
+    (folder / "chelm.lib").unlink()
+    code = main(["--build", str(tmp_path), "check", "toggle", "--cells",
+                 str(tmp_path / "cells.txt"), "--lib", str(tmp_path / "lib"), "--pending",
+                 str(tmp_path / "pending")])
+    assert code == 2
+    assert "chelm.lib is missing" in capsys.readouterr().err

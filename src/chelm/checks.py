@@ -516,11 +516,12 @@ def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Pa
         failures = check_capacitance(cells, corner, build, kit, folder, pending)
     elif name == "leakage":
         failures = check_leakage(cells, corner, build)
-    elif name == "toggle":
-        from .toggle import check_toggle
-        failures = check_toggle(cells, corner, build, kit, folder, pending)
     else:
         raise CheckError(f"unknown check {name}")
+    return report(name, failures)
+
+
+def report(name: str, failures: list[str]) -> bool:
     for failure in failures:
         print(f"FAIL {failure}")
     print(f"check {name}: {'FAIL' if failures else 'PASS'}")

@@ -198,8 +198,14 @@ def command_check(args, kit):
     from . import checks
     from .library import lib_folder
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    failed = checks.run(args.name, cells, args.corner, args.build, kit, Path(args.pending),
-                        lib_folder(args.build, args.corner, args.lib))
+    folder = lib_folder(args.build, args.corner, args.lib)
+    if args.name == "toggle":
+        from .toggle import check_toggle
+        failures = check_toggle(cells, args.corner, args.build, kit, folder, Path(args.pending))
+        failed = checks.report(args.name, failures)
+    else:
+        failed = checks.run(args.name, cells, args.corner, args.build, kit, Path(args.pending),
+                            folder)
     sys.exit(1 if failed else 0)
 
 
