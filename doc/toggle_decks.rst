@@ -183,6 +183,12 @@ The latch gives the expected pattern. D pulsed with SLEEP_B low moves no Q for
 either stored value, and SLEEP_B pulsed high moves Q only where D differs from
 the stored value.
 
+The check was also run at ss_100C_1v60 on the cells of
+``cells/corner_sample.txt`` (``make check``) and at ff_n40C_1v95 on
+lpflow_clkinvkapwr_2 and lpflow_isobufsrc_4, the only cells built at ff for that
+run, and every claim passed. The least arc swing was 102.2% of vdd (the latch at
+ss) and the largest non-arc swing 1.6% (isobufsrc_4 A with SLEEP=1 at ss).
+
 5. Planted fault
 ================
 
@@ -199,3 +205,8 @@ and it passes on the clean tree.
    FAIL sky130_fd_sc_hd__lpflow_isobufsrc_4 A-X SLEEP=1: admitted by the when, but X swings 2.2% of VDD, under 90%
    FAIL sky130_fd_sc_hd__lpflow_isobufsrc_4 SLEEP-X A=0: admitted by the when, but X swings 1.1% of VDD, under 90%
    check toggle: FAIL
+
+The entry's ``says`` is the fixed part of the first of these lines.
+``signoff run signoff/tt/chelm.toml --only faults`` on the tt_025C_1v80 build of
+every cell passed all three planted faults in 98 s, this one with the command's
+exit status 2 and that line printed.

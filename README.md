@@ -241,7 +241,7 @@ each release. The configurations are listed in the following table.
 
 | configuration | name | corner with a library | cells | planted faults |
 |---|---|---|---|---|
-| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | both, each rebuilding isobufsrc_4 at tt_025C_1v80 |
+| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | all three, each rebuilding isobufsrc_4 at tt_025C_1v80 |
 | signoff/ff/chelm.toml | chelm-ff | ff_n40C_1v95 | cells/corner_sample.txt | none |
 | signoff/ss/chelm.toml | chelm-ss | ss_100C_1v60 | cells/corner_sample.txt | none |
 | signoff/chelm.toml | chelm | all three | cells/lpflow6.txt | none |
