@@ -518,6 +518,10 @@ def run(name: str, cells: list[dict], corner: str, build: Path, kit, pending: Pa
         failures = check_leakage(cells, corner, build)
     else:
         raise CheckError(f"unknown check {name}")
+    return report(name, failures)
+
+
+def report(name: str, failures: list[str]) -> bool:
     for failure in failures:
         print(f"FAIL {failure}")
     print(f"check {name}: {'FAIL' if failures else 'PASS'}")
