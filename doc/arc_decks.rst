@@ -97,7 +97,7 @@ to opposite stored values. The following table lists them.
    * - copy
      - D
      - Q stored
-     - storage nets set by ``.ic``
+     - storage nets preset
      - Q edge
      - stages from SLEEP_B to Q
    * - s0
@@ -113,16 +113,20 @@ to opposite stored values. The following table lists them.
      - fall
      - a_27_47#, a_476_47#, Q
 
-The side inputs of a copy come from the arc's state, and the ``.ic`` levels are
-discovery's storage levels for the copy's stored Q, times vdd. ngspice holds an
-``.ic`` node at its level while it finds the DC operating point and releases it
-when the transient starts, so each copy starts closed on its preset value, and
-the presets hold through ``reset`` for every point of a session. The deck writer
-reads the ``.ic`` lines of the circuit back and compares them with the arc's
-states. It refuses a circuit in which a storage net of a preset copy has no
-``.ic``, a level lies more than 0.5% of vdd from the stored level, two copies
-store the same value, a copy stores another value than its state, or an
-``.ic`` names any other node. Each preset copy also measures its output at T1,
+The side inputs of a copy come from the arc's state, and the preset levels are
+discovery's storage levels for the copy's stored Q, times vdd. Each storage net
+of a preset copy has a behavioural source that pulls it to its level through
+1 mS while a control source is 1 and lets it go between 1 ps and 2 ps, before
+any input moves. The pull holds the net through the DC operating point, so each
+copy starts closed on its preset value for every point of a session. An ``.ic``
+or ``.nodeset`` on those nets was tried first: at ff_n40C_1v95 even one of them
+sent ngspice 45 to dynamic gmin stepping, a fallback that a session refuses,
+while the released pull converges directly. The deck writer reads the preset
+lines of the circuit back and compares them with the arc's states. It refuses a
+circuit in which a storage net of a preset copy has no preset, a level lies more
+than 0.5% of vdd from the stored level, two copies store the same value, a copy
+stores another value than its state, a preset names any other node, or any
+``.ic`` or ``.nodeset`` line is present. Each preset copy also measures its output at T1,
 and a point whose output then lies more than 0.5% of vdd from the rail its edge
 leaves is an error that names the copy.
 

@@ -21,8 +21,14 @@ The grid is the kit's constraint grid of the corner (index_1 the enable slew,
 index_2 the data slew), indices only. Every ramp is a straight line whose 20% to
 80% time is the index slew, and offsets, widths and delays are taken between
 50% points. Q drives the smallest load of the kit's delay grid of Q. Each copy
-starts from its DC operating point with the storage nets preset by .ic to the
-discovered levels of Q's old value.
+starts from its DC operating point. A pulse-width copy starts closed, so its
+storage nets are preset to the discovered levels of Q's old value by a pull that
+is released at 2 ps (doc/arc_decks.rst). Setup and hold copies start open, so
+their operating point is unique and they carry no preset, because at
+ff_n40C_1v95 even a preset that agrees with the open latch sent ngspice to gmin
+stepping. A pulse width is searched down to 1 ps, and where 1 ps already passes
+(ff_n40C_1v95 at the slowest enable ramp, whose 50% points meet near the peak
+of the pulse) 1 ps is written with no finer resolution.
 
 2. Copies
 =========

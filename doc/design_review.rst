@@ -103,7 +103,7 @@ The findings are listed in the following table.
      - serious
      - The enable arc moves Q once a pulse, and a leak operating point settles Q to D.
      - Two preset copies a point; .nodeset for stored leakage states.
-     - ``tests/test_enable_arc.py`` refuses a deck whose .ic is missing or stores
+     - ``tests/test_enable_arc.py`` refuses a deck whose preset is missing or stores
        one value twice, and a copy that did not start at its stored value; one
        point agrees with a direct deck. The leak deck sets .nodeset on the storage nets of every holding latch state
        and refuses a copy that settled off its stored levels
@@ -424,8 +424,8 @@ following table, in its order, with the fix taken.
      - minor
      - A DC start leaves the latch's stored value undefined; and a fallback that
        starts only once CI has passed 45 minutes comes after the failure.
-     - The latch's enable-arc and constraint copies are preset by ``.ic`` on the
-       storage nets. The fallback is chosen from measured
+     - The latch's enable-arc, pulse-width and toggle copies are preset on the
+       storage nets by a pull released at 2 ps. The fallback is chosen from measured
        2-core step times before a run nears the limit.
      - The step times of the run of record (doc/arc_decks.rst section 5).
 

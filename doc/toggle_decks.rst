@@ -18,8 +18,8 @@ not catch one that has lost a literal.
 A cell and corner is one session holding one transient. The transient holds one
 copy of the cell for each pulsed pin and state. Every copy starts from its own DC
 operating point, and a latch that holds its value through the pulse has its
-storage nets preset by .ic to the levels that discovery gives for the stored
-value. The stimulus and load are fixed, and the stop time is counted from them, so
+storage nets preset to the levels that discovery gives for the stored value by
+a pull released at 2 ps (doc/arc_decks.rst). The stimulus and load are fixed, and the stop time is counted from them, so
 no copy depends on the others or on the fitted drive. They are given in the
 following table.
 

@@ -13,7 +13,7 @@ from .kit import corner_of, subckt_ports
 from .liberty import CONSTRAINT_TYPES, _text
 from .library import lib_folder
 from .spice import Pool, Run, Session, include_path
-from .spice.arc import STEPS
+from .spice.arc import PRESET_SOURCE, STEPS, preset_line
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -347,7 +347,7 @@ def _node(copy: Copy, output: str) -> str:
 
 def toggle_session(data: dict, copies: list[Copy], corner_name: str, kit) -> Session:
     """One circuit of every copy and one transient. Each copy starts from its own DC
-    operating point, a holding latch with its storage nets preset by .ic."""
+    operating point, a holding latch with its storage nets preset until PRESET_RELEASE."""
     cell, netlist = data["cell"], Path(data["netlist"])
     corner = corner_of(corner_name)
     vdd = corner["vdd"]
@@ -380,9 +380,13 @@ def toggle_session(data: dict, copies: list[Copy], corner_name: str, kit) -> Ses
         if copy.stored is not None:
             levels = latch["stored"][str(copy.stored)]
             text += Template((DECKS / "arc_preset.sp").read_text()).substitute(
-                pin=latch["state_pin"], stored=copy.stored, levels=" ".join(
-                    f"v(x{copy.index}.{net})={levels[net] * vdd:g}" for net in latch["storage"]))
+                pin=latch["state_pin"], stored=copy.stored, presets="\n".join(
+                    preset_line(f"{copy.index}_{k}", f"x{copy.index}.{net}",
+                                f"{levels[net] * vdd:g}")
+                    for k, net in enumerate(latch["storage"])))
         blocks.append(text)
+    if any(copy.stored is not None for copy in copies):
+        blocks.append(f"* release of the presets\n{PRESET_SOURCE}\n")
     circuit = Template((DECKS / "toggle.sp").read_text()).substitute(
         title=f"{cell} toggles at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"], netlist=include_path(netlist),

@@ -76,7 +76,7 @@ unchanged build starts no ngspice process and fits nothing.
 The latch lpflow_inputisolatch_1 is discovered from its loop of two clocked
 inverters (data_in D, enable SLEEP_B, open high). Its D to Q arc is sampled with
 SLEEP_B tied high like a combinational arc. Its SLEEP_B to Q arc moves Q once a
-pulse, so each point holds two copies preset by .ic on the storage nets to
+pulse, so each point holds two copies whose storage nets are preset to
 opposite stored values, one giving Q rise and the other Q fall, and a copy that
 did not start at its value fails the run. Setup, hold and minimum pulse width
 are measured directly, not modelled, on the kit's constraint index grid of the
