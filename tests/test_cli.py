@@ -165,6 +165,7 @@ def stub_sample(tmp_path, monkeypatch) -> Path:
     cell list it reads."""
     import chelm.leakage
     import chelm.model
+    import chelm.pin_energy
     import chelm.sample
     import chelm.spice
     path = tmp_path / "list.txt"
@@ -174,6 +175,7 @@ def stub_sample(tmp_path, monkeypatch) -> Path:
     monkeypatch.setattr(chelm.sample, "sample_devices", lambda *args, **kwargs: None)
     monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
     monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
+    monkeypatch.setattr(chelm.pin_energy, "sample_pin_energy", lambda *args, **kwargs: [])
     return path
 
 

@@ -100,6 +100,7 @@ def command_sample(args, kit):
     from . import spice
     from .leakage import sample_leakage
     from .model import fit_devices
+    from .pin_energy import sample_pin_energy
     from .sample import sample_arcs, sample_devices
     from .constraints import ConstraintSearch, SearchPool
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
@@ -114,6 +115,8 @@ def command_sample(args, kit):
     fit_devices(args.corner, args.build)
     if not args.grid:
         print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit, pool=pool)}")
+        for line in sample_pin_energy(cells, args.corner, args.build, kit, pool=pool):
+            print(line)
     report = sample_arcs(cells, args.corner, args.build, kit,
                          kind="grid" if args.grid else "arc", pool=pool, count=args.n,
                          regression=args.regression, noise=not args.grid,
