@@ -424,3 +424,64 @@ A run taken from the cache counts the core-seconds of the run that made it.
      - 447.0 s
      - 973.9 s
      - 0.46
+
+8. Energy
+=========
+
+The internal energy of each output edge (rise_power and fall_power, in pJ, as
+the arc decks measure it) is modelled in the same two layers over the same
+training points, and the rounds of section 2 serve both. The bound of an energy
+is 10% of its value or 0.001 pJ, whichever is larger.
+
+The staged Elmore form describes a delay, not an energy, so the physical layer
+of an energy is the plane
+
+    E = a + b t + c C + d t C
+
+fitted by weighted least squares, each point weighted by its own energy bound.
+The load's own charge is taken out of the measured energy, so what is left is
+drawn by the cell itself. The constant term holds the charge of the internal
+nodes and of the output's own diffusion, which every edge moves once. The short
+circuit current flows while the input ramp crosses the window in which both
+networks conduct, so its charge grows with t. How long that window stays open
+depends on how fast the output moves away, which the load sets, so the product
+term carries the share of the short circuit that a slow output prolongs, and the
+c C term carries what little of the load's charge the window misses. A plane in
+t and C with their product is exactly what a bilinear table holds, so where
+the energy follows the physical layer the written table reads back without
+interpolation error, and the tables are written on the grid that the timing
+tables of the arc refine (section 2) with no rows or columns of their own.
+
+The correction is the Gaussian process of section 1 on the plane's residual in
+units of the energy bound, (y − p) / max(10% of \|y\|, 0.001 pJ). The log space
+is not offered, because a fall energy can lie near zero or below it. A residual
+of 9.5 bounds or more is refused, for the reason given in section 1. The lower
+bound of the white-noise term is the square of the energy noise floor that
+``chelm sample`` wrote for the arc and table, as a share of the energy bound,
+and a noise record without an energy entry, or with a garbled one, fails the fit
+with the table named. The five-fold cross-validation is that of section 1, with
+the plane refitted on the other folds.
+
+Each fit file holds both energy tables beside the four timing tables, each with
+its bound, every term of both layers and its judgement on the held-out and
+regression points. ``chelm fit`` prints the held-out worst of rise_power and
+fall_power as a share of the energy bound beside the timing worst. In the rounds
+the latent deviation of each energy table, over its own bound, joins that of the
+timing tables at every candidate, so the stop ratio and the choice of points
+take the least sure of the six tables. A judge is scored in all six tables, each
+against its own bound. The round counts, the limits and the stop rule are those
+of section 2.
+
+An arc's internal_power group is written only when its timing group is written
+and its energy tables, read back bilinearly, lie within the energy bound at every
+held-out and regression point. Otherwise the group is left out, its error is
+recorded in omitted.json, and the output has no internal_power from that pin,
+which ``chelm check written`` accepts only while the corner's energy row stands
+in signoff/pending.
+
+Tests fit made-up energy surfaces: a plane with a broad bend is recovered within
+its bound on a grid of 81 points, and with the plane's coefficients forced a
+quarter low, which puts the physical layer alone more than a bound off at the
+held-out points, the correction still brings both tables within the bound. No
+figure from the project's own ngspice runs is given here yet, because the arc
+decks of this commit do not measure energy.

@@ -17,8 +17,11 @@ from chelm.liberty import cell_group, library_group, merge, table_shapes, write_
 from chelm.library import arc_timing, cell_record, models_of, output_limit
 from chelm.model import fit_path
 from chelm.points import sobol_points
-from chelm.records import samples_path, write_rows
+from chelm.fit import fit_energy
+from chelm.records import ENERGY_TABLES, samples_path, write_rows
+from chelm.written import energy_models_of
 
+from energy_rows import add_energy, plane
 from test_fit import LOADS, PHYSICS, SLEWS, lecture, rows_from
 
 CORNER = "tt_025C_1v80"
@@ -29,10 +32,11 @@ ARCS = [
     {"related_pin": "SLEEP", "pin": "X", "timing_sense": "positive_unate",
      "timing_type": "combinational", "when": "!A", "sdf_cond": "A == 1'b0"},
 ]
-CELLS = [{"cell": CELL, "arcs": ARCS}]
 STATES = [{"when": "!A&!SLEEP", "power_nw": 0.0123}, {"when": "!A&SLEEP", "power_nw": 0.0045},
           {"when": "A&!SLEEP", "power_nw": 0.0031}, {"when": "A&SLEEP", "power_nw": 0.0052}]
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
+CELLS = [{"cell": CELL, "arcs": ARCS, "pg_pins": PG_PINS,
+          "pins": {"X": {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}}}]
 
 
 def grids(cell, related_pin, pin):
@@ -43,15 +47,21 @@ def slower(slew, load):
     return 1.3 * lecture(slew, load)
 
 
-def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=None):
-    """Samples, fit files, leakage fit, a written library, omitted.json and a pending list."""
-    timing, omitted, transitions = [], [], []
+def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=None,
+               energy=False):
+    """Samples, fit files, leakage fit, a written library, omitted.json and a pending list.
+    With energy, each arc's energy is fitted and its internal_power group written, and
+    the energy row is not pending."""
+    timing, omitted, transitions, powers = [], [], [], []
     for arc, function in zip(ARCS, (lecture, slower)):
         name = f"{arc['related_pin']}-{arc['pin']}"
-        samples = rows_from(function, sobol_points(SLEWS, LOADS))
+        samples = add_energy(rows_from(function, sobol_points(SLEWS, LOADS)), plane)
         write_rows(tmp_path / CORNER / "samples" / f"{CELL}.{name}.csv", samples)
         result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
         result.update({"cell": CELL, "arc": name, "corner": CORNER})
+        if energy:
+            train = [r for r in samples if r["role"] == "train"]
+            result["energy"] = {t: fit_energy(train, t, 0.01) for t in ENERGY_TABLES}
         path = tmp_path / CORNER / "fit" / f"{CELL}.{name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(result))
@@ -62,6 +72,11 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
         group, missed = arc_timing(arc, result, SLEWS, LOADS, samples)
         assert missed is None
         timing.append(group)
+        if energy:
+            power, missed = library.arc_power(arc, result, group, samples,
+                                              energy_models_of(result), None)
+            assert missed is None
+            powers.append(power)
         transitions += models_of(result)[2:]
     (tmp_path / CORNER / "fit" / "leakage.json").write_text(
         json.dumps({"corner": CORNER, "states": {CELL: STATES}}))
@@ -71,7 +86,7 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
               "related_ground_pin": "VGND"} for pin in ("A", "SLEEP")}}
     record["pins"]["X"] = {"direction": "output", "function": "(A) | (SLEEP)",
                            "related_power_pin": "VPWR", "related_ground_pin": "VGND",
-                           "timing": timing}
+                           "internal_power": powers, "timing": timing}
     if timing:
         record["pins"]["X"]["max_capacitance"], _ = output_limit(
             "X", transitions, [(SLEWS, LOADS)] * len(timing), 1.5)
@@ -93,7 +108,7 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "omitted.json").write_text(json.dumps(omitted))
     pending = tmp_path / "pending"
-    pending.write_text(f"energy:{CORNER}  no internal_power yet\n" + rows)
+    pending.write_text(("" if energy else f"energy:{CORNER}  no internal_power yet\n") + rows)
     return pending
 
 
@@ -178,7 +193,8 @@ def test_a_written_arc_whose_tables_miss_a_regression_point_fails(tmp_path):
     text = path.read_text().splitlines()
     slew, load = 1.2, 0.3
     text.append(",".join([f"{slew}", f"{load}", "regression"]
-                         + [f"{1.08 * lecture(slew, load)}"] * 4))
+                         + [f"{1.08 * lecture(slew, load)}"] * 4
+                         + [f"{plane(slew, load, t)}" for t in ENERGY_TABLES]))
     path.write_text("\n".join(text) + "\n")
     failures = check(tmp_path, pending)
     assert any("misses by" in f and "regression point" in f for f in failures)
@@ -435,15 +451,105 @@ def test_left_out_leakage_needs_its_row_and_no_groups(tmp_path):
 def test_energy_row_stands_while_a_written_cell_has_no_internal_power(tmp_path):
     pending = build_tree(tmp_path)
     pending.write_text("")
-    assert check(tmp_path, pending) == [f"energy:{CORNER}: {CELL} written without "
-                                        f"internal_power, and not in {pending}"]
+    assert check(tmp_path, pending) == [f"energy:{CORNER}: {CELL} A-X, {CELL} SLEEP-X written "
+                                        f"without internal_power, and not in {pending}"]
 
-    pending.write_text(f"energy:{CORNER}  no internal_power yet\n")
-    edit_library(tmp_path, 'direction : output;',
-                 'direction : output;\n      internal_power () {\n        related_pin : "A";\n'
-                 '      }')
+
+# ----------------------------------------------------------------------------
+# internal_power groups
+# ----------------------------------------------------------------------------
+def test_a_tree_with_every_energy_group_passes(tmp_path):
+    assert check(tmp_path, build_tree(tmp_path, energy=True)) == []
+
+
+def test_the_energy_row_leaves_pending_once_every_group_is_written(tmp_path):
+    pending = build_tree(tmp_path, energy=True, rows=f"energy:{CORNER}  stale\n")
     assert check(tmp_path, pending) == [f"energy:{CORNER}: every written cell has "
                                         f"internal_power, but the row is still in {pending}"]
+
+
+def test_an_output_without_its_energy_group_fails(tmp_path):
+    pending = build_tree(tmp_path, energy=True,
+                         record_hook=lambda r: r["pins"]["X"]["internal_power"].pop(1))
+    assert check(tmp_path, pending) == [f"energy:{CORNER}: {CELL} SLEEP-X written without "
+                                        f"internal_power, and not in {pending}"]
+    pending.write_text(f"energy:{CORNER}  SLEEP-X is left out\n")
+    assert check(tmp_path, pending) == []
+
+
+def test_an_energy_table_off_its_model_fails(tmp_path):
+    def change(record):
+        record["pins"]["X"]["internal_power"][0]["fall_power"][2][3] *= 1.001
+
+    failures = check(tmp_path, build_tree(tmp_path, energy=True, record_hook=change))
+    assert failures == [f"{arc_key(CORNER, CELL, 'A-X')}: fall_power values differ from its "
+                        "model on the grid"]
+
+
+def test_an_energy_group_off_the_timing_grid_fails(tmp_path):
+    def change(record):
+        group = record["pins"]["X"]["internal_power"][1]
+        group["index_2"] = [c * 1.01 for c in group["index_2"]]
+
+    failures = check(tmp_path, build_tree(tmp_path, energy=True, record_hook=change))
+    assert f"{arc_key(CORNER, CELL, 'SLEEP-X')}: rise_power index is not the grid of the " \
+           "arc's timing tables" in failures
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("when", "SLEEP", "internal_power when is 'SLEEP', discovery gives '!SLEEP'"),
+    ("related_pg_pin", "VPWR", "internal_power related_pg_pin is 'VPWR', not ''"),
+])
+def test_an_energy_group_with_a_wrong_attribute_fails(tmp_path, key, value, message):
+    def change(record):
+        record["pins"]["X"]["internal_power"][0][key] = value
+
+    failures = check(tmp_path, build_tree(tmp_path, energy=True, record_hook=change))
+    assert failures == [f"{arc_key(CORNER, CELL, 'A-X')}: {message}"]
+
+
+def test_an_energy_group_on_a_pin_without_its_arc_fails(tmp_path):
+    def keep(record):
+        power = copy.deepcopy(record["pins"]["X"]["internal_power"][0])
+        record["pins"]["X"]["internal_power"].append(dict(power, related_pin="SLEEP"))
+
+    pending = build_tree(tmp_path, energy=True, left_out=["SLEEP-X"], record_hook=keep,
+                         rows=f"{arc_key(CORNER, CELL, 'SLEEP-X')}  left out, 6%\n")
+    assert check(tmp_path, pending) == [f"{CELL}: internal_power group from SLEEP to X, but "
+                                        "no written arc"]
+
+
+def test_a_left_out_energy_group_needs_a_real_miss(tmp_path):
+    pending = build_tree(tmp_path, energy=True,
+                         record_hook=lambda r: r["pins"]["X"]["internal_power"].pop(0),
+                         rows=f"energy:{CORNER}  A-X is left out\n")
+    omitted = tmp_path / "lib" / CORNER / "omitted.json"
+    entry = {"cell": CELL, "arc": "A-X", "group": "internal_power", "table": "rise_power",
+             "worst_ratio": 1.01}
+    omitted.write_text(json.dumps([entry]))
+    assert check(tmp_path, pending) == []
+    omitted.write_text(json.dumps([dict(entry, worst_ratio=0.99)]))
+    assert check(tmp_path, pending) == [f"{arc_key(CORNER, CELL, 'A-X')}: internal_power left "
+                                        "out at 0.990 of the bound"]
+
+
+def test_a_written_energy_group_that_is_left_out_fails(tmp_path):
+    pending = build_tree(tmp_path, energy=True)
+    (tmp_path / "lib" / CORNER / "omitted.json").write_text(json.dumps([
+        {"cell": CELL, "arc": "SLEEP-X", "group": "internal_power", "table": "fall_power",
+         "worst_ratio": 1.3}]))
+    assert check(tmp_path, pending) == [f"{arc_key(CORNER, CELL, 'SLEEP-X')}: internal_power "
+                                        "written, but omitted.json leaves it out"]
+
+
+def test_an_energy_group_without_its_fit_entry_fails(tmp_path):
+    pending = build_tree(tmp_path, energy=True)
+    path = tmp_path / CORNER / "fit" / f"{CELL}.A-X.json"
+    result = json.loads(path.read_text())
+    result["energy"]["rise_power"].pop("process")
+    path.write_text(json.dumps(result))
+    failures = check(tmp_path, pending)
+    assert len(failures) == 1 and "internal_power cannot be judged: rise_power:" in failures[0]
 
 
 # ----------------------------------------------------------------------------

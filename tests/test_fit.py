@@ -10,6 +10,7 @@ import pytest
 from chelm.fit import (LN2, TABLES, bound, fit_arc, fit_plain, fit_table, predictor, score, summary,
                        worst)
 from chelm.points import sobol_points
+from energy_rows import add_energy, energy_noise
 
 PHYSICS = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
 
@@ -247,8 +248,8 @@ def test_each_plain_table_is_fitted_on_its_own_edge():
 
 def test_each_two_layer_table_and_its_lecture_form_take_their_own_edge():
     rows = unequal_edges(sobol_points(SLEWS, LOADS))
-    result = fit_arc(rows, {"rise": RISE, "fall": FALL},
-                     {t: {"ns": 0.0, "share": 0.01} for t in TABLES})
+    result = fit_arc(add_energy(rows), {"rise": RISE, "fall": FALL},
+                     {**{t: {"ns": 0.0, "share": 0.01} for t in TABLES}, **energy_noise()})
     for table in TABLES:
         entry = result["tables"][table]
         assert entry["physical"]["resistance_kohm"] == edge_of(table)["resistance"], table

@@ -11,7 +11,9 @@ from chelm.rounds import (DEVIATION_POINTS, JUDGES, MIN_ROUNDS, ROUND_POINTS, ST
                           STOP_RATIO, candidates, draw_order, lattice, next_points, pick_judges,
                           places, plan_round, score_judges, stops, strata, worst_judge)
 from chelm.points import Point, sobol_points
-from chelm.records import transient_count
+from chelm.records import ENERGY_TABLES, transient_count
+from chelm.written import energy_tables
+from energy_rows import plane
 from test_rounds import LOADS, PHYSICS, SLEWS, bumped, fake_state, noise_of, rows_at, run_rounds
 
 BOTH = {"rise": PHYSICS, "fall": PHYSICS}
@@ -24,8 +26,12 @@ def linear(slew, load):
     return 0.005 + 0.01 * np.asarray(slew) + 0.02 * np.asarray(load)
 
 
-def written(function):
-    return arc_tables(None, SLEWS, LOADS, [function] * len(TABLES))
+def written(function, energy=plane):
+    """The timing tables of function and the energy tables of energy on its grid."""
+    rows, columns, tables = arc_tables(None, SLEWS, LOADS, [function] * len(TABLES))
+    tables.update(energy_tables(rows, columns, [lambda s, c, t=t: energy(s, c, t)
+                                                for t in ENERGY_TABLES]))
+    return rows, columns, tables
 
 
 def at_share(function, share):

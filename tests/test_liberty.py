@@ -505,3 +505,117 @@ def test_bad_latch_record_fails(change, message):
     change(record)
     with pytest.raises(LibertyError, match=message):
         cell_group(record)
+
+
+# ----------------------------------------------------------------------------
+# internal_power
+# ----------------------------------------------------------------------------
+def _powered():
+    """The inverter with an energy group on Y from A over its timing grid, and the
+    input energy of SLEEP over its own slew with the when of a state where Y holds."""
+    record = copy.deepcopy(INVERTER)
+    arc = _arc(record)
+    record["pins"]["Y"]["internal_power"] = [{
+        "related_pin": "A", "when": arc["when"], "related_pg_pin": "KAPWR",
+        "index_1": arc["index_1"], "index_2": arc["index_2"],
+        "rise_power": [[0.0061, 0.0065, 0.0079], [0.0072, 0.0077, 0.0093],
+                       [0.0154, 0.0161, 0.0188]],
+        "fall_power": [[0.0042, 0.0040, 0.0036], [0.0051, 0.0049, 0.0044],
+                       [0.0117, 0.0112, 0.0101]]}]
+    record["pins"]["SLEEP"]["internal_power"] = [{
+        "when": "A", "index_1": [0.01, 0.1, 1.5],
+        "rise_power": [0.00121, 0.00124, 0.00133], "fall_power": [0.00093, 0.00095, 0.00101]}]
+    return record
+
+
+def _power(record, pin="Y"):
+    return record["pins"][pin]["internal_power"][0]
+
+
+def test_internal_power_round_trips(tmp_path):
+    path = _write(tmp_path, _powered())
+    text = path.read_text()
+    library = parse_liberty(text)
+    assert {str(g.args[0].value) for g in library.get_groups("power_lut_template")} == \
+        {"power_outputs_3_3", "power_inputs_3"}
+    template = library.get_group("power_lut_template", "power_outputs_3_3")
+    assert str(template["variable_1"]) == "input_transition_time"
+    assert str(template["variable_2"]) == "total_output_net_capacitance"
+    cell = library.get_group("cell", "chelm_test__inv_1")
+    output = cell.get_group("pin", "Y").get_group("internal_power")
+    assert str(output["related_pin"].value) == "A"
+    assert str(output["related_pg_pin"].value) == "KAPWR"
+    assert str(output["when"].value) == "!SLEEP"
+    assert np.array_equal(output.get_group("rise_power").get_array("values"),
+                          _power(_powered())["rise_power"])
+    single = cell.get_group("pin", "SLEEP").get_group("internal_power")
+    assert single["related_pin"] is None and str(single["when"].value) == "A"
+    assert np.array_equal(single.get_group("fall_power").get_array("values")[0],
+                          _power(_powered(), "SLEEP")["fall_power"])
+
+
+def test_internal_power_reads_in_opensta_and_yosys(tmp_path):
+    path = _write(tmp_path, _powered())
+    output = _opensta(tmp_path, path)
+    assert "Cell chelm_test__inv_1" in output
+    _yosys(path)
+    merged = tmp_path / "merged.lib"
+    merged.write_text(merge([path, _write(tmp_path, _buffer())]))
+    assert "Imported 2 cell types" in _yosys(merged)
+    _opensta(tmp_path, merged)
+
+
+def test_opensta_takes_the_written_energy(tmp_path):
+    """OpenSTA's report_power of one toggling inverter has an internal part only where
+    the internal_power group is written, so the group is read and not dropped."""
+    found = {}
+    for name, record in (("with", _powered()), ("without", copy.deepcopy(INVERTER))):
+        folder = tmp_path / name
+        folder.mkdir()
+        path = _write(folder, record)
+        verilog = folder / "top.v"
+        verilog.write_text("module top(a, y);\n  input a;\n  output y;\n"
+                           "  chelm_test__inv_1 u1 (.A(a), .SLEEP(1'b0), .Y(y));\nendmodule\n")
+        script = folder / "power.tcl"
+        script.write_text(f"read_liberty {path}\nread_verilog {verilog}\nlink_design top\n"
+                          "create_clock -name clk -period 10\n"
+                          "set_input_transition 0.1 [get_ports a]\n"
+                          "set_load 0.01 [get_ports y]\n"
+                          "set_power_activity -input -activity 0.5\n"
+                          "report_power -digits 6\n")
+        run = subprocess.run([shutil.which("sta"), "-no_init", "-exit", str(script)],
+                             capture_output=True, text=True, timeout=120,
+                             stdin=subprocess.DEVNULL)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0 and "Error" not in output, output
+        line = next(l for l in output.splitlines() if l.split()[:1] == ["Total"])
+        found[name] = float(line.split()[1])
+    assert found["without"] == 0.0
+    assert found["with"] > 0.0
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: _power(r).pop("related_pin"), "related pin None is not a pin"),
+    (lambda r: _power(r).update(related_pin="Y"), "related pin Y is not an input"),
+    (lambda r: _power(r, "SLEEP").update(related_pin="A"), "has no related_pin"),
+    (lambda r: _power(r).update(related_pg_pin="VDD"), "not a pg_pin"),
+    (lambda r: _power(r).pop("index_2"), "index_1 and index_2"),
+    (lambda r: _power(r, "SLEEP").update(index_2=[0.001, 0.01]), "index_1 alone"),
+    (lambda r: _power(r).pop("fall_power"), "has no fall_power"),
+    (lambda r: _power(r)["rise_power"][1].pop(), "rise_power is not 3 by 3"),
+    (lambda r: _power(r, "SLEEP")["rise_power"].pop(), "rise_power is not a row of 3"),
+    (lambda r: _power(r, "SLEEP").update(fall_power=[[0.1, 0.2, 0.3]] * 3), "not a row"),
+    (lambda r: _power(r).update(index_1=[0.01, 1.5, 0.1]), "must rise"),
+    (lambda r: _power(r)["fall_power"][0].__setitem__(0, float("nan")), "not finite"),
+    (lambda r: _power(r).update(when='A"'), "cannot be written"),
+])
+def test_bad_internal_power_fails(change, message):
+    record = _powered()
+    change(record)
+    with pytest.raises(LibertyError, match=message):
+        cell_group(record)
+
+
+def test_internal_power_without_its_template_fails(tmp_path):
+    with pytest.raises(LibertyError, match="uses power template power_inputs_3"):
+        write_cell(tmp_path / "inv.lib", _library([INVERTER]), cell_group(_powered()))

@@ -6,15 +6,16 @@ import json
 import numpy as np
 import pytest
 
-from chelm.fit import TABLES, fit_plain
+from chelm.fit import TABLES, fit_energy, fit_plain
 from chelm.liberty import (LibertyError, cell_comments, cell_group, library_group, merge,
                            table_shapes, write_cell)
 from chelm.library import (limiting_point, max_capacitance, output_limit, output_pin,
                            several_states_an_edge)
 from chelm.model import fit_path
 from chelm.points import sobol_points
-from chelm.records import samples_path, write_rows
+from chelm.records import ENERGY_TABLES, read_rows, samples_path, write_rows
 
+from energy_rows import add_energy, plane
 from test_fit import PHYSICS
 
 SLEWS = [0.01, 0.1, 1.5]
@@ -133,6 +134,7 @@ CELL = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 CORNER = "tt_025C_1v80"
 FIT_SLEWS = [0.01, 0.05, 0.2, 1.5]
 FIT_LOADS = [0.0005, 0.005, 0.05, 0.4]
+PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 OUTPUT = {"function": "(A) | (SLEEP)", "related_power_pin": "VPWR", "related_ground_pin": "VGND"}
 
 
@@ -155,9 +157,12 @@ def write_fit(build, arc, transition_per_pf):
         rows.append({"slew": point.slew, "load": point.load, "role": point.role,
                      **{t: (3.0 * load + 0.3 * point.slew if t.startswith("cell_")
                             else transition_per_pf * load + 0.1 * point.slew) for t in TABLES}})
+    add_energy(rows, plane)
     write_rows(samples_path(build, CORNER, CELL, arc), rows)
     result = fit_plain(rows, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
     result.update({"cell": CELL, "arc": f"{arc['related_pin']}-X", "corner": CORNER})
+    train = [r for r in rows if r["role"] == "train"]
+    result["energy"] = {t: fit_energy(train, t, 0.01) for t in ENERGY_TABLES}
     path = fit_path(build, CORNER, CELL, arc)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result))
@@ -168,10 +173,12 @@ def test_max_capacitance_of_an_output_comes_from_its_transition_tables(tmp_path,
     arcs = [arc_to_x("A"), arc_to_x("SLEEP")]
     for arc, per_pf in zip(arcs, (12.0, 15.0)):
         write_fit(tmp_path, arc, per_pf)
-    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": arcs[::order]}
+    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": arcs[::order], "pg_pins": PG_PINS}
     pin, omitted, note = output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)
     assert omitted == [] and note is None
     assert [t["related_pin"] for t in pin["timing"]] == ["A", "SLEEP"][::order]
+    assert [g["related_pin"] for g in pin["internal_power"]] == ["A", "SLEEP"][::order]
+    assert all("related_pg_pin" not in g for g in pin["internal_power"])
     # SLEEP's transition, 15 (C + 0.002) + 0.1 t, reaches 1.5 ns first at the slowest
     # ramp; the delays, 3 (C + 0.002) + 0.3 t, would not until 0.348 pF
     assert pin["max_capacitance"] == pytest.approx((1.5 - 0.15) / 15.0 - 0.002, rel=1e-4)
@@ -192,6 +199,54 @@ def test_an_arc_of_several_states_an_edge_is_not_written(tmp_path):
     arc = dict(arc_to_x("A"), when="SLEEP|B", states=[{"SLEEP": 1, "B": 0}, {"SLEEP": 0, "B": 1}],
                paths_by_state=[{"rise": [], "fall": []}, {"rise": [], "fall": []}])
     write_fit(tmp_path, arc, 5.0)
-    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": [arc]}
+    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": [arc], "pg_pins": PG_PINS}
     with pytest.raises(ValueError, match="each state needs its own samples"):
+        output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)
+
+
+# ----------------------------------------------------------------------------
+# internal_power
+# ----------------------------------------------------------------------------
+def test_an_output_of_a_cell_with_kapwr_names_its_power_pin(tmp_path):
+    arc = arc_to_x("A")
+    write_fit(tmp_path, arc, 12.0)
+    output = dict(OUTPUT, related_power_pin="KAPWR")
+    data = {"cell": CELL, "pins": {"X": output}, "arcs": [arc],
+            "pg_pins": dict(PG_PINS, KAPWR="backup_power")}
+    pin, omitted, _ = output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)
+    assert omitted == []
+    group = pin["internal_power"][0]
+    assert group["related_pg_pin"] == "KAPWR" and group["when"] == arc["when"]
+    assert (group["index_1"], group["index_2"]) == (pin["timing"][0]["index_1"],
+                                                    pin["timing"][0]["index_2"])
+
+
+def test_an_energy_group_over_its_bound_is_left_out_and_the_arc_kept(tmp_path):
+    arc = arc_to_x("A")
+    write_fit(tmp_path, arc, 12.0)
+    path = samples_path(tmp_path, CORNER, CELL, arc)
+    rows = read_rows(path)
+    held = next(r for r in rows if r["role"] == "held_out")
+    held["rise_power"] *= 1.5
+    write_rows(path, rows)
+    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": [arc], "pg_pins": PG_PINS}
+    pin, omitted, _ = output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)
+    assert len(pin["timing"]) == 1 and pin["internal_power"] == []
+    assert omitted[0]["group"] == "internal_power" and omitted[0]["table"] == "rise_power"
+    assert omitted[0]["worst_ratio"] > 1.0
+
+
+def test_a_fit_file_without_energy_fails_the_lib(tmp_path):
+    arc = arc_to_x("A")
+    write_fit(tmp_path, arc, 12.0)
+    path = fit_path(tmp_path, CORNER, CELL, arc)
+    result = json.loads(path.read_text())
+    result["energy"]["fall_power"]["physical"]["terms"] = ["1", "t"]
+    path.write_text(json.dumps(result))
+    data = {"cell": CELL, "pins": {"X": OUTPUT}, "arcs": [arc], "pg_pins": PG_PINS}
+    with pytest.raises(ValueError, match="garbled: fall_power: energy layer terms"):
+        output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)
+    del result["energy"]
+    path.write_text(json.dumps(result))
+    with pytest.raises(ValueError, match="garbled: the fit has no energy tables"):
         output_pin(data, "X", CORNER, tmp_path, Grids(), 1.5)

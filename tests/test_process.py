@@ -15,11 +15,12 @@ from chelm.fit import TABLES, fit_arc, folds, predictor, split
 from chelm.library import models_of
 from chelm.process import Process, ProcessError, residual, restore, spaces_allowed
 from chelm.points import sobol_points
+from energy_rows import add_energy, energy_noise
 
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.0005, 0.005, 0.05, 0.2, 0.4]
 PHYSICS = {"resistance": 5.0, "self_load": 0.002, "stage_tau": 0.0}
-NOISE = {t: {"ns": 0.0001, "share": 0.01} for t in TABLES}
+NOISE = {**{t: {"ns": 0.0001, "share": 0.01} for t in TABLES}, **energy_noise(0.01)}
 
 
 def bent(slew, load):
@@ -37,7 +38,7 @@ def rows_from(function, points, tables=None):
         values.update({t: float(f(point.slew, point.load)) for t, f in (tables or {}).items()})
         rows.append({"slew": point.slew, "load": point.load, "role": point.role,
                      "round": point.round, **values})
-    return rows
+    return add_energy(rows)
 
 
 # ----------------------------------------------------------------------------

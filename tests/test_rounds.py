@@ -10,6 +10,7 @@ from chelm.process import Process, bound, inputs, noise_bound, restore
 from chelm.rounds import DEVIATION_POINTS, ROUND_POINTS, candidates, choose, next_points, position, state
 from chelm.points import Point, sobol_points
 from chelm.records import transient_count
+from energy_rows import add_energy, energy_noise, plane
 
 SLEWS = [0.01, 0.05, 0.2, 0.6, 1.5]
 LOADS = [0.0005, 0.005, 0.05, 0.2, 0.4]
@@ -27,13 +28,14 @@ def bumped(slew, load, noise=0.0, seed=0):
     return float(value)
 
 
-def rows_at(points, function=bumped):
-    return [{"slew": p.slew, "load": p.load, "role": p.role, "round": p.round,
-             **{t: function(p.slew, p.load) for t in TABLES}} for p in points]
+def rows_at(points, function=bumped, energy=plane):
+    return add_energy([{"slew": p.slew, "load": p.load, "role": p.role, "round": p.round,
+                        **{t: function(p.slew, p.load) for t in TABLES}} for p in points],
+                      energy)
 
 
 def noise_of(share):
-    return {t: {"ns": 0.0, "share": share} for t in TABLES}
+    return {**{t: {"ns": 0.0, "share": share} for t in TABLES}, **energy_noise(share)}
 
 
 # ----------------------------------------------------------------------------
@@ -126,9 +128,9 @@ def bump_rows(table):
     kept = [p for p in lattice if np.hypot(np.log(p[0] / BUMP[0]), np.log(p[1] / BUMP[1])) > 1]
     points = ([Point(s, c, "train") for s, c in kept]
               + [Point(0.03, 0.002, "held_out"), Point(0.9, 0.1, "held_out")])
-    return [{"slew": p.slew, "load": p.load, "role": p.role, "round": 0,
-             **{t: float((hidden_bump if t == table else smooth)(p.slew, p.load))
-                for t in TABLES}} for p in points]
+    return add_energy([{"slew": p.slew, "load": p.load, "role": p.role, "round": 0,
+                        **{t: float((hidden_bump if t == table else smooth)(p.slew, p.load))
+                           for t in TABLES}} for p in points], plane)
 
 
 def first_round_point(table):

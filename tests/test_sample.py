@@ -19,7 +19,7 @@ from chelm.leakage import STACK_DEVICE
 from chelm.model import arc_physics, fit_cells, fit_devices
 from chelm.netlist import read_subckt
 from chelm.points import Point, grid_points, noise_points, sobol_points
-from chelm.records import read_noise, samples_path
+from chelm.records import ENERGY_TABLES, read_noise, samples_path
 from chelm.rounds import ROUND_POINTS
 from chelm.sample import NOISE_LIMIT, check_noise, noise_floor, sample_arcs, sample_devices
 from chelm.spice import Pool, Progress, SimulationError, run_key
@@ -621,7 +621,8 @@ def test_a_written_table_entry_agrees_with_a_direct_run(tmp_path, tt_fits):
     plan = arc_plan("start", cell, Path(data["netlist"]), Job(arc, points, drive(physics)),
                     CORNER, kit, liberty.header, ["start"] * len(points), [STEPS] * len(points))
     rows = collect(plan, quiet_pool(tmp_path).run([plan.session]), corner["vdd"])
-    result = fit_arc(rows, physics, {t: {"ns": 0.0001, "share": 0.01} for t in TABLES})
+    noise = {t: {"ns": 0.0001, "share": 0.01} for t in TABLES}
+    result = fit_arc(rows, physics, dict(noise, **{t: {"share": 0.01} for t in ENERGY_TABLES}))
     index_1, index_2, tables = arc_tables(result, slews, loads)
 
     slew, load = slews[3], loads[3]

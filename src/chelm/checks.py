@@ -16,6 +16,8 @@ from .leakage import check_leakage
 from .liberty import CONSTRAINT_TYPES, _text
 from .library import (arc_tables, judge_tables, judged_points, lib_folder, limiting_point,
                       models_of)
+from .records import ENERGY_TABLES
+from .written import energy_models_of, energy_tables
 from .kit import subckt_ports
 from .model import arc_physics, device_fit, fit_path
 from .points import Point
@@ -140,6 +142,53 @@ def _timing_faults(where: str, timing, arc: dict, result: dict, grids, samples) 
     return faults
 
 
+def _power_faults(where: str, power, arc: dict, result: dict, timing, pg_pin: str | None,
+                  samples) -> list[str]:
+    """One written internal_power group against the arc's when, the output's power pin,
+    and its energy model read on the grid of the arc's timing tables."""
+    faults = []
+    found = {name: ("" if power[name] is None else _text(power[name]))
+             for name in ("when", "related_pg_pin")}
+    if found["when"] != (arc["when"] or ""):
+        faults.append(f"{where}: internal_power when is '{found['when']}', discovery gives "
+                      f"'{arc['when']}'")
+    if found["related_pg_pin"] != (pg_pin or ""):
+        faults.append(f"{where}: internal_power related_pg_pin is '{found['related_pg_pin']}', "
+                      f"not '{pg_pin or ''}'")
+    try:
+        grid = timing.get_groups("cell_rise")[0]
+        rows, columns = grid.get_array("index_1")[0], grid.get_array("index_2")[0]
+        tables = energy_tables(rows, columns, energy_models_of(result))
+    except (IndexError, ValueError) as error:
+        return faults + [f"{where}: internal_power cannot be judged: {error}"]
+    read = {}
+    for table in ENERGY_TABLES:
+        groups = power.get_groups(table)
+        if len(groups) != 1:
+            faults.append(f"{where}: {len(groups)} {table} groups, not one")
+            continue
+        try:
+            index_1, index_2 = groups[0].get_array("index_1")[0], groups[0].get_array("index_2")[0]
+            values = groups[0].get_array("values")
+        except Exception as error:
+            faults.append(f"{where}: {table} cannot be read: {error}")
+            continue
+        if not (_close(index_1, rows) and _close(index_2, columns)):
+            faults.append(f"{where}: {table} index is not the grid of the arc's timing tables")
+        elif not _close(values, tables[table]):
+            faults.append(f"{where}: {table} values differ from its model on the grid")
+        else:
+            read[table] = values
+    if len(read) == len(ENERGY_TABLES):
+        judged = judge_tables(rows, columns, read, judged_points(samples), ENERGY_TABLES)
+        if judged["worst_ratio"] > 1.0:
+            faults.append(f"{where}: written {judged['table']} misses by "
+                          f"{judged['worst_ratio']:.3f} of the energy bound at {judged['role']} "
+                          f"point {judged['worst_at']['slew']:g} ns, "
+                          f"{judged['worst_at']['load']:g} pF")
+    return faults
+
+
 def _leakage_faults(where: str, group, states: list | None) -> list[str]:
     """leakage_power groups of a written cell against the fitted states."""
     written = []
@@ -223,7 +272,10 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
     if not isinstance(omitted, list) or not all(isinstance(m, dict) and "cell" in m
                                                 and "arc" in m for m in omitted):
         raise CheckError(f"{folder / 'omitted.json'} is garbled: not a list of left-out entries")
-    left_out = {arc_key(corner, m["cell"], m["arc"]): m for m in omitted if m["arc"] != "leakage"}
+    left_out = {arc_key(corner, m["cell"], m["arc"]): m for m in omitted
+                if m["arc"] != "leakage" and m.get("group") != "internal_power"}
+    power_out = {arc_key(corner, m["cell"], m["arc"]): m for m in omitted
+                 if m.get("group") == "internal_power"}
     leakage_out = {m["cell"] for m in omitted if m["arc"] == "leakage"}
     library_path = folder / "chelm.lib"
     library = _read_library(library_path) if library_path.is_file() else {}
@@ -250,9 +302,18 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
         if group is not None and cell_key in rows:
             failures.append(f"{cell_key}: the cell is written but still in {pending}")
 
-        timings, constraints = {}, {}
+        timings, constraints, powers = {}, {}, {}
         if group is not None:
             for pin in group.get_groups("pin"):
+                for power in pin.get_groups("internal_power"):
+                    # an input's own energy has no related_pin and is not held to an arc
+                    if power["related_pin"] is None:
+                        continue
+                    pair = (_text(pin.args[0]), _text(power["related_pin"]))
+                    if pair in powers:
+                        failures.append(f"{cell}: two internal_power groups from {pair[1]} "
+                                        f"to {pair[0]}")
+                    powers[pair] = power
                 for timing in pin.get_groups("timing"):
                     if _text(timing["timing_type"]) in CONSTRAINT_TYPES:
                         key = (_text(pin.args[0]), _text(timing["related_pin"]),
@@ -271,6 +332,9 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
         discovered = {(a["pin"], a["related_pin"]) for a in data["arcs"]}
         for pin, related in sorted(set(timings) - discovered):
             failures.append(f"{cell}: timing group from {related} to {pin} is no discovered arc")
+        for pin, related in sorted(set(powers) - set(timings)):
+            failures.append(f"{cell}: internal_power group from {related} to {pin}, but no "
+                            "written arc")
 
         for arc in data["arcs"]:
             name = f"{arc['related_pin']}-{arc['pin']}"
@@ -289,6 +353,19 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
                 samples = read_rows(samples_path(build, corner, cell, arc))
                 failures += _timing_faults(key, timing, arc, result,
                                            grids(cell, arc["related_pin"], arc["pin"]), samples)
+                power = powers.get((arc["pin"], arc["related_pin"]))
+                if power is not None:
+                    if key in power_out:
+                        failures.append(f"{key}: internal_power written, but omitted.json "
+                                        "leaves it out")
+                    pg_pin = (data["pins"][arc["pin"]]["related_power_pin"]
+                              if "KAPWR" in data["pg_pins"] else None)
+                    failures += _power_faults(key, power, arc, result, timing, pg_pin, samples)
+                    continue
+                without_energy.append(f"{cell} {name}")
+                if key in power_out and not power_out[key].get("worst_ratio", 0.0) > 1.0:
+                    failures.append(f"{key}: internal_power left out at "
+                                    f"{power_out[key].get('worst_ratio', 0.0):.3f} of the bound")
                 continue
             if key not in left_out:
                 failures.append(f"{key}: no timing group in {library_path}, and not left out")
@@ -314,8 +391,6 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
         leakage_key = f"leakage:{cell}/{corner}"
         if cell in leakage_out and leakage_key not in rows:
             failures.append(f"{leakage_key}: leakage groups left out but not in {pending}")
-        if not any(pin.get_groups("internal_power") for pin in group.get_groups("pin")):
-            without_energy.append(cell)
 
     energy_key = f"energy:{corner}"
     if without_energy and energy_key not in rows:

@@ -8,7 +8,7 @@ from sklearn.linear_model import LinearRegression
 
 from . import process
 from .process import bound
-from .records import TABLES
+from .records import ENERGY_FLOOR_PJ, ENERGY_PERCENT, ENERGY_TABLES, TABLES
 
 FORMS = ["lecture", "slope", "hinge", "staged"]
 LN2 = math.log(2.0)
@@ -46,17 +46,20 @@ def worst(scores) -> tuple[int, float]:
     return index, float(scores[index])
 
 
-def summary(predicted, measured) -> dict:
+def summary(predicted, measured, energy: bool = False) -> dict:
+    """Worst error over the bound, and where it lies; an energy is judged against the
+    energy bound and its error given in fJ, a time in ps."""
     predicted = np.asarray(predicted, float)
     measured = np.asarray(measured, float)
-    index, value = worst(score(predicted, measured))
+    limits = (ENERGY_PERCENT, ENERGY_FLOOR_PJ) if energy else (5.0, 0.002)
+    index, value = worst(score(predicted, measured, *limits))
     error = predicted - measured
     percent = np.abs(error) / np.maximum(np.abs(measured), 1e-12) * 100.0
     return {
         "worst_ratio": value,
         "worst_index": index,
         "worst_percent": float(percent[index]),
-        "worst_ps": float(abs(error[index]) * 1000.0),
+        ("worst_fj" if energy else "worst_ps"): float(abs(error[index]) * 1000.0),
         "points": int(measured.size),
     }
 
@@ -232,7 +235,7 @@ def judge(model, sets: list, table: str) -> dict:
     found = {}
     for name, subset in sets:
         judged = summary(model.predict(column(subset, "slew"), column(subset, "load")),
-                         column(subset, table))
+                         column(subset, table), table in ENERGY_TABLES)
         judged["worst_at"] = {k: subset[judged["worst_index"]][k] for k in ("slew", "load")}
         found[name] = judged
     return found
@@ -328,24 +331,35 @@ def cross_validate(rows: list[dict], table: str, physics: dict, physical: TableM
     coefficients and residuals fitted on the other folds. C_self, the knots and the
     process's hyperparameters are those of the fit on every training row, so a fold
     costs two linear solves. A fold on which the space is not defined scores infinity."""
+    return fold_worst(rows, table, lambda kept: refit(physical, kept, table, physics), space,
+                      correction, DELAY_BOUND)
+
+
+def fold_worst(rows: list[dict], table: str, refitted, space: str,
+               correction: process.Process, limits: dict) -> float:
+    """The k-fold worst of two layers whose physical layer refitted(kept rows) gives,
+    with the correction's hyperparameters held, over the bound that limits names."""
     measured = column(rows, table)
     predicted = np.empty(len(rows))
     for fold in folds(len(rows)):
         inside = set(fold.tolist())
         kept = [r for k, r in enumerate(rows) if k not in inside]
         out = [rows[k] for k in fold]
-        base_kept = refit(physical, kept, table, physics)
+        base_kept = refitted(kept)
         values = base_kept.predict(column(kept, "slew"), column(kept, "load"))
         if space not in process.spaces_allowed(column(kept, table), values):
             return math.inf
+        try:
+            residuals = process.residual(space, column(kept, table), values, **limits)
+        except process.ProcessError:
+            return math.inf
         local = process.Process(correction.amplitude, correction.scales, correction.noise,
-                                correction.noise_lower, _inputs(kept),
-                                process.residual(space, column(kept, table), values))
+                                correction.noise_lower, _inputs(kept), residuals)
         base = base_kept.predict(column(out, "slew"), column(out, "load"))
-        predicted[fold] = process.restore(space, local.mean(_inputs(out)), base)
+        predicted[fold] = process.restore(space, local.mean(_inputs(out)), base, **limits)
     if not np.all(np.isfinite(predicted)):
         return math.inf
-    return worst(score(predicted, measured))[1]
+    return worst(score(predicted, measured, limits["percent"], limits["floor"]))[1]
 
 
 def fit_two_layer(rows: list[dict], table: str, physics: dict, share: float) -> dict:
@@ -368,7 +382,8 @@ def fit_two_layer(rows: list[dict], table: str, physics: dict, share: float) -> 
 
 
 class TwoLayer:
-    """Both layers of one table, read back from its fit entry."""
+    """Both layers of one table, read back from its fit entry. An entry without a bound
+    is a delay or slew (5%, 2 ps); an energy entry carries the energy bound."""
 
     def __init__(self, entry: dict):
         missing = [k for k in ("physical", "space", "process") if k not in entry]
@@ -376,7 +391,8 @@ class TwoLayer:
             raise process.ProcessError(f"two-layer entry has no {', '.join(missing)}")
         if entry["space"] not in process.SPACES:
             raise process.ProcessError(f"residual space {entry['space']!r} is unknown")
-        self.physical = TableModel.from_dict(entry["physical"])
+        self.limits = read_limits(entry.get("bound", DELAY_BOUND))
+        self.physical = physical_from_dict(entry["physical"])
         self.space = entry["space"]
         self.correction = process.Process.from_dict(entry["process"])
 
@@ -385,7 +401,7 @@ class TwoLayer:
         load = np.atleast_1d(np.asarray(load, float))
         base = self.physical.predict(slew, load)
         return process.restore(self.space, self.correction.mean(process.inputs(slew, load)),
-                               base)
+                               base, **self.limits)
 
     def uncertainty(self, slew, load):
         """Latent deviation of the correction over the bound at the predicted value."""
@@ -395,7 +411,132 @@ class TwoLayer:
         if self.space == "bound":
             return deviation
         value = self.predict(slew, load)
-        return deviation * np.abs(value) / bound(value)
+        return deviation * np.abs(value) / bound(value, self.limits["percent"],
+                                                 self.limits["floor"])
+
+
+def read_limits(data) -> dict:
+    """Percent and floor of a stored bound."""
+    try:
+        limits = {"percent": float(data["percent"]), "floor": float(data["floor"])}
+    except (KeyError, TypeError, ValueError):
+        raise process.ProcessError(f"bound {data!r} is garbled") from None
+    if not all(math.isfinite(v) and v > 0 for v in limits.values()):
+        raise process.ProcessError(f"bound {data!r} is garbled")
+    return limits
+
+
+def physical_from_dict(data):
+    if not isinstance(data, dict):
+        raise process.ProcessError(f"physical layer is {type(data).__name__}, not a table")
+    if data.get("form") == EnergyModel.form:
+        return EnergyModel.from_dict(data)
+    return TableModel.from_dict(data)
+
+
+# ----------------------------------------------------------------------------
+# Energy: a bilinear plane and the same correction
+# ----------------------------------------------------------------------------
+DELAY_BOUND = {"percent": process.PERCENT, "floor": process.FLOOR_NS}
+ENERGY_BOUND = {"percent": ENERGY_PERCENT, "floor": ENERGY_FLOOR_PJ}
+
+
+class EnergyModel:
+    """Internal energy of one output edge as a + b t + c C + d t C (pJ, t in ns, C in
+    pF), fitted by weighted least squares with the energy bound as each row's scale."""
+
+    form = "bilinear"
+    terms = ["1", "t", "C", "t*C"]
+
+    def __init__(self, coefficients=None):
+        self.coefficients = None if coefficients is None else np.asarray(coefficients, float)
+
+    @staticmethod
+    def design(slew, load):
+        slew = np.atleast_1d(np.asarray(slew, float))
+        load = np.atleast_1d(np.asarray(load, float))
+        return np.column_stack([np.ones_like(slew), slew, load, slew * load])
+
+    def fit(self, slew, load, measured):
+        measured = np.asarray(measured, float)
+        design = self.design(slew, load)
+        weights = 1.0 / bound(measured, ENERGY_PERCENT, ENERGY_FLOOR_PJ) ** 2
+        scale = np.sqrt(np.average(design ** 2, axis=0, weights=weights))
+        scale[scale == 0] = 1.0
+        regression = LinearRegression(fit_intercept=False)
+        regression.fit(design / scale, measured, sample_weight=weights)
+        self.coefficients = regression.coef_ / scale
+        return self
+
+    def predict(self, slew, load):
+        if self.coefficients is None:
+            raise ValueError("energy model is not fitted")
+        return self.design(slew, load) @ self.coefficients
+
+    def to_dict(self) -> dict:
+        return {"form": self.form, "terms": list(self.terms),
+                "coefficients": [float(c) for c in self.coefficients]}
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "EnergyModel":
+        try:
+            values = np.asarray(data["coefficients"], float)
+        except (KeyError, TypeError, ValueError):
+            raise process.ProcessError("energy layer has no list of coefficients") from None
+        if data.get("terms") != cls.terms or values.shape != (len(cls.terms),):
+            raise process.ProcessError(f"energy layer terms are {data.get('terms')!r} with "
+                                       f"{values.size} coefficients, not {cls.terms}")
+        if not np.all(np.isfinite(values)):
+            raise process.ProcessError("energy layer holds a coefficient that is not finite")
+        return cls(values)
+
+
+def energy_share(noise: dict, table: str) -> float:
+    """The noise floor of an energy table as a share of its bound."""
+    entry = noise.get(table) if isinstance(noise, dict) else None
+    share = entry.get("share") if isinstance(entry, dict) else None
+    if entry is None:
+        raise ValueError(f"the noise floor has no entry for {table}; run chelm sample again")
+    if not (isinstance(share, (int, float)) and not isinstance(share, bool)
+            and math.isfinite(share) and share >= 0):
+        raise ValueError(f"the noise floor of {table} is garbled: {entry!r}")
+    return float(share)
+
+
+def fit_energy(rows: list[dict], table: str, share: float) -> dict:
+    """The plane on the training rows and a process on its residual in units of the
+    energy bound."""
+    slew, load, measured = column(rows, "slew"), column(rows, "load"), column(rows, table)
+    physical = EnergyModel().fit(slew, load, measured)
+    residuals = process.residual("bound", measured, physical.predict(slew, load),
+                                 **ENERGY_BOUND)
+    correction = process.Process.fit(_inputs(rows), residuals,
+                                     process.noise_bound("bound", share, ENERGY_PERCENT))
+    validated = fold_worst(rows, table, lambda kept: EnergyModel().fit(
+        column(kept, "slew"), column(kept, "load"), column(kept, table)), "bound", correction,
+        ENERGY_BOUND)
+    return {"form": "two_layer", "physical": physical.to_dict(), "space": "bound",
+            "bound": dict(ENERGY_BOUND), "process": correction.to_dict(), "noise_share": share,
+            "cross_validated": {"folds": FOLDS, "seed": FOLD_SEED,
+                                "worst_ratio": {"bound": None if math.isinf(validated)
+                                                else validated}},
+            "cross_validated_worst": validated}
+
+
+def energy_worst(result: dict) -> dict:
+    """Each energy table's largest error over the bound at the held-out and regression
+    points."""
+    energy = result.get("energy")
+    if not isinstance(energy, dict):
+        raise ValueError("fit result holds no energy tables")
+    found = {}
+    for table in ENERGY_TABLES:
+        entry = energy.get(table)
+        if not isinstance(entry, dict) or "held_out" not in entry:
+            raise ValueError(f"fit result judges no held-out point of {table}")
+        found[table] = max(entry[name]["worst_ratio"] for name in ("held_out", "regression")
+                           if name in entry)
+    return found
 
 
 def fit_arc(rows: list[dict], physics: dict, noise: dict, extra: dict | None = None) -> dict:
@@ -428,6 +569,20 @@ def fit_arc(rows: list[dict], physics: dict, noise: dict, extra: dict | None = N
                                               entry["cross_validated_worst"])
         result["lecture_held_out_worst_ratio"] = max(result["lecture_held_out_worst_ratio"],
                                                      entry["lecture"]["held_out"]["worst_ratio"])
+
+    # energy of each output edge
+    energy = {"tables": {}, "held_out_worst_ratio": 0.0,
+              "regression_worst_ratio": 0.0 if regression else None}
+    result["energy_cross_validated_worst"] = 0.0
+    for table in ENERGY_TABLES:
+        entry = fit_energy(train, table, energy_share(noise, table))
+        entry.update(judge(TwoLayer(entry), judged_sets + list((extra or {}).items()), table))
+        add_table(energy, table, entry)
+        result["energy_cross_validated_worst"] = max(result["energy_cross_validated_worst"],
+                                                     entry["cross_validated_worst"])
+    result["energy"] = energy["tables"]
+    result["energy_held_out_worst_ratio"] = energy["held_out_worst_ratio"]
+    result["energy_regression_worst_ratio"] = energy["regression_worst_ratio"]
     return result
 
 

@@ -47,7 +47,12 @@ PG_TYPES = ["primary_power", "primary_ground", "backup_power", "backup_ground",
 PIN_NUMBERS = ["capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
                "max_transition"]
 PIN_STRINGS = ["function", "related_power_pin", "related_ground_pin"]
-PIN_KEYS = ["direction", "clock"] + PIN_STRINGS + PIN_NUMBERS + ["timing", "constraints"]
+PIN_KEYS = (["direction", "clock"] + PIN_STRINGS + PIN_NUMBERS
+            + ["internal_power", "timing", "constraints"])
+
+# internal energy of an edge in pJ: an output's over (input slew, load) of an arc, an
+# input's over its own slew
+POWER_TABLES = ["rise_power", "fall_power"]
 
 # constraint groups of a latch: the tables each timing_type carries
 CONSTRAINT_TYPES = ["setup_rising", "setup_falling", "hold_rising", "hold_falling",
@@ -144,6 +149,25 @@ def constraint_template_group(rows: int, columns: int) -> Group:
                  attributes=attributes)
 
 
+def power_template_name(rows: int, columns: int) -> str:
+    """An output's energy over (input slew, load), or an input's over its slew alone
+    where columns is 0."""
+    return f"power_outputs_{rows}_{columns}" if columns else f"power_inputs_{rows}"
+
+
+def power_template_group(rows: int, columns: int) -> Group:
+    if rows < 2 or columns == 1 or columns < 0:
+        raise LibertyError(f"power table shape {rows} by {columns} is under 2 by 2")
+    attributes = [Attribute("variable_1", "input_transition_time")]
+    if columns:
+        attributes.append(Attribute("variable_2", "total_output_net_capacitance"))
+    attributes.append(Attribute("index_1", [row(range(1, rows + 1), "index")]))
+    if columns:
+        attributes.append(Attribute("index_2", [row(range(1, columns + 1), "index")]))
+    return Group("power_lut_template", [quoted(power_template_name(rows, columns))],
+                 attributes=attributes)
+
+
 def template_group(rows: int, columns: int) -> Group:
     if rows < 2 or columns < 2:
         raise LibertyError(f"table shape {rows} by {columns} is under 2 by 2")
@@ -157,12 +181,15 @@ def template_group(rows: int, columns: int) -> Group:
 
 def table_shapes(records) -> list[tuple]:
     """Table shapes used by cell records, for library_group's templates: (rows,
-    columns) of a delay table, ("constraint", rows, columns) of a constraint table."""
+    columns) of a delay table, ("constraint", rows, columns) of a constraint table and
+    ("power", rows, columns) of an energy table, columns 0 where it has index_1 alone."""
     shapes = set()
     for record in records:
         for pin in record.get("pins", {}).values():
             for arc in pin.get("timing", []):
                 shapes.add((len(arc["index_1"]), len(arc["index_2"])))
+            for group in pin.get("internal_power", []):
+                shapes.add(("power", len(group["index_1"]), len(group.get("index_2", []))))
             for group in pin.get("constraints", []):
                 shapes.add(("constraint", len(group["index_1"]), len(group.get("index_2", []))))
     return sorted(shapes, key=lambda shape: (len(shape), shape[-2:]))
@@ -231,11 +258,12 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
         Attribute("temperature", number(corner["temp"])),
         Attribute("tree_type",   quoted("balanced_tree")),
     ])
-    shapes, constraints = set(), set()
+    shapes, constraints, powers = set(), set(), set()
     for shape in templates:
-        if (isinstance(shape, (tuple, list)) and len(shape) == 3 and shape[0] == "constraint"
+        if (isinstance(shape, (tuple, list)) and len(shape) == 3
+                and shape[0] in ("constraint", "power")
                 and all(isinstance(size, int) for size in shape[1:])):
-            constraints.add(tuple(shape[1:]))
+            (constraints if shape[0] == "constraint" else powers).add(tuple(shape[1:]))
             continue
         if not (isinstance(shape, (tuple, list)) and len(shape) == 2
                 and all(isinstance(size, int) for size in shape)):
@@ -243,6 +271,7 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
         shapes.add(tuple(shape))
     groups = [conditions] + [template_group(rows, columns) for rows, columns in sorted(shapes)]
     groups += [constraint_template_group(rows, columns) for rows, columns in sorted(constraints)]
+    groups += [power_template_group(rows, columns) for rows, columns in sorted(powers)]
 
     return CommentedGroup("library", [quoted(name, "library name")], attributes=attributes,
                           groups=groups, comments=[f"leakage runs: gmin {gmin:.7g}"])
@@ -353,6 +382,70 @@ def _constraint(group: dict, pin: str, pins: dict) -> Group:
     return Group("timing", [], attributes=attributes, groups=groups)
 
 
+def _rising(index, where: str):
+    if len(index) < 2 or any(b <= a for a, b in zip(index, index[1:])):
+        raise LibertyError(f"{where} must rise through at least two points: {index}")
+
+
+def _internal_power(group: dict, pin: str, direction: str, pins: dict,
+                    pg_pins: dict) -> Group:
+    """The energy group of an output arc, over (input slew, load) with its related_pin,
+    or of an input pin, over its own slew with no related_pin. Either may carry a when
+    and a related_pg_pin."""
+    output = direction == "output"
+    where = (f"internal_power of {pin} from {group.get('related_pin')}" if output
+             else f"internal_power of input {pin}")
+    if direction not in ("input", "output"):
+        raise LibertyError(f"{where}: a {direction} pin carries no internal_power here")
+    related = group.get("related_pin")
+    if output and related not in pins:
+        raise LibertyError(f"{where}: related pin {related!r} is not a pin of the cell")
+    if output and pins[related].get("direction") != "input":
+        raise LibertyError(f"{where}: related pin {related} is not an input")
+    if not output and related is not None:
+        raise LibertyError(f"{where}: an input's own energy has no related_pin")
+    pg_pin = group.get("related_pg_pin")
+    if pg_pin is not None and pg_pin not in pg_pins:
+        raise LibertyError(f"{where}: related_pg_pin {pg_pin!r} is not a pg_pin of the cell")
+    index_1, index_2 = list(group.get("index_1", [])), list(group.get("index_2", []))
+    if output != bool(index_2):
+        raise LibertyError(f"{where}: an output's tables have index_1 and index_2, an "
+                           "input's index_1 alone")
+    _rising(index_1, f"{where} index_1")
+    if output:
+        _rising(index_2, f"{where} index_2")
+
+    attributes = []
+    if output:
+        attributes.append(Attribute("related_pin", quoted(related)))
+    if pg_pin is not None:
+        attributes.append(Attribute("related_pg_pin", quoted(pg_pin)))
+    if group.get("when"):
+        attributes.append(Attribute("when", quoted(group["when"], f"{where} when")))
+    template = quoted(power_template_name(len(index_1), len(index_2)))
+    tables = []
+    for kind in POWER_TABLES:
+        if kind not in group:
+            raise LibertyError(f"{where} has no {kind}")
+        values = group[kind]
+        if output:
+            if len(values) != len(index_1) or any(
+                    not isinstance(line, (list, tuple)) or len(line) != len(index_2)
+                    for line in values):
+                raise LibertyError(f"{where} {kind} is not {len(index_1)} by {len(index_2)}")
+            lines = [row(line, f"{where} {kind}") for line in values]
+        else:
+            if len(values) != len(index_1) or any(isinstance(v, (list, tuple)) for v in values):
+                raise LibertyError(f"{where} {kind} is not a row of {len(index_1)}")
+            lines = [row(values, f"{where} {kind}")]
+        table = [Attribute("index_1", [row(index_1, f"{where} index_1")])]
+        if output:
+            table.append(Attribute("index_2", [row(index_2, f"{where} index_2")]))
+        table.append(Attribute("values", lines))
+        tables.append(Group(kind, [template], attributes=table))
+    return Group("internal_power", [], attributes=attributes, groups=tables)
+
+
 def _latch(latch: dict, pins: dict) -> Group:
     for key in ("data_in", "enable"):
         if not latch.get(key):
@@ -387,9 +480,11 @@ def _pin(name: str, pin: dict, pins: dict, pg_pins: dict) -> Group:
             if float(pin[key]) < 0:
                 raise LibertyError(f"pin {name} {key} is negative: {pin[key]}")
             attributes.append(Attribute(key, number(pin[key], f"pin {name} {key}")))
-    timing = [_timing(arc, name, pins) for arc in pin.get("timing", [])]
-    timing += [_constraint(group, name, pins) for group in pin.get("constraints", [])]
-    return Group("pin", [quoted(name, "pin name")], attributes=attributes, groups=timing)
+    groups = [_internal_power(group, name, pin["direction"], pins, pg_pins)
+              for group in pin.get("internal_power", [])]
+    groups += [_timing(arc, name, pins) for arc in pin.get("timing", [])]
+    groups += [_constraint(group, name, pins) for group in pin.get("constraints", [])]
+    return Group("pin", [quoted(name, "pin name")], attributes=attributes, groups=groups)
 
 
 def cell_group(record: dict) -> Group:
@@ -447,6 +542,7 @@ def write_cell(path, library: Group, cell: Group) -> Path:
     """One Liberty file holding the library header and a single cell."""
     path = Path(path)
     templates = {_text(g.args[0]) for g in library.get_groups("lu_table_template")}
+    power_templates = {_text(g.args[0]) for g in library.get_groups("power_lut_template")}
     nets = {str(value[0]) for value in library.get_attributes("voltage_map")}
     cell_name = _text(cell.args[0])
 
@@ -460,6 +556,11 @@ def write_cell(path, library: Group, cell: Group) -> Path:
                 if _text(table.args[0]) not in templates:
                     raise LibertyError(f"cell {cell_name} uses template {_text(table.args[0])} "
                                        "that the library header lacks")
+        for power in pin.get_groups("internal_power"):
+            for table in power.groups:
+                if _text(table.args[0]) not in power_templates:
+                    raise LibertyError(f"cell {cell_name} uses power template "
+                                       f"{_text(table.args[0])} that the library header lacks")
 
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + ".tmp")
@@ -497,10 +598,13 @@ def _read(path: Path) -> tuple[Group, str, dict]:
     return library, comment.group(0), cell_comments(text)
 
 
+# groups that each cell file carries as far as its own tables need them
+TEMPLATED = ("cell", "lu_table_template", "power_lut_template")
+
+
 def _header(library: Group) -> list[str]:
     lines = [f"library {library.args}"] + sorted(str(a) for a in library.attributes)
-    lines += sorted(str(g) for g in library.groups
-                    if g.group_name not in ("cell", "lu_table_template"))
+    lines += sorted(str(g) for g in library.groups if g.group_name not in TEMPLATED)
     return lines
 
 
@@ -525,7 +629,8 @@ def merge(paths) -> str:
             difference = next((a for a, b in zip(other, header) if a != b), "number of entries")
             raise LibertyError(f"{path} header disagrees with {paths[0]} at: {difference}")
 
-        for template in library.get_groups("lu_table_template"):
+        for template in (library.get_groups("lu_table_template")
+                         + library.get_groups("power_lut_template")):
             name = _text(template.args[0])
             if str(templates.setdefault(name, template)) != str(template):
                 raise LibertyError(f"{path} template {name} differs from an earlier one")
@@ -537,7 +642,7 @@ def merge(paths) -> str:
                                          groups=list(cell.groups),
                                          comments=comments.get(name, []))
 
-    base = [g for g in first.groups if g.group_name not in ("cell", "lu_table_template")]
+    base = [g for g in first.groups if g.group_name not in TEMPLATED]
     merged = CommentedGroup("library", list(first.args), attributes=list(first.attributes),
                             groups=base + list(templates.values()) + list(cells.values()),
                             comments=[first_comment[2:-2].strip()])

@@ -15,9 +15,9 @@ from .leakage import leakage_record
 from .model import device_fit, fit_path
 from .netlist import read_subckt
 from .spice import write_atomic
-from .records import read_rows, samples_path
+from .records import ENERGY_TABLES, read_rows, samples_path
 from .tables import RefineError
-from .written import arc_tables, judge_tables, models_of
+from .written import arc_tables, energy_models_of, energy_tables, judge_tables, models_of
 
 GMIN = 1e-15
 MAX_CAPACITANCE_STEPS = 60
@@ -117,18 +117,45 @@ def arc_timing(arc: dict, result: dict, slews, loads, samples: list[dict],
     return timing, None
 
 
+def arc_power(arc: dict, result: dict, timing: dict, samples: list[dict], models: list,
+              pg_pin: str | None) -> tuple[dict | None, dict | None]:
+    """The internal_power group of a written arc on its timing grid, or the entry that
+    says why it is left out: its energy tables, read back bilinearly, must lie within
+    the energy bound at every held-out and regression point."""
+    rows, columns = timing["index_1"], timing["index_2"]
+    tables = energy_tables(rows, columns, models)
+    judged = judge_tables(rows, columns, tables, judged_points(samples), ENERGY_TABLES)
+    found = {k: judged[k] for k in ("worst_ratio", "worst_percent", "worst_fj", "worst_at")}
+    if judged["worst_ratio"] > 1.0:
+        return None, {"cell": result["cell"], "arc": result["arc"], "group": "internal_power",
+                      "table": judged["table"], "judged": f"written table, {judged['role']}",
+                      **found}
+    group = {"related_pin": arc["related_pin"], "when": arc["when"], "index_1": rows,
+             "index_2": columns}
+    if pg_pin is not None:
+        group["related_pg_pin"] = pg_pin
+    group.update({table: values.tolist() for table, values in tables.items()})
+    group["judged"] = {"table": judged["table"], "role": judged["role"], **found,
+                       "points": judged["points"]}
+    return group, None
+
+
 # ----------------------------------------------------------------------------
 # Cell record
 # ----------------------------------------------------------------------------
 def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLiberty,
                limit: float) -> tuple[dict, list[dict], str | None]:
-    """Pin group of one output with a timing group for every written arc and
-    max_capacitance from their transition models, the arcs left out, and the
-    max_capacitance comment where there is one."""
+    """Pin group of one output with a timing group for every written arc, its
+    internal_power group where the energy meets its bound, and max_capacitance from
+    their transition models; the arcs and energy groups left out; and the
+    max_capacitance comment where there is one. The energy group names the output's
+    power pin where the cell has KAPWR, so that the backup supply is told apart."""
     cell = data["cell"]
     pin = {"direction": "output", "function": data["pins"][name]["function"],
            "related_power_pin": data["pins"][name]["related_power_pin"],
-           "related_ground_pin": data["pins"][name]["related_ground_pin"], "timing": []}
+           "related_ground_pin": data["pins"][name]["related_ground_pin"],
+           "internal_power": [], "timing": []}
+    pg_pin = pin["related_power_pin"] if "KAPWR" in data["pg_pins"] else None
     omitted, transitions, boxes = [], [], []
     for arc in [a for a in data["arcs"] if a["pin"] == name]:
         path = fit_path(build, corner, cell, arc)
@@ -137,6 +164,7 @@ def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLibe
         try:
             result = json.loads(path.read_text())
             models = models_of(result)
+            energy = energy_models_of(result)
         except ValueError as error:
             raise ValueError(f"fit file {path} is garbled: {error}; run chelm fit "
                              "again") from None
@@ -153,6 +181,11 @@ def output_pin(data: dict, name: str, corner: str, build: Path, liberty: KitLibe
             omitted.append(missed)
             continue
         pin["timing"].append(timing)
+        power, missed = arc_power(arc, result, timing, samples, energy, pg_pin)
+        if missed:
+            omitted.append(missed)
+        else:
+            pin["internal_power"].append(power)
         transitions += models[2:]
         boxes.append((slews, loads))
 
@@ -281,10 +314,26 @@ def write_library(cells: list[dict], corner: str, build: Path, kit: Kit,
                 lines.append(f"{record['cell']:45s} {arc:10s} written: worst {found['table']} "
                              f"at a {found['role']} point {found['worst_ratio']:.2f} of the "
                              f"bound ({found['worst_percent']:.2f}%, {found['worst_ps']:.2f} ps)")
+            for power in pin.get("internal_power", []):
+                if "related_pin" not in power:
+                    continue
+                arc = f"{power['related_pin']}-{name}"
+                found = power["judged"]
+                judged.append({"cell": record["cell"], "arc": arc, "group": "internal_power",
+                               **found})
+                lines.append(f"{record['cell']:45s} {arc:10s} internal_power written: worst "
+                             f"{found['table']} at a {found['role']} point "
+                             f"{found['worst_ratio']:.2f} of the bound "
+                             f"({found['worst_percent']:.2f}%, {found['worst_fj']:.2f} fJ)")
     write_atomic(folder / "judged.json", json.dumps(judged, indent=1))
     write_atomic(folder / "omitted.json", json.dumps(omitted, indent=1))
     write_atomic(folder / "written.txt", "".join(f"{path}\n" for path in written))
     for miss in omitted:
+        if miss.get("group") == "internal_power":
+            lines.append(f"{miss['cell']:45s} {miss['arc']:10s} internal_power left out: "
+                         f"{miss['table']} {miss['judged']} worst {miss['worst_percent']:.2f}% "
+                         f"({miss['worst_fj']:.2f} fJ, {miss['worst_ratio']:.2f} of the bound)")
+            continue
         if miss["table"] == "refine":
             lines.append(f"{miss['cell']:45s} {miss['arc']:10s} left out: {miss['reason']}")
             continue

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import devices, fit, process
 from .elmore import device_resistance, stage_tau
-from .fit import worst_table
+from .fit import energy_worst, worst_table
 from .kit import KitLiberty
 from .leakage import fit_leakage
 from .netlist import read_subckt
@@ -120,8 +120,8 @@ def fit_cells(cells: list[dict], corner: str, build: Path, kit) -> list[str]:
     rounds = read_rounds(build, corner)
     liberty = KitLiberty(kit.liberty(corner))
     lines = [f"{'cell':45s} {'arc':10s} {'two layers, held-out worst':34s} "
-             f"{'lecture form':12s} {'cv':5s} {'stop':5s} transients (start + rounds + "
-             "held-out + regression + noise)"]
+             f"{'rise_power':10s} {'fall_power':10s} {'lecture form':12s} {'cv':5s} {'stop':5s} "
+             "transients (start + rounds + held-out + regression + noise)"]
     for data in cells:
         for arc in data["arcs"]:
             name = arc_name(arc)
@@ -146,12 +146,14 @@ def fit_cells(cells: list[dict], corner: str, build: Path, kit) -> list[str]:
                            "stop_ratio": final["stop_ratio"], "transients": count})
             write_atomic(fit_path(build, corner, data["cell"], arc), json.dumps(result, indent=1))
             table, role, worst = worst_table(result)
+            energy = energy_worst(result)
             lines.append(
                 f"{data['cell']:45s} {name:10s} {worst['worst_ratio']:5.2f} {role:10s} "
-                f"{table:16s} {result['lecture_held_out_worst_ratio']:12.2f} "
+                f"{table:16s} {energy['rise_power']:10.2f} {energy['fall_power']:10.2f} "
+                f"{result['lecture_held_out_worst_ratio']:12.2f} "
                 f"{result['cross_validated_worst']:5.2f} {final['stop_ratio']:5.2f} "
                 f"{count['total']:4d} ({count['start']} + {count['rounds']} + "
                 f"{count['held_out']} + {count['regression']} + {count['noise']})")
-    lines.append("worst errors are shares of the bound (5% or 2 ps); the write rule judges "
-                 "the written tables (chelm lib)")
+    lines.append("worst errors are shares of the bound (5% or 2 ps for timing, 10% or "
+                 "0.001 pJ for energy); the write rule judges the written tables (chelm lib)")
     return lines + fit_leakage(cells, corner, build, fits)

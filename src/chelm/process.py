@@ -27,7 +27,9 @@ NOISE_LEAST = 1e-10
 PERCENT = 5.0
 FLOOR_NS = 0.002
 SPACES = ("bound", "log")
-RESIDUAL_LIMIT = 0.95 * 100.0 / PERCENT
+# past 1 / share of the value a bound-space residual no longer names one value
+LIMIT_SHARE = 0.95
+RESIDUAL_LIMIT = LIMIT_SHARE * 100.0 / PERCENT
 
 
 class ProcessError(ValueError):
@@ -42,16 +44,22 @@ def bound(measured, percent: float = PERCENT, floor_ns: float = FLOOR_NS):
     return np.maximum(np.abs(np.asarray(measured, float)) * percent / 100.0, floor_ns)
 
 
-def residual(space: str, measured, physical) -> np.ndarray:
+def residual_limit(percent: float = PERCENT) -> float:
+    return LIMIT_SHARE * 100.0 / percent
+
+
+def residual(space: str, measured, physical, percent: float = PERCENT,
+             floor: float = FLOOR_NS) -> np.ndarray:
     """The measured value against the physical layer: in units of the bound at the
-    measured value, (y - p) / max(5% of |y|, 2 ps), or as ln(y / p)."""
+    measured value, (y - p) / max(percent of |y|, floor), or as ln(y / p). Delay's bound
+    (5%, 2 ps) is the default."""
     y, p = np.asarray(measured, float), np.asarray(physical, float)
     if space == "bound":
-        r = (y - p) / bound(y)
-        # past 1 / 5% the residual no longer names one value
-        if np.any(np.abs(r) >= RESIDUAL_LIMIT):
+        r = (y - p) / bound(y, percent, floor)
+        limit = residual_limit(percent)
+        if np.any(np.abs(r) >= limit):
             raise ProcessError(f"the physical layer is {np.max(np.abs(r)):.1f} bounds off; "
-                               f"a residual of {RESIDUAL_LIMIT:g} or more cannot be restored")
+                               f"a residual of {limit:g} or more cannot be restored")
         return r
     if space == "log":
         if np.any(y <= 0) or np.any(p <= 0):
@@ -60,7 +68,8 @@ def residual(space: str, measured, physical) -> np.ndarray:
     raise ProcessError(f"unknown residual space {space!r}")
 
 
-def restore(space: str, value, physical) -> np.ndarray:
+def restore(space: str, value, physical, percent: float = PERCENT,
+            floor: float = FLOOR_NS) -> np.ndarray:
     """The value y whose residual against p is r; the inverse of residual()."""
     r, p = np.broadcast_arrays(np.asarray(value, float), np.asarray(physical, float))
     if space == "log":
@@ -70,8 +79,9 @@ def restore(space: str, value, physical) -> np.ndarray:
 
     # y - r max(k |y|, f) = p is monotone in y while |r| k < 1, so exactly one of the
     # three pieces holds: |y| under f / k, y above it, or y below its negative
-    k, f = PERCENT / 100.0, FLOOR_NS
-    r = np.clip(r, -RESIDUAL_LIMIT, RESIDUAL_LIMIT)
+    k, f = percent / 100.0, floor
+    limit = residual_limit(percent)
+    r = np.clip(r, -limit, limit)
     knee = f / k
     inside = p + r * f
     above = p / (1 - r * k)
@@ -87,13 +97,14 @@ def spaces_allowed(measured, physical) -> list[str]:
     return ["bound"]
 
 
-def noise_bound(space: str, share: float) -> float:
+def noise_bound(space: str, share: float, percent: float = PERCENT) -> float:
     """Lower bound of the white-noise variance in the residual's units, from the
     measured noise as a share of the bound. In the log space the share is taken at the
-    bound's 5% part, the least that noise can be in ln y, so the bound never exceeds it."""
-    if not (math.isfinite(share) and share >= 0):
+    bound's percent part, the least that noise can be in ln y, so the bound never
+    exceeds it."""
+    if not (isinstance(share, (int, float)) and math.isfinite(share) and share >= 0):
         raise ProcessError(f"noise share {share!r} is not a finite, non-negative number")
-    level = share if space == "bound" else share * PERCENT / 100.0
+    level = share if space == "bound" else share * percent / 100.0
     return max(level ** 2, NOISE_LEAST)
 
 

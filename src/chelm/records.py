@@ -92,10 +92,14 @@ def read_noise(path: Path) -> dict:
             raise ValueError("it is not a table of cells")
         for cell, arcs in data.items():
             for arc, tables in arcs.items():
-                if not isinstance(tables, dict) or set(tables) != set(TABLES):
+                # the energy entries are read by the fit, which fails where one is missing
+                if not (isinstance(tables, dict) and set(TABLES) <= set(tables)
+                        and set(tables) <= set(TABLES + ENERGY_TABLES)):
                     raise ValueError(f"{cell} {arc} has tables {sorted(tables)}")
                 for table, entry in tables.items():
-                    if not isinstance(entry, dict) or set(entry) != {"ns", "share"}:
+                    timing = table in TABLES
+                    if not isinstance(entry, dict) or (set(entry) != {"ns", "share"} if timing
+                                                       else "share" not in entry):
                         raise ValueError(f"{cell} {arc} {table} is {entry!r}")
                     for value in entry.values():
                         if not (isinstance(value, (int, float)) and math.isfinite(value)

@@ -5,10 +5,10 @@ import numpy as np
 from scipy.stats import qmc
 
 from .defaults import ROUNDS
-from .fit import TABLES, TwoLayer, fit_arc
+from .fit import ENERGY_TABLES, TABLES, TwoLayer, fit_arc
 from .points import grid_points
 from .tables import RefineError
-from .written import arc_tables, judge_tables, models_of
+from .written import arc_tables, energy_models_of, energy_tables, judge_tables, models_of
 
 DEVIATION_POINTS = 8
 # one judge a stratum: four corner blocks, the last row and the last column
@@ -187,7 +187,8 @@ def score_judges(judges: list[dict], rows: list[dict], number: int, written, sle
         entry = dict(judge, share=None, table=None)
         if written is not None:
             index_1, index_2, tables = written
-            worst = judge_tables(index_1, index_2, tables, [measured[int(np.argmax(hits))]])
+            worst = judge_tables(index_1, index_2, tables, [measured[int(np.argmax(hits))]],
+                                 TABLES + ENERGY_TABLES)
             entry.update(share=worst["worst_ratio"], table=worst["table"])
         found.append(entry)
     return found
@@ -214,20 +215,23 @@ def stops(stop_ratio: float, shares: list) -> bool:
 # State of an arc after a fit
 # ----------------------------------------------------------------------------
 def uncertainty(result: dict, points) -> np.ndarray:
-    """Largest latent deviation over the bound of the four tables at each point."""
+    """Largest latent deviation over its own bound of the four timing tables and the two
+    energy tables at each point."""
     slew = np.array([p[0] for p in points], float)
     load = np.array([p[1] for p in points], float)
-    return np.max([TwoLayer(result["tables"][t]).uncertainty(slew, load) for t in TABLES],
-                  axis=0)
+    entries = [result["tables"][t] for t in TABLES] + [result["energy"][t] for t in ENERGY_TABLES]
+    return np.max([TwoLayer(entry).uncertainty(slew, load) for entry in entries], axis=0)
 
 
 def state(result: dict, slews, loads) -> dict:
     """The stop ratio over the candidates, the cross-validated worst, the candidates
-    with their ratios, and the tables the fit would write, as chelm lib refines them.
+    with their ratios, and the tables the fit would write (timing and energy, on the
+    grid that chelm lib refines for the timing tables).
     Where no refined grid follows the model, the kit grid and its midpoints stand
     alone and no table is written."""
     try:
         rows, columns, tables = arc_tables(result, slews, loads, models_of(result))
+        tables.update(energy_tables(rows, columns, energy_models_of(result)))
         written, error = (rows, columns, tables), None
     except RefineError as refused:
         rows, columns, written, error = None, None, None, str(refused)

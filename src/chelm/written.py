@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
-from .fit import TABLES, column, predictor, summary
+from .fit import ENERGY_BOUND, ENERGY_TABLES, TABLES, column, predictor, summary
 from .tables import REFINE_FLOOR_NS, REFINE_TOLERANCE, bilinear, refine, sample
 
 
@@ -22,6 +22,32 @@ def models_of(result: dict) -> list:
     return models
 
 
+def energy_models_of(result: dict) -> list:
+    """The model of each energy table of a fit file; a missing or garbled entry, or one
+    not fitted against the energy bound, is an error that names the table."""
+    energy = result.get("energy")
+    if not isinstance(energy, dict):
+        raise ValueError("the fit has no energy tables; run chelm fit again")
+    models = []
+    for table in ENERGY_TABLES:
+        entry = energy.get(table)
+        if not isinstance(entry, dict):
+            raise ValueError(f"the fit has no entry for {table}")
+        if entry.get("bound") != ENERGY_BOUND:
+            raise ValueError(f"{table}: its bound is {entry.get('bound')!r}, not the energy "
+                             f"bound {ENERGY_BOUND}")
+        try:
+            models.append(predictor(entry))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"{table}: {error}") from None
+    return models
+
+
+def energy_tables(rows, columns, models: list) -> dict:
+    """The energy tables on the arc's written grid."""
+    return {table: sample(rows, columns, model) for table, model in zip(ENERGY_TABLES, models)}
+
+
 def arc_tables(result: dict, slews, loads, models: list | None = None) -> tuple[list, list, dict]:
     """Refined index and the four tables that the arc's model (read from the fit once
     more unless given) writes; RefineError where no grid of MAX_POINTS a side follows
@@ -32,12 +58,13 @@ def arc_tables(result: dict, slews, loads, models: list | None = None) -> tuple[
                            for table, model in zip(TABLES, models)}
 
 
-def judge_tables(rows, columns, tables: dict, points: list[dict]) -> dict:
-    """Worst error of the tables, interpolated bilinearly as OpenSTA does, at the points."""
+def judge_tables(rows, columns, tables: dict, points: list[dict], names=None) -> dict:
+    """Worst error of the tables (the four timing tables unless names are given),
+    interpolated bilinearly as OpenSTA does, at the points, each against its own bound."""
     found = None
-    for table in TABLES:
+    for table in names or TABLES:
         predicted = [bilinear(rows, columns, tables[table], p["slew"], p["load"]) for p in points]
-        judged = summary(predicted, column(points, table))
+        judged = summary(predicted, column(points, table), table in ENERGY_TABLES)
         if found is None or judged["worst_ratio"] > found["worst_ratio"]:
             at = points[judged["worst_index"]]
             found = {"table": table, "role": at["role"], **judged,

@@ -57,6 +57,19 @@ with the discovered sense, when and sdf_cond and four tables equal to the model
 on the refined grid, and every leakage state its leakage_power group equal to
 the fit.
 
+The internal energy of each output edge (rise_power and fall_power) is fitted
+over (t, C) in the same two layers, with a plane a + b t + c C + d t C as the
+physical layer and the same correction in units of the energy bound, 10% of the
+energy or 0.001 pJ, whichever is larger (doc/model_study.rst, section 8). Its
+latent deviation and its judges take part in the rounds. A written arc gets an
+internal_power group with its related_pin and when, and related_pg_pin where the
+cell has KAPWR, on the grid of its timing tables, only when the energy tables,
+read back bilinearly, lie within the energy bound at every held-out and
+regression point. Otherwise the group is left out and listed in omitted.json
+with its error. `chelm check written` holds every written group to its model and
+its arc, and fails on a written arc without its group unless the corner's
+energy row stands in `signoff/pending`.
+
 Leakage power of every input state comes from the subthreshold fit of each off
 device, a drain leakage table of each device flavour and a stack solver. It is
 compared with its own operating-point run, and a cell's leakage_power groups
@@ -206,13 +219,14 @@ where its last part is the corner's name, so each corner keeps its own folder.
 `chelm check --lib OUT` reads by the same rule, and `make lib check OUT=...`
 passes `OUT` to both.
 
-`chelm fit` prints a line for each arc with the columns below. Every error is a
-share of the bound (5% or 2 ps, whichever is larger), and the worst of the four
-tables is given.
+`chelm fit` prints a line for each arc with the columns below. Every timing error
+is a share of the bound (5% or 2 ps, whichever is larger), and the worst of the
+four tables is given.
 
 | column | holds |
 |---|---|
 | two layers, held-out worst | the worst error of both layers at the held-out and regression points, the set it came from, and its table |
+| rise_power, fall_power | the worst error of each energy table at the held-out and regression points, as a share of the energy bound (10% or 0.001 pJ) |
 | lecture form | the held-out worst of the lecture's plain form fitted on the same training points, which gates nothing |
 | cv | the worst five-fold cross-validated error at the training points; each fold keeps C_self, the knots and the process's hyperparameters of the full fit |
 | stop | the largest latent deviation of the correction over the bound at the kit grid, its midpoints and the refined grid |
