@@ -366,7 +366,7 @@ def written_corner(tmp_path, tt_fits, monkeypatch):
     (folder / "devices.json").write_text(json.dumps(tt_fits))
     for arc in data["arcs"]:
         slews, loads = liberty.grids(CELL, arc["related_pin"], arc["pin"])
-        samples = rows_from(lecture, sobol_points(slews, loads))
+        samples = add_energy(rows_from(lecture, sobol_points(slews, loads)), plane)
         if arc["related_pin"] == "SLEEP":
             for row in samples:
                 row.update({t: row[t] * (1.3 if t.startswith("cell_") else 0.8)
@@ -374,6 +374,8 @@ def written_corner(tmp_path, tt_fits, monkeypatch):
         write_rows(samples_path(tmp_path, CORNER, CELL, arc), samples)
         result = fit_plain(samples, "lecture", {"rise": PHYSICS, "fall": PHYSICS})
         result.update({"cell": CELL, "arc": f"{arc['related_pin']}-{arc['pin']}"})
+        train = [r for r in samples if r["role"] == "train"]
+        result["energy"] = {t: fit_energy(train, t, 0.01) for t in ENERGY_TABLES}
         fit_path(tmp_path, CORNER, CELL, arc).write_text(json.dumps(result))
 
     # leakage has a check of its own

@@ -27,7 +27,7 @@ def energy_models_of(result: dict) -> list:
     not fitted against the energy bound, is an error that names the table."""
     energy = result.get("energy")
     if not isinstance(energy, dict):
-        raise ValueError("the fit has no energy tables; run chelm fit again")
+        raise ValueError("the fit has no energy tables")
     models = []
     for table in ENERGY_TABLES:
         entry = energy.get(table)
