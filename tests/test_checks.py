@@ -669,3 +669,57 @@ def test_constraint_groups_ask_no_max_capacitance_of_an_input(tmp_path):
     group, _, _ = _written_latch(tmp_path, lambda r: r["pins"]["G"].update(max_capacitance=0.1))
     pins = {str(pin.args[0]).strip('"'): pin for pin in group.get_groups("pin")}
     assert _max_capacitance_fault(pins["G"]) == "max_capacitance 0.1 pF is written, but no arc"
+
+
+# ----------------------------------------------------------------------------
+# Input pin energy of a written cell
+# ----------------------------------------------------------------------------
+def _input_energy(tmp_path, monkeypatch, change=None, record_change=None):
+    """The made-up inverter with SLEEP's input energy written and read back, and the
+    faults against a measured record that agrees unless changed."""
+    from chelm import checks
+    from chelm.checks import _input_energy_faults, _read_library
+    from test_liberty import _library, _powered
+    record = _powered()
+    expected = {"A": [], "SLEEP": copy.deepcopy(record["pins"]["SLEEP"]["internal_power"])}
+    if change:
+        change(record)
+    if record_change:
+        record_change(expected)
+    path = write_cell(tmp_path / "inv.lib", _library([record]), cell_group(record))
+    group = _read_library(path)[record["cell"]]
+    monkeypatch.setattr(checks, "input_power", lambda build, corner, data: expected)
+    data = {"inputs": ["A", "SLEEP"]}
+    return _input_energy_faults(record["cell"], group, data, tmp_path, CORNER)
+
+
+def test_input_energy_that_agrees_passes(tmp_path, monkeypatch):
+    assert _input_energy(tmp_path, monkeypatch) == []
+
+
+@pytest.mark.parametrize("change, record_change, message", [
+    (lambda r: r["pins"]["SLEEP"].pop("internal_power"), None,
+     "pin SLEEP: 0 internal_power groups, the measured record gives 1"),
+    (lambda r: r["pins"]["A"].update(internal_power=copy.deepcopy(
+        r["pins"]["SLEEP"]["internal_power"])), None,
+     "pin A: 1 internal_power groups, the measured record gives 0"),
+    (lambda r: r["pins"]["SLEEP"]["internal_power"][0]["fall_power"].__setitem__(2, 0.002),
+     None, "pin SLEEP: internal_power fall_power differs"),
+    (None, lambda e: e["SLEEP"][0].update(when="!A"), "internal_power when 'A', measured in '!A'"),
+])
+def test_input_energy_that_disagrees_fails(tmp_path, monkeypatch, change, record_change,
+                                          message):
+    faults = _input_energy(tmp_path, monkeypatch, change, record_change)
+    assert any(message in fault for fault in faults), faults
+
+
+def test_a_missing_input_energy_record_fails(tmp_path, monkeypatch):
+    from chelm import checks
+    from chelm.checks import _input_energy_faults
+    from chelm.pin_energy import PinEnergyError
+
+    def missing(build, corner, data):
+        raise PinEnergyError("pin energy record x.pin_energy.json is missing")
+    monkeypatch.setattr(checks, "input_power", missing)
+    assert _input_energy_faults("c", None, {"inputs": []}, tmp_path, CORNER) == [
+        "c: pin energy record x.pin_energy.json is missing"]

@@ -14,6 +14,7 @@ from .fit import TABLES
 from .kit import KitLiberty, corner_of
 from .leakage import check_leakage
 from .liberty import CONSTRAINT_TYPES, _text
+from .pin_energy import PinEnergyError, input_power
 from .library import (arc_tables, judge_tables, judged_points, lib_folder, limiting_point,
                       models_of)
 from .records import ENERGY_TABLES
@@ -216,6 +217,38 @@ def _leakage_faults(where: str, group, states: list | None) -> list[str]:
     return faults
 
 
+def _input_energy_faults(cell: str, group, data: dict, build: Path, corner: str) -> list[str]:
+    """Each input pin holds the internal_power group of its measured quiet state, with
+    the record's when and values, and a pin with no quiet state holds none."""
+    try:
+        expected = input_power(build, corner, data)
+    except PinEnergyError as error:
+        return [f"{cell}: {error}"]
+    faults = []
+    pins = {_text(pin.args[0]): pin for pin in group.get_groups("pin")}
+    for name in data["inputs"]:
+        written = pins[name].get_groups("internal_power") if name in pins else []
+        wanted = expected.get(name, [])
+        if len(written) != len(wanted):
+            faults.append(f"{cell} pin {name}: {len(written)} internal_power groups, the "
+                          f"measured record gives {len(wanted)}")
+            continue
+        for power, entry in zip(written, wanted):
+            when = _text(power["when"]) if "when" in power else ""
+            if when != entry["when"]:
+                faults.append(f"{cell} pin {name}: internal_power when '{when}', measured in "
+                              f"'{entry['when']}'")
+            for kind in ("rise_power", "fall_power"):
+                tables = power.get_groups(kind)
+                values = (np.asarray(tables[0].get_array("values"), dtype=float).ravel()
+                          if len(tables) == 1 else None)
+                if values is None or values.shape != (len(entry[kind]),) or not np.allclose(
+                        values, entry[kind], rtol=1e-6, atol=1e-9):
+                    faults.append(f"{cell} pin {name}: internal_power {kind} differs from "
+                                  "the measured record")
+    return faults
+
+
 def _latch_faults(cell: str, group, written: dict, latch: dict | None, path: Path) -> list[str]:
     """A written latch holds its latch group and every discovered constraint group with
     the measured values; a cell without a latch holds none of them."""
@@ -381,6 +414,7 @@ def check_written(cells: list[dict], corner: str, build: Path, pending: Path,
             continue
         failures += _latch_faults(cell, group, constraints, data.get("latch"),
                                   constraints_path(build, corner, cell))
+        failures += _input_energy_faults(cell, group, data, build, corner)
         states = None
         if cell not in leakage_out:
             states = leakage_fit.get("states", {}).get(cell)

@@ -14,6 +14,7 @@ from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
 from .model import device_fit, fit_path
 from .netlist import read_subckt
+from .pin_energy import input_power
 from .spice import write_atomic
 from .records import ENERGY_TABLES, read_rows, samples_path
 from .tables import RefineError
@@ -229,6 +230,8 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
     limit = liberty.number("default_max_transition")
     pins, omitted, comments = {}, [], []
 
+    # an input's own energy, measured in a state that switches no output
+    energy = input_power(build, corner, data)
     for name in data["inputs"]:
         on_pin = [{"name": d.name, "gate": d.gate, "model": d.model, "w": d.w, "l": d.l,
                    "m": d.m, "fingers": 1} for d in devices if d.gate == name]
@@ -237,6 +240,8 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
                       "fall_capacitance": value,
                       "related_power_pin": data["pins"][name]["related_power_pin"],
                       "related_ground_pin": data["pins"][name]["related_ground_pin"]}
+        if energy[name]:
+            pins[name]["internal_power"] = energy[name]
 
     for name in data["outputs"]:
         pins[name], missed, note = output_pin(data, name, corner, build, liberty, limit)
