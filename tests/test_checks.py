@@ -35,7 +35,7 @@ ARCS = [
 STATES = [{"when": "!A&!SLEEP", "power_nw": 0.0123}, {"when": "!A&SLEEP", "power_nw": 0.0045},
           {"when": "A&!SLEEP", "power_nw": 0.0031}, {"when": "A&SLEEP", "power_nw": 0.0052}]
 PG_PINS = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
-CELLS = [{"cell": CELL, "arcs": ARCS, "pg_pins": PG_PINS,
+CELLS = [{"cell": CELL, "arcs": ARCS, "pg_pins": PG_PINS, "inputs": ["A", "SLEEP"],
           "pins": {"X": {"related_power_pin": "VPWR", "related_ground_pin": "VGND"}}}]
 
 
@@ -80,6 +80,11 @@ def build_tree(tmp_path, left_out=(), rows="", leakage_out=False, record_hook=No
         transitions += models_of(result)[2:]
     (tmp_path / CORNER / "fit" / "leakage.json").write_text(
         json.dumps({"corner": CORNER, "states": {CELL: STATES}}))
+    # neither input has a state that switches no output, so neither has input energy
+    (tmp_path / CORNER / "samples").mkdir(parents=True, exist_ok=True)
+    (tmp_path / CORNER / "samples" / f"{CELL}.pin_energy.json").write_text(json.dumps(
+        {"cell": CELL, "corner": CORNER,
+         "pins": {pin: {"state": None, "reason": "made up"} for pin in ("A", "SLEEP")}}))
 
     record = {"cell": CELL, "area": 6.256, "pg_pins": PG_PINS, "pins": {
         pin: {"direction": "input", "capacitance": 0.0017, "related_power_pin": "VPWR",
