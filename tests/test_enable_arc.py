@@ -17,7 +17,7 @@ from chelm.points import Point
 from chelm.spice import Pool, Progress, SimulationError
 from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, ArcPlan, Job, arc_circuit,
                              arc_copies, arc_plan, check_presets, collect, columns, drive,
-                             point_run, started)
+                             point_run, started, supply_ports)
 from chelm.spice.session import Run, Session
 
 CORNER = "tt_025C_1v80"
@@ -70,10 +70,35 @@ def unate_text(build: Path) -> str:
     return "\n".join(lines) + "\n"
 
 
-def test_a_unate_arcs_deck_is_unchanged(tmp_path):
-    """unate_tt.sp.txt was written by the arc decks before preset copies (8f9ca9a); the
-    lines a run reads are its cache key, so every cached unate run stays valid."""
-    assert unate_text(tmp_path) == (CASES / "unate_tt.sp.txt").read_text()
+SUPPLY_NODE = re.compile(r"\bsupply[rf]_\w+")
+ENERGY_LINE = re.compile(r"^(vsupply\S+ .*|meas tran \w+_(charge|leak_begin|leak_end)_\w+ .*"
+                         r"|meas tran \w+_out_begin .*)$")
+ENERGY_MEASURE = re.compile(r" \w+_(charge|leak_begin|leak_end)_[a-z]+| \w+_out_begin")
+
+
+def timing_lines(text: str) -> str:
+    """A deck's text less its supply sources and energy measures, with every supply node
+    read as the shared node vdd of the decks before."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("vpower ") or ENERGY_LINE.match(line):
+            continue
+        if line.startswith("* Supplies and side levels") or line.startswith("* Side levels"):
+            line = "* side levels"
+        if line.startswith("* run "):
+            line = ENERGY_MEASURE.sub("", line)
+        lines.append(SUPPLY_NODE.sub("vdd", line))
+    return "\n".join(lines) + "\n"
+
+
+def test_a_unate_arcs_timing_lines_are_unchanged(tmp_path):
+    """unate_tt.sp.txt was written by the arc decks before preset copies (8f9ca9a) and
+    before each copy had supply sources of its own. Less those sources and the energy
+    measures, every line of the circuit and of each run is the same, so the copies,
+    ramps, steps, stops and timing measures are those of the decks before."""
+    now = unate_text(tmp_path)
+    assert "vsupplyr_vpwr supplyr_vpwr 0 1.8" in now and "vpower" not in now
+    assert timing_lines(now) == timing_lines((CASES / "unate_tt.sp.txt").read_text())
 
 
 def test_unate_copies_keep_their_input_edge_names(tmp_path):
@@ -218,7 +243,8 @@ def test_states_that_store_one_value_twice_or_no_latch_fail(tmp_path):
 def enable_run(tmp_path):
     data, enable = latch_data(tmp_path)
     header = KitLiberty(Kit().liberty(CORNER)).header
-    copies = arc_copies(enable, data["latch"])
+    copies = arc_copies(enable, data["latch"], supply_ports(Path(data["netlist"]), LATCH,
+                                                           Kit()))
     terms = drive({"rise": edge(0.1, 0.02, 5.0), "fall": edge(0.1, 0.02, 5.0)})
     return data, enable, copies, point_run("p", "p", copies, Point(0.1, 0.01, "train"),
                                            terms, header, 1.8, STEPS, "start")
@@ -226,17 +252,22 @@ def enable_run(tmp_path):
 
 def test_the_enable_arcs_measures_and_columns_are_unique(tmp_path):
     _, _, copies, run = enable_run(tmp_path)
-    assert len(run.measures) == len(set(run.measures)) == 2 + 4 * (4 + 3)
-    assert {"s0_out_start", "s1_out_start", "s0_n2_delay", "s1_n1_delay"} <= set(run.measures)
+    # each copy: its preset check, four measures a node, three a supply (VPB and VPWR)
+    # and the output at the energy window's begin
+    assert [copy.supplies for copy in copies] == [("VPB", "VPWR")] * 2
+    assert len(run.measures) == len(set(run.measures)) == 2 + 4 * (4 + 3) + 2 * (2 * 3 + 1)
+    assert {"s0_out_start", "s1_out_start", "s0_n2_delay", "s1_n1_delay", "s0_charge_vpwr",
+            "s1_leak_end_vpb", "s1_out_begin"} <= set(run.measures)
     row = {name: 0.1 for name in ["slew", "load", "role", "round", "cell_rise", "cell_fall",
-                                  "rise_transition", "fall_transition"]}
+                                  "rise_transition", "fall_transition", "rise_power",
+                                  "fall_power"]}
     inner = {}
     for copy in copies:
         for tag, _, rises in copy.nodes()[1:]:
             inner.update(dict.fromkeys(copy.columns(tag, rises), 0.1))
     names = columns(copies, dict(row, **inner))
-    assert len(names) == len(set(names)) == 8 + 2 * (3 + 2)
-    assert names[8:] == ["rise_n0_delay", "fall_n0_delay", "rise_n0_slew", "fall_n0_slew",
+    assert len(names) == len(set(names)) == 10 + 2 * (3 + 2)
+    assert names[10:] == ["rise_n0_delay", "fall_n0_delay", "rise_n0_slew", "fall_n0_slew",
                          "rise_n1_delay", "fall_n1_delay", "rise_n1_slew", "fall_n1_slew",
                          "rise_n2_delay", "rise_n2_slew"]
     # named by input edge, as unate copies are, both copies would give n0_delay_in_rise

@@ -422,7 +422,8 @@ def test_a_middle_point_that_aborts_is_named_and_no_sample_is_written(
 # ----------------------------------------------------------------------------
 def row(slew, load, **values):
     base = {"slew": slew, "load": load, "role": "train", "cell_rise": 0.1, "cell_fall": 0.1,
-            "rise_transition": 0.05, "fall_transition": 0.05}
+            "rise_transition": 0.05, "fall_transition": 0.05, "rise_power": 0.02,
+            "fall_power": 0.01}
     base.update(values)
     return base
 
@@ -456,8 +457,8 @@ def test_noise_floor_is_the_spread_of_two_runs_per_table_kind():
     # the same spread whichever run is which, and whichever point comes first
     for a, b in itertools.permutations([normal, fine]):
         other = noise_floor("A-X", [a, quiet], [quiet, b], [1, 0])
-        assert {t: v["ns"] for t, v in other.items()} == pytest.approx(
-            {t: v["ns"] for t, v in floor.items()})
+        assert {t: other[t]["ns"] for t in TABLES} == pytest.approx(
+            {t: floor[t]["ns"] for t in TABLES})
 
 
 def test_a_missing_or_moved_noise_row_fails():

@@ -143,13 +143,14 @@ def command_sample(args, kit):
           "constants after its ramp)")
     if "noise" in report:
         print(f"noise floor at {args.corner}, the spread of two points of each arc run at the "
-              "arc's step and at half the step, in ps (share of the bound at that point):")
+              "arc's step and at half the step, in ps or, for energy, fJ (share of the bound "
+              "at that point):")
         for cell, arcs in report["noise"].items():
             for arc, tables in arcs.items():
-                worst = max(v["ns"] for v in tables.values()) * 1e3
+                worst = max(v["ns"] for v in tables.values() if "ns" in v) * 1e3
                 print(f"  {cell + ':' + arc:50s} "
-                      + " ".join(f"{t} {v['ns'] * 1e3:.3f} ({v['share']:.4f})"
-                                 for t, v in tables.items())
+                      + " ".join(f"{t} {v.get('ns', v.get('value')) * 1e3:.3f} "
+                                 f"({v['share']:.4f})" for t, v in tables.items())
                       + f"  largest {worst:.3f} ps, {worst / 2:.3f} of 2 ps")
     for line in core_seconds(pool.tally(), args.corner):
         print(line)

@@ -81,8 +81,9 @@ def transient_count(rows: list[dict], noise: bool = True) -> dict:
 # Noise floor
 # ----------------------------------------------------------------------------
 def read_noise(path: Path) -> dict:
-    """The noise floor that chelm sample wrote, per cell, arc and table kind, in ns and
-    as a share of the bound."""
+    """The noise floor that chelm sample wrote, per cell, arc and table kind, as a share
+    of the bound and in ns or, for an energy table, in pJ under "value". A floor written
+    before the energy tables holds the timing tables only."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"noise floor {path} is missing; run chelm sample first")
@@ -92,10 +93,12 @@ def read_noise(path: Path) -> dict:
             raise ValueError("it is not a table of cells")
         for cell, arcs in data.items():
             for arc, tables in arcs.items():
-                if not isinstance(tables, dict) or set(tables) != set(TABLES):
+                if not isinstance(tables, dict) or set(tables) not in (
+                        set(TABLES), set(TABLES + ENERGY_TABLES)):
                     raise ValueError(f"{cell} {arc} has tables {sorted(tables)}")
                 for table, entry in tables.items():
-                    if not isinstance(entry, dict) or set(entry) != {"ns", "share"}:
+                    unit = "value" if table in ENERGY_TABLES else "ns"
+                    if not isinstance(entry, dict) or set(entry) != {unit, "share"}:
                         raise ValueError(f"{cell} {arc} {table} is {entry!r}")
                     for value in entry.values():
                         if not (isinstance(value, (int, float)) and math.isfinite(value)

@@ -17,13 +17,14 @@ from .model import arc_physics, device_fit
 from .netlist import read_subckt
 from .points import (Point, grid_points, noise_points, read_regression, regression_points,
                      sobol_points, unmatched_regression)
-from .records import TABLES, arc_name, noise_path, rounds_path, transient_count, write_rows
+from .records import (ENERGY_FLOOR_PJ, ENERGY_PERCENT, ENERGY_TABLES, TABLES, arc_name,
+                      noise_path, rounds_path, transient_count, write_rows)
 from .spice import Pool, SimulationError, remembered, write_atomic
 from .spice.arc import (NOISE_STEPS, STEPS, ArcPlan, Job, Steps, arc_plan, collect, drive,
                         window_use)
 
 # the spread of a point's two runs must stay under a tenth of the bound's 2 ps part,
-# and of the bound at that point
+# and of the bound at that point; an energy's under a tenth of its bound only
 NOISE_LIMIT_NS = 0.0002
 NOISE_LIMIT = 0.1
 # the modules whose source decides a round's choice
@@ -79,30 +80,42 @@ def run_planned(planned: list[Planned], pool: Pool, vdd: float) -> dict:
 # ----------------------------------------------------------------------------
 def noise_floor(name: str, rows: list[dict], fine: list[dict], picked: list[int]) -> dict:
     """The spread of each noise point between its run at the arc's step and its run at
-    NOISE_STEPS, per table kind, the larger of the arc's points, in ns and as a share
-    of the bound at its point."""
+    NOISE_STEPS, per table kind, the larger of the arc's points, as a share of the bound
+    at its point and in ns ("ns") or, for an energy table, in pJ ("value")."""
     if len(fine) != len(picked):
         raise SimulationError(f"{name}: the noise runs gave {len(fine)} rows for "
                               f"{len(picked)} points")
     found = {t: {"ns": 0.0, "share": 0.0} for t in TABLES}
+    found.update({t: {"value": 0.0, "share": 0.0} for t in ENERGY_TABLES})
     for finer, index in zip(fine, picked):
         normal = rows[index]
         if (normal["slew"], normal["load"]) != (finer["slew"], finer["load"]):
             raise SimulationError(f"{name}: the noise runs are not at the same point")
-        for t in TABLES:
+        for t in TABLES + ENERGY_TABLES:
+            unit = "ns" if t in TABLES else "value"
+            allowed = (bound(finer[t]) if t in TABLES
+                       else bound(finer[t], ENERGY_PERCENT, ENERGY_FLOOR_PJ))
             spread = abs(normal[t] - finer[t])
-            found[t]["ns"] = max(found[t]["ns"], spread)
-            found[t]["share"] = max(found[t]["share"], spread / float(bound(finer[t])))
+            found[t][unit] = max(found[t][unit], spread)
+            found[t]["share"] = max(found[t]["share"], spread / float(allowed))
     return found
 
 
 def check_noise(floor: dict):
-    """The noise floor must stay at or under NOISE_LIMIT_NS, a tenth of the bound's 2 ps
-    part, and at or under NOISE_LIMIT of the bound at its point."""
-    misses = [f"{cell} {arc} {table} {value['ns'] * 1e3:.3f} ps, {value['share']:.3f} of the "
-              "bound" for cell, arcs in floor.items() for arc, tables in arcs.items()
-              for table, value in tables.items()
-              if not (value["ns"] <= NOISE_LIMIT_NS and value["share"] <= NOISE_LIMIT)]
+    """The noise floor of a timing table must stay at or under NOISE_LIMIT_NS, a tenth
+    of the bound's 2 ps part, and that of every table at or under NOISE_LIMIT of the
+    bound at its point."""
+    misses = []
+    for cell, arcs in floor.items():
+        for arc, tables in arcs.items():
+            for table, value in tables.items():
+                if table in ENERGY_TABLES:
+                    if not value["share"] <= NOISE_LIMIT:
+                        misses.append(f"{cell} {arc} {table} {value['value'] * 1e3:.3f} fJ, "
+                                      f"{value['share']:.3f} of the bound")
+                elif not (value["ns"] <= NOISE_LIMIT_NS and value["share"] <= NOISE_LIMIT):
+                    misses.append(f"{cell} {arc} {table} {value['ns'] * 1e3:.3f} ps, "
+                                  f"{value['share']:.3f} of the bound")
     if misses:
         raise SimulationError(f"measurement noise over {NOISE_LIMIT_NS * 1e3:.1f} ps or "
                               f"{NOISE_LIMIT:g} of the bound: " + "; ".join(misses))

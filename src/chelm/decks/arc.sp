@@ -5,8 +5,7 @@
 .option gmin=1e-15
 .include "$netlist"
 
-* Supplies and side levels
-vpower  vdd  0 $vdd
+* Side levels (each copy has supply sources of its own)
 vhigh   high 0 $vdd
 vlow    low  0 0
 

@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
@@ -26,6 +26,9 @@ SETTLED = 0.005
 # window, because a measure at the plot's last time point can miss it.
 STOP_GRID = 1e-11
 STOP_MARGIN = 1e-12
+# Supply energy of a copy is integrated from ENERGY_LEAD before T1, when every copy
+# still sits at its DC point, to the end of its settle window.
+ENERGY_LEAD = 1e-11
 EDGES = ("rise", "fall")
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 UNATE = ("positive_unate", "negative_unate")
@@ -121,6 +124,7 @@ class Copy:
     label: str
     stored: int | None = None
     own_columns: bool = False
+    supplies: tuple = ()
 
     def nodes(self) -> list[tuple[str, str, bool]]:
         """(tag, node, rises) of the output and of each inner stage output."""
@@ -138,12 +142,25 @@ class Copy:
             return f"{self.output_edge}_{tag}_delay", f"{self.output_edge}_{tag}_slew"
         return f"{tag}_delay_in_{self.input_edge}", f"{tag}_slew_{'rise' if rises else 'fall'}"
 
+    def source(self, port: str) -> str:
+        return f"vsupply{self.index}_{port.lower()}"
 
-def arc_copies(arc: dict, latch: dict | None = None) -> list[Copy]:
-    """The copies of one arc, in the order of their circuit. A unate arc has one copy
-    for each input edge. An edge arc of a latch moves its output once a pulse, so it
-    has one copy for each state, preset to the state's stored value, and each takes
-    the enable's opening edge."""
+    def supply_node(self, port: str) -> str:
+        return f"supply{self.index}_{port.lower()}"
+
+
+def supply_ports(netlist: Path, cell: str, kit: Kit) -> tuple:
+    """The cell's ports that sit at vdd (supply and n-well), in port order."""
+    power = kit.power_ports
+    return tuple(port for port in subckt_ports(netlist, cell) if power.get(port) == "vdd")
+
+
+def arc_copies(arc: dict, latch: dict | None = None, supplies: tuple = ()) -> list[Copy]:
+    """The copies of one arc, in the order of their circuit, each with a source of its
+    own on every port of supplies. A unate arc has one copy for each input edge. An
+    edge arc of a latch moves its output once a pulse, so it has one copy for each
+    state, preset to the state's stored value, and each takes the enable's opening
+    edge."""
     where = arc_name(arc)
     sense = arc["timing_sense"]
     if sense in UNATE:
@@ -193,6 +210,8 @@ def arc_copies(arc: dict, latch: dict | None = None) -> list[Copy]:
     if not shared or len({copy.input_edge for copy in copies}) == 1:
         for copy in copies:
             copy.own_columns = True
+    for copy in copies:
+        copy.supplies = tuple(supplies)
     return copies
 
 
@@ -245,6 +264,13 @@ def window_end(point, terms: dict, header: dict) -> float:
     return T1 + ramp_seconds(point.slew, header) + settle_window(terms, point.load) * 1e-9
 
 
+def energy_window(point, terms: dict, header: dict) -> tuple[float, float]:
+    """Seconds from 0 to the begin and the end of a point's energy window, on the grid
+    of its measures."""
+    return (round((T1 - ENERGY_LEAD) / 1e-13) * 1e-13,
+            round(window_end(point, terms, header) / 1e-13) * 1e-13)
+
+
 def stop_steps(point, terms: dict, header: dict) -> int:
     """A point's stop time in STOP_GRID steps: at least 1 ps past the end of its own
     window, rounded up. It depends on the point and the corner's drive terms only,
@@ -275,7 +301,7 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
     load as parameters. Each copy starts from its own DC operating point, so no edge
     depends on an edge before it; a preset copy's storage nets are held at their levels
     through that operating point and released before the input moves."""
-    copies = arc_copies(arc, latch)
+    copies = arc_copies(arc, latch, supply_ports(netlist, cell, kit))
     corner = corner_of(corner_name)
     vdd = corner["vdd"]
     power = kit.power_ports
@@ -288,6 +314,8 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
                 mapping.append(f"in{index}")
             elif port == arc["pin"]:
                 mapping.append(f"out{index}")
+            elif port in copy.supplies:
+                mapping.append(copy.supply_node(port))
             elif port in power:
                 mapping.append(power[port])
             elif port in copy.state:
@@ -295,9 +323,11 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
             else:
                 mapping.append(f"open{index}_{port}")
         start, end = (0.0, vdd) if copy.input_edge == "rise" else (vdd, 0.0)
+        supplies = "\n".join(f"{copy.source(port)} {copy.supply_node(port)} 0 {vdd}"
+                             for port in copy.supplies)
         text = template("arc_copy.sp").substitute(
             index=index, edge=copy.input_edge, t1=_on_grid(T1), start=f"{start:g}",
-            end=f"{end:g}", ports=" ".join(mapping), cell=cell)
+            end=f"{end:g}", supplies=supplies, ports=" ".join(mapping), cell=cell)
         if copy.stored is not None:
             levels = latch["stored"][str(copy.stored)]
             text += template("arc_preset.sp").substitute(
@@ -375,6 +405,7 @@ def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, hea
     ramp = ramp_seconds(point.slew, header)
     stop = stop_steps(point, terms, header)
     at = _on_grid(window_end(point, terms, header))
+    begin = _on_grid(T1 - ENERGY_LEAD)
     step = f"{steps.max_step:.4g}"
     lines = [f"alterparam ramp_end={_on_grid(T1 + ramp)}",
              f"alterparam load={point.load * 1e-12:.6g}", "reset", steps.option(),
@@ -397,6 +428,16 @@ def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, hea
                 prefix=prefix, node=node, at=at, level=f"{level:.6g}",
                 edge="rise" if rises else "fall").splitlines()
             measures += [f"{prefix}_{what}" for what in ("delay", "slew", "end", "settled")]
+
+        # supply charge and currents, output at the window's begin
+        for port in copy.supplies:
+            lines += template("arc_energy.sp").substitute(
+                index=index, port=port.lower(), source=copy.source(port), begin=begin,
+                end=at).splitlines()
+            measures += [f"{index}_{what}_{port.lower()}"
+                         for what in ("charge", "leak_begin", "leak_end")]
+        lines.append(f"meas tran {index}_out_begin find v(out{index}) at={begin}")
+        measures.append(f"{index}_out_begin")
         described[index] = f"{copy.label} copy, so an edge did not complete in its window"
     if len(set(measures)) != len(measures):
         raise SimulationError(f"{about}: the copies give one measure name twice")
@@ -406,15 +447,18 @@ def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, hea
 
 @dataclass
 class ArcPlan:
-    """An arc's session and, for each of its runs, the point and the run's name."""
+    """An arc's session and, for each of its runs, the point and the run's name, with
+    the cell's supply ports and each run's energy window (energy_window)."""
     cell: str
     job: Job
     session: Session
     names: list
+    supplies: tuple = ()
+    windows: list = field(default_factory=list)
 
     @property
     def copies(self) -> list[Copy]:
-        return arc_copies(self.job.arc, self.job.latch)
+        return arc_copies(self.job.arc, self.job.latch, self.supplies)
 
 
 def arc_plan(name: str, cell: str, netlist: Path, job: Job, corner_name: str, kit: Kit,
@@ -422,7 +466,8 @@ def arc_plan(name: str, cell: str, netlist: Path, job: Job, corner_name: str, ki
     """One session for the points of one arc; point k runs as kinds[k] at steps[k]."""
     netlist = Path(netlist)
     circuit = arc_circuit(cell, netlist, job.arc, corner_name, kit, job.latch)
-    copies = arc_copies(job.arc, job.latch)
+    supplies = supply_ports(netlist, cell, kit)
+    copies = arc_copies(job.arc, job.latch, supplies)
     vdd = corner_of(corner_name)["vdd"]
     runs, names = [], []
     for k, point in enumerate(job.points):
@@ -432,7 +477,9 @@ def arc_plan(name: str, cell: str, netlist: Path, job: Job, corner_name: str, ki
         runs.append(point_run(run_name, about, copies, point, job.terms, header, vdd,
                               steps[k], kinds[k]))
         names.append(run_name)
-    return ArcPlan(cell, job, Session(name, circuit, runs, netlists=[netlist]), names)
+    windows = [energy_window(point, job.terms, header) for point in job.points]
+    return ArcPlan(cell, job, Session(name, circuit, runs, netlists=[netlist]), names,
+                   supplies, windows)
 
 
 # ----------------------------------------------------------------------------
@@ -504,10 +551,71 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
     return worst
 
 
+# ----------------------------------------------------------------------------
+# Internal energy
+# ----------------------------------------------------------------------------
+def internal_energy(charges: dict, volts: dict, leak_begin: dict, leak_end: dict,
+                    window: float, load: float, vdd: float, out_begin: float, out_end: float,
+                    edge: str) -> float:
+    """Internal energy in pJ of one output edge: the energy that the copy's supply
+    sources deliver over its window, less the charge that the load took, drawn at vdd,
+    where the output rises, less the leakage over the window. Charges (C) and leakage
+    currents (A) are those each source delivers, by port, and volts each source's
+    level. The window is in s, the load in pF and the output levels in V."""
+    if edge not in EDGES:
+        raise ValueError(f"output edge {edge!r} is neither rise nor fall")
+    if not charges:
+        raise ValueError("no supply source was measured")
+    for name, given in (("levels", volts), ("leakage at the window's begin", leak_begin),
+                        ("leakage at the window's end", leak_end)):
+        if set(given) != set(charges):
+            raise ValueError(f"the {name} are given for {sorted(given)}, the charges for "
+                             f"{sorted(charges)}")
+    numbers = [*charges.values(), *volts.values(), *leak_begin.values(), *leak_end.values(),
+               window, load, vdd, out_begin, out_end]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
+        raise ValueError(f"a value of the energy is not a finite number: {numbers}")
+    if not (window > 0 and load >= 0 and vdd > 0):
+        raise ValueError(f"window {window:g} s, load {load:g} pF or vdd {vdd:g} V out of range")
+    swing = out_end - out_begin
+    if not (swing > vdd / 2 if edge == "rise" else swing < -vdd / 2):
+        raise ValueError(f"the output goes from {out_begin:.4g} V to {out_end:.4g} V over the "
+                         f"window, which is no {edge} edge")
+
+    # The states before and after the edge leak differently, so the leakage is the
+    # mean of the currents at the window's two ends.
+    supplied = sum(volts[port] * (charges[port]
+                                  - 0.5 * (leak_begin[port] + leak_end[port]) * window)
+                   for port in charges) * 1e12
+    delivered = load * vdd * swing if edge == "rise" else 0.0
+    return supplied - delivered
+
+
+def copy_energy(plan: ArcPlan, k: int, copy: Copy, values: dict, vdd: float) -> float:
+    """A copy's internal energy at point k from its measures. ngspice counts a source's
+    current into its positive node, so a source that delivers charge reads negative."""
+    measured = {}
+    for what in ("charge", "leak_begin", "leak_end"):
+        measured[what] = {port: -_value(plan, k, copy, values,
+                                        f"{copy.index}_{what}_{port.lower()}")
+                          for port in copy.supplies}
+    if k >= len(plan.windows):
+        raise SimulationError(f"{_copy_name(plan, k, copy)}: the plan holds no energy window")
+    begin, end = plan.windows[k]
+    try:
+        return internal_energy(
+            measured["charge"], {port: vdd for port in copy.supplies}, measured["leak_begin"],
+            measured["leak_end"], end - begin, plan.job.points[k].load, vdd,
+            _value(plan, k, copy, values, f"{copy.index}_out_begin"),
+            _value(plan, k, copy, values, f"{copy.index}_out_end"), copy.output_edge)
+    except ValueError as error:
+        raise SimulationError(f"{_copy_name(plan, k, copy)}: {error}") from None
+
+
 def collect(plan: ArcPlan, results: dict, vdd: float) -> list[dict]:
-    """Rows in ns and pF, one a point, named by output edge as Liberty names its tables.
-    Every point is checked for a held preset and a settled window before any row is
-    made."""
+    """Rows in ns, pF and pJ, one a point, named by output edge as Liberty names its
+    tables. Every point is checked for a held preset and a settled window before any row
+    is made."""
     copies = plan.copies
     for k in range(len(plan.job.points)):
         values = results[plan.names[k]]["values"]
@@ -530,6 +638,7 @@ def collect(plan: ArcPlan, results: dict, vdd: float) -> list[dict]:
                     delay_name, slew_name = copy.columns(tag, rises)
                     row[delay_name] = delay
                     row[slew_name] = slew
+            row[f"{copy.output_edge}_power"] = copy_energy(plan, k, copy, values, vdd)
         # a delay may be negative (a fast stage under a slow ramp), a slew never
         for name in ("rise_transition", "fall_transition"):
             if not row[name] > 0:
@@ -539,10 +648,10 @@ def collect(plan: ArcPlan, results: dict, vdd: float) -> list[dict]:
 
 
 def columns(copies: list[Copy], row: dict) -> list[str]:
-    """Columns in the order of the sample files: the tables, then for each inner stage
-    its delays and its slews, the rise column of each pair first."""
+    """Columns in the order of the sample files: the timing and energy tables, then for
+    each inner stage its delays and its slews, the rise column of each pair first."""
     names = ["slew", "load", "role", "round", "cell_rise", "cell_fall", "rise_transition",
-             "fall_transition"]
+             "fall_transition", "rise_power", "fall_power"]
     depth = max(len(copy.path) for copy in copies) - 1
     for k in range(depth):
         pairs = [copy.columns(f"n{k}", stage["output_edge"] == "rise")
