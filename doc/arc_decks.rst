@@ -135,9 +135,9 @@ columns keep the names ``nK_delay_in_EDGE`` (input edge) and ``nK_slew_EDGE``
 (node edge). The two enable copies pass through different stages and share
 their input edge, so their columns carry the copy's output edge instead
 (``rise_n2_delay``, ``fall_n1_slew``). The physics of each output edge takes
-that copy's own stages and the opening edge. A unate arc's circuit and run
-lines, and with them its cache keys, are the same as before the preset copies
-(tests/cases/decks/unate_tt.sp.txt).
+that copy's own stages and the opening edge. Less the supply sources and energy
+measures of section 1.2, a unate arc's circuit and run lines are the same as
+before the preset copies (tests/cases/decks/unate_tt.sp.txt).
 
 The following table gives both latch arcs at tt_025C_1v80, from ``chelm sample``
 with the cells file build/latch.txt (the latch as built) on two cores
@@ -176,6 +176,130 @@ time. At slew 0.1 ns and 10 fF, the s0 copy's Q rise delay (244.43 ps) and
 transition (116.43 ps) agree with a hand-written deck of the same copy within
 0.01% (tests/test_enable_arc.py).
 
+1.2 Supply sources and internal energy
+--------------------------------------
+
+Every port of a copy that the kit puts at vdd (VPWR, KAPWR and the n-well VPB)
+is connected to a node and a voltage source of that copy's own
+(``vsupplyr_kapwr`` on ``supplyr_kapwr``), so the charge of each copy and each
+port is measured apart. The side levels ``high`` and ``low`` stay shared,
+because they drive gates only. The energy window of a copy runs from 10 ps
+before T1, when every copy still sits at its DC operating point, to the end of
+its settle window (section 4), so it holds the whole edge and the point's next
+copy never shares it. The following table lists the measures that each copy
+adds to a point's run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - measure
+     - value
+   * - ``INDEX_charge_PORT``
+     - ``integ`` of the source's current over the window
+   * - ``INDEX_leak_begin_PORT``, ``INDEX_leak_end_PORT``
+     - the source's current at the window's begin and end
+   * - ``INDEX_out_begin``
+     - the output at the window's begin (``INDEX_out_end`` at its end is the
+       settle measure)
+
+ngspice counts a source's current into its positive node, so a source that
+delivers charge reads negative, and the measures are negated. The internal
+energy of the copy's output edge, in pJ, is
+
+    E = sum over the copy's sources of vdd (Q - T (I_begin + I_end) / 2) - E_load
+
+where Q is the charge that the source delivers over the window of length T, and
+I_begin and I_end are its currents at the window's ends. E_load is
+C_load vdd (v_out(end) - v_out(begin)) where the output rises, the charge the
+load took drawn at vdd, and zero where it falls, because the load then
+discharges to ground. The load term is not C_load vdd^2, because the output
+ends up to 0.5% of vdd short of its rail, which is several fJ at the largest
+load. E is written as the row's rise_power or fall_power after the copy's output
+edge, in every row that ``collect`` makes (start, held-out, regression, round,
+noise, grid and check runs). A copy with a missing measure, or whose output does
+not move by more than half of vdd in the direction of its edge, is an error that
+names the copy.
+
+The current at the window's begin is the DC current of the state before the
+edge. At the window's end the inner nodes are still settling, and the current
+there reaches 152 nA on clkinvkapwr_2 at the smallest load, against under 5 pA
+at the begin. The leakage term therefore holds some of the edge's tail, but at every
+box corner of the three arcs below it stays under 4.6e-5 pJ, 0.3% of the edge's
+energy and under a twentieth of the 0.001 pJ floor of the energy bound.
+
+The following table gives the internal energy at the corners of each arc's
+index box at tt_025C_1v80, from ``chelm sample --cells build/energy_cells.txt``
+(clkinvkapwr_2 and the latch) on commit 2e35be0, pinned to two cores
+(``taskset -c 2,3``, ``CHELM_JOBS=2``) on 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - arc, edge
+     - 10 ps, 0.5 fF
+     - 10 ps, largest load
+     - 1.5 ns, 0.5 fF
+     - 1.5 ns, largest load
+   * - clkinvkapwr_2 A to Y, rise
+     - 11.77 fJ
+     - 13.10 fJ
+     - 17.35 fJ
+     - 12.79 fJ
+   * - clkinvkapwr_2 A to Y, fall
+     - -5.76 fJ
+     - -3.90 fJ
+     - -1.30 fJ
+     - -4.65 fJ
+   * - inputisolatch_1 D to Q, rise
+     - 11.51 fJ
+     - 12.50 fJ
+     - 11.94 fJ
+     - 12.58 fJ
+   * - inputisolatch_1 D to Q, fall
+     - 15.49 fJ
+     - 16.32 fJ
+     - 16.01 fJ
+     - 16.41 fJ
+   * - inputisolatch_1 SLEEP_B to Q, rise
+     - 16.91 fJ
+     - 17.87 fJ
+     - 17.78 fJ
+     - 18.74 fJ
+   * - inputisolatch_1 SLEEP_B to Q, fall
+     - 16.08 fJ
+     - 16.86 fJ
+     - 16.49 fJ
+     - 17.25 fJ
+
+The largest loads are 0.3955 pF for clkinvkapwr_2 and 0.1621 pF for the latch.
+The inverter's falling output has a negative energy, because over that window
+KAPWR takes back more charge than it delivers. The sum of the two edges is
+positive at every point of the arc. The latch's preset pull is released at
+2 ps, before its window begins.
+
+On clkinvkapwr_2 at 0.1225 ns and 0.3955 pF, the copy whose output rises draws
+1.2945 pJ from its supplies against C_load vdd^2 = 1.2815 pJ, and its
+rise_power of 13.01 fJ agrees with a hand-written deck of the same copy,
+integrating its three supply currents to twice the window's end, within 0.02%
+(tests/test_energy.py).
+
+The supply sources change every arc circuit and with it every cache key. The
+timing measures are the same lines as before (tests/test_enable_arc.py), but
+ngspice solves a larger system, and against the same run before the change the
+values of the 205 points moved by up to 0.0038 of the bound (0.0076 ps, SLEEP_B
+to Q fall_transition at 1.5 ns and 0.5 fF) and by up to 0.014 ps (the
+fall_transition of both latch arcs at larger values). 694 of the 1772 delays and
+slews were identical, and every round chose the same points. Three of the twelve
+arc and table kinds moved by more than their own noise floor (D to Q cell_fall
+0.0033 ps against 0.0020 ps, SLEEP_B to Q rise_transition 0.0090 ps against
+0.0089 ps and fall_transition 0.0141 ps against 0.0071 ps), and every move lies
+under a twenty-fifth of the 0.1 share that a floor may reach (section 6). The
+arc runs of that sample cost 95.9 ngspice core-seconds against 93.1 before the
+change (3% more), both runs started together with the arc runs removed from a
+copy of the build's cache and one ngspice process each (``taskset -c 2`` and
+``taskset -c 3``, ``CHELM_JOBS=1``).
 
 2. Sessions
 ===========
@@ -203,7 +327,8 @@ lists the lines of one point's block in order.
    * - ``tran STEP STOP 0 STEP``
      - the point's own step and stop
    * - ``meas tran ...``
-     - the delay, slew, window end and settle time of each measured node of both copies
+     - the delay, slew, window end and settle time of each measured node of both
+       copies, and each copy's supply charge, currents and output level (section 1.2)
    * - ``let chelm_last = time[length(time)-1]``, ``print chelm_last``
      - the last time point of the plot
    * - ``rusage cputime``
@@ -626,6 +751,32 @@ over to the arc's other points, and the correction layer of the model uses it
 as the lower bound of its white-noise term. ``chelm sample`` fails when a floor
 exceeds 0.2 ps (a tenth of the bound's 2 ps part) or 0.1 of the bound at its
 point, and ``chelm fit`` fails without the floor.
+
+The floor also covers the energy tables rise_power and fall_power (section 1.2).
+Their spread is recorded in noise.json under the key ``value`` in pJ, where a
+timing table has ``ns``, beside its share of the energy bound (10% of the
+energy or 0.001 pJ, whichever is more). ``chelm sample`` fails when that share
+exceeds 0.1. The 0.2 ps limit is a time and does not apply. A noise file written
+before the energy tables holds the timing tables only and still reads. The
+following table gives the energy floors of the run of section 1.2 in fJ, with
+their shares of the bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - arc at tt_025C_1v80
+     - rise_power
+     - fall_power
+   * - clkinvkapwr_2 A to Y
+     - 0.002 fJ (0.0013)
+     - 0.010 fJ (0.0105)
+   * - inputisolatch_1 D to Q
+     - 0.012 fJ (0.0103)
+     - 0.024 fJ (0.0150)
+   * - inputisolatch_1 SLEEP_B to Q
+     - 0.023 fJ (0.0134)
+     - 0.021 fJ (0.0125)
 
 The spread covers the time-step error of the point's own transient only. The
 band decks' floor was the spread of three runs (the band deck, a deck of the

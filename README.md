@@ -24,7 +24,11 @@ arcs differ from the kit's Liberty.
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
 Each point is one transient of two copies of the cell, one for each input
-edge, each starting from its DC operating point. The points of an arc run one
+edge, each starting from its DC operating point. Every port of a copy that sits
+at vdd is on a source of that copy's own, and the energy these sources deliver
+over the copy's window, less the charge the load took and the leakage, is the
+internal energy of its output edge (rise_power and fall_power of the sample
+rows, in pJ). The points of an arc run one
 after another in one ngspice process, a session, which loads the kit's models
 once, and every point sets all of its own parameters, options, step and stop.
 A point's transient lasts as long as its own drive needs, and a node that has
@@ -33,7 +37,8 @@ stops short, or a session that writes an error to stderr, is an error that
 names the point, and nothing is written after it. `chelm sample` runs two
 points of each arc again at half the step and writes the spread as the noise
 floor of the corner, which must stay under 0.2 ps and under a tenth of the
-bound (doc/arc_decks.rst).
+bound, and for the two energy tables under a tenth of their bound
+(doc/arc_decks.rst).
 
 Each table of an arc is modelled in two layers (doc/model_study.rst). The
 physical layer is the staged Elmore form with a slope term. The correction is a
