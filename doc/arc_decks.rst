@@ -182,12 +182,12 @@ transition (116.43 ps) agree with a hand-written deck of the same copy within
 Every port of a copy that the kit puts at vdd (VPWR, KAPWR and the n-well VPB)
 is connected to a node and a voltage source of that copy's own
 (``vsupplyr_kapwr`` on ``supplyr_kapwr``), so the charge of each copy and each
-port is measured apart. The side levels ``high`` and ``low`` stay shared,
-because they drive gates only. The energy window of a copy runs from 10 ps
-before T1, when every copy still sits at its DC operating point, to the end of
-its settle window (section 4), so it holds the whole edge and the point's next
-copy never shares it. The following table lists the measures that each copy
-adds to a point's run.
+port is measured apart. The side levels ``high`` and ``low`` stay shared. The
+energy window of a copy runs from 10 ps before T1, when every copy still sits at
+its DC operating point, to the end of its settle window (section 4). It holds
+the whole edge and no other, because each copy makes one output edge from its
+own operating point. The following table lists the measures that each copy adds
+to a point's run.
 
 .. list-table::
    :header-rows: 1
@@ -224,9 +224,9 @@ names the copy.
 The current at the window's begin is the DC current of the state before the
 edge. At the window's end the inner nodes are still settling, and the current
 there reaches 152 nA on clkinvkapwr_2 at the smallest load, against under 5 pA
-at the begin. The leakage term therefore holds some of the edge's tail, but at every
-box corner of the three arcs below it stays under 4.6e-5 pJ, 0.3% of the edge's
-energy and under a twentieth of the 0.001 pJ floor of the energy bound.
+at the begin. The leakage term therefore holds some of the edge's tail, but at
+every box corner of the three arcs below it stays under 4.6e-5 pJ, 0.3% of the
+edge's energy and under a twentieth of the 0.001 pJ floor of the energy bound.
 
 The following table gives the internal energy at the corners of each arc's
 index box at tt_025C_1v80, from ``chelm sample --cells build/energy_cells.txt``
