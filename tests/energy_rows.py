@@ -25,7 +25,7 @@ def add_energy(rows: list[dict], function=energy) -> list[dict]:
 
 
 def energy_noise(share: float = 0.01) -> dict:
-    return {table: {"pj": 0.0, "share": share} for table in ENERGY_TABLES}
+    return {table: {"value": 0.0, "share": share} for table in ENERGY_TABLES}
 
 
 def plane(slew, load, table="rise_power"):

@@ -383,8 +383,9 @@ def written_corner(tmp_path, tt_fits, monkeypatch):
         result["energy"] = {t: fit_energy(train, t, 0.01) for t in ENERGY_TABLES}
         fit_path(tmp_path, CORNER, CELL, arc).write_text(json.dumps(result))
 
-    # leakage has a check of its own
+    # leakage and input energy have checks of their own
     monkeypatch.setattr(library, "leakage_record", lambda *args: ({}, None))
+    monkeypatch.setattr(library, "input_power", lambda *args: {"A": [], "SLEEP": []})
     record, omitted = cell_record(data, CORNER, tmp_path, kit, liberty, tt_fits)
     assert omitted == []
     assert record["pins"]["X"]["max_capacitance"] == max(liberty.grids(CELL, "A", "X")[1])

@@ -153,7 +153,7 @@ def test_the_noise_record_takes_energy_entries_beside_timing(tmp_path):
     timing = {t: {"ns": 0.0001, "share": 0.01} for t in TABLES}
     path.write_text(json.dumps({"cell": {"A-Y": dict(timing, **energy_noise(0.02))}}))
     assert read_noise(path)["cell"]["A-Y"]["rise_power"]["share"] == 0.02
-    path.write_text(json.dumps({"cell": {"A-Y": dict(timing, rise_power={"pj": 0.0})}}))
+    path.write_text(json.dumps({"cell": {"A-Y": dict(timing, rise_power={"value": 0.0})}}))
     with pytest.raises(ValueError, match="garbled"):
         read_noise(path)
     path.write_text(json.dumps({"cell": {"A-Y": dict(timing, hold_power={"share": 0.0})}}))
