@@ -729,3 +729,13 @@ def test_a_missing_input_energy_record_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(checks, "input_power", missing)
     assert _input_energy_faults("c", None, {"inputs": []}, tmp_path, CORNER) == [
         "c: pin energy record x.pin_energy.json is missing"]
+
+
+@pytest.mark.parametrize("off, close", [(0.5e-6, True), (2e-6, False)])
+def test_an_energy_table_is_read_back_to_seven_digits_of_its_largest_value(off, close):
+    from chelm.checks import _close
+    expected = [[-0.0017, 3.28e-5], [0.0021, -0.0009]]
+    written = [[-0.0017, 3.28e-5 + off * 0.0021], [0.0021, -0.0009]]
+    assert _close(written, expected, table_scale=True) == close
+    # entry by entry, the entry near zero would fail at either
+    assert not _close(written, expected)

@@ -93,11 +93,16 @@ def _read_library(path: Path) -> dict:
     return cells
 
 
-def _close(written, expected) -> bool:
+def _close(written, expected, table_scale: bool = False) -> bool:
+    """Whether written values are the expected ones to the seven digits they are written
+    with. With table_scale the allowance is that of the table's largest value: an energy
+    table crosses zero, where the index read back at seven digits moves an entry by
+    more than its own seventh digit."""
     written, expected = np.asarray(written, float), np.asarray(expected, float)
-    # values are written with seven significant digits
-    return written.shape == expected.shape and bool(
-        np.all(np.abs(written - expected) <= 1e-6 * np.abs(expected) + 1e-12))
+    if written.shape != expected.shape:
+        return False
+    scale = np.max(np.abs(expected)) if table_scale and expected.size else np.abs(expected)
+    return bool(np.all(np.abs(written - expected) <= 1e-6 * scale + 1e-12))
 
 
 def _timing_faults(where: str, timing, arc: dict, result: dict, grids, samples) -> list[str]:
@@ -176,7 +181,7 @@ def _power_faults(where: str, power, arc: dict, result: dict, timing, pg_pin: st
             continue
         if not (_close(index_1, rows) and _close(index_2, columns)):
             faults.append(f"{where}: {table} index is not the grid of the arc's timing tables")
-        elif not _close(values, tables[table]):
+        elif not _close(values, tables[table], table_scale=True):
             faults.append(f"{where}: {table} values differ from its model on the grid")
         else:
             read[table] = values
