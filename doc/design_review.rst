@@ -127,8 +127,7 @@ The findings are listed in the following table.
 =============================
 
 Two cases were found by reading the plan after the first review. The latch rule
-of case 1 is built. Energy (case 2) is not, so its rule is kept in the pending
-rows of energy.
+of case 1 and the energy of case 2 are built.
 
 .. list-table::
    :header-rows: 1
@@ -152,7 +151,12 @@ rows of energy.
        no internal_power group is written, so a clock buffer reports almost no power.
      - Each arc-deck copy gets its own supply source; energy per output edge is taken
        less the load's CV² and leakage, and a missing energy group fails.
-     - Not built (``energy:tt_025C_1v80``).
+     - ``tests/test_energy_decks.py`` (the subtraction at both edges, a swapped
+       edge, a missing supply measure, and clkinvkapwr_2's rise energy against a
+       hand calculation and a direct deck), ``tests/test_energy.py`` (the energy
+       model, its bound and the written groups) and ``tests/test_pin_energy.py``
+       (input pin energy against a direct deck). signoff compares the energy of
+       every written pin at every built corner in CI.
 
 3. Review of the first landing
 ==============================
@@ -511,8 +515,11 @@ their pending row.
    * - M6
      - minor
      - Energy was missing from the deck table and the Liberty contents.
-     - Not built (pending rows ``energy:...``).
-     - None yet.
+     - Each arc-deck copy has its own supply sources, the energy is fitted in two
+       layers and written as internal_power, and input pins carry the energy of a
+       state that switches no output.
+     - ``signoff run`` energy items of every built corner in CI, and the tests of
+       case 2 of the second review (section 2).
    * - M7
      - minor
      - Forms were to be adopted by held-out worst.

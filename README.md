@@ -75,6 +75,13 @@ with its error. `chelm check written` holds every written group to its model and
 its arc, and fails on a written arc without its group unless the corner's
 energy row stands in `signoff/pending`.
 
+An input pin's own energy is measured in a state of the other inputs (and of a
+latch's stored value) in which toggling the pin switches no output, for example
+A of inputiso1p_1 with SLEEP high, at every slew of the pin's index grid, and
+written as measured in an internal_power group with the when of that state
+(doc/pin_energy_decks.rst). Where several states qualify, the one of largest
+energy is taken. A pin with no such state, such as A of an inverter, has none.
+
 Leakage power of every input state comes from the subthreshold fit of each off
 device, a drain leakage table of each device flavour and a stack solver. It is
 compared with its own operating-point run, and a cell's leakage_power groups
@@ -295,6 +302,7 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/arc_decks.rst | the arc sessions, their cache, windows, step control, noise floor and cost |
 | doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
 | doc/constraint_decks.rst | the latch's setup, hold and pulse-width decks, their search and cost |
+| doc/pin_energy_decks.rst | the input pins' own energy, the state it is measured in, and its decks |
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
