@@ -190,11 +190,17 @@ def read_design(directions: dict[str, dict[str, str]], folder: Path = STA) -> De
 # ----------------------------------------------------------------------------
 # Wire networks and SPEF
 # ----------------------------------------------------------------------------
+# A lumped wire still joins its two pins by a resistor, because OpenSTA leaves the
+# load pin's capacitance out of the driver's load where the pin is on no *RES, and
+# ngspice takes no zero-ohm resistor.
+LUMPED_OHM = 0.001
+
+
 def network(net: str, wire: Wire) -> tuple[list, list]:
     """Capacitors (node, fF) and resistors (node, node, ohm) of a wire. Node 'net:0'
     is the driver's pin and node 'net:N' the load's, N the count of R sections."""
     if wire.kind == "lumped":
-        return [(f"{net}:0", wire.capacitance_ff)], []
+        return [(f"{net}:0", wire.capacitance_ff)], [(f"{net}:0", f"{net}:1", LUMPED_OHM)]
     sections = wire.segments
     resistors = [(f"{net}:{k}", f"{net}:{k + 1}", wire.resistance_ohm / sections)
                  for k in range(sections)]
@@ -205,7 +211,7 @@ def network(net: str, wire: Wire) -> tuple[list, list]:
 
 
 def load_node(net: str, wire: Wire) -> str:
-    return f"{net}:{0 if wire.kind == 'lumped' else wire.segments}"
+    return f"{net}:{wire.segments}"
 
 
 def write_spef(design: Design, path: Path) -> Path:
@@ -224,9 +230,8 @@ def write_spef(design: Design, path: Path) -> Path:
         lines += [f"*D_NET {net} {total:.6g}", "*CONN",
                   f"*I {driver.instance}:{driver.output_pin} O",
                   f"*I {load.instance}:{load.input_pin} I", "*CAP"]
-        # a lumped wire is one node, which the driver's pin names
-        named = {load_node(net, wire): f"{load.instance}:{load.input_pin}",
-                 f"{net}:0": f"{driver.instance}:{driver.output_pin}"}
+        named = {f"{net}:0": f"{driver.instance}:{driver.output_pin}",
+                 load_node(net, wire): f"{load.instance}:{load.input_pin}"}
         lines += [f"{k + 1} {named.get(node, node)} {value:.6g}"
                   for k, (node, value) in enumerate(capacitors)]
         if resistors:
