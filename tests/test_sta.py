@@ -8,27 +8,36 @@ import pytest
 from liberty.parser import parse_liberty
 
 from chelm import paths, sta
+from chelm.cli import read_cells
+from chelm.discover import discover
+from chelm.kit import Kit
 from chelm.tables import bilinear
 
-BUILD = Path("build")
-LIBRARY = BUILD / "lib" / "tt_025C_1v80" / "chelm.lib"
+# a written library of every cell at tt, kept as a test input so that the tests
+# need no build
+LIBRARY = Path("tests/cases/liberty/chelm_tt_025C_1v80.lib")
 CASES = Path("tests/cases/sta")
 MIDDLE_SLEW = 0.12
 
 
-def directions() -> dict:
+def directions(folder: Path) -> dict:
+    kit = Kit()
     found = {}
-    for path in sorted((BUILD / "discover").glob("*.json")):
-        record = json.loads(path.read_text())
+    for cell in read_cells(Path("cells/lpflow6.txt")):
+        record = discover(cell, folder, kit)
         found[record["cell"]] = {pin: value["direction"]
                                  for pin, value in record["pins"].items()}
-    assert found, "build/discover holds no cell"
     return found
 
 
 @pytest.fixture(scope="module")
-def design():
-    return paths.read_design(directions())
+def pins(tmp_path_factory):
+    return directions(tmp_path_factory.mktemp("build"))
+
+
+@pytest.fixture(scope="module")
+def design(pins):
+    return paths.read_design(pins)
 
 
 @pytest.fixture(scope="module")
@@ -208,8 +217,8 @@ def _pin_capacitance(library, cell: str, pin_name: str, kind: str) -> float:
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_two_stages_sum_their_table_values(edge, tmp_path):
-    two = paths.read_design(directions(), CASES)
+def test_two_stages_sum_their_table_values(edge, pins, tmp_path):
+    two = paths.read_design(pins, CASES)
     spef = paths.write_spef(two, tmp_path / "two.spef")
     slew, load = two.slews[0], two.loads[0]
     timing = sta.time_paths(two, LIBRARY, spef, slew, load, tmp_path,
