@@ -197,8 +197,9 @@ to a point's run.
      - value
    * - ``INDEX_charge_PORT``
      - ``integ`` of the source's current over the window
-   * - ``INDEX_leak_begin_PORT``, ``INDEX_leak_end_PORT``
-     - the source's current at the window's begin and end
+   * - ``INDEX_leak_begin_PORT``
+     - the source's current at the window's begin, the DC leakage of the state
+       before the edge
    * - ``INDEX_out_begin``
      - the output at the window's begin (``INDEX_out_end`` at its end is the
        settle measure)
@@ -207,10 +208,10 @@ ngspice counts a source's current into its positive node, so a source that
 delivers charge reads negative, and the measures are negated. The internal
 energy of the copy's output edge, in pJ, is
 
-    E = sum over the copy's sources of vdd (Q - T (I_begin + I_end) / 2) - E_load
+    E = sum over the copy's sources of vdd (Q - T I_begin) - E_load
 
 where Q is the charge that the source delivers over the window of length T, and
-I_begin and I_end are its currents at the window's ends. E_load is
+I_begin is its current at the window's begin. E_load is
 C_load vdd (v_out(end) - v_out(begin)) where the output rises, the charge the
 load took drawn at vdd, and zero where it falls, because the load then
 discharges to ground. The load term is not C_load vdd^2, because the output
@@ -222,11 +223,14 @@ not move by more than half of vdd in the direction of its edge, is an error that
 names the copy.
 
 The current at the window's begin is the DC current of the state before the
-edge. At the window's end the inner nodes are still settling, and the current
-there reaches 152 nA on clkinvkapwr_2 at the smallest load, against under 5 pA
-at the begin. The leakage term therefore holds some of the edge's tail, but at
-every box corner of the three arcs below it stays under 4.6e-5 pJ, 0.3% of the
-edge's energy and under a twentieth of the 0.001 pJ floor of the energy bound.
+edge, and it is taken as the leakage over the whole window. At the window's end
+the inner nodes are still settling, and the current there reaches 152 nA on
+clkinvkapwr_2 at the smallest load, against under 5 pA at the begin. That tail
+belongs to the edge. The first arrangement took the mean of the currents at
+both ends, and at ss_100C_1v60 the tail then moved the latch's enable-arc energy
+by 0.155 fJ (0.117 of the bound) between the two noise runs, over the noise
+limit (CI on 1de96e1). The state after the edge leaks picoamperes too, a few
+attojoules over a window, which stay in the energy.
 
 The following table gives the internal energy at the corners of each arc's
 index box at tt_025C_1v80, from ``chelm sample --cells build/energy_cells.txt``

@@ -71,9 +71,9 @@ def unate_text(build: Path) -> str:
 
 
 SUPPLY_NODE = re.compile(r"\bsupply[rf]_\w+")
-ENERGY_LINE = re.compile(r"^(vsupply\S+ .*|meas tran \w+_(charge|leak_begin|leak_end)_\w+ .*"
+ENERGY_LINE = re.compile(r"^(vsupply\S+ .*|meas tran \w+_(charge|leak_begin)_\w+ .*"
                          r"|meas tran \w+_out_begin .*)$")
-ENERGY_MEASURE = re.compile(r" \w+_(charge|leak_begin|leak_end)_[a-z]+| \w+_out_begin")
+ENERGY_MEASURE = re.compile(r" \w+_(charge|leak_begin)_[a-z]+| \w+_out_begin")
 
 
 def timing_lines(text: str) -> str:
@@ -252,12 +252,12 @@ def enable_run(tmp_path):
 
 def test_the_enable_arcs_measures_and_columns_are_unique(tmp_path):
     _, _, copies, run = enable_run(tmp_path)
-    # each copy: its preset check, four measures a node, three a supply (VPB and VPWR)
+    # each copy: its preset check, four measures a node, two a supply (VPB and VPWR)
     # and the output at the energy window's begin
     assert [copy.supplies for copy in copies] == [("VPB", "VPWR")] * 2
-    assert len(run.measures) == len(set(run.measures)) == 2 + 4 * (4 + 3) + 2 * (2 * 3 + 1)
+    assert len(run.measures) == len(set(run.measures)) == 2 + 4 * (4 + 3) + 2 * (2 * 2 + 1)
     assert {"s0_out_start", "s1_out_start", "s0_n2_delay", "s1_n1_delay", "s0_charge_vpwr",
-            "s1_leak_end_vpb", "s1_out_begin"} <= set(run.measures)
+            "s1_leak_begin_vpb", "s1_out_begin"} <= set(run.measures)
     row = {name: 0.1 for name in ["slew", "load", "role", "round", "cell_rise", "cell_fall",
                                   "rise_transition", "fall_transition", "rise_power",
                                   "fall_power"]}

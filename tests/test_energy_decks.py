@@ -52,7 +52,7 @@ def synthetic(edge: str) -> dict:
     if edge == "rise":
         current = current + LOAD_FARADS * slope
     return {"charges": {"VPWR": float(np.trapezoid(current, t))}, "volts": {"VPWR": VDD},
-            "leak_begin": {"VPWR": LEAK_BEFORE}, "leak_end": {"VPWR": LEAK_AFTER},
+            "leak_begin": {"VPWR": LEAK_BEFORE},
             "window": 2e-9, "load": LOAD_FARADS * 1e12, "vdd": VDD,
             "out_begin": float(out[0]), "out_end": float(out[-1])}
 
@@ -61,14 +61,16 @@ def synthetic(edge: str) -> dict:
 def test_the_load_and_leakage_leave_the_short_circuit_energy_at_either_edge(edge):
     measures = synthetic(edge)
     energy = internal_energy(edge=edge, **measures)
-    # the leakage is taken as the mean of its two levels over the window, 1.8e-6 pJ off
-    assert energy == pytest.approx(VDD * SHORT_CIRCUIT * 1e12, abs=5e-6)
+    # the leakage is taken at its level before the edge; after the edge it leaks
+    # LEAK_AFTER for 1.5 ns, 5.4e-6 pJ that stays in the energy
+    assert energy == pytest.approx(VDD * SHORT_CIRCUIT * 1e12
+                                   + VDD * (LEAK_AFTER - LEAK_BEFORE) * 1.5e-9 * 1e12, abs=1e-7)
     supplied = VDD * measures["charges"]["VPWR"] * 1e12
     if edge == "rise":
         # the load's C VDD^2 (0.324 pJ) lies in the rise edge's supply energy only
         assert supplied - energy == pytest.approx(0.324, rel=1e-3)
     else:
-        assert supplied - energy == pytest.approx(VDD * 2e-9 * 2e-9 * 1e12)
+        assert supplied - energy == pytest.approx(VDD * LEAK_BEFORE * 2e-9 * 1e12)
 
 
 @pytest.mark.parametrize("measured, named", [("rise", "fall"), ("fall", "rise")])
@@ -81,7 +83,7 @@ def test_the_load_term_is_the_charge_the_load_took_at_vdd():
     """The output ends 0.5% short of its rail, so the load term is C VDD times the swing,
     not C VDD^2."""
     given = {"charges": {"KAPWR": 1.0e-12, "VPB": 0.0}, "volts": {"KAPWR": 1.8, "VPB": 1.8},
-             "leak_begin": {"KAPWR": 0.0, "VPB": 0.0}, "leak_end": {"KAPWR": 0.0, "VPB": 0.0},
+             "leak_begin": {"KAPWR": 0.0, "VPB": 0.0},
              "window": 1e-9, "load": 0.3, "vdd": 1.8, "out_begin": 0.0, "out_end": 1.791}
     assert internal_energy(edge="rise", **given) == pytest.approx(1.8 - 0.3 * 1.8 * 1.791)
     fall = dict(given, out_begin=1.8, out_end=0.009)
@@ -90,7 +92,7 @@ def test_the_load_term_is_the_charge_the_load_took_at_vdd():
 
 @pytest.mark.parametrize("change, message", [
     ({"charges": {}}, "no supply source"),
-    ({"leak_end": {"KAPWR": 0.0}}, "leakage at the window's end are given for"),
+    ({"leak_begin": {"KAPWR": 0.0}}, "leakage at the window's begin are given for"),
     ({"volts": {"KAPWR": 1.8, "VPWR": 1.8}}, "levels are given for"),
     ({"charges": {"KAPWR": float("nan"), "VPB": 0.0}}, "not a finite number"),
     ({"out_end": None}, "not a finite number"),
@@ -100,7 +102,7 @@ def test_the_load_term_is_the_charge_the_load_took_at_vdd():
 ])
 def test_missing_or_garbled_energy_measures_fail(change, message):
     given = {"charges": {"KAPWR": 1e-13, "VPB": 0.0}, "volts": {"KAPWR": 1.8, "VPB": 1.8},
-             "leak_begin": {"KAPWR": 0.0, "VPB": 0.0}, "leak_end": {"KAPWR": 0.0, "VPB": 0.0},
+             "leak_begin": {"KAPWR": 0.0, "VPB": 0.0},
              "window": 1e-9, "load": 0.01, "vdd": 1.8, "out_begin": 0.0, "out_end": 1.8,
              "edge": "rise"}
     with pytest.raises(ValueError, match=message):
@@ -122,8 +124,7 @@ def copy_values(index="f", out=(0.0, 1.8)):
     values = {f"{index}_out_begin": out[0], f"{index}_out_end": out[1]}
     for port in SUPPLIES:
         values.update({f"{index}_charge_{port.lower()}": -1e-14 if port == "KAPWR" else 0.0,
-                       f"{index}_leak_begin_{port.lower()}": 0.0,
-                       f"{index}_leak_end_{port.lower()}": 0.0})
+                       f"{index}_leak_begin_{port.lower()}": 0.0})
     return values
 
 
@@ -136,7 +137,7 @@ def test_a_copys_energy_reads_its_sources_with_ngspices_sign():
         0.018 - 0.01 * 1.8 * 1.8)
 
 
-@pytest.mark.parametrize("missing", ["f_charge_kapwr", "f_leak_begin_vpb", "f_leak_end_vpwr",
+@pytest.mark.parametrize("missing", ["f_charge_kapwr", "f_leak_begin_vpb", "f_leak_begin_vpwr",
                                      "f_out_begin"])
 def test_a_copy_whose_supply_measure_is_missing_fails_naming_the_copy(missing):
     plan = bare_plan()

@@ -435,7 +435,7 @@ def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, hea
                 index=index, port=port.lower(), source=copy.source(port), begin=begin,
                 end=at).splitlines()
             measures += [f"{index}_{what}_{port.lower()}"
-                         for what in ("charge", "leak_begin", "leak_end")]
+                         for what in ("charge", "leak_begin")]
         lines.append(f"meas tran {index}_out_begin find v(out{index}) at={begin}")
         measures.append(f"{index}_out_begin")
         described[index] = f"{copy.label} copy, so an edge did not complete in its window"
@@ -554,8 +554,8 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
 # ----------------------------------------------------------------------------
 # Internal energy
 # ----------------------------------------------------------------------------
-def internal_energy(charges: dict, volts: dict, leak_begin: dict, leak_end: dict,
-                    window: float, load: float, vdd: float, out_begin: float, out_end: float,
+def internal_energy(charges: dict, volts: dict, leak_begin: dict, window: float,
+                    load: float, vdd: float, out_begin: float, out_end: float,
                     edge: str) -> float:
     """Internal energy in pJ of one output edge: the energy that the copy's supply
     sources deliver over its window, less the charge that the load took, drawn at vdd,
@@ -566,13 +566,12 @@ def internal_energy(charges: dict, volts: dict, leak_begin: dict, leak_end: dict
         raise ValueError(f"output edge {edge!r} is neither rise nor fall")
     if not charges:
         raise ValueError("no supply source was measured")
-    for name, given in (("levels", volts), ("leakage at the window's begin", leak_begin),
-                        ("leakage at the window's end", leak_end)):
+    for name, given in (("levels", volts), ("leakage at the window's begin", leak_begin)):
         if set(given) != set(charges):
             raise ValueError(f"the {name} are given for {sorted(given)}, the charges for "
                              f"{sorted(charges)}")
-    numbers = [*charges.values(), *volts.values(), *leak_begin.values(), *leak_end.values(),
-               window, load, vdd, out_begin, out_end]
+    numbers = [*charges.values(), *volts.values(), *leak_begin.values(), window, load, vdd,
+               out_begin, out_end]
     if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in numbers):
         raise ValueError(f"a value of the energy is not a finite number: {numbers}")
     if not (window > 0 and load >= 0 and vdd > 0):
@@ -582,10 +581,11 @@ def internal_energy(charges: dict, volts: dict, leak_begin: dict, leak_end: dict
         raise ValueError(f"the output goes from {out_begin:.4g} V to {out_end:.4g} V over the "
                          f"window, which is no {edge} edge")
 
-    # The states before and after the edge leak differently, so the leakage is the
-    # mean of the currents at the window's two ends.
-    supplied = sum(volts[port] * (charges[port]
-                                  - 0.5 * (leak_begin[port] + leak_end[port]) * window)
+    # The leakage is the DC current of the state before the edge. The current at the
+    # window's end still carries the tail of the edge (150 nA at tt on the latch's
+    # inner nodes, and a spread of 0.15 fJ between the two noise runs at ss), which
+    # belongs to the edge; the state after the edge leaks picoamperes as well.
+    supplied = sum(volts[port] * (charges[port] - leak_begin[port] * window)
                    for port in charges) * 1e12
     delivered = load * vdd * swing if edge == "rise" else 0.0
     return supplied - delivered
@@ -595,7 +595,7 @@ def copy_energy(plan: ArcPlan, k: int, copy: Copy, values: dict, vdd: float) -> 
     """A copy's internal energy at point k from its measures. ngspice counts a source's
     current into its positive node, so a source that delivers charge reads negative."""
     measured = {}
-    for what in ("charge", "leak_begin", "leak_end"):
+    for what in ("charge", "leak_begin"):
         measured[what] = {port: -_value(plan, k, copy, values,
                                         f"{copy.index}_{what}_{port.lower()}")
                           for port in copy.supplies}
@@ -605,7 +605,7 @@ def copy_energy(plan: ArcPlan, k: int, copy: Copy, values: dict, vdd: float) -> 
     try:
         return internal_energy(
             measured["charge"], {port: vdd for port in copy.supplies}, measured["leak_begin"],
-            measured["leak_end"], end - begin, plan.job.points[k].load, vdd,
+            end - begin, plan.job.points[k].load, vdd,
             _value(plan, k, copy, values, f"{copy.index}_out_begin"),
             _value(plan, k, copy, values, f"{copy.index}_out_end"), copy.output_edge)
     except ValueError as error:
