@@ -201,8 +201,13 @@ def command_merge(args, kit):
 def command_check(args, kit):
     from . import checks
     from .library import lib_folder
-    cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     folder = lib_folder(args.build, args.corner, args.lib)
+    if args.name == "paths":
+        # the cells are those of the timed paths, not of --cells
+        from .path_check import check_paths
+        sys.exit(1 if checks.report(args.name, check_paths(args.corner, args.build, kit,
+                                                            folder)) else 0)
+    cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     if args.name == "toggle":
         from .toggle import check_toggle
         failures = check_toggle(cells, args.corner, args.build, kit, folder, Path(args.pending))
@@ -283,7 +288,7 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=command_merge)
 
     p = sub.add_parser("check", help="the project's own checks")
-    p.add_argument("name", choices=["capacitance", "leakage", "toggle", "written"])
+    p.add_argument("name", choices=["capacitance", "leakage", "paths", "toggle", "written"])
     listed(p)
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--lib", type=Path, default=None,

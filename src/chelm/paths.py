@@ -113,6 +113,16 @@ def read_stimulus(path: Path) -> tuple[list[float], list[float]]:
     return found["slew_ns"], found["load_pf"]
 
 
+def verilog_cells(path: Path) -> list[str]:
+    """The cells that a structural Verilog file instantiates, in order of first use."""
+    if not Path(path).is_file():
+        raise PathError(f"{path} is missing")
+    text = re.sub(r"//[^\n]*", "", Path(path).read_text())
+    found = [cell for cell, _, _ in INSTANCE.findall(text)
+             if cell not in ("input", "output", "wire", "module")]
+    return list(dict.fromkeys(found))
+
+
 def read_verilog(path: Path, directions: dict[str, dict[str, str]]) -> tuple[str, list, list, list]:
     """The module, its ports and its chains. directions gives each cell's pin
     directions ('input' or 'output'), from discovery."""
@@ -155,8 +165,13 @@ def read_verilog(path: Path, directions: dict[str, dict[str, str]]) -> tuple[str
         driven[stage.output_net] = stage
         stages.append(stage)
 
-    paths = []
-    by_input = {stage.input_net: stage for stage in stages}
+    paths, by_input = [], {}
+    for stage in stages:
+        if stage.input_net in by_input:
+            raise PathError(f"{path}: net {stage.input_net} feeds both "
+                            f"{by_input[stage.input_net].instance} and {stage.instance}; a "
+                            "path has no fanout")
+        by_input[stage.input_net] = stage
     for port in inputs:
         chain, net = [], port
         while net in by_input and len(chain) <= len(stages):
@@ -219,19 +234,22 @@ def write_spef(design: Design, path: Path) -> Path:
     loads = {stage.input_net: stage for chain in design.paths for stage in chain.stages}
     for net, wire in design.wires.items():
         capacitors, resistors = network(net, wire)
-        total = sum(value for _, value in capacitors)
+        # the total is that of the capacitors as printed, so that a reader summing
+        # *CAP finds exactly *D_NET
+        capacitors = [(node, float(f"{value:.9g}")) for node, value in capacitors]
+        total = float(f"{sum(value for _, value in capacitors):.12g}")
         driver, load = drivers[net], loads[net]
-        lines += [f"*D_NET {net} {total:.6g}", "*CONN",
+        lines += [f"*D_NET {net} {total:.12g}", "*CONN",
                   f"*I {driver.instance}:{driver.output_pin} O",
                   f"*I {load.instance}:{load.input_pin} I", "*CAP"]
         # a lumped wire is one node, which the driver's pin names
         named = {load_node(net, wire): f"{load.instance}:{load.input_pin}",
                  f"{net}:0": f"{driver.instance}:{driver.output_pin}"}
-        lines += [f"{k + 1} {named.get(node, node)} {value:.6g}"
+        lines += [f"{k + 1} {named.get(node, node)} {value:.9g}"
                   for k, (node, value) in enumerate(capacitors)]
         if resistors:
             lines.append("*RES")
-            lines += [f"{k + 1} {named.get(a, a)} {named.get(b, b)} {value:.6g}"
+            lines += [f"{k + 1} {named.get(a, a)} {named.get(b, b)} {value:.9g}"
                       for k, (a, b, value) in enumerate(resistors)]
         lines += ["*END", ""]
     path = Path(path)

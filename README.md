@@ -17,8 +17,8 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
-`chelm check written`, `capacitance`, `leakage` and `toggle` are the project's own
-checks on the written library, and `chelm report arcs` lists where the discovered
+`chelm check written`, `capacitance`, `leakage`, `toggle` and `paths` are the
+project's own checks on the written library, and `chelm report arcs` lists where the discovered
 arcs differ from the kit's Liberty.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
@@ -115,6 +115,16 @@ rail in every other state, those of input and output pairs with no arc included.
 The whens are parsed from the written library, so a when that has lost a literal
 fails on the state it wrongly admits, as the planted fault
 `tests/faults/when_literal_dropped.patch` shows.
+
+`chelm check paths` times the chains of sta/paths.v whose cells the corner's
+library holds, in OpenSTA and at transistor level in ngspice, at each slew and load
+of sta/stimulus.csv and each input edge that the path passes. Both tools take the
+wires from one SPEF file, which chelm writes to `build/CORNER/paths/paths.spef`.
+Each ngspice copy of a path starts from its own DC operating point, is driven by a
+straight ramp whose 20% to 80% time is the input slew, and is measured at the
+written library's thresholds. The error (STA - ngspice) / ngspice of every path
+delay must lie within 10%. Paths that the library cannot time are named and left
+out, and the latch enable paths (in3, in5) run the rising input edge only.
 
 max_capacitance of an output is the load at which the modelled output
 transition reaches the kit header's default_max_transition (1.5 ns), compared
