@@ -7,9 +7,8 @@ import time
 from pathlib import Path
 
 from .checks import CheckError, _read_library
-from .kit import corner_of
 from .path_decks import collect, library_thresholds, path_plan
-from .paths import STA, PathError, read_design, read_spef, verilog_cells, write_spef
+from .paths import STA, read_design, read_spef, verilog_cells, write_spef
 from .spice import Pool
 
 # Worst |STA - ngspice| / ngspice of a path delay
@@ -95,11 +94,11 @@ def row_line(row: dict) -> str:
     shown = f"{sta_slew:8.4f}" if isinstance(sta_slew, (int, float)) else f"{'-':>8s}"
     return (f"{row['path']:10s} {row['slew']:6.3f} {row['load']:6.3f} {row['edge']:4s} "
             f"{row['sta_ns']:8.4f} {row['spice_ns']:8.4f} {row['error']:+7.2%}   "
-            f"{shown} {row['spice_slew_ns']:8.4f}  {'pass' if passes(row['error']) else 'FAIL'}")
+            f"{shown} {row['spice_slew_ns']:12.4f}  {'pass' if passes(row['error']) else 'FAIL'}")
 
 
 HEADING = (f"{'path':10s} {'slew':>6s} {'load':>6s} {'edge':4s} {'STA':>8s} {'ngspice':>8s} "
-           f"{'error':>7s}   {'STA slew':>8s} {'ng slew':>8s}")
+           f"{'error':>7s}   {'STA slew':>8s} {'ngspice slew':>12s}")
 
 
 # ----------------------------------------------------------------------------
@@ -198,11 +197,10 @@ def check_paths(corner: str, build: Path, kit, folder: Path, pool=None, time_pat
 
     worst = worst_row(rows)
     slowest = slowest_row(rows)
-    vdd = corner_of(corner)["vdd"]
     print(f"worst error at {corner}: {worst['error']:+.2%} on {worst['path']} input "
           f"{worst['edge']} at slew {worst['slew']:g} ns, load {worst['load']:g} pF "
           f"(bound {PATH_ERROR:.0%})")
-    print(f"slowest path at {corner} ({vdd:g} V): {slowest['path']} input {slowest['edge']} "
+    print(f"slowest path at {corner}: {slowest['path']} input {slowest['edge']} "
           f"at slew {slowest['slew']:g} ns, load {slowest['load']:g} pF, STA "
           f"{slowest['sta_ns']:.4f} ns, ngspice {slowest['spice_ns']:.4f} ns")
     spent = pool.tally().get("path")

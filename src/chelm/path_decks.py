@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from string import Template
 
@@ -269,7 +269,6 @@ class PathPlan:
     sessions: list
     copies: list
     vdd: float
-    header: dict = field(default_factory=dict)
 
     @property
     def runs(self) -> list[Run]:
@@ -352,7 +351,7 @@ def path_plan(design: Design, cells: dict, netlists: dict, nets: dict, corner_na
             name = f"{name}-{group[0].index}"
         sessions.append(path_session(name, design, group, cells, netlists, nets, corner_name,
                                      kit, header))
-    return PathPlan(sessions, copies, corner_of(corner_name)["vdd"], header)
+    return PathPlan(sessions, copies, corner_of(corner_name)["vdd"])
 
 
 def _slew_level(header: dict, edge: str, lower: bool) -> float:
