@@ -760,8 +760,12 @@ that covers each.
    * - C6
      - minor
      - OpenSTA writes SDF with three digits by default.
-     - Not built (pending row ``check:paths``).
-     - None yet.
+     - sta/paths.tcl writes SDF with six digits, and ``chelm check paths`` reads it
+       back in a second OpenSTA run and requires every arrival within half the last
+       digit times the arcs on the path.
+     - ``tests/test_sta.py`` (the allowance at 0.99 and 1.01 of its limit in both
+       directions, a read_sdf warning that fails) and ``chelm check paths`` at
+       every built corner in CI.
    * - C7
      - minor
      - ngspice in batch mode ignores SIGINT, so Ctrl-C let every running deck
