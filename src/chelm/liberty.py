@@ -136,17 +136,24 @@ def constraint_template_name(rows: int, columns: int) -> str:
     return f"vio_{rows}_{columns}" if columns else f"pulse_{rows}"
 
 
-def constraint_template_group(rows: int, columns: int) -> Group:
+def _one_or_two_axes(kind: str, name: str, variables: tuple[str, str], what: str,
+                     rows: int, columns: int) -> Group:
+    """A template over variables[0] alone where columns is 0, else over both."""
     if rows < 2 or columns == 1 or columns < 0:
-        raise LibertyError(f"constraint table shape {rows} by {columns} is under 2 by 2")
-    attributes = [Attribute("variable_1", "related_pin_transition")]
+        raise LibertyError(f"{what} table shape {rows} by {columns} is under 2 by 2")
+    attributes = [Attribute("variable_1", variables[0])]
     if columns:
-        attributes.append(Attribute("variable_2", "constrained_pin_transition"))
+        attributes.append(Attribute("variable_2", variables[1]))
     attributes.append(Attribute("index_1", [row(range(1, rows + 1), "index")]))
     if columns:
         attributes.append(Attribute("index_2", [row(range(1, columns + 1), "index")]))
-    return Group("lu_table_template", [quoted(constraint_template_name(rows, columns))],
-                 attributes=attributes)
+    return Group(kind, [quoted(name)], attributes=attributes)
+
+
+def constraint_template_group(rows: int, columns: int) -> Group:
+    return _one_or_two_axes("lu_table_template", constraint_template_name(rows, columns),
+                            ("related_pin_transition", "constrained_pin_transition"),
+                            "constraint", rows, columns)
 
 
 def power_template_name(rows: int, columns: int) -> str:
@@ -156,16 +163,9 @@ def power_template_name(rows: int, columns: int) -> str:
 
 
 def power_template_group(rows: int, columns: int) -> Group:
-    if rows < 2 or columns == 1 or columns < 0:
-        raise LibertyError(f"power table shape {rows} by {columns} is under 2 by 2")
-    attributes = [Attribute("variable_1", "input_transition_time")]
-    if columns:
-        attributes.append(Attribute("variable_2", "total_output_net_capacitance"))
-    attributes.append(Attribute("index_1", [row(range(1, rows + 1), "index")]))
-    if columns:
-        attributes.append(Attribute("index_2", [row(range(1, columns + 1), "index")]))
-    return Group("power_lut_template", [quoted(power_template_name(rows, columns))],
-                 attributes=attributes)
+    return _one_or_two_axes("power_lut_template", power_template_name(rows, columns),
+                            ("input_transition_time", "total_output_net_capacitance"),
+                            "power", rows, columns)
 
 
 def template_group(rows: int, columns: int) -> Group:

@@ -11,7 +11,7 @@ from .kit import check_slew_derate, corner_of, subckt_ports
 from .liberty import THRESHOLDS
 from .paths import Design, PathError, TimedPath
 from .spice import Run, Session, SimulationError, include_path
-from .spice.arc import (EDGE_TYPES, OPPOSITE, PRESET_SOURCE, SETTLED, STEPS, STOP_GRID,
+from .spice.arc import (EDGE_TYPES, OPPOSITE, PRESET_RELEASE_TEXT, SETTLED, STEPS, STOP_GRID,
                         STOP_MARGIN, T1, preset_levels, preset_line, ramp_seconds)
 
 DECKS = Path(__file__).parent / "decks"
@@ -296,7 +296,7 @@ def path_session(name: str, design: Design, copies: list[PathCopy], cells: dict,
             raise PathError(f"no netlist of {cell}")
     blocks = [copy_text(copy, cells, netlists, nets, kit, vdd, header) for copy in copies]
     if any(stage.stored is not None for copy in copies for stage in copy.stages):
-        blocks.append(f"* release of the presets\n{PRESET_SOURCE}\n")
+        blocks.append(PRESET_RELEASE_TEXT)
     circuit = Template((DECKS / "path.sp").read_text()).substitute(
         title=f"{design.module} {name} at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"],

@@ -12,7 +12,7 @@ from string import Template
 from .kit import Kit, KitError, KitLiberty, _balanced, _cell_block, corner_of, subckt_ports
 from .records import ENERGY_FLOOR_PJ
 from .spice import Pool, Run, Session, include_path, write_atomic
-from .spice.arc import PRESET_SOURCE, STEPS, preset_line, ramp_seconds
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text, ramp_seconds
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -289,14 +289,10 @@ def energy_session(data: dict, copies: list[Copy], corner_name: str, kit: Kit,
             if levels[latch["enable"]] != latch["enable_level"]:
                 presets.append(twin)
         for tag in presets:
-            stored = latch["stored"][str(copy.stored)]
-            text += Template((DECKS / "arc_preset.sp").read_text()).substitute(
-                pin=latch["state_pin"], stored=copy.stored, presets="\n".join(
-                    preset_line(f"{tag}_{k}", f"x{tag}.{net}", f"{stored[net] * vdd:g}")
-                    for k, net in enumerate(latch["storage"])))
+            text += preset_text(latch, tag, copy.stored, vdd)
         blocks.append(text)
     if any(copy.stored is not None for copy in copies):
-        blocks.append(f"* release of the presets\n{PRESET_SOURCE}\n")
+        blocks.append(PRESET_RELEASE_TEXT)
     circuit = Template((DECKS / "pin_energy.sp").read_text()).substitute(
         title=f"{cell} input pins at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"], netlist=include_path(netlist),

@@ -13,7 +13,7 @@ from .kit import corner_of, subckt_ports
 from .liberty import CONSTRAINT_TYPES, _text
 from .library import lib_folder
 from .spice import Pool, Run, Session, include_path
-from .spice.arc import PRESET_SOURCE, STEPS, preset_line
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -378,15 +378,10 @@ def toggle_session(data: dict, copies: list[Copy], corner_name: str, kit) -> Ses
             t3=_time(START + RAMP + SETTLE), t4=_time(START + 2 * RAMP + SETTLE),
             ports=" ".join(mapping), cell=cell, loads="\n".join(loads))
         if copy.stored is not None:
-            levels = latch["stored"][str(copy.stored)]
-            text += Template((DECKS / "arc_preset.sp").read_text()).substitute(
-                pin=latch["state_pin"], stored=copy.stored, presets="\n".join(
-                    preset_line(f"{copy.index}_{k}", f"x{copy.index}.{net}",
-                                f"{levels[net] * vdd:g}")
-                    for k, net in enumerate(latch["storage"])))
+            text += preset_text(latch, copy.index, copy.stored, vdd)
         blocks.append(text)
     if any(copy.stored is not None for copy in copies):
-        blocks.append(f"* release of the presets\n{PRESET_SOURCE}\n")
+        blocks.append(PRESET_RELEASE_TEXT)
     circuit = Template((DECKS / "toggle.sp").read_text()).substitute(
         title=f"{cell} toggles at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"], netlist=include_path(netlist),

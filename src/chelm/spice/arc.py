@@ -54,6 +54,19 @@ def preset_line(name: str, node: str, level: str) -> str:
             "* v(preset)")
 
 
+def preset_text(latch: dict, tag: str, stored: int, vdd: float) -> str:
+    """The preset lines of copy x<tag> of a latch that stores stored."""
+    levels = latch["stored"][str(stored)]
+    return template("arc_preset.sp").substitute(
+        pin=latch["state_pin"], stored=stored, presets="\n".join(
+            preset_line(f"{tag}_{k}", f"x{tag}.{net}", f"{levels[net] * vdd:g}")
+            for k, net in enumerate(latch["storage"])))
+
+
+# the control of every preset of a circuit, added once after its copies
+PRESET_RELEASE_TEXT = f"* release of the presets\n{PRESET_SOURCE}\n"
+
+
 def preset_levels(circuit: str, where: str) -> dict:
     """The level that each preset element of a circuit holds its node at, by node."""
     forced = FORCED.search(circuit)
@@ -329,15 +342,11 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
             index=index, edge=copy.input_edge, t1=_on_grid(T1), start=f"{start:g}",
             end=f"{end:g}", supplies=supplies, ports=" ".join(mapping), cell=cell)
         if copy.stored is not None:
-            levels = latch["stored"][str(copy.stored)]
-            text += template("arc_preset.sp").substitute(
-                pin=latch["state_pin"], stored=copy.stored, presets="\n".join(
-                    preset_line(f"{index}_{k}", f"x{index}.{net}", f"{levels[net] * vdd:g}")
-                    for k, net in enumerate(latch["storage"])))
+            text += preset_text(latch, index, copy.stored, vdd)
         blocks.append(text)
     preset = any(copy.stored is not None for copy in copies)
     if preset:
-        blocks.append(f"* release of the presets\n{PRESET_SOURCE}\n")
+        blocks.append(PRESET_RELEASE_TEXT)
     circuit = template("arc.sp").substitute(
         title=f"{cell} {arc_name(arc)} at {corner_name}", models=kit.models,
         section=kit.section(corner_name), temp=corner["temp"], netlist=include_path(netlist),

@@ -1,0 +1,107 @@
+.. ---------------------------------------------------------------------------
+.. paths.rst  Timed paths: OpenSTA against ngspice
+.. ---------------------------------------------------------------------------
+
+=================
+chelm timed paths
+=================
+
+1. Design
+=========
+
+``chelm check paths`` times whole chains of written cells in OpenSTA and runs the
+same chains at transistor level in ngspice. The worst difference of path delay,
+(STA − ngspice) / ngspice, must be 10% or less at every built corner. This is an
+accuracy gate of the specification, so it fails CI when missed and never stands
+in signoff/pending.
+
+The chains are structural Verilog in sta/paths.v. Each runs from one input port
+to one output port, and every side input is tied to the level that the written
+when of the timed arc gives. Every net between two stages carries a fixed
+stimulus wire from sta/wires.csv. chelm writes these wires once as SPEF
+(IEEE 1481, fF, ohm and ns) into build/CORNER/paths/paths.spef, and both OpenSTA
+(read_spef) and the ngspice decks take their R and C from that file. A lumped
+wire joins its two pins by a 1 mΩ resistor, because OpenSTA leaves the load pin's
+capacitance out of the driver's load where the pin is on no resistor.
+
+Every path is timed at each input slew and end load of sta/stimulus.csv, for each
+input edge that it passes. The slews are 0.015, 0.12 and 1.2 ns (20% to 80%, near
+the small, middle and large end of the kit's index grids) and the loads 0.001 and
+0.1 pF.
+
+2. Paths
+========
+
+The following table gives the five chains. Paths 4 and 5 hold only the cells of
+the corner sample, so that ff_n40C_1v95 and ss_100C_1v60, where CI builds the
+sample alone, have paths to time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 62 30
+
+   * - Path
+     - Stages (arc, tied side inputs)
+     - Edges
+   * - path_in1
+     - clkinvkapwr_2 A-Y, inputiso1p_1 A-X (SLEEP 0), inputiso0n_1 A-X
+       (SLEEP_B 1), isobufsrc_4 A-X (SLEEP 0), clkbufkapwr_8 A-X,
+       inputisolatch_1 D-Q (SLEEP_B 1)
+     - rise, fall
+   * - path_in2
+     - inputiso1p_1 SLEEP-X (A 0), inputiso0n_1 SLEEP_B-X (A 1), isobufsrc_4
+       SLEEP-X (A 1), clkinvkapwr_2 A-Y
+     - rise, fall
+   * - path_in3
+     - clkbufkapwr_8 A-X, inputisolatch_1 SLEEP_B-Q (D 1, Q stored 0),
+       clkinvkapwr_2 A-Y, inputiso1p_1 A-X (SLEEP 0)
+     - rise
+   * - path_in4
+     - clkinvkapwr_2 A-Y, isobufsrc_4 A-X (SLEEP 0), inputisolatch_1 D-Q
+       (SLEEP_B 1), clkinvkapwr_2 A-Y, isobufsrc_4 SLEEP-X (A 1)
+     - rise, fall
+   * - path_in5
+     - clkinvkapwr_2 A-Y, clkinvkapwr_2 A-Y, inputisolatch_1 SLEEP_B-Q (D 1, Q
+       stored 0), isobufsrc_4 A-X (SLEEP 0)
+     - rise
+
+Paths 3 and 5 pass the latch's enable arc, so only a rising input edge reaches
+their output. A falling SLEEP_B closes the latch and Q holds.
+
+The wires are given in sta/wires.csv, one row a net: a lumped C, a resistive π
+(C/2, R, C/2) or an RC ladder of equal sections, with R of 120 to 700 Ω and C of
+1.5 to 9 fF.
+
+3. OpenSTA
+==========
+
+sta/paths.tcl reads the written library of the corner, the Verilog and the
+SPEF, sets the input transition and the output load, and reports the arrival and
+slew at each path end for each input edge, with six digits. It then writes SDF
+with six digits, reads it back in a second run on the same netlist, and reports
+the same paths again. The two arrivals must agree within half the last written
+digit times the arcs on the path. Any line with a warning or an error, a missing
+endpoint, an unparsed report line, a non-zero exit or a time-out fails the check.
+
+OpenSTA 3.1.0 carries no slew across a latch's D to Q arc, so with SLEEP_B tied
+high every stage after Q would see a zero slew. In OpenSTA alone the tie on the
+enable of such a latch is replaced by a clock that opens it before the data
+arrives, and the data passes the open latch by time borrowing. Q's slew then
+comes from the enable arc's tables. The ngspice deck keeps the tie.
+
+4. ngspice
+==========
+
+The same chains are run from the plain netlists, each copy from its own DC
+operating point, with the SPEF's resistors and capacitors, a straight input ramp
+whose 20% to 80% time is the slew, the end load as a capacitor, and the
+library's thresholds (50% delay, 20% to 80% slew). A latch stage whose enable
+starts closed is preset by the released pull of the arc decks
+(doc/arc_decks.rst). A session holds at most six copies of one path, because one
+circuit of all 48 copies at tt_025C_1v80 took 506 core-seconds on one core
+against 137 core-seconds split this way, with the same delays to about 2 fs.
+
+5. Results
+==========
+
+RESULTS
