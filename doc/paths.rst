@@ -104,4 +104,95 @@ against 137 core-seconds split this way, with the same delays to about 2 fs.
 5. Results
 ==========
 
-RESULTS
+The figures below come from the CI run on commit 29ef915 (a clean clone,
+``taskset -c 0,1``, ``CHELM_JOBS=2``), whose ``chelm check paths`` printed every
+path, slew, load and edge. The following table gives the worst error and the
+slowest path of each corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the
+corner sample only, so paths 1 to 3 are left out there for want of their cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 30 20
+
+   * - Corner
+     - Worst error (path, edge, slew, load)
+     - Slowest path, STA and ngspice
+     - ngspice core-seconds
+   * - tt_025C_1v80
+     - −3.14%, path_in1 fall, 0.015 ns, 0.001 pF
+     - path_in1 fall at 1.2 ns and 0.1 pF, 1.5391 ns and 1.5521 ns
+     - 113.6
+   * - ff_n40C_1v95
+     - +2.94%, path_in5 rise, 1.2 ns, 0.001 pF
+     - path_in4 fall at 1.2 ns and 0.1 pF, 0.8999 ns and 0.8997 ns
+     - 51.9
+   * - ss_100C_1v60
+     - +2.32%, path_in5 rise, 1.2 ns, 0.001 pF
+     - path_in4 fall at 1.2 ns and 0.1 pF, 1.7077 ns and 1.7084 ns
+     - 54.9
+
+The following table gives every path at tt_025C_1v80 at the middle slew
+(0.12 ns), delays in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Edge
+     - Load (pF)
+     - STA
+     - ngspice
+     - Error
+   * - path_in1
+     - rise
+     - 0.001 / 0.1
+     - 0.8113 / 1.2068
+     - 0.8138 / 1.2100
+     - −0.31% / −0.27%
+   * - path_in1
+     - fall
+     - 0.001 / 0.1
+     - 0.6214 / 1.3643
+     - 0.6369 / 1.3797
+     - −2.44% / −1.12%
+   * - path_in2
+     - rise
+     - 0.001 / 0.1
+     - 0.3693 / 0.6157
+     - 0.3661 / 0.6150
+     - +0.85% / +0.11%
+   * - path_in2
+     - fall
+     - 0.001 / 0.1
+     - 0.5262 / 0.7949
+     - 0.5244 / 0.8079
+     - +0.34% / −1.61%
+   * - path_in3
+     - rise
+     - 0.001 / 0.1
+     - 0.5069 / 0.8674
+     - 0.5101 / 0.8709
+     - −0.63% / −0.40%
+   * - path_in4
+     - rise
+     - 0.001 / 0.1
+     - 0.6040 / 0.6890
+     - 0.5988 / 0.6885
+     - +0.86% / +0.07%
+   * - path_in4
+     - fall
+     - 0.001 / 0.1
+     - 0.5300 / 0.9105
+     - 0.5352 / 0.9178
+     - −0.98% / −0.79%
+   * - path_in5
+     - rise
+     - 0.001 / 0.1
+     - 0.4087 / 0.7909
+     - 0.4109 / 0.7934
+     - −0.54% / −0.32%
+
+In that run the SDF read back moved no arrival by more than its allowance. The
+own checks of a corner took 123 s at tt, 80 s at ff and 79 s at ss on two cores,
+against 56, 32 and 38 s in the run on ca57cc5 before the paths and the energy
+checks were added.

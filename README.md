@@ -174,24 +174,25 @@ write `build/lib/`, and run the project's own checks and reports:
     make all
 
 `make lib check CORNER=tt_025C_1v80` does one corner. The following table gives
-the step times of `.ci/run` on a clean clone of commit a076b0d (`taskset -c 0,1`,
-`CHELM_JOBS=2`, HOME empty, with another CI run and the test suite on the other
-cores), beside those of the CI run of record of fcf5014, which built every cell
-at every corner on band decks. A characterise step is `make lib` of its corner
-and an own-checks step `make check report`.
+the step times of `.ci/run` on a clean clone of commit 29ef915 (`taskset -c 0,1`,
+`CHELM_JOBS=2`, HOME empty, with other work on the other cores), beside those of
+a076b0d, before the latch, the toggle check, energy and the timed paths, and of
+the CI run of record of fcf5014, which built every cell at every corner on band
+decks. A characterise step is `make lib` of its corner and an own-checks step
+`make check report`. From a076b0d on, ff and ss build the corner sample.
 
-| step | fcf5014 | a076b0d |
-|---|---|---|
-| install | 32 s | 34 s |
-| tests | 158 s | 277 s |
-| characterise tt_025C_1v80 (every cell) | 569 s | 209 s |
-| own checks tt_025C_1v80 | 44 s | 30 s |
-| characterise ff_n40C_1v95 (a076b0d: the sample) | 491 s | 111 s |
-| own checks ff_n40C_1v95 | 47 s | 25 s |
-| characterise ss_100C_1v60 (a076b0d: the sample) | 568 s | 141 s |
-| own checks ss_100C_1v60 | 43 s | 24 s |
-| signoff run (fcf5014: one configuration; a076b0d: tt, ff and ss) | 341 s | 113 + 3 + 4 s |
-| total | 2293 s | 971 s |
+| step | fcf5014 | a076b0d | 29ef915 |
+|---|---|---|---|
+| install | 32 s | 34 s | 37 s |
+| tests | 158 s | 277 s | 450 s |
+| characterise tt_025C_1v80 (every cell) | 569 s | 209 s | 439 s |
+| own checks tt_025C_1v80 | 44 s | 30 s | 123 s |
+| characterise ff_n40C_1v95 | 491 s | 111 s | 331 s |
+| own checks ff_n40C_1v95 | 47 s | 25 s | 80 s |
+| characterise ss_100C_1v60 | 568 s | 141 s | 394 s |
+| own checks ss_100C_1v60 | 43 s | 24 s | 79 s |
+| signoff run (fcf5014: one configuration; then tt, ff and ss) | 341 s | 113 + 3 + 4 s | 171 + 7 + 6 s |
+| total | 2293 s | 971 s | 2117 s |
 
 `make lib` of every cell at one corner takes 57 s to 68 s on six cores with
 the decks of an earlier build in the cache, and 395, 357 and 447 ngspice
@@ -313,6 +314,7 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/model_study.rst | the two-layer arc model, its rounds, and the candidate forms judged on the grid decks |
 | doc/constraint_decks.rst | the latch's setup, hold and pulse-width decks, their search and cost |
 | doc/pin_energy_decks.rst | the input pins' own energy, the state it is measured in, and its decks |
+| doc/paths.rst | the timed paths, their wires, the OpenSTA and ngspice sides and the results per corner |
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
