@@ -324,7 +324,7 @@ class KitLiberty:
             found = {}
             for table in re.finditer(r'\b(rise|fall)_constraint\s*\(\s*"?(\w+)"?\s*\)\s*\{', group):
                 text = _balanced(group, table.end() - 1)
-                variables = self._template_variables(table.group(2))
+                variables = self.template_variables(table.group(2))
                 if variables[:1] != ["related_pin_transition"] or \
                         variables[1:] not in ([], ["constrained_pin_transition"]):
                     raise KitError(f"{where}: template {table.group(2)} has variables "
@@ -343,12 +343,13 @@ class KitLiberty:
         raise KitError(f"{cell} has no {timing_type} table of {pin} against {related_pin} in "
                        "the kit Liberty")
 
-    def _template_variables(self, name: str) -> list[str]:
+    def template_variables(self, name: str, kind: str = "lu_table_template") -> list[str]:
+        """The variables of a header template (lu_table_template or power_lut_template)."""
         head = self.text[: self.text.find("cell (")]
-        match = re.search(r'lu_table_template\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{'
+        match = re.search(kind + r'\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{'
                           r'([^}]*)\}', head)
         if not match:
-            raise KitError(f"{self.path} has no template {name}")
+            raise KitError(f"{self.path} has no {kind} {name}")
         return [value for _, value in sorted(re.findall(r'variable_(\d)\s*:\s*"?(\w+)"?\s*;',
                                                         match.group(1)))]
 

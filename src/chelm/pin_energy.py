@@ -119,16 +119,6 @@ def choose(candidates: list[dict], middle: int) -> dict:
 # ----------------------------------------------------------------------------
 # Slews
 # ----------------------------------------------------------------------------
-def _power_template(liberty: KitLiberty, name: str) -> list[str]:
-    head = liberty.text[: liberty.text.find("cell (")]
-    match = re.search(r'power_lut_template\s*\(\s*"?' + re.escape(name) + r'"?\s*\)\s*\{'
-                      r'([^}]*)\}', head)
-    if not match:
-        raise KitError(f"{liberty.path} has no power template {name}")
-    return [value for _, value in sorted(re.findall(r'variable_(\d)\s*:\s*"?(\w+)"?\s*;',
-                                                    match.group(1)))]
-
-
 def pin_slews(liberty: KitLiberty, data: dict, pin: str) -> tuple[list[float], str]:
     """index_1 of the kit's power_inputs tables of the pin where it has them, or else of
     the delay tables of an arc from the pin, with where it came from."""
@@ -139,7 +129,8 @@ def pin_slews(liberty: KitLiberty, data: dict, pin: str) -> tuple[list[float], s
         body = _balanced(block, match.end() - 1)
         found = {}
         for table in re.finditer(r'\b(rise|fall)_power\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
-            if _power_template(liberty, table.group(2)) != ["input_transition_time"]:
+            if liberty.template_variables(table.group(2), "power_lut_template") != [
+                    "input_transition_time"]:
                 continue
             index = re.search(r'index_1\s*\(\s*"([^"]+)"', _balanced(body, table.end() - 1))
             if not index:
