@@ -82,7 +82,9 @@ written with the last bracket's width as its resolution.
 
 The whole search of sky130_fd_sc_hd__lpflow_inputisolatch_1 at tt_025C_1v80 ran
 168 transients in 8 sessions on two workers, 231 core-seconds and 121 s of wall
-time (ConstraintSearch through search_constraints on a fresh build folder). The
+time (ConstraintSearch through search_constraints on a fresh build folder, on
+commit 6126bcd, before the presets became released pulls and the width floor
+1 ps). The
 resolution is 1.4 ps at the widest bracket and 0.7 ps at the middle grid point,
 whose values are given in the following table.
 

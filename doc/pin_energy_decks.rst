@@ -140,7 +140,8 @@ fall_power. The Liberty writer does not add them yet.
 ======================
 
 The following table gives the energies at the middle slew (0.122474 ns) of the
-run ``chelm sample --cells lpflow6.txt --corner tt_025C_1v80``. The 28 runs of
+run ``chelm sample --cells lpflow6.txt --corner tt_025C_1v80`` on commit
+413f4ca. The 28 runs of
 the four sessions took 31.4 ngspice core-seconds.
 
 .. list-table::

@@ -126,7 +126,8 @@ when that is too wide is also shown by the state that does not toggle.
 4. Run at tt_025C_1v80
 ======================
 
-The check was run on the build of ``cells/lpflow6.txt`` at tt_025C_1v80 with
+The check was run on commit eeb1cb2 on the build of ``cells/lpflow6.txt`` at
+tt_025C_1v80 with
 
     make toggle CORNER=tt_025C_1v80
 
