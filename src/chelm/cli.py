@@ -212,6 +212,12 @@ def command_check(args, kit):
         from .toggle import check_toggle
         failures = check_toggle(cells, args.corner, args.build, kit, folder, Path(args.pending))
         failed = checks.report(args.name, failures)
+    elif args.name == "playback":
+        from .playback import check_playback, report_lines
+        failures, report = check_playback(cells, args.corner, args.build, kit)
+        for line in report_lines(report):
+            print(line)
+        failed = checks.report(args.name, failures)
     else:
         failed = checks.run(args.name, cells, args.corner, args.build, kit, Path(args.pending),
                             folder)
@@ -288,7 +294,8 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=command_merge)
 
     p = sub.add_parser("check", help="the project's own checks")
-    p.add_argument("name", choices=["capacitance", "leakage", "paths", "toggle", "written"])
+    p.add_argument("name", choices=["capacitance", "leakage", "paths", "playback", "toggle",
+                                    "written"])
     listed(p)
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--lib", type=Path, default=None,

@@ -87,7 +87,7 @@ def flavours(entries=None) -> list[dict]:
 # ----------------------------------------------------------------------------
 def _common(corner: str, kit: Kit) -> dict:
     settings = corner_of(corner)
-    return {"corner": corner, "models": str(kit.models), "section": kit.section(corner),
+    return {"corner": corner, "library": f'.lib "{kit.models}" {kit.section(corner)}',
             "temp": f"{settings['temp']:g}", "vdd": f"{settings['vdd']:g}"}
 
 
@@ -95,32 +95,41 @@ def _template(name: str) -> Template:
     return Template((DECKS / name).read_text())
 
 
-def iv_deck(corner: str, kit: Kit, entries=None) -> Session:
+def iv_deck(corner: str, kit: Kit, entries=None, library: str | None = None,
+            instance=None, name: str | None = None, netlists=(),
+            about: str | None = None) -> Session:
+    """The iv sweeps of every flavour. library replaces the kit's model line and
+    instance(flavour) the model and size of each device, so that another device of
+    the same pins is swept over the same grid."""
     common = _common(corner, kit)
+    if library is not None:
+        common["library"] = library
     vdd = corner_of(corner)["vdd"]
     lines, currents = [], []
     for index, flavour in enumerate(flavours(entries)):
-        size = f"w={flavour['w']} l={flavour['l']}"
+        size = (f"{flavour['model']} w={flavour['w']} l={flavour['l']}" if instance is None
+                else instance(flavour))
         for bias_index, bias in enumerate(BODY_BIAS):
             tag = f"{index}_{bias_index}"
             vsb = f"{bias * vdd:.4f}"
             if flavour["pfet"]:
                 lines += [f"Vm{tag} top s{tag} 0",
                           f"Vb{tag} b{tag} top {vsb}",
-                          f"X{tag} dp gp s{tag} b{tag} {flavour['model']} {size}"]
+                          f"X{tag} dp gp s{tag} b{tag} {size}"]
             else:
                 lines += [f"Vm{tag} s{tag} 0 0",
                           f"Vb{tag} 0 b{tag} {vsb}",
-                          f"X{tag} ds gs s{tag} b{tag} {flavour['model']} {size}"]
+                          f"X{tag} ds gs s{tag} b{tag} {size}"]
             currents.append(f"i(vm{tag})")
-    output = f"iv_{corner}.txt"
+    name = name or f"iv_{corner}"
+    output = f"{name}.txt"
     circuit = _template("iv.sp").substitute(common, devices="\n".join(lines))
     run = _template("iv_run.sp").substitute(
         currents=" ".join(currents), step=f"{vdd / POINTS:.10g}",
         stop=f"{vdd * (1 + 0.5 / POINTS):.10g}", output=output)
-    name = f"iv_{corner}"
-    return Session(name, circuit, [Run(name, run.splitlines(), f"device iv sweeps at {corner}",
-                                       "devices", outputs=[output])])
+    return Session(name, circuit, [Run(name, run.splitlines(),
+                                       about or f"device iv sweeps at {corner}", "devices",
+                                       outputs=[output])], netlists=list(netlists))
 
 
 # cap deck timing: edges at 1 ns and 6 ns, 100 ps ramps
@@ -230,8 +239,13 @@ def _relative_rms(model, measured) -> float:
     return float(np.sqrt(np.mean((model / measured - 1) ** 2)))
 
 
-def fit_alpha_power(vgs, vds, ids, vdd: float) -> dict:
-    """K, VT, alpha and lambda on VDS >= vdd/2 (slide 72), then P on the linear region."""
+def _relative_worst(model, measured) -> float:
+    return float(np.max(np.abs(model / measured - 1)))
+
+
+def alpha_regions(vgs, vds, ids, vdd: float) -> tuple[np.ndarray, np.ndarray]:
+    """The points of the saturation and of the linear fit: VDS at or over vdd/2 and
+    under it, each at 1% of the on current or more."""
     vgs, vds, ids = (np.asarray(values, float) for values in (vgs, vds, ids))
     if ids.size == 0 or not np.all(np.isfinite(ids)):
         raise FitError("alpha-power fit has no data or a value that is not finite")
@@ -241,8 +255,14 @@ def fit_alpha_power(vgs, vds, ids, vdd: float) -> dict:
 
     # points below 1% of the on current are subthreshold and left to that fit
     on = ids >= 0.01 * peak.max()
-    saturated = on & (vds >= vdd / 2)
-    linear = on & (vds < vdd / 2)
+    return on & (vds >= vdd / 2), on & (vds < vdd / 2)
+
+
+def fit_alpha_power(vgs, vds, ids, vdd: float) -> dict:
+    """K, VT, alpha and lambda on VDS >= vdd/2 (slide 72), then P on the linear region."""
+    vgs, vds, ids = (np.asarray(values, float) for values in (vgs, vds, ids))
+    saturated, linear = alpha_regions(vgs, vds, ids, vdd)
+    peak = ids[(vgs >= 0.99 * vdd) & (vds >= 0.99 * vdd)]
     if saturated.sum() < 8 or linear.sum() < 8:
         raise FitError(f"alpha-power fit has {saturated.sum()} saturated and "
                        f"{linear.sum()} linear points, too few")
@@ -255,14 +275,19 @@ def fit_alpha_power(vgs, vds, ids, vdd: float) -> dict:
     result = least_squares(saturation_residual, start,
                            bounds=([0, -vdd, 0.5, -1], [np.inf, vdd, 3.0, 2]), x_scale="jac")
     params = dict(zip(("K", "VT", "alpha", "lambda"), (float(value) for value in result.x)))
-    params["rms"] = _relative_rms(1 + result.fun, 1)
 
     def linear_residual(x):
         return drain_current(dict(params, P=x[0]), vgs[linear], vds[linear]) / ids[linear] - 1
 
     result = least_squares(linear_residual, [0.5], bounds=([1e-3], [10 * vdd]))
     params["P"] = float(result.x[0])
-    params["rms_lin"] = _relative_rms(1 + result.fun, 1)
+
+    # both figures of the final model, P included, which a saturated point below
+    # its VDSAT feels
+    for region, mask in (("", saturated), ("_lin", linear)):
+        model = drain_current(params, vgs[mask], vds[mask])
+        params[f"rms{region}"] = _relative_rms(model, ids[mask])
+        params[f"worst{region}"] = _relative_worst(model, ids[mask])
     return params
 
 
@@ -291,24 +316,38 @@ def subthreshold_current(params: dict, vgs, vds, vsb, temp: float):
     return params["I0"] * 10 ** exponent * drain
 
 
-def fit_subthreshold(sweeps: dict, vdd: float, temp: float, threshold: float) -> dict:
-    """I0, S, dibl and gamma in log current on the points well below threshold."""
+def subthreshold_masks(sweeps: dict, threshold: float) -> dict:
+    """The points of the subthreshold fit in each body bias's sweep."""
     # With VSB > 0 the reverse-biased source junction adds its own leakage (about
     # 10 fA) to the source current, so those points are kept only well above it
     deepest = max(sweeps)
     floor_vgs, floor_vds, floor_ids = sweeps[deepest]
     floor = floor_ids[(floor_vgs == floor_vgs.min()) & (floor_vds == floor_vds.min())].max()
 
-    vgs, vds, vsb, ids = [], [], [], []
-    for bias, (bias_vgs, bias_vds, bias_ids) in sweeps.items():
+    masks = {}
+    for bias, (bias_vgs, _, bias_ids) in sweeps.items():
         below = (bias_vgs <= threshold - SUBTHRESHOLD_MARGIN) & (bias_ids >= RESOLUTION)
         if bias > 0:
             below &= bias_ids >= JUNCTION_MARGIN * floor
+        masks[bias] = below
+    return masks
+
+
+def subthreshold_points(sweeps: dict, threshold: float) -> tuple:
+    """VGS, VDS, VSB and ID of the points of the subthreshold fit."""
+    vgs, vds, vsb, ids = [], [], [], []
+    for bias, below in subthreshold_masks(sweeps, threshold).items():
+        bias_vgs, bias_vds, bias_ids = sweeps[bias]
         vgs.append(bias_vgs[below])
         vds.append(bias_vds[below])
         vsb.append(np.full(below.sum(), bias))
         ids.append(bias_ids[below])
-    vgs, vds, vsb, ids = (np.concatenate(values) for values in (vgs, vds, vsb, ids))
+    return tuple(np.concatenate(values) for values in (vgs, vds, vsb, ids))
+
+
+def fit_subthreshold(sweeps: dict, vdd: float, temp: float, threshold: float) -> dict:
+    """I0, S, dibl and gamma in log current on the points well below threshold."""
+    vgs, vds, vsb, ids = subthreshold_points(sweeps, threshold)
     if vgs.size < 20 or len(np.unique(vsb)) < 2:
         raise FitError(f"subthreshold fit has {vgs.size} points below "
                        f"{threshold - SUBTHRESHOLD_MARGIN:.3f} V, too few")
@@ -322,7 +361,8 @@ def fit_subthreshold(sweeps: dict, vdd: float, temp: float, threshold: float) ->
                            bounds=([-30, 0.04, -0.5, -2], [0, 0.5, 1, 3]), x_scale="jac")
     return {"I0": float(10 ** result.x[0]), "S": float(result.x[1]),
             "dibl": float(result.x[2]), "gamma": float(result.x[3]),
-            "rms_sub": _relative_rms(model(result.x), ids)}
+            "rms_sub": _relative_rms(model(result.x), ids),
+            "worst_sub": _relative_worst(model(result.x), ids)}
 
 
 # ----------------------------------------------------------------------------
@@ -372,8 +412,9 @@ def fit(results: dict, corner: str, entries=None) -> dict:
         K, VT, alpha, lambda   saturation, ID = K·(VGS-VT)^alpha·(1 + lambda·VDS)
         P                      VDSAT = P·(VGS-VT)^(alpha/2), linear region below it
         rms, rms_lin           relative rms error of the two regions
+        worst, worst_lin       largest relative error of the two regions
         I0, S, dibl, gamma     subthreshold law (S in V per decade)
-        rms_sub                relative rms error of the subthreshold law
+        rms_sub, worst_sub     relative rms and largest error of the subthreshold law
         r_eff_ohm              effective resistance at the corner's vdd
         cgate_ff_per_um        gate, drain and source on the own rail
         cgd_ff_per_um          gate-drain overlap over a full drain swing

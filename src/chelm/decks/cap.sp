@@ -1,5 +1,5 @@
 * chelm device capacitance steps, corner $corner
-.lib "$models" $section
+$library
 .temp $temp
 .option gmin=1e-15
 

@@ -168,12 +168,14 @@ def supply_ports(netlist: Path, cell: str, kit: Kit) -> tuple:
     return tuple(port for port in subckt_ports(netlist, cell) if power.get(port) == "vdd")
 
 
-def arc_copies(arc: dict, latch: dict | None = None, supplies: tuple = ()) -> list[Copy]:
+def arc_copies(arc: dict, latch: dict | None = None, supplies: tuple = (),
+               prefix: str = "") -> list[Copy]:
     """The copies of one arc, in the order of their circuit, each with a source of its
     own on every port of supplies. A unate arc has one copy for each input edge. An
     edge arc of a latch moves its output once a pulse, so it has one copy for each
     state, preset to the state's stored value, and each takes the enable's opening
-    edge."""
+    edge. prefix goes before every copy's index, so that several arcs can share one
+    circuit."""
     where = arc_name(arc)
     sense = arc["timing_sense"]
     if sense in UNATE:
@@ -225,6 +227,7 @@ def arc_copies(arc: dict, latch: dict | None = None, supplies: tuple = ()) -> li
             copy.own_columns = True
     for copy in copies:
         copy.supplies = tuple(supplies)
+        copy.index = prefix + copy.index
     return copies
 
 
@@ -308,15 +311,13 @@ def _levels(header: dict, vdd: float) -> dict:
 # ----------------------------------------------------------------------------
 # Circuit and runs
 # ----------------------------------------------------------------------------
-def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
-                latch: dict | None = None) -> str:
-    """The two copies of a cell for one arc (arc_copies), with the ramp's end and the
-    load as parameters. Each copy starts from its own DC operating point, so no edge
-    depends on an edge before it; a preset copy's storage nets are held at their levels
-    through that operating point and released before the input moves."""
-    copies = arc_copies(arc, latch, supply_ports(netlist, cell, kit))
-    corner = corner_of(corner_name)
-    vdd = corner["vdd"]
+def copy_blocks(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
+                latch: dict | None = None, prefix: str = "", ramp_end: str = "ramp_end",
+                load: str = "load") -> list[str]:
+    """The text of each copy of an arc (arc_copies with prefix), whose ramp ends at the
+    parameter ramp_end and whose load is the parameter load."""
+    copies = arc_copies(arc, latch, supply_ports(netlist, cell, kit), prefix)
+    vdd = corner_of(corner_name)["vdd"]
     power = kit.power_ports
     blocks = []
     for copy in copies:
@@ -340,11 +341,24 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
                              for port in copy.supplies)
         text = template("arc_copy.sp").substitute(
             index=index, edge=copy.input_edge, t1=_on_grid(T1), start=f"{start:g}",
-            end=f"{end:g}", supplies=supplies, ports=" ".join(mapping), cell=cell)
+            end=f"{end:g}", supplies=supplies, ports=" ".join(mapping), cell=cell,
+            ramp_end=ramp_end, load=load)
         if copy.stored is not None:
             text += preset_text(latch, index, copy.stored, vdd)
         blocks.append(text)
-    preset = any(copy.stored is not None for copy in copies)
+    return blocks
+
+
+def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
+                latch: dict | None = None) -> str:
+    """The two copies of a cell for one arc (arc_copies), with the ramp's end and the
+    load as parameters. Each copy starts from its own DC operating point, so no edge
+    depends on an edge before it; a preset copy's storage nets are held at their levels
+    through that operating point and released before the input moves."""
+    corner = corner_of(corner_name)
+    vdd = corner["vdd"]
+    blocks = copy_blocks(cell, netlist, arc, corner_name, kit, latch)
+    preset = any(copy.stored is not None for copy in arc_copies(arc, latch))
     if preset:
         blocks.append(PRESET_RELEASE_TEXT)
     circuit = template("arc.sp").substitute(
@@ -356,13 +370,15 @@ def arc_circuit(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
     return circuit
 
 
-def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
+def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float,
+                  prefix: str = ""):
     """Refuse a circuit whose presets do not set each copy as the arc's states need:
     every storage net of a preset copy set to the level of its stored value, each stored
     value of the states given once, no preset on any other node, and no .ic or .nodeset."""
     where = f"{arc_name(arc)} circuit"
     given = preset_levels(circuit, where)
-    copies = [copy for copy in arc_copies(arc, latch) if copy.stored is not None]
+    copies = [copy for copy in arc_copies(arc, latch, prefix=prefix)
+              if copy.stored is not None]
     if not copies:
         if given:
             raise SimulationError(f"{where}: a preset on {', '.join(sorted(given))}, but no "
@@ -406,20 +422,41 @@ def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float):
                               "copy stores on")
 
 
+def point_parameters(point, header: dict, ramp_end: str = "ramp_end",
+                     load: str = "load") -> list[str]:
+    """The lines that set a point's ramp end and load."""
+    return [f"alterparam {ramp_end}={_on_grid(T1 + ramp_seconds(point.slew, header))}",
+            f"alterparam {load}={point.load * 1e-12:.6g}"]
+
+
+def transient_line(steps: Steps, stop: int) -> str:
+    """The transient of a run that stops after stop STOP_GRID steps."""
+    step = f"{steps.max_step:.4g}"
+    return f"tran {step} {stop}e-11 0 {step}"
+
+
 def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, header: dict,
               vdd: float, steps: Steps, kind: str) -> Run:
     """A point's run: every parameter, the options, its own stop and step, and the
     measures of both copies."""
-    levels = _levels(header, vdd)
-    ramp = ramp_seconds(point.slew, header)
     stop = stop_steps(point, terms, header)
+    lines = point_parameters(point, header) + ["reset", steps.option(),
+                                               transient_line(steps, stop)]
+    measured, measures, described = point_measures(copies, point, terms, header, vdd)
+    if len(set(measures)) != len(measures):
+        raise SimulationError(f"{about}: the copies give one measure name twice")
+    return Run(name, lines + measured, about, kind, measures=measures, stop=stop * STOP_GRID,
+               copies=described)
+
+
+def point_measures(copies: list[Copy], point, terms: dict, header: dict,
+                   vdd: float) -> tuple[list[str], list[str], dict]:
+    """The measure lines of the copies at a point, the names they print and what each
+    copy is, by its index."""
+    levels = _levels(header, vdd)
     at = _on_grid(window_end(point, terms, header))
     begin = _on_grid(T1 - ENERGY_LEAD)
-    step = f"{steps.max_step:.4g}"
-    lines = [f"alterparam ramp_end={_on_grid(T1 + ramp)}",
-             f"alterparam load={point.load * 1e-12:.6g}", "reset", steps.option(),
-             f"tran {step} {stop}e-11 0 {step}"]
-    measures, described = [], {}
+    lines, measures, described = [], [], {}
     for copy in copies:
         index, edge = copy.index, copy.input_edge
         if copy.stored is not None:
@@ -448,10 +485,7 @@ def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, hea
         lines.append(f"meas tran {index}_out_begin find v(out{index}) at={begin}")
         measures.append(f"{index}_out_begin")
         described[index] = f"{copy.label} copy, so an edge did not complete in its window"
-    if len(set(measures)) != len(measures):
-        raise SimulationError(f"{about}: the copies give one measure name twice")
-    return Run(name, lines, about, kind, measures=measures, stop=stop * STOP_GRID,
-               copies=described)
+    return lines, measures, described
 
 
 @dataclass
@@ -464,10 +498,11 @@ class ArcPlan:
     names: list
     supplies: tuple = ()
     windows: list = field(default_factory=list)
+    prefix: str = ""
 
     @property
     def copies(self) -> list[Copy]:
-        return arc_copies(self.job.arc, self.job.latch, self.supplies)
+        return arc_copies(self.job.arc, self.job.latch, self.supplies, self.prefix)
 
 
 def arc_plan(name: str, cell: str, netlist: Path, job: Job, corner_name: str, kit: Kit,

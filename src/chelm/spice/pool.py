@@ -225,7 +225,8 @@ class Pool:
         the count of runs settled either way."""
         runs = part.runs
         try:
-            outputs = read_session(outcome.stdout, outcome.stderr, outcome.code, runs)
+            outputs = read_session(outcome.stdout, outcome.stderr, outcome.code, runs,
+                                   part.session.accepted)
             load = load_elapsed(outcome.stdout)
         except SessionFailed as failure:
             with self.lock:

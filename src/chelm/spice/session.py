@@ -33,11 +33,13 @@ class Run:
 
 @dataclass
 class Session:
-    """A circuit loaded once and the runs made on it, one after another."""
+    """A circuit loaded once and the runs made on it, one after another. accepted holds
+    the lines of stderr that do not fail it."""
     name: str
     circuit: str
     runs: list
     netlists: list = field(default_factory=list)
+    accepted: tuple = ()
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -71,6 +73,15 @@ def include_path(netlist: Path) -> str:
     if netlist.parent.name != "netlists":
         raise SimulationError(f"netlist {netlist} is not a copy under build/netlists")
     return f"../../netlists/{netlist.name}"
+
+
+def build_include(path: Path, build: Path) -> str:
+    """A file under the build folder as a run folder (build/runs/workerN) sees it."""
+    try:
+        inside = Path(path).resolve().relative_to(Path(build).resolve())
+    except ValueError:
+        raise SimulationError(f"{path} is not under the build folder {build}") from None
+    return f"../../{inside.as_posix()}"
 
 
 # ----------------------------------------------------------------------------
@@ -228,12 +239,14 @@ def said_lines(stderr: str) -> list[str]:
     return kept
 
 
-def read_session(stdout: str, stderr: str, code: int, runs: list[Run]) -> list[str]:
+def read_session(stdout: str, stderr: str, code: int, runs: list[Run],
+                 accepted: tuple = ()) -> list[str]:
     """Each run's own output. A failure that ngspice does not tie to one run (exit code,
-    stderr, marks, or trouble outside every run's marks) raises SessionFailed."""
+    stderr other than the accepted lines, marks, or trouble outside every run's marks)
+    raises SessionFailed."""
     if code != 0:
         raise SessionFailed(f"ngspice exit {code}")
-    said = list(dict.fromkeys(said_lines(stderr)))
+    said = [line for line in dict.fromkeys(said_lines(stderr)) if line not in accepted]
     if said:
         shown = said if len(said) <= 5 else said[:2] + ["..."] + said[-3:]
         raise SessionFailed("ngspice wrote to stderr: " + " | ".join(shown))

@@ -1,0 +1,3 @@
+* $network stage $stage: output $output $edge, switched as $control ${input_edge}s
+$elements
+.ic $initial

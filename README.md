@@ -17,8 +17,8 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
-`chelm check written`, `capacitance`, `leakage`, `toggle` and `paths` are the
-project's own checks on the written library, and `chelm report arcs` lists where the discovered
+`chelm check written`, `capacitance`, `leakage`, `toggle`, `paths` and `playback` are the
+project's own checks, each run by `make check`, and `chelm report arcs` lists where the discovered
 arcs differ from the kit's Liberty.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
@@ -132,6 +132,13 @@ straight ramp whose 20% to 80% time is the input slew, and is measured at the
 written library's thresholds. The error (STA - ngspice) / ngspice of every path
 delay must lie within 10%. Paths that the library cannot time are named and left
 out, and the latch enable paths (in3, in5) run the rising input edge only.
+
+`chelm check playback` writes each device fit as an ngspice behavioural subcircuit and
+each arc's switched-resistor network as an RC netlist, and runs them at the four corners and
+the centre of each arc's box (chelm model playback). It fails when the behavioural devices miss
+the fitter's own I-V figures by more than 1% of their value, or an RC netlist misses the
+exact solution of its network by more than 1% or 0.2 ps. Their errors against the
+transistor netlist are reported and gate nothing.
 
 max_capacitance of an output is the load at which the modelled output
 transition reaches the kit header's default_max_transition (1.5 ns), compared
@@ -318,3 +325,4 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
+| doc/playback.rst | the device fits and arc networks played back in ngspice, and their errors against the transistor netlist |
