@@ -31,11 +31,6 @@ REGIONS = (("saturation",   "rms",     "worst"),
 # bias between the rails reaches.
 EXPONENT_LIMIT = 40
 
-# Every deck sets gmin to 1e-15, which ngspice places across each junction of a kit
-# device. The same conductance from drain and source to bulk keeps a node whose
-# devices are all off from leaving the matrix singular.
-JUNCTION_GMIN = 1e-15
-
 # A behavioural device has none of the voltage limiting of the kit's models, so
 # Newton's method from ngspice's all-zero first guess reaches the operating point
 # of a cell only through gmin stepping. Its completion is accepted; any other
@@ -133,8 +128,7 @@ def device_text(key: str, fit: dict) -> str:
         fields[name] = _number(values[per_um] * values["w"] * 1e-15, f"{key} {per_um}")
     model = key.split(":")[0]
     return Template((DECKS / "playback_device.sp").read_text()).substitute(
-        fields, key=key, name=subckt_name(key), channel=channel_expression(is_pfet(model)),
-        gmin=_number(JUNCTION_GMIN, "junction gmin"))
+        fields, key=key, name=subckt_name(key), channel=channel_expression(is_pfet(model)))
 
 
 def device_file(fits: dict, corner: str) -> str:

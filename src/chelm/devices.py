@@ -95,6 +95,12 @@ def _template(name: str) -> Template:
     return Template((DECKS / name).read_text())
 
 
+def body_bias(share: float, vdd: float) -> str:
+    """VSB of a sweep as the deck writes it, and as its currents are labelled: at
+    ss_100C_1v60 a sixth of vdd is 0.2667 V, not 0.26666..."""
+    return f"{share * vdd:.4f}"
+
+
 def iv_deck(corner: str, kit: Kit, entries=None, library: str | None = None,
             instance=None, name: str | None = None, netlists=(),
             about: str | None = None) -> Session:
@@ -111,7 +117,7 @@ def iv_deck(corner: str, kit: Kit, entries=None, library: str | None = None,
                 else instance(flavour))
         for bias_index, bias in enumerate(BODY_BIAS):
             tag = f"{index}_{bias_index}"
-            vsb = f"{bias * vdd:.4f}"
+            vsb = body_bias(bias, vdd)
             if flavour["pfet"]:
                 lines += [f"Vm{tag} top s{tag} 0",
                           f"Vb{tag} b{tag} top {vsb}",
@@ -214,7 +220,8 @@ def read_iv(text: str, corner: str, entries=None) -> dict:
     data = {}
     for index, flavour in enumerate(flavours(entries)):
         data[flavour["key"]] = {
-            bias * vdd: (vgs, vds, np.abs(table[:, 2 + index * len(BODY_BIAS) + bias_index]))
+            float(body_bias(bias, vdd)): (vgs, vds,
+                                          np.abs(table[:, 2 + index * len(BODY_BIAS) + bias_index]))
             for bias_index, bias in enumerate(BODY_BIAS)}
     return data
 

@@ -12,6 +12,4 @@ cgd      g d {mult*coverlap/2}
 cgs      g s {mult*coverlap/2}
 cdb      d b {mult*cdiff}
 csb      s b {mult*cdiff}
-rdb      d b {1/($gmin*mult)}
-rsb      s b {1/($gmin*mult)}
 .ends $name
