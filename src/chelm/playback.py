@@ -480,13 +480,16 @@ def _arc_part(report: dict, build: Path, corner: str, arcs: list, exact: list,
                          f"{k} ({BOX_POINTS[k]})" for k in missing]
             continue
         entry = {"lecture": lecture_verdict(build, corner, data, arc), "cell": {},
-                 "network": {}, "exact": 0.0, "gap": {}}
+                 "network": {}, "exact": 0.0, "gap": {},
+                 "percent": {"cell": {}, "network": {}}}
         if entry["lecture"] is None:
             failures.append(f"{key[0]} {key[1]}: the fit file holds no held-out worst of the "
                             "lecture's plain form")
         for table in TABLES:
-            entry["cell"][table] = worst_error([row[table] for row in rows[key]],
-                                               [row[table] for row in transistor])
+            played = [row[table] for row in rows[key]]
+            entry["cell"][table] = worst_error(played, [row[table] for row in transistor])
+            entry["percent"]["cell"][table] = [table_error(value, row[table])["percent"]
+                                               for value, row in zip(played, transistor)]
 
         for index, network, _, _ in own:
             edge = network.output_edge
@@ -502,9 +505,11 @@ def _arc_part(report: dict, build: Path, corner: str, arcs: list, exact: list,
                     entry["exact"] = max(entry["exact"],
                                          abs(value - exact[k][index][kind]) / allowed)
             for kind, table in (("delay", f"cell_{edge}"), ("slew", f"{edge}_transition")):
-                entry["network"][table] = worst_error(
-                    [exact[k][index][kind] for k in range(len(BOX_POINTS))],
-                    [row[table] for row in transistor])
+                played = [exact[k][index][kind] for k in range(len(BOX_POINTS))]
+                entry["network"][table] = worst_error(played, [row[table] for row in transistor])
+                entry["percent"]["network"][table] = [
+                    table_error(value, row[table])["percent"]
+                    for value, row in zip(played, transistor)]
             entry["gap"][f"cell_{edge}"] = largest_gap([exact[k][index]
                                                         for k in range(len(BOX_POINTS))])
         report["arcs"][f"{key[0]} {key[1]}"] = entry
