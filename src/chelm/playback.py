@@ -12,9 +12,10 @@ from string import Template
 from .behavioural import (OPERATING_POINT_NOTES, OPERATING_POINT_OPTIONS, REGIONS,
                           PlaybackError, behavioural_netlist, device_file, iv_faults,
                           iv_figures, iv_session, read_sweeps)
-from .kit import Kit, KitLiberty, corner_of, subckt_ports
-from .leakage import STORAGE_MARGIN, stored_levels
+from .kit import POWER_PORTS, Kit, KitLiberty, corner_of, subckt_ports
+from .leakage import STORAGE_MARGIN, solve_state, state_levels, stored_levels
 from .model import arc_physics, device_fit, fit_path
+from .netlist import read_subckt
 from .network import FLOOR_NS as NETWORK_FLOOR_NS
 from .network import PERCENT as NETWORK_PERCENT
 from .network import arc_networks, network_circuit, network_faults, network_run, response
@@ -320,6 +321,19 @@ def lecture_verdict(build: Path, corner: str, data: dict, arc: dict) -> float | 
     return value if isinstance(value, (int, float)) and math.isfinite(value) else None
 
 
+def channel_leakage(data: dict, fits: dict, vdd: float) -> dict:
+    """The leakage model's stack solver on the channel law alone, in nW, by state: the
+    same equations as the behavioural devices. The model proper adds each off device's
+    drain junction, which also moves the voltages of the stack nodes."""
+    netlist = Path(data["netlist"])
+    devices = read_subckt(netlist, data["cell"]).devices
+    rails = {port: vdd if POWER_PORTS[port] == "vdd" else 0.0
+             for port in subckt_ports(netlist, data["cell"]) if port in POWER_PORTS}
+    return {state["when"]: solve_state(devices, state_levels(data, state, rails, vdd), fits,
+                                       None, vdd)["power_w"] * 1e9
+            for state in data["leakage_states"]}
+
+
 def _states(path: Path, step: str) -> dict:
     """Leakage entries by cell and when."""
     if not path.is_file():
@@ -437,7 +451,7 @@ def check_playback(cells: list[dict], corner: str, build: Path, kit: Kit,
                         results[iv.runs[0].name]["files"][f"{iv.name}.txt"])
     failures += _arc_part(report, build, corner, arcs, exact, reference, played, networks,
                           results, vdd)
-    failures += _leakage_part(report, build, corner, cells,
+    failures += _leakage_part(report, build, corner, cells, fits,
                               leak_values(leak_copies, results[leak.runs[0].name]["values"],
                                           vdd))
     report["seconds"] = time.time() - started
@@ -516,28 +530,31 @@ def _arc_part(report: dict, build: Path, corner: str, arcs: list, exact: list,
     return failures
 
 
-def _leakage_part(report: dict, build: Path, corner: str, cells: list[dict],
+def _leakage_part(report: dict, build: Path, corner: str, cells: list[dict], fits: dict,
                   played: dict) -> list[str]:
     """Each state's behavioural leakage against the direct run of the transistor netlist
-    and against the channel part of the leakage model."""
+    and against the leakage model's stack solver on the channel law alone."""
     failures = []
     direct = _states(build / corner / "samples" / "leakage.json", "sample")
     model = _states(build / corner / "fit" / "leakage.json", "fit")
+    vdd = corner_of(corner)["vdd"]
     for data in cells:
+        channel = channel_leakage(data, fits, vdd)
         for state in data["leakage_states"]:
             when = state["when"]
             direct_nw = direct.get(data["cell"], {}).get(when, {}).get("power_nw")
-            channel_nw = model.get(data["cell"], {}).get(when, {}).get("channel_nw")
+            model_nw = model.get(data["cell"], {}).get(when, {}).get("power_nw")
             if not all(isinstance(value, (int, float)) and value > 0
-                       for value in (direct_nw, channel_nw)):
-                failures.append(f"{data['cell']} {when}: no direct leakage ({direct_nw!r}) or "
-                                f"no channel leakage of the model ({channel_nw!r})")
+                       for value in (direct_nw, model_nw, channel[when])):
+                failures.append(f"{data['cell']} {when}: no direct leakage ({direct_nw!r}), "
+                                f"model ({model_nw!r}) or channel leakage ({channel[when]!r})")
                 continue
             value = played[data["cell"]][when]
             report["leakage"].setdefault(data["cell"], {})[when] = {
-                "playback_nw": value, "direct_nw": direct_nw, "channel_nw": channel_nw,
+                "playback_nw": value, "direct_nw": direct_nw, "model_nw": model_nw,
+                "channel_nw": channel[when],
                 "direct_percent": (value - direct_nw) / direct_nw * 100,
-                "channel_percent": (value - channel_nw) / channel_nw * 100}
+                "channel_percent": (value - channel[when]) / channel[when] * 100}
     return failures
 
 
@@ -585,8 +602,8 @@ def report_lines(report: dict) -> list[str]:
                      + " ".join(f"{table} {gap:+.1f}%" for table, gap in entry["gap"].items()))
 
     lines.append(f"leakage playback at {corner}: behavioural cell in each state (nW) against "
-                 "the direct run of the transistor netlist and against the channel part of "
-                 "the leakage model, which the behavioural devices carry alone")
+                 "the direct run of the transistor netlist and against the leakage model's "
+                 "stack solver on the channel law alone, the behavioural devices' equations")
     for cell, states in report["leakage"].items():
         for when, entry in states.items():
             lines.append(f"  {cell:45s} {when:16s} {entry['playback_nw']:10.6f}  direct "
