@@ -730,9 +730,19 @@ that covers each.
        ``test_cache_key_follows_the_run_the_circuit_and_the_corner``.
    * - C3
      - serious
-     - The RC netlist of the playback was to reproduce the closed form.
-     - Not built (pending row ``check:playback``).
-     - None yet.
+     - The RC netlist of the playback was to reproduce the closed form, which a
+       two-high stack misses by 3% and no RC network follows under a slow ramp or
+       into a negative delay.
+     - Each arc's network is held to the exact solution of the same network (its
+       chains solved by their eigenvectors, under a step or a ramp) within 1% or
+       0.2 ps. The closed form's gap from it is reported, and the slope term and
+       negative delays are said to be outside the playback (chelm model
+       playback, section 4).
+     - ``test_a_one_stage_step_crosses_half_at_ln2_rc``,
+       ``test_the_two_high_stack_crosses_half_at_82_1_ps_against_ln2_elmore_of_79_7_ps``,
+       ``test_an_rc_netlist_matches_its_exact_solution``,
+       ``test_an_rc_netlist_whose_rise_and_fall_resistances_are_swapped_fails``, and
+       ``chelm check playback`` in ``make check`` at every built corner.
    * - C4
      - serious
      - A stop judged on points the latent deviation chose can agree everywhere

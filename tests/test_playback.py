@@ -20,8 +20,8 @@ from chelm.kit import Kit, KitLiberty
 from chelm.network import (FLOOR_NS, PERCENT, Network, NetworkError, Stage, chain_solution,
                            network_circuit, network_faults, network_run, response)
 from chelm.playback import (BOX_POINTS, CENTRE, PLAYBACK_STEP_COUNT, PLAYBACK_STEPS,
-                            LeakCopy, Setup, box_points, cell_plan, largest_gap, leak_values,
-                            sampled_rows, worst_error)
+                            LeakCopy, Setup, box_points, cell_plan, channel_leakage,
+                            largest_gap, leak_session, leak_values, sampled_rows, worst_error)
 from chelm.points import Point
 from chelm.records import write_rows
 from chelm.spice import Pool, Progress, Session, SimulationError, build_include, write_atomic
@@ -397,3 +397,23 @@ def test_a_playback_deck_with_a_missing_measure_fails_naming_the_arc_and_point(t
                                               r"c0a0r_out_slew found no value in the "
                                               rf"{INVERTER} A-Y input rise copy at slew 0.01 ns"):
         pool(tmp_path).run([plan.session])
+
+
+def test_an_inverters_leakage_plays_back_the_stack_solver_on_the_channel_law(tmp_path):
+    kit = Kit()
+    data = discover(INVERTER, tmp_path, kit)
+    fits = case_fits()
+    folder = tmp_path / CORNER / "playback"
+    paths = [folder / "devices.spice", folder / f"{INVERTER}.spice"]
+    write_atomic(paths[0], device_file(fits, CORNER))
+    write_atomic(paths[1], behavioural_netlist(Path(data["netlist"]), INVERTER, fits))
+    setup = Setup(lambda _: paths[1], "", [f'.include "{build_include(path, tmp_path)}"'
+                                           for path in paths], paths, OPERATING_POINT_NOTES,
+                  OPERATING_POINT_OPTIONS, PLAYBACK_STEPS)
+    session, copies = leak_session([data], CORNER, kit, "leakage", setup)
+    values = pool(tmp_path).run([session])[session.runs[0].name]["values"]
+    played = leak_values(copies, values, VDD)[INVERTER]
+    solved = channel_leakage(data, fits, VDD)
+    assert set(played) == set(solved) == {"A", "!A"}
+    for when, value in played.items():
+        assert value == pytest.approx(solved[when], rel=0.01), when
