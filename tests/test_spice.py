@@ -472,3 +472,18 @@ def test_a_planted_change_in_the_round_code_reruns_the_round(tmp_path):
     assert choose(planted) == "fitted"
     assert choose(planted) == "cached"
     assert len(list(build.rglob("*.json"))) == 2
+
+
+def test_two_pools_on_one_build_claim_their_own_run_folders(tmp_path):
+    first, second = pool(tmp_path), pool(tmp_path)
+    folders, claims = first._folders()
+    taken = {folders.get() for _ in range(2)}
+    others, more = second._folders()
+    assert taken.isdisjoint({others.get() for _ in range(2)})
+
+    for handle in claims + more:
+        handle.close()
+    again, last = first._folders()
+    assert {again.get() for _ in range(2)} == taken
+    for handle in last:
+        handle.close()

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # pool.py  ngspice job pool: sessions, cache, progress, interrupt
 # ----------------------------------------------------------------------------
+import fcntl
 import os
 import queue
 import signal
@@ -155,14 +156,26 @@ class Pool:
     # ------------------------------------------------------------------------
     # Run folders
     # ------------------------------------------------------------------------
-    def _folders(self) -> queue.Queue:
-        folders = queue.Queue()
-        for index in range(self.jobs):
+    def _folders(self) -> tuple[queue.Queue, list]:
+        """A run folder a job, each claimed by a lock on its own file, so that two
+        chelm processes on one build (two corners at once) never share a folder. The
+        locks go with the returned handles."""
+        folders, handles = queue.Queue(), []
+        index = 0
+        while len(handles) < self.jobs:
             folder = self.runs / f"worker{index}"
+            index += 1
             folder.mkdir(parents=True, exist_ok=True)
+            handle = open(folder / "claim", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            handles.append(handle)
             (folder / ".spiceinit").write_text(self.spiceinit())
             folders.put(folder)
-        return folders
+        return folders, handles
 
     def _execute(self, part: Part, folders: queue.Queue) -> Outcome | None:
         folder = folders.get()
@@ -322,7 +335,7 @@ class Pool:
         if not work:
             return results
 
-        folders = self._folders()
+        folders, claims = self._folders()
         errors: list[SimulationError] = []
         running: dict = {}
         executor = ThreadPoolExecutor(max_workers=self.jobs)
@@ -361,6 +374,9 @@ class Pool:
             self._stop(executor)
             self.progress.close()
             raise
+        finally:
+            for handle in claims:
+                handle.close()
         executor.shutdown(wait=True)
         self.progress.close()
         if errors:
