@@ -18,7 +18,7 @@ REBUILT  = $(shell awk '$$2 == "built" {print $$1}' $(REBUILD))
 
 CORNERS ?= tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 
-.PHONY: all venv discover sample fit lib check toggle report study study-steps test clean
+.PHONY: all venv discover sample fit lib check synth toggle report study study-steps test clean
 
 all: venv
 	for corner in $(CORNERS); do $(MAKE) lib check report CORNER=$$corner || exit 1; done
@@ -64,6 +64,11 @@ check: venv
 	$(CHELM) --build $(BUILD) check leakage --cells $(CELLS) --corner $(CORNER)
 	$(CHELM) --build $(BUILD) check toggle --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check paths --corner $(CORNER) --lib $(OUT)
+	$(CHELM) --build $(BUILD) check synth --corner $(CORNER) --lib $(OUT)
+
+# Yosys maps the design of synth/ with the written library alone
+synth: venv
+	$(CHELM) --build $(BUILD) check synth --corner $(CORNER) --lib $(OUT)
 
 # The toggle check alone, as the planted when fault runs it
 toggle: venv

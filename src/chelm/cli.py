@@ -207,6 +207,11 @@ def command_check(args, kit):
         from .path_check import check_paths
         sys.exit(1 if checks.report(args.name, check_paths(args.corner, args.build, kit,
                                                             folder)) else 0)
+    if args.name == "synth":
+        # the cells are those of the written library; any fault raises
+        from .synth import check_synth
+        check_synth(args.corner, args.build, folder)
+        return
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     if args.name == "toggle":
         from .toggle import check_toggle
@@ -288,7 +293,8 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=command_merge)
 
     p = sub.add_parser("check", help="the project's own checks")
-    p.add_argument("name", choices=["capacitance", "leakage", "paths", "toggle", "written"])
+    p.add_argument("name", choices=["capacitance", "leakage", "paths", "synth", "toggle",
+                                    "written"])
     listed(p)
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--lib", type=Path, default=None,
