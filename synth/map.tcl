@@ -16,8 +16,8 @@ yosys synth -top iso_wrapper -flatten
 
 # Mapping
 # ABC refuses a Liberty library of fewer than three combinational cell classes,
-# as the corner sample is, so such a library comes as a genlib of the same cells.
-# Its mapper is map, because &nf fails without a buffer.
+# such as the corner sample, so the caller then gives a genlib of the same cells.
+# The genlib is mapped with map, because &nf failed on that of the corner sample.
 if {$genlib eq ""} {
   yosys abc -liberty $liberty
 } else {

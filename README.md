@@ -17,9 +17,11 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
-`chelm check written`, `capacitance`, `leakage`, `toggle` and `paths` are the
+`chelm check written`, `capacitance`, `leakage`, `toggle`, `paths` and `synth` are the
 project's own checks on the written library, and `chelm report arcs` lists where the discovered
-arcs differ from the kit's Liberty.
+arcs differ from the kit's Liberty. `make synth` maps the design of `synth/` with the
+corner's library in Yosys, proves it equal to its RTL and times it in OpenSTA
+(doc/synthesis.rst).
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
@@ -318,3 +320,4 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
+| doc/synthesis.rst | the design that Yosys maps with each written library, its proof, timing and results |
