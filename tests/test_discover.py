@@ -45,7 +45,7 @@ def stack(stage):
     ("lpflow_inputiso0n_1",   "X", "(A&SLEEP_B)"),
     ("lpflow_isobufsrc_4",    "X", "(A&!SLEEP)"),
     ("lpflow_clkbufkapwr_8",  "X", "(A)"),
-    ("lpflow_inputisolatch_1", "Q", "(IQ)"),
+    ("lpflow_inputisolatch_1", "Q", "IQ"),
 ])
 def test_function(found, cell, output, function):
     data = found[cell]

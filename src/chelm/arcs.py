@@ -99,7 +99,10 @@ def functions(circuit: Circuit) -> dict[str, str]:
             cares.add(bits)
             if values[output] == 1:
                 ones.add(bits)
-        result[output] = "(" + liberty_expression(names, minimal_sop(len(names), ones, cares)) + ")"
+        expression = liberty_expression(names, minimal_sop(len(names), ones, cares))
+        # the bare state name, as the kit writes it: Yosys dfflibmap takes a latch
+        # output only where its function is exactly IQ
+        result[output] = expression if expression == "IQ" else f"({expression})"
     return result
 
 
