@@ -15,6 +15,8 @@ yosys hierarchy -check -top iso_wrapper
 yosys synth -top iso_wrapper -flatten
 
 # Mapping
+yosys dfflibmap -liberty $liberty
+
 # ABC refuses a Liberty library of fewer than three combinational cell classes,
 # such as the corner sample, so the caller then gives a genlib of the same cells.
 # The genlib is mapped with map, because &nf failed on that of the corner sample.

@@ -28,7 +28,10 @@ yosys design -stash gate
 # Proof
 yosys design -copy-from gold -as gold gold
 yosys design -copy-from gate -as gate gate
+# the latches as sync cells, whose states equiv_make pairs by name
+yosys async2sync
 yosys equiv_make gold gate equiv
 yosys hierarchy -top equiv
 yosys equiv_simple
+yosys equiv_induct
 yosys equiv_status -assert

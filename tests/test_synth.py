@@ -63,7 +63,7 @@ def test_the_committed_library_maps_proves_and_times(tt):
     result, work = tt
     assert result["mapper"] == "abc -liberty"
     assert result["count"] == sum(result["cells"].values()) > 0
-    assert result["proven"] >= 7
+    assert result["proven"] == 8
     assert result["end"] in ("low_clamp[0]", "low_clamp[1]", "high_clamp[0]",
                              "high_clamp[1]", "any", "parity", "awake")
     assert result["arrival_ns"] > 0
@@ -134,8 +134,8 @@ def test_the_corner_sample_maps_through_a_genlib(tmp_path):
     library = library_subset(tmp_path / "sample.lib", SAMPLE)
     result = synth.synthesize(library, tmp_path / "work")
     assert result["mapper"] == "abc -genlib"
-    assert set(result["cells"]) == set(SAMPLE[:2])
-    assert result["proven"] >= 7
+    assert set(result["cells"]) == set(SAMPLE)
+    assert result["proven"] == 8
 
 
 @pytest.mark.parametrize("functions, genlib", [
@@ -162,7 +162,7 @@ def test_the_genlib_holds_every_combinational_cell(tmp_path):
 # ----------------------------------------------------------------------------
 def test_the_committed_netlist_passes(tmp_path):
     result = synth.judge(LIBRARY, MAPPED, tmp_path)
-    assert result["proven"] >= 7
+    assert result["proven"] == 8
 
 
 def test_a_cell_not_in_the_library_fails(tmp_path):
@@ -189,8 +189,8 @@ def test_an_assign_statement_fails(tmp_path):
 
 
 def test_two_swapped_nets_fail_the_proof(tmp_path):
-    netlist = netlist_copy(tmp_path, ".A(_00_),\n    .SLEEP(_01_),",
-                           ".A(_01_),\n    .SLEEP(_00_),")
+    netlist = netlist_copy(tmp_path, ".A(_02_),\n    .SLEEP(_03_),",
+                           ".A(_03_),\n    .SLEEP(_02_),")
     with pytest.raises(synth.SynthError, match="equiv_status"):
         synth.judge(LIBRARY, netlist, tmp_path)
 
@@ -413,3 +413,9 @@ def test_the_worst_arrival_is_the_sum_of_its_table_delays(tt):
         assert float(output_row[2]) == pytest.approx(delay, abs=1e-5)
         total += delay
     assert arrival == pytest.approx(total, abs=5e-5)
+
+
+def test_a_latch_fed_from_the_wrong_bit_fails_the_proof(tmp_path):
+    netlist = netlist_copy(tmp_path, ".D(data[0]),", ".D(data[1]),")
+    with pytest.raises(synth.SynthError, match="equiv_status"):
+        synth.judge(LIBRARY, netlist, tmp_path)
