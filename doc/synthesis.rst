@@ -30,6 +30,9 @@ its ports.
    * - sleep
      - input
      - isolation request, active high
+   * - capture
+     - input
+     - latch enable, transparent high
    * - data[3:0]
      - input
      - data to be isolated
@@ -51,17 +54,18 @@ its ports.
    * - awake
      - output
      - !sleep
+   * - held
+     - output
+     - data[0] while capture is high, held while it is low
 
-The design holds no latch. Yosys dfflibmap takes a latch's output pin only where
-its function is the bare name of the latch state, and the written
-inputisolatch_1 gives ``"(IQ)"``, so dfflibmap finds no cell for the latch. This
-stands in signoff/pending as ``synth:latch``.
+The latch is mapped by ``dfflibmap -liberty`` onto inputisolatch_1, whose Q
+function is the bare state name ``IQ`` that dfflibmap needs.
 
 2. Mapping
 ==========
 
 synth/map.tcl reads the library as black boxes and the RTL, runs Yosys's
-generic ``synth``, maps the logic with ABC, checks the netlist (``check
+generic ``synth``, maps the latch with ``dfflibmap`` and the logic with ABC, checks the netlist (``check
 -assert``), prints ``stat -liberty`` and writes ``mapped.v`` without expressions,
 so that a generic cell left unmapped appears as an instance.
 
@@ -92,14 +96,17 @@ Liberty areas within 1e-4 µm².
 
 synth/prove.tcl builds the reference from the RTL and the mapped side from the
 netlist, with every cell read by ``read_liberty`` from its function, not as a
-black box. Both are flattened, and ``equiv_make``, ``equiv_simple`` and
-``equiv_status -assert`` must prove every matched signal. A netlist with two nets
-swapped, or a library copy in which one function is changed, fails here.
+black box. Both are flattened, ``async2sync`` turns the latches of both into
+synchronous cells whose states ``equiv_make`` pairs by name, and ``equiv_simple``,
+``equiv_induct`` and ``equiv_status -assert`` must prove every matched signal. A
+netlist with two nets swapped, a latch fed from the wrong bit, or a library copy in
+which one function is changed, fails here.
 
-synth/timing.tcl reads the library and the netlist in OpenSTA and times every
-port against a virtual clock of 10 ns, with an input transition of 0.05 ns on
+synth/timing.tcl reads the library and the netlist in OpenSTA, clocks the latch
+from capture and times every other port against a virtual clock of 10 ns, with an input transition of 0.05 ns on
 every input and a load of 0.005 pF on every output. It runs ``check_setup
--verbose`` and reports the slowest path with six digits. Any warning or error of
+-verbose``, which fails on an unclocked latch, and reports the slowest path of
+the virtual clock with six digits. Any warning or error of
 OpenSTA, a non-zero exit, a time-out or a report without its start, end, arrival
 and slack fails. The worst arrival is the arrival of that path.
 
@@ -122,22 +129,22 @@ mapping at both.
      - Worst arrival
    * - tt_025C_1v80
      - abc -liberty
-     - 1 clkinvkapwr_2, 7 inputiso0n_1, 6 inputiso1p_1, 4 isobufsrc_4 (18)
-     - 141.386
-     - 7 of 7
+     - 1 clkinvkapwr_2, 7 inputiso0n_1, 6 inputiso1p_1, 4 isobufsrc_4, 1 inputisolatch_1 (19)
+     - 155.149
+     - 8 of 8
      - 0.658780 ns, data[0] to parity
    * - ff_n40C_1v95
      - abc -genlib
-     - 10 clkinvkapwr_2, 17 isobufsrc_4 (27)
-     - 284.022
-     - 7 of 7
-     - 0.402490 ns, data[1] to parity
+     - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
+     - 297.786
+     - 8 of 8
+     - 0.402493 ns, data[3] to parity
    * - ss_100C_1v60
      - abc -genlib
-     - 10 clkinvkapwr_2, 17 isobufsrc_4 (27)
-     - 284.022
-     - 7 of 7
-     - 0.771990 ns, data[1] to parity
+     - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
+     - 297.786
+     - 8 of 8
+     - 0.771993 ns, data[3] to parity
 
 With the whole cell list, ABC at tt_025C_1v80 builds AND and OR from
 inputiso0n_1 (A&SLEEP_B) and inputiso1p_1 (A|SLEEP) and needs half the area that
@@ -153,13 +160,12 @@ within 50 fs of the arrival.
 5. Run
 ======
 
-The figures were made on commit 3600542 with Yosys 0.69 and OpenSTA 3.1.0, on the
-libraries that ``make lib`` wrote on main at 27fcff3 and 1de49f3 (which changed
-only the locking of run folders), copied into ``build/lib``. Each corner was run
-with
+The figures were made on commit f2e459a with Yosys 0.69 and OpenSTA 3.1.0, after
+``make lib`` of each corner on the same commit (tt_025C_1v80 with every cell of
+cells/lpflow6.txt, the other two with cells/corner_sample.txt), with
 
 ::
 
-    CHELM_JOBS=2 taskset -c 4,7 make -o .venv/bin/chelm synth CORNER=tt_025C_1v80
+    CHELM_JOBS=3 taskset -c 4,6,7 make lib synth CORNER=ff_n40C_1v95 CELLS=cells/corner_sample.txt
 
-and likewise with ``CORNER=ff_n40C_1v95`` and ``CORNER=ss_100C_1v60``.
+and likewise for the other corners.
