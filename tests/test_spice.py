@@ -219,17 +219,19 @@ def test_a_session_whose_third_run_falls_back_is_rejected_and_the_rerun_names_it
     third run's own output looks whole (review finding K2)."""
     runs = [rc_run("p1", r="1k"), rc_run("p2", r="2k"), rc_run("p3", r="3k", k=1),
             rc_run("p4", r="4k")]
-    first = pool(tmp_path)
+    # One job, so that the halves finish in a fixed order: with two, whether p4 starts
+    # before p3 has failed depends on the load of the machine.
+    first = pool(tmp_path, jobs=1)
     with pytest.raises(SimulationError, match=r"^point p3 \(r 3k, k 1\): ngspice wrote to "
                                               r"stderr: .*Transient op"):
         first.run([Session("s", RC, runs)])
     tally = first.tally()["start"]
-    # the session, its two halves and the two runs of the failing half
-    assert tally["sessions"] == 5 and tally["ran"] == 3
-    again = pool(tmp_path)
+    # the session, its two halves and p3 alone; nothing starts after a failure
+    assert tally["sessions"] == 4 and tally["ran"] == 2
+    again = pool(tmp_path, jobs=1)
     with pytest.raises(SimulationError, match="point p3"):
         again.run([Session("s", RC, runs)])
-    assert again.tally()["start"]["cached"] == 3 and again.tally()["start"]["ran"] == 0
+    assert again.tally()["start"]["cached"] == 2 and again.tally()["start"]["ran"] == 0
 
 
 def test_a_middle_run_that_aborts_is_named_and_its_session_is_not_cached(tmp_path):
