@@ -13,12 +13,14 @@ OUT     ?= $(BUILD)/lib
 # the rule of chelm lib --out: OUT/CORNER, or OUT itself where it ends in the corner
 OUTDIR   = $(patsubst %/,%,$(OUT))
 LIB      = $(if $(filter $(CORNER),$(notdir $(OUTDIR))),$(OUTDIR),$(OUTDIR)/$(CORNER))
+# out folder of the signoff run that judged the corner's library (CI's set of signoff/tt is chelm-tt)
+SIGNOFF ?= $(BUILD)/signoff/chelm-$(firstword $(subst _, ,$(CORNER)))
 BUILT    = $(shell awk '$$2 == "built" {print $$1}' $(CELLS))
 REBUILT  = $(shell awk '$$2 == "built" {print $$1}' $(REBUILD))
 
 CORNERS ?= tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 
-.PHONY: all venv discover sample fit lib check toggle report study study-steps test clean
+.PHONY: all venv discover sample fit lib check toggle report kit-report study study-steps test clean
 
 all: venv
 	for corner in $(CORNERS); do $(MAKE) lib check report CORNER=$$corner || exit 1; done
@@ -69,9 +71,16 @@ check: venv
 toggle: venv
 	$(CHELM) --build $(BUILD) check toggle --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 
-# Reports that gate nothing
+# Reports against the kit. The arcs report gates nothing; the leakage report fails
+# where signoff/pending does not list exactly the states outside its bound.
 report: discover
 	$(CHELM) --build $(BUILD) report arcs --cells $(CELLS) --corner $(CORNER)
+	$(CHELM) --build $(BUILD) report leakage --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
+
+# Delays and slews of signoff's last run against the kit's tables, and leakage
+kit-report: venv
+	$(CHELM) --build $(BUILD) report kit --cells $(CELLS) --corner $(CORNER) --lib $(OUT) \
+	    --signoff $(SIGNOFF)
 
 # Model study on the grid decks, and the step study of the arc decks (not part of CI)
 study: fit

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_kit.py  Kit Liberty header, grids at two corners, LEF area
+# test_kit.py  Kit Liberty header, grids, tables and leakage, LEF area
 # ----------------------------------------------------------------------------
 import re
 from pathlib import Path
@@ -73,3 +73,48 @@ def test_the_kit_corners_have_a_slew_derate_of_one():
     kit = Kit()
     for corner in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"):
         assert KitLiberty(kit.liberty(corner)).number("slew_derate_from_library") == 1.0
+
+
+# ----------------------------------------------------------------------------
+# Table values and leakage states
+# ----------------------------------------------------------------------------
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+
+
+def one_cell_copy(tmp_path: Path, change) -> KitLiberty:
+    """The tt header and the inverter alone, its text passed through change."""
+    text = Path(Kit().liberty("tt_025C_1v80")).read_text()
+    start = text.index(f'cell ("{INVERTER}")')
+    depth, end = 0, None
+    for i in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            end = i + 1
+            break
+    path = tmp_path / "one_cell.lib"
+    path.write_text(text[:text.index("cell (")] + change(text[start:end]) + "\n}\n")
+    return KitLiberty(path)
+
+
+def test_table_values_of_the_inverter():
+    liberty = KitLiberty(Kit().liberty("tt_025C_1v80"))
+    slews, loads, rows = liberty.table(INVERTER, "A", "Y", "cell_fall")
+    assert (slews[0], loads[0]) == (0.01, 0.0005)
+    assert len(rows) == len(slews) and all(len(row) == len(loads) for row in rows)
+    assert rows[0][0] == 0.019838
+    assert liberty.table(INVERTER, "A", "Y", "cell_rise")[2][0][0] == pytest.approx(0.0169584)
+    with pytest.raises(KitError, match="no rise_power table"):
+        liberty.table(INVERTER, "A", "Y", "rise_power")
+
+
+def test_a_short_row_of_values_or_a_garbled_leakage_value_fails(tmp_path):
+    short = one_cell_copy(tmp_path, lambda text: text.replace(
+        '"0.0169584000, ', '"', 1))
+    with pytest.raises(KitError, match="values are not 7 rows of 7"):
+        short.table(INVERTER, "A", "Y", "cell_rise")
+    assert short.grids(INVERTER, "A", "Y")[0][0] == 0.01
+    garbled = one_cell_copy(tmp_path, lambda text: text.replace("8.442984100", "high"))
+    assert garbled.leakage(INVERTER)[0] == ("A", 0.0071803)
+    garbled = one_cell_copy(tmp_path, lambda text: text.replace("0.0071803000", "high"))
+    with pytest.raises(KitError, match="value 'high' is not a number"):
+        garbled.leakage(INVERTER)

@@ -219,9 +219,24 @@ def command_check(args, kit):
 
 
 def command_report(args, kit):
-    from .report import report_arcs
-    cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    print(report_arcs(cells, args.corner, args.build, kit), end="")
+    if args.name == "arcs":
+        from .report import report_arcs
+        cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
+        print(report_arcs(cells, args.corner, args.build, kit), end="")
+        return
+    from .kit_report import report_kit, report_leakage, signoff_folder
+    from .library import lib_folder
+    cells = [kit.cell_name(c) for c in read_cells(args.cells)]
+    library = lib_folder(args.build, args.corner, args.lib) / "chelm.lib"
+    if args.name == "leakage":
+        text, _, faults = report_leakage(cells, args.corner, args.build, kit, library,
+                                         Path(args.pending))
+    else:
+        text, faults = report_kit(cells, args.corner, args.build, kit, library,
+                                  Path(args.pending),
+                                  args.signoff or signoff_folder(args.build, args.corner))
+    print(text, end="")
+    sys.exit(1 if faults else 0)
 
 
 def command_study(args, kit):
@@ -277,9 +292,19 @@ def parser() -> argparse.ArgumentParser:
                    help="time step control of the arc decks against a fine reference")
     p.set_defaults(run=command_study)
 
-    p = sub.add_parser("report", help="discovered arcs against the kit's Liberty")
-    p.add_argument("name", choices=["arcs"])
+    p = sub.add_parser("report", help="discovered arcs, or the written library, against the "
+                                      "kit's Liberty")
+    p.add_argument("name", choices=["arcs", "kit", "leakage"],
+                   help="arcs: discovered arcs; leakage: written leakage states; kit: "
+                        "delays and slews from signoff's last run, and leakage")
     listed(p)
+    p.add_argument("--pending", default="signoff/pending")
+    p.add_argument("--lib", type=Path, default=None,
+                   help="the --out given to chelm lib, read by the same rule "
+                        "(build/lib/CORNER)")
+    p.add_argument("--signoff", type=Path, default=None,
+                   help="out folder of the signoff run that judged the library "
+                        "(build/signoff/chelm-PROCESS)")
     p.set_defaults(run=command_report)
 
     p = sub.add_parser("merge", help="merge cell libraries under one header")

@@ -284,6 +284,14 @@ class KitLiberty:
 
     def grids(self, cell: str, related_pin: str, pin: str) -> tuple[list[float], list[float]]:
         """index_1 (input slew, ns) and index_2 (load, pF) of the cell's delay tables for an arc."""
+        return self.table(cell, related_pin, pin)[:2]
+
+    def table(self, cell: str, related_pin: str, pin: str,
+              name: str | None = None) -> tuple[list[float], list[float], list[list[float]]]:
+        """index_1, index_2 and the rows of values of the named table (cell_rise,
+        rise_transition and so on) in the first timing group of an arc that holds it. With
+        no name, the indices of its first delay table and no values."""
+        kind = re.escape(name) if name else r"cell_(?:rise|fall)"
         block = _cell_block(self.text, cell)
         pin_match = re.search(r'\bpin\s*\(\s*"?' + re.escape(pin) + r'"?\s*\)\s*\{', block)
         if not pin_match:
@@ -294,7 +302,7 @@ class KitLiberty:
             related = re.search(r'related_pin\s*:\s*"?(\w+)"?', body)
             if not related or related.group(1) != related_pin:
                 continue
-            table = re.search(r'cell_(rise|fall)\s*\(\s*"?\w+"?\s*\)\s*\{', body)
+            table = re.search(r'\b' + kind + r'\s*\(\s*"?\w+"?\s*\)\s*\{', body)
             if not table:
                 continue
             table_body = _balanced(body, table.end() - 1)
@@ -302,8 +310,18 @@ class KitLiberty:
             index_2 = re.search(r'index_2\s*\(\s*"([^"]+)"', table_body)
             if not index_1 or not index_2:
                 raise KitError(f"{cell} {related_pin} to {pin} table has no index_1 or index_2")
-            return _numbers(index_1.group(1)), _numbers(index_2.group(1))
-        raise KitError(f"{cell} has no delay table from {related_pin} to {pin} in the kit Liberty")
+            slews, loads = _numbers(index_1.group(1)), _numbers(index_2.group(1))
+            if name is None:
+                return slews, loads, []
+            values = re.search(r'\bvalues\s*\(([^)]*)\)', table_body)
+            rows = [_numbers(text) for text in re.findall(r'"([^"]*)"', values.group(1))] \
+                if values else []
+            if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+                raise KitError(f"{cell} {related_pin} to {pin} table's values are not "
+                               f"{len(slews)} rows of {len(loads)}")
+            return slews, loads, rows
+        raise KitError(f"{cell} has no {name or 'delay'} table from {related_pin} to {pin} in "
+                       "the kit Liberty")
 
     def constraint_grid(self, cell: str, pin: str, related_pin: str,
                         timing_type: str) -> tuple[list[float], list[float] | None]:
@@ -373,6 +391,27 @@ class KitLiberty:
                               "when": fields.get("when", "")})
         return found
 
+
+    def leakage(self, cell: str) -> list[tuple[str, float]]:
+        """(when, value) of every leakage_power group of a kit cell, in the header's
+        leakage_power_unit."""
+        block = _cell_block(self.text, cell)
+        found = []
+        for group in re.finditer(r"\bleakage_power\s*\(\s*\)\s*\{", block):
+            body = _balanced(block, group.end() - 1)
+            fields = dict(re.findall(r'\b(when|value)\s*:\s*"?([^";]*?)"?\s*;', body))
+            if set(fields) != {"when", "value"}:
+                raise KitError(f"{cell}: a leakage_power group of the kit Liberty lacks when "
+                               "or value")
+            try:
+                value = float(fields["value"])
+            except ValueError:
+                raise KitError(f"{cell}: kit leakage_power value '{fields['value']}' is not "
+                               "a number") from None
+            found.append((fields["when"].strip(), value))
+        if not found:
+            raise KitError(f"{cell} has no leakage_power group in the kit Liberty")
+        return found
 
     def latch(self, cell: str) -> dict | None:
         """The cell's latch group: its two state names, data_in and enable, or None."""

@@ -19,7 +19,11 @@ The flow is four commands that pass files forward through `build/`:
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
 `chelm check written`, `capacitance`, `leakage`, `toggle` and `paths` are the
 project's own checks on the written library, and `chelm report arcs` lists where the discovered
-arcs differ from the kit's Liberty.
+arcs differ from the kit's Liberty. `chelm report leakage` compares every written
+leakage state with the kit's state of the same value of `when`, and fails unless
+`signoff/pending` lists exactly the states more than 40% from the kit. `chelm
+report kit` adds the delays and slews of signoff's last run against the kit's
+tables, as histograms in text and as plots under `build/CORNER/reports/`.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
@@ -304,7 +308,8 @@ cells and corner that CI builds for it.
 
 `.ci/run` installs, tests, characterises each set, runs its own checks on it,
 runs each set's configuration, fails when one of them neither passes nor stands
-open, and prints `signoff/pending` and the time of each step.
+open, runs `make kit-report` on each set's signoff run, and prints
+`signoff/pending` and the time of each step.
 
 ## Documents
 
@@ -318,3 +323,4 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
+| doc/kit_comparison.rst | the written tables and leakage against the kit's per corner, and what the plain netlists leave out |
