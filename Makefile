@@ -63,6 +63,7 @@ check: venv
 	$(CHELM) --build $(BUILD) check capacitance --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check leakage --cells $(CELLS) --corner $(CORNER)
 	$(CHELM) --build $(BUILD) check toggle --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
+	$(CHELM) --build $(BUILD) check lowpower --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check paths --corner $(CORNER) --lib $(OUT)
 
 # The toggle check alone, as the planted when fault runs it

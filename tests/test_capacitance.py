@@ -1,14 +1,24 @@
 # ----------------------------------------------------------------------------
-# test_capacitance.py  Pin capacitance, model sum against direct charge
+# test_capacitance.py  Pin capacitance: model, direct check and measured edges
 # ----------------------------------------------------------------------------
+import json
 import math
+import re
+import subprocess
+from pathlib import Path
+from string import Template
 
 import pytest
 
 from chelm import devices
-from chelm.capacitance import CapacitanceError, direct_decks, direct_result, pin_capacitance
-from chelm.kit import Kit, netlist_copy, subckt_text
-from chelm.spice import Pool
+from chelm.capacitance import (CHARGE_SWING, CapacitanceError, ChargeCopy, charge_copies,
+                               charge_path, charge_result, charge_session, charge_state,
+                               direct_decks, direct_result, pin_capacitance,
+                               read_pin_capacitance, sample_pin_capacitance)
+from chelm.discover import discover
+from chelm.kit import Kit, KitLiberty, netlist_copy, subckt_text
+from chelm.spice import Pool, Progress
+from chelm.spice.arc import ramp_seconds
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -109,3 +119,148 @@ def test_direct_deck_bad_levels_fail(tmp_path):
         direct_decks(cell, ports, "X", {"SLEEP": 0, "A": 0}, netlist, CORNER, kit)
     with pytest.raises(CapacitanceError, match="missing"):
         direct_decks(cell, ports, "A", {"SLEEP": 0}, tmp_path / "none.spice", CORNER, kit)
+
+
+# ----------------------------------------------------------------------------
+# Rise and fall capacitance: the charge over each ramp
+# ----------------------------------------------------------------------------
+ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+HAND = Path(__file__).parent / "cases" / "capacitance"
+VDD = 1.8
+# an index slew of the kit grid at which rise and fall of A differ by about a fifth
+SLOWER = 0.0531329
+LATCH = {"cell": "latch", "inputs": ["D", "SLEEP_B"], "outputs": ["Q"],
+         "latch": {"enable": "SLEEP_B", "enable_level": 1, "state_pin": "Q"},
+         "arcs": [{"pin": "Q", "related_pin": "SLEEP_B", "states": [{"D": 0, "Q": 1},
+                                                                   {"D": 1, "Q": 0}]}],
+         "leakage_states": [{"inputs": {"D": 0, "SLEEP_B": 0, "Q": 0}},
+                            {"inputs": {"D": 0, "SLEEP_B": 1, "Q": 0}}]}
+
+
+def test_the_charge_state_is_the_first_sensitising_one():
+    assert charge_state(LATCH, "SLEEP_B") == ({"D": 0, "Q": 1}, True)
+    # D has no arc here: the first leakage state, which holds the latch closed
+    assert charge_state(LATCH, "D") == ({"SLEEP_B": 0, "Q": 0}, False)
+    opened = dict(LATCH, leakage_states=LATCH["leakage_states"][::-1])
+    assert charge_state(opened, "D") == ({"SLEEP_B": 1}, False)
+    with pytest.raises(CapacitanceError, match="neither an arc nor a leakage state"):
+        charge_state(dict(LATCH, leakage_states=[]), "D")
+
+
+def charge_values(index, first, second, high=1.8, low=0.0):
+    return {f"{index}_first": first, f"{index}_second": second,
+            f"{index}_x_high": high, f"{index}_x_low": low}
+
+
+@pytest.mark.parametrize("start, first, second", [(0, -1.8e-15, 1.62e-15),
+                                                  (1, 1.62e-15, -1.8e-15)])
+def test_each_edge_takes_its_own_ramp_in_either_order(start, first, second):
+    # 1 fF rising and 0.9 fF falling, whichever edge the pin makes first
+    copy = ChargeCopy("q0", "A", {}, True, start, 0.01, {"X": 0.0005}, 167)
+    found = charge_result(copy, ["X"], charge_values("q0", first, second), VDD, "copy")
+    assert found["rise"] == pytest.approx(1.0e-3) and found["fall"] == pytest.approx(0.9e-3)
+
+
+@pytest.mark.parametrize("values, message", [
+    (charge_values("q0", 1.8e-15, 1.62e-15), "rise ramp gave -0.001 pF"),
+    (charge_values("q0", -1.8e-15, -1e-16), "fall ramp gave"),
+    (charge_values("q0", -1.8e-15, float("nan")), "q0_second is nan"),
+    ({"q0_first": -1.8e-15, "q0_x_high": 1.8, "q0_x_low": 0.0}, "q0_second is None"),
+    (charge_values("q0", -1.8e-15, 1.62e-15, high=CHARGE_SWING * VDD - 1e-3),
+     "no output swings 90%"),
+])
+def test_a_garbled_or_wrong_charge_run_fails(values, message):
+    copy = ChargeCopy("q0", "A", {}, True, 0, 0.01, {"X": 0.0005}, 167)
+    with pytest.raises(CapacitanceError, match=message):
+        charge_result(copy, ["X"], values, VDD, "copy")
+
+
+def test_a_quiet_output_passes_where_no_arc_is_claimed():
+    copy = ChargeCopy("q0", "A", {}, False, 0, 0.01, {"X": 0.0005}, 167)
+    values = charge_values("q0", -1.8e-15, 1.62e-15, high=0.01)
+    assert charge_result(copy, ["X"], values, VDD, "copy")["swing"] == {"X": 0.01}
+
+
+class CannedPool:
+    """Stands in for the pool with fixed values for every run."""
+
+    def __init__(self, values):
+        self.values = values
+
+    def run(self, sessions):
+        return {run.name: {"values": self.values} for s in sessions for run in s.runs}
+
+
+def test_sample_writes_a_record_that_reads_back(tmp_path):
+    kit = Kit()
+    data = discover(ISOLATION, tmp_path, kit)
+    values = {**charge_values("q0", -1.8e-15, 1.62e-15), **charge_values("q1", -2e-15, 1.8e-15)}
+    lines = sample_pin_capacitance([data], CORNER, tmp_path, kit, pool=CannedPool(values))
+    assert lines[1].split()[-2:] == ["1.0000", "0.9000"]
+    record = json.loads(charge_path(tmp_path, CORNER, ISOLATION).read_text())
+    assert record["pins"]["A"]["state"] == {"SLEEP": 0}
+    # the fastest index slew and the smallest index load of the corner
+    assert record["pins"]["A"]["slew"] == 0.01
+    assert record["pins"]["A"]["loads"] == {"X": 0.0005}
+    assert read_pin_capacitance(tmp_path, CORNER, data) == {
+        "A": {"rise": pytest.approx(1e-3), "fall": pytest.approx(0.9e-3)},
+        "SLEEP": {"rise": pytest.approx(1.1111111e-3), "fall": pytest.approx(1e-3)}}
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda path, record: path.unlink(), "missing; run chelm sample"),
+    (lambda path, record: path.write_text("{"), "garbled"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, cell="other"))),
+     "is of other"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, pins={}))), "holds pins"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, pins=dict(
+        record["pins"], A=dict(record["pins"]["A"], fall=-1e-3))))), "not positive"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, pins=dict(
+        record["pins"], A=dict(record["pins"]["A"], rise="1e-3"))))), "not a number"),
+])
+def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
+    kit = Kit()
+    data = discover(ISOLATION, tmp_path, kit)
+    values = {**charge_values("q0", -1.8e-15, 1.62e-15), **charge_values("q1", -2e-15, 1.8e-15)}
+    sample_pin_capacitance([data], CORNER, tmp_path, kit, pool=CannedPool(values))
+    path = charge_path(tmp_path, CORNER, ISOLATION)
+    change(path, json.loads(path.read_text()))
+    with pytest.raises(CapacitanceError, match=message):
+        read_pin_capacitance(tmp_path, CORNER, data)
+
+
+def hand_run(folder, name, netlist):
+    deck = folder / f"{name}.sp"
+    deck.write_text(Template((HAND / f"{name}.sp").read_text()).substitute(
+        models=Kit().models, netlist=Path(netlist).resolve()))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                          text=True, timeout=300)
+    found = {key.lower(): float(value) for key, value in re.findall(
+        r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
+    assert found, done.stdout[-2000:]
+    return found
+
+
+def test_rise_and_fall_each_against_their_own_hand_deck(tmp_path):
+    kit = Kit()
+    data = discover(ISOLATION, tmp_path, kit)
+    liberty = KitLiberty(kit.liberty(CORNER))
+    written = charge_copies(data, liberty)
+    assert [(copy.pin, copy.slew, copy.loads) for copy in written] == [
+        ("A", 0.01, {"X": 0.0005}), ("SLEEP", 0.01, {"X": 0.0005})]
+    ramp = round(ramp_seconds(SLOWER, liberty.header) / 1e-13)
+    slower = ChargeCopy("q2", "A", {"SLEEP": 0}, True, 0, SLOWER, {"X": 0.0005}, ramp)
+    session = charge_session(data, written + [slower], CORNER, kit)
+    pool = Pool(tmp_path, kit, CORNER, jobs=1, progress=Progress(open("/dev/null", "w")))
+    values = pool.run([session])[session.runs[0].name]["values"]
+    found = charge_result(slower, ["X"], values, VDD, "slower copy")
+
+    rise = -hand_run(tmp_path, "inputiso1p_a_rise", data["netlist"])["q_rise"] / VDD * 1e12
+    fall = hand_run(tmp_path, "inputiso1p_a_fall", data["netlist"])["q_fall"] / VDD * 1e12
+    # the two differ by a fifth, so a swap or a factor of 2 is far outside 2%
+    assert rise > 1.1 * fall
+    assert found["rise"] == pytest.approx(rise, rel=0.02)
+    assert found["fall"] == pytest.approx(fall, rel=0.02)
+    # at the written slew the edges differ by under a tenth
+    first = charge_result(written[0], ["X"], values, VDD, "written copy")
+    assert 1.0 < first["rise"] / first["fall"] < 1.1

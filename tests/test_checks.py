@@ -383,9 +383,11 @@ def written_corner(tmp_path, tt_fits, monkeypatch):
         result["energy"] = {t: fit_energy(train, t, 0.01) for t in ENERGY_TABLES}
         fit_path(tmp_path, CORNER, CELL, arc).write_text(json.dumps(result))
 
-    # leakage and input energy have checks of their own
+    # leakage, input energy and rise and fall capacitance have checks of their own
     monkeypatch.setattr(library, "leakage_record", lambda *args: ({}, None))
     monkeypatch.setattr(library, "input_power", lambda *args: {"A": [], "SLEEP": []})
+    monkeypatch.setattr(library, "read_pin_capacitance", lambda *args: {
+        "A": {"rise": 0.0009, "fall": 0.0008}, "SLEEP": {"rise": 0.0009, "fall": 0.0009}})
     record, omitted = cell_record(data, CORNER, tmp_path, kit, liberty, tt_fits)
     assert omitted == []
     assert record["pins"]["X"]["max_capacitance"] == max(liberty.grids(CELL, "A", "X")[1])

@@ -163,6 +163,7 @@ class CountingPool:
 def stub_sample(tmp_path, monkeypatch) -> Path:
     """chelm sample with the pool counted and every step but the arcs stubbed; the
     cell list it reads."""
+    import chelm.capacitance
     import chelm.leakage
     import chelm.model
     import chelm.pin_energy
@@ -176,6 +177,8 @@ def stub_sample(tmp_path, monkeypatch) -> Path:
     monkeypatch.setattr(chelm.model, "fit_devices", lambda *args: None)
     monkeypatch.setattr(chelm.leakage, "sample_leakage", lambda *args, **kwargs: "leakage.json")
     monkeypatch.setattr(chelm.pin_energy, "sample_pin_energy", lambda *args, **kwargs: [])
+    monkeypatch.setattr(chelm.capacitance, "sample_pin_capacitance",
+                        lambda *args, **kwargs: [])
     return path
 
 

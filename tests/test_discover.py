@@ -230,7 +230,7 @@ def test_record_written(tmp_path):
     path = tmp_path / "discover" / "sky130_fd_sc_hd__lpflow_inputiso1p_1.json"
     assert json.loads(path.read_text()) == data
     assert list(data) == ["cell", "netlist", "ports", "inputs", "outputs", "pg_pins", "pins",
-                          "stages", "latch", "arcs", "leakage_states"]
+                          "stages", "latch", "arcs", "leakage_states", "lowpower"]
     assert data["stages"][0] == {"index": 0, "inputs": ["SLEEP", "A"], "outputs": ["a_68_297#"],
                                  "devices": ["X0", "X2", "X3", "X4"]}
 

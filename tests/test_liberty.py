@@ -51,6 +51,7 @@ INVERTER = {
     "cell": "chelm_test__inv_1",
     "area": 3.7536,
     "pg_pins": PG_PINS,
+    "related_bias_pin": {"VPWR": "VPB", "VGND": "VNB"},
     "pins": {
         "A": {"direction": "input", "capacitance": 0.00231, "rise_capacitance": 0.00242,
               "fall_capacitance": 0.00219, "related_power_pin": "KAPWR",
@@ -209,6 +210,51 @@ def test_kit_header_reads_in_opensta(tmp_path):
                             table_shapes([INVERTER]))
     path = write_cell(tmp_path / "inv.lib", library, cell_group(INVERTER))
     assert "Cell chelm_test__inv_1" in _opensta(tmp_path, path)
+
+
+def _isolation():
+    # the made-up inverter as an isolation cell on KAPWR, with every low-power attribute
+    record = copy.deepcopy(INVERTER)
+    record.update(is_isolation_cell=True, always_on=True,
+                  related_bias_pin={"KAPWR": "VPB", "VGND": "VNB"})
+    record["pins"]["A"].update(isolation_cell_data_pin=True, max_transition=1.5)
+    record["pins"]["SLEEP"].update(isolation_cell_enable_pin=True, max_transition=1.5)
+    record["pins"]["Y"].update(power_down_function="(!KAPWR+VGND)", max_transition=1.5)
+    return record
+
+
+def test_low_power_attributes_round_trip(tmp_path):
+    cell = parse_liberty(_write(tmp_path, _isolation()).read_text()).get_group(
+        "cell", "chelm_test__inv_1")
+    assert cell["is_isolation_cell"] == "true" and cell["always_on"] == "true"
+    assert cell.get_group("pin", "SLEEP")["isolation_cell_enable_pin"] == "true"
+    assert cell.get_group("pin", "A")["isolation_cell_data_pin"] == "true"
+    assert "isolation_cell_enable_pin" not in cell.get_group("pin", "A")
+    assert cell.get_group("pin", "Y")["power_down_function"] == "(!KAPWR+VGND)"
+    assert cell.get_group("pin", "Y")["max_transition"] == 1.5
+    assert cell.get_group("pg_pin", "KAPWR")["related_bias_pin"] == "VPB"
+    assert "related_bias_pin" not in cell.get_group("pg_pin", "VPWR")
+
+
+def test_low_power_attributes_read_without_warning(tmp_path):
+    path = _write(tmp_path, _isolation())
+    assert "Cell chelm_test__inv_1" in _opensta(tmp_path, path)
+    assert "Imported 1 cell types" in _yosys(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r: r.update(always_on=False), "always_on is False"),
+    (lambda r: r["pins"]["A"].update(isolation_cell_data_pin="yes"), "written only where true"),
+    (lambda r: r["pins"]["A"].update(power_down_function="(!VPWR+VGND)"),
+     "input with a power_down_function"),
+    (lambda r: r["related_bias_pin"].update(KAPWR="VNX"), "not a well pg_pin"),
+    (lambda r: r["related_bias_pin"].update(VDD="VPB"), "not a well pg_pin"),
+])
+def test_bad_low_power_record_fails(change, message):
+    record = _isolation()
+    change(record)
+    with pytest.raises(LibertyError, match=message):
+        cell_group(record)
 
 
 def test_empty_when_writes_no_when(tmp_path):

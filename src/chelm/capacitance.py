@@ -1,15 +1,18 @@
 # ----------------------------------------------------------------------------
 # capacitance.py  Input pin capacitance, modelled and measured
 # ----------------------------------------------------------------------------
+import json
 import math
 from pathlib import Path
 from string import Template
 
 from .devices import flavour_key
 from .elmore import finger_count
-from .kit import POWER_PORTS, Kit, corner_of
+from .kit import POWER_PORTS, Kit, KitLiberty, corner_of, subckt_ports
 from .netlist import read_subckt
-from .spice import Run, Session, include_path
+from .pin_energy import pin_slews, start_level
+from .spice import Pool, Run, Session, include_path, write_atomic
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text, ramp_seconds
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -132,3 +135,244 @@ def direct_result(values: dict) -> dict:
             raise CapacitanceError(f"pin capacitance run gave c_{edge} = {value!r}")
         result[edge] = value * 1e12
     return result
+
+
+# ----------------------------------------------------------------------------
+# Rise and fall capacitance, measured in chelm sample
+# ----------------------------------------------------------------------------
+# Deck timing in ticks of 0.1 ps, which the maximum step of STEPS is kept off: the
+# pin's first edge, the settle before its second edge, and the tail after it
+CHARGE_TICK   = 1e-13
+CHARGE_START  = 1000     # 100 ps
+CHARGE_SETTLE = 20000    # 2 ns
+CHARGE_TAIL   = 2000     # 200 ps
+# share of vdd that the output must swing in a sensitising state
+CHARGE_SWING  = 0.90
+
+
+def charge_path(build: Path, corner: str, cell: str) -> Path:
+    return Path(build) / corner / "samples" / f"{cell}.pin_capacitance.json"
+
+
+def charge_state(data: dict, pin: str) -> tuple[dict, bool]:
+    """The levels of the other inputs, and of the stored value where a latch holds, in
+    which a pin's charge is measured: the first sensitising state of its first arc, or
+    for a pin with no arc the first leakage state. The flag says whether the output
+    switches in it."""
+    for arc in data["arcs"]:
+        if arc["related_pin"] == pin:
+            return dict(arc["states"][0]), True
+    if not data.get("leakage_states"):
+        raise CapacitanceError(f"{data['cell']} pin {pin} has neither an arc nor a leakage "
+                               "state to be measured in")
+    state = {name: level for name, level in data["leakage_states"][0]["inputs"].items()
+             if name != pin}
+    latch = data.get("latch")
+    if latch and pin != latch["enable"] and state.get(latch["enable"]) == latch["enable_level"]:
+        state.pop(latch["state_pin"], None)
+    return state, False
+
+
+def _smallest_load(data: dict, pin: str, output: str, liberty) -> float:
+    arcs = [arc for arc in data["arcs"] if arc["pin"] == output]
+    arcs.sort(key=lambda arc: arc["related_pin"] != pin)
+    if not arcs:
+        raise CapacitanceError(f"{data['cell']} output {output} has no arc to take a load "
+                               "index from")
+    return min(liberty.grids(data["cell"], arcs[0]["related_pin"], output)[1])
+
+
+class ChargeCopy:
+    """One input pin of a cell: its state, first level, fastest slew and output loads."""
+
+    def __init__(self, index: str, pin: str, state: dict, switches: bool, start: int,
+                 slew: float, loads: dict, ramp: int):
+        self.index, self.pin, self.state, self.switches = index, pin, state, switches
+        self.start, self.slew, self.loads, self.ramp = start, slew, loads, ramp
+
+    def text(self) -> str:
+        return " ".join(f"{name}={level}" for name, level in self.state.items()) or "-"
+
+    def times(self) -> tuple[int, int, int, int]:
+        t2 = CHARGE_START + self.ramp
+        t3 = t2 + CHARGE_SETTLE
+        return CHARGE_START, t2, t3, t3 + self.ramp
+
+
+def charge_copies(data: dict, liberty) -> list[ChargeCopy]:
+    copies = []
+    for pin in data["inputs"]:
+        state, switches = charge_state(data, pin)
+        slew = min(pin_slews(liberty, data, pin)[0])
+        loads = {output: _smallest_load(data, pin, output, liberty) for output in data["outputs"]}
+        ramp = max(1, round(ramp_seconds(slew, liberty.header) / CHARGE_TICK))
+        copies.append(ChargeCopy(f"q{len(copies)}", pin, state, switches,
+                                 start_level(data, pin), slew, loads, ramp))
+    return copies
+
+
+def _ticks(count: int) -> str:
+    return f"{count}e-13"
+
+
+def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: Kit) -> Session:
+    """Every input pin of a cell in one circuit and one transient, each pin ramped to the
+    other level and back in its own state."""
+    cell, netlist = data["cell"], Path(data["netlist"])
+    settings = corner_of(corner_name)
+    vdd = settings["vdd"]
+    latch = data.get("latch")
+    power = kit.power_ports
+    ports = subckt_ports(netlist, cell)
+    if not copies:
+        raise CapacitanceError(f"{cell}: no input pin to measure")
+    blocks = []
+    for copy in copies:
+        mapping = []
+        for port in ports:
+            if port == copy.pin:
+                mapping.append(f"in{copy.index}")
+            elif port in data["outputs"]:
+                mapping.append(f"{copy.index}_{port}".lower())
+            elif port in power:
+                mapping.append(power[port])
+            elif port in copy.state:
+                mapping.append("high" if copy.state[port] else "low")
+            else:
+                raise CapacitanceError(f"{cell} port {port} is neither a supply, an input "
+                                       "with a level nor an output")
+        t1, t2, t3, t4 = copy.times()
+        start, end = (vdd, 0.0) if copy.start else (0.0, vdd)
+        loads = [f"cload{copy.index}_{output} {copy.index}_{output} 0 {load * 1e-12:g}".lower()
+                 for output, load in copy.loads.items()]
+        text = Template((DECKS / "toggle_copy.sp").read_text()).substitute(
+            index=copy.index, pin=copy.pin, state=copy.text(), start=f"{start:g}",
+            end=f"{end:g}", t1=_ticks(t1), t2=_ticks(t2), t3=_ticks(t3), t4=_ticks(t4),
+            ports=" ".join(mapping), cell=cell, loads="\n".join(loads))
+        if latch and latch["state_pin"] in copy.state:
+            text += preset_text(latch, copy.index, copy.state[latch["state_pin"]], vdd)
+        blocks.append(text)
+    if latch and any(latch["state_pin"] in copy.state for copy in copies):
+        blocks.append(PRESET_RELEASE_TEXT)
+    circuit = Template((DECKS / "toggle.sp").read_text()).substitute(
+        title=f"{cell} pin charge at {corner_name}", models=kit.models,
+        section=kit.section(corner_name), temp=settings["temp"], netlist=include_path(netlist),
+        vdd=vdd, copies="\n".join(blocks))
+
+    stop = max(copy.times()[3] for copy in copies) + CHARGE_TAIL
+    stop = -(-stop // 100) * 100
+    step = f"{STEPS.max_step:.4g}"
+    lines = [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"]
+    measures, described = [], {}
+    for copy in copies:
+        t1, t2, t3, t4 = copy.times()
+        lines += Template((DECKS / "pincap_charge.sp").read_text()).substitute(
+            prefix=copy.index, source=f"vin{copy.index}", t1=_ticks(t1), t2=_ticks(t2),
+            t3=_ticks(t3), t4=_ticks(t4)).splitlines()
+        measures += [f"{copy.index}_first", f"{copy.index}_second"]
+        for output in data["outputs"]:
+            node = f"{copy.index}_{output}".lower()
+            lines += [f"meas tran {node}_high max v({node})",
+                      f"meas tran {node}_low min v({node})"]
+            measures += [f"{node}_high", f"{node}_low"]
+        described[copy.index] = f"copy of {copy.pin} with {copy.text()}"
+    name = f"pincap-{cell}-{corner_name}"
+    run = Run(name, lines, f"{cell} pin charge at {corner_name}", "pin_capacitance",
+              measures=measures, stop=stop * CHARGE_TICK, copies=described)
+    return Session(name, circuit, [run], netlists=[netlist])
+
+
+def _measured(values: dict, name: str, where: str) -> float:
+    value = (values or {}).get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise CapacitanceError(f"{where}: {name} is {value!r}, not a number")
+    return float(value)
+
+
+def charge_result(copy: ChargeCopy, outputs: list[str], values: dict, vdd: float,
+                  where: str) -> dict:
+    """Rise and fall capacitance of a copy in pF: the charge its pin source delivers
+    over each ramp, over vdd. A rising pin draws charge from the source, whose current
+    is then negative, and a falling pin returns it."""
+    first, second = (_measured(values, f"{copy.index}_{part}", where)
+                     for part in ("first", "second"))
+    edges = {"rise": -first, "fall": second} if copy.start == 0 else \
+        {"fall": first, "rise": -second}
+    found = {edge: charge / vdd * 1e12 for edge, charge in edges.items()}
+    for edge, value in found.items():
+        if not value > 0:
+            raise CapacitanceError(f"{where}: the {edge} ramp gave {value:.4g} pF, not a "
+                                   "positive charge")
+    swings = {}
+    for output in outputs:
+        node = f"{copy.index}_{output}".lower()
+        swings[output] = (_measured(values, f"{node}_high", where)
+                          - _measured(values, f"{node}_low", where))
+    if copy.switches and not max(swings.values()) >= CHARGE_SWING * vdd:
+        raise CapacitanceError(f"{where}: no output swings {CHARGE_SWING:.0%} of vdd "
+                               f"({max(swings.values()):.4g} V), so the state does not "
+                               "sensitise the pin")
+    return {**found, "swing": swings}
+
+
+def sample_pin_capacitance(cells: list[dict], corner_name: str, build: Path, kit: Kit,
+                           pool=None) -> list[str]:
+    """Measure the rise and fall capacitance of every input pin, one session a cell, and
+    write a record a cell."""
+    liberty = KitLiberty(kit.liberty(corner_name))
+    vdd = corner_of(corner_name)["vdd"]
+    pool = pool or Pool(build, kit, corner_name)
+    plans = [(data, charge_copies(data, liberty)) for data in cells]
+    sessions = [charge_session(data, copies, corner_name, kit) for data, copies in plans]
+    results = pool.run(sessions)
+    lines = [f"input pin capacitance at {corner_name} in fF, charge over the ramp at the "
+             "fastest index slew (rise, fall):"]
+    for (data, copies), session in zip(plans, sessions):
+        run = session.runs[0]
+        values = results[run.name]["values"]
+        pins = {}
+        for copy in copies:
+            where = f"{run.about}, {run.copies[copy.index]}"
+            found = charge_result(copy, data["outputs"], values, vdd, where)
+            pins[copy.pin] = {"state": copy.state, "switches": copy.switches,
+                              "slew": copy.slew, "ramp": copy.ramp * CHARGE_TICK * 1e9,
+                              "loads": copy.loads, "rise": found["rise"], "fall": found["fall"],
+                              "swing": found["swing"]}
+            lines.append(f"  {data['cell'] + ':' + copy.pin:50s} {copy.text():12s} slew "
+                         f"{copy.slew:.4g} ns  {found['rise'] * 1e3:7.4f} "
+                         f"{found['fall'] * 1e3:7.4f}")
+        record = {"cell": data["cell"], "corner": corner_name, "vdd": vdd, "pins": pins}
+        write_atomic(charge_path(build, corner_name, data["cell"]), json.dumps(record, indent=1))
+    return lines
+
+
+def read_pin_capacitance(build: Path, corner: str, data: dict) -> dict[str, dict]:
+    """The measured rise and fall capacitance of each input, in pF, checked against the
+    cell's discovery."""
+    cell = data["cell"]
+    path = charge_path(build, corner, cell)
+    if not path.is_file():
+        raise CapacitanceError(f"pin capacitance record {path} is missing; run chelm sample "
+                               "first")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CapacitanceError(f"pin capacitance record {path} is garbled: {error}") from None
+    if not isinstance(record, dict) or not isinstance(record.get("pins"), dict):
+        raise CapacitanceError(f"pin capacitance record {path} is garbled: no table of pins")
+    if record.get("cell") != cell or record.get("corner") != corner:
+        raise CapacitanceError(f"pin capacitance record {path} is of {record.get('cell')} at "
+                               f"{record.get('corner')}, not of {cell} at {corner}")
+    if sorted(record["pins"]) != sorted(data["inputs"]):
+        raise CapacitanceError(f"pin capacitance record {path} holds pins "
+                               f"{sorted(record['pins'])}, not the inputs "
+                               f"{sorted(data['inputs'])}")
+    found = {}
+    for pin, entry in record["pins"].items():
+        where = f"pin capacitance record {path} pin {pin}"
+        if not isinstance(entry, dict):
+            raise CapacitanceError(f"{where} is garbled: {entry!r}")
+        found[pin] = {edge: _measured(entry, edge, where) for edge in ("rise", "fall")}
+        if not all(value > 0 for value in found[pin].values()):
+            raise CapacitanceError(f"{where}: {found[pin]} is not positive")
+    return found

@@ -81,8 +81,10 @@ def load_discovery(build: Path, cell: str) -> dict:
 # ----------------------------------------------------------------------------
 def command_discover(args, kit):
     from .discover import discover, format_report
+    from .lowpower import read_isolation
+    isolation = read_isolation(args.isolation)
     for cell in args.cells:
-        data = discover(cell, args.build, kit)
+        data = discover(cell, args.build, kit, isolation)
         print(format_report(data))
 
 
@@ -98,6 +100,7 @@ def judge_text(entry: dict) -> str:
 
 def command_sample(args, kit):
     from . import spice
+    from .capacitance import sample_pin_capacitance
     from .leakage import sample_leakage
     from .model import fit_devices
     from .pin_energy import sample_pin_energy
@@ -116,6 +119,8 @@ def command_sample(args, kit):
     if not args.grid:
         print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit, pool=pool)}")
         for line in sample_pin_energy(cells, args.corner, args.build, kit, pool=pool):
+            print(line)
+        for line in sample_pin_capacitance(cells, args.corner, args.build, kit, pool=pool):
             print(line)
     report = sample_arcs(cells, args.corner, args.build, kit,
                          kind="grid" if args.grid else "arc", pool=pool, count=args.n,
@@ -212,6 +217,11 @@ def command_check(args, kit):
         from .toggle import check_toggle
         failures = check_toggle(cells, args.corner, args.build, kit, folder, Path(args.pending))
         failed = checks.report(args.name, failures)
+    elif args.name == "lowpower":
+        from .lowpower_check import check_lowpower
+        failures = check_lowpower(cells, args.corner, args.build, kit, folder,
+                                  Path(args.pending))
+        failed = checks.report(args.name, failures)
     else:
         failed = checks.run(args.name, cells, args.corner, args.build, kit, Path(args.pending),
                             folder)
@@ -245,8 +255,12 @@ def parser() -> argparse.ArgumentParser:
         p.add_argument("--corner", type=corner_name, default=CORNER,
                        help=f"one of {', '.join(CORNERS)} ({CORNER})")
 
-    p = sub.add_parser("discover", help="function, arcs, stacks and leakage states")
+    p = sub.add_parser("discover", help="function, arcs, stacks, leakage states and "
+                                        "low-power facts")
     p.add_argument("cells", nargs="+")
+    p.add_argument("--isolation", type=cell_list, default=CELL_LISTS / "isolation.txt",
+                   help="declared isolation enables, 'CELL PIN' a line; a bare name is "
+                        "looked up in cells/")
     p.set_defaults(run=command_discover)
 
     p = sub.add_parser("sample", help="device sweeps, leakage and arc decks")
@@ -288,7 +302,8 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=command_merge)
 
     p = sub.add_parser("check", help="the project's own checks")
-    p.add_argument("name", choices=["capacitance", "leakage", "paths", "toggle", "written"])
+    p.add_argument("name", choices=["capacitance", "leakage", "lowpower", "paths", "toggle",
+                                    "written"])
     listed(p)
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--lib", type=Path, default=None,

@@ -7,38 +7,46 @@ from pathlib import Path
 
 from chelm.arcs import arcs, functions, latch_group, leakage_states, related_pins
 from chelm.kit import Kit, netlist_copy
+from chelm.lowpower import format_lowpower, lowpower_record
 from chelm.netlist import read_subckt
-from chelm.stages import Circuit
+from chelm.stages import Circuit, DiscoveryError
 
 
-def discover(cell: str, build: Path, kit: Kit) -> dict:
+def discover(cell: str, build: Path, kit: Kit, isolation: dict | None = None) -> dict:
+    """The discovery record of a cell; isolation maps a cell name to its declared
+    isolation enable, and a cell it does not name gets no isolation facts."""
     name = kit.cell_name(cell)
     netlist = netlist_copy(name, build, kit)
-    circuit = Circuit(read_subckt(netlist, name))
+    enables = {kit.cell_name(listed): pin for listed, pin in (isolation or {}).items()}
+    try:
+        circuit = Circuit(read_subckt(netlist, name))
 
-    function = functions(circuit)
-    pins = {}
-    for pin, record in related_pins(circuit).items():
-        pins[pin] = {"direction": record.pop("direction")}
-        if pin in function:
-            pins[pin]["function"] = function[pin]
-        pins[pin].update(record)
+        function = functions(circuit)
+        pins = {}
+        for pin, record in related_pins(circuit).items():
+            pins[pin] = {"direction": record.pop("direction")}
+            if pin in function:
+                pins[pin]["function"] = function[pin]
+            pins[pin].update(record)
 
-    data = {
-        "cell": name,
-        "netlist": str(netlist),
-        "ports": list(circuit.subckt.ports),
-        "inputs": list(circuit.inputs),
-        "outputs": list(circuit.outputs),
-        "pg_pins": dict(circuit.pg_pins),
-        "pins": pins,
-        "stages": [{"index": stage.index, "inputs": stage.inputs, "outputs": stage.outputs,
-                    "devices": [device.name for device in stage.devices]}
-                   for stage in circuit.stages],
-        "latch": latch_group(circuit),
-        "arcs": arcs(circuit),
-        "leakage_states": leakage_states(circuit),
-    }
+        data = {
+            "cell": name,
+            "netlist": str(netlist),
+            "ports": list(circuit.subckt.ports),
+            "inputs": list(circuit.inputs),
+            "outputs": list(circuit.outputs),
+            "pg_pins": dict(circuit.pg_pins),
+            "pins": pins,
+            "stages": [{"index": stage.index, "inputs": stage.inputs, "outputs": stage.outputs,
+                        "devices": [device.name for device in stage.devices]}
+                       for stage in circuit.stages],
+            "latch": latch_group(circuit),
+            "arcs": arcs(circuit),
+            "leakage_states": leakage_states(circuit),
+            "lowpower": lowpower_record(circuit, enables.get(name)),
+        }
+    except DiscoveryError as error:
+        raise DiscoveryError(f"{name}: {error}") from None
 
     path = Path(build) / "discover" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -83,6 +91,9 @@ def format_report(data: dict) -> str:
                                  str(device["depth"]), str(device["position"]),
                                  "switching" if device["switching"] else "side, on"])
         lines += ["  " + line for line in _table(rows)]
+
+    if "lowpower" in data:
+        lines += [""] + format_lowpower(data["lowpower"])
 
     lines += ["", "leakage states"]
     lines += ["  " + state["when"] for state in data["leakage_states"]]

@@ -374,6 +374,31 @@ class KitLiberty:
         return found
 
 
+    def attributes(self, cell: str, names: dict) -> dict:
+        """The simple attributes of a cell that names lists, by level: names["cell"] of
+        the cell group, names["pins"] of each pin and names["pg_pins"] of each pg_pin,
+        as written (quotes dropped). The cell's own attributes are read outside every
+        group it holds."""
+        block = _cell_block(self.text, cell)
+        body = block[block.index("{"):]
+
+        def simple(text: str, wanted) -> dict:
+            flat = text[1:-1]
+            while True:
+                inner = re.sub(r"\{[^{}]*\}", "", flat)
+                if inner == flat:
+                    break
+                flat = inner
+            return {key: value.strip() for key, value in re.findall(
+                r'\b(\w+)\s*:\s*"?([^";]*)"?\s*;', flat) if key in wanted}
+
+        found = {"cell": simple(body, names.get("cell", ())), "pins": {}, "pg_pins": {}}
+        for level, group in (("pins", "pin"), ("pg_pins", "pg_pin")):
+            for match in re.finditer(r'\b' + group + r'\s*\(\s*"?(\w+)"?\s*\)\s*\{', block):
+                found[level][match.group(1)] = simple(_balanced(block, match.end() - 1),
+                                                      names.get(level, ()))
+        return found
+
     def latch(self, cell: str) -> dict | None:
         """The cell's latch group: its two state names, data_in and enable, or None."""
         block = _cell_block(self.text, cell)

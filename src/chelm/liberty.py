@@ -46,8 +46,11 @@ PG_TYPES = ["primary_power", "primary_ground", "backup_power", "backup_ground",
 
 PIN_NUMBERS = ["capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance",
                "max_transition"]
-PIN_STRINGS = ["function", "related_power_pin", "related_ground_pin"]
-PIN_KEYS = (["direction", "clock"] + PIN_STRINGS + PIN_NUMBERS
+PIN_STRINGS = ["function", "related_power_pin", "related_ground_pin", "power_down_function"]
+# written only where true, quoted as clock is
+PIN_FLAGS = ["isolation_cell_enable_pin", "isolation_cell_data_pin"]
+CELL_FLAGS = ["is_isolation_cell", "always_on"]
+PIN_KEYS = (["direction", "clock"] + PIN_STRINGS + PIN_FLAGS + PIN_NUMBERS
             + ["internal_power", "timing", "constraints"])
 
 # internal energy of an edge in pJ: an output's over (input slew, load) of an arc, an
@@ -280,16 +283,19 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
 # ----------------------------------------------------------------------------
 # Cell group
 # ----------------------------------------------------------------------------
-def _pg_pins(pg_pins: dict) -> list[Group]:
-    wells = {kind: name for name, kind in pg_pins.items() if kind in ("nwell", "pwell")}
-    bias = {"primary_power": wells.get("nwell"), "primary_ground": wells.get("pwell")}
+def _pg_pins(pg_pins: dict, bias: dict) -> list[Group]:
+    """pg_pin groups, each power or ground pin with the well pin that discovery gives it."""
     groups = []
+    for name, well in bias.items():
+        if name not in pg_pins or pg_pins.get(well) not in ("nwell", "pwell"):
+            raise LibertyError(f"related_bias_pin {well} of {name} is not a well pg_pin of "
+                               "the cell")
     for name, kind in pg_pins.items():
         if kind not in PG_TYPES:
             raise LibertyError(f"pg_pin {name} pg_type {kind!r} is not one of {PG_TYPES}")
         attributes = [Attribute("pg_type", kind), Attribute("voltage_name", quoted(name))]
-        if bias.get(kind):
-            attributes.append(Attribute("related_bias_pin", quoted(bias[kind])))
+        if name in bias:
+            attributes.append(Attribute("related_bias_pin", quoted(bias[name])))
         groups.append(Group("pg_pin", [quoted(name, "pg_pin name")], attributes=attributes))
     return groups
 
@@ -475,6 +481,14 @@ def _pin(name: str, pin: dict, pins: dict, pg_pins: dict) -> Group:
     for key in PIN_STRINGS:
         if key in pin:
             attributes.append(Attribute(key, quoted(pin[key], f"pin {name} {key}")))
+    for key in PIN_FLAGS:
+        if key in pin:
+            if pin[key] is not True:
+                raise LibertyError(f"pin {name} {key} is {pin[key]!r}; it is written only "
+                                   "where true")
+            attributes.append(Attribute(key, quoted("true")))
+    if "power_down_function" in pin and pin["direction"] != "output":
+        raise LibertyError(f"pin {name} is an {pin['direction']} with a power_down_function")
     for key in PIN_NUMBERS:
         if key in pin:
             if float(pin[key]) < 0:
@@ -501,8 +515,17 @@ def cell_group(record: dict) -> Group:
         if float(value) < 0:
             raise LibertyError(f"cell {cell} cell_leakage_power is negative")
         attributes.append(Attribute("cell_leakage_power", value))
+    for key in CELL_FLAGS:
+        if key in record:
+            if record[key] is not True:
+                raise LibertyError(f"cell {cell} {key} is {record[key]!r}; it is written "
+                                   "only where true")
+            attributes.append(Attribute(key, quoted("true")))
 
-    groups = _pg_pins(record["pg_pins"])
+    try:
+        groups = _pg_pins(record["pg_pins"], record.get("related_bias_pin", {}))
+    except LibertyError as error:
+        raise LibertyError(f"cell {cell}: {error}") from None
     for state in record.get("leakage_power", []):
         where = f"cell {cell} leakage_power {state.get('when')!r}"
         value = number(state.get("value"), f"{where} value")

@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from .capacitance import pin_capacitance
+from .capacitance import pin_capacitance, read_pin_capacitance
 from .constraints import constraints_path, read_constraints
 from .kit import Kit, KitLiberty, corner_of, lef_area
 from .liberty import cell_group, library_group, table_shapes, write_cell
 from .leakage import leakage_record
+from .lowpower import attributes
 from .model import device_fit, fit_path
 from .netlist import read_subckt
 from .pin_energy import input_power
@@ -230,14 +231,16 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
     limit = liberty.number("default_max_transition")
     pins, omitted, comments = {}, [], []
 
-    # an input's own energy, measured in a state that switches no output
+    # capacitance from the model, rise and fall from their own charge runs, and an
+    # input's own energy, measured in a state that switches no output
     energy = input_power(build, corner, data)
+    charge = read_pin_capacitance(build, corner, data)
     for name in data["inputs"]:
         on_pin = [{"name": d.name, "gate": d.gate, "model": d.model, "w": d.w, "l": d.l,
                    "m": d.m, "fingers": 1} for d in devices if d.gate == name]
-        value = pin_capacitance(on_pin, fits)
-        pins[name] = {"direction": "input", "capacitance": value, "rise_capacitance": value,
-                      "fall_capacitance": value,
+        pins[name] = {"direction": "input", "capacitance": pin_capacitance(on_pin, fits),
+                      "rise_capacitance": charge[name]["rise"],
+                      "fall_capacitance": charge[name]["fall"],
                       "related_power_pin": data["pins"][name]["related_power_pin"],
                       "related_ground_pin": data["pins"][name]["related_ground_pin"]}
         if energy[name]:
@@ -249,8 +252,14 @@ def cell_record(data: dict, corner: str, build: Path, kit: Kit, liberty: KitLibe
         if note:
             comments.append(note)
 
+    written = attributes(data, limit)
+    for name, extra in written["pins"].items():
+        pins[name].update(extra)
     record = {"cell": cell, "area": lef_area(kit.lef, cell), "pg_pins": data["pg_pins"],
-              "pins": pins}
+              "related_bias_pin": {name: entry["related_bias_pin"]
+                                   for name, entry in written["pg_pins"].items()
+                                   if "related_bias_pin" in entry},
+              "pins": pins, **written["cell"]}
     if data.get("latch"):
         latch = data["latch"]
         record["latch"] = {"data_in": latch["data_in"], "enable": latch["enable"]}

@@ -119,7 +119,18 @@ def build_stages(subckt: Subckt, rails: dict[str, int]) -> list[Stage]:
         if len(ends) == 2:
             joined.add_edge(*ends)
 
+    # A channel that ends on a net no other device, gate or port reaches is a supply
+    # whose name is not a pg pin (a garbled rail), and would only read as a float later.
     gates = {device.gate for device in subckt.devices}
+    ends: dict[str, list[str]] = {}
+    for device in subckt.devices:
+        for net in device.channel:
+            ends.setdefault(net, []).append(device.name)
+    for net, names in ends.items():
+        if len(names) == 1 and net not in rails and net not in gates and net not in subckt.ports:
+            raise DiscoveryError(f"{names[0]} ends on {net}, which no other device or port "
+                                 "reaches: a supply rail that is not a pg pin")
+
     stages = []
     for component in nx.connected_components(joined):
         devices = [d for d in subckt.devices if any(net in component for net in d.channel)]

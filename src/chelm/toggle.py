@@ -166,6 +166,16 @@ def evaluate(tree, values: dict) -> int:
     return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
 
 
+def same_function(first: str, second: str) -> bool:
+    """Whether two Liberty expressions are one Boolean function of their names; a
+    garbled text raises."""
+    trees = [parse_when(first), parse_when(second)]
+    names = sorted(names_of(trees[0]) | names_of(trees[1]))
+    return all(evaluate(trees[0], values) == evaluate(trees[1], values)
+               for values in (dict(zip(names, bits))
+                              for bits in product((0, 1), repeat=len(names))))
+
+
 # ----------------------------------------------------------------------------
 # States and claims
 # ----------------------------------------------------------------------------

@@ -1,0 +1,4 @@
+* copy $index: $about
+$sources
+x$index $ports $cell
+$loads
