@@ -242,6 +242,23 @@ def test_low_power_attributes_read_without_warning(tmp_path):
     assert "Imported 1 cell types" in _yosys(path)
 
 
+def test_the_committed_library_carries_its_low_power_attributes(tmp_path):
+    path = CASES / "chelm_tt_025C_1v80.lib"
+    library = parse_liberty(path.read_text())
+    cells = {str(group.args[0]).strip('"'): group for group in library.get_groups("cell")}
+    assert [name for name, group in cells.items() if "is_isolation_cell" in group] == [
+        f"sky130_fd_sc_hd__lpflow_{name}" for name in
+        ("inputiso1p_1", "inputiso0n_1", "isobufsrc_4", "inputisolatch_1")]
+    assert [name for name, group in cells.items() if "always_on" in group] == [
+        f"sky130_fd_sc_hd__lpflow_{name}" for name in ("clkinvkapwr_2", "clkbufkapwr_8")]
+    latch = cells["sky130_fd_sc_hd__lpflow_inputisolatch_1"]
+    assert latch.get_group("pin", "SLEEP_B")["isolation_cell_enable_pin"] == "true"
+    assert latch.get_group("pin", "D")["isolation_cell_data_pin"] == "true"
+    assert latch.get_group("pin", "Q")["power_down_function"] == "(!VPWR+VGND)"
+    assert "Cell sky130_fd_sc_hd__lpflow_inputisolatch_1" in _opensta(tmp_path, path)
+    assert "Imported 6 cell types" in _yosys(path)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda r: r.update(always_on=False), "always_on is False"),
     (lambda r: r["pins"]["A"].update(isolation_cell_data_pin="yes"), "written only where true"),
