@@ -17,9 +17,12 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
-`chelm check written`, `capacitance`, `leakage`, `toggle` and `paths` are the
-project's own checks on the written library, and `chelm report arcs` lists where the discovered
-arcs differ from the kit's Liberty.
+`chelm check written`, `capacitance`, `leakage`, `toggle`, `lowpower` and `paths`
+are the project's own checks on the written library, and `chelm report arcs` lists
+where the discovered arcs and the written attributes differ from the kit's Liberty.
+`chelm check lowpower` proves each isolation clamp and each power_down_function in
+ngspice, with the isolation enables declared in `cells/isolation.txt`
+(doc/low_power.rst).
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
@@ -316,5 +319,6 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/pin_energy_decks.rst | the input pins' own energy, the state it is measured in, and its decks |
 | doc/paths.rst | the timed paths, their wires, the OpenSTA and ngspice sides and the results per corner |
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
+| doc/low_power.rst | the low-power attributes, their rules, the proof runs per cell and corner, and the differences from the kit |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
