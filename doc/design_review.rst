@@ -1008,7 +1008,8 @@ run or pending row that covers each.
        cells, none on VPWR). VPWR off with the wells held is claimed up and must
        stay, and the VPB-following case is run and its KAPWR current reported.
      - ``test_bias_pins_follow_the_bulks``,
-       ``test_vpwr_named_in_a_kapwr_cell_fails_its_runs``; the reported run gave
+       ``test_vpwr_named_in_a_kapwr_cell_fails_its_runs``,
+       ``test_two_rail_runs_agree_with_a_hand_deck``; the reported run gave
        9.77 mA at tt (doc/low_power.rst, section 4).
    * - L9
      - major

@@ -385,6 +385,12 @@ with the current that KAPWR then supplies to the forward-biased junctions.
      -
      -
 
+Two of these runs are compared with a hand-written deck of lpflow_clkinvkapwr_2 at
+tt_025C_1v80 (``tests/cases/lowpower/``). With KAPWR off and the wells held, Y falls
+to 0.7905 V in the check and 0.7903 V in the hand deck, and with VPWR off and VPB
+following, to 0.6911 V in both while KAPWR supplies 9.770 mA in both
+(``test_two_rail_runs_agree_with_a_hand_deck``).
+
 A KAPWR cell therefore keeps its output only while its nwell stays at KAPWR's
 level. The kit's related_bias_pin puts VPB with VPWR, and a flow that reads it so
 would switch the well of an always-on cell off.

@@ -2,21 +2,27 @@
 # test_lowpower_check.py  Proof runs of the written low-power attributes
 # ----------------------------------------------------------------------------
 import json
+import re
+import subprocess
+from pathlib import Path
+from string import Template
 
 import pytest
 
 from chelm.capacitance import charge_path
 from chelm.checks import _read_library
 from chelm.discover import discover
-from chelm.kit import Kit
+from chelm.kit import Kit, KitLiberty
 from chelm.lowpower_check import (SHARE, LowPowerError, check_lowpower, judge_clamp,
-                                  judge_rail, proof_copies, rail_claims, static_faults)
+                                  judge_rail, output_loads, proof_copies, proof_session,
+                                  rail_claims, static_faults)
 from chelm.spice import Pool, Progress
 from chelm.toggle import ToggleError
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
 INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
+HAND = Path(__file__).parent / "cases" / "lowpower"
 KAPWR_PINS = {"KAPWR": "backup_power", "VGND": "primary_ground", "VNB": "pwell",
               "VPB": "nwell", "VPWR": "primary_power"}
 
@@ -230,6 +236,33 @@ def test_a_missing_ground_term_fails_its_run(inverter):
     runs = [line for line in failures if line.endswith("FAIL")]
     assert len(runs) == 1
     assert "VGND off, wells held, Y driven low (A=1): claimed up, moves 1.0" in runs[0]
+
+
+def test_two_rail_runs_agree_with_a_hand_deck(inverter, tmp_path):
+    build, data = inverter
+    kit = Kit()
+    copies = proof_copies(data)
+    session = proof_session([(data, copies, output_loads(data, KitLiberty(kit.liberty(CORNER))))],
+                            CORNER, kit)
+    pool = Pool(build, kit, CORNER, jobs=1, progress=Progress(open("/dev/null", "w")))
+    values = pool.run([session])[session.runs[0].name]["values"]
+    assert [(copies[k].flipped, copies[k].wells) for k in (0, 3)] == [
+        (("KAPWR",), ()), (("VPWR",), ("VPB",))]
+
+    deck = tmp_path / "hand.sp"
+    deck.write_text(Template((HAND / "clkinvkapwr_rails_off.sp").read_text()).substitute(
+        models=kit.models, netlist=Path(data["netlist"]).resolve()))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                          text=True, timeout=300)
+    hand = {key.lower(): float(value) for key, value in re.findall(
+        r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
+    assert {"y1_low", "y2_low", "ka2_current"} <= set(hand), done.stdout[-2000:]
+    # Y falls to about 0.8 V and 0.7 V, and KAPWR delivers about 10 mA, so a lost sign,
+    # a swapped copy or a factor of 2 is far outside these bounds
+    assert values["c0_y_low"] == pytest.approx(hand["y1_low"], abs=0.01 * VDD)
+    assert values["c3_y_low"] == pytest.approx(hand["y2_low"], abs=0.01 * VDD)
+    assert values["c3_kapwr_current"] == pytest.approx(hand["ka2_current"], rel=0.02)
+    assert hand["ka2_current"] < -1e-3
 
 
 class Answers:
