@@ -913,13 +913,12 @@ that covers each.
 8. Review of the low-power facts
 ================================
 
-The first plan for issue 22 (isolation, power-down and always-on attributes)
+The first plan of the low-power attributes (isolation, power-down and always-on)
 found the isolation enable by its place in the clamping stack and the
 power_down_function from the whole cone of an output. A design review worked
-that plan through short ngspice runs of the kit's hd netlists at tt and found L1
-to L12. The plan was revised, and the revision is built here (doc/low_power.rst).
-The ids are those of this review and are not the L rows of section 6. The
-findings are listed in the following table with the fix taken and the test,
+that plan through short ngspice runs of the kit's hd netlists at tt and found P1
+to P12. The plan was revised, and the revision is built here (doc/low_power.rst).
+The findings are listed in the following table with the fix taken and the test,
 run or pending row that covers each.
 
 .. list-table::
@@ -931,7 +930,7 @@ run or pending row that covers each.
      - failing case
      - fix
      - covered by
-   * - L1
+   * - P1
      - fatal
      - The stack rule marks and2_1 (enable B) and or2_1 (enable A) as isolation
        cells, though and2_1 is lpflow_inputiso0n_1 device for device, and its
@@ -943,15 +942,15 @@ run or pending row that covers each.
        ``test_an_undeclared_cell_gets_no_isolation_attributes`` (clkbufkapwr_8),
        ``test_a_declared_pin_that_clamps_nothing_is_refused`` (D of the latch, an
        output, a one-input cell).
-   * - L2
+   * - P2
      - fatal
      - The stack rule names A on lpflow_inputiso0p_1 and lpflow_inputiso1n_1,
        where the kit names SLEEP and SLEEP_B.
-     - As L1. No stack position is read.
+     - As P1. No stack position is read.
      - ``test_each_level_and_clamp_of_a_declared_enable`` (clamps to 1 and to 0,
        enables asserted high and low, and the latch's hold, on six cells),
        ``test_the_enable_is_found_whichever_port_comes_first``.
-   * - L3
+   * - P3
      - fatal
      - A clamp proof passes on either input of an AND or an OR, so it cannot fail
        on a wrong enable.
@@ -963,7 +962,7 @@ run or pending row that covers each.
        ``test_a_clamp_just_either_side_of_ten_percent``,
        ``test_a_holding_latch_is_clamped_for_each_stored_value``, and ``chelm
        check lowpower`` in ``make check`` (largest clamp move 1.7% of vdd).
-   * - L4
+   * - P4
      - major
      - The whole cone gives isobufsrckapwr_16 a VPWR term, though its output
        stage on KAPWR keeps X valid with VPWR off.
@@ -973,7 +972,7 @@ run or pending row that covers each.
        ``test_an_output_stage_moved_to_kapwr_changes_its_power_down_function``;
        ``chelm report arcs`` lists no power_down_function difference on the six
        cells.
-   * - L5
+   * - P5
      - major
      - With X driven low, VPWR ramped to 0 V leaves X at -0.2 mV, so the run
        fails on a right attribute.
@@ -982,7 +981,7 @@ run or pending row that covers each.
        does not start at its driven level fails.
      - ``test_a_kapwr_cell_turns_off_every_rail_with_its_well_held_and_following``,
        ``test_an_output_that_did_not_start_at_its_driven_level_fails``.
-   * - L6
+   * - P6
      - major
      - With the wells held, a powered-down output decays by leakage (0.9 V
        crossed at 3.15 ns to 33.7 ns), so a 50% criterion fails on a right
@@ -993,13 +992,13 @@ run or pending row that covers each.
        rail is reported.
      - ``test_a_rail_claim_just_either_side_of_ten_percent``; the least move of
        a claimed-down output in CI is 48.4% of vdd (isobufsrc_4 at ss).
-   * - L7
+   * - P7
      - major
      - Ramping ground to 0 V does nothing, so the VGND term is never proved.
      - Ground is raised from 0 V to vdd with the output low and VNB held.
      - ``test_a_missing_ground_term_fails_its_run`` (the ngspice run of
        clkinvkapwr_2 against ``(!KAPWR)``).
-   * - L8
+   * - P8
      - major
      - VPWR reaches no device in clkinvkapwr_2, so a run that turns it off
        cannot fail, and with VPB following VPWR the output falls to 0.69 V while
@@ -1011,7 +1010,7 @@ run or pending row that covers each.
        ``test_vpwr_named_in_a_kapwr_cell_fails_its_runs``,
        ``test_two_rail_runs_agree_with_a_hand_deck``; the reported run gave
        9.77 mA at tt (doc/low_power.rst, section 4).
-   * - L9
+   * - P9
      - major
      - rise and fall capacitance depend on window, slew, state and load, and a
        5% test cannot catch swapped edges.
@@ -1022,13 +1021,13 @@ run or pending row that covers each.
        within 2% of its own deck). At the written slew the two differ by under
        10%, and the written values leave out the charge after the ramp
        (``lowpower:capacitance-window``).
-   * - L10
+   * - P10
      - minor
      - Pull-ups on two rails give ``!VPWR+!KAPWR``, which is wrong.
      - Parallel rails give ``((!P1&!P2)+G)``.
      - ``test_some_output_fingers_on_vpwr_give_the_parallel_form``,
        ``test_the_power_down_function_of_several_rails``.
-   * - L11
+   * - P11
      - minor
      - The kit writes ``(!VPWR + VGND)`` with spaces on and2_1 and others, and
        puts always_on on SLEEP and X of isobufsrckapwr_16.
@@ -1038,7 +1037,7 @@ run or pending row that covers each.
        ``test_power_down_function_matches_as_a_boolean_function``,
        ``test_a_different_power_down_function_does_not_match``; pending row
        ``lowpower:always_on-pins``.
-   * - L12
+   * - P12
      - minor
      - VPWR, KAPWR and VGND are hard-coded, while sg13g2 names VDD and VSS.
      - Not built. Rail kinds stay those of discovery's pg table until the kit

@@ -338,7 +338,7 @@ def test_include_path_needs_a_netlist_copy(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Progress and interrupt (issue 16, item 10)
+# Progress and interrupt
 # ----------------------------------------------------------------------------
 class Terminal(io.StringIO):
     def isatty(self):
