@@ -12,7 +12,7 @@ from .kit import POWER_PORTS, Kit, KitLiberty, corner_of, subckt_ports
 from .netlist import read_subckt
 from .pin_energy import pin_slews, start_level
 from .spice import Pool, Run, Session, include_path, write_atomic
-from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text, ramp_seconds
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, port_nodes, preset_text, ramp_seconds
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -228,19 +228,10 @@ def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: 
         raise CapacitanceError(f"{cell}: no input pin to measure")
     blocks = []
     for copy in copies:
-        mapping = []
-        for port in ports:
-            if port == copy.pin:
-                mapping.append(f"in{copy.index}")
-            elif port in data["outputs"]:
-                mapping.append(f"{copy.index}_{port}".lower())
-            elif port in power:
-                mapping.append(power[port])
-            elif port in copy.state:
-                mapping.append("high" if copy.state[port] else "low")
-            else:
-                raise CapacitanceError(f"{cell} port {port} is neither a supply, an input "
-                                       "with a level nor an output")
+        nodes = {copy.pin: f"in{copy.index}",
+                 **{output: f"{copy.index}_{output}".lower() for output in data["outputs"]}}
+        mapping = port_nodes(ports, nodes, power, copy.state, lambda port: CapacitanceError(
+            f"{cell} port {port} is neither a supply, an input with a level nor an output"))
         t1, t2, t3, t4 = copy.times()
         start, end = (vdd, 0.0) if copy.start else (0.0, vdd)
         loads = [f"cload{copy.index}_{output} {copy.index}_{output} 0 {load * 1e-12:g}".lower()

@@ -12,7 +12,8 @@ from .liberty import THRESHOLDS
 from .paths import Design, PathError, TimedPath
 from .spice import Run, Session, SimulationError, include_path
 from .spice.arc import (EDGE_TYPES, OPPOSITE, PRESET_RELEASE_TEXT, SETTLED, STEPS, STOP_GRID,
-                        STOP_MARGIN, T1, preset_levels, preset_line, ramp_seconds)
+                        STOP_MARGIN, T1, port_nodes, preset_levels, preset_line,
+                        ramp_seconds)
 
 DECKS = Path(__file__).parent / "decks"
 EDGES = ("rise", "fall")
@@ -224,19 +225,13 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
     lines, presets = [], []
     for position, stage_edge in enumerate(copy.stages):
         stage = stage_edge.stage
-        mapping = []
-        for port in subckt_ports(netlists[stage.cell], stage.cell):
-            if port == stage.input_pin:
-                mapping.append(wiring.pin(stage.input_net, stage.instance, port))
-            elif port == stage.output_pin:
-                mapping.append(wiring.pin(stage.output_net, stage.instance, port))
-            elif port in power:
-                mapping.append(power[port])
-            elif port in stage.ties:
-                mapping.append("high" if stage.ties[port] else "low")
-            else:
-                raise PathError(f"{stage.instance}: port {port} of {stage.cell} is neither "
-                                "on the path, tied nor a supply")
+        nodes = {stage.input_pin: wiring.pin(stage.input_net, stage.instance, stage.input_pin),
+                 stage.output_pin: wiring.pin(stage.output_net, stage.instance,
+                                              stage.output_pin)}
+        mapping = port_nodes(subckt_ports(netlists[stage.cell], stage.cell), nodes, power,
+                             stage.ties, lambda port: PathError(
+                                 f"{stage.instance}: port {port} of {stage.cell} is neither "
+                                 "on the path, tied nor a supply"))
         lines.append(f"x{copy.index}_{stage.instance} {' '.join(mapping)} {stage.cell}")
         if stage_edge.stored is not None:
             latch = cells[stage.cell]["latch"]

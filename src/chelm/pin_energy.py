@@ -12,7 +12,7 @@ from string import Template
 from .kit import Kit, KitError, KitLiberty, _balanced, _cell_block, corner_of, subckt_ports
 from .records import ENERGY_FLOOR_PJ
 from .spice import Pool, Run, Session, include_path, write_atomic
-from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text, ramp_seconds
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, port_nodes, preset_text, ramp_seconds
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -242,20 +242,12 @@ def energy_session(data: dict, copies: list[Copy], corner_name: str, kit: Kit,
                      if name in data["inputs"]}, copy.pin: 1 - copy.start}
 
         def ports_of(tag: str, pin_node: str | None) -> list[str]:
-            mapping = []
-            for port in ports:
-                if port == copy.pin and pin_node:
-                    mapping.append(pin_node)
-                elif port in data["outputs"] or port in supplies:
-                    mapping.append(f"{tag}_{port}".lower())
-                elif port in power:
-                    mapping.append(power[port])
-                elif port in levels:
-                    mapping.append("high" if levels[port] else "low")
-                else:
-                    raise PinEnergyError(f"{cell} port {port} is neither a supply, an input "
-                                         "nor an output")
-            return mapping
+            nodes = {port: f"{tag}_{port}".lower() for port in ports
+                     if port in data["outputs"] or port in supplies}
+            if pin_node:
+                nodes[copy.pin] = pin_node
+            return port_nodes(ports, nodes, power, levels, lambda port: PinEnergyError(
+                f"{cell} port {port} is neither a supply, an input nor an output"))
 
         first = timing[0]
         params += [f"{copy.index}_first_end={_time(first.t2)}",

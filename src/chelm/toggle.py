@@ -13,7 +13,7 @@ from .kit import corner_of, subckt_ports
 from .liberty import CONSTRAINT_TYPES, _text
 from .library import lib_folder
 from .spice import Pool, Run, Session, include_path
-from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, port_nodes, preset_text
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -366,19 +366,10 @@ def toggle_session(data: dict, copies: list[Copy], corner_name: str, kit) -> Ses
     ports = subckt_ports(netlist, cell)
     blocks = []
     for copy in copies:
-        mapping = []
-        for port in ports:
-            if port == copy.pin:
-                mapping.append(f"in{copy.index}")
-            elif port in data["outputs"]:
-                mapping.append(_node(copy, port))
-            elif port in power:
-                mapping.append(power[port])
-            elif port in copy.side:
-                mapping.append("high" if copy.side[port] else "low")
-            else:
-                raise ToggleError(f"{cell} port {port} is neither a supply, an input nor an "
-                                  "output")
+        nodes = {copy.pin: f"in{copy.index}",
+                 **{output: _node(copy, output) for output in data["outputs"]}}
+        mapping = port_nodes(ports, nodes, power, copy.side, lambda port: ToggleError(
+            f"{cell} port {port} is neither a supply, an input nor an output"))
         start, end = (vdd, 0.0) if copy.start else (0.0, vdd)
         loads = [f"cload{copy.index}_{output} {_node(copy, output)} 0 {LOAD:g}"
                  for output in data["outputs"]]

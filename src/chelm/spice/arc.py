@@ -47,6 +47,23 @@ PRESET_BODY = re.compile(r"^([^\s()]+)\s+0\s+i\s*=\s*\(\s*v\(\s*([^)\s]+)\s*\)\s
 FORCED = re.compile(r"^\s*\.(ic|nodeset)\b.*$", re.I | re.M)
 
 
+def port_nodes(ports: list[str], nodes: dict, power: dict, levels: dict, refuse) -> list[str]:
+    """The node of every port of a cell copy, in the order of its subcircuit: the copy's
+    own node where nodes names one, the shared node of a supply, or high or low for an
+    input held at a level. Any other port raises refuse(port)."""
+    mapping = []
+    for port in ports:
+        if port in nodes:
+            mapping.append(nodes[port])
+        elif port in power:
+            mapping.append(power[port])
+        elif port in levels:
+            mapping.append("high" if levels[port] else "low")
+        else:
+            raise refuse(port)
+    return mapping
+
+
 def preset_line(name: str, node: str, level: str) -> str:
     """The element that holds node at level (a number or a {parameter}) through the
     operating point and lets it go at PRESET_RELEASE."""
