@@ -219,17 +219,19 @@ def test_a_session_whose_third_run_falls_back_is_rejected_and_the_rerun_names_it
     third run's own output looks whole (review finding K2)."""
     runs = [rc_run("p1", r="1k"), rc_run("p2", r="2k"), rc_run("p3", r="3k", k=1),
             rc_run("p4", r="4k")]
-    first = pool(tmp_path)
+    # One job, so that the halves finish in a fixed order: with two, whether p4 starts
+    # before p3 has failed depends on the load of the machine.
+    first = pool(tmp_path, jobs=1)
     with pytest.raises(SimulationError, match=r"^point p3 \(r 3k, k 1\): ngspice wrote to "
                                               r"stderr: .*Transient op"):
         first.run([Session("s", RC, runs)])
     tally = first.tally()["start"]
-    # the session, its two halves and the two runs of the failing half
-    assert tally["sessions"] == 5 and tally["ran"] == 3
-    again = pool(tmp_path)
+    # the session, its two halves and p3 alone; nothing starts after a failure
+    assert tally["sessions"] == 4 and tally["ran"] == 2
+    again = pool(tmp_path, jobs=1)
     with pytest.raises(SimulationError, match="point p3"):
         again.run([Session("s", RC, runs)])
-    assert again.tally()["start"]["cached"] == 3 and again.tally()["start"]["ran"] == 0
+    assert again.tally()["start"]["cached"] == 2 and again.tally()["start"]["ran"] == 0
 
 
 def test_a_middle_run_that_aborts_is_named_and_its_session_is_not_cached(tmp_path):
@@ -336,7 +338,7 @@ def test_include_path_needs_a_netlist_copy(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Progress and interrupt (issue 16, item 10)
+# Progress and interrupt
 # ----------------------------------------------------------------------------
 class Terminal(io.StringIO):
     def isatty(self):
@@ -472,3 +474,18 @@ def test_a_planted_change_in_the_round_code_reruns_the_round(tmp_path):
     assert choose(planted) == "fitted"
     assert choose(planted) == "cached"
     assert len(list(build.rglob("*.json"))) == 2
+
+
+def test_two_pools_on_one_build_claim_their_own_run_folders(tmp_path):
+    first, second = pool(tmp_path), pool(tmp_path)
+    folders, claims = first._folders()
+    taken = {folders.get() for _ in range(2)}
+    others, more = second._folders()
+    assert taken.isdisjoint({others.get() for _ in range(2)})
+
+    for handle in claims + more:
+        handle.close()
+    again, last = first._folders()
+    assert {again.get() for _ in range(2)} == taken
+    for handle in last:
+        handle.close()

@@ -81,8 +81,10 @@ def load_discovery(build: Path, cell: str) -> dict:
 # ----------------------------------------------------------------------------
 def command_discover(args, kit):
     from .discover import discover, format_report
+    from .lowpower import read_isolation
+    isolation = read_isolation(args.isolation)
     for cell in args.cells:
-        data = discover(cell, args.build, kit)
+        data = discover(cell, args.build, kit, isolation)
         print(format_report(data))
 
 
@@ -98,6 +100,7 @@ def judge_text(entry: dict) -> str:
 
 def command_sample(args, kit):
     from . import spice
+    from .capacitance import sample_pin_capacitance
     from .leakage import sample_leakage
     from .model import fit_devices
     from .pin_energy import sample_pin_energy
@@ -116,6 +119,8 @@ def command_sample(args, kit):
     if not args.grid:
         print(f"{'leakage':50s} {sample_leakage(cells, args.corner, args.build, kit, pool=pool)}")
         for line in sample_pin_energy(cells, args.corner, args.build, kit, pool=pool):
+            print(line)
+        for line in sample_pin_capacitance(cells, args.corner, args.build, kit, pool=pool):
             print(line)
     report = sample_arcs(cells, args.corner, args.build, kit,
                          kind="grid" if args.grid else "arc", pool=pool, count=args.n,
@@ -207,6 +212,11 @@ def command_check(args, kit):
         from .path_check import check_paths
         sys.exit(1 if checks.report(args.name, check_paths(args.corner, args.build, kit,
                                                             folder)) else 0)
+    if args.name == "synth":
+        # the cells are those of the written library; any fault raises
+        from .synth import check_synth
+        check_synth(args.corner, args.build, folder)
+        return
     cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
     if args.name == "toggle":
         from .toggle import check_toggle
@@ -218,6 +228,11 @@ def command_check(args, kit):
         for line in report_lines(report):
             print(line)
         failed = checks.report(args.name, failures)
+    elif args.name == "lowpower":
+        from .lowpower_check import check_lowpower
+        failures = check_lowpower(cells, args.corner, args.build, kit, folder,
+                                  Path(args.pending))
+        failed = checks.report(args.name, failures)
     else:
         failed = checks.run(args.name, cells, args.corner, args.build, kit, Path(args.pending),
                             folder)
@@ -225,9 +240,24 @@ def command_check(args, kit):
 
 
 def command_report(args, kit):
-    from .report import report_arcs
-    cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
-    print(report_arcs(cells, args.corner, args.build, kit), end="")
+    if args.name == "arcs":
+        from .report import report_arcs
+        cells = [load_discovery(args.build, kit.cell_name(c)) for c in read_cells(args.cells)]
+        print(report_arcs(cells, args.corner, args.build, kit), end="")
+        return
+    from .kit_report import report_kit, report_leakage, signoff_folder
+    from .library import lib_folder
+    cells = [kit.cell_name(c) for c in read_cells(args.cells)]
+    library = lib_folder(args.build, args.corner, args.lib) / "chelm.lib"
+    if args.name == "leakage":
+        text, _, faults = report_leakage(cells, args.corner, args.build, kit, library,
+                                         Path(args.pending))
+    else:
+        text, faults = report_kit(cells, args.corner, args.build, kit, library,
+                                  Path(args.pending),
+                                  args.signoff or signoff_folder(args.build, args.corner))
+    print(text, end="")
+    sys.exit(1 if faults else 0)
 
 
 def command_study(args, kit):
@@ -251,8 +281,12 @@ def parser() -> argparse.ArgumentParser:
         p.add_argument("--corner", type=corner_name, default=CORNER,
                        help=f"one of {', '.join(CORNERS)} ({CORNER})")
 
-    p = sub.add_parser("discover", help="function, arcs, stacks and leakage states")
+    p = sub.add_parser("discover", help="function, arcs, stacks, leakage states and "
+                                        "low-power facts")
     p.add_argument("cells", nargs="+")
+    p.add_argument("--isolation", type=cell_list, default=CELL_LISTS / "isolation.txt",
+                   help="declared isolation enables, 'CELL PIN' a line; a bare name is "
+                        "looked up in cells/")
     p.set_defaults(run=command_discover)
 
     p = sub.add_parser("sample", help="device sweeps, leakage and arc decks")
@@ -283,9 +317,19 @@ def parser() -> argparse.ArgumentParser:
                    help="time step control of the arc decks against a fine reference")
     p.set_defaults(run=command_study)
 
-    p = sub.add_parser("report", help="discovered arcs against the kit's Liberty")
-    p.add_argument("name", choices=["arcs"])
+    p = sub.add_parser("report", help="discovered arcs, or the written library, against the "
+                                      "kit's Liberty")
+    p.add_argument("name", choices=["arcs", "kit", "leakage"],
+                   help="arcs: discovered arcs; leakage: written leakage states; kit: "
+                        "delays and slews from signoff's last run, and leakage")
     listed(p)
+    p.add_argument("--pending", default="signoff/pending")
+    p.add_argument("--lib", type=Path, default=None,
+                   help="the --out given to chelm lib, read by the same rule "
+                        "(build/lib/CORNER)")
+    p.add_argument("--signoff", type=Path, default=None,
+                   help="out folder of the signoff run that judged the library "
+                        "(build/signoff/chelm-PROCESS)")
     p.set_defaults(run=command_report)
 
     p = sub.add_parser("merge", help="merge cell libraries under one header")
@@ -294,8 +338,8 @@ def parser() -> argparse.ArgumentParser:
     p.set_defaults(run=command_merge)
 
     p = sub.add_parser("check", help="the project's own checks")
-    p.add_argument("name", choices=["capacitance", "leakage", "paths", "playback", "toggle",
-                                    "written"])
+    p.add_argument("name", choices=["capacitance", "leakage", "lowpower", "paths", "playback",
+                                    "synth", "toggle", "written"])
     listed(p)
     p.add_argument("--pending", default="signoff/pending")
     p.add_argument("--lib", type=Path, default=None,

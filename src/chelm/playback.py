@@ -25,7 +25,7 @@ from .records import TABLES, arc_name, read_rows, samples_path
 from .spice import Pool, Run, Session, build_include, include_path, write_atomic
 from .spice.arc import (PRESET_RELEASE_TEXT, STEPS, STOP_GRID, T1, ArcPlan, Job, Steps,
                         _on_grid, arc_copies, collect, copy_blocks, drive, energy_window,
-                        point_measures, point_parameters, preset_text, stop_steps,
+                        point_measures, point_parameters, port_nodes, preset_text, stop_steps,
                         supply_ports, transient_line)
 
 DECKS = Path(__file__).parent / "decks"
@@ -190,21 +190,18 @@ def _leak_copy(data: dict, tag: str, state: dict, netlist: Path, kit: Kit,
                vdd: float) -> tuple[str, LeakCopy]:
     cell, latch = data["cell"], data.get("latch")
     power = kit.power_ports
-    supplies, mapping, sources = [], [], {}
-    for port in subckt_ports(netlist, cell):
-        node = f"{tag}_{port.lower()}"
+    ports = subckt_ports(netlist, cell)
+    nodes = {port: f"{tag}_{port.lower()}" for port in ports
+             if port in power or port in data["outputs"]}
+    mapping = port_nodes(ports, nodes, {}, state["inputs"], lambda port: PlaybackError(
+        f"{cell} port {port} is neither a supply, an input of state {state['when']} nor an "
+        "output"))
+    supplies, sources = [], {}
+    for port in ports:
         if port in power:
             level = vdd if power[port] == "vdd" else 0.0
-            supplies.append(f"v{node} {node} 0 {level:g}")
-            sources[port] = (f"v{node}", level)
-            mapping.append(node)
-        elif port in data["outputs"]:
-            mapping.append(node)
-        elif port in state["inputs"]:
-            mapping.append("high" if state["inputs"][port] else "low")
-        else:
-            raise PlaybackError(f"{cell} port {port} is neither a supply, an input of state "
-                                f"{state['when']} nor an output")
+            supplies.append(f"v{nodes[port]} {nodes[port]} 0 {level:g}")
+            sources[port] = (f"v{nodes[port]}", level)
     text = Template((DECKS / "playback_leak_copy.sp").read_text()).substitute(
         when=state["when"], supplies="\n".join(supplies), tag=tag, ports=" ".join(mapping),
         cell=cell)

@@ -13,7 +13,7 @@ from .kit import corner_of, subckt_ports
 from .liberty import CONSTRAINT_TYPES, _text
 from .library import lib_folder
 from .spice import Pool, Run, Session, include_path
-from .spice.arc import PRESET_RELEASE_TEXT, STEPS, preset_text
+from .spice.arc import PRESET_RELEASE_TEXT, STEPS, port_nodes, preset_text
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -164,6 +164,16 @@ def evaluate(tree, values: dict) -> int:
         return 1 - evaluate(tree[1], values)
     first, second = evaluate(tree[1], values), evaluate(tree[2], values)
     return {"and": first & second, "or": first | second, "xor": first ^ second}[kind]
+
+
+def same_function(first: str, second: str) -> bool:
+    """Whether two Liberty expressions are one Boolean function of their names; a
+    garbled text raises."""
+    trees = [parse_when(first), parse_when(second)]
+    names = sorted(names_of(trees[0]) | names_of(trees[1]))
+    return all(evaluate(trees[0], values) == evaluate(trees[1], values)
+               for values in (dict(zip(names, bits))
+                              for bits in product((0, 1), repeat=len(names))))
 
 
 # ----------------------------------------------------------------------------
@@ -356,19 +366,10 @@ def toggle_session(data: dict, copies: list[Copy], corner_name: str, kit) -> Ses
     ports = subckt_ports(netlist, cell)
     blocks = []
     for copy in copies:
-        mapping = []
-        for port in ports:
-            if port == copy.pin:
-                mapping.append(f"in{copy.index}")
-            elif port in data["outputs"]:
-                mapping.append(_node(copy, port))
-            elif port in power:
-                mapping.append(power[port])
-            elif port in copy.side:
-                mapping.append("high" if copy.side[port] else "low")
-            else:
-                raise ToggleError(f"{cell} port {port} is neither a supply, an input nor an "
-                                  "output")
+        nodes = {copy.pin: f"in{copy.index}",
+                 **{output: _node(copy, output) for output in data["outputs"]}}
+        mapping = port_nodes(ports, nodes, power, copy.side, lambda port: ToggleError(
+            f"{cell} port {port} is neither a supply, an input nor an output"))
         start, end = (vdd, 0.0) if copy.start else (0.0, vdd)
         loads = [f"cload{copy.index}_{output} {_node(copy, output)} 0 {LOAD:g}"
                  for output in data["outputs"]]

@@ -17,9 +17,19 @@ The flow is four commands that pass files forward through `build/`:
 | `chelm lib` | fits, samples, discovery, kit LEF | one Liberty file a cell in `build/lib/CORNER/`, or in `OUT/CORNER/` with `--out OUT` |
 
 `make` merges the cells of a corner into `build/lib/CORNER/chelm.lib`.
-`chelm check written`, `capacitance`, `leakage`, `toggle`, `paths` and `playback` are the
-project's own checks, each run by `make check`, and `chelm report arcs` lists where the discovered
-arcs differ from the kit's Liberty.
+`chelm check written`, `capacitance`, `leakage`, `toggle`, `lowpower`, `paths` and
+`synth` are the project's own checks on the written library, `chelm check playback` is
+the one on the fitted models, and `make check` runs them all. `chelm report arcs`
+lists where the discovered arcs and the written attributes differ from the kit's
+Liberty. `chelm check lowpower` proves each isolation clamp and each
+power_down_function in ngspice, with the isolation enables declared in
+`cells/isolation.txt` (doc/low_power.rst). `make synth` maps the design of `synth/`
+with the corner's library in Yosys, proves it equal to its RTL and times it in
+OpenSTA (doc/synthesis.rst). `chelm report leakage` compares every written
+leakage state with the kit's state of the same value of `when`, and fails unless
+`signoff/pending` lists exactly the states more than 40% from the kit. `chelm
+report kit` adds the delays and slews of signoff's last run against the kit's
+tables, as histograms in text and as plots under `build/CORNER/reports/`.
 
 Each arc is sampled at 40 Sobol points (fixed seed, `--n` to change) over its
 kit index box, ten of them held out of the fit, half of those on the box edges.
@@ -311,7 +321,8 @@ cells and corner that CI builds for it.
 
 `.ci/run` installs, tests, characterises each set, runs its own checks on it,
 runs each set's configuration, fails when one of them neither passes nor stands
-open, and prints `signoff/pending` and the time of each step.
+open, runs `make kit-report` on each set's signoff run, and prints
+`signoff/pending` and the time of each step.
 
 ## Documents
 
@@ -323,6 +334,9 @@ open, and prints `signoff/pending` and the time of each step.
 | doc/pin_energy_decks.rst | the input pins' own energy, the state it is measured in, and its decks |
 | doc/paths.rst | the timed paths, their wires, the OpenSTA and ngspice sides and the results per corner |
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
+| doc/low_power.rst | the low-power attributes, their rules, the proof runs per cell and corner, and the differences from the kit |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
+| doc/synthesis.rst | the design that Yosys maps with each written library, its proof, timing and results |
+| doc/kit_comparison.rst | the written tables and leakage against the kit's per corner, and what the plain netlists leave out |
 | doc/playback.rst | the device fits and arc networks played back in ngspice, and their errors against the transistor netlist |
