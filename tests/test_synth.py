@@ -246,7 +246,7 @@ def test_a_yosys_error_fails(tmp_path):
     ("ABC: Warning: Some other note.", True),
     ("iso_wrapper.sv:3:5: warning: unused net", True),
     ("Warnings: 2 unique messages, 2 total", True),
-    ("1. Executing Liberty frontend: /tmp/warning.lib", False),
+    ("1. Executing Liberty frontend: build/lib/warning.lib", False),
 ])
 def test_only_the_abc_notes_pass(line, flagged):
     found = bool(synth.WARNING.search(line)) and line.strip() not in synth.ABC_NOTES
