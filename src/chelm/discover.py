@@ -50,7 +50,9 @@ def discover(cell: str, build: Path, kit: Kit, isolation: dict | None = None) ->
 
     path = Path(build) / "discover" / f"{name}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
+    # a temporary name of this process's own, because CI discovers the cells of its
+    # three sets side by side
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     temporary.write_text(json.dumps(data, indent=1) + "\n")
     os.replace(temporary, path)
     return data

@@ -145,7 +145,7 @@ def netlist_copy(cell: str, build: Path, kit: Kit) -> Path:
         raise KitError(f"kit netlist {kit.spice} is missing")
     text = subckt_text(kit.spice.read_text(), cell)
     path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
     temporary.write_text(text)
     os.replace(temporary, path)
     return path

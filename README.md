@@ -319,10 +319,12 @@ tt_025C_1v80.
 `tests/test_ci_sets.py` fails when a configuration no longer names exactly the
 cells and corner that CI builds for it.
 
-`.ci/run` installs, tests, characterises each set, runs its own checks on it,
-runs each set's configuration, fails when one of them neither passes nor stands
-open, runs `make kit-report` on each set's signoff run, and prints
-`signoff/pending` and the time of each step.
+`.ci/run` installs, then runs the tests and the characterisation and own checks
+of each set as four jobs side by side (on two cores each alone leaves a core idle
+for much of its time), prints their logs once all have ended, and fails when one
+of them failed. It then runs each set's configuration, fails when one of them
+neither passes nor stands open, runs `make kit-report` on each set's signoff run,
+and prints `signoff/pending`, the time of each step and the time of each job.
 
 ## Documents
 
