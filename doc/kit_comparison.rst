@@ -538,7 +538,7 @@ The following table lists the states outside 40% at ss_100C_1v60.
      - 9.218
      - 6264
      - -99.9%
-     - 2.93%
+     - 2.94%
    * - lpflow_isobufsrc_4
      - ``!A&SLEEP``
      - 7.102
@@ -547,7 +547,7 @@ The following table lists the states outside 40% at ss_100C_1v60.
      - 2.60%
    * - lpflow_isobufsrc_4
      - ``A&!SLEEP``
-     - 39.18
+     - 39.19
      - 1.397e+04
      - -99.7%
      - 5.02%
@@ -559,7 +559,7 @@ The following table lists the states outside 40% at ss_100C_1v60.
      - 6.54%
    * - lpflow_inputisolatch_1
      - ``!D&!SLEEP_B&!Q``
-     - 4.026
+     - 4.027
      - 1.311e+04
      - -100.0%
      - 1.30%
@@ -568,25 +568,25 @@ The following table lists the states outside 40% at ss_100C_1v60.
      - 12.11
      - 9868
      - -99.9%
-     - 3.86%
+     - 3.87%
    * - lpflow_inputisolatch_1
      - ``!D&SLEEP_B&!Q``
      - 3.832
      - 1.313e+04
      - -100.0%
-     - 0.53%
+     - 0.52%
    * - lpflow_inputisolatch_1
      - ``D&!SLEEP_B&!Q``
-     - 4.496
+     - 4.497
      - 1.375e+04
      - -100.0%
-     - 1.08%
+     - 1.07%
    * - lpflow_inputisolatch_1
      - ``D&!SLEEP_B&Q``
      - 12.07
      - 8286
      - -99.9%
-     - 3.85%
+     - 3.86%
    * - lpflow_inputisolatch_1
      - ``D&SLEEP_B&Q``
      - 12.4
@@ -765,18 +765,13 @@ with its own figures from these runs.
 6. Runs
 =======
 
-The libraries and signoff runs were built in the main tree while it moved from
-commit bca8589 to 1de49f3, which differ only in the pool's run folder lock and
-an ignore rule. Each CI set was built on six cores with ``CHELM_JOBS=6`` by
-``make lib check report CORNER=CORNER CELLS=LIST`` (cells/lpflow6.txt at
-tt_025C_1v80, cells/corner_sample.txt at ff_n40C_1v95 and ss_100C_1v60), and
-then judged by ``signoff run signoff/tt/chelm.toml`` and its ff and ss
-counterparts (signoff 1.6c, each ending SIGNOFF OPEN). Sections 2 to 4 were
-written on commit cb58390 by ``make kit-report CORNER=CORNER CELLS=LIST`` from
-copies of those files, whose library digests are those that signoff judged
-(tt eb53a8d2c44e, ff 24e40af4a3c4, ss 8ed60d33fad6). Section 5 comes from
+Sections 2 to 4 are the sections that ``make kit-report`` wrote in the CI run
+on commit 511bfc3 (a clean clone, ``taskset -c 0,1``, ``CHELM_JOBS=2``, HOME
+empty), from the signoff runs of that CI (signoff 1.6c, each ending SIGNOFF OPEN
+with only the corner-presence rows open). Section 5 comes from
 ``PYTHONPATH=src .venv/bin/python doc/parasitics.py --corner CORNER --cells
-LIST`` on the same commit, with ``--temp 100 --kit-corner tt_100C_1v80`` at tt
+LIST`` on commit cb58390, on libraries built on six cores between commits
+bca8589 and 1de49f3, with ``--temp 100 --kit-corner tt_100C_1v80`` at tt
 for 100 C and ``--delay lpflow_clkinvkapwr_2`` for the delays, one ngspice
 thread a run. The Magic extraction of clkinvkapwr_2 ran ``extract all`` and
 ``ext2spice`` on the kit's mag view with the sky130A magicrc.

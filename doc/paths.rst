@@ -104,7 +104,7 @@ against 137 core-seconds split this way, with the same delays to about 2 fs.
 5. Results
 ==========
 
-The figures below come from the CI run on commit 29ef915 (a clean clone,
+The figures below come from the CI run on commit 511bfc3 (a clean clone,
 ``taskset -c 0,1``, ``CHELM_JOBS=2``), whose ``chelm check paths`` printed every
 path, slew, load and edge. The following table gives the worst error and the
 slowest path of each corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the
@@ -119,17 +119,17 @@ corner sample only, so paths 1 to 3 are left out there for want of their cells.
      - Slowest path, STA and ngspice
      - ngspice core-seconds
    * - tt_025C_1v80
-     - −3.14%, path_in1 fall, 0.015 ns, 0.001 pF
-     - path_in1 fall at 1.2 ns and 0.1 pF, 1.5391 ns and 1.5521 ns
-     - 113.6
+     - −4.83%, path_in1 fall, 0.015 ns, 0.001 pF
+     - path_in1 fall at 1.2 ns and 0.1 pF, 1.5256 ns and 1.5521 ns
+     - 244.5
    * - ff_n40C_1v95
-     - +2.94%, path_in5 rise, 1.2 ns, 0.001 pF
-     - path_in4 fall at 1.2 ns and 0.1 pF, 0.8999 ns and 0.8997 ns
-     - 51.9
+     - −3.77%, path_in4 fall, 0.015 ns, 0.001 pF
+     - path_in4 fall at 1.2 ns and 0.1 pF, 0.8862 ns and 0.8997 ns
+     - 102.8
    * - ss_100C_1v60
-     - +2.32%, path_in5 rise, 1.2 ns, 0.001 pF
-     - path_in4 fall at 1.2 ns and 0.1 pF, 1.7077 ns and 1.7084 ns
-     - 54.9
+     - −5.65%, path_in4 fall, 0.015 ns, 0.001 pF
+     - path_in4 fall at 1.2 ns and 0.1 pF, 1.6752 ns and 1.7084 ns
+     - 103.3
 
 The following table gives every path at tt_025C_1v80 at the middle slew
 (0.12 ns), delays in ns.
@@ -146,53 +146,60 @@ The following table gives every path at tt_025C_1v80 at the middle slew
    * - path_in1
      - rise
      - 0.001 / 0.1
-     - 0.8113 / 1.2068
+     - 0.8039 / 1.1993
      - 0.8138 / 1.2100
-     - −0.31% / −0.27%
+     - −1.22% / −0.88%
    * - path_in1
      - fall
      - 0.001 / 0.1
-     - 0.6214 / 1.3643
+     - 0.6108 / 1.3537
      - 0.6369 / 1.3797
-     - −2.44% / −1.12%
+     - −4.11% / −1.89%
    * - path_in2
      - rise
      - 0.001 / 0.1
-     - 0.3693 / 0.6157
+     - 0.3545 / 0.6007
      - 0.3661 / 0.6150
-     - +0.85% / +0.11%
+     - −3.17% / −2.34%
    * - path_in2
      - fall
      - 0.001 / 0.1
-     - 0.5262 / 0.7949
+     - 0.5140 / 0.7819
      - 0.5244 / 0.8079
-     - +0.34% / −1.61%
+     - −1.98% / −3.22%
    * - path_in3
      - rise
      - 0.001 / 0.1
-     - 0.5069 / 0.8674
+     - 0.4991 / 0.8596
      - 0.5101 / 0.8709
-     - −0.63% / −0.40%
+     - −2.15% / −1.29%
    * - path_in4
      - rise
      - 0.001 / 0.1
-     - 0.6040 / 0.6890
+     - 0.5919 / 0.6763
      - 0.5988 / 0.6885
-     - +0.86% / +0.07%
+     - −1.16% / −1.78%
    * - path_in4
      - fall
      - 0.001 / 0.1
-     - 0.5300 / 0.9105
+     - 0.5146 / 0.8952
      - 0.5352 / 0.9178
-     - −0.98% / −0.79%
+     - −3.84% / −2.46%
    * - path_in5
      - rise
      - 0.001 / 0.1
-     - 0.4087 / 0.7909
+     - 0.4001 / 0.7823
      - 0.4109 / 0.7934
-     - −0.54% / −0.32%
+     - −2.64% / −1.40%
 
-In that run the SDF read back moved no arrival by more than its allowance. The
-own checks of a corner took 123 s at tt, 80 s at ff and 79 s at ss on two cores,
-against 56, 32 and 38 s in the run on ca57cc5 before the paths and the energy
-checks were added.
+In that run the SDF read back moved no arrival by more than its allowance. Every
+arrival of OpenSTA lies below ngspice's. The written rise_capacitance and
+fall_capacitance are the pin charge over the input ramp at the smallest index
+slew (chelm low-power attributes, section 2), which leaves out the part of the
+Miller charge that arrives after the ramp, so each driver sees a smaller load than
+in ngspice. With both set to the modelled capacitance, in the CI run on 29ef915,
+the worst errors were −3.14%, +2.94% and +2.32%. This stands in signoff/pending
+as ``lowpower:capacitance-window``. The own checks of a corner took 293 s at tt,
+199 s at ff and 203 s at ss on two cores in the run on 511bfc3, which also ran the
+low-power, synthesis and playback checks, on a machine on which the same path decks
+took 2.2 times the ngspice core-seconds of the run on 29ef915.
