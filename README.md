@@ -191,25 +191,30 @@ write `build/lib/`, and run the project's own checks and reports:
     make all
 
 `make lib check CORNER=tt_025C_1v80` does one corner. The following table gives
-the step times of `.ci/run` on a clean clone of commit 29ef915 (`taskset -c 0,1`,
-`CHELM_JOBS=2`, HOME empty, with other work on the other cores), beside those of
-a076b0d, before the latch, the toggle check, energy and the timed paths, and of
-the CI run of record of fcf5014, which built every cell at every corner on band
-decks. A characterise step is `make lib` of its corner and an own-checks step
-`make check report`. From a076b0d on, ff and ss build the corner sample.
+the step times of `.ci/run` on a clean clone of commit 511bfc3 (`taskset -c 0,1`,
+`CHELM_JOBS=2`, HOME empty), the last run with the tests and the sets one after
+another, beside those of 29ef915, before the low-power, synthesis and playback
+checks and the pin charge decks, and of the CI run of record of fcf5014, which
+built every cell at every corner on band decks. A characterise step is `make lib`
+of its corner and an own-checks step `make check report`. In all but fcf5014, ff and
+ss build the corner sample. On the machine of the run on 511bfc3 the same path
+decks took 2.2 times the ngspice core-seconds that they took in the run on
+29ef915, and that run took 3808 s, over the hour that CI may take. `.ci/run`
+therefore runs the tests and the three sets side by side.
 
-| step | fcf5014 | a076b0d | 29ef915 |
+| step | fcf5014 | 29ef915 | 511bfc3 |
 |---|---|---|---|
-| install | 32 s | 34 s | 37 s |
-| tests | 158 s | 277 s | 450 s |
-| characterise tt_025C_1v80 (every cell) | 569 s | 209 s | 439 s |
-| own checks tt_025C_1v80 | 44 s | 30 s | 123 s |
-| characterise ff_n40C_1v95 | 491 s | 111 s | 331 s |
-| own checks ff_n40C_1v95 | 47 s | 25 s | 80 s |
-| characterise ss_100C_1v60 | 568 s | 141 s | 394 s |
-| own checks ss_100C_1v60 | 43 s | 24 s | 79 s |
-| signoff run (fcf5014: one configuration; then tt, ff and ss) | 341 s | 113 + 3 + 4 s | 171 + 7 + 6 s |
-| total | 2293 s | 971 s | 2117 s |
+| install | 32 s | 37 s | 53 s |
+| tests | 158 s | 450 s | 670 s |
+| characterise tt_025C_1v80 (every cell) | 569 s | 439 s | 803 s |
+| own checks tt_025C_1v80 | 44 s | 123 s | 293 s |
+| characterise ff_n40C_1v95 | 491 s | 331 s | 559 s |
+| own checks ff_n40C_1v95 | 47 s | 80 s | 199 s |
+| characterise ss_100C_1v60 | 568 s | 394 s | 708 s |
+| own checks ss_100C_1v60 | 43 s | 79 s | 203 s |
+| signoff run (fcf5014: one configuration; then tt, ff and ss) | 341 s | 171 + 7 + 6 s | 270 + 12 + 12 s |
+| kit report (tt, ff and ss) | | | 9 + 9 + 8 s |
+| total | 2293 s | 2117 s | 3808 s |
 
 `make lib` of every cell at one corner takes 57 s to 68 s on six cores with
 the decks of an earlier build in the cache, and 395, 357 and 447 ngspice
