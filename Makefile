@@ -97,8 +97,11 @@ study: fit
 study-steps: fit
 	$(CHELM) --build $(BUILD) study --steps --cells $(CELLS) --corner $(CORNER)
 
+# Each run keeps its temporary folders under its own build folder. pytest's shared
+# folder in /tmp prunes all but the last three runs of a user, also those of a run
+# that is still going, so two test runs at once on one machine broke each other.
 test: venv
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/pytest
 
 clean:
 	rm -rf $(BUILD)
