@@ -101,7 +101,8 @@ study-steps: fit
 # folder in /tmp prunes all but the last three runs of a user, also those of a run
 # that is still going, so two test runs at once on one machine broke each other.
 test: venv
-	$(PYTHON) -m pytest -q --basetemp=$(BUILD)/pytest
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pytest -q --basetemp=$(abspath $(BUILD))/pytest
 
 clean:
 	rm -rf $(BUILD)
