@@ -4,7 +4,6 @@
 import json
 import math
 import re
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -19,6 +18,7 @@ from chelm.discover import discover
 from chelm.kit import Kit, KitLiberty, netlist_copy, subckt_text
 from chelm.spice import Pool, Progress
 from chelm.spice.arc import ramp_seconds
+from hand_decks import run_deck
 
 CORNER = "tt_025C_1v80"
 CELL = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
@@ -233,8 +233,7 @@ def hand_run(folder, name, netlist):
     deck = folder / f"{name}.sp"
     deck.write_text(Template((HAND / f"{name}.sp").read_text()).substitute(
         models=Kit().models, netlist=Path(netlist).resolve()))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                          text=True, timeout=300)
+    done = run_deck(folder, deck.name, timeout=300)
     found = {key.lower(): float(value) for key, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
     assert found, done.stdout[-2000:]

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import re
-import subprocess
 
 import pytest
 
@@ -13,6 +12,7 @@ from chelm.constraints import (Bracket, ConstraintError, ConstraintSearch, Expec
 from chelm.discover import discover
 from chelm.kit import Kit, KitError, KitLiberty
 from chelm.spice import Pool, Progress
+from hand_decks import run_deck
 
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
 CORNER = "tt_025C_1v80"
@@ -296,8 +296,7 @@ def direct_setup(tmp_path, netlist, edge, lead, enable, data, load):
         d_b=f"{start + data_ramp}n", e_a=f"{closing - enable_ramp / 2}n",
         e_b=f"{closing + enable_ramp / 2}n", cell=LATCH, load=load, stop=f"{read + 0.05}n",
         read=f"{read}n", edge=edge))
-    log = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path, capture_output=True,
-                         text=True).stdout
+    log = run_deck(tmp_path, "direct.sp").stdout
     found = {name.lower(): float(value) for name, value in
              re.findall(r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", log, re.M)}
     assert "final" in found, log[-2000:]

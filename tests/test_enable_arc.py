@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import copy as copying
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -19,6 +18,7 @@ from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, ArcPlan, Job, arc_circ
                              arc_copies, arc_plan, check_presets, collect, columns, drive,
                              point_run, started, supply_ports)
 from chelm.spice.session import Run, Session
+from hand_decks import run_deck
 
 CORNER = "tt_025C_1v80"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -382,8 +382,7 @@ def test_one_point_of_the_enable_arc_agrees_with_a_direct_run(tmp_path, tt_fits)
     (tmp_path / "direct.sp").write_text(LATCH_DECK.format(
         models=kit.models, netlist=Path(data["netlist"]).resolve(), t1=0.1 + slew / 0.6,
         load=load))
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path, capture_output=True,
-                          text=True)
+    done = run_deck(tmp_path, "direct.sp")
     direct = {name.lower(): float(value) for name, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
     assert {"q_start", "cell_rise", "rise_transition"} <= set(direct), done.stdout[-2000:]

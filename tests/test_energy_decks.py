@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +18,7 @@ from chelm.spice import Pool, Progress, SimulationError
 from chelm.spice.arc import (STEPS, ArcPlan, Job, arc_plan, collect, copy_energy, drive,
                              internal_energy)
 from chelm.spice.session import Run, Session, run_values
+from hand_decks import run_deck
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -291,8 +291,7 @@ def test_an_inverters_rise_energy_agrees_with_a_hand_calculation_and_a_direct_ru
     (tmp_path / "direct.sp").write_text(ENERGY_DECK.format(
         models=kit.models, netlist=Path(data["netlist"]).resolve(), t1=0.1 + slew / 0.6,
         load=load, stop=f"{stop:.3f}"))
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path, capture_output=True,
-                          text=True)
+    done = run_deck(tmp_path, "direct.sp")
     direct = {name.lower(): float(value) for name, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
     assert {"q_kapwr", "q_vpb", "q_vpwr", "y_begin", "y_end"} <= set(direct), \

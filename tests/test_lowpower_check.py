@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import json
 import re
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -18,6 +17,7 @@ from chelm.lowpower_check import (SHARE, LowPowerError, check_lowpower, judge_cl
                                   rail_claims, static_faults)
 from chelm.spice import Pool, Progress
 from chelm.toggle import ToggleError
+from hand_decks import run_deck
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -252,8 +252,7 @@ def test_two_rail_runs_agree_with_a_hand_deck(inverter, tmp_path):
     deck = tmp_path / "hand.sp"
     deck.write_text(Template((HAND / "clkinvkapwr_rails_off.sp").read_text()).substitute(
         models=kit.models, netlist=Path(data["netlist"]).resolve()))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
-                          text=True, timeout=300)
+    done = run_deck(tmp_path, deck.name, timeout=300)
     hand = {key.lower(): float(value) for key, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
     assert {"y1_low", "y2_low", "ka2_current"} <= set(hand), done.stdout[-2000:]

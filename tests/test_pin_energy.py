@@ -4,7 +4,6 @@
 import copy
 import json
 import re
-import subprocess
 from pathlib import Path
 from string import Template
 
@@ -17,6 +16,7 @@ from chelm.pin_energy import (OUTPUT_SWING, TAIL, TAIL_PJ, TICK, TIE_PJ, Copy, P
                               input_power, measure, pin_slews, quiet_outputs, quiet_states,
                               read_pin_energy, record_path, sample_pin_energy, when_of)
 from chelm.spice import Pool, Progress
+from hand_decks import run_deck
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -310,8 +310,7 @@ def direct_run(tmp_path, data):
     (folder / "direct.sp").write_text(Template(
         (CASES / "inputiso1p_a_sleep_high.sp").read_text()).substitute(
         models=Kit().models, netlist=Path(data["netlist"]).resolve()))
-    done = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=folder, capture_output=True,
-                          text=True, timeout=300)
+    done = run_deck(folder, "direct.sp", timeout=300)
     found = {name.lower(): float(value) for name, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
     assert {"qpwr_rise", "qpb_rise", "qpwr_fall", "qpb_fall", "ipwr_low", "ipb_low"} <= \

@@ -27,6 +27,7 @@ from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, T1, WINDOW_FLOOR, WIND
                              ArcPlan, Job, arc_copies, arc_plan, collect, drive, elmore_time,
                              point_run, ramp_seconds, settle_window, settled, window_use)
 from chelm.spice.session import Run, Session, run_text
+from hand_decks import run_deck
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS = [0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805]
@@ -171,8 +172,7 @@ def direct_run(tmp_path, deck, measures, netlist, slew, load, names):
         (tmp_path / "direct.sp").write_text(deck.format(
             models=Kit().models, netlist=netlist, edge=edge, start=start, end=end,
             t1=0.1 + slew / 0.6, load=load, measures=measures[edge]))
-        log = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path,
-                             capture_output=True, text=True).stdout
+        log = run_deck(tmp_path, "direct.sp").stdout
         found.update({name.lower(): float(value) * 1e9 for name, value in
                       re.findall(r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", log, re.M)})
     assert set(names) <= set(found), log[-2000:]
