@@ -97,9 +97,8 @@ study: fit
 study-steps: fit
 	$(CHELM) --build $(BUILD) study --steps --cells $(CELLS) --corner $(CORNER)
 
-# Each run keeps its temporary folders under its own build folder. pytest's shared
-# folder in /tmp prunes all but the last three runs of a user, also those of a run
-# that is still going, so two test runs at once on one machine broke each other.
+# pytest's temporary folders go under the build folder of the run, not into the
+# user's shared folder in /tmp
 test: venv
 	mkdir -p $(BUILD)
 	$(PYTHON) -m pytest -q --basetemp=$(abspath $(BUILD))/pytest
