@@ -5,8 +5,9 @@ import subprocess
 from pathlib import Path
 
 # Without num_threads=1, ngspice runs BSIM4 on OpenMP threads that spin while
-# they wait. On two busy cores (CI runs the tests beside three builds) one hand
-# deck took 126 s against 9.5 s and ran into its time-out.
+# they wait. With two busy loops on one of its two cores, the pin charge deck of
+# inputiso1p_1 took 126 s against 9.5 s on one thread, and in CI, where the tests
+# run beside three builds, the test of that deck failed.
 SPICEINIT = "set num_threads=1\n"
 
 
