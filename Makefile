@@ -66,7 +66,7 @@ check: venv
 	$(CHELM) --build $(BUILD) check leakage --cells $(CELLS) --corner $(CORNER)
 	$(CHELM) --build $(BUILD) check toggle --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check lowpower --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
-	$(CHELM) --build $(BUILD) check paths --corner $(CORNER) --lib $(OUT)
+	$(CHELM) --build $(BUILD) check paths --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check synth --corner $(CORNER) --lib $(OUT)
 	$(CHELM) --build $(BUILD) check playback --cells $(CELLS) --corner $(CORNER)
 

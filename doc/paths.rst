@@ -17,12 +17,22 @@ in signoff/pending.
 
 The chains are structural Verilog in sta/paths.v. Each runs from one input port
 to one output port, and every side input is tied to the level that the written
-when of the timed arc gives. Every net between two stages carries a fixed
-stimulus wire from sta/wires.csv. chelm writes these wires once as SPEF
-(IEEE 1481, fF, ohm and ns) into build/CORNER/paths/paths.spef, and both OpenSTA
-(read_spef) and the ngspice decks take their R and C from that file. A lumped
-wire joins its two pins by a 1 mΩ resistor, because OpenSTA leaves the load pin's
-capacitance out of the driver's load where the pin is on no resistor.
+when of the timed arc gives. An instance whose output no instance reads and no
+port takes is a side load of the net on its input. It lies on no path, but loads
+its net as a pin of the library does, so that a net can carry a fanout of four or
+eight pins that switch with it. A side load needs a unate arc from that input,
+ties that give a state of the arc's when, and a latch's enable tied open. One on
+an input port, which only the ideal ramp would drive, is refused, as is a side
+load on a latch enable, which would need a preset.
+
+Every net between two stages carries a fixed stimulus wire from sta/wires.csv,
+and the output of a side load may carry one. chelm writes these wires once as
+SPEF (IEEE 1481, fF, ohm and ns) into build/CORNER/paths/paths.spef, and both
+OpenSTA (read_spef) and the ngspice decks take their R and C from that file. The
+next stage sits at the far end of its wire, and each side load of the net is
+joined to that node by a 1 mΩ resistor. A lumped wire joins its two pins by the
+same resistor, because OpenSTA leaves a load pin's capacitance out of the
+driver's load where the pin is on no resistor.
 
 Every path is timed at each input slew and end load of sta/stimulus.csv, for each
 input edge that it passes. The slews are 0.015, 0.12 and 1.2 ns (20% to 80%, near
@@ -32,9 +42,11 @@ the small, middle and large end of the kit's index grids) and the loads 0.001 an
 2. Paths
 ========
 
-The following table gives the five chains. Paths 4 and 5 hold only the cells of
+The following table gives the nine chains. Paths 4 to 7 hold only the cells of
 the corner sample, so that ff_n40C_1v95 and ss_100C_1v60, where CI builds the
-sample alone, have paths to time.
+sample alone, have paths to time. In paths 6 to 9 every net between two stages
+carries the next stage and three or seven side loads, each a copy of the next
+stage's cell and pin tied to the same state.
 
 .. list-table::
    :header-rows: 1
@@ -64,13 +76,33 @@ sample alone, have paths to time.
      - clkinvkapwr_2 A-Y, clkinvkapwr_2 A-Y, inputisolatch_1 SLEEP_B-Q (D 1, Q
        stored 0), isobufsrc_4 A-X (SLEEP 0)
      - rise
+   * - path_in6
+     - clkinvkapwr_2 A-Y, isobufsrc_4 SLEEP-X (A 1), clkinvkapwr_2 A-Y, each net
+       at fanout 8, the inverter copies driving 10 fF each
+     - rise, fall
+   * - path_in7
+     - clkinvkapwr_2 A-Y, isobufsrc_4 A-X (SLEEP 0), inputisolatch_1 D-Q
+       (SLEEP_B 1), clkinvkapwr_2 A-Y, each net at fanout 4
+     - rise, fall
+   * - path_in8
+     - clkinvkapwr_2 A-Y, clkbufkapwr_8 A-X, inputiso1p_1 A-X (SLEEP 0), each net
+       at fanout 8, the buffer copies driving 10 fF each
+     - rise, fall
+   * - path_in9
+     - inputiso0n_1 SLEEP_B-X (A 1), isobufsrc_4 SLEEP-X (A 1), inputiso0n_1 A-X
+       (SLEEP_B 1), inputiso1p_1 SLEEP-X (A 0), each net at fanout 4
+     - rise, fall
 
 Paths 3 and 5 pass the latch's enable arc, so only a rising input edge reaches
 their output. A falling SLEEP_B closes the latch and Q holds.
 
 The wires are given in sta/wires.csv, one row a net: a lumped C, a resistive π
 (C/2, R, C/2) or an RC ladder of equal sections, with R of 120 to 700 Ω and C of
-1.5 to 9 fF.
+1 to 9 fF. A row whose net holds * or ? gives every side-load output it matches
+the same wire, and matches no net between stages. A side load's output with no
+row is left open. Each fanout path holds nets of one kind of pin, so that the
+driver of the buffers of path 8 sees a fast edge and the weak inputiso0n_1 of
+path 9, behind a π wire, a slow one.
 
 3. OpenSTA
 ==========
@@ -97,9 +129,16 @@ operating point, with the SPEF's resistors and capacitors, a straight input ramp
 whose 20% to 80% time is the slew, the end load as a capacitor, and the
 library's thresholds (50% delay, 20% to 80% slew). A latch stage whose enable
 starts closed is preset by the released pull of the arc decks
-(doc/arc_decks.rst). A session holds at most six copies of one path, because one
-circuit of all 48 copies at tt_025C_1v80 took 506 core-seconds on one core
-against 137 core-seconds split this way, with the same delays to about 2 fs.
+(doc/arc_decks.rst). A session holds the copies of one path, at most six and at
+most 36 cells, because one circuit of all 48 copies of paths 1 to 5 at
+tt_025C_1v80 took 506 core-seconds on one core against 137 core-seconds split
+this way, with the same delays to about 2 fs. The side loads of a copy run in its
+circuit with their ties, so each fanout path holds two copies a session.
+
+A path whose cells all lie in the cell list of the corner (``--cells``, the list
+that ``make`` builds) must be timed, so a cell that the library lacks fails the
+check there rather than taking its paths out of the gate. A path with a cell
+outside the list is named and left out.
 
 5. Results
 ==========

@@ -4,16 +4,33 @@
 // Each chain runs from one input port to one output port. Side inputs are tied
 // to the levels that the written when of the timed arc gives.
 //
-// Paths 4 and 5 hold only the cells of the corner sample, so that every corner CI
+// Paths 4 to 7 hold only the cells of the corner sample, so that every corner CI
 // builds has paths to time.
-module chelm_paths (in1, in2, in3, in4, in5, out1, out2, out3, out4, out5);
-  input  in1, in2, in3, in4, in5;
-  output out1, out2, out3, out4, out5;
+//
+// An instance whose output no instance reads is a side load of its input net. Each
+// is a copy of the next stage's cell and pin, tied to the same state, so that the
+// net carries four or eight pins that switch as the path does.
+module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9,
+                    out1, out2, out3, out4, out5, out6, out7, out8, out9);
+  input  in1, in2, in3, in4, in5, in6, in7, in8, in9;
+  output out1, out2, out3, out4, out5, out6, out7, out8, out9;
   wire   p1_n1, p1_n2, p1_n3, p1_n4, p1_n5;
   wire   p2_n1, p2_n2, p2_n3;
   wire   p3_n1, p3_n2, p3_n3;
   wire   p4_n1, p4_n2, p4_n3, p4_n4;
   wire   p5_n1, p5_n2, p5_n3;
+  wire   p6_n1, p6_n2;
+  wire   p6_s1_1, p6_s1_2, p6_s1_3, p6_s1_4, p6_s1_5, p6_s1_6, p6_s1_7, p6_s2_1;
+  wire   p6_s2_2, p6_s2_3, p6_s2_4, p6_s2_5, p6_s2_6, p6_s2_7;
+  wire   p7_n1, p7_n2, p7_n3;
+  wire   p7_s1_1, p7_s1_2, p7_s1_3, p7_s2_1, p7_s2_2, p7_s2_3, p7_s3_1, p7_s3_2;
+  wire   p7_s3_3;
+  wire   p8_n1, p8_n2;
+  wire   p8_s1_1, p8_s1_2, p8_s1_3, p8_s1_4, p8_s1_5, p8_s1_6, p8_s1_7, p8_s2_1;
+  wire   p8_s2_2, p8_s2_3, p8_s2_4, p8_s2_5, p8_s2_6, p8_s2_7;
+  wire   p9_n1, p9_n2, p9_n3;
+  wire   p9_s1_1, p9_s1_2, p9_s1_3, p9_s2_1, p9_s2_2, p9_s2_3, p9_s3_1, p9_s3_2;
+  wire   p9_s3_3;
 
   // Path 1: the data arcs, one a cell
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p1_u1 (.A(in1),   .Y(p1_n1));
@@ -47,4 +64,74 @@ module chelm_paths (in1, in2, in3, in4, in5, out1, out2, out3, out4, out5);
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p5_u2 (.A(p5_n1), .Y(p5_n2));
   sky130_fd_sc_hd__lpflow_inputisolatch_1 p5_u3 (.D(1'b1),  .SLEEP_B(p5_n2), .Q(p5_n3));
   sky130_fd_sc_hd__lpflow_isobufsrc_4     p5_u4 (.A(p5_n3), .SLEEP(1'b0),   .X(out5));
+  // Path 6: fanout 8 on the stacked enable and on the inverter, whose copies
+  // drive 10 fF each
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_u1 (.A(in6), .Y(p6_n1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_u2 (.A(1'b1), .SLEEP(p6_n1), .X(p6_n2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_1 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_2 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_3 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_3));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_4 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_4));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_5 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_5));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_6 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_6));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p6_f1_7 (.A(1'b1), .SLEEP(p6_n1), .X(p6_s1_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_u3 (.A(p6_n2), .Y(out6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_1 (.A(p6_n2), .Y(p6_s2_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_2 (.A(p6_n2), .Y(p6_s2_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_3 (.A(p6_n2), .Y(p6_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_4 (.A(p6_n2), .Y(p6_s2_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_5 (.A(p6_n2), .Y(p6_s2_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_6 (.A(p6_n2), .Y(p6_s2_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p6_f2_7 (.A(p6_n2), .Y(p6_s2_7));
+
+  // Path 7: fanout 4 on the sample's data pins, the latch's D among them
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p7_u1 (.A(in7), .Y(p7_n1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p7_u2 (.A(p7_n1), .SLEEP(1'b0), .X(p7_n2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p7_f1_1 (.A(p7_n1), .SLEEP(1'b0), .X(p7_s1_1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p7_f1_2 (.A(p7_n1), .SLEEP(1'b0), .X(p7_s1_2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p7_f1_3 (.A(p7_n1), .SLEEP(1'b0), .X(p7_s1_3));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 p7_u3 (.D(p7_n2), .SLEEP_B(1'b1), .Q(p7_n3));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 p7_f2_1 (.D(p7_n2), .SLEEP_B(1'b1), .Q(p7_s2_1));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 p7_f2_2 (.D(p7_n2), .SLEEP_B(1'b1), .Q(p7_s2_2));
+  sky130_fd_sc_hd__lpflow_inputisolatch_1 p7_f2_3 (.D(p7_n2), .SLEEP_B(1'b1), .Q(p7_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p7_u4 (.A(p7_n3), .Y(out7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p7_f3_1 (.A(p7_n3), .Y(p7_s3_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p7_f3_2 (.A(p7_n3), .Y(p7_s3_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p7_f3_3 (.A(p7_n3), .Y(p7_s3_3));
+
+  // Path 8: the inverter drives eight clock buffers, whose copies drive 10 fF
+  // each, and the buffer drives eight isolation inputs
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p8_u1 (.A(in8), .Y(p8_n1));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_u2 (.A(p8_n1), .X(p8_n2));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_1 (.A(p8_n1), .X(p8_s1_1));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_2 (.A(p8_n1), .X(p8_s1_2));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_3 (.A(p8_n1), .X(p8_s1_3));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_4 (.A(p8_n1), .X(p8_s1_4));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_5 (.A(p8_n1), .X(p8_s1_5));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_6 (.A(p8_n1), .X(p8_s1_6));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p8_f1_7 (.A(p8_n1), .X(p8_s1_7));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_u3 (.A(p8_n2), .SLEEP(1'b0), .X(out8));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_1 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_2 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_2));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_3 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_3));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_4 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_4));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_5 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_5));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_6 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_6));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p8_f2_7 (.A(p8_n2), .SLEEP(1'b0), .X(p8_s2_7));
+
+  // Path 9: fanout 4 on the isolation enables and data pin, the first net
+  // behind a pi wire
+  sky130_fd_sc_hd__lpflow_inputiso0n_1    p9_u1 (.A(1'b1), .SLEEP_B(in9), .X(p9_n1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p9_u2 (.A(1'b1), .SLEEP(p9_n1), .X(p9_n2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p9_f1_1 (.A(1'b1), .SLEEP(p9_n1), .X(p9_s1_1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p9_f1_2 (.A(1'b1), .SLEEP(p9_n1), .X(p9_s1_2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p9_f1_3 (.A(1'b1), .SLEEP(p9_n1), .X(p9_s1_3));
+  sky130_fd_sc_hd__lpflow_inputiso0n_1    p9_u3 (.A(p9_n2), .SLEEP_B(1'b1), .X(p9_n3));
+  sky130_fd_sc_hd__lpflow_inputiso0n_1    p9_f2_1 (.A(p9_n2), .SLEEP_B(1'b1), .X(p9_s2_1));
+  sky130_fd_sc_hd__lpflow_inputiso0n_1    p9_f2_2 (.A(p9_n2), .SLEEP_B(1'b1), .X(p9_s2_2));
+  sky130_fd_sc_hd__lpflow_inputiso0n_1    p9_f2_3 (.A(p9_n2), .SLEEP_B(1'b1), .X(p9_s2_3));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_u4 (.A(1'b0), .SLEEP(p9_n3), .X(out9));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_f3_1 (.A(1'b0), .SLEEP(p9_n3), .X(p9_s3_1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_f3_2 (.A(1'b0), .SLEEP(p9_n3), .X(p9_s3_2));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_f3_3 (.A(1'b0), .SLEEP(p9_n3), .X(p9_s3_3));
 endmodule

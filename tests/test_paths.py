@@ -143,7 +143,7 @@ def stand_in_sta(errors: dict | None = None, drop=(), extra=()):
         written = set(re.findall(r'cell \("(\w+)"\)', Path(library).read_text()))
         found = {}
         for path in design.paths:
-            if {stage.cell for stage in path.stages} - written:
+            if path.cells - written:
                 continue
             for edge in ("rise", "fall"):
                 if path.name in ("path_in3", "path_in5") and edge == "fall":
@@ -261,11 +261,25 @@ def test_paths_whose_cells_the_library_lacks_are_named_and_left_out(tmp_path, ca
     sample = [PREFIX + name for name in ("clkinvkapwr_2", "isobufsrc_4", "inputisolatch_1")]
     assert run_check(tmp_path, stand_in_sta(), cells=sample) == []
     out = capsys.readouterr().out
-    for name in ("path_in1", "path_in2", "path_in3"):
+    for name in ("path_in1", "path_in2", "path_in3", "path_in8", "path_in9"):
         assert f"{name} left out" in out
     timed = {line.split()[0] for line in out.splitlines() if line.startswith("path_in")
              and "left out" not in line}
-    assert timed == {"path_in4", "path_in5"}
+    assert timed == {"path_in4", "path_in5", "path_in6", "path_in7"}
+
+
+def test_a_path_whose_cells_the_corner_builds_must_be_timed(tmp_path):
+    sample = [PREFIX + name for name in ("clkinvkapwr_2", "isobufsrc_4", "inputisolatch_1")]
+    folder = build_tree(tmp_path, sample[:2])
+    failures = check_paths(CORNER, tmp_path, Kit(), folder, pool=FakePool(),
+                           time_paths=stand_in_sta(), built=sample)
+    # paths 4, 5 and 7 pass the latch, which the sample builds and the library lacks
+    assert sorted(f.split()[0] for f in failures if "cannot be timed" in f) == [
+        "path_in4", "path_in5", "path_in7"]
+    assert all("inputisolatch_1, but" in f for f in failures if "cannot be timed" in f)
+    # with the latch built elsewhere only, the same library leaves those paths out
+    assert check_paths(CORNER, tmp_path, Kit(), folder, pool=FakePool(),
+                       time_paths=stand_in_sta(), built=sample[:2]) == []
 
 
 def test_a_library_with_no_timed_path_fails(tmp_path):
@@ -321,6 +335,7 @@ def test_each_net_of_the_deck_holds_the_spef_total_capacitance(tmp_path):
     for copy in plan.copies:
         inner = [stage.output_net for stage in copy.path.stages[:-1]]
         assert inner
+        inner += [load.output_net for load in copy.path.side_loads if load.output_net in nets]
         for net in inner:
             assert sums.pop((copy.index, net)) == pytest.approx(nets[net]["total_ff"],
                                                                 rel=1e-9)
@@ -345,8 +360,10 @@ def test_the_latch_enable_paths_run_the_rising_edge_only_and_preset_the_latch(tm
         edges[copy.path.name].add(copy.input_edge)
     assert edges == {"path_in1": {"rise", "fall"}, "path_in2": {"rise", "fall"},
                      "path_in3": {"rise"}, "path_in4": {"rise", "fall"},
-                     "path_in5": {"rise"}}
-    assert len(plan.copies) == 3 * 2 * (2 + 2 + 1 + 2 + 1)
+                     "path_in5": {"rise"}, "path_in6": {"rise", "fall"},
+                     "path_in7": {"rise", "fall"}, "path_in8": {"rise", "fall"},
+                     "path_in9": {"rise", "fall"}}
+    assert len(plan.copies) == 3 * 2 * (2 + 2 + 1 + 2 + 1 + 2 + 2 + 2 + 2)
     for session in plan.sessions:
         latch = re.search(r"path_in[35]", session.name)
         assert ("vpreset" in session.circuit) == bool(latch)
@@ -354,6 +371,104 @@ def test_the_latch_enable_paths_run_the_rising_edge_only_and_preset_the_latch(tm
     path3 = next(copy for copy in plan.copies if copy.path.name == "path_in3")
     assert [stage.output_edge for stage in path3.stages] == ["rise", "rise", "fall", "fall"]
     assert path3.stages[1].stored == 0
+
+
+def test_each_copy_carries_every_side_load_of_its_path_in_its_tied_state(tmp_path):
+    paths, nets, plan = plan_of(tmp_path)
+    for copy in plan.copies:
+        circuit = next(s.circuit for s in plan.sessions if f"copy {copy.index}:" in s.circuit
+                       or f"x{copy.index}_" in s.circuit)
+        for load in copy.path.side_loads:
+            line = re.search(rf"^x{copy.index}_{load.instance} (.*) (\S+)$", circuit, re.M)
+            assert line and line.group(2) == load.cell
+            nodes = line.group(1).split()
+            ties = {"high": 1, "low": 0}
+            assert sorted(ties[n] for n in nodes if n in ties) == sorted(load.ties.values())
+    # every side load pin of a net sits on the net's load node by the lumped resistor
+    for copy in plan.copies:
+        if copy.path.name != "path_in6":
+            continue
+        circuit = next(s.circuit for s in plan.sessions if f"x{copy.index}_" in s.circuit)
+        joins = re.findall(rf"^rw{copy.index}_p6_n1_\d+ {copy.index}_p6_u2_sleep "
+                           rf"{copy.index}_p6_f1_\d_sleep 0.001$", circuit, re.M)
+        assert len(joins) == 7
+        outputs = re.findall(rf"^cw{copy.index}_p6_s2_\d_0 {copy.index}_p6_s2_\d 0 10f$",
+                             circuit, re.M)
+        assert len(outputs) == 7
+
+
+def test_the_spef_lists_every_side_load_and_each_open_end_its_driver_alone(tmp_path):
+    paths = design()
+    nets = read_spef(write_spef(paths, tmp_path / "paths.spef"))
+    assert [pin for pin, _ in nets["p8_n1"]["pins"]] == (
+        ["p8_u1:Y", "p8_u2:A"] + [f"p8_f1_{k}:A" for k in range(1, 8)])
+    assert nets["p8_n1"]["resistors"] == (
+        [("p8_u1:Y", "p8_u2:A", 0.001)] + [("p8_u2:A", f"p8_f1_{k}:A", 0.001)
+                                           for k in range(1, 8)])
+    # on a ladder the side loads sit with the next stage at its far end
+    assert nets["p8_n2"]["resistors"] == (
+        [("p8_u2:X", "p8_n2:1", 100.0), ("p8_n2:1", "p8_n2:2", 100.0),
+         ("p8_n2:2", "p8_u3:A", 100.0)] + [("p8_u3:A", f"p8_f2_{k}:A", 0.001)
+                                           for k in range(1, 8)])
+    assert nets["p8_s1_7"] == {"total_ff": 10.0, "caps": [("p8_f1_7:X", 10.0)],
+                               "resistors": [], "pins": [("p8_f1_7:X", "O")]}
+    assert "p7_s1_1" not in nets and "p9_s3_3" not in nets
+
+
+def test_circuits_hold_at_most_six_copies_and_thirty_six_cells(tmp_path):
+    _, _, plan = plan_of(tmp_path)
+    sizes = defaultdict(set)
+    for session in plan.sessions:
+        count = len(session.runs[0].copies)
+        path = plan.copies[int(next(iter(session.runs[0].copies))[1:])].path
+        sizes[path.name].add(count)
+        assert count * (len(path.stages) + len(path.side_loads)) <= 36 or count == 1
+    assert sizes["path_in1"] == {6} and sizes["path_in6"] == {2}
+    assert sizes["path_in7"] == {2} and sizes["path_in8"] == {2}
+
+
+def test_a_side_load_tied_against_its_arc_fails(tmp_path):
+    folder = sta_copy(tmp_path)
+    verilog = folder / "paths.v"
+    verilog.write_text(verilog.read_text().replace(
+        "p6_f1_3 (.A(1'b1)", "p6_f1_3 (.A(1'b0)"))
+    with pytest.raises(PathError, match="p6_f1_3: ties"):
+        path_copies(read_design(DIRECTIONS, folder), CELLS)
+
+
+@pytest.mark.parametrize("line, says", [
+    (f"{PREFIX}inputisolatch_1 held (.D(p4_n2), .SLEEP_B(1'b0), .Q(q9_q));",
+     "held: ties"),
+    (f"{PREFIX}inputisolatch_1 held (.D(1'b1), .SLEEP_B(p4_n2), .Q(q9_q));",
+     "held: a side load needs a unate arc, not non_unate rising_edge"),
+    (f"{PREFIX}clkinvkapwr_2 held (.A(in4), .Y(q9_q));", "held: a side load on the input port"),
+])
+def test_a_side_load_that_cannot_switch_with_its_net_fails(tmp_path, line, says):
+    folder = sta_copy(tmp_path)
+    verilog = folder / "paths.v"
+    verilog.write_text(verilog.read_text().replace("endmodule", f"  {line}\nendmodule"))
+    with pytest.raises(PathError, match=says):
+        path_copies(read_design(DIRECTIONS, folder), CELLS)
+
+
+@pytest.mark.parametrize("row, says", [
+    ("q9_*     lumped  0  1.0  1", "q9_\\* matches no side load's output"),
+    ("p6_n*    lumped  0  1.0  1", "p6_n\\* matches no side load's output"),
+    ("p6_s2_1  lumped  0  1.0  1", "net p6_s2_1 matches both"),
+    ("p7_s?_1  lumped  0  1.0  1", None),
+    ("nokit_n1 lumped  0  1.0  1", "nokit_n1 matches no net between stages or side load"),
+])
+def test_a_wire_row_that_matches_no_net_or_a_net_twice_fails(tmp_path, row, says):
+    folder = sta_copy(tmp_path)
+    wires = folder / "wires.csv"
+    wires.write_text(wires.read_text() + row + "\n")
+    if says is None:
+        found = read_design(DIRECTIONS, folder).wires
+        assert sorted(net for net in found if net.startswith("p7_s")) == [
+            "p7_s1_1", "p7_s2_1", "p7_s3_1"]
+        return
+    with pytest.raises(PathError, match=says):
+        read_design(DIRECTIONS, folder)
 
 
 def test_a_side_input_tied_against_the_arc_fails(tmp_path):
@@ -432,10 +547,20 @@ def sta_copy(tmp_path) -> Path:
     return folder
 
 
-def test_the_design_reads_five_paths_with_their_wires():
+def test_the_design_reads_nine_paths_with_their_wires_and_side_loads():
     paths = design()
-    assert [path.name for path in paths.paths] == [f"path_in{k}" for k in range(1, 6)]
-    assert len(paths.wires) == 18 and paths.slews == [0.015, 0.12, 1.2]
+    assert [path.name for path in paths.paths] == [f"path_in{k}" for k in range(1, 10)]
+    fanout = {path.name: len(path.side_loads) for path in paths.paths}
+    assert fanout == {"path_in1": 0, "path_in2": 0, "path_in3": 0, "path_in4": 0,
+                      "path_in5": 0, "path_in6": 14, "path_in7": 9, "path_in8": 14,
+                      "path_in9": 9}
+    # the inverter copies of path 6 and the buffer copies of path 8 carry 10 fF each,
+    # and the others are open
+    sided = sorted(net for net in paths.wires if "_s" in net)
+    assert sided == [f"p6_s2_{k}" for k in range(1, 8)] + [f"p8_s1_{k}" for k in range(1, 8)]
+    assert {paths.wires[net].capacitance_ff for net in sided} == {10}
+    assert len(paths.wires) == 18 + 2 + 3 + 2 + 3 + len(sided)
+    assert paths.slews == [0.015, 0.12, 1.2]
     assert paths.loads == [0.001, 0.1]
 
 
@@ -464,9 +589,15 @@ def test_a_net_between_stages_with_no_wire_fails(tmp_path):
 def test_an_instance_on_no_path_fails(tmp_path):
     folder = sta_copy(tmp_path)
     verilog = folder / "paths.v"
-    verilog.write_text(verilog.read_text().replace("endmodule", (
-        f"  {PREFIX}clkinvkapwr_2   stray (.A(p9_n1), .Y(p9_n2));\nendmodule")))
-    with pytest.raises(PathError, match=r"instances \['stray'\] lie on no path"):
+    text = verilog.read_text()
+    verilog.write_text(text.replace("endmodule", (
+        f"  {PREFIX}clkinvkapwr_2   ring1 (.A(q9_a), .Y(q9_b));\n"
+        f"  {PREFIX}clkinvkapwr_2   ring2 (.A(q9_b), .Y(q9_a));\nendmodule")))
+    with pytest.raises(PathError, match=r"instances \['ring1', 'ring2'\] lie on no path"):
+        read_design(DIRECTIONS, folder)
+    verilog.write_text(text.replace("endmodule", (
+        f"  {PREFIX}clkinvkapwr_2   stray (.A(q9_n1), .Y(q9_n2));\nendmodule")))
+    with pytest.raises(PathError, match="side load stray is on net q9_n1, which lies on no"):
         read_design(DIRECTIONS, folder)
 
 
@@ -474,7 +605,8 @@ def test_a_net_that_feeds_two_stages_fails(tmp_path):
     folder = sta_copy(tmp_path)
     verilog = folder / "paths.v"
     verilog.write_text(verilog.read_text().replace("endmodule", (
-        f"  {PREFIX}clkinvkapwr_2   branch (.A(p1_n1), .Y(p9_x));\nendmodule")))
+        f"  {PREFIX}clkinvkapwr_2   branch (.A(p1_n1), .Y(q9_x));\n"
+        f"  {PREFIX}clkinvkapwr_2   after (.A(q9_x), .Y(q9_y));\nendmodule")))
     with pytest.raises(PathError, match="feeds both"):
         read_design(DIRECTIONS, folder)
 

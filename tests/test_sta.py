@@ -2,6 +2,7 @@
 # test_sta.py  OpenSTA over the timed paths and the SDF round trip
 # ----------------------------------------------------------------------------
 import json
+import re
 from pathlib import Path
 
 import pytest
@@ -56,7 +57,8 @@ def test_every_path_and_edge_is_timed(design, spef, tmp_path):
                                ("path_in2", "rise"), ("path_in2", "fall"),
                                ("path_in3", "rise"),
                                ("path_in4", "rise"), ("path_in4", "fall"),
-                               ("path_in5", "rise")}
+                               ("path_in5", "rise")} | {
+            (f"path_in{k}", edge) for k in range(6, 10) for edge in ("rise", "fall")}
         for key, figures in timing.items():
             assert 0 < figures["arrival_ns"] < 10, key
             assert 0 < figures["slew_ns"] < 5, key
@@ -71,8 +73,37 @@ def test_paths_without_a_cell_are_left_out(design, spef, tmp_path):
     library = tmp_path / "without.lib"
     library.write_text(text[:start] + text[end:])
     timing = sta.time_paths(design, library, spef, MIDDLE_SLEW, design.loads[0], tmp_path)
-    assert timing.left_out == ["path_in1", "path_in2"]
-    assert {path for path, _ in timing} == {"path_in3", "path_in4", "path_in5"}
+    assert timing.left_out == ["path_in1", "path_in2", "path_in9"]
+    assert {path for path, _ in timing} == {"path_in3", "path_in4", "path_in5", "path_in6",
+                                            "path_in7", "path_in8"}
+
+
+def _rise_and_fall(library: Path, cell: str, pin: str) -> tuple[float, float]:
+    group = parse_liberty(library.read_text()).get_groups("cell", cell)[0]
+    entry = group.get_groups("pin", pin)[0]
+    return float(entry["fall_capacitance"]), float(entry["rise_capacitance"])
+
+
+@pytest.mark.parametrize("net, fanout, cell, pin", [("p6_n2", 8, "clkinvkapwr_2", "A"),
+                                                    ("p7_n2", 4, "inputisolatch_1", "D"),
+                                                    ("p8_n1", 8, "clkbufkapwr_8", "A")])
+def test_opensta_loads_a_net_with_every_side_load_from_the_spef(design, spef, tmp_path, net,
+                                                                 fanout, cell, pin):
+    script = tmp_path / "net.tcl"
+    script.write_text(f"read_liberty {LIBRARY}\nread_verilog {paths.STA / 'paths.v'}\n"
+                      f"link_design {design.module}\nread_spef {spef}\n"
+                      f"report_net -digits 6 {net}\n")
+    text = sta.run_sta(script)
+    loads = int(re.search(r"Number of loads: (\d+)", text).group(1))
+    low, high = (float(v) for v in re.search(r"Pin capacitance: ([\d.]+)-([\d.]+)",
+                                              text).groups())
+    wire = float(re.search(r"Wire capacitance: ([\d.]+)", text).group(1))
+    # the side loads copy the next stage, so the pins are fanout copies of one pin
+    fall, rise = _rise_and_fall(LIBRARY, f"sky130_fd_sc_hd__lpflow_{cell}", pin)
+    assert loads == fanout
+    assert low == pytest.approx(fanout * min(fall, rise), abs=2e-6)
+    assert high == pytest.approx(fanout * max(fall, rise), abs=2e-6)
+    assert wire == pytest.approx(design.wires[net].capacitance_ff * 1e-3, abs=2e-6)
 
 
 # ----------------------------------------------------------------------------

@@ -208,10 +208,11 @@ def command_check(args, kit):
     from .library import lib_folder
     folder = lib_folder(args.build, args.corner, args.lib)
     if args.name == "paths":
-        # the cells are those of the timed paths, not of --cells
+        # --cells names the cells built at the corner, whose paths must all be timed
         from .path_check import check_paths
+        built = [kit.cell_name(cell) for cell in read_cells(args.cells)]
         sys.exit(1 if checks.report(args.name, check_paths(args.corner, args.build, kit,
-                                                            folder)) else 0)
+                                                            folder, built=built)) else 0)
     if args.name == "synth":
         # the cells are those of the written library; any fault raises
         from .synth import check_synth

@@ -123,9 +123,10 @@ def _time_paths():
 
 
 def check_paths(corner: str, build: Path, kit, folder: Path, pool=None, time_paths=None,
-                sta_folder: Path = STA) -> list[str]:
+                sta_folder: Path = STA, built: list[str] | None = None) -> list[str]:
     """Every path that the corner's library can time, at each slew, load and input edge:
-    the STA arrival against the ngspice delay, within PATH_ERROR."""
+    the STA arrival against the ngspice delay, within PATH_ERROR. A path whose cells
+    all lie in built, the cells that the corner builds, must be timed."""
     build, folder = Path(build), Path(folder)
     library_path = folder / "chelm.lib"
     if not library_path.is_file():
@@ -141,13 +142,16 @@ def check_paths(corner: str, build: Path, kit, folder: Path, pool=None, time_pat
     directions = {cell: {pin: entry["direction"] for pin, entry in data["pins"].items()}
                   for cell, data in cells.items()}
     design = read_design(directions, sta_folder)
-    timed, left = [], []
+    timed, left, failures = [], [], []
     for path in design.paths:
-        lacking = sorted({stage.cell for stage in path.stages} - written)
-        if lacking:
-            left.append(f"{path.name} left out: {library_path} has no {', '.join(lacking)}")
-        else:
+        lacking = sorted(path.cells - written)
+        if not lacking:
             timed.append(path)
+        elif built is not None and path.cells <= set(built):
+            failures.append(f"{path.name} cannot be timed: the corner builds "
+                            f"{', '.join(lacking)}, but {library_path} does not hold it")
+        else:
+            left.append(f"{path.name} left out: {library_path} has no {', '.join(lacking)}")
     for line in left:
         print(line)
     if not timed:
@@ -158,7 +162,7 @@ def check_paths(corner: str, build: Path, kit, folder: Path, pool=None, time_pat
     spef = write_spef(design, work / "paths.spef")
     nets = read_spef(spef)
     netlists = {}
-    for cell in {stage.cell for path in timed for stage in path.stages}:
+    for cell in {cell for path in timed for cell in path.cells}:
         netlists[cell] = build / "netlists" / f"{cell}.spice"
         if not netlists[cell].is_file():
             raise PathCheckError(f"{netlists[cell]} is missing; run chelm discover {cell} "
@@ -171,7 +175,7 @@ def check_paths(corner: str, build: Path, kit, folder: Path, pool=None, time_pat
 
     # OpenSTA, a run for each slew and load
     names = [path.name for path in timed]
-    rows, failures = [], []
+    rows = []
     started = time.time()
     for slew in design.slews:
         for load in design.loads:

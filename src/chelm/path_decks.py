@@ -24,12 +24,13 @@ EDGES = ("rise", "fall")
 # fails by name rather than passing on a half-made edge.
 STAGE_SETTLE = 0.3
 LOAD_SETTLE  = 40.0
-# Longest transient a session may ask for, in s, and most copies in one circuit.
-# The cost of a circuit grows faster than its copies, because every copy steps at
-# the pace of the busiest: the 48 copies at tt took 506 core-s in one circuit, 217
-# at twelve a circuit and 137 at six.
+# Longest transient a session may ask for, in s, and most copies and cells in one
+# circuit. The cost of a circuit grows faster than its copies, because every copy
+# steps at the pace of the busiest: the 48 copies at tt took 506 core-s in one
+# circuit, 217 at twelve a circuit and 137 at six.
 STOP_BOUND   = 20e-9
 COPY_BOUND   = 6
+CELL_BOUND   = 36
 
 
 # ----------------------------------------------------------------------------
@@ -91,9 +92,32 @@ def _state(arc: dict, stage, skip: str | None = None) -> dict:
                     f"{arc['states']} of {stage.cell} {arc['related_pin']} to {arc['pin']}")
 
 
+def check_side_loads(path: TimedPath, cells: dict) -> None:
+    """Every side load has a unate arc whose state its ties give, so that it switches
+    with its net as the stage beside it does. A latch side load takes its data input
+    with the enable tied open; one on the enable would need a preset."""
+    for load in path.side_loads:
+        data = cells.get(load.cell)
+        if data is None:
+            raise PathError(f"{load.instance}: no discovery of {load.cell}")
+        if load.input_net == path.input_port:
+            raise PathError(f"{load.instance}: a side load on the input port {load.input_net} "
+                            "loads the ideal ramp alone, in both tools")
+        arc = _arc(data, load)
+        if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
+            raise PathError(f"{load.instance}: a side load needs a unate arc, not "
+                            f"{arc['timing_sense']} {arc.get('timing_type')}")
+        _state(arc, load)
+        latch = data.get("latch")
+        if latch and load.ties.get(latch["enable"]) != latch["enable_level"]:
+            raise PathError(f"{load.instance}: the enable {latch['enable']} of a latch side "
+                            "load must be tied open")
+
+
 def stage_edges(path: TimedPath, cells: dict, edge: str) -> list[StageEdge] | None:
     """Each stage's output edge for an input edge at the path's input, or None where a
     latch enable does not pass that edge (its closing edge holds the output)."""
+    check_side_loads(path, cells)
     found = []
     for stage in path.stages:
         data = cells.get(stage.cell)
@@ -223,8 +247,9 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
     wiring = Wiring(copy, nets)
     power = kit.power_ports
     lines, presets = [], []
-    for position, stage_edge in enumerate(copy.stages):
-        stage = stage_edge.stage
+    loaded = [(None, stage) for stage in copy.path.side_loads]
+    for position, (stage_edge, stage) in enumerate(
+            [(stage_edge, stage_edge.stage) for stage_edge in copy.stages] + loaded):
         nodes = {stage.input_pin: wiring.pin(stage.input_net, stage.instance, stage.input_pin),
                  stage.output_pin: wiring.pin(stage.output_net, stage.instance,
                                               stage.output_pin)}
@@ -233,7 +258,7 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
                                  f"{stage.instance}: port {port} of {stage.cell} is neither "
                                  "on the path, tied nor a supply"))
         lines.append(f"x{copy.index}_{stage.instance} {' '.join(mapping)} {stage.cell}")
-        if stage_edge.stored is not None:
+        if stage_edge is not None and stage_edge.stored is not None:
             latch = cells[stage.cell]["latch"]
             levels = latch["stored"][str(stage_edge.stored)]
             presets += [preset_line(f"{copy.index}_{position}_{k}",
@@ -243,8 +268,9 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
     if presets:
         lines.append(f"* {len(presets)} storage nets held until the presets are released")
         lines += presets
-    wires = [line for stage in copy.path.stages[:-1]
-             for line in wiring.elements(stage.output_net)]
+    wired = [stage.output_net for stage in copy.path.stages[:-1]]
+    wired += [load.output_net for load in copy.path.side_loads if load.output_net in nets]
+    wires = [line for net in wired for line in wiring.elements(net)]
 
     start, end = (0.0, vdd) if copy.input_edge == "rise" else (vdd, 0.0)
     return Template((DECKS / "path_copy.sp").read_text()).substitute(
@@ -271,11 +297,14 @@ class PathPlan:
 
 
 def group_copies(copies: list[PathCopy]) -> list[list[PathCopy]]:
-    """Copies by path, at most COPY_BOUND a group."""
+    """Copies by path, at most COPY_BOUND copies and CELL_BOUND cells a group, and at
+    least one copy."""
     groups = []
     for name in dict.fromkeys(copy.path.name for copy in copies):
         own = [copy for copy in copies if copy.path.name == name]
-        groups += [own[k:k + COPY_BOUND] for k in range(0, len(own), COPY_BOUND)]
+        size = len(own[0].path.stages) + len(own[0].path.side_loads)
+        count = max(1, min(COPY_BOUND, CELL_BOUND // size))
+        groups += [own[k:k + count] for k in range(0, len(own), count)]
     return groups
 
 
@@ -285,7 +314,7 @@ def path_session(name: str, design: Design, copies: list[PathCopy], cells: dict,
     long enough for the slowest of them."""
     corner = corner_of(corner_name)
     vdd = corner["vdd"]
-    used = sorted({stage.cell for copy in copies for stage in copy.path.stages})
+    used = sorted({cell for copy in copies for cell in copy.path.cells})
     for cell in used:
         if cell not in netlists:
             raise PathError(f"no netlist of {cell}")

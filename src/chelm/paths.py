@@ -31,10 +31,21 @@ class Stage:
 
 @dataclass
 class TimedPath:
+    """A chain from an input port to an output port, and the side loads on its nets:
+    instances on no path whose input pins load a net of the chain."""
     name: str
     input_port: str
     output_port: str
     stages: list
+    side_loads: list = field(default_factory=list)
+
+    @property
+    def nets(self) -> list[str]:
+        return [self.input_port] + [stage.output_net for stage in self.stages]
+
+    @property
+    def cells(self) -> set[str]:
+        return {stage.cell for stage in self.stages + self.side_loads}
 
 
 @dataclass
@@ -97,6 +108,37 @@ def read_wires(path: Path) -> dict[str, Wire]:
     return wires
 
 
+def _pattern(row: str) -> re.Pattern | None:
+    """A row's net as a pattern where it holds * or ?, which alone are wildcards."""
+    if not set(row) & {"*", "?"}:
+        return None
+    return re.compile("".join(".*" if c == "*" else "." if c == "?" else re.escape(c)
+                              for c in row) + "$")
+
+
+def expand_wires(rows: dict[str, Wire], inner: list[str], open_ends: list[str],
+                 where: Path) -> dict[str, Wire]:
+    """The wire of each net that a row names. A net between stages needs a row of its
+    own name, while a pattern row may give the outputs of side loads their load.
+    Every row must match a net, and no net may match two rows."""
+    wires, matched_by = {}, {}
+    for row, wire in rows.items():
+        pattern = _pattern(row)
+        if pattern is None:
+            found = [row] if row in inner or row in open_ends else []
+        else:
+            found = [net for net in open_ends if pattern.match(net)]
+        if not found:
+            kind = "no side load's output" if pattern else "no net between stages or side load"
+            raise PathError(f"{where}: {row} matches {kind}")
+        for net in found:
+            if net in matched_by:
+                raise PathError(f"{where}: net {net} matches both {matched_by[net]} and {row}")
+            matched_by[net] = row
+            wires[net] = wire
+    return wires
+
+
 def read_stimulus(path: Path) -> tuple[list[float], list[float]]:
     found = {}
     for where, *words in _rows(path):
@@ -138,7 +180,7 @@ def read_verilog(path: Path, directions: dict[str, dict[str, str]]) -> tuple[str
     outputs = [name for line in re.findall(r"\boutput\s+([^;]+);", body)
                for name in re.split(r"\s*,\s*", line.strip())]
 
-    stages, driven = [], {}
+    instances, driven = [], {}
     for cell, instance, connections in INSTANCE.findall(body):
         if cell in ("input", "output", "wire", "module"):
             continue
@@ -162,15 +204,23 @@ def read_verilog(path: Path, directions: dict[str, dict[str, str]]) -> tuple[str
         stage = Stage(instance, cell, ins[0], outs[0], signals[ins[0]], signals[outs[0]], ties)
         if stage.output_net in driven:
             raise PathError(f"{path}: net {stage.output_net} has two drivers")
+        if stage.output_net in inputs:
+            raise PathError(f"{path}: {instance} drives the input port {stage.output_net}")
         driven[stage.output_net] = stage
-        stages.append(stage)
+        instances.append(stage)
+
+    # An instance whose output no instance reads and no port takes is a side load
+    read = {stage.input_net for stage in instances}
+    side_loads = [stage for stage in instances
+                  if stage.output_net not in read and stage.output_net not in outputs]
+    stages = [stage for stage in instances if stage not in side_loads]
 
     paths, by_input = [], {}
     for stage in stages:
         if stage.input_net in by_input:
             raise PathError(f"{path}: net {stage.input_net} feeds both "
                             f"{by_input[stage.input_net].instance} and {stage.instance}; a "
-                            "path has no fanout")
+                            "net may feed one stage and any number of side loads")
         by_input[stage.input_net] = stage
     for port in inputs:
         chain, net = [], port
@@ -184,6 +234,12 @@ def read_verilog(path: Path, directions: dict[str, dict[str, str]]) -> tuple[str
     if used != {stage.instance for stage in stages}:
         raise PathError(f"{path}: instances {sorted({s.instance for s in stages} - used)} lie "
                         "on no path")
+    on_path = {net: chain for chain in paths for net in chain.nets}
+    for stage in side_loads:
+        if stage.input_net not in on_path:
+            raise PathError(f"{path}: side load {stage.instance} is on net {stage.input_net}, "
+                            "which lies on no path")
+        on_path[stage.input_net].side_loads.append(stage)
     return module.group(1), inputs, outputs, paths
 
 
@@ -192,12 +248,13 @@ def read_design(directions: dict[str, dict[str, str]], folder: Path = STA) -> De
     has a wire, and no other net has one."""
     folder = Path(folder)
     module, inputs, outputs, paths = read_verilog(folder / "paths.v", directions)
-    wires = read_wires(folder / "wires.csv")
-    inner = {stage.output_net for chain in paths for stage in chain.stages[:-1]}
-    if set(wires) != inner:
-        raise PathError(f"{folder / 'wires.csv'}: nets {sorted(inner - set(wires))} between "
-                        f"stages have no wire, and {sorted(set(wires) - inner)} are not "
-                        "between stages")
+    inner = [stage.output_net for chain in paths for stage in chain.stages[:-1]]
+    open_ends = [stage.output_net for chain in paths for stage in chain.side_loads]
+    wires = expand_wires(read_wires(folder / "wires.csv"), inner, open_ends,
+                         folder / "wires.csv")
+    lacking = [net for net in inner if net not in wires]
+    if lacking:
+        raise PathError(f"{folder / 'wires.csv'}: nets {lacking} between stages have no wire")
     slews, loads = read_stimulus(folder / "stimulus.csv")
     return Design(module, inputs, outputs, paths, wires, slews, loads)
 
@@ -236,20 +293,32 @@ def write_spef(design: Design, path: Path) -> Path:
              '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"', "*DIVIDER /",
              "*DELIMITER :", "*BUS_DELIMITER [ ]", "*T_UNIT 1 NS", "*C_UNIT 1 FF",
              "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", ""]
-    drivers = {stage.output_net: stage for chain in design.paths for stage in chain.stages}
-    loads = {stage.input_net: stage for chain in design.paths for stage in chain.stages}
+    drivers = {stage.output_net: stage for chain in design.paths
+               for stage in chain.stages + chain.side_loads}
+    loads = {}
+    for chain in design.paths:
+        for stage in chain.stages + chain.side_loads:
+            loads.setdefault(stage.input_net, []).append(stage)
     for net, wire in design.wires.items():
         capacitors, resistors = network(net, wire)
+        readers = loads.get(net, [])
+        if not readers and wire.kind == "lumped":
+            resistors = []
         # the total is that of the capacitors as printed, so that a reader summing
         # *CAP finds exactly *D_NET
         capacitors = [(node, float(f"{value:.9g}")) for node, value in capacitors]
         total = float(f"{sum(value for _, value in capacitors):.12g}")
-        driver, load = drivers[net], loads[net]
+        driver = drivers[net]
         lines += [f"*D_NET {net} {total:.12g}", "*CONN",
-                  f"*I {driver.instance}:{driver.output_pin} O",
-                  f"*I {load.instance}:{load.input_pin} I", "*CAP"]
-        named = {f"{net}:0": f"{driver.instance}:{driver.output_pin}",
-                 load_node(net, wire): f"{load.instance}:{load.input_pin}"}
+                  f"*I {driver.instance}:{driver.output_pin} O"]
+        lines += [f"*I {load.instance}:{load.input_pin} I" for load in readers]
+        lines.append("*CAP")
+        named = {f"{net}:0": f"{driver.instance}:{driver.output_pin}"}
+        if readers:
+            named[load_node(net, wire)] = f"{readers[0].instance}:{readers[0].input_pin}"
+        # further loads hang on the load node by a lumped wire's resistor each
+        resistors += [(load_node(net, wire), f"{load.instance}:{load.input_pin}", LUMPED_OHM)
+                      for load in readers[1:]]
         lines += [f"{k + 1} {named.get(node, node)} {value:.9g}"
                   for k, (node, value) in enumerate(capacitors)]
         if resistors:

@@ -123,7 +123,7 @@ def queries(design: Design, cells: dict) -> tuple[list[Query], list[str], list[s
     latch enable, and the paths left out for want of a cell."""
     found, open_latches, enable_ports, left_out = [], [], [], []
     for path in design.paths:
-        if any(stage.cell not in cells for stage in path.stages):
+        if any(cell not in cells for cell in path.cells):
             left_out.append(path.name)
             continue
         latched = False
@@ -155,18 +155,19 @@ def queries(design: Design, cells: dict) -> tuple[list[Query], list[str], list[s
 # Netlist and SPEF of the paths kept
 # ----------------------------------------------------------------------------
 def write_verilog(design: Design, kept: list[str], path: Path) -> Path:
-    """The chains of the kept paths alone, so that no instance of a cell the library
-    lacks becomes a black box."""
+    """The chains of the kept paths and their side loads alone, so that no instance of
+    a cell the library lacks becomes a black box."""
     chains = [chain for chain in design.paths if chain.name in kept]
     inputs = [chain.input_port for chain in chains]
     outputs = [chain.output_port for chain in chains]
     wires = [stage.output_net for chain in chains for stage in chain.stages[:-1]]
+    wires += [load.output_net for chain in chains for load in chain.side_loads]
     lines = [f"module {design.module} ({', '.join(inputs + outputs)});",
              f"  input  {', '.join(inputs)};", f"  output {', '.join(outputs)};"]
     if wires:
         lines.append(f"  wire   {', '.join(wires)};")
     for chain in chains:
-        for stage in chain.stages:
+        for stage in chain.stages + chain.side_loads:
             pins = {stage.input_pin: stage.input_net, stage.output_pin: stage.output_net}
             pins.update({pin: f"1'b{level}" for pin, level in stage.ties.items()})
             connections = ", ".join(f".{pin}({net})" for pin, net in pins.items())
@@ -356,7 +357,7 @@ def time_paths(design: Design, library: Path, spef: Path, slew: float, load: flo
     if left_out:
         kept = [chain.name for chain in design.paths if chain.name not in left_out]
         nets = {stage.output_net for chain in design.paths if chain.name in kept
-                for stage in chain.stages}
+                for stage in chain.stages + chain.side_loads}
         verilog = write_verilog(design, kept, work / "paths.v")
         spef = filter_spef(spef, nets, work / "paths.spef")
     common = dict(design=design, library=library, verilog=verilog, slew=slew, load=load,
