@@ -122,13 +122,13 @@ def test_direct_deck_bad_levels_fail(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# Rise and fall capacitance: the charge over each ramp
+# Rise and fall capacitance: the charge of each edge until the outputs settle
 # ----------------------------------------------------------------------------
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
 HAND = Path(__file__).parent / "cases" / "capacitance"
 VDD = 1.8
-# an index slew of the kit grid at which rise and fall of A differ by about a fifth
-SLOWER = 0.0531329
+# the largest index slew of the kit grid at tt
+SLOWEST = 1.5
 LATCH = {"cell": "latch", "inputs": ["D", "SLEEP_B"], "outputs": ["Q"],
          "latch": {"enable": "SLEEP_B", "enable_level": 1, "state_pin": "Q"},
          "arcs": [{"pin": "Q", "related_pin": "SLEEP_B", "states": [{"D": 0, "Q": 1},
@@ -147,9 +147,10 @@ def test_the_charge_state_is_the_first_sensitising_one():
         charge_state(dict(LATCH, leakage_states=[]), "D")
 
 
-def charge_values(index, first, second, high=1.8, low=0.0):
+def charge_values(index, first, second, high=1.8, low=0.0, ends=(0.0, 1.8)):
     return {f"{index}_first": first, f"{index}_second": second,
-            f"{index}_x_high": high, f"{index}_x_low": low}
+            f"{index}_x_high": high, f"{index}_x_low": low,
+            f"{index}_x_first_end": ends[0], f"{index}_x_second_end": ends[1]}
 
 
 @pytest.mark.parametrize("start, first, second", [(0, -1.8e-15, 1.62e-15),
@@ -168,11 +169,23 @@ def test_each_edge_takes_its_own_ramp_in_either_order(start, first, second):
     ({"q0_first": -1.8e-15, "q0_x_high": 1.8, "q0_x_low": 0.0}, "q0_second is None"),
     (charge_values("q0", -1.8e-15, 1.62e-15, high=CHARGE_SWING * VDD - 1e-3),
      "no output swings 90%"),
+    (charge_values("q0", -1.8e-15, 1.62e-15, ends=(0.0091, 1.8)), "first end of its window"),
+    (charge_values("q0", -1.8e-15, 1.62e-15, ends=(0.0, 1.7909)), "second end of its window"),
+    (charge_values("q0", -1.8e-15, 1.62e-15, ends=(0.9, 1.8)), "has not settled"),
+    ({k: v for k, v in charge_values("q0", -1.8e-15, 1.62e-15).items()
+      if k != "q0_x_second_end"}, "q0_x_second_end is None"),
 ])
 def test_a_garbled_or_wrong_charge_run_fails(values, message):
     copy = ChargeCopy("q0", "A", {}, True, 0, 0.01, {"X": 0.0005}, 167)
     with pytest.raises(CapacitanceError, match=message):
         charge_result(copy, ["X"], values, VDD, "copy")
+
+
+@pytest.mark.parametrize("ends", [(0.0089, 1.8), (1.8, 0.0), (1.7911, 0.0089)])
+def test_an_output_just_within_its_settle_band_passes(ends):
+    copy = ChargeCopy("q0", "A", {}, True, 0, 0.01, {"X": 0.0005}, 167)
+    values = charge_values("q0", -1.8e-15, 1.62e-15, ends=ends)
+    assert charge_result(copy, ["X"], values, VDD, "copy")["rise"] == pytest.approx(1.0e-3)
 
 
 def test_a_quiet_output_passes_where_no_arc_is_claimed():
@@ -247,19 +260,24 @@ def test_rise_and_fall_each_against_their_own_hand_deck(tmp_path):
     written = charge_copies(data, liberty)
     assert [(copy.pin, copy.slew, copy.loads) for copy in written] == [
         ("A", 0.01, {"X": 0.0005}), ("SLEEP", 0.01, {"X": 0.0005})]
-    ramp = round(ramp_seconds(SLOWER, liberty.header) / 1e-13)
-    slower = ChargeCopy("q2", "A", {"SLEEP": 0}, True, 0, SLOWER, {"X": 0.0005}, ramp)
-    session = charge_session(data, written + [slower], CORNER, kit)
+    ramp = round(ramp_seconds(SLOWEST, liberty.header) / 1e-13)
+    slowest = ChargeCopy("q2", "A", {"SLEEP": 0}, True, 0, SLOWEST, {"X": 0.0005}, ramp)
+    session = charge_session(data, written + [slowest], CORNER, kit)
     pool = Pool(tmp_path, kit, CORNER, jobs=1, progress=Progress(open("/dev/null", "w")))
     values = pool.run([session])[session.runs[0].name]["values"]
-    found = charge_result(slower, ["X"], values, VDD, "slower copy")
+    found = charge_result(written[0], ["X"], values, VDD, "written copy")
 
-    rise = -hand_run(tmp_path, "inputiso1p_a_rise", data["netlist"])["q_rise"] / VDD * 1e12
-    fall = hand_run(tmp_path, "inputiso1p_a_fall", data["netlist"])["q_fall"] / VDD * 1e12
-    # the two differ by a fifth, so a swap or a factor of 2 is far outside 2%
-    assert rise > 1.1 * fall
-    assert found["rise"] == pytest.approx(rise, rel=0.02)
-    assert found["fall"] == pytest.approx(fall, rel=0.02)
-    # at the written slew the edges differ by under a tenth
-    first = charge_result(written[0], ["X"], values, VDD, "written copy")
-    assert 1.0 < first["rise"] / first["fall"] < 1.1
+    rise = hand_run(tmp_path, "inputiso1p_a_rise", data["netlist"])
+    fall = hand_run(tmp_path, "inputiso1p_a_fall", data["netlist"])
+    assert found["rise"] == pytest.approx(-rise["q_rise"] / VDD * 1e12, rel=0.02)
+    assert found["fall"] == pytest.approx(fall["q_fall"] / VDD * 1e12, rel=0.02)
+    # the charge after the ramp is a tenth or more of the whole, so a window that
+    # stops at the ramp's end is far outside 2%
+    assert found["rise"] > 1.1 * -rise["q_ramp"] / VDD * 1e12
+    assert found["fall"] > 1.1 * fall["q_ramp"] / VDD * 1e12
+    # the settled charge is that of the end states, so the largest index slew gives it
+    # too, and rise and fall are one charge
+    largest = charge_result(slowest, ["X"], values, VDD, "slowest copy")
+    assert largest["rise"] == pytest.approx(found["rise"], rel=0.01)
+    assert largest["fall"] == pytest.approx(found["fall"], rel=0.01)
+    assert found["rise"] == pytest.approx(found["fall"], rel=0.01)

@@ -12,7 +12,8 @@ from .kit import POWER_PORTS, Kit, KitLiberty, corner_of, subckt_ports
 from .netlist import read_subckt
 from .pin_energy import pin_slews, start_level
 from .spice import Pool, Run, Session, include_path, write_atomic
-from .spice.arc import PRESET_RELEASE_TEXT, STEPS, port_nodes, preset_text, ramp_seconds
+from .spice.arc import (PRESET_RELEASE_TEXT, SETTLED, STEPS, port_nodes, preset_text,
+                        ramp_seconds)
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -141,7 +142,7 @@ def direct_result(values: dict) -> dict:
 # Rise and fall capacitance, measured in chelm sample
 # ----------------------------------------------------------------------------
 # Deck timing in ticks of 0.1 ps, which the maximum step of STEPS is kept off: the
-# pin's first edge, the settle before its second edge, and the tail after it
+# pin's first edge, the settle after each edge, and the tail after the last
 CHARGE_TICK   = 1e-13
 CHARGE_START  = 1000     # 100 ps
 CHARGE_SETTLE = 20000    # 2 ns
@@ -193,10 +194,13 @@ class ChargeCopy:
     def text(self) -> str:
         return " ".join(f"{name}={level}" for name, level in self.state.items()) or "-"
 
-    def times(self) -> tuple[int, int, int, int]:
+    def times(self) -> tuple[int, int, int, int, int]:
+        """Ticks at which the first ramp starts and ends, the second starts and ends,
+        and the second edge has settled."""
         t2 = CHARGE_START + self.ramp
         t3 = t2 + CHARGE_SETTLE
-        return CHARGE_START, t2, t3, t3 + self.ramp
+        t4 = t3 + self.ramp
+        return CHARGE_START, t2, t3, t4, t4 + CHARGE_SETTLE
 
 
 def charge_copies(data: dict, liberty) -> list[ChargeCopy]:
@@ -232,7 +236,7 @@ def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: 
                  **{output: f"{copy.index}_{output}".lower() for output in data["outputs"]}}
         mapping = port_nodes(ports, nodes, power, copy.state, lambda port: CapacitanceError(
             f"{cell} port {port} is neither a supply, an input with a level nor an output"))
-        t1, t2, t3, t4 = copy.times()
+        t1, t2, t3, t4, _ = copy.times()
         start, end = (vdd, 0.0) if copy.start else (0.0, vdd)
         loads = [f"cload{copy.index}_{output} {copy.index}_{output} 0 {load * 1e-12:g}".lower()
                  for output, load in copy.loads.items()]
@@ -250,22 +254,25 @@ def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: 
         section=kit.section(corner_name), temp=settings["temp"], netlist=include_path(netlist),
         vdd=vdd, copies="\n".join(blocks))
 
-    stop = max(copy.times()[3] for copy in copies) + CHARGE_TAIL
+    stop = max(copy.times()[4] for copy in copies) + CHARGE_TAIL
     stop = -(-stop // 100) * 100
     step = f"{STEPS.max_step:.4g}"
     lines = [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"]
     measures, described = [], {}
     for copy in copies:
-        t1, t2, t3, t4 = copy.times()
+        t1, _, t3, _, t5 = copy.times()
         lines += Template((DECKS / "pincap_charge.sp").read_text()).substitute(
-            prefix=copy.index, source=f"vin{copy.index}", t1=_ticks(t1), t2=_ticks(t2),
-            t3=_ticks(t3), t4=_ticks(t4)).splitlines()
+            prefix=copy.index, source=f"vin{copy.index}", t1=_ticks(t1), t3=_ticks(t3),
+            t5=_ticks(t5)).splitlines()
         measures += [f"{copy.index}_first", f"{copy.index}_second"]
         for output in data["outputs"]:
             node = f"{copy.index}_{output}".lower()
             lines += [f"meas tran {node}_high max v({node})",
-                      f"meas tran {node}_low min v({node})"]
-            measures += [f"{node}_high", f"{node}_low"]
+                      f"meas tran {node}_low min v({node})",
+                      f"meas tran {node}_first_end find v({node}) at={_ticks(t3)}",
+                      f"meas tran {node}_second_end find v({node}) at={_ticks(t5)}"]
+            measures += [f"{node}_{name}" for name in ("high", "low", "first_end",
+                                                       "second_end")]
         described[copy.index] = f"copy of {copy.pin} with {copy.text()}"
     name = f"pincap-{cell}-{corner_name}"
     run = Run(name, lines, f"{cell} pin charge at {corner_name}", "pin_capacitance",
@@ -283,8 +290,9 @@ def _measured(values: dict, name: str, where: str) -> float:
 def charge_result(copy: ChargeCopy, outputs: list[str], values: dict, vdd: float,
                   where: str) -> dict:
     """Rise and fall capacitance of a copy in pF: the charge its pin source delivers
-    over each ramp, over vdd. A rising pin draws charge from the source, whose current
-    is then negative, and a falling pin returns it."""
+    from the start of each ramp until the outputs have settled, over vdd. A rising pin
+    draws charge from the source, whose current is then negative, and a falling pin
+    returns it."""
     first, second = (_measured(values, f"{copy.index}_{part}", where)
                      for part in ("first", "second"))
     edges = {"rise": -first, "fall": second} if copy.start == 0 else \
@@ -303,6 +311,16 @@ def charge_result(copy: ChargeCopy, outputs: list[str], values: dict, vdd: float
         raise CapacitanceError(f"{where}: no output swings {CHARGE_SWING:.0%} of vdd "
                                f"({max(swings.values()):.4g} V), so the state does not "
                                "sensitise the pin")
+    # the Miller charge of an output still moving would be cut off by the window
+    for output in outputs:
+        node = f"{copy.index}_{output}".lower()
+        for end in ("first_end", "second_end"):
+            level = _measured(values, f"{node}_{end}", where)
+            if not min(abs(level), abs(vdd - level)) <= SETTLED * vdd:
+                raise CapacitanceError(f"{where}: {output} is at {level:.4g} V at the "
+                                       f"{end.replace('_', ' ')} of its window, not within "
+                                       f"{SETTLED:.1%} of a rail, so its edge has not "
+                                       "settled")
     return {**found, "swing": swings}
 
 
@@ -316,8 +334,8 @@ def sample_pin_capacitance(cells: list[dict], corner_name: str, build: Path, kit
     plans = [(data, charge_copies(data, liberty)) for data in cells]
     sessions = [charge_session(data, copies, corner_name, kit) for data, copies in plans]
     results = pool.run(sessions)
-    lines = [f"input pin capacitance at {corner_name} in fF, charge over the ramp at the "
-             "fastest index slew (rise, fall):"]
+    lines = [f"input pin capacitance at {corner_name} in fF, charge from the ramp at the "
+             "fastest index slew until the outputs settle (rise, fall):"]
     for (data, copies), session in zip(plans, sessions):
         run = session.runs[0]
         values = results[run.name]["values"]

@@ -1,2 +1,2 @@
-meas tran ${prefix}_first integ i($source) from=$t1 to=$t2
-meas tran ${prefix}_second integ i($source) from=$t3 to=$t4
+meas tran ${prefix}_first integ i($source) from=$t1 to=$t3
+meas tran ${prefix}_second integ i($source) from=$t3 to=$t5
