@@ -1024,13 +1024,13 @@ run or pending row that covers each.
      - major
      - rise and fall capacitance depend on window, slew, state and load, and a
        5% test cannot catch swapped edges.
-     - The charge over the input ramp at the smallest index slew, in the pin's
-       first sensitising state, at the smallest index load, one session a cell in
-       ``chelm sample``. capacitance stays the model.
-     - ``test_rise_and_fall_each_against_their_own_hand_deck`` (22% apart, each
-       within 2% of its own deck). At the written slew the two differ by under
-       10%, and the written values leave out the charge after the ramp
-       (``lowpower:capacitance-window``).
+     - The charge from the start of the ramp at the smallest index slew until
+       the outputs settle, in the pin's first sensitising state, at the smallest
+       index load, one session a cell in ``chelm sample``. capacitance stays the
+       model. Section 9 gives the change from the ramp window.
+     - ``test_rise_and_fall_each_against_their_own_hand_deck`` (each edge within
+       2% of its own deck and above the ramp-only charge by more than a tenth,
+       the largest index slew within 1%).
    * - P10
      - minor
      - Pull-ups on two rails give ``!VPWR+!KAPWR``, which is wrong.
@@ -1053,3 +1053,122 @@ run or pending row that covers each.
      - Not built. Rail kinds stay those of discovery's pg table until the kit
        description names them.
      - Pending rows ``lowpower:rail-kinds`` and ``phase2:sg13g2``.
+
+
+9. Review of the fanout paths
+=============================
+
+The plan for nets of fanout 4 and 8 in the timed paths, and for a rise and fall
+capacitance that counts the charge after the input ramp, was worked through by a
+design review before it was built. The fault that led to it is given in the
+following row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - fault
+     - what was seen
+   * - ramp window
+     - rise_capacitance and fall_capacitance over a 16.7 ps ramp left out the
+       later Miller charge, and nets of fanout 4 and 8 timed 10% to 15% fast in
+       OpenSTA at every corner, while the fanout-1 paths passed.
+
+The findings are listed in the following table with the fix taken and the test,
+run or note that covers each. The runs are the builds of 737c801 (doc/paths.rst,
+section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - fatal
+     - The settled charge gives rise and fall one value, though a falling pin
+       loads its driver less than a rising one, so a fanout net of falling pins
+       would time slow.
+     - Kept the settled charge. Matched by delay, a falling pin loads as 0.69 to
+       0.86 times it and a rising pin as 0.78 to 1.25 times, but a falling pin's
+       slew needs 1.14 to 1.25 times, so no one value of an edge serves both
+       (``doc/pin_charge_study.py``). rise_capacitance_range is not written.
+     - Paths 7 and 8, whose fanout nets all make one edge: falling pins −0.49% to
+       +7.76%, rising pins −5.90% to +0.87% (bound 10%).
+   * - R2
+     - major
+     - A path mixes pin edges, so the path gate cannot see a per-edge load error.
+     - Paths 7 and 8 switch every fanout net the same way for each input edge.
+       Per-stage arrivals are not compared.
+     - As R1.
+   * - R3
+     - major
+     - Four- and five-stage fanout-8 chains cost about 450 ngspice core-seconds
+       at tt, over the CI budget.
+     - Chains of three or four stages, two copies a session (at most 36 cells).
+     - ``test_circuits_hold_at_most_six_copies_and_thirty_six_cells``; path runs
+       583.9, 292.3 and 201.2 core-seconds at tt, ff and ss.
+   * - R4
+     - major
+     - The fanout nets never see the fast or slow end of the slew grid.
+     - Path 8's clkbufkapwr_8 drives eight inputiso1p_1 pins (fast), path 9's
+       inputiso0n_1 drives four SLEEP pins of isobufsrc_4 behind a π wire (slow).
+     - Paths 8 and 9 at tt.
+   * - R5
+     - major
+     - Pins whose capacitance changes are never loaded at fanout, the latch's
+       among them at ff and ss.
+     - Latch side loads on D with the enable tied open. SLEEP_B of the latch and
+       of inputiso0n_1 are not loaded at fanout, because a side load on an enable
+       needs a preset and one on an input port is refused.
+     - Path 7 (D of inputisolatch_1 at fanout 4, every corner), path 9 (A of
+       inputiso0n_1 and SLEEP of inputiso1p_1).
+   * - R6
+     - major
+     - A fanout path whose cell the library lacks drops out of the gate silently.
+     - ``check paths --cells``: a path whose cells the corner builds must be
+       timed.
+     - ``test_a_path_whose_cells_the_corner_builds_must_be_timed``.
+   * - R7
+     - major
+     - Fanout never meets a π or ladder wire.
+     - p7_n2 and p9_n1 are π wires and p8_n2 a three-section ladder, with every
+       side load at the far end.
+     - ``test_the_spef_lists_every_side_load_and_each_open_end_its_driver_alone``;
+       paths 7 to 9.
+   * - R8
+     - minor
+     - OpenSTA loads each edge with rise or fall capacitance, so capacitance is
+       not used, and a scalar gives hold the same value as setup.
+     - capacitance stays the device model, compared with a direct run. Ranges are
+       not written.
+     - ``chelm check capacitance``.
+   * - R9
+     - minor
+     - Two slews that agree by construction test only the window, and inner nodes
+       are not checked as settled.
+     - The smallest slew is written and the largest is a test. Only outputs are
+       checked.
+     - ``test_rise_and_fall_each_against_their_own_hand_deck``; chelm low-power
+       attributes, section 8.
+   * - R10
+     - minor
+     - A side load on an input port loads an ideal ramp in both tools.
+     - Refused.
+     - ``test_a_side_load_that_cannot_switch_with_its_net_fails``.
+   * - R11
+     - minor
+     - A pattern row can give a net between stages its wire, and brackets act as a
+       character class.
+     - A pattern (* and ? only) matches side-load outputs alone.
+     - ``test_a_wire_row_that_matches_no_net_or_a_net_twice_fails``.
+   * - R12
+     - minor
+     - Port nets carry no SPEF, so a library with default_wire_load would add a
+       wire there that ngspice lacks.
+     - Not built. The written libraries carry no wire load.
+     - None.
+

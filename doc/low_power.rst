@@ -150,8 +150,13 @@ transition reaches default_max_transition (README), so the two agree.
 -----------------------------
 
 ``rise_capacitance`` and ``fall_capacitance`` are the charge that the pin's
-source delivers during its input ramp, divided by vdd. The charge after the ramp
-ends is not counted. The conditions are fixed as the following table gives them.
+source delivers from the start of its input ramp until every output of the cell
+has settled, divided by vdd. The Miller charge that a switching output draws
+through the pin after a fast ramp is therefore counted, as a driver in a path
+delivers it. Because the settled charge is that of the end states alone (the
+model cards carry no gate current), it is the same at every slew of the index
+grid, and rise and fall agree. The conditions are fixed as the following table
+gives them.
 
 .. list-table::
    :header-rows: 1
@@ -168,13 +173,17 @@ ends is not counted. The conditions are fixed as the following table gives them.
      - the smallest index load of its arcs (0.5 fF)
    * - sequence
      - first edge at 100 ps, second edge 2 ns after the first ramp ends
+   * - windows
+     - from the start of each ramp to 2 ns after its end, where every output must
+       lie within 0.5% of vdd of a rail
    * - run
      - one session a cell in ``chelm sample``, every input pin a copy in one transient
    * - record
      - ``build/CORNER/samples/CELL.pin_capacitance.json``
 
-The output of each copy must swing 90% of vdd in a sensitising state, and a
-charge of the wrong sign, a missing or garbled measure fail the run. A latch
+The output of each copy must swing 90% of vdd in a sensitising state, and an
+output short of its rail at the end of a window, a charge of the wrong sign, a
+missing or garbled measure fail the run. A latch
 whose state holds a stored value is preset as in the toggle check.
 
 3. Proof runs
@@ -411,79 +420,173 @@ table in fF, with the model ``capacitance`` beside it.
    * - lpflow_clkinvkapwr_2
      - A
      - 4.4952
-     - 3.9360, 3.6753
-     - 4.1442, 3.8525
-     - 3.6516, 3.4921
+     - 4.4952, 4.4950
+     - 4.5651, 4.5650
+     - 4.3986, 4.3959
    * - lpflow_inputiso1p_1
      - A
      - 1.0901
-     - 0.9074, 0.8270
+     - 1.0902, 1.0902
      -
      -
    * - lpflow_inputiso1p_1
      - SLEEP
      - 1.0901
-     - 0.9075, 0.8864
+     - 1.0770, 1.0770
      -
      -
    * - lpflow_inputiso0n_1
      - A
      - 1.0901
-     - 0.8355, 0.8807
+     - 1.0902, 1.0902
      -
      -
    * - lpflow_inputiso0n_1
      - SLEEP_B
      - 1.0901
-     - 0.9558, 0.8871
+     - 1.0720, 1.0525
      -
      -
    * - lpflow_isobufsrc_4
      - A
      - 2.0564
-     - 1.7444, 1.6834
-     - 1.7847, 1.7364
-     - 1.6998, 1.6348
+     - 2.0564, 2.0564
+     - 2.0963, 2.0964
+     - 2.0049, 2.0051
    * - lpflow_isobufsrc_4
      - SLEEP
      - 8.2255
-     - 7.0602, 6.6314
-     - 7.3823, 6.8344
-     - 6.7460, 6.3977
+     - 8.1022, 8.1023
+     - 8.2605, 8.2605
+     - 7.8979, 7.8995
    * - lpflow_clkbufkapwr_8
      - A
      - 3.4173
-     - 2.9489, 2.7956
+     - 3.4173, 3.4173
      -
      -
    * - lpflow_inputisolatch_1
      - D
      - 1.3311
-     - 1.1849, 1.0863
-     - 1.2279, 1.1226
-     - 1.1057, 1.0428
+     - 1.2940, 1.2746
+     - 1.3307, 1.3151
+     - 1.2492, 1.2232
    * - lpflow_inputisolatch_1
      - SLEEP_B
      - 1.2353
-     - 1.0447, 1.0038
-     - 1.0920, 1.0378
-     - 0.9953, 0.9652
+     - 1.2354, 1.2354
+     - 1.2716, 1.2717
+     - 1.1903, 1.1906
 
-Rise and fall differ by 2.4% to 9.7% at the written point, so a swap there would
-move a value by less than 10%. The measurement is therefore compared with two
-hand-written decks (``tests/cases/capacitance/``) on A of lpflow_inputiso1p_1 at the
-index slew 0.0531329 ns, where rise is 1.0365 fF and fall 0.8465 fF in the
-product's run and 1.0364 fF and 0.8467 fF in the hand decks
-(``test_rise_and_fall_each_against_their_own_hand_deck``, bound 2%).
+Rise and fall agree within 2.2%, and each value at tt_025C_1v80 lies within 4.3%
+of the model capacitance beside it, which ``chelm check capacitance`` compares
+with its own settled-charge run. Because a swap of the two could not be seen, the
+measurement is compared with two hand-written decks (``tests/cases/capacitance/``)
+on A of lpflow_inputiso1p_1 at the written slew, which give 1.0902 fF for each edge
+against 1.0902 fF for each in the product's run. Over the ramp alone the same decks
+give 0.9073 fF and 0.8270 fF, so the charge after a 16.7 ps ramp is 17% of the
+rising edge's and 24% of the falling edge's. The test
+(``test_rise_and_fall_each_against_their_own_hand_deck``) holds the product within
+2% of the decks, more than a tenth above the ramp-only charge, and the largest
+index slew (1.5 ns) within 1% of the written one.
 
-The written values at tt_025C_1v80 are 11% to 24% under the model capacitance,
-which agrees with the settled charge of ``chelm check capacitance`` within 4.3% on
-the first input of each cell. The charge that the Miller coupling of the switching output adds
-after a 16.7 ps ramp is not counted. OpenSTA loads a driver with these values, and
-the worst error of the timed paths (doc/paths.rst, bound 10%) moved from -3.14% in
-the build of 27fcff3 to -4.83% at tt_025C_1v80, from +2.94% to -3.77% at
-ff_n40C_1v95 and from +2.32% to -5.65% at ss_100C_1v60. The row
-``lowpower:capacitance-window`` of the pending list keeps this open.
+The settled charge is one value for both edges and every slew, while a driver
+sees a load that depends on both. ``doc/pin_charge_study.py`` drives six pins at
+tt_025C_1v80 from a step through a resistor chosen for a pin slew of about
+0.015, 0.06, 0.25 or 1 ns, and finds the linear capacitance that gives the same
+50% time. The following table gives that capacitance over the settled charge, from
+its run on the build of 737c801 (261 ngspice core-seconds).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 15 15
+
+   * - Pin
+     - Edge
+     - 0.015 ns
+     - 0.06 ns
+     - 0.25 ns
+     - 1 ns
+   * - clkinvkapwr_2 A
+     - rise
+     - 0.820
+     - 0.996
+     - 1.107
+     - 1.249
+   * - clkinvkapwr_2 A
+     - fall
+     - 0.688
+     - 0.729
+     - 0.747
+     - 0.757
+   * - clkbufkapwr_8 A
+     - rise
+     - 0.951
+     - 0.969
+     - 1.007
+     - 1.060
+   * - clkbufkapwr_8 A
+     - fall
+     - 0.758
+     - 0.767
+     - 0.773
+     - 0.779
+   * - isobufsrc_4 SLEEP
+     - rise
+     - 0.848
+     - 0.918
+     - 1.009
+     - 1.209
+   * - isobufsrc_4 SLEEP
+     - fall
+     - 0.774
+     - 0.801
+     - 0.811
+     - 0.828
+   * - isobufsrc_4 A
+     - rise
+     - 0.906
+     - 0.921
+     - 0.959
+     - 1.017
+   * - isobufsrc_4 A
+     - fall
+     - 0.788
+     - 0.800
+     - 0.808
+     - 0.813
+   * - inputiso1p_1 A
+     - rise
+     - 0.784
+     - 0.835
+     - 0.928
+     - 1.047
+   * - inputiso1p_1 A
+     - fall
+     - 0.788
+     - 0.820
+     - 0.839
+     - 0.846
+   * - inputisolatch_1 D
+     - rise
+     - 0.856
+     - 0.944
+     - 1.046
+     - 1.082
+   * - inputisolatch_1 D
+     - fall
+     - 0.818
+     - 0.829
+     - 0.840
+     - 0.863
+
+A falling pin loads its driver's delay as 0.69 to 0.86 times its settled charge,
+because most of the Miller charge arrives after the pin has passed 50%. A rising
+pin's load grows with slew, from 0.78 to 0.95 times at 0.015 ns to 1.02 to 1.25
+times at 1 ns. The same late charge stretches a falling pin's 20% to 80% time at
+1 ns to that of 1.14 to 1.25 times the settled charge, so no one value of an edge
+gives both the delay and the slew of its driver. With the settled charge the
+fanout paths lie within −5.90% and +7.76% (chelm timed paths, section 5).
 
 5. Attributes per cell
 ======================
@@ -586,9 +689,9 @@ commit 944a490, ``chelm check lowpower`` took 26.6 s at tt_025C_1v80 (six cells,
 20.0 ngspice core-seconds), 17.4 s at ff_n40C_1v95 and 18.7 s at ss_100C_1v60
 (three cells, 11.6 and 13.7 core-seconds), run with ``taskset -c 2,3`` and
 ``CHELM_JOBS=2`` while other work used the other cores. A rerun from the cache
-takes about 7 s, mostly Python imports. The capacitance sessions of ``chelm
-sample`` add 50.8 ngspice core-seconds at tt_025C_1v80 and 25.0 and 24.3 at
-ff_n40C_1v95 and ss_100C_1v60, shared over the pool's workers.
+takes about 7 s, mostly Python imports. In the builds of 737c801 the capacitance
+sessions of ``chelm sample`` took 25.4 ngspice core-seconds at tt_025C_1v80 and
+12.5 and 13.9 at ff_n40C_1v95 and ss_100C_1v60, shared over the pool's workers.
 
 8. Limits
 =========
@@ -597,5 +700,5 @@ The clamp proof cannot tell which of two clamping inputs is the enable, because
 the declaration decides it (section 2.4). Pin-level always_on is not derived.
 Rail kinds come from discovery's own pg table (VPWR, KAPWR, VGND, VPB, VNB), not
 from a kit description, so a kit with other supply names such as VDD and VSS
-needs that description first (``lowpower:rail-kinds``, phase 2). The written rise
-and fall capacitance leave out the charge after the input ramp (section 4).
+needs that description first (``lowpower:rail-kinds``, phase 2). The settle check
+of the pin charge reads the outputs alone, not the inner nodes of a cell.

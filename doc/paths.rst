@@ -143,11 +143,14 @@ outside the list is named and left out.
 5. Results
 ==========
 
-The figures below come from the CI run on commit 511bfc3 (a clean clone,
-``taskset -c 0,1``, ``CHELM_JOBS=2``), whose ``chelm check paths`` printed every
-path, slew, load and edge. The following table gives the worst error and the
-slowest path of each corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the
-corner sample only, so paths 1 to 3 are left out there for want of their cells.
+The figures below come from builds of commit 737c801 with ``make lib`` and ``make
+check report`` at each corner (tt_025C_1v80 on four cores, ff_n40C_1v95 and
+ss_100C_1v60 on two), whose ``chelm check paths`` printed every path, slew, load
+and edge. The following table gives the worst error and the slowest path of each
+corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the corner sample only, so
+paths 1 to 3, 8 and 9 are left out there for want of their cells. The
+core-seconds count every path session, those of paths 1 to 5 taken from the
+cache of an earlier run of the same decks on the same machine.
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +161,17 @@ corner sample only, so paths 1 to 3 are left out there for want of their cells.
      - Slowest path, STA and ngspice
      - ngspice core-seconds
    * - tt_025C_1v80
-     - −4.83%, path_in1 fall, 0.015 ns, 0.001 pF
-     - path_in1 fall at 1.2 ns and 0.1 pF, 1.5256 ns and 1.5521 ns
-     - 244.5
+     - +7.76%, path_in8 rise, 1.2 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6764 ns and 1.6596 ns
+     - 583.9
    * - ff_n40C_1v95
-     - −3.77%, path_in4 fall, 0.015 ns, 0.001 pF
-     - path_in4 fall at 1.2 ns and 0.1 pF, 0.8862 ns and 0.8997 ns
-     - 102.8
+     - +6.57%, path_in7 rise, 1.2 ns, 0.001 pF
+     - path_in6 fall at 1.2 ns and 0.1 pF, 0.9115 ns and 0.9295 ns
+     - 292.3
    * - ss_100C_1v60
-     - −5.65%, path_in4 fall, 0.015 ns, 0.001 pF
-     - path_in4 fall at 1.2 ns and 0.1 pF, 1.6752 ns and 1.7084 ns
-     - 103.3
+     - +5.22%, path_in7 rise, 1.2 ns, 0.001 pF
+     - path_in6 rise at 1.2 ns and 0.1 pF, 1.8396 ns and 1.8555 ns
+     - 201.2
 
 The following table gives every path at tt_025C_1v80 at the middle slew
 (0.12 ns), delays in ns.
@@ -185,60 +188,105 @@ The following table gives every path at tt_025C_1v80 at the middle slew
    * - path_in1
      - rise
      - 0.001 / 0.1
-     - 0.8039 / 1.1993
+     - 0.8112 / 1.2066
      - 0.8138 / 1.2100
-     - −1.22% / −0.88%
+     - −0.32% / −0.28%
    * - path_in1
      - fall
      - 0.001 / 0.1
-     - 0.6108 / 1.3537
+     - 0.6213 / 1.3642
      - 0.6369 / 1.3797
-     - −4.11% / −1.89%
+     - −2.45% / −1.12%
    * - path_in2
      - rise
      - 0.001 / 0.1
-     - 0.3545 / 0.6007
+     - 0.3679 / 0.6143
      - 0.3661 / 0.6150
-     - −3.17% / −2.34%
+     - +0.47% / −0.12%
    * - path_in2
      - fall
      - 0.001 / 0.1
-     - 0.5140 / 0.7819
+     - 0.5253 / 0.7940
      - 0.5244 / 0.8079
-     - −1.98% / −3.22%
+     - +0.17% / −1.72%
    * - path_in3
      - rise
      - 0.001 / 0.1
-     - 0.4991 / 0.8596
+     - 0.5069 / 0.8674
      - 0.5101 / 0.8709
-     - −2.15% / −1.29%
+     - −0.63% / −0.40%
    * - path_in4
      - rise
      - 0.001 / 0.1
-     - 0.5919 / 0.6763
+     - 0.6034 / 0.6884
      - 0.5988 / 0.6885
-     - −1.16% / −1.78%
+     - +0.77% / −0.02%
    * - path_in4
      - fall
      - 0.001 / 0.1
-     - 0.5146 / 0.8952
+     - 0.5292 / 0.9098
      - 0.5352 / 0.9178
-     - −3.84% / −2.46%
+     - −1.12% / −0.88%
    * - path_in5
      - rise
      - 0.001 / 0.1
-     - 0.4001 / 0.7823
+     - 0.4087 / 0.7909
      - 0.4109 / 0.7934
-     - −2.64% / −1.40%
+     - −0.54% / −0.32%
+   * - path_in6
+     - rise
+     - 0.001 / 0.1
+     - 0.5315 / 0.8500
+     - 0.5324 / 0.8706
+     - −0.16% / −2.37%
+   * - path_in6
+     - fall
+     - 0.001 / 0.1
+     - 0.3770 / 0.6320
+     - 0.3760 / 0.6392
+     - +0.26% / −1.12%
+   * - path_in7
+     - rise
+     - 0.001 / 0.1
+     - 0.5948 / 0.8597
+     - 0.5743 / 0.8537
+     - +3.57% / +0.69%
+   * - path_in7
+     - fall
+     - 0.001 / 0.1
+     - 0.5009 / 0.8153
+     - 0.5219 / 0.8473
+     - −4.02% / −3.78%
+   * - path_in8
+     - rise
+     - 0.001 / 0.1
+     - 0.4203 / 0.7808
+     - 0.4119 / 0.7728
+     - +2.04% / +1.03%
+   * - path_in8
+     - fall
+     - 0.001 / 0.1
+     - 0.3065 / 1.0390
+     - 0.3121 / 1.0449
+     - −1.80% / −0.57%
+   * - path_in9
+     - rise
+     - 0.001 / 0.1
+     - 0.7268 / 1.0876
+     - 0.7327 / 1.0935
+     - −0.80% / −0.53%
+   * - path_in9
+     - fall
+     - 0.001 / 0.1
+     - 0.5839 / 1.3168
+     - 0.5683 / 1.3016
+     - +2.76% / +1.17%
 
-In that run the SDF read back moved no arrival by more than its allowance. Every
-arrival of OpenSTA lies below ngspice's. The written rise_capacitance and
-fall_capacitance are the pin charge over the input ramp at the smallest index
-slew (chelm low-power attributes, section 2), which leaves out the part of the
-Miller charge that arrives after the ramp, so each driver sees a smaller load than
-in ngspice. With both set to the modelled capacitance, in the CI run on 29ef915,
-the worst errors were −3.14%, +2.94% and +2.32%. This stands in signoff/pending
-as ``lowpower:capacitance-window``. The own checks of a corner took 293 s at tt,
-199 s at ff and 203 s at ss on two cores in the run on 511bfc3, which also ran the
-low-power, synthesis and playback checks, on a machine on which the same path decks
-took 2.2 times the ngspice core-seconds of the run on 29ef915.
+In that run the SDF read back moved no arrival by more than its allowance. The
+fanout-1 paths lie within −3.15% and +2.90% at tt_025C_1v80, −0.87% and +2.94% at
+ff_n40C_1v95 and −2.30% and +2.32% at ss_100C_1v60. rise_capacitance and
+fall_capacitance are the settled pin charge (chelm low-power attributes,
+section 2.6). On paths 7 and 8, where every fanout net makes the same edge, the
+input rise (falling pins) comes out slow by up to +7.76% and the input fall
+(rising pins) fast by up to −5.90%, so a falling pin loads its driver less than
+its settled charge and a rising pin more.

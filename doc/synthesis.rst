@@ -132,19 +132,19 @@ mapping at both.
      - 1 clkinvkapwr_2, 7 inputiso0n_1, 6 inputiso1p_1, 4 isobufsrc_4, 1 inputisolatch_1 (19)
      - 155.149
      - 8 of 8
-     - 0.647811 ns, data[0] to parity
+     - 0.657643 ns, data[0] to parity
    * - ff_n40C_1v95
      - abc -genlib
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
      - 297.786
      - 8 of 8
-     - 0.390989 ns, data[3] to parity
+     - 0.401502 ns, data[3] to parity
    * - ss_100C_1v60
      - abc -genlib
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
      - 297.786
      - 8 of 8
-     - 0.747498 ns, data[3] to parity
+     - 0.771231 ns, data[3] to parity
 
 With the whole cell list, ABC at tt_025C_1v80 builds AND and OR from
 inputiso0n_1 (A&SLEEP_B) and inputiso1p_1 (A|SLEEP) and needs half the area that
@@ -160,7 +160,6 @@ within 50 fs of the arrival.
 5. Run
 ======
 
-The figures come from the CI run on commit 511bfc3 (a clean clone, ``taskset -c
-0,1``, ``CHELM_JOBS=2``, HOME empty), whose ``make check`` ran ``chelm check
-synth`` on the library that ``make lib`` had just written at each corner, with
-Yosys 0.69 and OpenSTA 3.1.0.
+The figures come from builds of commit 737c801, whose ``make check`` ran ``chelm
+check synth`` on the library that ``make lib`` had just written at each corner,
+with Yosys 0.69 and OpenSTA 3.1.0.

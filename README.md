@@ -133,15 +133,20 @@ The whens are parsed from the written library, so a when that has lost a literal
 fails on the state it wrongly admits, as the planted fault
 `tests/faults/when_literal_dropped.patch` shows.
 
-`chelm check paths` times the chains of sta/paths.v whose cells the corner's
-library holds, in OpenSTA and at transistor level in ngspice, at each slew and load
-of sta/stimulus.csv and each input edge that the path passes. Both tools take the
+`chelm check paths` times the chains of sta/paths.v in OpenSTA and at transistor
+level in ngspice, at each slew and load of sta/stimulus.csv and each input edge
+that the path passes. In four of the chains every net between stages also drives
+three or seven side loads, copies of the next stage's pin in its switching state,
+so that nets of fanout 4 and 8 are timed at every corner. Both tools take the
 wires from one SPEF file, which chelm writes to `build/CORNER/paths/paths.spef`.
 Each ngspice copy of a path starts from its own DC operating point, is driven by a
 straight ramp whose 20% to 80% time is the input slew, and is measured at the
 written library's thresholds. The error (STA - ngspice) / ngspice of every path
-delay must lie within 10%. Paths that the library cannot time are named and left
-out, and the latch enable paths (in3, in5) run the rising input edge only.
+delay must lie within 10%. A path whose cells the corner builds (`--cells`) must be
+timed; one with a cell outside that list is named and left out. The latch enable
+paths (in3, in5) run the rising input edge only. rise_capacitance and
+fall_capacitance, with which OpenSTA loads a driver, are each pin's charge from the
+start of its input ramp until the cell's outputs have settled.
 
 `chelm check playback` writes each device fit as an ngspice behavioural subcircuit and
 each arc's switched-resistor network as an RC netlist, and runs them at the four corners and
