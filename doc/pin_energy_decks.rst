@@ -134,7 +134,7 @@ input pin once. The fields of a pin are given in the following table.
 and returns for each input pin a list of internal_power groups, empty where the
 pin has no quiet state. A group holds when, related_pg_pin (the pin's
 related_power_pin, given only in a cell with KAPWR), index_1, rise_power and
-fall_power. The Liberty writer does not add them yet.
+fall_power. The Liberty writer adds these groups to each input pin.
 
 6. Run at tt_025C_1v80
 ======================
