@@ -247,9 +247,10 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
     wiring = Wiring(copy, nets)
     power = kit.power_ports
     lines, presets = [], []
-    loaded = [(None, stage) for stage in copy.path.side_loads]
-    for position, (stage_edge, stage) in enumerate(
-            [(stage_edge, stage_edge.stage) for stage_edge in copy.stages] + loaded):
+    # side loads have no edge of their own to follow
+    instances = [(stage_edge, stage_edge.stage) for stage_edge in copy.stages]
+    instances += [(None, load) for load in copy.path.side_loads]
+    for position, (stage_edge, stage) in enumerate(instances):
         nodes = {stage.input_pin: wiring.pin(stage.input_net, stage.instance, stage.input_pin),
                  stage.output_pin: wiring.pin(stage.output_net, stage.instance,
                                               stage.output_pin)}
