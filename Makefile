@@ -20,7 +20,7 @@ REBUILT  = $(shell awk '$$2 == "built" {print $$1}' $(REBUILD))
 
 CORNERS ?= tt_025C_1v80 ff_n40C_1v95 ss_100C_1v60
 
-.PHONY: all venv discover sample fit lib check synth toggle report kit-report study study-steps test clean
+.PHONY: all venv discover sample fit lib check synth toggle paths report kit-report study study-steps test clean
 
 all: venv
 	for corner in $(CORNERS); do $(MAKE) lib check report CORNER=$$corner || exit 1; done
@@ -77,6 +77,10 @@ synth: venv
 # The toggle check alone, as the planted when fault runs it
 toggle: venv
 	$(CHELM) --build $(BUILD) check toggle --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
+
+# The path check alone, as the planted pin charge fault runs it
+paths: venv
+	$(CHELM) --build $(BUILD) check paths --cells $(CELLS) --corner $(CORNER) --lib $(OUT)
 
 # Reports against the kit. The arcs report gates nothing; the leakage report fails
 # where signoff/pending does not list exactly the states outside its bound.
