@@ -774,4 +774,7 @@ LIST`` on commit cb58390, on libraries built on six cores between commits
 bca8589 and 1de49f3, with ``--temp 100 --kit-corner tt_100C_1v80`` at tt
 for 100 C and ``--delay lpflow_clkinvkapwr_2`` for the delays, one ngspice
 thread a run. The Magic extraction of clkinvkapwr_2 ran ``extract all`` and
-``ext2spice`` on the kit's mag view with the sky130A magicrc.
+``ext2spice`` on the kit's mag view with the sky130A magicrc. The rows of signoff/pending for
+inputiso1p_1, inputiso0n_1 and clkbufkapwr_8 at ff_n40C_1v95 and ss_100C_1v60
+come from ``chelm report leakage`` and the same script on commit 01c4a1b, on
+libraries that ``make lib check report`` built with every cell at those corners.

@@ -290,3 +290,8 @@ section 2.6). On paths 7 and 8, where every fanout net makes the same edge, the
 input rise (falling pins) comes out slow by up to +7.76% and the input fall
 (rising pins) fast by up to −5.90%, so a falling pin loads its driver less than
 its settled charge and a rising pin more.
+
+With every cell built at ff_n40C_1v95 and ss_100C_1v60 (``make lib check report``
+with cells/lpflow6.txt on commit 01c4a1b), all nine paths are timed there too, and
+the worst errors are +8.21% and +5.80%, both on path_in8 input rise at 1.2 ns and
+0.001 pF.
