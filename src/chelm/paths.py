@@ -245,7 +245,7 @@ def read_verilog(path: Path, directions: dict[str, dict[str, str]]) -> tuple[str
 
 def read_design(directions: dict[str, dict[str, str]], folder: Path = STA) -> Design:
     """The paths, their wires and stimulus under folder. Every net between two stages
-    has a wire, and no other net has one."""
+    has a wire, a side load's output may have one, and no other net has one."""
     folder = Path(folder)
     module, inputs, outputs, paths = read_verilog(folder / "paths.v", directions)
     inner = [stage.output_net for chain in paths for stage in chain.stages[:-1]]
