@@ -61,11 +61,17 @@ def make_variables(command: str, target: str = "lib") -> dict:
     return dict(word.split("=", 1) for word in words[2:])
 
 
-def fault_aim(root: Path, fault: dict) -> tuple[str, str] | None:
+def fault_aim(root: Path, fault: dict) -> tuple[str | None, str] | None:
     """Cell and corner of a planted fault: those of the item it fails or, for a fault
     caught by an own check, of the one cell and the corner that the check's command
-    takes. None where they cannot be read."""
+    takes. The path check times paths through every cell of its set, so a fault that
+    it catches names the corner alone (cell None). None where they cannot be read."""
     if "command" in fault:
+        if shlex.split(fault["command"])[1:2] == ["paths"]:
+            variables = make_variables(fault["command"], "paths")
+            if "CORNER" not in variables or "CELLS" in variables or not fault.get("says"):
+                return None
+            return None, variables["CORNER"]
         variables = make_variables(fault["command"], "toggle")
         listed = variables.get("CELLS")
         cells = read_cells(root / listed) if listed else []
@@ -114,7 +120,8 @@ def cell_faults(config: dict, where: str, cells: list[str], listed: str) -> list
 
 def fault_faults(root: Path, config: dict, where: str, corner: str, cells: list[str]) -> list[str]:
     """A planted fault stands in the tt set and rebuilds only its patched cell there,
-    merged with the rest of the set's cell list."""
+    merged with the rest of the set's cell list, or every cell of the set where the
+    path check catches it."""
     faults = []
     if config.get("fault") and corner != FAULT_CORNER:
         faults.append(f"{where}: holds planted faults; they stand in the {FAULT_CORNER} set only")
@@ -133,10 +140,14 @@ def fault_faults(root: Path, config: dict, where: str, corner: str, cells: list[
         if variables.get("CORNER") != corner:
             faults.append(f"{where}: fault {fault['patch']} rebuilds at "
                           f"{variables.get('CORNER')}, not {corner}")
-        if rebuilt != [cell]:
+        if cell is None:
+            if rebuilt is not None:
+                faults.append(f"{where}: fault {fault['patch']} rebuilds {rebuilt}, not every "
+                              "cell of the set that its paths pass")
+        elif rebuilt != [cell]:
             faults.append(f"{where}: fault {fault['patch']} rebuilds {rebuilt or 'every cell'}, "
                           f"not only {cell}")
-        if cell not in cells:
+        if cell is not None and cell not in cells:
             faults.append(f"{where}: fault {fault['patch']} is aimed at {cell}, which the set "
                           "does not build")
         if "CELLS" in variables:
@@ -264,6 +275,17 @@ def test_ci_builds_every_cell_at_tt_and_the_sample_at_ff_and_ss():
     ("signoff/tt/chelm.toml", " CELLS=cells/isobufsrc_4.txt\"", " CELLS=cells/lpflow6.txt\"",
      "when_literal_dropped.patch fails 'make toggle CORNER=tt_025C_1v80 "
      "CELLS=cells/lpflow6.txt', which names no cell and corner"),
+    ("signoff/tt/chelm.toml", 'build   = "make lib CORNER=tt_025C_1v80"\n',
+     'build   = "make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt"\n',
+     "pin_charge_ramp_window.patch rebuilds ['sky130_fd_sc_hd__lpflow_isobufsrc_4'], not "
+     "every cell"),
+    ("signoff/tt/chelm.toml", 'command = "make paths CORNER=tt_025C_1v80"',
+     'command = "make paths CORNER=ff_n40C_1v95"',
+     "pin_charge_ramp_window.patch is aimed at ff_n40C_1v95, the set is tt_025C_1v80"),
+    ("signoff/tt/chelm.toml", 'command = "make paths CORNER=tt_025C_1v80"',
+     'command = "make paths CORNER=tt_025C_1v80 CELLS=cells/isobufsrc_4.txt"',
+     "pin_charge_ramp_window.patch fails 'make paths CORNER=tt_025C_1v80 "
+     "CELLS=cells/isobufsrc_4.txt', which names no cell and corner"),
     ("signoff/tt/chelm.toml", 'name    = "chelm-tt"', 'name    = "chelm_tt"',
      "not a file chelm.toml named chelm-VARIANT"),
     ("signoff/ss/chelm.toml", 'name    = "chelm-ss"', 'name    = "chelm-ff"',
