@@ -146,7 +146,9 @@ delay must lie within 10%. A path whose cells the corner builds (`--cells`) must
 timed; one with a cell outside that list is named and left out. The latch enable
 paths (in3, in5) run the rising input edge only. rise_capacitance and
 fall_capacitance, with which OpenSTA loads a driver, are each pin's charge from the
-start of its input ramp until the cell's outputs have settled.
+start of its input ramp until the cell's outputs have settled. A charge that stops at
+the end of the ramp makes path_in6 fail, as the planted fault
+`tests/faults/pin_charge_ramp_window.patch` shows.
 
 `chelm check playback` writes each device fit as an ngspice behavioural subcircuit and
 each arc's switched-resistor network as an RC netlist, and runs them at the four corners and
@@ -241,9 +243,12 @@ with
 `REBUILD` names the cells of `CELLS` that are characterised again. The other
 cells keep the Liberty files of their last build and are merged again, so the
 corner's `chelm.lib` still holds every cell. Each planted fault of sign-off
-rebuilds its cell this way:
+aimed at one cell rebuilds it this way:
 
     make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt
+
+The pin charge fault rebuilds every cell at tt_025C_1v80, because the path check
+that catches it (`make paths`) times paths through all of them.
 
 After such a build, judged.json, omitted.json and the leakage fit hold the
 rebuilt cells only, so `make check` of the whole list fails until the whole
@@ -305,7 +310,7 @@ each release. The configurations are listed in the following table.
 
 | configuration | name | corner with a library | cells | planted faults |
 |---|---|---|---|---|
-| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | all three, each rebuilding isobufsrc_4 at tt_025C_1v80 |
+| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | all four, three rebuilding isobufsrc_4 and one every cell at tt_025C_1v80 |
 | signoff/ff/chelm.toml | chelm-ff | ff_n40C_1v95 | cells/corner_sample.txt | none |
 | signoff/ss/chelm.toml | chelm-ss | ss_100C_1v60 | cells/corner_sample.txt | none |
 | signoff/chelm.toml | chelm | all three | cells/lpflow6.txt | none |
@@ -324,8 +329,8 @@ and a corner without a library must stand in `signoff/pending` as
 a folder of its own, with the name chelm-SET. signoff's lock check takes such a
 file as a variant of chelm and holds it to the locked `chelm.limits.toml`,
 which it does not do for a file named, for example, chelm_ff.toml. The planted
-faults stand in chelm-tt only, because each is aimed at isobufsrc_4 at
-tt_025C_1v80.
+faults stand in chelm-tt only, because each is aimed at tt_025C_1v80: three at
+isobufsrc_4 and the pin charge fault at the paths through every cell.
 `tests/test_ci_sets.py` fails when a configuration no longer names exactly the
 cells and corner that CI builds for it.
 
