@@ -97,12 +97,13 @@ Paths 3 and 5 pass the latch's enable arc, so only a rising input edge reaches
 their output. A falling SLEEP_B closes the latch and Q holds.
 
 The wires are given in sta/wires.csv, one row a net: a lumped C, a resistive π
-(C/2, R, C/2) or an RC ladder of equal sections, with R of 120 to 700 Ω and C of
-1 to 9 fF. A row whose net holds * or ? gives every side-load output it matches
-the same wire, and matches no net between stages. A side load's output with no
-row is left open. Each fanout path holds nets of one kind of pin, so that the
-driver of the buffers of path 8 sees a fast edge and the weak inputiso0n_1 of
-path 9, behind a π wire, a slow one.
+(C/2, R, C/2) or an RC ladder of equal sections. Between stages R lies from 120
+to 700 Ω and C from 1 to 9 fF, and the side-load outputs of paths 6 and 8 carry
+10 fF each. A row whose net holds * or ? gives every side-load output that it
+matches the same wire and matches no net between stages. A side load's output
+with no row is left open. The buffer of path 8 drives eight A pins of
+inputiso1p_1, a fast edge, and the weak inputiso0n_1 at the start of path 9
+drives four SLEEP pins of isobufsrc_4 behind a π wire, a slow one.
 
 3. OpenSTA
 ==========
