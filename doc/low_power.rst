@@ -404,8 +404,9 @@ A KAPWR cell therefore keeps its output only while its nwell stays at KAPWR's
 level. The kit's related_bias_pin puts VPB with VPWR, and a flow that reads it so
 would switch the well of an always-on cell off.
 
-The measured rise and fall capacitance of each input is given in the following
-table in fF, with the model ``capacitance`` beside it.
+The measured rise and fall capacitance of each input, from builds of commit
+737c801 with the same commands, is given in the following table in fF, with the
+model ``capacitance`` beside it.
 
 .. list-table::
    :header-rows: 1
