@@ -376,8 +376,7 @@ def test_the_latch_enable_paths_run_the_rising_edge_only_and_preset_the_latch(tm
 def test_each_copy_carries_every_side_load_of_its_path_in_its_tied_state(tmp_path):
     paths, nets, plan = plan_of(tmp_path)
     for copy in plan.copies:
-        circuit = next(s.circuit for s in plan.sessions if f"copy {copy.index}:" in s.circuit
-                       or f"x{copy.index}_" in s.circuit)
+        circuit = next(s.circuit for s in plan.sessions if f"x{copy.index}_" in s.circuit)
         for load in copy.path.side_loads:
             line = re.search(rf"^x{copy.index}_{load.instance} (.*) (\S+)$", circuit, re.M)
             assert line and line.group(2) == load.cell

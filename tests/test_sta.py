@@ -78,12 +78,6 @@ def test_paths_without_a_cell_are_left_out(design, spef, tmp_path):
                                             "path_in7", "path_in8"}
 
 
-def _rise_and_fall(library: Path, cell: str, pin: str) -> tuple[float, float]:
-    group = parse_liberty(library.read_text()).get_groups("cell", cell)[0]
-    entry = group.get_groups("pin", pin)[0]
-    return float(entry["fall_capacitance"]), float(entry["rise_capacitance"])
-
-
 @pytest.mark.parametrize("net, fanout, cell, pin", [("p6_n2", 8, "clkinvkapwr_2", "A"),
                                                     ("p7_n2", 4, "inputisolatch_1", "D"),
                                                     ("p8_n1", 8, "clkbufkapwr_8", "A")])
@@ -99,7 +93,9 @@ def test_opensta_loads_a_net_with_every_side_load_from_the_spef(design, spef, tm
                                               text).groups())
     wire = float(re.search(r"Wire capacitance: ([\d.]+)", text).group(1))
     # the side loads copy the next stage, so the pins are fanout copies of one pin
-    fall, rise = _rise_and_fall(LIBRARY, f"sky130_fd_sc_hd__lpflow_{cell}", pin)
+    library = parse_liberty(LIBRARY.read_text())
+    fall, rise = (_pin_capacitance(library, f"sky130_fd_sc_hd__lpflow_{cell}", pin,
+                                   f"{edge}_capacitance") for edge in ("fall", "rise"))
     assert loads == fanout
     assert low == pytest.approx(fanout * min(fall, rise), abs=2e-6)
     assert high == pytest.approx(fanout * max(fall, rise), abs=2e-6)
