@@ -42,11 +42,13 @@ the small, middle and large end of the kit's index grids) and the loads 0.001 an
 2. Paths
 ========
 
-The following table gives the nine chains. Paths 4 to 7 hold only the cells of
-the corner sample, so that ff_n40C_1v95 and ss_100C_1v60, where CI builds the
-sample alone, have paths to time. In paths 6 to 9 every net between two stages
-carries the next stage and three or seven side loads, each a copy of the next
-stage's cell and pin tied to the same state.
+The following table gives the fourteen chains. Paths 4 to 7 and 10 to 12 hold
+only the cells of the corner sample, so that ff_n40C_1v95 and ss_100C_1v60, where
+CI builds the sample alone, have paths to time. In paths 6 to 9, 13 and 14 every
+net between two stages carries the next stage and three or seven side loads, each
+a copy of the next stage's cell and pin tied to the same state. In paths 10 to 14
+the output port's net carries four or eight side loads beside the end load, so
+that a driver whose load is mostly input pins ends the path.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +94,23 @@ stage's cell and pin tied to the same state.
      - inputiso0n_1 SLEEP_B-X (A 1), isobufsrc_4 SLEEP-X (A 1), inputiso0n_1 A-X
        (SLEEP_B 1), inputiso1p_1 SLEEP-X (A 0), each net at fanout 4
      - rise, fall
+   * - path_in10
+     - clkinvkapwr_2 A-Y, four clkinvkapwr_2 A pins on the output
+     - rise, fall
+   * - path_in11
+     - clkinvkapwr_2 A-Y, eight clkinvkapwr_2 A pins on the output
+     - rise, fall
+   * - path_in12
+     - clkinvkapwr_2 A-Y, eight isobufsrc_4 SLEEP pins (A 1) on the output
+     - rise, fall
+   * - path_in13
+     - clkinvkapwr_2 A-Y, inputiso1p_1 A-X (SLEEP 0), the inner net at fanout 8
+       and eight clkinvkapwr_2 A pins on the output
+     - rise, fall
+   * - path_in14
+     - clkinvkapwr_2 A-Y, inputiso1p_1 A-X (SLEEP 0), the inner net at fanout 4
+       and four clkinvkapwr_2 A pins on the output
+     - rise, fall
 
 Paths 3 and 5 pass the latch's enable arc, so only a rising input edge reaches
 their output. A falling SLEEP_B closes the latch and Q holds.
@@ -99,7 +118,7 @@ their output. A falling SLEEP_B closes the latch and Q holds.
 The wires are given in sta/wires.csv, one row a net: a lumped C, a resistive π
 (C/2, R, C/2) or an RC ladder of equal sections. Between stages R lies from 120
 to 700 Ω and C from 1 to 9 fF, and the side-load outputs of paths 6 and 8 carry
-10 fF each. A row whose net holds * or ? gives every side-load output that it
+10 fF each. Those of paths 10 to 14 are open. A row whose net holds * or ? gives every side-load output that it
 matches the same wire and matches no net between stages. A side load's output
 with no row is left open. The buffer of path 8 drives eight A pins of
 inputiso1p_1, a fast edge, and the weak inputiso0n_1 at the start of path 9
@@ -110,10 +129,12 @@ drives four SLEEP pins of isobufsrc_4 behind a π wire, a slow one.
 
 sta/paths.tcl reads the written library of the corner, the Verilog and the
 SPEF, sets the input transition and the output load, and reports the arrival and
-slew at each path end for each input edge, with six digits. It then writes SDF
+slew at each path end for each input edge, with eight digits. It then writes SDF
 with six digits, reads it back in a second run on the same netlist, and reports
 the same paths again. The two arrivals must agree within half the last written
-digit times the arcs on the path. Any line with a warning or an error, a missing
+digit times the arcs on the path, plus half the last reported digit for each of
+the two reports. The wires' INTERCONNECT entries are written as 0 and round
+nothing. Any line with a warning or an error, a missing
 endpoint, an unparsed report line, a non-zero exit or a time-out fails the check.
 
 OpenSTA 3.1.0 carries no slew across a latch's D to Q arc, so with SLEEP_B tied
@@ -135,6 +156,16 @@ most 36 cells, because one circuit of all 48 copies of paths 1 to 5 at
 tt_025C_1v80 took 506 core-seconds on one core against 137 core-seconds split
 this way, with the same delays to about 2 fs. The side loads of a copy run in its
 circuit with their ties, so each fanout path holds two copies a session.
+
+Each copy's output must lie within 0.5% of vdd of its rail at the end of its
+window, which is the ramp's end plus 0.3 ns a stage and 40 ns a pF of end load.
+Each side load on the output port's net adds 10 fF to the end load, more than the
+written rise or fall capacitance of any input (8.6 fF at most), because the last
+stage drives it together with the end load. Side loads on inner nets add nothing,
+so a chain whose heavy fanout lies on an inner net and whose later stages are
+fast can outrun its window, and then fails by name. With eight inverter inputs on
+the output of path 11 and 0.3 ns for its one stage, the output stood at 0.013 V
+at the window's end.
 
 A path whose cells all lie in the cell list of the corner (``--cells``, the list
 that ``make`` builds) must be timed, so a cell that the library lacks fails the

@@ -58,7 +58,7 @@ if {$sdf_in ne ""} {
 foreach query $queries {
   lassign $query name input edge output output_edge
   puts "chelm path $name $edge"
-  report_checks -${output_edge}_to [get_ports $output] -fields {slew} -digits 6
+  report_checks -${output_edge}_to [get_ports $output] -fields {slew} -digits 8
   puts "chelm end"
 }
 

@@ -4,16 +4,19 @@
 // Each chain runs from one input port to one output port. Side inputs are tied
 // to the levels that the written when of the timed arc gives.
 //
-// Paths 4 to 7 hold only the cells of the corner sample, so that every corner CI
-// builds has paths to time.
+// Paths 4 to 7 and 10 to 12 hold only the cells of the corner sample, so that
+// every corner CI builds has paths to time.
 //
-// An instance whose output no instance reads is a side load of its input net. Each
-// is a copy of the next stage's cell and pin, tied to the same state, so that the
-// net carries four or eight pins that switch as the path does.
-module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9,
-                    out1, out2, out3, out4, out5, out6, out7, out8, out9);
-  input  in1, in2, in3, in4, in5, in6, in7, in8, in9;
-  output out1, out2, out3, out4, out5, out6, out7, out8, out9;
+// An instance whose output no instance reads is a side load of its input net. On a
+// net between stages each is a copy of the next stage's cell and pin, tied to the
+// same state; on an output port's net each is tied to a state of its arc's when.
+// Either way the net carries four or eight pins that switch as the path does.
+module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in12,
+                    in13, in14, out1, out2, out3, out4, out5, out6, out7, out8,
+                    out9, out10, out11, out12, out13, out14);
+  input  in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in12, in13, in14;
+  output out1, out2, out3, out4, out5, out6, out7, out8, out9, out10, out11, out12;
+  output out13, out14;
   wire   p1_n1, p1_n2, p1_n3, p1_n4, p1_n5;
   wire   p2_n1, p2_n2, p2_n3;
   wire   p3_n1, p3_n2, p3_n3;
@@ -31,6 +34,14 @@ module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9,
   wire   p9_n1, p9_n2, p9_n3;
   wire   p9_s1_1, p9_s1_2, p9_s1_3, p9_s2_1, p9_s2_2, p9_s2_3, p9_s3_1, p9_s3_2;
   wire   p9_s3_3;
+  wire   p10_s1_1, p10_s1_2, p10_s1_3, p10_s1_4;
+  wire   p11_s1_1, p11_s1_2, p11_s1_3, p11_s1_4, p11_s1_5, p11_s1_6, p11_s1_7, p11_s1_8;
+  wire   p12_s1_1, p12_s1_2, p12_s1_3, p12_s1_4, p12_s1_5, p12_s1_6, p12_s1_7, p12_s1_8;
+  wire   p13_n1;
+  wire   p13_s1_1, p13_s1_2, p13_s1_3, p13_s1_4, p13_s1_5, p13_s1_6, p13_s1_7, p13_s2_1;
+  wire   p13_s2_2, p13_s2_3, p13_s2_4, p13_s2_5, p13_s2_6, p13_s2_7, p13_s2_8;
+  wire   p14_n1;
+  wire   p14_s1_1, p14_s1_2, p14_s1_3, p14_s2_1, p14_s2_2, p14_s2_3, p14_s2_4;
 
   // Path 1: the data arcs, one a cell
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p1_u1 (.A(in1),   .Y(p1_n1));
@@ -134,4 +145,62 @@ module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9,
   sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_f3_1 (.A(1'b0), .SLEEP(p9_n3), .X(p9_s3_1));
   sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_f3_2 (.A(1'b0), .SLEEP(p9_n3), .X(p9_s3_2));
   sky130_fd_sc_hd__lpflow_inputiso1p_1    p9_f3_3 (.A(1'b0), .SLEEP(p9_n3), .X(p9_s3_3));
+
+  // Paths 10 to 12: one stage from the input port, whose output net carries four
+  // or eight inverter inputs or eight stacked enables
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p10_u1 (.A(in10), .Y(out10));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p10_f1_1 (.A(out10), .Y(p10_s1_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p10_f1_2 (.A(out10), .Y(p10_s1_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p10_f1_3 (.A(out10), .Y(p10_s1_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p10_f1_4 (.A(out10), .Y(p10_s1_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_u1 (.A(in11), .Y(out11));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_1 (.A(out11), .Y(p11_s1_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_2 (.A(out11), .Y(p11_s1_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_3 (.A(out11), .Y(p11_s1_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_4 (.A(out11), .Y(p11_s1_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_5 (.A(out11), .Y(p11_s1_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_6 (.A(out11), .Y(p11_s1_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_7 (.A(out11), .Y(p11_s1_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p11_f1_8 (.A(out11), .Y(p11_s1_8));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p12_u1 (.A(in12), .Y(out12));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_1 (.A(1'b1), .SLEEP(out12), .X(p12_s1_1));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_2 (.A(1'b1), .SLEEP(out12), .X(p12_s1_2));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_3 (.A(1'b1), .SLEEP(out12), .X(p12_s1_3));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_4 (.A(1'b1), .SLEEP(out12), .X(p12_s1_4));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_5 (.A(1'b1), .SLEEP(out12), .X(p12_s1_5));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_6 (.A(1'b1), .SLEEP(out12), .X(p12_s1_6));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_7 (.A(1'b1), .SLEEP(out12), .X(p12_s1_7));
+  sky130_fd_sc_hd__lpflow_isobufsrc_4     p12_f1_8 (.A(1'b1), .SLEEP(out12), .X(p12_s1_8));
+
+  // Path 13: two stages at fanout 8, the inverter into 8 isolation data
+  // inputs and the isolation gate into 8 inverter inputs
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_u1 (.A(in13), .Y(p13_n1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_u2 (.A(p13_n1), .SLEEP(1'b0), .X(out13));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_1 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_2 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_2));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_3 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_3));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_4 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_4));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_5 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_5));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_6 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_6));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p13_f1_7 (.A(p13_n1), .SLEEP(1'b0), .X(p13_s1_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_1 (.A(out13), .Y(p13_s2_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_2 (.A(out13), .Y(p13_s2_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_3 (.A(out13), .Y(p13_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_4 (.A(out13), .Y(p13_s2_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_5 (.A(out13), .Y(p13_s2_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_6 (.A(out13), .Y(p13_s2_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_7 (.A(out13), .Y(p13_s2_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p13_f2_8 (.A(out13), .Y(p13_s2_8));
+
+  // Path 14: two stages at fanout 4, the inverter into 4 isolation data
+  // inputs and the isolation gate into 4 inverter inputs
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_u1 (.A(in14), .Y(p14_n1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p14_u2 (.A(p14_n1), .SLEEP(1'b0), .X(out14));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p14_f1_1 (.A(p14_n1), .SLEEP(1'b0), .X(p14_s1_1));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p14_f1_2 (.A(p14_n1), .SLEEP(1'b0), .X(p14_s1_2));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1    p14_f1_3 (.A(p14_n1), .SLEEP(1'b0), .X(p14_s1_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_1 (.A(out14), .Y(p14_s2_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_2 (.A(out14), .Y(p14_s2_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_3 (.A(out14), .Y(p14_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_4 (.A(out14), .Y(p14_s2_4));
 endmodule

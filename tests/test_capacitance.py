@@ -10,10 +10,12 @@ from string import Template
 import pytest
 
 from chelm import devices
-from chelm.capacitance import (CHARGE_SWING, CapacitanceError, ChargeCopy, charge_copies,
-                               charge_path, charge_result, charge_session, charge_state,
-                               direct_decks, direct_result, pin_capacitance,
-                               read_pin_capacitance, sample_pin_capacitance)
+from chelm.capacitance import (CHARGE_SWING, CHARGE_TICK, MATCH_EDGE, CapacitanceError,
+                               ChargeCopy, MatchCopy, charge_copies, charge_path,
+                               charge_result, charge_session, charge_state, direct_decks,
+                               direct_result, match_copies, match_result, match_session,
+                               pin_capacitance, read_pin_capacitance, sample_pin_capacitance,
+                               written_capacitance)
 from chelm.discover import discover
 from chelm.kit import Kit, KitLiberty, netlist_copy, subckt_text
 from chelm.spice import Pool, Progress
@@ -125,10 +127,13 @@ def test_direct_deck_bad_levels_fail(tmp_path):
 # Rise and fall capacitance: the charge of each edge until the outputs settle
 # ----------------------------------------------------------------------------
 ISOLATION = "sky130_fd_sc_hd__lpflow_inputiso1p_1"
+INVERTER = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2"
 HAND = Path(__file__).parent / "cases" / "capacitance"
 VDD = 1.8
 # the largest index slew of the kit grid at tt
 SLOWEST = 1.5
+# and every index slew of that grid
+INDEX = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LATCH = {"cell": "latch", "inputs": ["D", "SLEEP_B"], "outputs": ["Q"],
          "latch": {"enable": "SLEEP_B", "enable_level": 1, "state_pin": "Q"},
          "arcs": [{"pin": "Q", "related_pin": "SLEEP_B", "states": [{"D": 0, "Q": 1},
@@ -174,6 +179,10 @@ def test_each_edge_takes_its_own_ramp_in_either_order(start, first, second):
     (charge_values("q0", -1.8e-15, 1.62e-15, ends=(0.9, 1.8)), "has not settled"),
     ({k: v for k, v in charge_values("q0", -1.8e-15, 1.62e-15).items()
       if k != "q0_x_second_end"}, "q0_x_second_end is None"),
+    # a Miller kick swings the output past 90% while it ends both windows low
+    (charge_values("q0", -1.8e-15, 1.62e-15, high=2.29, low=-0.37, ends=(0.0, 0.0)),
+     "does not switch it"),
+    (charge_values("q0", -1.8e-15, 1.62e-15, ends=(1.8, 1.8)), "does not switch it"),
 ])
 def test_a_garbled_or_wrong_charge_run_fails(values, message):
     copy = ChargeCopy("q0", "A", {}, True, 0, 0.01, {"X": 0.0005}, 167)
@@ -204,20 +213,34 @@ class CannedPool:
         return {run.name: {"values": self.values} for s in sessions for run in s.runs}
 
 
-def test_sample_writes_a_record_that_reads_back(tmp_path):
+def canned_sample(data, folder):
+    """Settled charge of 1.0 and 0.9 fF on A and 1.111 and 1.0 fF on SLEEP, and
+    delay-matched values that rise with slew on a rising pin and fall on a falling one."""
     kit = Kit()
-    data = discover(ISOLATION, tmp_path, kit)
     values = {**charge_values("q0", -1.8e-15, 1.62e-15), **charge_values("q1", -2e-15, 1.8e-15)}
-    lines = sample_pin_capacitance([data], CORNER, tmp_path, kit, pool=CannedPool(values))
-    assert lines[1].split()[-2:] == ["1.0000", "0.9000"]
+    settled = {"A": {"rise": 1e-3, "fall": 0.9e-3}, "SLEEP": {"rise": 1.1111111e-3, "fall": 1e-3}}
+    copies = charge_copies(data, KitLiberty(kit.liberty(CORNER)))
+    for copy in match_copies(copies, settled, {"A": INDEX, "SLEEP": INDEX}):
+        k = INDEX.index(copy.slew)
+        values.update(match_values(copy, 1e-3 * (1 + 0.01 * k), 0.8e-3 * (1 - 0.01 * k)))
+    sample_pin_capacitance([data], CORNER, folder, kit, pool=CannedPool(values))
+    return values
+
+
+def test_sample_writes_a_record_that_reads_back(tmp_path):
+    data = discover(ISOLATION, tmp_path, Kit())
+    canned_sample(data, tmp_path)
     record = json.loads(charge_path(tmp_path, CORNER, ISOLATION).read_text())
-    assert record["pins"]["A"]["state"] == {"SLEEP": 0}
+    entry = record["pins"]["A"]
+    assert entry["state"] == {"SLEEP": 0}
     # the fastest index slew and the smallest index load of the corner
-    assert record["pins"]["A"]["slew"] == 0.01
-    assert record["pins"]["A"]["loads"] == {"X": 0.0005}
+    assert entry["slew"] == 0.01 and entry["loads"] == {"X": 0.0005}
+    assert entry["settled"] == {"rise": pytest.approx(1e-3), "fall": pytest.approx(0.9e-3)}
+    assert [m["slew"] for m in entry["matched"]] == INDEX
+    # the rise at the middle slew, the fall at the largest
     assert read_pin_capacitance(tmp_path, CORNER, data) == {
-        "A": {"rise": pytest.approx(1e-3), "fall": pytest.approx(0.9e-3)},
-        "SLEEP": {"rise": pytest.approx(1.1111111e-3), "fall": pytest.approx(1e-3)}}
+        "A": {"rise": pytest.approx(1.03e-3), "fall": pytest.approx(0.752e-3)},
+        "SLEEP": {"rise": pytest.approx(1.03e-3), "fall": pytest.approx(0.752e-3)}}
 
 
 @pytest.mark.parametrize("change, message", [
@@ -230,22 +253,27 @@ def test_sample_writes_a_record_that_reads_back(tmp_path):
         record["pins"], A=dict(record["pins"]["A"], fall=-1e-3))))), "not positive"),
     (lambda path, record: path.write_text(json.dumps(dict(record, pins=dict(
         record["pins"], A=dict(record["pins"]["A"], rise="1e-3"))))), "not a number"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, pins=dict(
+        record["pins"], A=dict(record["pins"]["A"], rise=1.02e-3))))), "does not follow"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, pins=dict(
+        record["pins"], A=dict(record["pins"]["A"], fall=1.0e-3))))), "does not follow"),
+    (lambda path, record: path.write_text(json.dumps(dict(record, pins=dict(
+        record["pins"], A={k: v for k, v in record["pins"]["A"].items()
+                           if k != "matched"})))), "no delay-matched values"),
 ])
 def test_a_missing_or_garbled_record_fails(tmp_path, change, message):
-    kit = Kit()
-    data = discover(ISOLATION, tmp_path, kit)
-    values = {**charge_values("q0", -1.8e-15, 1.62e-15), **charge_values("q1", -2e-15, 1.8e-15)}
-    sample_pin_capacitance([data], CORNER, tmp_path, kit, pool=CannedPool(values))
+    data = discover(ISOLATION, tmp_path, Kit())
+    canned_sample(data, tmp_path)
     path = charge_path(tmp_path, CORNER, ISOLATION)
     change(path, json.loads(path.read_text()))
     with pytest.raises(CapacitanceError, match=message):
         read_pin_capacitance(tmp_path, CORNER, data)
 
 
-def hand_run(folder, name, netlist):
+def hand_run(folder, name, netlist, **values):
     deck = folder / f"{name}.sp"
     deck.write_text(Template((HAND / f"{name}.sp").read_text()).substitute(
-        models=Kit().models, netlist=Path(netlist).resolve()))
+        models=Kit().models, netlist=Path(netlist).resolve(), **values))
     done = run_deck(folder, deck.name, timeout=300)
     found = {key.lower(): float(value) for key, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}
@@ -281,3 +309,120 @@ def test_rise_and_fall_each_against_their_own_hand_deck(tmp_path):
     assert largest["rise"] == pytest.approx(found["rise"], rel=0.01)
     assert largest["fall"] == pytest.approx(found["fall"], rel=0.01)
     assert found["rise"] == pytest.approx(found["fall"], rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Delay-matched capacitance
+# ----------------------------------------------------------------------------
+
+
+def match_values(copy, first, second, slews=(0.1, 0.1), ends=(0.0, 1.8), swing=(1.8, 0.0)):
+    """Measures of a copy whose pin gives first and second capacitance in pF."""
+    t1, _, t3, _, _ = copy.times()
+    crossing = [(begin + MATCH_EDGE / 2) * CHARGE_TICK + value * 1e-12 * copy.resistance *
+                math.log(2) for begin, value in ((t1, first), (t3, second))]
+    return {f"{copy.index}_first": crossing[0], f"{copy.index}_second": crossing[1],
+            f"{copy.index}_first_slew": slews[0] * 1e-9,
+            f"{copy.index}_second_slew": slews[1] * 1e-9,
+            f"{copy.index}_x_high": swing[0], f"{copy.index}_x_low": swing[1],
+            f"{copy.index}_x_first_end": ends[0], f"{copy.index}_x_second_end": ends[1]}
+
+
+def one_match(start=0, slew=0.1225):
+    charge = ChargeCopy("q0", "A", {"SLEEP": 0}, True, start, 0.01, {"X": 0.0005}, 167)
+    return MatchCopy("m0", charge, slew, 1e-3)
+
+
+def entries(rises, falls):
+    return [{"slew": slew, "rise": rise, "fall": fall}
+            for slew, rise, fall in zip(INDEX, rises, falls)]
+
+
+def test_the_resistor_gives_the_index_slew_on_the_settled_charge():
+    copy = one_match(slew=0.1225)
+    assert copy.resistance * 1e-15 * math.log(4) == pytest.approx(0.1225e-9)
+    # eight time constants and 2 ns after each 1 ps step
+    assert copy.settle * CHARGE_TICK == pytest.approx(2e-9 + 8 * copy.tau, abs=CHARGE_TICK)
+
+
+@pytest.mark.parametrize("start", [0, 1])
+def test_each_edge_takes_its_own_crossing_in_either_order(start):
+    copy = one_match(start)
+    values = match_values(copy, 1.1e-3, 0.8e-3, slews=(0.2, 0.3))
+    found = match_result(copy, ["X"], values, VDD, "copy")
+    first, second = ("rise", "fall") if start == 0 else ("fall", "rise")
+    assert found[first] == pytest.approx(1.1e-3) and found[second] == pytest.approx(0.8e-3)
+    assert found[f"{first}_slew"] == pytest.approx(0.2)
+    assert found[f"{second}_slew"] == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda v: v.pop("m0_second"), "m0_second is None"),
+    (lambda v: v.update(m0_first="1e-10"), "not a number"),
+    (lambda v: v.update(m0_first=1e-11), "not after it"),
+    (lambda v: v.update(m0_second_slew=-1e-12), "not after it"),
+    (lambda v: v.update(m0_x_first_end=0.0091), "has not settled"),
+    (lambda v: v.update(m0_x_high=1.61), "does not sensitise"),
+    (lambda v: v.update(m0_x_second_end=0.0), "does not switch it"),
+])
+def test_a_garbled_or_wrong_match_run_fails(change, message):
+    copy = one_match()
+    values = match_values(copy, 1e-3, 1e-3)
+    change(values)
+    with pytest.raises(CapacitanceError, match=message):
+        match_result(copy, ["X"], values, VDD, "copy")
+
+
+def test_an_output_just_within_its_settle_band_passes():
+    copy = one_match()
+    match_result(copy, ["X"], match_values(copy, 1e-3, 1e-3, ends=(0.0089, 1.7911)), VDD, "c")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rise_takes_the_middle_slew_and_fall_the_largest_in_either_order(order):
+    rises = [1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6]
+    falls = [0.9, 0.8, 0.7, 0.75, 0.72, 0.71, 0.6]
+    measured = entries(rises, falls)[::order]
+    assert written_capacitance(measured, "rise") == 1.3
+    assert written_capacitance(measured, "fall") == 0.6
+
+
+@pytest.mark.parametrize("measured, message", [
+    (entries([1.0, 1.1], [0.9, 0.8]), "too few"),
+    (entries([1.0] * 7, [0.9] * 7)[:3] + [{"slew": 0.01, "rise": 1, "fall": 1}], "twice"),
+    (entries([1.0, 1.1, 1.2, 1.3], [0.9, 0.8, 0.7, float("nan")]), "fall capacitance"),
+    (entries([1.0, 1.1, -1.2, 1.3], [0.9, 0.8, 0.7, 0.6]), "rise capacitance"),
+])
+def test_a_short_or_garbled_slew_list_fails(measured, message):
+    edge = "rise" if "rise" in message else "fall"
+    with pytest.raises(CapacitanceError, match=message):
+        written_capacitance(measured, edge)
+
+
+def test_the_delay_matched_edges_against_their_own_hand_deck(tmp_path):
+    """The product's run and a hand-written deck on A of the inverter, each edge at the
+    slew it is written at: the pin's own 50% time, and a linear capacitor of the product's
+    value behind the same resistor, which must cross with it."""
+    kit = Kit()
+    data = discover(INVERTER, tmp_path, kit)
+    liberty = KitLiberty(kit.liberty(CORNER))
+    charge = charge_copies(data, liberty)
+    settled = {"A": {"rise": 4.495e-3, "fall": 4.495e-3}}
+    copies = match_copies(charge, settled, {"A": [INDEX[3], INDEX[6]]})
+    session = match_session(data, copies, CORNER, kit)
+    pool = Pool(tmp_path, kit, CORNER, jobs=1, progress=Progress(open("/dev/null", "w")))
+    values = pool.run([session])[session.runs[0].name]["values"]
+    found = [match_result(copy, data["outputs"], values, VDD, "copy") for copy in copies]
+    written = {"rise": found[0]["rise"], "fall": found[1]["fall"]}
+
+    for edge, copy in (("rise", copies[0]), ("fall", copies[1])):
+        hand = hand_run(tmp_path, f"clkinvkapwr_a_match_{edge}", data["netlist"],
+                        resistance=f"{copy.resistance:.6g}",
+                        reference=f"{written[edge] * 1e-12:.6g}",
+                        stop=f"{100e-12 + 12 * copy.tau:.4g}")
+        assert written[edge] == pytest.approx(hand["c_pin"] * 1e12, rel=0.01)
+        assert hand["t_ref"] == pytest.approx(hand["t_pin"], rel=0.01)
+    # a falling pin loads its driver far less than its settled charge, and the two
+    # edges differ by more than a third, so a swap or the settled charge is far outside 1%
+    assert written["fall"] < 0.8 * settled["A"]["fall"]
+    assert written["rise"] > 1.3 * written["fall"]

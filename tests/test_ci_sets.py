@@ -277,14 +277,14 @@ def test_ci_builds_every_cell_at_tt_and_the_sample_at_ff_and_ss():
      "CELLS=cells/lpflow6.txt', which names no cell and corner"),
     ("signoff/tt/chelm.toml", 'build   = "make lib CORNER=tt_025C_1v80"\n',
      'build   = "make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt"\n',
-     "pin_charge_ramp_window.patch rebuilds ['sky130_fd_sc_hd__lpflow_isobufsrc_4'], not "
+     "pin_load_edges_swapped.patch rebuilds ['sky130_fd_sc_hd__lpflow_isobufsrc_4'], not "
      "every cell"),
     ("signoff/tt/chelm.toml", 'command = "make paths CORNER=tt_025C_1v80"',
      'command = "make paths CORNER=ff_n40C_1v95"',
-     "pin_charge_ramp_window.patch is aimed at ff_n40C_1v95, the set is tt_025C_1v80"),
+     "pin_load_edges_swapped.patch is aimed at ff_n40C_1v95, the set is tt_025C_1v80"),
     ("signoff/tt/chelm.toml", 'command = "make paths CORNER=tt_025C_1v80"',
      'command = "make paths CORNER=tt_025C_1v80 CELLS=cells/isobufsrc_4.txt"',
-     "pin_charge_ramp_window.patch fails 'make paths CORNER=tt_025C_1v80 "
+     "pin_load_edges_swapped.patch fails 'make paths CORNER=tt_025C_1v80 "
      "CELLS=cells/isobufsrc_4.txt', which names no cell and corner"),
     ("signoff/tt/chelm.toml", 'name    = "chelm-tt"', 'name    = "chelm_tt"',
      "not a file chelm.toml named chelm-VARIANT"),

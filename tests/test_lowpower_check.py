@@ -167,7 +167,10 @@ def inverter(cells):
     path = charge_path(build, CORNER, INVERTER)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"cell": INVERTER, "corner": CORNER, "vdd": VDD,
-                                "pins": {"A": {"rise": 0.0039, "fall": 0.0037}}}))
+                                "pins": {"A": {"rise": 0.0039, "fall": 0.0037, "matched": [
+                                    {"slew": 0.01, "rise": 0.0031, "fall": 0.0034},
+                                    {"slew": 0.12, "rise": 0.0039, "fall": 0.0036},
+                                    {"slew": 1.5, "rise": 0.0045, "fall": 0.0037}]}}}))
     (build / "pending").write_text("")
     return build, data
 

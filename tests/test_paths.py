@@ -4,6 +4,7 @@
 import re
 import shutil
 from collections import defaultdict
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -11,9 +12,11 @@ import pytest
 from chelm.kit import Kit
 from chelm.path_check import (PATH_ERROR, PathCheckError, check_paths, compare, path_error,
                               passes, slowest_row, worst_row)
-from chelm.path_decks import collect, library_thresholds, path_copies, path_plan
+from chelm.path_decks import (collect, library_thresholds, path_copies, path_plan,
+                              window_end)
 from chelm.paths import PathError, read_design, read_spef, write_spef
 from chelm.spice import SimulationError
+from chelm.spice.arc import T1, ramp_seconds
 from chelm.spice.session import run_values
 
 CORNER = "tt_025C_1v80"
@@ -261,11 +264,13 @@ def test_paths_whose_cells_the_library_lacks_are_named_and_left_out(tmp_path, ca
     sample = [PREFIX + name for name in ("clkinvkapwr_2", "isobufsrc_4", "inputisolatch_1")]
     assert run_check(tmp_path, stand_in_sta(), cells=sample) == []
     out = capsys.readouterr().out
-    for name in ("path_in1", "path_in2", "path_in3", "path_in8", "path_in9"):
+    for name in ("path_in1", "path_in2", "path_in3", "path_in8", "path_in9", "path_in13",
+                 "path_in14"):
         assert f"{name} left out" in out
     timed = {line.split()[0] for line in out.splitlines() if line.startswith("path_in")
              and "left out" not in line}
-    assert timed == {"path_in4", "path_in5", "path_in6", "path_in7"}
+    assert timed == {"path_in4", "path_in5", "path_in6", "path_in7", "path_in10", "path_in11",
+                     "path_in12"}
 
 
 def test_a_path_whose_cells_the_corner_builds_must_be_timed(tmp_path):
@@ -284,7 +289,7 @@ def test_a_path_whose_cells_the_corner_builds_must_be_timed(tmp_path):
 
 def test_a_library_with_no_timed_path_fails(tmp_path):
     with pytest.raises(PathCheckError, match="no timed path"):
-        run_check(tmp_path, stand_in_sta(), cells=[PREFIX + "clkinvkapwr_2"])
+        run_check(tmp_path, stand_in_sta(), cells=[PREFIX + "isobufsrc_4"])
 
 
 def test_a_missing_library_fails(tmp_path):
@@ -334,7 +339,7 @@ def test_each_net_of_the_deck_holds_the_spef_total_capacitance(tmp_path):
             sums[(copy, net)] += float(value)
     for copy in plan.copies:
         inner = [stage.output_net for stage in copy.path.stages[:-1]]
-        assert inner
+        assert inner or len(copy.path.stages) == 1
         inner += [load.output_net for load in copy.path.side_loads if load.output_net in nets]
         for net in inner:
             assert sums.pop((copy.index, net)) == pytest.approx(nets[net]["total_ff"],
@@ -362,8 +367,9 @@ def test_the_latch_enable_paths_run_the_rising_edge_only_and_preset_the_latch(tm
                      "path_in3": {"rise"}, "path_in4": {"rise", "fall"},
                      "path_in5": {"rise"}, "path_in6": {"rise", "fall"},
                      "path_in7": {"rise", "fall"}, "path_in8": {"rise", "fall"},
-                     "path_in9": {"rise", "fall"}}
-    assert len(plan.copies) == 3 * 2 * (2 + 2 + 1 + 2 + 1 + 2 + 2 + 2 + 2)
+                     "path_in9": {"rise", "fall"}} | {
+        f"path_in{k}": {"rise", "fall"} for k in range(10, 15)}
+    assert len(plan.copies) == 3 * 2 * (2 + 2 + 1 + 2 + 1 + 2 + 2 + 2 + 2 + 5 * 2)
     for session in plan.sessions:
         latch = re.search(r"path_in[35]", session.name)
         assert ("vpreset" in session.circuit) == bool(latch)
@@ -412,6 +418,24 @@ def test_the_spef_lists_every_side_load_and_each_open_end_its_driver_alone(tmp_p
     assert nets["p8_s1_7"] == {"total_ff": 10.0, "caps": [("p8_f1_7:X", 10.0)],
                                "resistors": [], "pins": [("p8_f1_7:X", "O")]}
     assert "p7_s1_1" not in nets and "p9_s3_3" not in nets
+
+
+def test_a_side_load_on_the_output_port_lengthens_the_window(tmp_path):
+    """Path 11 drives eight inverter inputs on its output port's net, and path 6 eight
+    enables on an inner net, which leave its window as that of three stages."""
+    paths, _, plan = plan_of(tmp_path)
+    header = library_thresholds(build_tree(tmp_path / "again") / "chelm.lib")
+    by_name = {copy.path.name: copy for copy in plan.copies
+               if copy.slew == 0.015 and copy.load == 0.001 and copy.input_edge == "rise"}
+    ramp = ramp_seconds(0.015, header)
+    eleven, six = by_name["path_in11"], by_name["path_in6"]
+    assert window_end(eleven, header) == pytest.approx(
+        T1 + ramp + (0.3 + 40 * (0.001 + 8 * 0.01)) * 1e-9, rel=1e-12)
+    assert window_end(six, header) == pytest.approx(T1 + ramp + (0.9 + 0.04) * 1e-9,
+                                                    rel=1e-12)
+    # one side load fewer is 0.4 ns shorter
+    fewer = replace(eleven, path=replace(eleven.path, side_loads=eleven.path.side_loads[1:]))
+    assert window_end(eleven, header) - window_end(fewer, header) == pytest.approx(0.4e-9)
 
 
 def test_circuits_hold_at_most_six_copies_and_thirty_six_cells(tmp_path):
@@ -548,17 +572,18 @@ def sta_copy(tmp_path) -> Path:
 
 def test_the_design_reads_nine_paths_with_their_wires_and_side_loads():
     paths = design()
-    assert [path.name for path in paths.paths] == [f"path_in{k}" for k in range(1, 10)]
+    assert [path.name for path in paths.paths] == [f"path_in{k}" for k in range(1, 15)]
     fanout = {path.name: len(path.side_loads) for path in paths.paths}
     assert fanout == {"path_in1": 0, "path_in2": 0, "path_in3": 0, "path_in4": 0,
                       "path_in5": 0, "path_in6": 14, "path_in7": 9, "path_in8": 14,
-                      "path_in9": 9}
+                      "path_in9": 9, "path_in10": 4, "path_in11": 8, "path_in12": 8,
+                      "path_in13": 15, "path_in14": 7}
     # the inverter copies of path 6 and the buffer copies of path 8 carry 10 fF each,
     # and the others are open
     sided = sorted(net for net in paths.wires if "_s" in net)
     assert sided == [f"p6_s2_{k}" for k in range(1, 8)] + [f"p8_s1_{k}" for k in range(1, 8)]
     assert {paths.wires[net].capacitance_ff for net in sided} == {10}
-    assert len(paths.wires) == 18 + 2 + 3 + 2 + 3 + len(sided)
+    assert len(paths.wires) == 18 + 2 + 3 + 2 + 3 + 2 + len(sided)
     assert paths.slews == [0.015, 0.12, 1.2]
     assert paths.loads == [0.001, 0.1]
 
@@ -660,7 +685,6 @@ def test_a_garbled_discovery_fails(tmp_path):
 @pytest.fixture(scope="module")
 def latch_path(tmp_path_factory):
     """Path 5 at one slew and load, on the kit's netlists and their own discovery."""
-    from dataclasses import replace
 
     from chelm.discover import discover
     build = tmp_path_factory.mktemp("latch_path")
@@ -695,7 +719,6 @@ def test_a_latch_path_copy_holds_its_preset_and_completes_its_edge(latch_path):
 
 
 def test_a_copy_whose_output_never_crosses_fails_naming_it(latch_path, tmp_path):
-    from dataclasses import replace
 
     from chelm.spice import Session
     build, plan = latch_path

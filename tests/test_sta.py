@@ -58,12 +58,12 @@ def test_every_path_and_edge_is_timed(design, spef, tmp_path):
                                ("path_in3", "rise"),
                                ("path_in4", "rise"), ("path_in4", "fall"),
                                ("path_in5", "rise")} | {
-            (f"path_in{k}", edge) for k in range(6, 10) for edge in ("rise", "fall")}
+            (f"path_in{k}", edge) for k in range(6, 15) for edge in ("rise", "fall")}
         for key, figures in timing.items():
             assert 0 < figures["arrival_ns"] < 10, key
             assert 0 < figures["slew_ns"] < 5, key
             moved = abs(figures["sdf_arrival_ns"] - figures["arrival_ns"])
-            assert moved <= sta.allowance(figures["arcs"]), key
+            assert moved <= sta.allowance(figures["arcs"]) + sta.FLOAT_SLACK, key
 
 
 def test_paths_without_a_cell_are_left_out(design, spef, tmp_path):
@@ -75,7 +75,8 @@ def test_paths_without_a_cell_are_left_out(design, spef, tmp_path):
     timing = sta.time_paths(design, library, spef, MIDDLE_SLEW, design.loads[0], tmp_path)
     assert timing.left_out == ["path_in1", "path_in2", "path_in9"]
     assert {path for path, _ in timing} == {"path_in3", "path_in4", "path_in5", "path_in6",
-                                            "path_in7", "path_in8"}
+                                            "path_in7", "path_in8"} | {
+        f"path_in{k}" for k in range(10, 15)}
 
 
 @pytest.mark.parametrize("net, fanout, cell, pin", [("p6_n2", 8, "clkinvkapwr_2", "A"),
@@ -210,8 +211,16 @@ def test_sdf_allowance_just_outside_fails(sign):
                                               "sdf_arrival_ns": 1.0 + moved, "arcs": 7}})
 
 
-def test_allowance_is_half_a_digit_an_arc():
-    assert sta.allowance(4) == pytest.approx(2e-6)
+def test_allowance_is_half_a_digit_an_arc_and_of_each_report():
+    assert sta.allowance(4) == pytest.approx(2e-6 + 1e-8)
+    assert sta.allowance(1) == pytest.approx(0.51e-6)
+
+
+def test_a_move_of_exactly_the_allowance_passes():
+    # one arc rounded by half a digit and both reports by half of theirs
+    arrival = 0.11115627
+    sta.check_round_trip({("p", "rise"): {"arrival_ns": arrival,
+                                          "sdf_arrival_ns": arrival + 5e-7 + 1e-8, "arcs": 1}})
 
 
 # ----------------------------------------------------------------------------

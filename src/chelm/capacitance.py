@@ -311,45 +311,245 @@ def charge_result(copy: ChargeCopy, outputs: list[str], values: dict, vdd: float
         raise CapacitanceError(f"{where}: no output swings {CHARGE_SWING:.0%} of vdd "
                                f"({max(swings.values()):.4g} V), so the state does not "
                                "sensitise the pin")
-    # the Miller charge of an output still moving would be cut off by the window
+    settled_ends(copy.index, outputs, values, vdd, where, copy.switches)
+    return {**found, "swing": swings}
+
+
+def settled_ends(index: str, outputs: list[str], values: dict, vdd: float, where: str,
+                 switches: bool) -> None:
+    """Every output within SETTLED of a rail at the end of both windows, and where the
+    state sensitises the pin, one output on the other rail after each edge. A Miller
+    kick can carry an output's swing past 90% of vdd without an edge, so the swing
+    alone does not show that the output switched."""
+    moved = False
     for output in outputs:
-        node = f"{copy.index}_{output}".lower()
+        node = f"{index}_{output}".lower()
+        rails = []
         for end in ("first_end", "second_end"):
             level = _measured(values, f"{node}_{end}", where)
+            # the Miller charge of an output still moving would be cut off by the window
             if not min(abs(level), abs(vdd - level)) <= SETTLED * vdd:
                 raise CapacitanceError(f"{where}: {output} is at {level:.4g} V at the "
                                        f"{end.replace('_', ' ')} of its window, not within "
                                        f"{SETTLED:.1%} of a rail, so its edge has not "
                                        "settled")
-    return {**found, "swing": swings}
+            rails.append(level > vdd / 2)
+        moved = moved or rails[0] != rails[1]
+    if switches and not moved:
+        raise CapacitanceError(f"{where}: no output ends each window on the other rail, so "
+                               "the state does not switch it")
+
+
+# ----------------------------------------------------------------------------
+# Delay-matched rise and fall capacitance
+# ----------------------------------------------------------------------------
+# Each copy drives its pin from a step through a resistor, R = s / (ln 4 C), where C
+# is the pin's settled charge and s one index slew of its kit grid, so that the pin
+# moves about as fast as a driver of that output slew would move it. A linear
+# capacitance C' behind the same resistor crosses 50% at R C' ln 2 after the step,
+# so the pin's own 50% time gives the capacitance that loads its driver alike.
+MATCH_EDGE  = 10         # ticks of the step's edge (1 ps)
+MATCH_TAUS  = 8          # time constants R C before the settle of CHARGE_SETTLE
+
+
+class MatchCopy:
+    """One pin behind one resistor: both edges, the first from the copy's start level."""
+
+    def __init__(self, index: str, charge: ChargeCopy, slew: float, settled: float):
+        self.index, self.charge, self.slew = index, charge, slew
+        self.resistance = slew * 1e-9 / (math.log(4) * settled * 1e-12)
+        self.tau = self.resistance * settled * 1e-12
+        self.settle = CHARGE_SETTLE + math.ceil(MATCH_TAUS * self.tau / CHARGE_TICK)
+
+    def times(self) -> tuple[int, int, int, int, int]:
+        t2 = CHARGE_START + MATCH_EDGE
+        t3 = t2 + self.settle
+        t4 = t3 + MATCH_EDGE
+        return CHARGE_START, t2, t3, t4, t4 + self.settle
+
+
+def match_copies(copies: list[ChargeCopy], settled: dict, slews: dict) -> list[MatchCopy]:
+    """A copy for each pin and each index slew of its grid; settled gives each pin's
+    settled charge (rise and fall) in pF."""
+    found = []
+    for copy in copies:
+        charge = (settled[copy.pin]["rise"] + settled[copy.pin]["fall"]) / 2
+        for slew in slews[copy.pin]:
+            found.append(MatchCopy(f"m{len(found)}", copy, slew, charge))
+    return found
+
+
+def match_session(data: dict, copies: list[MatchCopy], corner_name: str, kit: Kit) -> Session:
+    """Every pin of a cell behind each of its resistors, in one circuit and one
+    transient."""
+    cell, netlist = data["cell"], Path(data["netlist"])
+    settings = corner_of(corner_name)
+    vdd = settings["vdd"]
+    latch = data.get("latch")
+    ports = subckt_ports(netlist, cell)
+    if not copies:
+        raise CapacitanceError(f"{cell}: no input pin to measure")
+    blocks, lines, measures, described = [], [], [], {}
+    for copy in copies:
+        charge = copy.charge
+        nodes = {charge.pin: f"in{copy.index}",
+                 **{output: f"{copy.index}_{output}".lower() for output in data["outputs"]}}
+        mapping = port_nodes(ports, nodes, kit.power_ports, charge.state,
+                             lambda port: CapacitanceError(
+                                 f"{cell} port {port} is neither a supply, an input with a "
+                                 "level nor an output"))
+        t1, t2, t3, t4, t5 = copy.times()
+        start, end = (vdd, 0.0) if charge.start else (0.0, vdd)
+        loads = [f"cload{copy.index}_{output} {copy.index}_{output} 0 {load * 1e-12:g}".lower()
+                 for output, load in charge.loads.items()]
+        text = Template((DECKS / "pincap_match_copy.sp").read_text()).substitute(
+            index=copy.index, pin=charge.pin, state=charge.text(), start=f"{start:g}",
+            end=f"{end:g}", t1=_ticks(t1), t2=_ticks(t2), t3=_ticks(t3), t4=_ticks(t4),
+            resistance=f"{copy.resistance:.6g}", ports=" ".join(mapping), cell=cell,
+            loads="\n".join(loads))
+        if latch and latch["state_pin"] in charge.state:
+            text += preset_text(latch, copy.index, charge.state[latch["state_pin"]], vdd)
+        blocks.append(text)
+
+        pin = f"in{copy.index}"
+        first_rises = charge.start == 0
+        for part, begin, rises in (("first", t1, first_rises), ("second", t3, not first_rises)):
+            low, high = (0.2 * vdd, 0.8 * vdd) if rises else (0.8 * vdd, 0.2 * vdd)
+            lines += [f"meas tran {copy.index}_{part} when v({pin})={vdd / 2:g} "
+                      f"td={_ticks(begin)} cross=1",
+                      f"meas tran {copy.index}_{part}_slew trig v({pin}) val={low:g} "
+                      f"td={_ticks(begin)} cross=1 targ v({pin}) val={high:g} "
+                      f"td={_ticks(begin)} cross=1"]
+            measures += [f"{copy.index}_{part}", f"{copy.index}_{part}_slew"]
+        for output in data["outputs"]:
+            node = f"{copy.index}_{output}".lower()
+            lines += [f"meas tran {node}_high max v({node})",
+                      f"meas tran {node}_low min v({node})",
+                      f"meas tran {node}_first_end find v({node}) at={_ticks(t3)}",
+                      f"meas tran {node}_second_end find v({node}) at={_ticks(t5)}"]
+            measures += [f"{node}_{name}" for name in ("high", "low", "first_end",
+                                                       "second_end")]
+        described[copy.index] = (f"copy of {charge.pin} with {charge.text()} behind "
+                                 f"{copy.resistance:.4g} ohm (slew {copy.slew:g} ns)")
+    if latch and any(latch["state_pin"] in copy.charge.state for copy in copies):
+        blocks.append(PRESET_RELEASE_TEXT)
+    circuit = Template((DECKS / "toggle.sp").read_text()).substitute(
+        title=f"{cell} delay-matched pin capacitance at {corner_name}", models=kit.models,
+        section=kit.section(corner_name), temp=settings["temp"], netlist=include_path(netlist),
+        vdd=vdd, copies="\n".join(blocks))
+    stop = max(copy.times()[4] for copy in copies) + CHARGE_TAIL
+    stop = -(-stop // 100) * 100
+    step = f"{STEPS.max_step:.4g}"
+    name = f"pinmatch-{cell}-{corner_name}"
+    run = Run(name, [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"] + lines,
+              f"{cell} delay-matched pin capacitance at {corner_name}", "pin_capacitance",
+              measures=measures, stop=stop * CHARGE_TICK, copies=described)
+    return Session(name, circuit, [run], netlists=[netlist])
+
+
+def match_result(copy: MatchCopy, outputs: list[str], values: dict, vdd: float,
+                 where: str) -> dict:
+    """Rise and fall capacitance of a copy in pF, each from its pin's 50% time after its
+    step, and the pin's 20% to 80% time of each edge in ns."""
+    charge = copy.charge
+    t1, _, t3, _, t5 = copy.times()
+    order = ("rise", "fall") if charge.start == 0 else ("fall", "rise")
+    found = {}
+    for (part, begin), edge in zip((("first", t1), ("second", t3)), order):
+        crossed = _measured(values, f"{copy.index}_{part}", where)
+        slew = _measured(values, f"{copy.index}_{part}_slew", where)
+        delay = crossed - (begin + MATCH_EDGE / 2) * CHARGE_TICK
+        if not delay > 0 or not slew > 0:
+            raise CapacitanceError(f"{where}: the {edge} edge crossed 50% {delay:.4g} s after "
+                                   f"its step with a slew of {slew:.4g} s, not after it")
+        found[edge] = delay / (copy.resistance * math.log(2)) * 1e12
+        found[f"{edge}_slew"] = slew * 1e9
+    swings = [_measured(values, f"{copy.index}_{output}_high".lower(), where)
+              - _measured(values, f"{copy.index}_{output}_low".lower(), where)
+              for output in outputs]
+    if charge.switches and not max(swings) >= CHARGE_SWING * vdd:
+        raise CapacitanceError(f"{where}: no output swings {CHARGE_SWING:.0%} of vdd "
+                               f"({max(swings):.4g} V), so the state does not sensitise "
+                               "the pin")
+    settled_ends(copy.index, outputs, values, vdd, where, charge.switches)
+    return found
+
+
+def written_capacitance(matched: list[dict], edge: str) -> float:
+    """The value written for an edge: a rising pin's delay-matched capacitance at the
+    middle index slew, a falling pin's at the largest.
+
+    A falling pin takes most of its Miller charge after it has passed 50%, so its
+    delay-matched value moves little with slew while the tail that the charge leaves
+    slows the pin's own stage. Its largest value, at the slowest slew, is the nearest
+    to both. A rising pin's value grows with slew, and the middle of the grid is kept.
+    """
+    if len(matched) < 3:
+        raise CapacitanceError(f"{len(matched)} index slews measured, too few to take a "
+                               "middle from")
+    ordered = sorted(matched, key=lambda entry: entry["slew"])
+    if len({entry["slew"] for entry in ordered}) != len(ordered):
+        raise CapacitanceError("an index slew is measured twice")
+    chosen = ordered[len(ordered) // 2] if edge == "rise" else ordered[-1]
+    value = chosen.get(edge)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or \
+            not math.isfinite(value) or value <= 0:
+        raise CapacitanceError(f"the {edge} capacitance at {chosen['slew']:g} ns is {value!r}")
+    return float(value)
 
 
 def sample_pin_capacitance(cells: list[dict], corner_name: str, build: Path, kit: Kit,
                            pool=None) -> list[str]:
-    """Measure the rise and fall capacitance of every input pin, one session a cell, and
-    write a record a cell."""
+    """Measure the settled charge of every input pin, one session a cell, then its
+    delay-matched capacitance at each index slew behind resistors that the settled
+    charge sets, and write a record a cell."""
     liberty = KitLiberty(kit.liberty(corner_name))
     vdd = corner_of(corner_name)["vdd"]
     pool = pool or Pool(build, kit, corner_name)
     plans = [(data, charge_copies(data, liberty)) for data in cells]
     sessions = [charge_session(data, copies, corner_name, kit) for data, copies in plans]
     results = pool.run(sessions)
-    lines = [f"input pin capacitance at {corner_name} in fF, charge from the ramp at the "
-             "fastest index slew until the outputs settle (rise, fall):"]
+    settled = []
     for (data, copies), session in zip(plans, sessions):
         run = session.runs[0]
         values = results[run.name]["values"]
         pins = {}
         for copy in copies:
             where = f"{run.about}, {run.copies[copy.index]}"
-            found = charge_result(copy, data["outputs"], values, vdd, where)
+            pins[copy.pin] = charge_result(copy, data["outputs"], values, vdd, where)
+        settled.append(pins)
+
+    matches = [match_copies(copies, pins, {copy.pin: pin_slews(liberty, data, copy.pin)[0]
+                                           for copy in copies})
+               for (data, copies), pins in zip(plans, settled)]
+    sessions = [match_session(data, copies, corner_name, kit)
+                for (data, _), copies in zip(plans, matches)]
+    results = pool.run(sessions)
+    lines = [f"input pin capacitance at {corner_name} in fF: the settled charge, then the "
+             "delay-matched value at each index slew and the value written (rise, fall):"]
+    for (data, copies), found, matched, session in zip(plans, settled, matches, sessions):
+        run = session.runs[0]
+        values = results[run.name]["values"]
+        pins = {}
+        for copy in copies:
+            entries = []
+            for match in (m for m in matched if m.charge is copy):
+                where = f"{run.about}, {run.copies[match.index]}"
+                entries.append({"slew": match.slew, "resistance": match.resistance,
+                                **match_result(match, data["outputs"], values, vdd, where)})
+            written = {edge: written_capacitance(entries, edge) for edge in ("rise", "fall")}
             pins[copy.pin] = {"state": copy.state, "switches": copy.switches,
                               "slew": copy.slew, "ramp": copy.ramp * CHARGE_TICK * 1e9,
-                              "loads": copy.loads, "rise": found["rise"], "fall": found["fall"],
-                              "swing": found["swing"]}
-            lines.append(f"  {data['cell'] + ':' + copy.pin:50s} {copy.text():12s} slew "
-                         f"{copy.slew:.4g} ns  {found['rise'] * 1e3:7.4f} "
-                         f"{found['fall'] * 1e3:7.4f}")
+                              "loads": copy.loads,
+                              "settled": {edge: found[copy.pin][edge] for edge in ("rise", "fall")},
+                              "matched": entries, "swing": found[copy.pin]["swing"], **written}
+            lines.append(f"  {data['cell'] + ':' + copy.pin:50s} {copy.text():12s} settled "
+                         f"{found[copy.pin]['rise'] * 1e3:7.4f} {found[copy.pin]['fall'] * 1e3:7.4f}"
+                         f"  written {written['rise'] * 1e3:7.4f} {written['fall'] * 1e3:7.4f}")
+            for entry in entries:
+                lines.append(f"  {'':50s} slew {entry['slew']:<9.4g} {entry['rise'] * 1e3:7.4f} "
+                             f"{entry['fall'] * 1e3:7.4f}  pin slews {entry['rise_slew']:.4g} "
+                             f"{entry['fall_slew']:.4g} ns")
         record = {"cell": data["cell"], "corner": corner_name, "vdd": vdd, "pins": pins}
         write_atomic(charge_path(build, corner_name, data["cell"]), json.dumps(record, indent=1))
     return lines
@@ -384,4 +584,14 @@ def read_pin_capacitance(build: Path, corner: str, data: dict) -> dict[str, dict
         found[pin] = {edge: _measured(entry, edge, where) for edge in ("rise", "fall")}
         if not all(value > 0 for value in found[pin].values()):
             raise CapacitanceError(f"{where}: {found[pin]} is not positive")
+        if not isinstance(entry.get("matched"), list):
+            raise CapacitanceError(f"{where} is garbled: no delay-matched values")
+        for edge, value in found[pin].items():
+            try:
+                rule = written_capacitance(entry["matched"], edge)
+            except (KeyError, TypeError) as error:
+                raise CapacitanceError(f"{where} is garbled: {error!r}") from None
+            if not math.isclose(value, rule, rel_tol=1e-12):
+                raise CapacitanceError(f"{where}: {edge} {value:.6g} pF does not follow from "
+                                       f"its delay-matched values ({rule:.6g} pF)")
     return found

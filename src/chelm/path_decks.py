@@ -19,11 +19,14 @@ DECKS = Path(__file__).parent / "decks"
 EDGES = ("rise", "fall")
 
 # Settle time of a copy after its input ramp ends: STAGE_SETTLE ns a stage and
-# LOAD_SETTLE ns a pF of end load (eight time constants of a 5 kohm driver).
-# Every copy's output must then lie within SETTLED of its rail, so a short window
-# fails by name rather than passing on a half-made edge.
+# LOAD_SETTLE ns a pF of end load (eight time constants of a 5 kohm driver), where
+# each side load on the output port's net adds SIDE_LOAD pF, more than the written
+# rise or fall capacitance of any input. Side loads on inner nets add nothing. Every
+# copy's output must then lie within SETTLED of its rail, so a short window fails by
+# name rather than passing on a half-made edge.
 STAGE_SETTLE = 0.3
 LOAD_SETTLE  = 40.0
+SIDE_LOAD    = 0.01
 # Longest transient a session may ask for, in s, and most copies and cells in one
 # circuit. The cost of a circuit grows faster than its copies, because every copy
 # steps at the pace of the busiest: the 48 copies at tt took 506 core-s in one
@@ -234,7 +237,8 @@ def _on_grid(seconds: float) -> str:
 
 def window_end(copy: PathCopy, header: dict) -> float:
     """Seconds from 0 to the end of a copy's window."""
-    settle = STAGE_SETTLE * len(copy.path.stages) + LOAD_SETTLE * copy.load
+    beside = sum(load.input_net == copy.path.output_port for load in copy.path.side_loads)
+    settle = STAGE_SETTLE * len(copy.path.stages) + LOAD_SETTLE * (copy.load + SIDE_LOAD * beside)
     return T1 + ramp_seconds(copy.slew, header) + settle * 1e-9
 
 

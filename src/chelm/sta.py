@@ -13,6 +13,8 @@ from .paths import STA, Design
 SCRIPT = STA / "paths.tcl"
 TIMEOUT_S = 300
 SDF_DIGITS = 6
+REPORT_DIGITS = 8
+FLOAT_SLACK = 1e-12
 EDGES = ("rise", "fall")
 FLIP = {"rise": "fall", "fall": "rise"}
 MARK = {"rise": "^", "fall": "v"}
@@ -327,15 +329,17 @@ def _read_block(lines: list, query: Query) -> dict:
 
 
 def allowance(arcs: int, digits: int = SDF_DIGITS) -> float:
-    """How far an SDF round trip may move an arrival: half the last written digit
-    for each arc."""
-    return 0.5 * 10.0 ** -digits * arcs
+    """How far an SDF round trip may move an arrival: half the last written digit for
+    each arc, and half the last reported digit for each of the two reports. The
+    interconnect entries of the paths' wires are written as 0 and round nothing."""
+    return 0.5 * 10.0 ** -digits * arcs + 10.0 ** -REPORT_DIGITS
 
 
 def check_round_trip(timing: dict) -> None:
     for (path, edge), figures in timing.items():
         moved = abs(figures["sdf_arrival_ns"] - figures["arrival_ns"])
-        if moved > allowance(figures["arcs"]):
+        # a move of exactly the allowance differs from it in the last bits of a double
+        if moved > allowance(figures["arcs"]) + FLOAT_SLACK:
             raise StaError(f"{path} {edge}: the SDF moves the arrival by {moved:.3g} ns, "
                            f"more than {allowance(figures['arcs']):.3g} ns for "
                            f"{figures['arcs']} arcs")

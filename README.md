@@ -137,18 +137,22 @@ fails on the state it wrongly admits, as the planted fault
 level in ngspice, at each slew and load of sta/stimulus.csv and each input edge
 that the path passes. In four of the chains every net between stages also drives
 three or seven side loads, copies of the next stage's pin in its switching state,
-so that nets of fanout 4 and 8 are timed at every corner. Both tools take the
-wires from one SPEF file, which chelm writes to `build/CORNER/paths/paths.spef`.
-Each ngspice copy of a path starts from its own DC operating point, is driven by a
-straight ramp whose 20% to 80% time is the input slew, and is measured at the
-written library's thresholds. The error (STA - ngspice) / ngspice of every path
-delay must lie within 10%. A path whose cells the corner builds (`--cells`) must be
-timed; one with a cell outside that list is named and left out. The latch enable
-paths (in3, in5) run the rising input edge only. rise_capacitance and
-fall_capacitance, with which OpenSTA loads a driver, are each pin's charge from the
-start of its input ramp until the cell's outputs have settled. A charge that stops at
-the end of the ramp makes path_in6 fail, as the planted fault
-`tests/faults/pin_charge_ramp_window.patch` shows.
+and in five short paths of one or two stages the output port's net carries four or
+eight pins as well, so that nets of fanout 4 and 8 are timed at every corner. Both
+tools take the wires from one SPEF file, which chelm writes to
+`build/CORNER/paths/paths.spef`. Each ngspice copy of a path starts from its own DC
+operating point, is driven by a straight ramp whose 20% to 80% time is the input
+slew, and is measured at the written library's thresholds. The error
+(STA - ngspice) / ngspice of every path delay must lie within 10%. A path whose
+cells the corner builds (`--cells`) must be timed; one with a cell outside that list
+is named and left out. The latch enable paths (in3, in5) run the rising input edge
+only. rise_capacitance and fall_capacitance, with which OpenSTA loads a driver, are
+delay-matched: the linear capacitance that a resistor-driven step would charge to
+50% in the same time as the pin, a rising pin's at the middle index slew and a
+falling pin's at the largest (doc/low_power.rst section 2.6). With the two edges'
+rules swapped, path_in11 fails, as the planted fault
+`tests/faults/pin_load_edges_swapped.patch` shows. A record whose written values do
+not follow from its delay-matched ones fails when the library is written.
 
 `chelm check playback` writes each device fit as an ngspice behavioural subcircuit and
 each arc's switched-resistor network as an RC netlist, and runs them at the four corners and
