@@ -149,42 +149,68 @@ transition reaches default_max_transition (README), so the two agree.
 2.6 Rise and fall capacitance
 -----------------------------
 
-``rise_capacitance`` and ``fall_capacitance`` are the charge that the pin's
-source delivers from the start of its input ramp until every output of the cell
-has settled, divided by vdd. The Miller charge that a switching output draws
-through the pin after a fast ramp is therefore counted, as a driver in a path
-delivers it. Because the settled charge is that of the end states alone (the
-model cards carry no gate current), it is the same at every slew of the index
-grid, and rise and fall agree. The conditions are fixed as the following table
-gives them.
+``rise_capacitance`` and ``fall_capacitance``, the loads with which OpenSTA times a
+pin's driver, are delay-matched. The pin is driven from a 1 ps step through a
+resistor R, and a linear capacitance C behind the same resistor would cross 50%
+at R C ln 2 after the step, so the pin's own 50% time t50 gives
+C = (t50 − 0.5 ps) / (R ln 2). R is chosen for each index slew s of the pin's kit
+grid as s / (C_s ln 4), where C_s is the pin's settled charge (below), so that the
+pin moves about as fast as behind a driver of output slew s.
+``rise_capacitance`` is the value at the middle index slew (0.1225 ns at
+tt_025C_1v80 and ff_n40C_1v95, 0.2236 ns at ss_100C_1v60) and
+``fall_capacitance`` the value at the largest (1.5 ns and 5 ns).
+
+A rising pin's value grows with slew, because at a slow edge the Miller charge of
+its switching output arrives before the pin's 50% point, and the middle of the
+grid is taken. A falling pin takes most of that charge after 50%, so its value
+changes little with slew, while the charge leaves a tail on the pin that slows
+the pin's own stage and that no NLDM load can carry. The largest value of the
+edge, at the slowest slew, writes a falling pin up to 4.5% heavier than at the
+middle slew. One-stage drivers of falling pins then time up to 6% slow, and a
+stage after a net of falling pins, such as path_in6's second stage (chelm timed
+paths, section 5), is timed less fast. The pair of index slews was chosen on the
+selection chains of ``doc/pin_load_selection.py``, which are not timed paths and
+use their own slews and loads, by the largest error over the three corners, and
+the timed paths only judge it (section 4).
+
+The settled charge C_s is the charge that the pin's source delivers from the
+start of a fast ramp until every output of the cell has settled, divided by vdd.
+It depends on the end states alone (the model cards carry no gate current), so
+rise and fall agree within 2.2%. It sets R and is kept in the record. The
+conditions of both runs are given in the following table.
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Value
-   * - input ramp
-     - a straight line whose 20% to 80% time is the smallest index slew of the pin's
-       kit grid (0.01 ns at all three corners, a 16.7 ps ramp)
+   * - settled charge
+     - a straight ramp whose 20% to 80% time is the smallest index slew of the
+       pin's kit grid (0.01 ns, a 16.7 ps ramp), windows from the start of each
+       ramp to 2 ns after its end, first edge at 100 ps
+   * - delay-matched value
+     - a 1 ps step through R at each of the seven index slews, both edges in each
+       copy, the second 2 ns plus 8 R C_s after the first
    * - state
      - the first sensitising state of the pin's first arc, so that the output
        switches, or for a pin with no arc the first leakage state
    * - load on every output
      - the smallest index load of its arcs (0.5 fF)
-   * - sequence
-     - first edge at 100 ps, second edge 2 ns after the first ramp ends
-   * - windows
-     - from the start of each ramp to 2 ns after its end, where every output must
-       lie within 0.5% of vdd of a rail
    * - run
-     - one session a cell in ``chelm sample``, every input pin a copy in one transient
+     - two sessions a cell in ``chelm sample``, every input pin (and every index
+       slew) a copy in one transient
    * - record
-     - ``build/CORNER/samples/CELL.pin_capacitance.json``
+     - ``build/CORNER/samples/CELL.pin_capacitance.json``, with the settled
+       charge, the value and pin slew at each index slew, and the two written
 
-The output of each copy must swing 90% of vdd in a sensitising state, and an
-output short of its rail at the end of a window, a charge of the wrong sign, a
-missing or garbled measure fail the run. A latch
-whose state holds a stored value is preset as in the toggle check.
+Every output must lie within 0.5% of vdd of a rail at the end of each window. In
+a sensitising state an output must swing 90% of vdd and end each window on the
+other rail, because a Miller kick alone can carry the swing past 90%. A pin that
+crosses 50% before its step, a charge of the wrong sign, a missing or garbled
+measure fail the run, and a record whose written values do not follow from its
+delay-matched ones fails when the library is written. A latch whose state holds
+a stored value is preset as in the toggle check. signoff compares the model
+``capacitance`` attribute, not these two, with its own charge over swing.
 
 3. Proof runs
 =============

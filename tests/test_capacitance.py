@@ -152,9 +152,12 @@ def test_the_charge_state_is_the_first_sensitising_one():
         charge_state(dict(LATCH, leakage_states=[]), "D")
 
 
-def charge_values(index, first, second, high=1.8, low=0.0, ends=(0.0, 1.8)):
+def charge_values(index, first, second, high=1.8, low=0.0, ends=(0.0, 1.8), start=None):
+    """Measures of a charge copy whose output starts on the other rail from where the
+    first window ends, unless start is given."""
+    start = (VDD if ends[0] < VDD / 2 else 0.0) if start is None else start
     return {f"{index}_first": first, f"{index}_second": second,
-            f"{index}_x_high": high, f"{index}_x_low": low,
+            f"{index}_x_high": high, f"{index}_x_low": low, f"{index}_x_start": start,
             f"{index}_x_first_end": ends[0], f"{index}_x_second_end": ends[1]}
 
 
@@ -179,10 +182,10 @@ def test_each_edge_takes_its_own_ramp_in_either_order(start, first, second):
     (charge_values("q0", -1.8e-15, 1.62e-15, ends=(0.9, 1.8)), "has not settled"),
     ({k: v for k, v in charge_values("q0", -1.8e-15, 1.62e-15).items()
       if k != "q0_x_second_end"}, "q0_x_second_end is None"),
-    # a Miller kick swings the output past 90% while it ends both windows low
-    (charge_values("q0", -1.8e-15, 1.62e-15, high=2.29, low=-0.37, ends=(0.0, 0.0)),
-     "does not switch it"),
-    (charge_values("q0", -1.8e-15, 1.62e-15, ends=(1.8, 1.8)), "does not switch it"),
+    # a Miller kick swings the output past 90% while it stays low
+    (charge_values("q0", -1.8e-15, 1.62e-15, high=2.29, low=-0.37, ends=(0.0, 0.0),
+                   start=0.0), "does not switch it"),
+    (charge_values("q0", -1.8e-15, 1.62e-15, ends=(1.8, 0.0), start=1.7), "does not switch"),
 ])
 def test_a_garbled_or_wrong_charge_run_fails(values, message):
     copy = ChargeCopy("q0", "A", {}, True, 0, 0.01, {"X": 0.0005}, 167)
@@ -316,7 +319,8 @@ def test_rise_and_fall_each_against_their_own_hand_deck(tmp_path):
 # ----------------------------------------------------------------------------
 
 
-def match_values(copy, first, second, slews=(0.1, 0.1), ends=(0.0, 1.8), swing=(1.8, 0.0)):
+def match_values(copy, first, second, slews=(0.1, 0.1), ends=(0.0, 1.8), swing=(1.8, 0.0),
+                 start=1.8):
     """Measures of a copy whose pin gives first and second capacitance in pF."""
     t1, _, t3, _, _ = copy.times()
     crossing = [(begin + MATCH_EDGE / 2) * CHARGE_TICK + value * 1e-12 * copy.resistance *
@@ -325,7 +329,8 @@ def match_values(copy, first, second, slews=(0.1, 0.1), ends=(0.0, 1.8), swing=(
             f"{copy.index}_first_slew": slews[0] * 1e-9,
             f"{copy.index}_second_slew": slews[1] * 1e-9,
             f"{copy.index}_x_high": swing[0], f"{copy.index}_x_low": swing[1],
-            f"{copy.index}_x_first_end": ends[0], f"{copy.index}_x_second_end": ends[1]}
+            f"{copy.index}_x_start": start, f"{copy.index}_x_first_end": ends[0],
+            f"{copy.index}_x_second_end": ends[1]}
 
 
 def one_match(start=0, slew=0.1225):
@@ -363,7 +368,8 @@ def test_each_edge_takes_its_own_crossing_in_either_order(start):
     (lambda v: v.update(m0_second_slew=-1e-12), "not after it"),
     (lambda v: v.update(m0_x_first_end=0.0091), "has not settled"),
     (lambda v: v.update(m0_x_high=1.61), "does not sensitise"),
-    (lambda v: v.update(m0_x_second_end=0.0), "does not switch it"),
+    (lambda v: v.update(m0_x_start=0.0), "does not switch it"),
+    (lambda v: v.pop("m0_x_start"), "m0_x_start is None"),
 ])
 def test_a_garbled_or_wrong_match_run_fails(change, message):
     copy = one_match()
@@ -373,7 +379,14 @@ def test_a_garbled_or_wrong_match_run_fails(change, message):
         match_result(copy, ["X"], values, VDD, "copy")
 
 
-def test_an_output_just_within_its_settle_band_passes():
+def test_a_latch_enable_that_holds_q_on_its_closing_edge_passes():
+    copy = ChargeCopy("q0", "SLEEP_B", {"D": 0, "Q": 1}, True, 0, 0.01, {"Q": 0.0005}, 167)
+    values = {"q0_first": -1.8e-15, "q0_second": 1.6e-15, "q0_q_high": 1.8, "q0_q_low": 0.0,
+              "q0_q_start": 1.8, "q0_q_first_end": 0.0, "q0_q_second_end": 0.0}
+    charge_result(copy, ["Q"], values, VDD, "copy")
+
+
+def test_a_matched_output_just_within_its_settle_band_passes():
     copy = one_match()
     match_result(copy, ["X"], match_values(copy, 1e-3, 1e-3, ends=(0.0089, 1.7911)), VDD, "c")
 

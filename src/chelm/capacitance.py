@@ -219,6 +219,17 @@ def _ticks(count: int) -> str:
     return f"{count}e-13"
 
 
+def output_measures(node: str, t1: int, t3: int, t5: int) -> tuple[list[str], list[str]]:
+    """Measure lines of an output: its extremes, and its level before the first edge
+    and at the end of each window."""
+    lines = [f"meas tran {node}_high max v({node})", f"meas tran {node}_low min v({node})",
+             f"meas tran {node}_start find v({node}) at={_ticks(t1)}",
+             f"meas tran {node}_first_end find v({node}) at={_ticks(t3)}",
+             f"meas tran {node}_second_end find v({node}) at={_ticks(t5)}"]
+    return lines, [f"{node}_{name}" for name in ("high", "low", "start", "first_end",
+                                                 "second_end")]
+
+
 def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: Kit) -> Session:
     """Every input pin of a cell in one circuit and one transient, each pin ramped to the
     other level and back in its own state."""
@@ -266,13 +277,9 @@ def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: 
             t5=_ticks(t5)).splitlines()
         measures += [f"{copy.index}_first", f"{copy.index}_second"]
         for output in data["outputs"]:
-            node = f"{copy.index}_{output}".lower()
-            lines += [f"meas tran {node}_high max v({node})",
-                      f"meas tran {node}_low min v({node})",
-                      f"meas tran {node}_first_end find v({node}) at={_ticks(t3)}",
-                      f"meas tran {node}_second_end find v({node}) at={_ticks(t5)}"]
-            measures += [f"{node}_{name}" for name in ("high", "low", "first_end",
-                                                       "second_end")]
+            found, names = output_measures(f"{copy.index}_{output}".lower(), t1, t3, t5)
+            lines += found
+            measures += names
         described[copy.index] = f"copy of {copy.pin} with {copy.text()}"
     name = f"pincap-{cell}-{corner_name}"
     run = Run(name, lines, f"{cell} pin charge at {corner_name}", "pin_capacitance",
@@ -318,13 +325,13 @@ def charge_result(copy: ChargeCopy, outputs: list[str], values: dict, vdd: float
 def settled_ends(index: str, outputs: list[str], values: dict, vdd: float, where: str,
                  switches: bool) -> None:
     """Every output within SETTLED of a rail at the end of both windows, and where the
-    state sensitises the pin, one output on the other rail after each edge. A Miller
-    kick can carry an output's swing past 90% of vdd without an edge, so the swing
-    alone does not show that the output switched."""
+    state sensitises the pin, one output on the other rail after the first edge than
+    before it. A Miller kick can carry an output's swing past 90% of vdd without an
+    edge, so the swing alone does not show that the output switched. A latch's
+    enable switches Q on its first edge only, and its closing edge holds Q."""
     moved = False
     for output in outputs:
         node = f"{index}_{output}".lower()
-        rails = []
         for end in ("first_end", "second_end"):
             level = _measured(values, f"{node}_{end}", where)
             # the Miller charge of an output still moving would be cut off by the window
@@ -333,11 +340,11 @@ def settled_ends(index: str, outputs: list[str], values: dict, vdd: float, where
                                        f"{end.replace('_', ' ')} of its window, not within "
                                        f"{SETTLED:.1%} of a rail, so its edge has not "
                                        "settled")
-            rails.append(level > vdd / 2)
-        moved = moved or rails[0] != rails[1]
+        before = _measured(values, f"{node}_start", where) > vdd / 2
+        moved = moved or before != (_measured(values, f"{node}_first_end", where) > vdd / 2)
     if switches and not moved:
-        raise CapacitanceError(f"{where}: no output ends each window on the other rail, so "
-                               "the state does not switch it")
+        raise CapacitanceError(f"{where}: no output ends the first window on the other "
+                               "rail, so the state does not switch it")
 
 
 # ----------------------------------------------------------------------------
@@ -422,13 +429,9 @@ def match_session(data: dict, copies: list[MatchCopy], corner_name: str, kit: Ki
                       f"td={_ticks(begin)} cross=1"]
             measures += [f"{copy.index}_{part}", f"{copy.index}_{part}_slew"]
         for output in data["outputs"]:
-            node = f"{copy.index}_{output}".lower()
-            lines += [f"meas tran {node}_high max v({node})",
-                      f"meas tran {node}_low min v({node})",
-                      f"meas tran {node}_first_end find v({node}) at={_ticks(t3)}",
-                      f"meas tran {node}_second_end find v({node}) at={_ticks(t5)}"]
-            measures += [f"{node}_{name}" for name in ("high", "low", "first_end",
-                                                       "second_end")]
+            found, names = output_measures(f"{copy.index}_{output}".lower(), t1, t3, t5)
+            lines += found
+            measures += names
         described[copy.index] = (f"copy of {charge.pin} with {charge.text()} behind "
                                  f"{copy.resistance:.4g} ohm (slew {copy.slew:g} ns)")
     if latch and any(latch["state_pin"] in copy.charge.state for copy in copies):
