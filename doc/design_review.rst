@@ -1095,7 +1095,8 @@ section 5).
      - Kept the settled charge. Matched by delay, a falling pin loads as 0.69 to
        0.86 times it and a rising pin as 0.78 to 1.25 times, but a falling pin's
        slew needs 1.14 to 1.25 times, so no one value of an edge serves both
-       (``doc/pin_charge_study.py``). rise_capacitance_range is not written.
+       (a study script, since replaced by the delay-matched runs of
+       ``chelm sample``). rise_capacitance_range is not written.
      - Paths 7 and 8, whose fanout nets all make one edge: falling pins −0.49% to
        +7.76%, rising pins −5.90% to +0.87% (bound 10%).
    * - R2
@@ -1171,4 +1172,107 @@ section 5).
        wire there that ngspice lacks.
      - Not built. The written libraries carry no wire load.
      - None.
+
+10. Review of the delay-matched pin loads
+=========================================
+
+The plan to write rise_capacitance and fall_capacitance as delay-matched values,
+and to time one- and two-stage paths into fanout 4 and 8, was worked through by a
+design review before it was merged. The fault that led to it is given in the
+following row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - fault
+     - what was seen
+   * - settled charge
+     - Written as the settled charge, falling pins loaded their drivers a third too
+       heavily. One-stage fanout paths timed 20% to 35% slow and two-stage ones 10%
+       to 16% fast at every corner.
+
+The findings are listed in the following table with the fix taken and the test,
+run or note that covers each. The runs are the builds of 3b28228 (chelm timed
+paths, section 5, and chelm low-power attributes, section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - major
+     - The fall rule (the largest index slew) was picked among six rules by the
+       path check that judges it. On path_in6 at ss_100C_1v60 it makes a correct
+       first stage 10 ps slow to recover 5 ps of a 74 ps miss in the second.
+     - The rule was chosen again on six selection chains that are no timed path,
+       with their own slews and loads, over all 49 pairs of index slews, by the
+       largest error over the three corners. The chains picked the same pair. The
+       trade-off is written in chelm low-power attributes, section 2.6.
+     - ``doc/pin_load_selection.py`` on the builds of 3b28228 (worst 9.11%,
+       path_sel5 at ss_100C_1v60); the path check.
+   * - R2
+     - major
+     - signoff's factor of 1.35 on pin capacitance would fail a falling pin
+       written at 0.74 of its settled charge.
+     - None needed. signoff compares the model ``capacitance`` attribute, which
+       did not change.
+     - signoff run of chelm-tt: "capacitance is 4.495 fF; charge over swing in
+       ngspice is 4.49 to 4.496 fF" for A of clkinvkapwr_2.
+   * - R3
+     - major
+     - The window's side-load term was ambiguous (a net or a pin), 10 fF is below
+       the largest delay-matched value at the top slew (10.34 fF), and a heavy
+       inner net followed by a fast stage outruns the window (0.70 ns against
+       0.64 ns at ss_100C_1v60).
+     - 10 fF for each side load on the output port's net, above every written
+       value (8.6 fF at most). Inner nets add nothing, and a window too short
+       fails by name.
+     - ``test_a_side_load_on_the_output_port_lengthens_the_window``; chelm timed
+       paths, section 4.
+   * - R4
+     - minor
+     - Counting 2N + 1 SDF entries triples a one-stage path's allowance, though
+       the wires' INTERCONNECT entries are written as 0.
+     - Half a digit an arc again, plus half the last reported digit of each of
+       the two reports, with 1e-12 ns of slack for the double.
+     - ``test_a_move_of_exactly_the_allowance_passes``,
+       ``test_sdf_allowance_just_outside_fails``.
+   * - R5
+     - minor
+     - The values at the top slew come from an open output: 10 fF on it moves
+       isobufsrc_4 SLEEP rise at 1.5 ns from 1.25 to 1.09 of the settled charge.
+     - The smallest index load is kept, as in the settled-charge run. At the
+       written points 10 fF moves a value by 3.3% at most (clkinvkapwr_2 A rise
+       at tt_025C_1v80, 1.063 to 1.028 of the settled charge) and a fall by 0.8%.
+     - Runs at tt_025C_1v80 with 10 fF on each output; paths 6 and 8 and
+       selection chains 2 and 5 load their side-load outputs with 10 fF.
+   * - R6
+     - minor
+     - A Miller kick (2.29 V and −0.37 V on Y at vdd 1.8 V) passes the 90% swing
+       check on a copy that does not switch.
+     - A sensitising copy must end its first window on the other rail.
+     - ``test_a_garbled_or_wrong_charge_run_fails``,
+       ``test_a_garbled_or_wrong_match_run_fails``,
+       ``test_a_latch_enable_that_holds_q_on_its_closing_edge_passes``.
+   * - R7
+     - minor
+     - The hand-deck margin was not given, the low-power check compared written
+       values with values the record derives, and CI times paths 13 and 14 at tt
+       only.
+     - The hand decks hold the product within 1%. The record's written values
+       must follow from its delay-matched ones. Paths 13 and 14 run at ff and ss
+       in a full build only, because CI's sample there lacks inputiso1p_1.
+     - ``test_the_delay_matched_edges_against_their_own_hand_deck``,
+       ``test_a_missing_or_garbled_record_fails``; the builds of 3b28228.
+   * - R8
+     - minor
+     - path_in6 loses margin, from about −3% to −7.48%, −4.76% and −7.97%.
+     - Written down with its cause, the tail of its second stage's input.
+     - chelm timed paths, section 5.
 

@@ -430,190 +430,308 @@ A KAPWR cell therefore keeps its output only while its nwell stays at KAPWR's
 level. The kit's related_bias_pin puts VPB with VPWR, and a flow that reads it so
 would switch the well of an always-on cell off.
 
-The measured rise and fall capacitance of each input, from builds of commit
-737c801 with the same commands, is given in the following table in fF, with the
-model ``capacitance`` beside it.
+The rise and fall capacitance of each input, from builds of commit 3b28228 with the
+same commands for every cell at each corner, is given in the following table in
+fF. The settled charge beside it sets the resistors of the delay-matched runs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 16 16 16 16
+   :widths: 18 10 18 18 18 18
 
    * - Cell
      - Pin
-     - capacitance tt
-     - rise, fall tt
-     - rise, fall ff
-     - rise, fall ss
+     - settled tt
+     - written tt
+     - written ff
+     - written ss
    * - lpflow_clkinvkapwr_2
      - A
-     - 4.4952
      - 4.4952, 4.4950
-     - 4.5651, 4.5650
-     - 4.3986, 4.3959
+     - 4.7776, 3.4127
+     - 5.2143, 3.5415
+     - 4.4359, 3.4583
    * - lpflow_inputiso1p_1
      - A
-     - 1.0901
      - 1.0902, 1.0902
-     -
-     -
+     - 0.9522, 0.9230
+     - 1.0771, 0.9542
+     - 0.8866, 0.8894
    * - lpflow_inputiso1p_1
      - SLEEP
-     - 1.0901
      - 1.0770, 1.0770
-     -
-     -
+     - 0.9537, 0.9298
+     - 1.0375, 0.9748
+     - 0.8971, 0.8966
    * - lpflow_inputiso0n_1
      - A
-     - 1.0901
      - 1.0902, 1.0902
-     -
-     -
+     - 0.9380, 0.9310
+     - 1.0165, 0.9701
+     - 0.8862, 0.8933
    * - lpflow_inputiso0n_1
      - SLEEP_B
-     - 1.0901
      - 1.0720, 1.0525
-     -
-     -
+     - 0.9943, 0.9292
+     - 1.1131, 0.9664
+     - 0.8899, 0.8920
    * - lpflow_isobufsrc_4
      - A
-     - 2.0564
      - 2.0564, 2.0564
-     - 2.0963, 2.0964
-     - 2.0049, 2.0051
+     - 1.9246, 1.6751
+     - 2.0471, 1.7344
+     - 1.8507, 1.6432
    * - lpflow_isobufsrc_4
      - SLEEP
-     - 8.2255
      - 8.1022, 8.1023
-     - 8.2605, 8.2605
-     - 7.8979, 7.8995
+     - 7.8094, 6.7120
+     - 8.5640, 6.9119
+     - 7.4270, 6.7132
    * - lpflow_clkbufkapwr_8
      - A
-     - 3.4173
      - 3.4173, 3.4173
-     -
-     -
+     - 3.3694, 2.6671
+     - 3.5793, 2.7677
+     - 3.2238, 2.6329
    * - lpflow_inputisolatch_1
      - D
-     - 1.3311
      - 1.2940, 1.2746
-     - 1.3307, 1.3151
-     - 1.2492, 1.2232
+     - 1.2897, 1.1005
+     - 1.3878, 1.1368
+     - 1.1730, 1.0857
    * - lpflow_inputisolatch_1
      - SLEEP_B
-     - 1.2353
      - 1.2354, 1.2354
-     - 1.2716, 1.2717
-     - 1.1903, 1.1906
+     - 1.1342, 1.0311
+     - 1.2516, 1.0657
+     - 1.0625, 1.0050
 
-Rise and fall agree within 2.2%, and each value at tt_025C_1v80 lies within 4.3%
-of the model capacitance beside it, which ``chelm check capacitance`` compares
-with its own settled-charge run. Because a swap of the two could not be seen, the
-measurement is compared with two hand-written decks (``tests/cases/capacitance/``)
-on A of lpflow_inputiso1p_1 at the written slew, which give 1.0902 fF for each edge
-against 1.0902 fF for each in the product's run. Over the ramp alone the same decks
-give 0.9073 fF and 0.8270 fF, so the charge after a 16.7 ps ramp is 17% of the
-rising edge's and 24% of the falling edge's. The test
-(``test_rise_and_fall_each_against_their_own_hand_deck``) holds the product within
-2% of the decks, more than a tenth above the ramp-only charge, and the largest
-index slew (1.5 ns) within 1% of the written one.
+The settled charge of each edge agrees with the other within 2.2% and lies within
+4.3% of the model ``capacitance``, which ``chelm check capacitance`` compares with
+its own settled-charge run. The written values lie from 0.76 to 1.06 of the
+settled charge at tt_025C_1v80, rise and fall apart by up to 40% (A of
+clkinvkapwr_2).
 
-The settled charge is one value for both edges and every slew, while a driver
-sees a load that depends on both. ``doc/pin_charge_study.py`` drives six pins at
-tt_025C_1v80 from a step through a resistor chosen for a pin slew of about
-0.015, 0.06, 0.25 or 1 ns, and finds the linear capacitance that gives the same
-50% time. The following table gives that capacitance over the settled charge, from
-its run on the build of 737c801 (261 ngspice core-seconds).
+The measurement is compared with two hand-written decks (``tests/cases/capacitance/``)
+on A of lpflow_clkinvkapwr_2 at tt_025C_1v80, each behind the product's resistor
+at the slew its edge is written at (19654 Ω for the rise, 240717 Ω for the fall).
+They give 4.7789 fF and 3.4125 fF against 4.7773 fF and 3.4127 fF in the product's
+run, and a linear capacitor of the product's value behind the same resistor crosses
+50% within 0.03 ps of the pin (165.60 ps and 669.88 ps). The test
+(``test_the_delay_matched_edges_against_their_own_hand_deck``) holds both within 1%,
+where a swap of the edges would lie 40% away and the settled charge 32% from the
+fall. The settled
+charge keeps its own two hand decks on A of lpflow_inputiso1p_1
+(``test_rise_and_fall_each_against_their_own_hand_deck``).
+
+The delay-matched value at each index slew of tt_025C_1v80, over the settled
+charge, is given in the following table from the same builds.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 15 15 15 15
+   :widths: 26 8 9 9 9 9 9 9 9
 
    * - Pin
      - Edge
-     - 0.015 ns
-     - 0.06 ns
-     - 0.25 ns
-     - 1 ns
+     - 0.01
+     - 0.0231
+     - 0.0531
+     - 0.122
+     - 0.282
+     - 0.651
+     - 1.5
    * - clkinvkapwr_2 A
      - rise
-     - 0.820
-     - 0.996
-     - 1.107
-     - 1.249
+     - 0.768
+     - 0.881
+     - 0.983
+     - 1.063
+     - 1.113
+     - 1.190
+     - 1.287
    * - clkinvkapwr_2 A
      - fall
-     - 0.688
-     - 0.729
-     - 0.747
-     - 0.757
-   * - clkbufkapwr_8 A
+     - 0.672
+     - 0.705
+     - 0.727
+     - 0.740
+     - 0.748
+     - 0.755
+     - 0.759
+   * - inputiso1p_1 A
      - rise
-     - 0.951
-     - 0.969
-     - 1.007
-     - 1.060
-   * - clkbufkapwr_8 A
-     - fall
-     - 0.758
-     - 0.767
-     - 0.773
-     - 0.779
-   * - isobufsrc_4 SLEEP
-     - rise
-     - 0.848
-     - 0.918
-     - 1.009
-     - 1.209
-   * - isobufsrc_4 SLEEP
-     - fall
-     - 0.774
+     - 0.769
      - 0.801
-     - 0.811
-     - 0.828
-   * - isobufsrc_4 A
-     - rise
-     - 0.906
-     - 0.921
-     - 0.959
-     - 1.017
-   * - isobufsrc_4 A
-     - fall
-     - 0.788
-     - 0.800
-     - 0.808
-     - 0.813
-   * - inputiso1p_1 A
-     - rise
-     - 0.784
-     - 0.835
-     - 0.928
-     - 1.047
+     - 0.830
+     - 0.873
+     - 0.937
+     - 0.994
+     - 1.105
    * - inputiso1p_1 A
      - fall
-     - 0.788
-     - 0.820
-     - 0.839
-     - 0.846
-   * - inputisolatch_1 D
+     - 0.780
+     - 0.799
+     - 0.818
+     - 0.832
+     - 0.840
+     - 0.844
+     - 0.847
+   * - inputiso1p_1 SLEEP
      - rise
-     - 0.856
-     - 0.944
-     - 1.046
-     - 1.082
-   * - inputisolatch_1 D
+     - 0.816
+     - 0.848
+     - 0.866
+     - 0.886
+     - 0.922
+     - 0.973
+     - 1.065
+   * - inputiso1p_1 SLEEP
      - fall
      - 0.818
      - 0.829
-     - 0.840
+     - 0.839
+     - 0.845
+     - 0.849
+     - 0.855
      - 0.863
+   * - inputiso0n_1 A
+     - rise
+     - 0.794
+     - 0.813
+     - 0.832
+     - 0.860
+     - 0.903
+     - 0.947
+     - 1.045
+   * - inputiso0n_1 A
+     - fall
+     - 0.768
+     - 0.795
+     - 0.819
+     - 0.836
+     - 0.846
+     - 0.851
+     - 0.854
+   * - inputiso0n_1 SLEEP_B
+     - rise
+     - 0.828
+     - 0.840
+     - 0.865
+     - 0.928
+     - 1.002
+     - 1.034
+     - 1.045
+   * - inputiso0n_1 SLEEP_B
+     - fall
+     - 0.845
+     - 0.857
+     - 0.865
+     - 0.872
+     - 0.877
+     - 0.880
+     - 0.883
+   * - isobufsrc_4 A
+     - rise
+     - 0.903
+     - 0.909
+     - 0.919
+     - 0.936
+     - 0.965
+     - 0.998
+     - 1.045
+   * - isobufsrc_4 A
+     - fall
+     - 0.785
+     - 0.792
+     - 0.799
+     - 0.804
+     - 0.809
+     - 0.811
+     - 0.815
+   * - isobufsrc_4 SLEEP
+     - rise
+     - 0.828
+     - 0.870
+     - 0.911
+     - 0.964
+     - 1.016
+     - 1.069
+     - 1.252
+   * - isobufsrc_4 SLEEP
+     - fall
+     - 0.763
+     - 0.787
+     - 0.800
+     - 0.806
+     - 0.811
+     - 0.818
+     - 0.828
+   * - clkbufkapwr_8 A
+     - rise
+     - 0.948
+     - 0.955
+     - 0.967
+     - 0.986
+     - 1.013
+     - 1.046
+     - 1.076
+   * - clkbufkapwr_8 A
+     - fall
+     - 0.756
+     - 0.762
+     - 0.766
+     - 0.770
+     - 0.774
+     - 0.777
+     - 0.780
+   * - inputisolatch_1 D
+     - rise
+     - 0.822
+     - 0.890
+     - 0.937
+     - 0.997
+     - 1.048
+     - 1.067
+     - 1.088
+   * - inputisolatch_1 D
+     - fall
+     - 0.814
+     - 0.824
+     - 0.829
+     - 0.834
+     - 0.839
+     - 0.849
+     - 0.863
+   * - inputisolatch_1 SLEEP_B
+     - rise
+     - 0.842
+     - 0.856
+     - 0.880
+     - 0.918
+     - 0.968
+     - 1.013
+     - 1.111
+   * - inputisolatch_1 SLEEP_B
+     - fall
+     - 0.786
+     - 0.800
+     - 0.813
+     - 0.822
+     - 0.827
+     - 0.831
+     - 0.835
 
-A falling pin loads its driver's delay as 0.69 to 0.86 times its settled charge,
-because most of the Miller charge arrives after the pin has passed 50%. A rising
-pin's load grows with slew, from 0.78 to 0.95 times at 0.015 ns to 1.02 to 1.25
-times at 1 ns. The same late charge stretches a falling pin's 20% to 80% time at
-1 ns to that of 1.14 to 1.25 times the settled charge, so no one value of an edge
-gives both the delay and the slew of its driver. With the settled charge the
-fanout paths lie within −5.90% and +7.76% (chelm timed paths, section 5).
+A falling pin loads its driver as 0.67 to 0.88 of its settled charge and changes
+little with slew, because most of its Miller charge arrives after it has passed
+50%. A rising pin's value grows with slew, from 0.77 to 0.95 at 0.01 ns to 1.05 to
+1.29 at 1.5 ns, with the output at the smallest index load. With 10 fF on the
+output the top of that range falls (isobufsrc_4 SLEEP from 1.25 to 1.09), while at
+the written points the value moves by 3.3% at most. The written pair of index
+slews is that of section 2.6, chosen by ``doc/pin_load_selection.py`` on the
+builds of 3b28228. Over its six selection chains and 49 pairs of index slews,
+the middle slew for a rise and the largest for a fall gave the smallest worst
+error, 9.11% (path_sel5 at ss_100C_1v60), against 9.94% for the middle slew for
+both edges. The timed paths then lie within −7.97% and +5.97% at every corner
+(chelm timed paths, section 5).
 
 5. Attributes per cell
 ======================
@@ -727,5 +845,5 @@ The clamp proof cannot tell which of two clamping inputs is the enable, because
 the declaration decides it (section 2.4). Pin-level always_on is not derived.
 Rail kinds come from discovery's own pg table (VPWR, KAPWR, VGND, VPB, VNB), not
 from a kit description, so a kit with other supply names such as VDD and VSS
-needs that description first (``lowpower:rail-kinds``, phase 2). The settle check
-of the pin charge reads the outputs alone, not the inner nodes of a cell.
+needs that description first (``lowpower:rail-kinds``, phase 2). The settle checks
+of the pin capacitance runs read the outputs alone, not the inner nodes of a cell.

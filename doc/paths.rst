@@ -175,14 +175,14 @@ outside the list is named and left out.
 5. Results
 ==========
 
-The figures below come from builds of commit 737c801 with ``make lib`` and ``make
-check report`` at each corner (tt_025C_1v80 on four cores, ff_n40C_1v95 and
-ss_100C_1v60 on two), whose ``chelm check paths`` printed every path, slew, load
-and edge. The following table gives the worst error and the slowest path of each
-corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the corner sample only, so
-paths 1 to 3, 8 and 9 are left out there for want of their cells. The
-core-seconds count every path session, those of paths 1 to 5 taken from the
-cache of an earlier run of the same decks on the same machine.
+The figures below come from builds of commit 3b28228 with ``make lib`` and ``make
+check report`` at each corner with every cell (two cores each), whose ``chelm check
+paths`` printed every path, slew, load and edge. The following table gives the
+worst error and the slowest path of each corner. At ff_n40C_1v95 and
+ss_100C_1v60 CI builds the corner sample only, so paths 1 to 3, 8, 9, 13 and 14
+are left out there for want of their cells. The core-seconds count every path
+session, taken from the cache of earlier runs of the same decks on the same
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -193,17 +193,17 @@ cache of an earlier run of the same decks on the same machine.
      - Slowest path, STA and ngspice
      - ngspice core-seconds
    * - tt_025C_1v80
-     - +7.76%, path_in8 rise, 1.2 ns, 0.001 pF
-     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6764 ns and 1.6596 ns
-     - 583.9
+     - −7.48%, path_in6 rise, 0.015 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6404 ns and 1.6596 ns
+     - 505.6
    * - ff_n40C_1v95
-     - +6.57%, path_in7 rise, 1.2 ns, 0.001 pF
-     - path_in6 fall at 1.2 ns and 0.1 pF, 0.9115 ns and 0.9295 ns
-     - 292.3
+     - −7.01%, path_in12 fall, 1.2 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 1.3637 ns and 1.3706 ns
+     - 493.5
    * - ss_100C_1v60
-     - +5.22%, path_in7 rise, 1.2 ns, 0.001 pF
-     - path_in6 rise at 1.2 ns and 0.1 pF, 1.8396 ns and 1.8555 ns
-     - 201.2
+     - −7.97%, path_in6 rise, 0.015 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 2.3219 ns and 2.3566 ns
+     - 438.4
 
 The following table gives every path at tt_025C_1v80 at the middle slew
 (0.12 ns), delays in ns.
@@ -220,110 +220,200 @@ The following table gives every path at tt_025C_1v80 at the middle slew
    * - path_in1
      - rise
      - 0.001 / 0.1
-     - 0.8112 / 1.2066
+     - 0.8048 / 1.2002
      - 0.8138 / 1.2100
-     - −0.32% / −0.28%
+     - −1.11% / −0.81%
    * - path_in1
      - fall
      - 0.001 / 0.1
-     - 0.6213 / 1.3642
+     - 0.6169 / 1.3598
      - 0.6369 / 1.3797
-     - −2.45% / −1.12%
+     - −3.14% / −1.44%
    * - path_in2
      - rise
      - 0.001 / 0.1
-     - 0.3679 / 0.6143
+     - 0.3618 / 0.6080
      - 0.3661 / 0.6150
-     - +0.47% / −0.12%
+     - −1.18% / −1.14%
    * - path_in2
      - fall
      - 0.001 / 0.1
-     - 0.5253 / 0.7940
+     - 0.5187 / 0.7878
      - 0.5244 / 0.8079
-     - +0.17% / −1.72%
+     - −1.10% / −2.49%
    * - path_in3
      - rise
      - 0.001 / 0.1
-     - 0.5069 / 0.8674
+     - 0.5088 / 0.8693
      - 0.5101 / 0.8709
-     - −0.63% / −0.40%
+     - −0.26% / −0.19%
    * - path_in4
      - rise
      - 0.001 / 0.1
-     - 0.6034 / 0.6884
+     - 0.5926 / 0.6772
      - 0.5988 / 0.6885
-     - +0.77% / −0.02%
+     - −1.05% / −1.64%
    * - path_in4
      - fall
      - 0.001 / 0.1
-     - 0.5292 / 0.9098
+     - 0.5254 / 0.9060
      - 0.5352 / 0.9178
-     - −1.12% / −0.88%
+     - −1.82% / −1.29%
    * - path_in5
      - rise
      - 0.001 / 0.1
-     - 0.4087 / 0.7909
+     - 0.4011 / 0.7833
      - 0.4109 / 0.7934
-     - −0.54% / −0.32%
+     - −2.40% / −1.28%
    * - path_in6
      - rise
      - 0.001 / 0.1
-     - 0.5315 / 0.8500
+     - 0.4970 / 0.8193
      - 0.5324 / 0.8706
-     - −0.16% / −2.37%
+     - −6.64% / −5.89%
    * - path_in6
      - fall
      - 0.001 / 0.1
-     - 0.3770 / 0.6320
+     - 0.3552 / 0.6079
      - 0.3760 / 0.6392
-     - +0.26% / −1.12%
+     - −5.53% / −4.89%
    * - path_in7
      - rise
      - 0.001 / 0.1
-     - 0.5948 / 0.8597
+     - 0.5639 / 0.8241
      - 0.5743 / 0.8537
-     - +3.57% / +0.69%
+     - −1.83% / −3.48%
    * - path_in7
      - fall
      - 0.001 / 0.1
-     - 0.5009 / 0.8153
+     - 0.5074 / 0.8263
      - 0.5219 / 0.8473
-     - −4.02% / −3.78%
+     - −2.78% / −2.47%
    * - path_in8
      - rise
      - 0.001 / 0.1
-     - 0.4203 / 0.7808
+     - 0.3936 / 0.7540
      - 0.4119 / 0.7728
-     - +2.04% / +1.03%
+     - −4.45% / −2.43%
    * - path_in8
      - fall
      - 0.001 / 0.1
-     - 0.3065 / 1.0390
+     - 0.3031 / 1.0356
      - 0.3121 / 1.0449
-     - −1.80% / −0.57%
+     - −2.89% / −0.89%
    * - path_in9
      - rise
      - 0.001 / 0.1
-     - 0.7268 / 1.0876
+     - 0.7107 / 1.0715
      - 0.7327 / 1.0935
-     - −0.80% / −0.53%
+     - −3.00% / −2.01%
    * - path_in9
      - fall
      - 0.001 / 0.1
-     - 0.5839 / 1.3168
+     - 0.5481 / 1.2809
      - 0.5683 / 1.3016
-     - +2.76% / +1.17%
+     - −3.55% / −1.59%
+   * - path_in10
+     - rise
+     - 0.001 / 0.1
+     - 0.0889 / 0.3478
+     - 0.0893 / 0.3464
+     - −0.38% / +0.43%
+   * - path_in10
+     - fall
+     - 0.001 / 0.1
+     - 0.1115 / 0.3564
+     - 0.1106 / 0.3588
+     - +0.74% / −0.64%
+   * - path_in11
+     - rise
+     - 0.001 / 0.1
+     - 0.1269 / 0.3821
+     - 0.1244 / 0.3805
+     - +2.04% / +0.41%
+   * - path_in11
+     - fall
+     - 0.001 / 0.1
+     - 0.1605 / 0.4027
+     - 0.1600 / 0.4094
+     - +0.33% / −1.65%
+   * - path_in12
+     - rise
+     - 0.001 / 0.1
+     - 0.1976 / 0.4486
+     - 0.1913 / 0.4473
+     - +3.30% / +0.29%
+   * - path_in12
+     - fall
+     - 0.001 / 0.1
+     - 0.2215 / 0.4614
+     - 0.2248 / 0.4738
+     - −1.46% / −2.60%
+   * - path_in13
+     - rise
+     - 0.001 / 0.1
+     - 0.3468 / 0.6695
+     - 0.3447 / 0.6685
+     - +0.62% / +0.16%
+   * - path_in13
+     - fall
+     - 0.001 / 0.1
+     - 0.4229 / 1.1517
+     - 0.4488 / 1.1989
+     - −5.76% / −3.93%
+   * - path_in14
+     - rise
+     - 0.001 / 0.1
+     - 0.2787 / 0.6082
+     - 0.2755 / 0.6060
+     - +1.16% / +0.36%
+   * - path_in14
+     - fall
+     - 0.001 / 0.1
+     - 0.2658 / 0.9948
+     - 0.2705 / 1.0150
+     - −1.74% / −2.00%
 
 In that run the SDF read back moved no arrival by more than its allowance. The
-fanout-1 paths lie within −3.15% and +2.90% at tt_025C_1v80, −0.87% and +2.94% at
-ff_n40C_1v95 and −2.30% and +2.32% at ss_100C_1v60. rise_capacitance and
-fall_capacitance are the settled pin charge (chelm low-power attributes,
-section 2.6). On paths 7 and 8, where every fanout net makes the same edge, the
-input rise (falling pins) comes out slow by up to +7.76% and the input fall
-(rising pins) fast by up to −5.90%, so a falling pin loads its driver less than
-its settled charge and a rising pin more.
+ranges of each group of paths are given in the following table.
 
-With every cell built at ff_n40C_1v95 and ss_100C_1v60 (``make lib check report``
-with cells/lpflow6.txt on commit 01c4a1b), all nine paths are timed there too, and
-the worst errors are +8.21% and +5.80%, both on path_in8 input rise at 1.2 ns and
-0.001 pF.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Paths
+     - tt_025C_1v80
+     - ff_n40C_1v95
+     - ss_100C_1v60
+   * - 1 to 5, fanout 1
+     - −3.82% to +0.07%
+     - −2.16% to +1.07%
+     - −4.75% to −0.13%
+   * - 6 to 9, chains with fanout nets
+     - −7.48% to +0.13%
+     - −4.76% to +0.38%
+     - −7.97% to +1.00%
+   * - 10 to 12, one stage, input rise (falling pins)
+     - −0.75% to +3.30%
+     - −0.29% to +3.64%
+     - −0.05% to +5.97%
+   * - 10 to 14, every edge
+     - −6.87% to +3.30%
+     - −7.01% to +3.64%
+     - −4.52% to +5.97%
+
+rise_capacitance and fall_capacitance are delay-matched (chelm low-power
+attributes, section 2.6). With the settled pin charge written instead, the same
+paths failed at every corner on the libraries of ba705ff: worst +29.54% at
+tt_025C_1v80 (path_in11), +34.98% at ff_n40C_1v95 (path_in10) and +29.15% at
+ss_100C_1v60 (path_in11), with 13, 17 and 9 points over the bound.
+
+path_in6 is the worst path at tt_025C_1v80 and ss_100C_1v60. Its second stage,
+isobufsrc_4 SLEEP to X, sees the eight SLEEP pins that its driver pulls down.
+Their Miller charge arrives after each pin passes 50% and leaves a long tail on
+the net. At ss_100C_1v60, input rise, 0.015 ns and 0.001 pF, ngspice gives
+246.4 ps for the first stage and 465.3 ps for the second, with a 398 ps slew
+between them. OpenSTA gives 257.6 ps and 391.7 ps with a 318 ps slew, and for a
+straight ramp of 318 ps into the same 36.5 fF ngspice gives the second stage
+393.3 ps, so its table is within 0.4%. The shortfall is the tail, which a load of
+one value per edge cannot carry.

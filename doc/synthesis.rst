@@ -132,7 +132,7 @@ mapping at both.
      - 1 clkinvkapwr_2, 7 inputiso0n_1, 6 inputiso1p_1, 4 isobufsrc_4, 1 inputisolatch_1 (19)
      - 155.149
      - 8 of 8
-     - 0.657643 ns, data[0] to parity
+     - 0.649438 ns, data[0] to parity
    * - ff_n40C_1v95
      - abc -genlib
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)

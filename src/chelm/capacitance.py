@@ -230,6 +230,24 @@ def output_measures(node: str, t1: int, t3: int, t5: int) -> tuple[list[str], li
                                                  "second_end")]
 
 
+def copies_circuit(title: str, corner_name: str, kit: Kit, netlist: Path,
+                   blocks: list[str]) -> str:
+    settings = corner_of(corner_name)
+    return Template((DECKS / "toggle.sp").read_text()).substitute(
+        title=title, models=kit.models, section=kit.section(corner_name),
+        temp=settings["temp"], netlist=include_path(netlist), vdd=settings["vdd"],
+        copies="\n".join(blocks))
+
+
+def transient(copies: list) -> tuple[int, list[str]]:
+    """The stop in ticks, on a 10 ps grid past the last copy's end, and the lines that
+    run the transient to it."""
+    stop = max(copy.times()[4] for copy in copies) + CHARGE_TAIL
+    stop = -(-stop // 100) * 100
+    step = f"{STEPS.max_step:.4g}"
+    return stop, [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"]
+
+
 def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: Kit) -> Session:
     """Every input pin of a cell in one circuit and one transient, each pin ramped to the
     other level and back in its own state."""
@@ -260,15 +278,10 @@ def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: 
         blocks.append(text)
     if latch and any(latch["state_pin"] in copy.state for copy in copies):
         blocks.append(PRESET_RELEASE_TEXT)
-    circuit = Template((DECKS / "toggle.sp").read_text()).substitute(
-        title=f"{cell} pin charge at {corner_name}", models=kit.models,
-        section=kit.section(corner_name), temp=settings["temp"], netlist=include_path(netlist),
-        vdd=vdd, copies="\n".join(blocks))
+    circuit = copies_circuit(f"{cell} pin charge at {corner_name}", corner_name, kit,
+                             netlist, blocks)
 
-    stop = max(copy.times()[4] for copy in copies) + CHARGE_TAIL
-    stop = -(-stop // 100) * 100
-    step = f"{STEPS.max_step:.4g}"
-    lines = [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"]
+    stop, lines = transient(copies)
     measures, described = [], {}
     for copy in copies:
         t1, _, t3, _, t5 = copy.times()
@@ -436,15 +449,11 @@ def match_session(data: dict, copies: list[MatchCopy], corner_name: str, kit: Ki
                                  f"{copy.resistance:.4g} ohm (slew {copy.slew:g} ns)")
     if latch and any(latch["state_pin"] in copy.charge.state for copy in copies):
         blocks.append(PRESET_RELEASE_TEXT)
-    circuit = Template((DECKS / "toggle.sp").read_text()).substitute(
-        title=f"{cell} delay-matched pin capacitance at {corner_name}", models=kit.models,
-        section=kit.section(corner_name), temp=settings["temp"], netlist=include_path(netlist),
-        vdd=vdd, copies="\n".join(blocks))
-    stop = max(copy.times()[4] for copy in copies) + CHARGE_TAIL
-    stop = -(-stop // 100) * 100
-    step = f"{STEPS.max_step:.4g}"
+    circuit = copies_circuit(f"{cell} delay-matched pin capacitance at {corner_name}",
+                             corner_name, kit, netlist, blocks)
+    stop, head = transient(copies)
     name = f"pinmatch-{cell}-{corner_name}"
-    run = Run(name, [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"] + lines,
+    run = Run(name, head + lines,
               f"{cell} delay-matched pin capacitance at {corner_name}", "pin_capacitance",
               measures=measures, stop=stop * CHARGE_TICK, copies=described)
     return Session(name, circuit, [run], netlists=[netlist])
@@ -482,10 +491,10 @@ def written_capacitance(matched: list[dict], edge: str) -> float:
     """The value written for an edge: a rising pin's delay-matched capacitance at the
     middle index slew, a falling pin's at the largest.
 
-    A falling pin takes most of its Miller charge after it has passed 50%, so its
-    delay-matched value moves little with slew while the tail that the charge leaves
-    slows the pin's own stage. Its largest value, at the slowest slew, is the nearest
-    to both. A rising pin's value grows with slew, and the middle of the grid is kept.
+    A rising pin's value grows with slew. A falling pin's changes little, and its
+    largest value leans toward the tail that its late Miller charge leaves on the
+    net, which slows the pin's own stage. The pair was chosen on the selection chains
+    of doc/pin_load_selection.py.
     """
     if len(matched) < 3:
         raise CapacitanceError(f"{len(matched)} index slews measured, too few to take a "

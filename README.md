@@ -251,7 +251,7 @@ aimed at one cell rebuilds it this way:
 
     make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt
 
-The pin charge fault rebuilds every cell at tt_025C_1v80, because the path check
+The pin load fault rebuilds every cell at tt_025C_1v80, because the path check
 that catches it (`make paths`) times paths through all of them.
 
 After such a build, judged.json, omitted.json and the leakage fit hold the
@@ -334,7 +334,7 @@ a folder of its own, with the name chelm-SET. signoff's lock check takes such a
 file as a variant of chelm and holds it to the locked `chelm.limits.toml`,
 which it does not do for a file named, for example, chelm_ff.toml. The planted
 faults stand in chelm-tt only, because each is aimed at tt_025C_1v80: three at
-isobufsrc_4 and the pin charge fault at the paths through every cell.
+isobufsrc_4 and the pin load fault at the paths through every cell.
 `tests/test_ci_sets.py` fails when a configuration no longer names exactly the
 cells and corner that CI builds for it.
 
@@ -356,6 +356,7 @@ and prints `signoff/pending`, the time of each step and the time of each job.
 | doc/paths.rst | the timed paths, their wires, the OpenSTA and ngspice sides and the results per corner |
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/low_power.rst | the low-power attributes, their rules, the proof runs per cell and corner, and the differences from the kit |
+| doc/pin_load_selection.py | the choice of the index slews of rise_capacitance and fall_capacitance on selection chains that are no timed path |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
 | doc/synthesis.rst | the design that Yosys maps with each written library, its proof, timing and results |
