@@ -834,9 +834,11 @@ commit 944a490, ``chelm check lowpower`` took 26.6 s at tt_025C_1v80 (six cells,
 20.0 ngspice core-seconds), 17.4 s at ff_n40C_1v95 and 18.7 s at ss_100C_1v60
 (three cells, 11.6 and 13.7 core-seconds), run with ``taskset -c 2,3`` and
 ``CHELM_JOBS=2`` while other work used the other cores. A rerun from the cache
-takes about 7 s, mostly Python imports. In the builds of 737c801 the capacitance
-sessions of ``chelm sample`` took 25.4 ngspice core-seconds at tt_025C_1v80 and
-12.5 and 13.9 at ff_n40C_1v95 and ss_100C_1v60, shared over the pool's workers.
+takes about 7 s, mostly Python imports. In the build of 3b28228 at tt_025C_1v80
+(six cells) the settled-charge sessions of ``chelm sample`` took 25.4 ngspice
+core-seconds and the delay-matched sessions 51.2, and in builds of the corner
+sample at ff_n40C_1v95 and ss_100C_1v60 11.1 and 34.0, and 12.2 and 40.3, shared
+over the pool's workers.
 
 8. Limits
 =========

@@ -138,13 +138,13 @@ mapping at both.
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
      - 297.786
      - 8 of 8
-     - 0.401502 ns, data[3] to parity
+     - 0.400511 ns, data[3] to parity
    * - ss_100C_1v60
      - abc -genlib
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
      - 297.786
      - 8 of 8
-     - 0.771231 ns, data[3] to parity
+     - 0.758357 ns, data[3] to parity
 
 With the whole cell list, ABC at tt_025C_1v80 builds AND and OR from
 inputiso0n_1 (A&SLEEP_B) and inputiso1p_1 (A|SLEEP) and needs half the area that
@@ -160,6 +160,7 @@ within 50 fs of the arrival.
 5. Run
 ======
 
-The figures come from builds of commit 737c801, whose ``make check`` ran ``chelm
-check synth`` on the library that ``make lib`` had just written at each corner,
-with Yosys 0.69 and OpenSTA 3.1.0.
+The figures come from builds of commit 3b28228, whose ``make check`` ran ``chelm
+check synth`` on the library that ``make lib`` had just written, with every cell at
+tt_025C_1v80 and the corner sample at ff_n40C_1v95 and ss_100C_1v60, as CI builds
+them, with Yosys 0.69 and OpenSTA 3.1.0.
