@@ -248,6 +248,28 @@ def transient(copies: list) -> tuple[int, list[str]]:
     return stop, [STEPS.option(), f"tran {step} {_ticks(stop)} 0 {step}"]
 
 
+def copy_block(template: str, index: str, charge: ChargeCopy, times: tuple, data: dict,
+               ports: list[str], power: dict, vdd: float, **extra) -> str:
+    """The lines of one copy of the cell, its pin driven from the copy's start level to
+    the other and back, with the preset of a latch that holds a stored value."""
+    cell, latch = data["cell"], data.get("latch")
+    nodes = {charge.pin: f"in{index}",
+             **{output: f"{index}_{output}".lower() for output in data["outputs"]}}
+    mapping = port_nodes(ports, nodes, power, charge.state, lambda port: CapacitanceError(
+        f"{cell} port {port} is neither a supply, an input with a level nor an output"))
+    t1, t2, t3, t4, _ = times
+    start, end = (vdd, 0.0) if charge.start else (0.0, vdd)
+    loads = [f"cload{index}_{output} {index}_{output} 0 {load * 1e-12:g}".lower()
+             for output, load in charge.loads.items()]
+    text = Template((DECKS / template).read_text()).substitute(
+        index=index, pin=charge.pin, state=charge.text(), start=f"{start:g}", end=f"{end:g}",
+        t1=_ticks(t1), t2=_ticks(t2), t3=_ticks(t3), t4=_ticks(t4), ports=" ".join(mapping),
+        cell=cell, loads="\n".join(loads), **extra)
+    if latch and latch["state_pin"] in charge.state:
+        text += preset_text(latch, index, charge.state[latch["state_pin"]], vdd)
+    return text
+
+
 def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: Kit) -> Session:
     """Every input pin of a cell in one circuit and one transient, each pin ramped to the
     other level and back in its own state."""
@@ -259,23 +281,8 @@ def charge_session(data: dict, copies: list[ChargeCopy], corner_name: str, kit: 
     ports = subckt_ports(netlist, cell)
     if not copies:
         raise CapacitanceError(f"{cell}: no input pin to measure")
-    blocks = []
-    for copy in copies:
-        nodes = {copy.pin: f"in{copy.index}",
-                 **{output: f"{copy.index}_{output}".lower() for output in data["outputs"]}}
-        mapping = port_nodes(ports, nodes, power, copy.state, lambda port: CapacitanceError(
-            f"{cell} port {port} is neither a supply, an input with a level nor an output"))
-        t1, t2, t3, t4, _ = copy.times()
-        start, end = (vdd, 0.0) if copy.start else (0.0, vdd)
-        loads = [f"cload{copy.index}_{output} {copy.index}_{output} 0 {load * 1e-12:g}".lower()
-                 for output, load in copy.loads.items()]
-        text = Template((DECKS / "toggle_copy.sp").read_text()).substitute(
-            index=copy.index, pin=copy.pin, state=copy.text(), start=f"{start:g}",
-            end=f"{end:g}", t1=_ticks(t1), t2=_ticks(t2), t3=_ticks(t3), t4=_ticks(t4),
-            ports=" ".join(mapping), cell=cell, loads="\n".join(loads))
-        if latch and latch["state_pin"] in copy.state:
-            text += preset_text(latch, copy.index, copy.state[latch["state_pin"]], vdd)
-        blocks.append(text)
+    blocks = [copy_block("toggle_copy.sp", copy.index, copy, copy.times(), data, ports,
+                         power, vdd) for copy in copies]
     if latch and any(latch["state_pin"] in copy.state for copy in copies):
         blocks.append(PRESET_RELEASE_TEXT)
     circuit = copies_circuit(f"{cell} pin charge at {corner_name}", corner_name, kit,
@@ -412,24 +419,10 @@ def match_session(data: dict, copies: list[MatchCopy], corner_name: str, kit: Ki
     blocks, lines, measures, described = [], [], [], {}
     for copy in copies:
         charge = copy.charge
-        nodes = {charge.pin: f"in{copy.index}",
-                 **{output: f"{copy.index}_{output}".lower() for output in data["outputs"]}}
-        mapping = port_nodes(ports, nodes, kit.power_ports, charge.state,
-                             lambda port: CapacitanceError(
-                                 f"{cell} port {port} is neither a supply, an input with a "
-                                 "level nor an output"))
-        t1, t2, t3, t4, t5 = copy.times()
-        start, end = (vdd, 0.0) if charge.start else (0.0, vdd)
-        loads = [f"cload{copy.index}_{output} {copy.index}_{output} 0 {load * 1e-12:g}".lower()
-                 for output, load in charge.loads.items()]
-        text = Template((DECKS / "pincap_match_copy.sp").read_text()).substitute(
-            index=copy.index, pin=charge.pin, state=charge.text(), start=f"{start:g}",
-            end=f"{end:g}", t1=_ticks(t1), t2=_ticks(t2), t3=_ticks(t3), t4=_ticks(t4),
-            resistance=f"{copy.resistance:.6g}", ports=" ".join(mapping), cell=cell,
-            loads="\n".join(loads))
-        if latch and latch["state_pin"] in charge.state:
-            text += preset_text(latch, copy.index, charge.state[latch["state_pin"]], vdd)
-        blocks.append(text)
+        t1, _, t3, _, t5 = copy.times()
+        blocks.append(copy_block("pincap_match_copy.sp", copy.index, charge, copy.times(),
+                                 data, ports, kit.power_ports, vdd,
+                                 resistance=f"{copy.resistance:.6g}"))
 
         pin = f"in{copy.index}"
         first_rises = charge.start == 0
