@@ -157,6 +157,11 @@ tt_025C_1v80 took 506 core-seconds on one core against 137 core-seconds split
 this way, with the same delays to about 2 fs. The side loads of a copy run in its
 circuit with their ties, so each fanout path holds two copies a session.
 
+The path decks take twice the arc decks' largest step (19.75 ps) and a relative
+tolerance of 1e-5 against their 1e-7. On every path of tt_025C_1v80 this moved no
+delay by more than 0.29 ps (0.074%) and no slew by more than 0.56 ps, and the runs
+took 320 ngspice core-seconds against 502, all on four idle cores.
+
 Each copy's output must lie within 0.5% of vdd of its rail at the end of its
 window, which is the ramp's end plus 0.3 ns a stage and 40 ns a pF of end load.
 Each side load on the output port's net adds 10 fF to the end load, more than the

@@ -12,7 +12,7 @@ from .liberty import THRESHOLDS
 from .paths import Design, PathError, TimedPath
 from .spice import Run, Session, SimulationError, include_path
 from .spice.arc import (EDGE_TYPES, OPPOSITE, PRESET_RELEASE_TEXT, SETTLED, STEPS, STOP_GRID,
-                        STOP_MARGIN, T1, port_nodes, preset_levels, preset_line,
+                        STOP_MARGIN, T1, Steps, port_nodes, preset_levels, preset_line,
                         ramp_seconds)
 
 DECKS = Path(__file__).parent / "decks"
@@ -34,6 +34,10 @@ SIDE_LOAD    = 0.01
 STOP_BOUND   = 20e-9
 COPY_BOUND   = 6
 CELL_BOUND   = 36
+# The path decks take twice the arc decks' largest step and reltol 1e-5 (theirs 1e-7).
+# At tt_025C_1v80 every path delay moved by 0.29 ps or 0.074% at most and every slew
+# by 0.56 ps, for 320 ngspice core-seconds against 502.
+PATH_STEPS = Steps(max_step=2 * STEPS.max_step, reltol=1e-5, trtol=STEPS.trtol)
 
 
 # ----------------------------------------------------------------------------
@@ -338,8 +342,8 @@ def path_session(name: str, design: Design, copies: list[PathCopy], cells: dict,
     if stop * STOP_GRID > STOP_BOUND:
         raise PathError(f"{name}: the slowest copy asks for a {stop * STOP_GRID * 1e9:.3g} "
                         f"ns transient, over the bound of {STOP_BOUND * 1e9:g} ns")
-    step = f"{STEPS.max_step:.4g}"
-    lines = [STEPS.option(), f"tran {step} {stop}e-11 0 {step}"]
+    step = f"{PATH_STEPS.max_step:.4g}"
+    lines = [PATH_STEPS.option(), f"tran {step} {stop}e-11 0 {step}"]
     measures, described = [], {}
     measure = Template((DECKS / "path_measure.sp").read_text())
     for copy, end in zip(copies, ends):
