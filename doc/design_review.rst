@@ -1272,7 +1272,7 @@ paths, section 5, and chelm low-power attributes, section 4).
        ``test_a_missing_or_garbled_record_fails``; the builds of 3b28228.
    * - R8
      - minor
-     - path_in6 loses margin, from about −3% to −7.48%, −4.76% and −7.97%.
+     - path_in6 loses margin, from about −3% to −7.47%, −4.75% and −7.95%.
      - Written down with its cause, the tail of its second stage's input.
      - chelm timed paths, section 5.
 

@@ -730,7 +730,7 @@ slews is that of section 2.6, chosen by ``doc/pin_load_selection.py`` on the
 builds of 3b28228. Over its six selection chains and 49 pairs of index slews,
 the middle slew for a rise and the largest for a fall gave the smallest worst
 error, 9.11% (path_sel5 at ss_100C_1v60), against 9.94% for the middle slew for
-both edges. The timed paths then lie within −7.97% and +5.97% at every corner
+both edges. The timed paths then lie within −7.95% and +5.93% at every corner
 (chelm timed paths, section 5).
 
 5. Attributes per cell

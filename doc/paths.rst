@@ -180,14 +180,12 @@ outside the list is named and left out.
 5. Results
 ==========
 
-The figures below come from builds of commit 3b28228 with ``make lib`` and ``make
-check report`` at each corner with every cell (two cores each), whose ``chelm check
-paths`` printed every path, slew, load and edge. The following table gives the
-worst error and the slowest path of each corner. At ff_n40C_1v95 and
-ss_100C_1v60 CI builds the corner sample only, so paths 1 to 3, 8, 9, 13 and 14
-are left out there for want of their cells. The core-seconds count every path
-session, taken from the cache of earlier runs of the same decks on the same
-machine.
+The figures below come from ``make paths`` on commit 98edb61 at each corner (two
+idle cores each), on the libraries that builds of commit 3b28228 had written with
+``make lib`` for every cell, and print every path, slew, load and edge. The
+following table gives the worst error and the slowest path of each corner. At
+ff_n40C_1v95 and ss_100C_1v60 CI builds the corner sample only, so paths 1 to 3,
+8, 9, 13 and 14 are left out there for want of their cells.
 
 .. list-table::
    :header-rows: 1
@@ -198,17 +196,17 @@ machine.
      - Slowest path, STA and ngspice
      - ngspice core-seconds
    * - tt_025C_1v80
-     - −7.48%, path_in6 rise, 0.015 ns, 0.001 pF
-     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6404 ns and 1.6596 ns
-     - 505.6
+     - −7.47%, path_in6 rise, 0.015 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6404 ns and 1.6597 ns
+     - 281.4
    * - ff_n40C_1v95
-     - −7.01%, path_in12 fall, 1.2 ns, 0.001 pF
+     - −6.97%, path_in12 fall, 1.2 ns, 0.001 pF
      - path_in9 fall at 1.2 ns and 0.1 pF, 1.3637 ns and 1.3706 ns
-     - 493.5
+     - 267.8
    * - ss_100C_1v60
-     - −7.97%, path_in6 rise, 0.015 ns, 0.001 pF
-     - path_in9 fall at 1.2 ns and 0.1 pF, 2.3219 ns and 2.3566 ns
-     - 438.4
+     - −7.95%, path_in6 rise, 0.015 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 2.3219 ns and 2.3568 ns
+     - 257.3
 
 The following table gives every path at tt_025C_1v80 at the middle slew
 (0.12 ns), delays in ns.
@@ -226,32 +224,32 @@ The following table gives every path at tt_025C_1v80 at the middle slew
      - rise
      - 0.001 / 0.1
      - 0.8048 / 1.2002
-     - 0.8138 / 1.2100
+     - 0.8138 / 1.2101
      - −1.11% / −0.81%
    * - path_in1
      - fall
      - 0.001 / 0.1
      - 0.6169 / 1.3598
-     - 0.6369 / 1.3797
-     - −3.14% / −1.44%
+     - 0.6370 / 1.3798
+     - −3.15% / −1.45%
    * - path_in2
      - rise
      - 0.001 / 0.1
      - 0.3618 / 0.6080
-     - 0.3661 / 0.6150
-     - −1.18% / −1.14%
+     - 0.3662 / 0.6151
+     - −1.20% / −1.15%
    * - path_in2
      - fall
      - 0.001 / 0.1
      - 0.5187 / 0.7878
      - 0.5244 / 0.8079
-     - −1.10% / −2.49%
+     - −1.09% / −2.49%
    * - path_in3
      - rise
      - 0.001 / 0.1
      - 0.5088 / 0.8693
      - 0.5101 / 0.8709
-     - −0.26% / −0.19%
+     - −0.27% / −0.19%
    * - path_in4
      - rise
      - 0.001 / 0.1
@@ -262,38 +260,38 @@ The following table gives every path at tt_025C_1v80 at the middle slew
      - fall
      - 0.001 / 0.1
      - 0.5254 / 0.9060
-     - 0.5352 / 0.9178
-     - −1.82% / −1.29%
+     - 0.5352 / 0.9179
+     - −1.83% / −1.29%
    * - path_in5
      - rise
      - 0.001 / 0.1
      - 0.4011 / 0.7833
-     - 0.4109 / 0.7934
-     - −2.40% / −1.28%
+     - 0.4110 / 0.7935
+     - −2.43% / −1.29%
    * - path_in6
      - rise
      - 0.001 / 0.1
      - 0.4970 / 0.8193
-     - 0.5324 / 0.8706
-     - −6.64% / −5.89%
+     - 0.5321 / 0.8705
+     - −6.59% / −5.87%
    * - path_in6
      - fall
      - 0.001 / 0.1
      - 0.3552 / 0.6079
-     - 0.3760 / 0.6392
-     - −5.53% / −4.89%
+     - 0.3758 / 0.6390
+     - −5.47% / −4.87%
    * - path_in7
      - rise
      - 0.001 / 0.1
      - 0.5639 / 0.8241
      - 0.5743 / 0.8537
-     - −1.83% / −3.48%
+     - −1.81% / −3.48%
    * - path_in7
      - fall
      - 0.001 / 0.1
      - 0.5074 / 0.8263
-     - 0.5219 / 0.8473
-     - −2.78% / −2.47%
+     - 0.5219 / 0.8474
+     - −2.78% / −2.48%
    * - path_in8
      - rise
      - 0.001 / 0.1
@@ -305,12 +303,12 @@ The following table gives every path at tt_025C_1v80 at the middle slew
      - 0.001 / 0.1
      - 0.3031 / 1.0356
      - 0.3121 / 1.0449
-     - −2.89% / −0.89%
+     - −2.88% / −0.89%
    * - path_in9
      - rise
      - 0.001 / 0.1
      - 0.7107 / 1.0715
-     - 0.7327 / 1.0935
+     - 0.7326 / 1.0934
      - −3.00% / −2.01%
    * - path_in9
      - fall
@@ -323,63 +321,63 @@ The following table gives every path at tt_025C_1v80 at the middle slew
      - 0.001 / 0.1
      - 0.0889 / 0.3478
      - 0.0893 / 0.3464
-     - −0.38% / +0.43%
+     - −0.41% / +0.43%
    * - path_in10
      - fall
      - 0.001 / 0.1
      - 0.1115 / 0.3564
-     - 0.1106 / 0.3588
-     - +0.74% / −0.64%
+     - 0.1107 / 0.3588
+     - +0.66% / −0.64%
    * - path_in11
      - rise
      - 0.001 / 0.1
      - 0.1269 / 0.3821
      - 0.1244 / 0.3805
-     - +2.04% / +0.41%
+     - +2.04% / +0.43%
    * - path_in11
      - fall
      - 0.001 / 0.1
      - 0.1605 / 0.4027
-     - 0.1600 / 0.4094
-     - +0.33% / −1.65%
+     - 0.1601 / 0.4094
+     - +0.30% / −1.66%
    * - path_in12
      - rise
      - 0.001 / 0.1
      - 0.1976 / 0.4486
-     - 0.1913 / 0.4473
-     - +3.30% / +0.29%
+     - 0.1912 / 0.4471
+     - +3.38% / +0.32%
    * - path_in12
      - fall
      - 0.001 / 0.1
      - 0.2215 / 0.4614
      - 0.2248 / 0.4738
-     - −1.46% / −2.60%
+     - −1.45% / −2.61%
    * - path_in13
      - rise
      - 0.001 / 0.1
      - 0.3468 / 0.6695
-     - 0.3447 / 0.6685
-     - +0.62% / +0.16%
+     - 0.3447 / 0.6684
+     - +0.61% / +0.16%
    * - path_in13
      - fall
      - 0.001 / 0.1
      - 0.4229 / 1.1517
-     - 0.4488 / 1.1989
-     - −5.76% / −3.93%
+     - 0.4489 / 1.1988
+     - −5.78% / −3.92%
    * - path_in14
      - rise
      - 0.001 / 0.1
      - 0.2787 / 0.6082
-     - 0.2755 / 0.6060
-     - +1.16% / +0.36%
+     - 0.2756 / 0.6059
+     - +1.11% / +0.37%
    * - path_in14
      - fall
      - 0.001 / 0.1
      - 0.2658 / 0.9948
      - 0.2705 / 1.0150
-     - −1.74% / −2.00%
+     - −1.73% / −1.99%
 
-In that run the SDF read back moved no arrival by more than its allowance. The
+In those runs the SDF read back moved no arrival by more than its allowance. The
 ranges of each group of paths are given in the following table.
 
 .. list-table::
@@ -391,21 +389,21 @@ ranges of each group of paths are given in the following table.
      - ff_n40C_1v95
      - ss_100C_1v60
    * - 1 to 5, fanout 1
-     - −3.82% to +0.07%
-     - −2.16% to +1.07%
+     - −3.83% to +0.07%
+     - −2.17% to +1.05%
      - −4.75% to −0.13%
    * - 6 to 9, chains with fanout nets
-     - −7.48% to +0.13%
-     - −4.76% to +0.38%
-     - −7.97% to +1.00%
+     - −7.47% to +0.13%
+     - −4.75% to +0.36%
+     - −7.95% to +0.99%
    * - 10 to 12, one stage, input rise (falling pins)
-     - −0.75% to +3.30%
-     - −0.29% to +3.64%
-     - −0.05% to +5.97%
+     - −0.74% to +3.38%
+     - −0.28% to +3.64%
+     - −0.06% to +5.93%
    * - 10 to 14, every edge
-     - −6.87% to +3.30%
-     - −7.01% to +3.64%
-     - −4.52% to +5.97%
+     - −6.88% to +3.38%
+     - −6.97% to +3.64%
+     - −4.57% to +5.93%
 
 rise_capacitance and fall_capacitance are delay-matched (chelm low-power
 attributes, section 2.6). With the settled pin charge written instead, the same
@@ -416,8 +414,8 @@ ss_100C_1v60 (path_in11), with 13, 17 and 9 points over the bound.
 path_in6 is the worst path at tt_025C_1v80 and ss_100C_1v60. Its second stage,
 isobufsrc_4 SLEEP to X, sees the eight SLEEP pins that its driver pulls down.
 Their Miller charge arrives after each pin passes 50% and leaves a long tail on
-the net. At ss_100C_1v60, input rise, 0.015 ns and 0.001 pF, ngspice gives
-246.4 ps for the first stage and 465.3 ps for the second, with a 398 ps slew
+the net. In a probe of that copy (ss_100C_1v60, input rise, 0.015 ns, 0.001 pF) with the
+arc decks' steps, ngspice gives 246.4 ps for the first stage and 465.3 ps for the second, with a 398 ps slew
 between them. OpenSTA gives 257.6 ps and 391.7 ps with a 318 ps slew, and for a
 straight ramp of 318 ps into the same 36.5 fF ngspice gives the second stage
 393.3 ps, so its table is within 0.4%. The shortfall is the tail, which a load of
