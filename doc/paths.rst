@@ -414,9 +414,9 @@ ss_100C_1v60 (path_in11), with 13, 17 and 9 points over the bound.
 path_in6 is the worst path at tt_025C_1v80 and ss_100C_1v60. Its second stage,
 isobufsrc_4 SLEEP to X, sees the eight SLEEP pins that its driver pulls down.
 Their Miller charge arrives after each pin passes 50% and leaves a long tail on
-the net. In a probe of that copy (ss_100C_1v60, input rise, 0.015 ns, 0.001 pF) with the
-arc decks' steps, ngspice gives 246.4 ps for the first stage and 465.3 ps for the second, with a 398 ps slew
-between them. OpenSTA gives 257.6 ps and 391.7 ps with a 318 ps slew, and for a
-straight ramp of 318 ps into the same 36.5 fF ngspice gives the second stage
-393.3 ps, so its table is within 0.4%. The shortfall is the tail, which a load of
-one value per edge cannot carry.
+the net. In a probe of that copy (ss_100C_1v60, input rise, 0.015 ns, 0.001 pF)
+with the arc decks' steps, ngspice gives 246.4 ps for the first stage and 465.3 ps
+for the second, with a 398 ps slew between them. OpenSTA gives 257.6 ps and 391.7
+ps with a 318 ps slew, and for a straight ramp of 318 ps into the same 36.5 fF
+ngspice gives the second stage 393.3 ps, so its table is within 0.4%. The
+shortfall is the tail, which a load of one value per edge cannot carry.
