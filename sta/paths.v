@@ -4,19 +4,21 @@
 // Each chain runs from one input port to one output port. Side inputs are tied
 // to the levels that the written when of the timed arc gives.
 //
-// Paths 4 to 7 and 10 to 12 hold only the cells of the corner sample, so that
-// every corner CI builds has paths to time.
+// Paths 4 to 7, 10 to 12, 15 and 16 hold only the cells of the corner sample,
+// so that every corner CI builds has paths to time.
 //
 // An instance whose output no instance reads is a side load of its input net. On a
 // net between stages each is a copy of the next stage's cell and pin, tied to the
 // same state; on an output port's net each is tied to a state of its arc's when.
 // Either way the net carries four or eight pins that switch as the path does.
 module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in12,
-                    in13, in14, out1, out2, out3, out4, out5, out6, out7, out8,
-                    out9, out10, out11, out12, out13, out14);
-  input  in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in12, in13, in14;
+                    in13, in14, in15, in16, in17, out1, out2, out3, out4, out5,
+                    out6, out7, out8, out9, out10, out11, out12, out13, out14,
+                    out15, out16, out17);
+  input  in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in12, in13, in14,
+         in15, in16, in17;
   output out1, out2, out3, out4, out5, out6, out7, out8, out9, out10, out11, out12;
-  output out13, out14;
+  output out13, out14, out15, out16, out17;
   wire   p1_n1, p1_n2, p1_n3, p1_n4, p1_n5;
   wire   p2_n1, p2_n2, p2_n3;
   wire   p3_n1, p3_n2, p3_n3;
@@ -42,6 +44,21 @@ module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in1
   wire   p13_s2_2, p13_s2_3, p13_s2_4, p13_s2_5, p13_s2_6, p13_s2_7, p13_s2_8;
   wire   p14_n1;
   wire   p14_s1_1, p14_s1_2, p14_s1_3, p14_s2_1, p14_s2_2, p14_s2_3, p14_s2_4;
+  wire   p15_n1, p15_n2, p15_n3;
+  wire   p15_s1_1, p15_s1_2, p15_s1_3;
+  wire   p15_s2_1, p15_s2_2, p15_s2_3;
+  wire   p15_s3_1, p15_s3_2, p15_s3_3;
+  wire   p15_s4_1, p15_s4_2, p15_s4_3, p15_s4_4;
+  wire   p16_n1, p16_n2, p16_n3;
+  wire   p16_s1_1, p16_s1_2, p16_s1_3, p16_s1_4, p16_s1_5, p16_s1_6, p16_s1_7;
+  wire   p16_s2_1, p16_s2_2, p16_s2_3, p16_s2_4, p16_s2_5, p16_s2_6, p16_s2_7;
+  wire   p16_s3_1, p16_s3_2, p16_s3_3, p16_s3_4, p16_s3_5, p16_s3_6, p16_s3_7;
+  wire   p16_s4_1, p16_s4_2, p16_s4_3, p16_s4_4, p16_s4_5, p16_s4_6, p16_s4_7, p16_s4_8;
+  wire   p17_n1, p17_n2, p17_n3;
+  wire   p17_s1_1, p17_s1_2, p17_s1_3, p17_s1_4, p17_s1_5, p17_s1_6, p17_s1_7;
+  wire   p17_s2_1, p17_s2_2, p17_s2_3, p17_s2_4, p17_s2_5, p17_s2_6, p17_s2_7;
+  wire   p17_s3_1, p17_s3_2, p17_s3_3, p17_s3_4, p17_s3_5, p17_s3_6, p17_s3_7;
+  wire   p17_s4_1, p17_s4_2, p17_s4_3, p17_s4_4, p17_s4_5, p17_s4_6, p17_s4_7, p17_s4_8;
 
   // Path 1: the data arcs, one a cell
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p1_u1 (.A(in1),   .Y(p1_n1));
@@ -203,4 +220,93 @@ module chelm_paths (in1, in2, in3, in4, in5, in6, in7, in8, in9, in10, in11, in1
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_2 (.A(out14), .Y(p14_s2_2));
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_3 (.A(out14), .Y(p14_s2_3));
   sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p14_f2_4 (.A(out14), .Y(p14_s2_4));
+
+  // Path 15: four inverters at fanout 4
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_u1 (.A(in15), .Y(p15_n1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f1_1 (.A(p15_n1), .Y(p15_s1_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f1_2 (.A(p15_n1), .Y(p15_s1_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f1_3 (.A(p15_n1), .Y(p15_s1_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_u2 (.A(p15_n1), .Y(p15_n2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f2_1 (.A(p15_n2), .Y(p15_s2_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f2_2 (.A(p15_n2), .Y(p15_s2_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f2_3 (.A(p15_n2), .Y(p15_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_u3 (.A(p15_n2), .Y(p15_n3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f3_1 (.A(p15_n3), .Y(p15_s3_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f3_2 (.A(p15_n3), .Y(p15_s3_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f3_3 (.A(p15_n3), .Y(p15_s3_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_u4 (.A(p15_n3), .Y(out15));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f4_1 (.A(out15), .Y(p15_s4_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f4_2 (.A(out15), .Y(p15_s4_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f4_3 (.A(out15), .Y(p15_s4_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p15_f4_4 (.A(out15), .Y(p15_s4_4));
+
+  // Path 16: four inverters at fanout 8
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_u1 (.A(in16), .Y(p16_n1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_1 (.A(p16_n1), .Y(p16_s1_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_2 (.A(p16_n1), .Y(p16_s1_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_3 (.A(p16_n1), .Y(p16_s1_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_4 (.A(p16_n1), .Y(p16_s1_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_5 (.A(p16_n1), .Y(p16_s1_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_6 (.A(p16_n1), .Y(p16_s1_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f1_7 (.A(p16_n1), .Y(p16_s1_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_u2 (.A(p16_n1), .Y(p16_n2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_1 (.A(p16_n2), .Y(p16_s2_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_2 (.A(p16_n2), .Y(p16_s2_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_3 (.A(p16_n2), .Y(p16_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_4 (.A(p16_n2), .Y(p16_s2_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_5 (.A(p16_n2), .Y(p16_s2_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_6 (.A(p16_n2), .Y(p16_s2_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f2_7 (.A(p16_n2), .Y(p16_s2_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_u3 (.A(p16_n2), .Y(p16_n3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_1 (.A(p16_n3), .Y(p16_s3_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_2 (.A(p16_n3), .Y(p16_s3_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_3 (.A(p16_n3), .Y(p16_s3_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_4 (.A(p16_n3), .Y(p16_s3_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_5 (.A(p16_n3), .Y(p16_s3_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_6 (.A(p16_n3), .Y(p16_s3_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f3_7 (.A(p16_n3), .Y(p16_s3_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_u4 (.A(p16_n3), .Y(out16));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_1 (.A(out16), .Y(p16_s4_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_2 (.A(out16), .Y(p16_s4_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_3 (.A(out16), .Y(p16_s4_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_4 (.A(out16), .Y(p16_s4_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_5 (.A(out16), .Y(p16_s4_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_6 (.A(out16), .Y(p16_s4_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_7 (.A(out16), .Y(p16_s4_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p16_f4_8 (.A(out16), .Y(p16_s4_8));
+
+  // Path 17: the clock chain of buffer, two inverters and buffer at fanout 8
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_u1 (.A(in17), .X(p17_n1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_1 (.A(p17_n1), .Y(p17_s1_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_2 (.A(p17_n1), .Y(p17_s1_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_3 (.A(p17_n1), .Y(p17_s1_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_4 (.A(p17_n1), .Y(p17_s1_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_5 (.A(p17_n1), .Y(p17_s1_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_6 (.A(p17_n1), .Y(p17_s1_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f1_7 (.A(p17_n1), .Y(p17_s1_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_u2 (.A(p17_n1), .Y(p17_n2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_1 (.A(p17_n2), .Y(p17_s2_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_2 (.A(p17_n2), .Y(p17_s2_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_3 (.A(p17_n2), .Y(p17_s2_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_4 (.A(p17_n2), .Y(p17_s2_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_5 (.A(p17_n2), .Y(p17_s2_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_6 (.A(p17_n2), .Y(p17_s2_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f2_7 (.A(p17_n2), .Y(p17_s2_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_u3 (.A(p17_n2), .Y(p17_n3));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_1 (.A(p17_n3), .X(p17_s3_1));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_2 (.A(p17_n3), .X(p17_s3_2));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_3 (.A(p17_n3), .X(p17_s3_3));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_4 (.A(p17_n3), .X(p17_s3_4));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_5 (.A(p17_n3), .X(p17_s3_5));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_6 (.A(p17_n3), .X(p17_s3_6));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_f3_7 (.A(p17_n3), .X(p17_s3_7));
+  sky130_fd_sc_hd__lpflow_clkbufkapwr_8   p17_u4 (.A(p17_n3), .X(out17));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_1 (.A(out17), .Y(p17_s4_1));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_2 (.A(out17), .Y(p17_s4_2));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_3 (.A(out17), .Y(p17_s4_3));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_4 (.A(out17), .Y(p17_s4_4));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_5 (.A(out17), .Y(p17_s4_5));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_6 (.A(out17), .Y(p17_s4_6));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_7 (.A(out17), .Y(p17_s4_7));
+  sky130_fd_sc_hd__lpflow_clkinvkapwr_2   p17_f4_8 (.A(out17), .Y(p17_s4_8));
 endmodule

@@ -265,12 +265,12 @@ def test_paths_whose_cells_the_library_lacks_are_named_and_left_out(tmp_path, ca
     assert run_check(tmp_path, stand_in_sta(), cells=sample) == []
     out = capsys.readouterr().out
     for name in ("path_in1", "path_in2", "path_in3", "path_in8", "path_in9", "path_in13",
-                 "path_in14"):
+                 "path_in14", "path_in17"):
         assert f"{name} left out" in out
     timed = {line.split()[0] for line in out.splitlines() if line.startswith("path_in")
              and "left out" not in line}
     assert timed == {"path_in4", "path_in5", "path_in6", "path_in7", "path_in10", "path_in11",
-                     "path_in12"}
+                     "path_in12", "path_in15", "path_in16"}
 
 
 def test_a_path_whose_cells_the_corner_builds_must_be_timed(tmp_path):
@@ -368,8 +368,8 @@ def test_the_latch_enable_paths_run_the_rising_edge_only_and_preset_the_latch(tm
                      "path_in5": {"rise"}, "path_in6": {"rise", "fall"},
                      "path_in7": {"rise", "fall"}, "path_in8": {"rise", "fall"},
                      "path_in9": {"rise", "fall"}} | {
-        f"path_in{k}": {"rise", "fall"} for k in range(10, 15)}
-    assert len(plan.copies) == 3 * 2 * (2 + 2 + 1 + 2 + 1 + 2 + 2 + 2 + 2 + 5 * 2)
+        f"path_in{k}": {"rise", "fall"} for k in range(10, 18)}
+    assert len(plan.copies) == 3 * 2 * (2 + 2 + 1 + 2 + 1 + 2 + 2 + 2 + 2 + 8 * 2)
     for session in plan.sessions:
         latch = re.search(r"path_in[35]", session.name)
         assert ("vpreset" in session.circuit) == bool(latch)
@@ -570,20 +570,21 @@ def sta_copy(tmp_path) -> Path:
     return folder
 
 
-def test_the_design_reads_nine_paths_with_their_wires_and_side_loads():
+def test_the_design_reads_every_path_with_its_wires_and_side_loads():
     paths = design()
-    assert [path.name for path in paths.paths] == [f"path_in{k}" for k in range(1, 15)]
+    assert [path.name for path in paths.paths] == [f"path_in{k}" for k in range(1, 18)]
     fanout = {path.name: len(path.side_loads) for path in paths.paths}
     assert fanout == {"path_in1": 0, "path_in2": 0, "path_in3": 0, "path_in4": 0,
                       "path_in5": 0, "path_in6": 14, "path_in7": 9, "path_in8": 14,
                       "path_in9": 9, "path_in10": 4, "path_in11": 8, "path_in12": 8,
-                      "path_in13": 15, "path_in14": 7}
+                      "path_in13": 15, "path_in14": 7, "path_in15": 13, "path_in16": 29,
+                      "path_in17": 29}
     # the inverter copies of path 6 and the buffer copies of path 8 carry 10 fF each,
     # and the others are open
     sided = sorted(net for net in paths.wires if "_s" in net)
     assert sided == [f"p6_s2_{k}" for k in range(1, 8)] + [f"p8_s1_{k}" for k in range(1, 8)]
     assert {paths.wires[net].capacitance_ff for net in sided} == {10}
-    assert len(paths.wires) == 18 + 2 + 3 + 2 + 3 + 2 + len(sided)
+    assert len(paths.wires) == 18 + 2 + 3 + 2 + 3 + 2 + 3 * 3 + len(sided)
     assert paths.slews == [0.015, 0.12, 1.2]
     assert paths.loads == [0.001, 0.1]
 

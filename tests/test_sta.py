@@ -58,7 +58,7 @@ def test_every_path_and_edge_is_timed(design, spef, tmp_path):
                                ("path_in3", "rise"),
                                ("path_in4", "rise"), ("path_in4", "fall"),
                                ("path_in5", "rise")} | {
-            (f"path_in{k}", edge) for k in range(6, 15) for edge in ("rise", "fall")}
+            (f"path_in{k}", edge) for k in range(6, 18) for edge in ("rise", "fall")}
         for key, figures in timing.items():
             assert 0 < figures["arrival_ns"] < 10, key
             assert 0 < figures["slew_ns"] < 5, key
@@ -76,7 +76,7 @@ def test_paths_without_a_cell_are_left_out(design, spef, tmp_path):
     assert timing.left_out == ["path_in1", "path_in2", "path_in9"]
     assert {path for path, _ in timing} == {"path_in3", "path_in4", "path_in5", "path_in6",
                                             "path_in7", "path_in8"} | {
-        f"path_in{k}" for k in range(10, 15)}
+        f"path_in{k}" for k in range(10, 18)}
 
 
 @pytest.mark.parametrize("net, fanout, cell, pin", [("p6_n2", 8, "clkinvkapwr_2", "A"),
