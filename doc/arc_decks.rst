@@ -20,9 +20,10 @@ of these cells about 0.1 s to 0.4 s, so an arc's 40 start points, its
 regression points and its two noise runs cost one load. A round's points run in
 a session of their arc.
 
-Each copy starts from its own DC operating point, and every input ramp starts
-at T1 = 50 ps. The input is a straight ramp whose 20% to 80% time is the point's
-slew, so its full swing takes slew / 0.6. A copy measures the 50% delay from its
+Each copy starts from its own DC operating point, and every input edge starts
+at T1 = 50 ps. The input is the library's driver waveform (section 1.3) scaled so
+that its 20% to 80% time is the point's slew, so its full swing takes 2.85 slews.
+A copy measures the 50% delay from its
 input to the output and to the output of each inner stage on the arc's path,
 and the 20% to 80% slew of each of these nodes. cell_rise and rise_transition
 come from the copy whose output rises, cell_fall and fall_transition from the
@@ -34,7 +35,7 @@ cell into one transient. Each transient then simulated every copy of its band
 to the stop of the slowest, and every round, noise and check deck paid a model
 load of its own. Section 7 gives the measurement that decided the change.
 
-A copy that gives both edges, its input ramping back once the first edge has
+A copy that gives both edges, its input swinging back once the first edge has
 settled, was used before and was dropped, because the second edge depended on
 how long the copy had waited. A node inside a series stack that is left floating
 by the first edge drifts back by leakage over microseconds. The following table
@@ -304,6 +305,73 @@ arc runs of that sample cost 95.9 ngspice core-seconds against 93.1 before the
 change (3% more), both runs started together with the arc runs removed from a
 copy of the build's cache and one ngspice process each (``taskset -c 2`` and
 ``taskset -c 3``, ``CHELM_JOBS=1``).
+
+1.3 Driver waveform
+-------------------
+
+Every table is made with one input edge, the driver waveform, rather than a
+straight ramp. It is the mean, at each share of the swing, of the rising and
+falling output edges of clkinvkapwr_2 driving 30 fF from a 50 ps ramp at
+tt_025C_1v80, each taken in units of its own 20% to 80% time. ``doc/driver_waveform.py``
+runs the two transients and writes src/chelm/driver_waveform.csv, and the same
+edge serves every corner. The following table gives the edge at some of its
+shares, in 20% to 80% times from its start, against a straight ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Share of swing
+     - Driver waveform
+     - Straight ramp
+   * - 0.02
+     - 0.055
+     - 0.033
+   * - 0.2
+     - 0.343
+     - 0.333
+   * - 0.5
+     - 0.792
+     - 0.833
+   * - 0.8
+     - 1.343
+     - 1.333
+   * - 0.95
+     - 1.946
+     - 1.583
+   * - 0.98
+     - 2.310
+     - 1.633
+   * - 1
+     - 2.850
+     - 1.667
+
+A CMOS output nears its rail slowly, and a stage whose input has that tail is
+slower than behind a ramp of the same 20% to 80% time. In a chain of four
+clkinvkapwr_2 at fanout 8 at ss_100C_1v60, the second stage takes 291.5 ps in
+place, 291.5 ps again when its recorded input is replayed as an ideal source,
+and 241.6 ps behind a straight ramp of that input's 20% to 80% time. The shape of
+the edge, not the load that the stage puts on its driver, makes the difference,
+and a ramp-made table times every stage after the first too fast. The edge of
+clkinvkapwr_2 into 30 fF and 100 fF from 15 ps and 100 ps inputs reaches 98% of
+its swing between 1.40 and 1.63 of its 20% to 80% time after 50%, where a ramp
+reaches it after 0.80, so the mean edge stands for the outputs of the library's
+cells into any load.
+
+The written library declares the edge as its default
+``normalized_driver_waveform`` (template ``driver_waveform_template``, rows at
+0.01, 0.1, 1 and 5 ns, whose times scale with the slew), and each signoff
+configuration gives the same points as ``[models] waveform``, so that signoff's
+arcs check simulates the edge the tables were made with. A test compares each
+configuration with the table.
+
+The arc decks take the edge at every point (training, rounds, noise and
+held-out points), so cell delays, transitions and internal energies all come
+from it. The settled pin charge (a fast ramp), the delay-matched pin load (a
+1 ps step through a resistor), the constraint and pin energy decks, the toggle
+and low-power proof runs and the playback keep straight ramps. The playback
+does so because its RC networks are solved for ramp inputs. The setup, hold and
+pulse width tables and the input pins' energies therefore still come from ramp
+runs, although the library declares the driver waveform for them as well.
 
 2. Sessions
 ===========

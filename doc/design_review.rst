@@ -1276,3 +1276,102 @@ paths, section 5, and chelm low-power attributes, section 4).
      - Written down with its cause, the tail of its second stage's input.
      - chelm timed paths, section 5.
 
+
+11. Review of the driver waveform
+=================================
+
+The plan to make every table with a driver waveform in place of a straight ramp,
+and to time chains of inverters at fanout 4 and 8, was worked through by a design
+review before it was merged. The fault that led to it is given in the following
+row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - fault
+     - what was seen
+   * - ramp tables
+     - Tables made with straight ramps timed every stage after the first too
+       fast, because a real edge nears its rail slowly. Inverter chains at fanout
+       4 and 8 missed by up to −17.37% (path_in16 at ss_100C_1v60).
+
+The findings are listed in the following table with the fix taken and the test,
+run or note that covers each. The runs are the full builds of the driver
+waveform at each corner (chelm timed paths, section 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 7 30 30 29
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - major
+     - An emulation of the fanout-8 chain at ss_100C_1v60 gave −8.1%, leaving
+       little room for table error, and the plan showed one point of one path.
+     - Every path was timed at every slew, load, edge and corner on full builds
+       before the merge. The nets of falling pins keep a longer 20% to 80% time
+       than OpenSTA's, which is written down.
+     - ``make paths`` at each corner: worst −7.82%, +8.49% and −7.99% at
+       tt_025C_1v80, ff_n40C_1v95 and ss_100C_1v60; chelm low-power
+       attributes, section 2.6.
+   * - R2
+     - major
+     - The edge comes from clkinvkapwr_2, the cell of the gating chains, and a
+       falling-only or rising-only edge moves the chain by 3.3 points.
+     - The rule is fixed as the mean of both edges of the library's inverter
+       into a capacitor, the classic predriver. The mean over every cell's two
+       edges, also measured, reaches 98% 0.07 slews sooner after 50%. The
+       one-edge variants were seen on an emulation of the chain before the rule
+       was fixed, and the mean was not the best of them there.
+     - chelm arc decks, section 1.3; ``doc/driver_waveform.py``.
+   * - R3
+     - major
+     - With 50% at time 0 the edge has negative times, and nothing showed how
+       signoff scales its waveform list.
+     - The table starts at time 0. signoff's own deck for a 50 ps point of
+       clkinvkapwr_2 crosses 20% and 80% 50.0 ps apart, and its arcs check
+       passes every table of the library built with the edge.
+     - signoff arcs (128 of 128 at tt_025C_1v80);
+       ``test_each_signoff_configuration_simulates_the_same_edge``.
+   * - R4
+     - minor
+     - Rows at each cell's grid would make the cells' headers differ.
+     - Fixed rows at 0.01, 0.1, 1 and 5 ns, whose times scale with the slew.
+     - ``test_the_liberty_group_holds_the_times_of_each_slew``.
+   * - R5
+     - minor
+     - Driving the port with the edge changes every path row, and path 17 lacks
+       the buf_4 that the failing case put in front of it.
+     - Every row was recorded again. The kit's buf_4 is no cell of the written
+       library, so OpenSTA cannot time it, and path 17 starts at the port.
+     - chelm timed paths, sections 4 and 5.
+   * - R6
+     - minor
+     - A ramp left in the constraint decks would pass silently.
+     - Not built. The constraint and pin energy decks keep straight ramps, which
+       chelm arc decks, section 1.3, writes down.
+     - None.
+   * - R7
+     - minor
+     - One deck took 42% more time points with the edge.
+     - The full build with the edge took 1145 ngspice core-seconds at
+       tt_025C_1v80 against 1524 with ramps, beside other work on the same
+       cores, so no increase could be seen.
+     - The build logs of both libraries; the CI run (README).
+   * - R8
+     - minor
+     - The kit's tables are made with a ramp.
+     - signoff's reference check gates every CI run as before. With the edge the
+       median at tt_025C_1v80 is 10.67% (25% allowed).
+     - signoff reference.
+   * - R9
+     - minor
+     - Path 17 could be timed at no corner in CI.
+     - CI's tt set builds every cell, and a path whose cells are built must be
+       timed.
+     - ``test_a_path_whose_cells_the_corner_builds_must_be_timed``.

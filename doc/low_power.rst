@@ -163,15 +163,18 @@ tt_025C_1v80 and ff_n40C_1v95, 0.2236 ns at ss_100C_1v60) and
 A rising pin's value grows with slew, because at a slow edge the Miller charge of
 its switching output arrives before the pin's 50% point, and the middle of the
 grid is taken. A falling pin takes most of that charge after 50%, so its value
-changes little with slew, while the charge leaves a tail on the pin that slows
-the pin's own stage and that no NLDM load can carry. The largest value of the
-edge, at the slowest slew, writes a falling pin up to 4.5% heavier than at the
-middle slew. One-stage drivers of falling pins then time up to 6% slow, and a
-stage after a net of falling pins, such as path_in6's second stage (chelm timed
-paths, section 5), is timed less fast. The pair of index slews was chosen on the
-selection chains of ``doc/pin_load_selection.py``, which are not timed paths and
-use their own slews and loads, by the largest error over the three corners, and
-the timed paths only judge it (section 4).
+changes little with slew, while the charge leaves a tail on the net that slows
+the next stage. The largest value of the edge, at the slowest slew, writes a
+falling pin up to 4.5% heavier than at the middle slew, and one-stage drivers of
+falling pins time up to 5.3% slow (chelm timed paths, section 5). No NLDM load
+carries the tail itself. The tables are made with the library's driver
+waveform (chelm arc decks, section 1.3), whose own tail gives the next stage
+most of that slowing. The rest remains, because the net's 20% to 80% time is
+longer than that of a linear load of the written value, and a chain of
+inverters at fanout 8 times up to 8% fast. The pair of index slews was chosen
+on the selection chains of ``doc/pin_load_selection.py``, which are not timed
+paths and use their own slews and loads, by the largest error over the three
+corners, and the timed paths only judge it (section 4).
 
 The settled charge C_s is the charge that the pin's source delivers from the
 start of a fast ramp until every output of the cell has settled, divided by vdd.
@@ -730,7 +733,7 @@ slews is that of section 2.6, chosen by ``doc/pin_load_selection.py`` on the
 builds of 3b28228. Over its six selection chains and 49 pairs of index slews,
 the middle slew for a rise and the largest for a fall gave the smallest worst
 error, 9.11% (path_sel5 at ss_100C_1v60), against 9.94% for the middle slew for
-both edges. The timed paths then lie within −7.95% and +5.93% at every corner
+both edges. The timed paths then lie within −7.99% and +8.49% at every corner
 (chelm timed paths, section 5).
 
 5. Attributes per cell

@@ -42,13 +42,14 @@ the small, middle and large end of the kit's index grids) and the loads 0.001 an
 2. Paths
 ========
 
-The following table gives the fourteen chains. Paths 4 to 7 and 10 to 12 hold
-only the cells of the corner sample, so that ff_n40C_1v95 and ss_100C_1v60, where
-CI builds the sample alone, have paths to time. In paths 6 to 9, 13 and 14 every
-net between two stages carries the next stage and three or seven side loads, each
-a copy of the next stage's cell and pin tied to the same state. In paths 10 to 14
-the output port's net carries four or eight side loads beside the end load, so
-that a driver whose load is mostly input pins ends the path.
+The following table gives the seventeen chains. Paths 4 to 7, 10 to 12, 15 and
+16 hold only the cells of the corner sample, so that ff_n40C_1v95 and
+ss_100C_1v60, where CI builds the sample alone, have paths to time. In paths 6 to
+9 and 13 to 17 every net between two stages carries the next stage and three or
+seven side loads, each a copy of the next stage's cell and pin tied to the same
+state. In paths 10 to 17 the output port's net carries four or eight side loads
+beside the end load, so that a driver whose load is mostly input pins ends the
+path.
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +112,18 @@ that a driver whose load is mostly input pins ends the path.
      - clkinvkapwr_2 A-Y, inputiso1p_1 A-X (SLEEP 0), the inner net at fanout 4
        and four clkinvkapwr_2 A pins on the output
      - rise, fall
+   * - path_in15
+     - four clkinvkapwr_2 A-Y, each net at fanout 4 and four clkinvkapwr_2 A pins
+       on the output
+     - rise, fall
+   * - path_in16
+     - four clkinvkapwr_2 A-Y, each net at fanout 8 and eight clkinvkapwr_2 A pins
+       on the output
+     - rise, fall
+   * - path_in17
+     - clkbufkapwr_8 A-X, clkinvkapwr_2 A-Y, clkinvkapwr_2 A-Y, clkbufkapwr_8 A-X,
+       each net at fanout 8 and eight clkinvkapwr_2 A pins on the output
+     - rise, fall
 
 Paths 3 and 5 pass the latch's enable arc, so only a rising input edge reaches
 their output. A falling SLEEP_B closes the latch and Q holds.
@@ -118,7 +131,8 @@ their output. A falling SLEEP_B closes the latch and Q holds.
 The wires are given in sta/wires.csv, one row a net: a lumped C, a resistive π
 (C/2, R, C/2) or an RC ladder of equal sections. Between stages R lies from 120
 to 700 Ω and C from 1 to 9 fF, and the side-load outputs of paths 6 and 8 carry
-10 fF each. Those of paths 10 to 14 are open. A row whose net holds * or ? gives every side-load output that it
+10 fF each. Those of paths 10 to 17 are open, and the inner nets of paths 13 to
+17 carry 1 fF. A row whose net holds * or ? gives every side-load output that it
 matches the same wire and matches no net between stages. A side load's output
 with no row is left open. The buffer of path 8 drives eight A pins of
 inputiso1p_1, a fast edge, and the weak inputiso0n_1 at the start of path 9
@@ -147,9 +161,11 @@ comes from the enable arc's tables. The ngspice deck keeps the tie.
 ==========
 
 The same chains are run from the plain netlists, each copy from its own DC
-operating point, with the SPEF's resistors and capacitors, a straight input ramp
-whose 20% to 80% time is the slew, the end load as a capacitor, and the
-library's thresholds (50% delay, 20% to 80% slew). A latch stage whose enable
+operating point, with the SPEF's resistors and capacitors, the library's driver
+waveform (chelm arc decks, section 1.3) whose 20% to 80% time is the slew at the
+input port, the end load as a capacitor, and the library's thresholds (50% delay,
+20% to 80% slew). The driver waveform is the edge that an input transition given
+to OpenSTA stands for with this library, since every table was made with it. A latch stage whose enable
 starts closed is preset by the released pull of the arc decks
 (doc/arc_decks.rst). A session holds the copies of one path, at most six and at
 most 36 cells, because one circuit of all 48 copies of paths 1 to 5 at
@@ -180,12 +196,12 @@ outside the list is named and left out.
 5. Results
 ==========
 
-The figures below come from ``make paths`` on commit 98edb61 at each corner (two
-idle cores each), on the libraries that builds of commit 3b28228 had written with
-``make lib`` for every cell, and print every path, slew, load and edge. The
-following table gives the worst error and the slowest path of each corner. At
-ff_n40C_1v95 and ss_100C_1v60 CI builds the corner sample only, so paths 1 to 3,
-8, 9, 13 and 14 are left out there for want of their cells.
+The figures below come from ``make paths`` at each corner on the libraries that
+``make lib`` wrote for every cell with the driver waveform, and print every
+path, slew, load and edge. The following table gives the worst error and the
+slowest path of each corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the
+corner sample only, so paths 1 to 3, 8, 9, 13, 14 and 17 are left out there for
+want of their cells.
 
 .. list-table::
    :header-rows: 1
@@ -196,17 +212,20 @@ ff_n40C_1v95 and ss_100C_1v60 CI builds the corner sample only, so paths 1 to 3,
      - Slowest path, STA and ngspice
      - ngspice core-seconds
    * - tt_025C_1v80
-     - −7.47%, path_in6 rise, 0.015 ns, 0.001 pF
-     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6404 ns and 1.6597 ns
-     - 281.4
+     - −7.82%, path_in16 rise, 0.015 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 1.6561 ns and 1.6652 ns
+     - 1410.8
    * - ff_n40C_1v95
-     - −6.97%, path_in12 fall, 1.2 ns, 0.001 pF
-     - path_in9 fall at 1.2 ns and 0.1 pF, 1.3637 ns and 1.3706 ns
-     - 267.8
+     - +8.49%, path_in14 rise, 1.2 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 1.3684 ns and 1.3709 ns
+     - 1245.2
    * - ss_100C_1v60
-     - −7.95%, path_in6 rise, 0.015 ns, 0.001 pF
-     - path_in9 fall at 1.2 ns and 0.1 pF, 2.3219 ns and 2.3568 ns
-     - 257.3
+     - −7.99%, path_in16 rise, 0.015 ns, 0.001 pF
+     - path_in9 fall at 1.2 ns and 0.1 pF, 2.3724 ns and 2.3825 ns
+     - 1028.9
+
+The core-seconds were counted on a machine whose eight cores were all busy, and
+paths 15 to 17 took about a third of them at tt_025C_1v80.
 
 The following table gives every path at tt_025C_1v80 at the middle slew
 (0.12 ns), delays in ns.
@@ -223,159 +242,195 @@ The following table gives every path at tt_025C_1v80 at the middle slew
    * - path_in1
      - rise
      - 0.001 / 0.1
-     - 0.8048 / 1.2002
-     - 0.8138 / 1.2101
-     - −1.11% / −0.81%
+     - 0.8319 / 1.2271
+     - 0.8147 / 1.2109
+     - +2.12% / +1.33%
    * - path_in1
      - fall
      - 0.001 / 0.1
-     - 0.6169 / 1.3598
-     - 0.6370 / 1.3798
-     - −3.15% / −1.45%
+     - 0.6368 / 1.3795
+     - 0.6387 / 1.3815
+     - −0.31% / −0.15%
    * - path_in2
      - rise
      - 0.001 / 0.1
-     - 0.3618 / 0.6080
-     - 0.3662 / 0.6151
-     - −1.20% / −1.15%
+     - 0.3674 / 0.6189
+     - 0.3676 / 0.6165
+     - −0.05% / +0.39%
    * - path_in2
      - fall
      - 0.001 / 0.1
-     - 0.5187 / 0.7878
-     - 0.5244 / 0.8079
-     - −1.09% / −2.49%
+     - 0.5408 / 0.8206
+     - 0.5332 / 0.8167
+     - +1.42% / +0.47%
    * - path_in3
      - rise
      - 0.001 / 0.1
-     - 0.5088 / 0.8693
-     - 0.5101 / 0.8709
-     - −0.27% / −0.19%
+     - 0.5225 / 0.8829
+     - 0.5161 / 0.8769
+     - +1.23% / +0.69%
    * - path_in4
      - rise
      - 0.001 / 0.1
-     - 0.5926 / 0.6772
-     - 0.5988 / 0.6885
-     - −1.05% / −1.64%
+     - 0.6144 / 0.7064
+     - 0.6025 / 0.6922
+     - +1.97% / +2.05%
    * - path_in4
      - fall
      - 0.001 / 0.1
-     - 0.5254 / 0.9060
-     - 0.5352 / 0.9179
-     - −1.83% / −1.29%
+     - 0.5446 / 0.9276
+     - 0.5411 / 0.9238
+     - +0.64% / +0.41%
    * - path_in5
      - rise
      - 0.001 / 0.1
-     - 0.4011 / 0.7833
-     - 0.4110 / 0.7935
-     - −2.43% / −1.29%
+     - 0.4140 / 0.7964
+     - 0.4131 / 0.7956
+     - +0.23% / +0.11%
    * - path_in6
      - rise
      - 0.001 / 0.1
-     - 0.4970 / 0.8193
-     - 0.5321 / 0.8705
-     - −6.59% / −5.87%
+     - 0.5280 / 0.8769
+     - 0.5472 / 0.8856
+     - −3.50% / −0.99%
    * - path_in6
      - fall
      - 0.001 / 0.1
-     - 0.3552 / 0.6079
-     - 0.3758 / 0.6390
-     - −5.47% / −4.87%
+     - 0.3770 / 0.6430
+     - 0.3949 / 0.6581
+     - −4.51% / −2.30%
    * - path_in7
      - rise
      - 0.001 / 0.1
-     - 0.5639 / 0.8241
-     - 0.5743 / 0.8537
-     - −1.81% / −3.48%
+     - 0.5786 / 0.8545
+     - 0.5786 / 0.8580
+     - −0.00% / −0.41%
    * - path_in7
      - fall
      - 0.001 / 0.1
-     - 0.5074 / 0.8263
-     - 0.5219 / 0.8474
-     - −2.78% / −2.48%
+     - 0.5228 / 0.8634
+     - 0.5290 / 0.8545
+     - −1.18% / +1.04%
    * - path_in8
      - rise
      - 0.001 / 0.1
-     - 0.3936 / 0.7540
-     - 0.4119 / 0.7728
-     - −4.45% / −2.43%
+     - 0.4246 / 0.7851
+     - 0.4246 / 0.7856
+     - +0.00% / −0.06%
    * - path_in8
      - fall
      - 0.001 / 0.1
-     - 0.3031 / 1.0356
-     - 0.3121 / 1.0449
-     - −2.88% / −0.89%
+     - 0.3312 / 1.0637
+     - 0.3290 / 1.0617
+     - +0.67% / +0.19%
    * - path_in9
      - rise
      - 0.001 / 0.1
-     - 0.7107 / 1.0715
-     - 0.7326 / 1.0934
-     - −3.00% / −2.01%
+     - 0.7253 / 1.0857
+     - 0.7343 / 1.0951
+     - −1.23% / −0.86%
    * - path_in9
      - fall
      - 0.001 / 0.1
-     - 0.5481 / 1.2809
-     - 0.5683 / 1.3016
-     - −3.55% / −1.59%
+     - 0.5734 / 1.3065
+     - 0.5836 / 1.3170
+     - −1.75% / −0.79%
    * - path_in10
      - rise
      - 0.001 / 0.1
-     - 0.0889 / 0.3478
-     - 0.0893 / 0.3464
-     - −0.41% / +0.43%
+     - 0.0948 / 0.3624
+     - 0.0937 / 0.3612
+     - +1.21% / +0.33%
    * - path_in10
      - fall
      - 0.001 / 0.1
-     - 0.1115 / 0.3564
-     - 0.1107 / 0.3588
-     - +0.66% / −0.64%
+     - 0.1233 / 0.3753
+     - 0.1227 / 0.3777
+     - +0.54% / −0.63%
    * - path_in11
      - rise
      - 0.001 / 0.1
-     - 0.1269 / 0.3821
-     - 0.1244 / 0.3805
-     - +2.04% / +0.43%
+     - 0.1379 / 0.3971
+     - 0.1351 / 0.3953
+     - +2.03% / +0.47%
    * - path_in11
      - fall
      - 0.001 / 0.1
-     - 0.1605 / 0.4027
-     - 0.1601 / 0.4094
-     - +0.30% / −1.66%
+     - 0.1771 / 0.4221
+     - 0.1775 / 0.4284
+     - −0.19% / −1.47%
    * - path_in12
      - rise
      - 0.001 / 0.1
-     - 0.1976 / 0.4486
-     - 0.1912 / 0.4471
-     - +3.38% / +0.32%
+     - 0.2107 / 0.4648
+     - 0.2058 / 0.4620
+     - +2.35% / +0.59%
    * - path_in12
      - fall
      - 0.001 / 0.1
-     - 0.2215 / 0.4614
-     - 0.2248 / 0.4738
-     - −1.45% / −2.61%
+     - 0.2390 / 0.4815
+     - 0.2438 / 0.4927
+     - −1.98% / −2.27%
    * - path_in13
      - rise
      - 0.001 / 0.1
-     - 0.3468 / 0.6695
-     - 0.3447 / 0.6684
-     - +0.61% / +0.16%
+     - 0.3581 / 0.6808
+     - 0.3488 / 0.6726
+     - +2.65% / +1.23%
    * - path_in13
      - fall
      - 0.001 / 0.1
-     - 0.4229 / 1.1517
-     - 0.4489 / 1.1988
-     - −5.78% / −3.92%
+     - 0.4324 / 1.1611
+     - 0.4558 / 1.2057
+     - −5.14% / −3.70%
    * - path_in14
      - rise
      - 0.001 / 0.1
-     - 0.2787 / 0.6082
-     - 0.2756 / 0.6059
-     - +1.11% / +0.37%
+     - 0.2853 / 0.6148
+     - 0.2773 / 0.6076
+     - +2.91% / +1.18%
    * - path_in14
      - fall
      - 0.001 / 0.1
-     - 0.2658 / 0.9948
-     - 0.2705 / 1.0150
-     - −1.73% / −1.99%
+     - 0.2709 / 0.9999
+     - 0.2738 / 1.0183
+     - −1.05% / −1.81%
+   * - path_in15
+     - rise
+     - 0.001 / 0.1
+     - 0.3734 / 0.6183
+     - 0.3861 / 0.6358
+     - −3.29% / −2.76%
+   * - path_in15
+     - fall
+     - 0.001 / 0.1
+     - 0.3894 / 0.6492
+     - 0.3894 / 0.6483
+     - −0.01% / +0.14%
+   * - path_in16
+     - rise
+     - 0.001 / 0.1
+     - 0.6380 / 0.8830
+     - 0.6817 / 0.9338
+     - −6.40% / −5.45%
+   * - path_in16
+     - fall
+     - 0.001 / 0.1
+     - 0.6547 / 0.9189
+     - 0.6679 / 0.9277
+     - −1.98% / −0.94%
+   * - path_in17
+     - rise
+     - 0.001 / 0.1
+     - 0.5632 / 0.6562
+     - 0.5827 / 0.6782
+     - −3.34% / −3.25%
+   * - path_in17
+     - fall
+     - 0.001 / 0.1
+     - 0.6068 / 0.6776
+     - 0.6132 / 0.6845
+     - −1.04% / −1.02%
 
 In those runs the SDF read back moved no arrival by more than its allowance. The
 ranges of each group of paths are given in the following table.
@@ -389,34 +444,49 @@ ranges of each group of paths are given in the following table.
      - ff_n40C_1v95
      - ss_100C_1v60
    * - 1 to 5, fanout 1
-     - −3.83% to +0.07%
-     - −2.17% to +1.05%
-     - −4.75% to −0.13%
+     - −0.76% to +3.78%
+     - −0.56% to +4.04%
+     - −0.94% to +3.67%
    * - 6 to 9, chains with fanout nets
-     - −7.47% to +0.13%
-     - −4.75% to +0.36%
-     - −7.95% to +0.99%
+     - −6.08% to +1.85%
+     - −3.80% to +2.96%
+     - −5.63% to +2.60%
    * - 10 to 12, one stage, input rise (falling pins)
-     - −0.74% to +3.38%
-     - −0.28% to +3.64%
-     - −0.06% to +5.93%
+     - −0.62% to +3.57%
+     - −0.22% to +3.24%
+     - −1.12% to +5.32%
    * - 10 to 14, every edge
-     - −6.88% to +3.38%
-     - −6.97% to +3.64%
-     - −4.57% to +5.93%
+     - −6.20% to +7.31%
+     - −7.93% to +8.49%
+     - −3.49% to +6.56%
+   * - 15 and 16, inverter chains
+     - −7.82% to +1.45%
+     - −4.38% to +2.97%
+     - −7.99% to +3.70%
+   * - 17, clock chain
+     - −3.71% to −0.26%
+     - −1.27% to +1.14%
+     - −3.67% to −0.35%
 
+Every table is made with the driver waveform (chelm arc decks, section 1.3). On
+the libraries of commit 1d707d7, whose tables were made with straight ramps,
+paths 15 and 16 failed at every corner: worst −16.19% at tt_025C_1v80,
+−10.45% at ff_n40C_1v95 and −17.37% at ss_100C_1v60 (path_in16), with 9, 1 and
+13 points over the bound, and path_in17 reached −10.93% at ss_100C_1v60.
 rise_capacitance and fall_capacitance are delay-matched (chelm low-power
-attributes, section 2.6). With the settled pin charge written instead, the same
-paths failed at every corner on the libraries of ba705ff: worst +29.54% at
-tt_025C_1v80 (path_in11), +34.98% at ff_n40C_1v95 (path_in10) and +29.15% at
-ss_100C_1v60 (path_in11), with 13, 17 and 9 points over the bound.
+attributes, section 2.6). With the settled pin charge written instead, paths 10
+to 14 failed at every corner on the libraries of ba705ff, by up to +34.98%.
 
-path_in6 is the worst path at tt_025C_1v80 and ss_100C_1v60. Its second stage,
-isobufsrc_4 SLEEP to X, sees the eight SLEEP pins that its driver pulls down.
-Their Miller charge arrives after each pin passes 50% and leaves a long tail on
-the net. In a probe of that copy (ss_100C_1v60, input rise, 0.015 ns, 0.001 pF)
-with the arc decks' steps, ngspice gives 246.4 ps for the first stage and 465.3 ps
-for the second, with a 398 ps slew between them. OpenSTA gives 257.6 ps and 391.7
-ps with a 318 ps slew, and for a straight ramp of 318 ps into the same 36.5 fF
-ngspice gives the second stage 393.3 ps, so its table is within 0.4%. The
-shortfall is the tail, which a load of one value per edge cannot carry.
+path_in16 is the worst path at tt_025C_1v80 and ss_100C_1v60. Each net of
+falling inverter pins takes longer from 20% to 80% than OpenSTA's slew of its
+driver into the written load, because the pins' Miller charge arrives after
+50%. At ss_100C_1v60 (input rise, 0.015 ns, 0.001 pF) OpenSTA gives the first
+net 168.9 ps and the third 194.0 ps, where a run of the same chain, without its
+1 fF wires and from a straight 15 ps input ramp, measures 221.1 ps and 238.7 ps. The stages after them
+take 247.6 ps and 261.9 ps in OpenSTA against 291.5 ps and 294.6 ps in that
+run. The driver waveform carries the tail of such a net, but not its longer
+20% to 80% time.
+
+The most positive errors are those of paths 13 and 14 with a rising 1.2 ns input
+and the smaller end load (+8.49% at ff_n40C_1v95), whose first stage drives the
+falling A pins of inputiso1p_1.

@@ -17,3 +17,15 @@ def run_deck(folder, deck: str, **options) -> subprocess.CompletedProcess:
     (folder / ".spiceinit").write_text(SPICEINIT)
     return subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
                           text=True, **options)
+
+
+# the library's input edge, read from its table here rather than through the product
+WAVEFORM = Path(__file__).parent.parent / "src/chelm/driver_waveform.csv"
+
+
+def driver_edge(begin: float, slew: float, start: float, end: float) -> str:
+    """PWL pairs of the driver waveform from begin ns, its 20% to 80% time slew ns."""
+    rows = [line.split() for line in WAVEFORM.read_text().splitlines()
+            if line.strip() and not line.startswith("#")][1:]
+    return " ".join(f"{begin + float(time) * slew:.6f}n {start + float(share) * (end - start):.6g}"
+                    for share, time in rows)

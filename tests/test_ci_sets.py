@@ -120,8 +120,8 @@ def cell_faults(config: dict, where: str, cells: list[str], listed: str) -> list
 
 def fault_faults(root: Path, config: dict, where: str, corner: str, cells: list[str]) -> list[str]:
     """A planted fault stands in the tt set and rebuilds only its patched cell there,
-    merged with the rest of the set's cell list, or every cell of the set where the
-    path check catches it."""
+    merged with the rest of the set's cell list. Where the path check catches it, it
+    rebuilds every cell of the set or some of them, merged with the rest."""
     faults = []
     if config.get("fault") and corner != FAULT_CORNER:
         faults.append(f"{where}: holds planted faults; they stand in the {FAULT_CORNER} set only")
@@ -141,9 +141,9 @@ def fault_faults(root: Path, config: dict, where: str, corner: str, cells: list[
             faults.append(f"{where}: fault {fault['patch']} rebuilds at "
                           f"{variables.get('CORNER')}, not {corner}")
         if cell is None:
-            if rebuilt is not None:
-                faults.append(f"{where}: fault {fault['patch']} rebuilds {rebuilt}, not every "
-                              "cell of the set that its paths pass")
+            if rebuilt is not None and not set(rebuilt) <= set(cells):
+                faults.append(f"{where}: fault {fault['patch']} rebuilds {rebuilt}, not cells "
+                              "of the set that its paths pass")
         elif rebuilt != [cell]:
             faults.append(f"{where}: fault {fault['patch']} rebuilds {rebuilt or 'every cell'}, "
                           f"not only {cell}")
@@ -275,10 +275,6 @@ def test_ci_builds_every_cell_at_tt_and_the_sample_at_ff_and_ss():
     ("signoff/tt/chelm.toml", " CELLS=cells/isobufsrc_4.txt\"", " CELLS=cells/lpflow6.txt\"",
      "when_literal_dropped.patch fails 'make toggle CORNER=tt_025C_1v80 "
      "CELLS=cells/lpflow6.txt', which names no cell and corner"),
-    ("signoff/tt/chelm.toml", 'build   = "make lib CORNER=tt_025C_1v80"\n',
-     'build   = "make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt"\n',
-     "pin_load_edges_swapped.patch rebuilds ['sky130_fd_sc_hd__lpflow_isobufsrc_4'], not "
-     "every cell"),
     ("signoff/tt/chelm.toml", 'command = "make paths CORNER=tt_025C_1v80"',
      'command = "make paths CORNER=ff_n40C_1v95"',
      "pin_load_edges_swapped.patch is aimed at ff_n40C_1v95, the set is tt_025C_1v80"),
@@ -302,6 +298,20 @@ def test_a_drift_fails(copy, path, old, new, says):
     edit(copy / path, old, new)
     faults = drift(copy)
     assert any(says in fault for fault in faults), faults
+
+
+def test_a_path_fault_may_rebuild_cells_of_its_set_but_no_other(copy):
+    toml = copy / "signoff/tt/chelm.toml"
+    edit(toml, 'build   = "make lib CORNER=tt_025C_1v80"\n',
+         'build   = "make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt"\n')
+    assert drift(copy) == []
+    (copy / "cells/outside.txt").write_text("sky130_fd_sc_hd__lpflow_isobufsrc_4  built\n"
+                                            "sky130_fd_sc_hd__inv_1  built\n")
+    edit(toml, "REBUILD=cells/isobufsrc_4.txt\"\ncommand = \"make paths",
+         "REBUILD=cells/outside.txt\"\ncommand = \"make paths")
+    assert any("pin_load_edges_swapped.patch rebuilds ['sky130_fd_sc_hd__lpflow_isobufsrc_4', "
+               "'sky130_fd_sc_hd__inv_1'], not cells of the set" in fault
+               for fault in drift(copy)), drift(copy)
 
 
 @pytest.mark.parametrize("retarget, says", [

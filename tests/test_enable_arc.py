@@ -16,9 +16,10 @@ from chelm.points import Point
 from chelm.spice import Pool, Progress, SimulationError
 from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, ArcPlan, Job, arc_circuit,
                              arc_copies, arc_plan, check_presets, collect, columns, drive,
-                             point_run, started, supply_ports)
+                             point_run, ramp_seconds, started, supply_ports)
+from chelm.spice import arc as arc_module
 from chelm.spice.session import Run, Session
-from hand_decks import run_deck
+from hand_decks import driver_edge, run_deck
 
 CORNER = "tt_025C_1v80"
 LATCH = "sky130_fd_sc_hd__lpflow_inputisolatch_1"
@@ -91,14 +92,32 @@ def timing_lines(text: str) -> str:
     return "\n".join(lines) + "\n"
 
 
-def test_a_unate_arcs_timing_lines_are_unchanged(tmp_path):
-    """unate_tt.sp.txt was written by the arc decks before preset copies (8f9ca9a) and
-    before each copy had supply sources of its own. Less those sources and the energy
-    measures, every line of the circuit and of each run is the same, so the copies,
-    ramps, steps, stops and timing measures are those of the decks before."""
-    now = unate_text(tmp_path)
+# lines that the length of the input edge sets
+EDGE_LINE = re.compile(r"^(vin[rf] |alterparam ramp_end=|\* run |tran |meas tran \w+_end find )")
+
+
+def test_a_unate_arcs_timing_lines_are_unchanged(tmp_path, monkeypatch):
+    """unate_tt.sp.txt was written by the arc decks before preset copies (8f9ca9a),
+    before each copy had supply sources of its own and before the driver waveform.
+    With the input edge made a straight ramp again, and less those sources and the
+    energy measures, every line of the circuit and of each run is the same, so the
+    copies, steps, stops and timing measures are those of the decks before. With the
+    driver waveform only the lines that the edge's length sets differ."""
+    now = unate_text(tmp_path / "driver")
     assert "vsupplyr_vpwr supplyr_vpwr 0 1.8" in now and "vpower" not in now
-    assert timing_lines(now) == timing_lines((CASES / "unate_tt.sp.txt").read_text())
+    before = timing_lines((CASES / "unate_tt.sp.txt").read_text()).splitlines()
+    driven = timing_lines(now).splitlines()
+    assert len(driven) == len(before)
+    moved = [(old, new) for old, new in zip(before, driven) if old != new]
+    assert moved and all(EDGE_LINE.match(old) and EDGE_LINE.match(new) for old, new in moved)
+
+    monkeypatch.setattr(arc_module, "input_seconds",
+                        lambda slew, header, shape="driver": ramp_seconds(slew, header))
+    monkeypatch.setattr(arc_module, "pwl_edge",
+                        lambda begin, end, start, stop: f"{round(begin / 1e-13)}e-13 {start:g} "
+                                                        f"{{{end}}} {stop:g}")
+    ramped = timing_lines(unate_text(tmp_path / "ramp")).splitlines()
+    assert ramped == before
 
 
 def test_unate_copies_keep_their_input_edge_names(tmp_path):
@@ -352,7 +371,7 @@ LATCH_DECK = """* direct run: inputisolatch_1 SLEEP_B to Q, Q stored 0, D high
 .include "{netlist}"
 vdd vdd 0 1.8
 vd d 0 1.8
-vs sleep_b 0 pwl(0 0 0.1n 0 {t1}n 1.8)
+vs sleep_b 0 pwl(0 0 {edge})
 x1 d sleep_b 0 0 vdd vdd q sky130_fd_sc_hd__lpflow_inputisolatch_1
 cl q 0 {load}p
 .ic v(x1.a_476_47#)=1.8 v(x1.a_629_21#)=0
@@ -380,8 +399,8 @@ def test_one_point_of_the_enable_arc_agrees_with_a_direct_run(tmp_path, tt_fits)
     row = rows[1]
 
     (tmp_path / "direct.sp").write_text(LATCH_DECK.format(
-        models=kit.models, netlist=Path(data["netlist"]).resolve(), t1=0.1 + slew / 0.6,
-        load=load))
+        models=kit.models, netlist=Path(data["netlist"]).resolve(),
+        edge=driver_edge(0.1, slew, 0.0, 1.8), load=load))
     done = run_deck(tmp_path, "direct.sp")
     direct = {name.lower(): float(value) for name, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}

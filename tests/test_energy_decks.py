@@ -18,7 +18,7 @@ from chelm.spice import Pool, Progress, SimulationError
 from chelm.spice.arc import (STEPS, ArcPlan, Job, arc_plan, collect, copy_energy, drive,
                              internal_energy)
 from chelm.spice.session import Run, Session, run_values
-from hand_decks import run_deck
+from hand_decks import driver_edge, run_deck
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -244,10 +244,10 @@ ENERGY_DECK = """* direct run: clkinvkapwr_2 A to Y, input fall, supply charge
 vkapwr kapwr 0 1.8
 vvpb vpb 0 1.8
 vvpwr vpwr 0 1.8
-va a 0 pwl(0 1.8 0.1n 1.8 {t1}n 0)
+va a 0 pwl(0 1.8 {edge})
 x1 a kapwr 0 0 vpb vpwr y sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 cl y 0 {load}p
-.tran 0.2p {stop}n 0 0.2p
+.tran 0.2p {end}n 0 0.2p
 .meas tran q_kapwr integ i(vkapwr) from=0.09n to={stop}n
 .meas tran q_vpb integ i(vvpb) from=0.09n to={stop}n
 .meas tran q_vpwr integ i(vvpwr) from=0.09n to={stop}n
@@ -289,8 +289,9 @@ def test_an_inverters_rise_energy_agrees_with_a_hand_calculation_and_a_direct_ru
     # a direct run integrating to well past the copy's window, where the output is on its rail
     stop = 2 * plan.windows[0][1] * 1e9
     (tmp_path / "direct.sp").write_text(ENERGY_DECK.format(
-        models=kit.models, netlist=Path(data["netlist"]).resolve(), t1=0.1 + slew / 0.6,
-        load=load, stop=f"{stop:.3f}"))
+        models=kit.models, netlist=Path(data["netlist"]).resolve(),
+        edge=driver_edge(0.1, slew, 1.8, 0.0), load=load, stop=f"{stop:.3f}",
+        end=f"{stop + 0.01:.3f}"))
     done = run_deck(tmp_path, "direct.sp")
     direct = {name.lower(): float(value) for name, value in re.findall(
         r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", done.stdout, re.M)}

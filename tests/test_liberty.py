@@ -416,7 +416,7 @@ def test_merge_holds_both_cells(tmp_path):
     assert [str(g.args[0]) for g in library.get_groups("cell")] == \
         ['"chelm_test__inv_1"', '"chelm_test__buf_2"']
     assert {str(g.args[0].value) for g in library.get_groups("lu_table_template")} == \
-        {"del_1_3_3", "del_1_2_4"}
+        {"del_1_3_3", "del_1_2_4", "driver_waveform_template"}
     buffer = library.get_group("cell", "chelm_test__buf_2").get_group("pin", "X")
     assert np.array_equal(buffer.get_group("timing").get_group("cell_rise").get_array("values"),
                           _buffer()["pins"]["X"]["timing"][0]["cell_rise"])

@@ -16,8 +16,9 @@ from chelm.path_decks import (collect, library_thresholds, path_copies, path_pla
                               window_end)
 from chelm.paths import PathError, read_design, read_spef, write_spef
 from chelm.spice import SimulationError
-from chelm.spice.arc import T1, ramp_seconds
+from chelm.spice.arc import T1
 from chelm.spice.session import run_values
+from chelm.waveform import TIMES
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -427,7 +428,7 @@ def test_a_side_load_on_the_output_port_lengthens_the_window(tmp_path):
     header = library_thresholds(build_tree(tmp_path / "again") / "chelm.lib")
     by_name = {copy.path.name: copy for copy in plan.copies
                if copy.slew == 0.015 and copy.load == 0.001 and copy.input_edge == "rise"}
-    ramp = ramp_seconds(0.015, header)
+    ramp = TIMES[-1] * 0.015e-9
     eleven, six = by_name["path_in11"], by_name["path_in6"]
     assert window_end(eleven, header) == pytest.approx(
         T1 + ramp + (0.3 + 40 * (0.001 + 8 * 0.01)) * 1e-9, rel=1e-12)

@@ -27,7 +27,8 @@ from chelm.spice.arc import (NOISE_STEPS, SETTLED, STEPS, T1, WINDOW_FLOOR, WIND
                              ArcPlan, Job, arc_copies, arc_plan, collect, drive, elmore_time,
                              point_run, ramp_seconds, settle_window, settled, window_use)
 from chelm.spice.session import Run, Session, run_text
-from hand_decks import run_deck
+from chelm.waveform import TIMES
+from hand_decks import driver_edge, run_deck
 
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
 LOADS = [0.0005, 0.00131413, 0.00345385, 0.00907758, 0.0238581, 0.0627052, 0.164805]
@@ -112,7 +113,7 @@ INVERTER_DECK = """* direct run: clkinvkapwr_2 A to Y, input {edge}
 .option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 1.8
-va a 0 pwl(0 {start} 0.1n {start} {t1}n {end})
+va a 0 pwl(0 {start} {edge_pairs})
 x1 a vdd 0 0 vdd vdd y sky130_fd_sc_hd__lpflow_clkinvkapwr_2
 cl y 0 {load}p
 .tran 0.1p 6n 0 0.1p
@@ -133,7 +134,7 @@ ISOLATION_DECK = """* direct run: inputiso1p_1 A to X, input {edge}
 .option gmin=1e-15
 .include "{netlist}"
 vdd vdd 0 1.8
-va a 0 pwl(0 {start} 0.1n {start} {t1}n {end})
+va a 0 pwl(0 {start} {edge_pairs})
 x1 a 0 0 0 vdd vdd x sky130_fd_sc_hd__lpflow_inputiso1p_1
 cl x 0 {load}p
 .tran 0.1p 6n 0 0.1p
@@ -166,12 +167,13 @@ def sampled_row(tmp_path, fits, cell, related_pin, slew, load):
 
 def direct_run(tmp_path, deck, measures, netlist, slew, load, names):
     """Measures of a hand-written deck in ns, one run an input edge, each from its DC
-    point; the input ramps 0-100% in slew / 0.6."""
+    point; the input is the driver waveform from 0.1 ns."""
     found = {}
     for edge, (start, end) in (("rise", (0, 1.8)), ("fall", (1.8, 0))):
         (tmp_path / "direct.sp").write_text(deck.format(
-            models=Kit().models, netlist=netlist, edge=edge, start=start, end=end,
-            t1=0.1 + slew / 0.6, load=load, measures=measures[edge]))
+            models=Kit().models, netlist=netlist, edge=edge, start=start,
+            edge_pairs=driver_edge(0.1, slew, start, end), load=load,
+            measures=measures[edge]))
         log = run_deck(tmp_path, "direct.sp").stdout
         found.update({name.lower(): float(value) * 1e9 for name, value in
                       re.findall(r"^(\w+)\s*=\s*([-+]?[\d.]+e[-+]\d+)", log, re.M)})
@@ -291,7 +293,8 @@ def test_each_run_keeps_its_own_window_and_stop(tmp_path, order):
     job = Job(data["arcs"][0], points, drive(slow))
     plan = arc_plan("start", WEAK, Path(data["netlist"]), job, CORNER, kit, liberty.header,
                     ["start"] * 2, [STEPS] * 2)
-    ramp = 0.05 / 0.6 * 1e-9
+    # the driver waveform of a 0.05 ns slew, 0 to 100%
+    ramp = TIMES[-1] * 0.05e-9
     for run, point in zip(plan.session.runs, points):
         expected = T1 + ramp + settle_window(job.terms, point.load) * 1e-9
         assert window_end_of(run) == pytest.approx(expected, abs=1e-13)
@@ -575,12 +578,17 @@ def test_a_missing_window_end_fails():
         settled(bare_plan([Point(0.1, 0.01, "train")]), 0, {"r_out_end": 0.0}, 1.8)
 
 
+THRESHOLDS = {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
+              "slew_upper_threshold_pct_fall": 80, "slew_lower_threshold_pct_fall": 20,
+              "slew_derate_from_library": 1}
+
+
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_window_use_picks_the_fullest_window_in_either_order(order):
     points = [Point(0.06, 0.01, "train"), Point(0.06, 0.04, "train")]
     points = [points[k] for k in order]
     plan = bare_plan(points)
-    ramp_end = T1 + 0.1e-9
+    ramp_end = T1 + TIMES[-1] * 0.06e-9
     # windows: 8 x (0.01 + 0.01) = 0.16 ns and 8 x (0.01 + 0.04) = 0.40 ns
     spent = {0.01: (0.08e-9, 0.02e-9), 0.04: (0.1e-9, 0.3e-9)}
     results = {}
@@ -589,17 +597,14 @@ def test_window_use_picks_the_fullest_window_in_either_order(order):
         results[name] = {"values": {"r_out_settled": ramp_end + rise,
                                     "f_out_settled": ramp_end + fall}}
     use = window_use([plan], results,
-                     {"slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
-                      "slew_derate_from_library": 1})
+                     THRESHOLDS)
     assert use["share"] == pytest.approx(0.3 / 0.4)
     assert use["taus"] == pytest.approx(0.3 / 0.05)
     assert "load 0.04 pF" in use["copy"] and "input fall" in use["copy"] and use["node"] == "outf"
     # the same point run again for the noise floor is not judged twice
     noise = bare_plan(points)
     noise.session.runs[[p.load for p in points].index(0.04)].kind = "noise"
-    assert "load 0.01 pF" in window_use([noise], results, {
-        "slew_upper_threshold_pct_rise": 80, "slew_lower_threshold_pct_rise": 20,
-        "slew_derate_from_library": 1})["copy"]
+    assert "load 0.01 pF" in window_use([noise], results, THRESHOLDS)["copy"]
 
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from chelm.kit import corner_of
+from chelm.waveform import LIBERTY_SLEWS, SHARES, TEMPLATE, TIMES
 
 POWER_NETS = ["VPWR", "KAPWR", "VGND", "VNB", "VPB"]
 
@@ -182,6 +183,26 @@ def template_group(rows: int, columns: int) -> Group:
     ])
 
 
+def driver_waveform_groups() -> list[Group]:
+    """The template and the library's default normalized_driver_waveform, the input edge
+    of every table."""
+    slews = row(LIBERTY_SLEWS, "driver waveform slew")
+    shares = row(SHARES, "driver waveform share")
+    template = Group("lu_table_template", [quoted(TEMPLATE)], attributes=[
+        Attribute("variable_1", "input_net_transition"),
+        Attribute("variable_2", "normalized_voltage"),
+        Attribute("index_1", [slews]),
+        Attribute("index_2", [shares]),
+    ])
+    waveform = Group("normalized_driver_waveform", [quoted(TEMPLATE)], attributes=[
+        Attribute("index_1", [slews]),
+        Attribute("index_2", [shares]),
+        Attribute("values", [row([time * slew for time in TIMES], "driver waveform time")
+                             for slew in LIBERTY_SLEWS]),
+    ])
+    return [template, waveform]
+
+
 def table_shapes(records) -> list[tuple]:
     """Table shapes used by cell records, for library_group's templates: (rows,
     columns) of a delay table, ("constraint", rows, columns) of a constraint table and
@@ -275,6 +296,7 @@ def library_group(name: str, header: dict, voltage_map: dict, corner, gmin: floa
     groups = [conditions] + [template_group(rows, columns) for rows, columns in sorted(shapes)]
     groups += [constraint_template_group(rows, columns) for rows, columns in sorted(constraints)]
     groups += [power_template_group(rows, columns) for rows, columns in sorted(powers)]
+    groups += driver_waveform_groups()
 
     return CommentedGroup("library", [quoted(name, "library name")], attributes=attributes,
                           groups=groups, comments=[f"leakage runs: gmin {gmin:.7g}"])

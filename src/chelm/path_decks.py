@@ -12,13 +12,13 @@ from .liberty import THRESHOLDS
 from .paths import Design, PathError, TimedPath
 from .spice import Run, Session, SimulationError, include_path
 from .spice.arc import (EDGE_TYPES, OPPOSITE, PRESET_RELEASE_TEXT, SETTLED, STEPS, STOP_GRID,
-                        STOP_MARGIN, T1, Steps, port_nodes, preset_levels, preset_line,
-                        ramp_seconds)
+                        STOP_MARGIN, T1, Steps, port_nodes, preset_levels, preset_line)
+from .waveform import edge_points, edge_seconds
 
 DECKS = Path(__file__).parent / "decks"
 EDGES = ("rise", "fall")
 
-# Settle time of a copy after its input ramp ends: STAGE_SETTLE ns a stage and
+# Settle time of a copy after its input edge ends: STAGE_SETTLE ns a stage and
 # LOAD_SETTLE ns a pF of end load (eight time constants of a 5 kohm driver), where
 # each side load on the output port's net adds SIDE_LOAD pF, more than the written
 # rise or fall capacitance of any input. Side loads on inner nets add nothing. Every
@@ -60,11 +60,11 @@ def library_thresholds(path: Path) -> dict:
         except ValueError:
             raise PathError(f"{path} header {key} '{match.group(1)}' is not a number") from None
     check_slew_derate(header["slew_derate_from_library"], path)
-    # one ramp shape serves both input edges
+    # one edge shape serves both input edges
     for name in ("slew_lower_threshold_pct", "slew_upper_threshold_pct"):
         if header[f"{name}_rise"] != header[f"{name}_fall"]:
             raise PathError(f"{path}: {name}_rise and _fall differ; the path decks drive "
-                            "both input edges with one ramp")
+                            "both input edges with one edge shape")
     return header
 
 
@@ -109,7 +109,7 @@ def check_side_loads(path: TimedPath, cells: dict) -> None:
             raise PathError(f"{load.instance}: no discovery of {load.cell}")
         if load.input_net == path.input_port:
             raise PathError(f"{load.instance}: a side load on the input port {load.input_net} "
-                            "loads the ideal ramp alone, in both tools")
+                            "loads the ideal source alone, in both tools")
         arc = _arc(data, load)
         if arc["timing_sense"] not in ("positive_unate", "negative_unate"):
             raise PathError(f"{load.instance}: a side load needs a unate arc, not "
@@ -243,7 +243,7 @@ def window_end(copy: PathCopy, header: dict) -> float:
     """Seconds from 0 to the end of a copy's window."""
     beside = sum(load.input_net == copy.path.output_port for load in copy.path.side_loads)
     settle = STAGE_SETTLE * len(copy.path.stages) + LOAD_SETTLE * (copy.load + SIDE_LOAD * beside)
-    return T1 + ramp_seconds(copy.slew, header) + settle * 1e-9
+    return T1 + edge_seconds(copy.slew, header) + settle * 1e-9
 
 
 def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd: float,
@@ -284,8 +284,9 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
     start, end = (0.0, vdd) if copy.input_edge == "rise" else (vdd, 0.0)
     return Template((DECKS / "path_copy.sp").read_text()).substitute(
         index=copy.index, label=copy.label, input=_node(copy, copy.path.input_port),
-        start=f"{start:g}", end=f"{end:g}", t1=_on_grid(T1),
-        t2=_on_grid(T1 + ramp_seconds(copy.slew, header)), stages="\n".join(lines),
+        start=f"{start:g}", pwl=" ".join(f"{time:.6e} {volts:.6g}" for time, volts in
+                                         edge_points(T1, copy.slew, start, end)),
+        stages="\n".join(lines),
         wires="\n".join(wires), output=_node(copy, copy.path.output_port),
         load=f"{copy.load * 1e-12:.6g}")
 

@@ -118,7 +118,9 @@ def cell_plan(cells: list[dict], corner: str, kit: Kit, header: dict, grids, fit
             prefix = f"c{index}a{number}"
             ramp, load = f"ramp_end_{prefix}", f"load_{prefix}"
             blocks.append(f"* {cell} {arc_name(arc)}")
-            blocks += copy_blocks(cell, netlist, arc, corner, kit, latch, prefix, ramp, load)
+            # straight ramps, because the networks are solved for ramp inputs
+            blocks += copy_blocks(cell, netlist, arc, corner, kit, latch, prefix, ramp, load,
+                                  shape="ramp")
             parameters += [f"{ramp}={_on_grid(T1 + 1e-10)}", f"{load}=1e-15"]
             supplies = supply_ports(netlist, cell, kit)
             arcs.append({"data": data, "arc": arc, "prefix": prefix, "supplies": supplies,
@@ -132,11 +134,12 @@ def cell_plan(cells: list[dict], corner: str, kit: Kit, header: dict, grids, fit
 
     runs = []
     for k in indices:
-        stop = max(stop_steps(entry["points"][k], entry["terms"], header) for entry in arcs)
+        stop = max(stop_steps(entry["points"][k], entry["terms"], header, "ramp")
+                   for entry in arcs)
         lines = []
         for entry in arcs:
             lines += point_parameters(entry["points"][k], header, f"ramp_end_{entry['prefix']}",
-                                      f"load_{entry['prefix']}")
+                                      f"load_{entry['prefix']}", shape="ramp")
         steps = setup.steps_for(stop)
         lines += ["reset", steps.option(), *setup.options, transient_line(steps, stop)]
 
@@ -145,7 +148,7 @@ def cell_plan(cells: list[dict], corner: str, kit: Kit, header: dict, grids, fit
         for entry in arcs:
             point = entry["points"][k]
             measured, names, _ = point_measures(entry["copies"], point, entry["terms"], header,
-                                                vdd)
+                                                vdd, shape="ramp")
             lines += measured
             measures += names
             described.update({copy.index: f"{entry['data']['cell']} {arc_name(entry['arc'])} "
@@ -167,7 +170,8 @@ def cell_plan(cells: list[dict], corner: str, kit: Kit, header: dict, grids, fit
         plans.append(ArcPlan(entry["data"]["cell"],
                              Job(entry["arc"], chosen, entry["terms"], entry["data"].get("latch")),
                              session, [run.name for run in runs], entry["supplies"],
-                             [energy_window(point, entry["terms"], header) for point in chosen],
+                             [energy_window(point, entry["terms"], header, "ramp")
+                              for point in chosen],
                              entry["prefix"]))
     return CellPlan(session, plans, list(indices))
 

@@ -1,5 +1,5 @@
 * copy $index: $label
-vin$index $input 0 pwl(0 $start $t1 $start $t2 $end)
+vin$index $input 0 pwl(0 $start $pwl)
 $stages
 $wires
 cload$index $output 0 $load

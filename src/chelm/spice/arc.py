@@ -9,6 +9,7 @@ from string import Template
 
 from ..kit import Kit, check_slew_derate, corner_of, subckt_ports
 from ..records import arc_name
+from ..waveform import edge_seconds, pwl_edge
 from .session import Run, Session, SimulationError, include_path
 
 DECKS = Path(__file__).parent.parent / "decks"
@@ -292,23 +293,35 @@ def ramp_seconds(slew: float, header: dict) -> float:
     return slew / share * 1e-9
 
 
-def window_end(point, terms: dict, header: dict) -> float:
+def input_seconds(slew: float, header: dict, shape: str = "driver") -> float:
+    """Seconds of a copy's input edge from 0 to 100%: the driver waveform of the
+    written tables, or a straight ramp where shape is 'ramp'."""
+    if shape == "driver":
+        return edge_seconds(slew, header)
+    if shape == "ramp":
+        return ramp_seconds(slew, header)
+    raise ValueError(f"unknown input edge shape '{shape}'")
+
+
+def window_end(point, terms: dict, header: dict, shape: str = "driver") -> float:
     """Seconds from 0 to the end of a point's settle window."""
-    return T1 + ramp_seconds(point.slew, header) + settle_window(terms, point.load) * 1e-9
+    return (T1 + input_seconds(point.slew, header, shape)
+            + settle_window(terms, point.load) * 1e-9)
 
 
-def energy_window(point, terms: dict, header: dict) -> tuple[float, float]:
+def energy_window(point, terms: dict, header: dict,
+                  shape: str = "driver") -> tuple[float, float]:
     """Seconds from 0 to the begin and the end of a point's energy window, on the grid
     of its measures."""
     return (round((T1 - ENERGY_LEAD) / 1e-13) * 1e-13,
-            round(window_end(point, terms, header) / 1e-13) * 1e-13)
+            round(window_end(point, terms, header, shape) / 1e-13) * 1e-13)
 
 
-def stop_steps(point, terms: dict, header: dict) -> int:
+def stop_steps(point, terms: dict, header: dict, shape: str = "driver") -> int:
     """A point's stop time in STOP_GRID steps: at least 1 ps past the end of its own
     window, rounded up. It depends on the point and the corner's drive terms only,
     never on the other points of a session."""
-    end = round(window_end(point, terms, header) / 1e-13) * 1e-13
+    end = round(window_end(point, terms, header, shape) / 1e-13) * 1e-13
     return math.ceil((end + STOP_MARGIN) / STOP_GRID - 1e-9)
 
 
@@ -330,9 +343,10 @@ def _levels(header: dict, vdd: float) -> dict:
 # ----------------------------------------------------------------------------
 def copy_blocks(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
                 latch: dict | None = None, prefix: str = "", ramp_end: str = "ramp_end",
-                load: str = "load") -> list[str]:
-    """The text of each copy of an arc (arc_copies with prefix), whose ramp ends at the
-    parameter ramp_end and whose load is the parameter load."""
+                load: str = "load", shape: str = "driver") -> list[str]:
+    """The text of each copy of an arc (arc_copies with prefix), whose input edge (the
+    driver waveform, or a straight ramp where shape is 'ramp') ends at the parameter
+    ramp_end and whose load is the parameter load."""
     copies = arc_copies(arc, latch, supply_ports(netlist, cell, kit), prefix)
     vdd = corner_of(corner_name)["vdd"]
     power = kit.power_ports
@@ -356,10 +370,15 @@ def copy_blocks(cell: str, netlist: Path, arc: dict, corner_name: str, kit: Kit,
         start, end = (0.0, vdd) if copy.input_edge == "rise" else (vdd, 0.0)
         supplies = "\n".join(f"{copy.source(port)} {copy.supply_node(port)} 0 {vdd}"
                              for port in copy.supplies)
+        if shape == "driver":
+            edge = pwl_edge(T1, ramp_end, start, end)
+        elif shape == "ramp":
+            edge = f"{_on_grid(T1)} {start:g} {{{ramp_end}}} {end:g}"
+        else:
+            raise ValueError(f"unknown input edge shape '{shape}'")
         text = template("arc_copy.sp").substitute(
-            index=index, edge=copy.input_edge, t1=_on_grid(T1), start=f"{start:g}",
-            end=f"{end:g}", supplies=supplies, ports=" ".join(mapping), cell=cell,
-            ramp_end=ramp_end, load=load)
+            index=index, edge=copy.input_edge, start=f"{start:g}", pwl=edge,
+            supplies=supplies, ports=" ".join(mapping), cell=cell, load=load)
         if copy.stored is not None:
             text += preset_text(latch, index, copy.stored, vdd)
         blocks.append(text)
@@ -440,9 +459,9 @@ def check_presets(circuit: str, arc: dict, latch: dict | None, vdd: float,
 
 
 def point_parameters(point, header: dict, ramp_end: str = "ramp_end",
-                     load: str = "load") -> list[str]:
-    """The lines that set a point's ramp end and load."""
-    return [f"alterparam {ramp_end}={_on_grid(T1 + ramp_seconds(point.slew, header))}",
+                     load: str = "load", shape: str = "driver") -> list[str]:
+    """The lines that set the end of a point's input edge and its load."""
+    return [f"alterparam {ramp_end}={_on_grid(T1 + input_seconds(point.slew, header, shape))}",
             f"alterparam {load}={point.load * 1e-12:.6g}"]
 
 
@@ -467,11 +486,11 @@ def point_run(name: str, about: str, copies: list[Copy], point, terms: dict, hea
 
 
 def point_measures(copies: list[Copy], point, terms: dict, header: dict,
-                   vdd: float) -> tuple[list[str], list[str], dict]:
+                   vdd: float, shape: str = "driver") -> tuple[list[str], list[str], dict]:
     """The measure lines of the copies at a point, the names they print and what each
     copy is, by its index."""
     levels = _levels(header, vdd)
-    at = _on_grid(window_end(point, terms, header))
+    at = _on_grid(window_end(point, terms, header, shape))
     begin = _on_grid(T1 - ENERGY_LEAD)
     lines, measures, described = [], [], {}
     for copy in copies:
@@ -597,7 +616,7 @@ def window_use(plans: list[ArcPlan], results: dict, header: dict) -> dict:
             if plan.session.runs[k].kind == "noise":
                 continue
             values = results[plan.names[k]]["values"]
-            ramp_end = T1 + ramp_seconds(point.slew, header)
+            ramp_end = T1 + input_seconds(point.slew, header)
             window = settle_window(plan.job.terms, point.load) * 1e-9
             for copy in copies:
                 for tag, node, _ in copy.nodes():

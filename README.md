@@ -135,24 +135,34 @@ fails on the state it wrongly admits, as the planted fault
 
 `chelm check paths` times the chains of sta/paths.v in OpenSTA and at transistor
 level in ngspice, at each slew and load of sta/stimulus.csv and each input edge
-that the path passes. In four of the chains every net between stages also drives
+that the path passes. In nine of the chains every net between stages also drives
 three or seven side loads, copies of the next stage's pin in its switching state,
-and in five short paths of one or two stages the output port's net carries four or
-eight pins as well, so that nets of fanout 4 and 8 are timed at every corner. Both
+and in eight paths the output port's net carries four or eight pins as well, so
+that nets of fanout 4 and 8 are timed at every corner. Both
 tools take the wires from one SPEF file, which chelm writes to
 `build/CORNER/paths/paths.spef`. Each ngspice copy of a path starts from its own DC
-operating point, is driven by a straight ramp whose 20% to 80% time is the input
-slew, and is measured at the written library's thresholds. The error
+operating point, is driven by the library's driver waveform whose 20% to 80% time
+is the input slew, and is measured at the written library's thresholds. The error
 (STA - ngspice) / ngspice of every path delay must lie within 10%. A path whose
 cells the corner builds (`--cells`) must be timed; one with a cell outside that list
 is named and left out. The latch enable paths (in3, in5) run the rising input edge
 only. rise_capacitance and fall_capacitance, with which OpenSTA loads a driver, are
 delay-matched: the linear capacitance that a resistor-driven step would charge to
 50% in the same time as the pin, a rising pin's at the middle index slew and a
-falling pin's at the largest (doc/low_power.rst section 2.6). With the two edges'
-rules swapped, path_in11 fails, as the planted fault
+falling pin's at the largest (chelm low-power attributes, section 2.6). With the two
+edges' rules swapped, path_in11 fails, as the planted fault
 `tests/faults/pin_load_edges_swapped.patch` shows. A record whose written values do
 not follow from its delay-matched ones fails when the library is written.
+
+Every delay, transition and internal energy table is made with one input edge, the
+driver waveform: the mean of the two output edges of clkinvkapwr_2 into a
+capacitor, in units of their 20% to 80% times (chelm arc decks, section 1.3).
+`doc/driver_waveform.py` writes it to `src/chelm/driver_waveform.csv`, the written
+library declares it as its `normalized_driver_waveform`, and each signoff
+configuration gives it as `[models] waveform`. A CMOS edge nears its rail slowly,
+and tables made with straight ramps time the inverter chains path_in15 and
+path_in16 up to 17% fast, as the planted fault `tests/faults/driver_ramp.patch`
+shows.
 
 `chelm check playback` writes each device fit as an ngspice behavioural subcircuit and
 each arc's switched-resistor network as an RC netlist, and runs them at the four corners and
@@ -252,7 +262,9 @@ aimed at one cell rebuilds it this way:
     make lib CORNER=tt_025C_1v80 REBUILD=cells/isobufsrc_4.txt
 
 The pin load fault rebuilds every cell at tt_025C_1v80, because the path check
-that catches it (`make paths`) times paths through all of them.
+that catches it (`make paths`) times paths through all of them. The driver
+waveform fault rebuilds clkinvkapwr_2 alone (`REBUILD=cells/clkinvkapwr_2.txt`),
+the only cell of path_in16, on which the path check catches it.
 
 After such a build, judged.json, omitted.json and the leakage fit hold the
 rebuilt cells only, so `make check` of the whole list fails until the whole
@@ -314,7 +326,7 @@ each release. The configurations are listed in the following table.
 
 | configuration | name | corner with a library | cells | planted faults |
 |---|---|---|---|---|
-| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | all four, three rebuilding isobufsrc_4 and one every cell at tt_025C_1v80 |
+| signoff/tt/chelm.toml | chelm-tt | tt_025C_1v80 | cells/lpflow6.txt | all five, three rebuilding isobufsrc_4, one clkinvkapwr_2 and one every cell at tt_025C_1v80 |
 | signoff/ff/chelm.toml | chelm-ff | ff_n40C_1v95 | cells/corner_sample.txt | none |
 | signoff/ss/chelm.toml | chelm-ss | ss_100C_1v60 | cells/corner_sample.txt | none |
 | signoff/chelm.toml | chelm | all three | cells/lpflow6.txt | none |
@@ -334,7 +346,8 @@ a folder of its own, with the name chelm-SET. signoff's lock check takes such a
 file as a variant of chelm and holds it to the locked `chelm.limits.toml`,
 which it does not do for a file named, for example, chelm_ff.toml. The planted
 faults stand in chelm-tt only, because each is aimed at tt_025C_1v80: three at
-isobufsrc_4 and the pin load fault at the paths through every cell.
+isobufsrc_4, the pin load fault at the paths through every cell and the driver
+waveform fault at the paths through clkinvkapwr_2.
 `tests/test_ci_sets.py` fails when a configuration no longer names exactly the
 cells and corner that CI builds for it.
 
@@ -357,6 +370,7 @@ and prints `signoff/pending`, the time of each step and the time of each job.
 | doc/toggle_decks.rst | the toggle check's decks, states, pass rules and the run at tt |
 | doc/low_power.rst | the low-power attributes, their rules, the proof runs per cell and corner, and the differences from the kit |
 | doc/pin_load_selection.py | the choice of the index slews of rise_capacitance and fall_capacitance on selection chains that are no timed path |
+| doc/driver_waveform.py | the driver waveform of every table, from two ngspice runs of clkinvkapwr_2 |
 | doc/design_review.rst | the review findings with their failing case, fix and covering test |
 | doc/stack_leakage.rst | the two-high stack leakage ratio at each corner beside the lecture's figure |
 | doc/synthesis.rst | the design that Yosys maps with each written library, its proof, timing and results |
