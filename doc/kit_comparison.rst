@@ -85,13 +85,13 @@ The following table gives the error of the written delay and slew tables against
      - Median |error|
      - Entries
    * - Delay
-     - -11.0%
-     - 11.4%
-     - 3934
+     - -8.8%
+     - 10.0%
+     - 3802
    * - Slew
-     - -11.6%
-     - 12.6%
-     - 3934
+     - -10.2%
+     - 11.4%
+     - 3802
 
 The following table gives the histogram of the signed errors.
 
@@ -102,29 +102,29 @@ The following table gives the histogram of the signed errors.
      - Delay entries
      - Slew entries
    * - below -50%
-     - 25
+     - 21
      - 0
    * - -50% to -40%
-     - 35
-     - 12
+     - 27
+     - 5
    * - -40% to -30%
-     - 146
-     - 183
+     - 130
+     - 129
    * - -30% to -20%
-     - 573
-     - 662
+     - 471
+     - 496
    * - -20% to -10%
-     - 1365
-     - 1442
+     - 1071
+     - 1314
    * - -10% to +0%
-     - 1197
-     - 1154
+     - 1328
+     - 1103
    * - +0% to +10%
-     - 497
-     - 292
+     - 578
+     - 507
    * - +10% to +20%
-     - 96
-     - 189
+     - 176
+     - 248
    * - +20% to +30%
      - 0
      - 0
@@ -138,7 +138,7 @@ The following table gives the histogram of the signed errors.
      - 0
      - 0
 
-At the points that signoff simulates again, the written tables lie -0.09% (delay, 40 items) and -0.34% (slew, 40 items) from its ngspice runs at the median.
+At the points that signoff simulates again, the written tables lie -0.15% (delay, 40 items) and -0.35% (slew, 40 items) from its ngspice runs at the median.
 
 The written leakage lies -7.1% from the kit at the median (median |error| 66.8%), and 9 of 22 states lie within 40%.
 
@@ -271,13 +271,13 @@ The following table gives the error of the written delay and slew tables against
      - Median |error|
      - Entries
    * - Delay
-     - -0.4%
-     - 8.7%
-     - 3036
+     - +1.9%
+     - 8.5%
+     - 2780
    * - Slew
-     - -4.4%
-     - 7.9%
-     - 3036
+     - -3.3%
+     - 7.7%
+     - 2780
 
 The following table gives the histogram of the signed errors.
 
@@ -288,43 +288,43 @@ The following table gives the histogram of the signed errors.
      - Delay entries
      - Slew entries
    * - below -50%
-     - 58
+     - 36
      - 0
    * - -50% to -40%
-     - 16
-     - 1
+     - 17
+     - 0
    * - -40% to -30%
-     - 49
-     - 10
+     - 42
+     - 3
    * - -30% to -20%
-     - 103
-     - 104
+     - 84
+     - 86
    * - -20% to -10%
-     - 407
-     - 663
+     - 323
+     - 525
    * - -10% to +0%
-     - 923
-     - 1257
+     - 695
+     - 1077
    * - +0% to +10%
-     - 738
-     - 631
+     - 833
+     - 639
    * - +10% to +20%
-     - 387
-     - 155
+     - 312
+     - 152
    * - +20% to +30%
-     - 132
-     - 117
+     - 221
+     - 199
    * - +30% to +40%
-     - 33
-     - 98
+     - 31
+     - 99
    * - +40% to +50%
-     - 28
+     - 20
      - 0
    * - +50% and above
-     - 162
+     - 166
      - 0
 
-At the points that signoff simulates again, the written tables lie -0.20% (delay, 20 items) and -0.28% (slew, 20 items) from its ngspice runs at the median.
+At the points that signoff simulates again, the written tables lie -0.18% (delay, 20 items) and -0.25% (slew, 20 items) from its ngspice runs at the median.
 
 The written leakage lies +50.6% from the kit at the median (median |error| 52.7%), and 4 of 12 states lie within 40%.
 
@@ -427,13 +427,13 @@ The following table gives the error of the written delay and slew tables against
      - Median |error|
      - Entries
    * - Delay
-     - -19.0%
-     - 19.2%
-     - 3430
+     - -17.8%
+     - 18.2%
+     - 2826
    * - Slew
-     - -18.5%
-     - 18.5%
-     - 3430
+     - -16.4%
+     - 16.4%
+     - 2826
 
 The following table gives the histogram of the signed errors.
 
@@ -444,34 +444,34 @@ The following table gives the histogram of the signed errors.
      - Delay entries
      - Slew entries
    * - below -50%
-     - 107
-     - 3
+     - 78
+     - 1
    * - -50% to -40%
-     - 227
-     - 118
+     - 196
+     - 78
    * - -40% to -30%
-     - 453
-     - 355
+     - 359
+     - 275
    * - -30% to -20%
-     - 811
-     - 996
+     - 606
+     - 731
    * - -20% to -10%
-     - 1106
-     - 1223
+     - 756
+     - 782
    * - -10% to +0%
-     - 442
-     - 732
+     - 494
+     - 780
    * - +0% to +10%
-     - 183
-     - 3
+     - 221
+     - 179
    * - +10% to +20%
-     - 84
+     - 101
      - 0
    * - +20% to +30%
-     - 16
+     - 15
      - 0
    * - +30% to +40%
-     - 1
+     - 0
      - 0
    * - +40% to +50%
      - 0
@@ -480,7 +480,7 @@ The following table gives the histogram of the signed errors.
      - 0
      - 0
 
-At the points that signoff simulates again, the written tables lie -0.04% (delay, 20 items) and -0.38% (slew, 20 items) from its ngspice runs at the median.
+At the points that signoff simulates again, the written tables lie -0.19% (delay, 20 items) and -0.21% (slew, 20 items) from its ngspice runs at the median.
 
 The written leakage lies -99.9% from the kit at the median (median |error| 99.9%), and 0 of 12 states lie within 40%.
 
@@ -598,8 +598,8 @@ The following table lists the states outside 40% at ss_100C_1v60.
 ====================================
 
 Both chelm and signoff simulate the kit's plain netlists, which carry no drain
-or source areas and perimeters and no wiring. The written tables lie 0.04% to
-0.38% from signoff's ngspice at the median at every corner, so the bias of
+or source areas and perimeters and no wiring. The written tables lie 0.15% to
+0.35% from signoff's ngspice at the median at every corner, so the bias of
 sections 2 to 4 lies between the plain netlists and the kit's tables, not in
 the characterisation. The script parasitics.py under doc/ measures two things
 that the plain netlists leave out, and one that the model cards could add. It
@@ -765,10 +765,13 @@ with its own figures from these runs.
 6. Runs
 =======
 
-Sections 2 to 4 are the sections that ``make kit-report`` wrote in the CI run
-on commit 511bfc3 (a clean clone, ``taskset -c 0,1``, ``CHELM_JOBS=2``, HOME
-empty), from the signoff runs of that CI (signoff 1.6c, each ending SIGNOFF OPEN
-with only the corner-presence rows open). Section 5 comes from
+Sections 2 to 4 are the sections that ``make kit-report`` wrote on builds of
+commit 222f414, as CI builds them: every cell at tt_025C_1v80 and the corner
+sample at ff_n40C_1v95 and ss_100C_1v60, each built with ``make lib`` and
+judged by signoff 1.6c (arcs, liberty and reference at tt_025C_1v80, the whole
+configuration at the other two, each ending with only the corner-presence rows
+open). The tables of that commit are made with the driver waveform (chelm arc
+decks, section 1.3), while the kit declares a straight ramp for its own. Section 5 comes from
 ``PYTHONPATH=src .venv/bin/python doc/parasitics.py --corner CORNER --cells
 LIST`` on commit cb58390, on libraries built on six cores between commits
 bca8589 and 1de49f3, with ``--temp 100 --kit-corner tt_100C_1v80`` at tt

@@ -174,7 +174,10 @@ longer than that of a linear load of the written value, and a chain of
 inverters at fanout 8 times up to 8% fast. The pair of index slews was chosen
 on the selection chains of ``doc/pin_load_selection.py``, which are not timed
 paths and use their own slews and loads, by the largest error over the three
-corners, and the timed paths only judge it (section 4).
+corners, when the tables were still made with straight ramps. With the driver
+waveform the chains pick another pair, which fails the timed paths (section 4),
+so the written pair now rests on the ramp-made choice and on the path check
+that judges it.
 
 The settled charge C_s is the charge that the pin's source delivers from the
 start of a fast ramp until every output of the cell has settled, divided by vdd.
@@ -733,8 +736,14 @@ slews is that of section 2.6, chosen by ``doc/pin_load_selection.py`` on the
 builds of 3b28228. Over its six selection chains and 49 pairs of index slews,
 the middle slew for a rise and the largest for a fall gave the smallest worst
 error, 9.11% (path_sel5 at ss_100C_1v60), against 9.94% for the middle slew for
-both edges. The timed paths then lie within −7.99% and +8.49% at every corner
-(chelm timed paths, section 5).
+both edges. The same script on the driver-waveform builds of 222f414 picks the
+third index slew for a rise and the fourth for a fall (worst 4.32%, path_sel5 at
+ss_100C_1v60), against 4.76% for the written pair. Written with that pair, the
+libraries fail the timed paths at every corner (−11.99% on path_in16 at
+tt_025C_1v80, −10.97% on path_in12 at ff_n40C_1v95 and −12.59% on path_in16 at
+ss_100C_1v60), because no selection chain holds a heavy net of falling pins
+with a weak stage after it. The written pair was kept, and the timed paths lie
+within −7.99% and +8.49% at every corner (chelm timed paths, section 5).
 
 5. Attributes per cell
 ======================

@@ -197,9 +197,9 @@ outside the list is named and left out.
 ==========
 
 The figures below come from ``make paths`` at each corner on the libraries that
-``make lib`` wrote for every cell with the driver waveform, and print every
-path, slew, load and edge. The following table gives the worst error and the
-slowest path of each corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the
+``make lib`` wrote for every cell with the sources of commit 222f414, and print
+every path, slew, load and edge. The following table gives the worst error and
+the slowest path of each corner. At ff_n40C_1v95 and ss_100C_1v60 CI builds the
 corner sample only, so paths 1 to 3, 8, 9, 13, 14 and 17 are left out there for
 want of their cells.
 

@@ -132,19 +132,19 @@ mapping at both.
      - 1 clkinvkapwr_2, 7 inputiso0n_1, 6 inputiso1p_1, 4 isobufsrc_4, 1 inputisolatch_1 (19)
      - 155.149
      - 8 of 8
-     - 0.649438 ns, data[0] to parity
+     - 0.672708 ns, data[0] to parity
    * - ff_n40C_1v95
      - abc -genlib
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
      - 297.786
      - 8 of 8
-     - 0.400511 ns, data[3] to parity
+     - 0.414458 ns, data[3] to parity
    * - ss_100C_1v60
      - abc -genlib
      - 10 clkinvkapwr_2, 17 isobufsrc_4, 1 inputisolatch_1 (28)
      - 297.786
      - 8 of 8
-     - 0.758357 ns, data[3] to parity
+     - 0.791421 ns, data[3] to parity
 
 With the whole cell list, ABC at tt_025C_1v80 builds AND and OR from
 inputiso0n_1 (A&SLEEP_B) and inputiso1p_1 (A|SLEEP) and needs half the area that
@@ -160,7 +160,7 @@ within 50 fs of the arrival.
 5. Run
 ======
 
-The figures come from builds of commit 3b28228, whose ``make check`` ran ``chelm
+The figures come from builds of commit 222f414, whose ``make check`` ran ``chelm
 check synth`` on the library that ``make lib`` had just written, with every cell at
 tt_025C_1v80 and the corner sample at ff_n40C_1v95 and ss_100C_1v60, as CI builds
 them, with Yosys 0.69 and OpenSTA 3.1.0.
