@@ -165,28 +165,38 @@ operating point, with the SPEF's resistors and capacitors, the library's driver
 waveform (chelm arc decks, section 1.3) whose 20% to 80% time is the slew at the
 input port, the end load as a capacitor, and the library's thresholds (50% delay,
 20% to 80% slew). The driver waveform is the edge that an input transition given
-to OpenSTA stands for with this library, since every table was made with it. A latch stage whose enable
-starts closed is preset by the released pull of the arc decks
-(doc/arc_decks.rst). A session holds the copies of one path, at most six and at
-most 36 cells, because one circuit of all 48 copies of paths 1 to 5 at
-tt_025C_1v80 took 506 core-seconds on one core against 137 core-seconds split
-this way, with the same delays to about 2 fs. The side loads of a copy run in its
-circuit with their ties, so each fanout path holds two copies a session.
+to OpenSTA stands for with this library, since every table was made with it. A
+latch stage whose enable starts closed is preset by the released pull of the arc
+decks (chelm arc decks, section 1.1).
+
+A session loads the models once and holds one circuit, a single copy of one path
+for one input edge with its side loads and their ties. The copy's input edge ends
+at a parameter and its end load is a parameter, so one run a slew and load sets
+both with ``alterparam``, resets the circuit to its DC operating point and runs a
+transient to that copy's own window end, as the arc decks do. The earlier
+arrangement, several copies a circuit and one transient a circuit, loaded the
+models once for every one to six copies, and one circuit of all 48 copies of paths
+1 to 5 at tt_025C_1v80 had cost 506 core-seconds on one core against 137 at six
+copies a circuit. On the libraries of 222f414 at tt_025C_1v80 the runs of one
+circuit a path and edge took 595.7 ngspice core-seconds against 1410.8 for that
+arrangement, both on four cores of a busy machine, and moved no delay by more than
+0.2 ps and no slew by more than 0.3 ps (the worst error went from −7.82% to
+−7.83%).
 
 The path decks take twice the arc decks' largest step (19.75 ps) and a relative
 tolerance of 1e-5 against their 1e-7. On every path of tt_025C_1v80 this moved no
 delay by more than 0.29 ps (0.074%) and no slew by more than 0.56 ps, and the runs
 took 320 ngspice core-seconds against 502, all on four idle cores.
 
-Each copy's output must lie within 0.5% of vdd of its rail at the end of its
-window, which is the ramp's end plus 0.3 ns a stage and 40 ns a pF of end load.
-Each side load on the output port's net adds 10 fF to the end load, more than the
-written rise or fall capacitance of any input (8.6 fF at most), because the last
-stage drives it together with the end load. Side loads on inner nets add nothing,
-so a chain whose heavy fanout lies on an inner net and whose later stages are
-fast can outrun its window, and then fails by name. With eight inverter inputs on
-the output of path 11 and 0.3 ns for its one stage, the output stood at 0.013 V
-at the window's end.
+Each copy's output must lie within 0.5% of vdd of its rail at the end of its window,
+which is the input edge's end plus 0.3 ns a stage and 40 ns a pF of end load. Each
+side load on the output port's net adds 10 fF to the end load, more than the written
+rise or fall capacitance of any input (8.6 fF at most), because the last stage
+drives it together with the end load. Side loads on inner nets add nothing, so a
+chain whose heavy fanout lies on an inner net and whose later stages are fast can
+outrun its window, and then fails by name. With eight inverter inputs on the output
+of path 11 and 0.3 ns for its one stage, the output stood at 0.013 V at the window's
+end.
 
 A path whose cells all lie in the cell list of the corner (``--cells``, the list
 that ``make`` builds) must be timed, so a cell that the library lacks fails the

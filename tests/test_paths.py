@@ -113,8 +113,7 @@ class FakePool:
 
     def run(self, sessions):
         results = {}
-        for session in sessions:
-            run = session.runs[0]
+        for run in (run for session in sessions for run in session.runs):
             values = {}
             for index, text in run.copies.items():
                 path, edge, slew, load = LABEL.match(text).groups()
@@ -338,7 +337,7 @@ def test_each_net_of_the_deck_holds_the_spef_total_capacitance(tmp_path):
         for copy, net, value in re.findall(r"^cw(c\d+)_(\w+)_\d+ \S+ 0 ([\d.e+-]+)f$",
                                            session.circuit, re.M):
             sums[(copy, net)] += float(value)
-    for copy in plan.copies:
+    for copy in circuit_copies(plan):
         inner = [stage.output_net for stage in copy.path.stages[:-1]]
         assert inner or len(copy.path.stages) == 1
         inner += [load.output_net for load in copy.path.side_loads if load.output_net in nets]
@@ -382,7 +381,7 @@ def test_the_latch_enable_paths_run_the_rising_edge_only_and_preset_the_latch(tm
 
 def test_each_copy_carries_every_side_load_of_its_path_in_its_tied_state(tmp_path):
     paths, nets, plan = plan_of(tmp_path)
-    for copy in plan.copies:
+    for copy in circuit_copies(plan):
         circuit = next(s.circuit for s in plan.sessions if f"x{copy.index}_" in s.circuit)
         for load in copy.path.side_loads:
             line = re.search(rf"^x{copy.index}_{load.instance} (.*) (\S+)$", circuit, re.M)
@@ -391,7 +390,7 @@ def test_each_copy_carries_every_side_load_of_its_path_in_its_tied_state(tmp_pat
             ties = {"high": 1, "low": 0}
             assert sorted(ties[n] for n in nodes if n in ties) == sorted(load.ties.values())
     # every side load pin of a net sits on the net's load node by the lumped resistor
-    for copy in plan.copies:
+    for copy in circuit_copies(plan):
         if copy.path.name != "path_in6":
             continue
         circuit = next(s.circuit for s in plan.sessions if f"x{copy.index}_" in s.circuit)
@@ -439,16 +438,35 @@ def test_a_side_load_on_the_output_port_lengthens_the_window(tmp_path):
     assert window_end(eleven, header) - window_end(fewer, header) == pytest.approx(0.4e-9)
 
 
-def test_circuits_hold_at_most_six_copies_and_thirty_six_cells(tmp_path):
+def test_one_circuit_a_path_and_edge_runs_each_of_its_copies(tmp_path):
     _, _, plan = plan_of(tmp_path)
-    sizes = defaultdict(set)
+    assert len(plan.sessions) == len({(c.path.name, c.input_edge) for c in plan.copies})
+    header = library_thresholds(build_tree(tmp_path / "again") / "chelm.lib")
+    measured = []
     for session in plan.sessions:
-        count = len(session.runs[0].copies)
-        path = plan.copies[int(next(iter(session.runs[0].copies))[1:])].path
-        sizes[path.name].add(count)
-        assert count * (len(path.stages) + len(path.side_loads)) <= 36 or count == 1
-    assert sizes["path_in1"] == {6} and sizes["path_in6"] == {2}
-    assert sizes["path_in7"] == {2} and sizes["path_in8"] == {2}
+        assert len(re.findall(r"^\* copy c\d+:", session.circuit, re.M)) == 1
+        for run in session.runs:
+            (index, label), = run.copies.items()
+            copy = plan.copies[int(index[1:])]
+            assert label == f"copy of {copy.label}"
+            edge_end = float(re.search(r"^alterparam edge_end=(\S+)$", "\n".join(run.lines),
+                                       re.M).group(1))
+            load = float(re.search(r"^alterparam load=(\S+)$", "\n".join(run.lines),
+                                   re.M).group(1))
+            assert edge_end == pytest.approx(T1 + TIMES[-1] * copy.slew * 1e-9, abs=1e-13)
+            assert load == pytest.approx(copy.load * 1e-12)
+            assert run.lines[2] == "reset"
+            assert run.stop >= window_end(copy, header)
+            measured.append(index)
+    # every copy runs exactly once
+    assert sorted(measured) == sorted(copy.index for copy in plan.copies)
+
+
+def circuit_copies(plan):
+    """The copies that stand in a circuit, one a session."""
+    indices = {index for session in plan.sessions
+               for index in re.findall(r"^\* copy (c\d+):", session.circuit, re.M)}
+    return [copy for copy in plan.copies if copy.index in indices]
 
 
 def test_a_side_load_tied_against_its_arc_fails(tmp_path):

@@ -13,7 +13,7 @@ from .paths import Design, PathError, TimedPath
 from .spice import Run, Session, SimulationError, include_path
 from .spice.arc import (EDGE_TYPES, OPPOSITE, PRESET_RELEASE_TEXT, SETTLED, STEPS, STOP_GRID,
                         STOP_MARGIN, T1, Steps, port_nodes, preset_levels, preset_line)
-from .waveform import edge_points, edge_seconds
+from .waveform import edge_seconds, pwl_edge
 
 DECKS = Path(__file__).parent / "decks"
 EDGES = ("rise", "fall")
@@ -27,13 +27,8 @@ EDGES = ("rise", "fall")
 STAGE_SETTLE = 0.3
 LOAD_SETTLE  = 40.0
 SIDE_LOAD    = 0.01
-# Longest transient a session may ask for, in s, and most copies and cells in one
-# circuit. The cost of a circuit grows faster than its copies, because every copy
-# steps at the pace of the busiest: the 48 copies at tt took 506 core-s in one
-# circuit, 217 at twelve a circuit and 137 at six.
+# Longest transient a run may ask for, in s
 STOP_BOUND   = 20e-9
-COPY_BOUND   = 6
-CELL_BOUND   = 36
 # The path decks take twice the arc decks' largest step and reltol 1e-5 (theirs 1e-7).
 # At tt_025C_1v80 every path delay moved by 0.29 ps or 0.074% at most and every slew
 # by 0.56 ps, for 320 ngspice core-seconds against 502.
@@ -247,7 +242,10 @@ def window_end(copy: PathCopy, header: dict) -> float:
 
 
 def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd: float,
-              header: dict) -> str:
+              header: dict, edge_end: str = "edge_end", load: str = "load") -> str:
+    """A copy whose input edge ends at the parameter edge_end and whose end load is the
+    parameter load, so that one circuit serves every slew and load of its path and
+    input edge."""
     missing = [stage.output_net for stage in copy.path.stages[:-1]
                if stage.output_net not in nets]
     if missing:
@@ -284,11 +282,10 @@ def copy_text(copy: PathCopy, cells: dict, netlists: dict, nets: dict, kit, vdd:
     start, end = (0.0, vdd) if copy.input_edge == "rise" else (vdd, 0.0)
     return Template((DECKS / "path_copy.sp").read_text()).substitute(
         index=copy.index, label=copy.label, input=_node(copy, copy.path.input_port),
-        start=f"{start:g}", pwl=" ".join(f"{time:.6e} {volts:.6g}" for time, volts in
-                                         edge_points(T1, copy.slew, start, end)),
+        start=f"{start:g}", pwl=pwl_edge(T1, edge_end, start, end),
         stages="\n".join(lines),
         wires="\n".join(wires), output=_node(copy, copy.path.output_port),
-        load=f"{copy.load * 1e-12:.6g}")
+        load=f"{{{load}}}")
 
 
 # ----------------------------------------------------------------------------
@@ -303,33 +300,35 @@ class PathPlan:
 
     @property
     def runs(self) -> list[Run]:
-        return [session.runs[0] for session in self.sessions]
+        return [run for session in self.sessions for run in session.runs]
 
 
 def group_copies(copies: list[PathCopy]) -> list[list[PathCopy]]:
-    """Copies by path, at most COPY_BOUND copies and CELL_BOUND cells a group, and at
-    least one copy."""
-    groups = []
-    for name in dict.fromkeys(copy.path.name for copy in copies):
-        own = [copy for copy in copies if copy.path.name == name]
-        size = len(own[0].path.stages) + len(own[0].path.side_loads)
-        count = max(1, min(COPY_BOUND, CELL_BOUND // size))
-        groups += [own[k:k + count] for k in range(0, len(own), count)]
-    return groups
+    """Copies by path and input edge, every slew and load of them in one group."""
+    groups = {}
+    for copy in copies:
+        groups.setdefault((copy.path.name, copy.input_edge), []).append(copy)
+    return list(groups.values())
 
 
 def path_session(name: str, design: Design, copies: list[PathCopy], cells: dict,
                  netlists: dict, nets: dict, corner_name: str, kit, header: dict) -> Session:
-    """One circuit of copies, each from its own DC operating point, and one transient
-    long enough for the slowest of them."""
+    """One circuit of the first copy of a path and input edge, and one run for each of
+    its copies: alterparam sets the copy's slew and load, reset brings the circuit back
+    to its DC operating point, and the transient runs to the copy's own window end."""
     corner = corner_of(corner_name)
     vdd = corner["vdd"]
     used = sorted({cell for copy in copies for cell in copy.path.cells})
     for cell in used:
         if cell not in netlists:
             raise PathError(f"no netlist of {cell}")
-    blocks = [copy_text(copy, cells, netlists, nets, kit, vdd, header) for copy in copies]
-    if any(stage.stored is not None for copy in copies for stage in copy.stages):
+    first = copies[0]
+    if any((copy.path.name, copy.input_edge) != (first.path.name, first.input_edge)
+           for copy in copies):
+        raise PathError(f"{name}: a session holds the copies of one path and input edge")
+    blocks = [f".param edge_end={_on_grid(T1 + 1e-10)} load=1e-15",
+              copy_text(first, cells, netlists, nets, kit, vdd, header)]
+    if any(stage.stored is not None for stage in first.stages):
         blocks.append(PRESET_RELEASE_TEXT)
     circuit = Template((DECKS / "path.sp").read_text()).substitute(
         title=f"{design.module} {name} at {corner_name}", models=kit.models,
@@ -338,20 +337,24 @@ def path_session(name: str, design: Design, copies: list[PathCopy], cells: dict,
         vdd=vdd, copies="\n".join(blocks))
     preset_levels(circuit, f"{design.module} {name} circuit")
 
-    ends = [window_end(copy, header) for copy in copies]
-    stop = math.ceil((round(max(ends) / 1e-13) * 1e-13 + STOP_MARGIN) / STOP_GRID - 1e-9)
-    if stop * STOP_GRID > STOP_BOUND:
-        raise PathError(f"{name}: the slowest copy asks for a {stop * STOP_GRID * 1e9:.3g} "
-                        f"ns transient, over the bound of {STOP_BOUND * 1e9:g} ns")
+    session = f"paths-{name}-{corner_name}"
     step = f"{PATH_STEPS.max_step:.4g}"
-    lines = [PATH_STEPS.option(), f"tran {step} {stop}e-11 0 {step}"]
-    measures, described = [], {}
     measure = Template((DECKS / "path_measure.sp").read_text())
-    for copy, end in zip(copies, ends):
+    runs = []
+    for copy in copies:
+        end = window_end(copy, header)
+        stop = math.ceil((round(end / 1e-13) * 1e-13 + STOP_MARGIN) / STOP_GRID - 1e-9)
+        if stop * STOP_GRID > STOP_BOUND:
+            raise PathError(f"{copy.label}: the copy asks for a {stop * STOP_GRID * 1e9:.3g} "
+                            f"ns transient, over the bound of {STOP_BOUND * 1e9:g} ns")
+        lines = [f"alterparam edge_end={_on_grid(T1 + edge_seconds(copy.slew, header))}",
+                 f"alterparam load={copy.load * 1e-12:.6g}", "reset", PATH_STEPS.option(),
+                 f"tran {step} {stop}e-11 0 {step}"]
+        measures = []
         rises = copy.output_edge == "rise"
         lines += measure.substitute(
-            index=copy.index, input=_node(copy, copy.path.input_port),
-            output=_node(copy, copy.path.output_port), input_edge=copy.input_edge,
+            index=copy.index, input=_node(first, first.path.input_port),
+            output=_node(first, first.path.output_port), input_edge=copy.input_edge,
             output_edge=copy.output_edge,
             input_mid=f"{vdd * header[f'input_threshold_pct_{copy.input_edge}'] / 100:.6g}",
             output_mid=f"{vdd * header[f'output_threshold_pct_{copy.output_edge}'] / 100:.6g}",
@@ -363,15 +366,15 @@ def path_session(name: str, design: Design, copies: list[PathCopy], cells: dict,
             if stage_edge.stored is None:
                 continue
             stage = stage_edge.stage
-            node = Wiring(copy, nets).pin(stage.output_net, stage.instance, stage.output_pin)
+            node = Wiring(first, nets).pin(stage.output_net, stage.instance, stage.output_pin)
             held = f"{copy.index}_held{position}"
             lines.append(f"meas tran {held} find v({node}) at={_on_grid(T1)}")
             measures.append(held)
-        described[copy.index] = f"copy of {copy.label}"
-    session = f"paths-{name}-{corner_name}"
-    run = Run(session, lines, f"{design.module} {name} run at {corner_name}", "path",
-              measures=measures, stop=stop * STOP_GRID, copies=described)
-    return Session(session, circuit, [run], netlists=[netlists[cell] for cell in used])
+        runs.append(Run(f"{session}:{copy.index}", lines,
+                        f"{design.module} {copy.label} at {corner_name}", "path",
+                        measures=measures, stop=stop * STOP_GRID,
+                        copies={copy.index: f"copy of {copy.label}"}))
+    return Session(session, circuit, runs, netlists=[netlists[cell] for cell in used])
 
 
 def path_plan(design: Design, cells: dict, netlists: dict, nets: dict, corner_name: str, kit,
@@ -380,9 +383,7 @@ def path_plan(design: Design, cells: dict, netlists: dict, nets: dict, corner_na
     copies = path_copies(design, cells, paths)
     sessions = []
     for group in group_copies(copies):
-        name = group[0].path.name
-        if len(group) < len([copy for copy in copies if copy.path.name == name]):
-            name = f"{name}-{group[0].index}"
+        name = f"{group[0].path.name}-{group[0].input_edge}"
         sessions.append(path_session(name, design, group, cells, netlists, nets, corner_name,
                                      kit, header))
     return PathPlan(sessions, copies, corner_of(corner_name)["vdd"])

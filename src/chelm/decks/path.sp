@@ -10,5 +10,5 @@ vpower  vdd  0 $vdd
 vhigh   high 0 $vdd
 vlow    low  0 0
 
-* Copies, one for each path, input slew, end load and input edge
+* The copy of one path and input edge, whose slew and end load each run sets
 $copies
